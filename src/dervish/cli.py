@@ -138,5 +138,55 @@ def main(argv=None) -> int:
         return 2
 
 
+
+# ---------------------------------------------------------------- netlist
+def cmd_netlist(args):
+    from . import blocks
+    from .generators import ParamError, RingParams, TrimParams, netlist
+    try:
+        if args.block:
+            if any(v is not None for v in (args.stages, args.alpha, args.wn, args.wp, args.l)):
+                raise UsageError("give a block name or --stages/--alpha/..., not both")
+            p = blocks.load(args.block).params
+        else:
+            if args.stages is None or args.alpha is None:
+                raise UsageError("give a block name, or --stages N --alpha a1,... [--wn --wp --l --fingers]")
+            kw = {k: getattr(args, k) for k in ("wn", "wp", "l", "fingers") if getattr(args, k) is not None}
+            trim = TrimParams(bits=args.trim_bits, path=args.trim_path) if args.trim_bits else None
+            p = RingParams(name=args.name, stages=args.stages, alpha=tuple(parse_floats(args.alpha, "--alpha")),
+                           trim=trim, **kw)
+        text = netlist(p, backend=args.backend)
+    except ParamError as e:
+        raise UsageError(str(e)) from None
+    if args.output:
+        from pathlib import Path
+        Path(args.output).parent.mkdir(parents=True, exist_ok=True)
+        Path(args.output).write_text(text)
+        print(f"wrote {args.output}  realised alpha {[round(a, 4) for a in p.realised_alpha(0)]}")
+    else:
+        sys.stdout.write(text)
+    return 0
+
+
+def _register_netlist(sub):
+    n = sub.add_parser("netlist", help="SKY130 netlist of a named block or an ad-hoc ring")
+    n.add_argument("block", nargs="?")
+    n.add_argument("--backend", default="auto")
+    n.add_argument("-o", "--output")
+    n.add_argument("--stages", type=int)
+    n.add_argument("--alpha")
+    n.add_argument("--wn", type=float)
+    n.add_argument("--wp", type=float)
+    n.add_argument("--l", type=float)
+    n.add_argument("--fingers", type=int)
+    n.add_argument("--trim-bits", type=int, default=0)
+    n.add_argument("--trim-path", type=int, default=2)
+    n.add_argument("--name", default="ring")
+    n.set_defaults(func=cmd_netlist)
+
+
+_EXTRA_COMMANDS.append(_register_netlist)
+
+
 if __name__ == "__main__":
     sys.exit(main())

@@ -1,0 +1,186 @@
+"""Waveform measures: mode from zero-crossing order, frequency, duty, spacing, current.
+
+Mode convention (docs/mode-model.md (b)): with t_i the rising-edge time of ph_i and T the
+period, step_i = -360 (t_i - t_(i-1)) / T mod 360 and mode k = round(step_i N / 360) mod N.
+"""
+from __future__ import annotations
+
+from dataclasses import asdict, dataclass, field
+from math import gcd
+from pathlib import Path
+
+import numpy as np
+
+# settling: a period counts as settled when within PERIOD_TOL of the median of the last periods
+PERIOD_TOL = 0.005
+MIN_WINDOW_PERIODS = 6
+STEP_TOL_DEG = 360.0 / 16      # a step further than this from every 360 k / N is irregular
+DRIFT_TOL_DEG = 2.0            # step change between the window's halves beyond this: drifting
+
+
+def read_wrdata(path: Path) -> tuple[list[str], np.ndarray]:
+    """ngspice `wrdata` with wr_singlescale and wr_vecnames: header + columns."""
+    with open(path) as f:
+        names = f.readline().split()
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    return names, data
+
+
+def rising_edges(t: np.ndarray, v: np.ndarray, level: float) -> np.ndarray:
+    s = v - level
+    idx = np.nonzero((s[:-1] < 0) & (s[1:] >= 0))[0]
+    t0, t1, s0, s1 = t[idx], t[idx + 1], s[idx], s[idx + 1]
+    return t0 - s0 * (t1 - t0) / (s1 - s0)
+
+
+def falling_edges(t, v, level):
+    return rising_edges(t, -v, -level)
+
+
+@dataclass
+class RunResult:
+    seed: object                    # int for random starts, "op" or "symmetric"
+    mode: int                       # measured mode k (0 when latched / irregular)
+    status: str                     # "oscillating", "latched", "irregular"
+    phases: int                     # number of distinct phases (0 when not oscillating)
+    latched: bool
+    freq_hz: float
+    period_s: float
+    duty: list[float]               # per phase, 0..1
+    step_deg: list[float]           # ph(i-1) -> ph(i) step, i = 0..N-1 (ph(-1) = ph(N-1))
+    step_err_deg: list[float]       # step - 360 k / N, wrapped to +-180
+    spacing_deg: list[float]        # consecutive rising edges in time order (edge-order spacing)
+    spacing_err_deg: list[float]    # spacing - 360 / phases
+    edge_order: list[int]           # phase indices in rising-edge order, from ph0
+    swing_v: list[float]            # max - min per phase in the window
+    settle_s: float                 # time after which the period stays settled
+    idd_a: float                    # average supply current over whole periods (positive = drawn)
+    window_s: tuple[float, float] = (0.0, 0.0)
+    notes: list[str] = field(default_factory=list)
+
+    def to_json(self) -> dict:
+        d = asdict(self)
+        return d
+
+
+def _circ_mean_deg(x):
+    r = np.deg2rad(np.asarray(x))
+    return float(np.rad2deg(np.arctan2(np.mean(np.sin(r)), np.mean(np.cos(r)))) % 360)
+
+
+def _wrap180(x):
+    return (np.asarray(x) + 180.0) % 360.0 - 180.0
+
+
+def analyse_run(t: np.ndarray, v: np.ndarray, idd: np.ndarray | None, vdd: float, seed=None) -> RunResult:
+    """t: (T,), v: (T, N) phase voltages, idd: (T,) current into the VDD source's + node."""
+    n = v.shape[1]
+    level = vdd / 2
+    tend = t[-1]
+    edges = [rising_edges(t, v[:, i], level) for i in range(n)]
+    notes = []
+    nan = float("nan")
+
+    def not_osc(status, why):
+        last = t >= t[0] + 0.8 * (tend - t[0])
+        vl = v[last]
+        stuck = [float(np.mean(vl[:, i])) for i in range(n)]
+        latched = status == "latched"
+        notes.append(why)
+        return RunResult(seed=seed, mode=0, status=status, phases=0, latched=latched, freq_hz=0.0, period_s=nan,
+                         duty=[float(np.mean(vl[:, i] > level)) for i in range(n)], step_deg=[], step_err_deg=[],
+                         spacing_deg=[], spacing_err_deg=[], edge_order=[],
+                         swing_v=[float(np.ptp(vl[:, i])) for i in range(n)], settle_s=nan,
+                         idd_a=float(-np.mean(idd[last])) if idd is not None else nan,
+                         window_s=(float(t[last][0]), float(tend)),
+                         notes=notes + [f"node voltages at end: {np.round(stuck, 3).tolist()}"])
+
+    # latch: too few crossings near the end on any node
+    tail0 = t[0] + 0.5 * (tend - t[0])
+    if min(np.sum(e > tail0) for e in edges) < 3:
+        return not_osc("latched", "fewer than 3 rising edges in the last half on some node")
+
+    # settling from ph0's period sequence
+    e0 = edges[0]
+    per = np.diff(e0)
+    ref = np.median(per[-MIN_WINDOW_PERIODS:])
+    ok = np.abs(per / ref - 1) < PERIOD_TOL
+    bad = np.nonzero(~ok)[0]
+    first_ok = 0 if len(bad) == 0 else bad[-1] + 1    # periods from here on are all settled
+    n_ok = len(per) - first_ok
+    if n_ok < MIN_WINDOW_PERIODS:
+        return not_osc("irregular", f"period not settled: only {n_ok} stable periods at the end "
+                                    f"(tolerance {PERIOD_TOL * 100:.1f} %)")
+    settle = float(e0[first_ok])
+    w0, w1 = e0[first_ok], e0[-1]
+    T = float(np.mean(per[first_ok:]))
+
+    # every node must run at the same period in the window
+    for i in range(n):
+        ei = edges[i][(edges[i] >= w0) & (edges[i] <= w1)]
+        if len(ei) < 3 or abs(np.mean(np.diff(ei)) / T - 1) > 0.01:
+            return not_osc("irregular", f"ph{i} does not run at ph0's period in the settled window")
+
+    def phase_of(i, lo, hi):
+        """Mean phase of ph_i rising edges relative to ph0's, degrees of lag in [0, 360)."""
+        refs = e0[(e0 >= lo) & (e0 < hi)]
+        ei = edges[i]
+        lags = []
+        for r in refs:
+            nxt = ei[ei >= r - 1e-15]
+            if len(nxt):
+                lags.append(360.0 * ((nxt[0] - r) / T % 1.0))
+        return _circ_mean_deg(lags)
+
+    lag = np.array([phase_of(i, w0, w1) for i in range(n)])
+    mid = 0.5 * (w0 + w1)
+    lag_a = np.array([phase_of(i, w0, mid) for i in range(n)])
+    lag_b = np.array([phase_of(i, mid, w1) for i in range(n)])
+    drift = float(np.max(np.abs(_wrap180(lag_b - lag_a))))
+
+    step = np.array([(lag[(i - 1) % n] - lag[i]) % 360.0 for i in range(n)])   # -360 dt / T
+    ks = np.round(step * n / 360.0).astype(int) % n
+    k = int(np.bincount(ks).argmax())
+    step_err = _wrap180(step - 360.0 * k / n)
+    order = [int(i) for i in np.argsort(lag, kind="stable")]
+    sorted_lag = lag[order]
+    spacing = np.diff(np.append(sorted_lag, sorted_lag[0] + 360.0))
+    # distinct phases: clusters of lag closer than half a nominal slot
+    distinct = 1 + int(np.sum(spacing[:-1] > 360.0 / (2 * n))) if n > 1 else 1
+    if spacing[-1] <= 360.0 / (2 * n):
+        distinct = max(1, distinct - 1)
+    expected_distinct = n // gcd(k, n) if k else 0
+    status = "oscillating"
+    if np.any(ks != k) or np.max(np.abs(step_err)) > STEP_TOL_DEG:
+        status = "irregular"
+        notes.append(f"non-uniform steps {np.round(step, 1).tolist()}")
+    if drift > DRIFT_TOL_DEG:
+        status = "irregular"
+        notes.append(f"phase order drifts by {drift:.1f} deg across the window")
+    if status == "oscillating" and distinct != expected_distinct:
+        notes.append(f"{distinct} distinct phases where mode {k} has {expected_distinct}")
+    # edge-order spacing over the distinct phases
+    if distinct:
+        uniq = [sorted_lag[0]]
+        for x in sorted_lag[1:]:
+            if x - uniq[-1] > 360.0 / (2 * n):
+                uniq.append(x)
+        uniq = np.array(uniq)
+        sp = np.diff(np.append(uniq, uniq[0] + 360.0))
+    else:
+        sp = np.array([])
+    sp_err = sp - 360.0 / max(len(sp), 1)
+
+    win = (t >= w0) & (t <= w1)
+    duty = []
+    for i in range(n):
+        tw, vw = t[win], v[win, i]
+        above = (vw > level).astype(float)
+        duty.append(float(np.trapezoid(above, tw) / (tw[-1] - tw[0])))
+    swing = [float(np.ptp(v[win, i])) for i in range(n)]
+    idd_avg = float(-np.trapezoid(idd[win], t[win]) / (t[win][-1] - t[win][0])) if idd is not None else nan
+    return RunResult(seed=seed, mode=k if status == "oscillating" else 0, status=status,
+                     phases=distinct if status == "oscillating" else 0, latched=False, freq_hz=1.0 / T, period_s=T,
+                     duty=duty, step_deg=step.tolist(), step_err_deg=step_err.tolist(), spacing_deg=sp.tolist(),
+                     spacing_err_deg=sp_err.tolist(), edge_order=order, swing_v=swing, settle_s=settle,
+                     idd_a=idd_avg, window_s=(float(w0), float(w1)), notes=notes)

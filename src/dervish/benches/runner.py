@@ -1,0 +1,122 @@
+"""Run ngspice decks in parallel across cores, cache results by deck content, print progress.
+
+A job is a deck text plus the files it includes; its key is the hash of all of them, so the
+same simulation is never run twice (the result directory is reused)."""
+from __future__ import annotations
+
+import hashlib
+import os
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .. import BUILD
+
+SIM_ROOT = BUILD / "sim"
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+PDK = os.environ.get("PDK", "sky130A")
+MODEL_LIB = PDK_ROOT / PDK / "libs.tech" / "combined" / "sky130.lib.spice"
+SPINIT = PDK_ROOT / PDK / "libs.tech" / "ngspice" / "spinit"
+
+
+@dataclass
+class Job:
+    label: str                       # printed in progress lines: block, corner, seed
+    deck: str                        # deck text; refer to outputs by bare file names
+    includes: list[Path] = field(default_factory=list)   # files whose content makes the key
+    outputs: list[str] = field(default_factory=lambda: ["out.txt"])
+    timeout: float = 3600
+
+    @property
+    def key(self) -> str:
+        h = hashlib.sha256(self.deck.encode())
+        for p in self.includes:
+            h.update(Path(p).read_bytes())
+        h.update(MODEL_LIB.as_posix().encode())
+        return h.hexdigest()[:20]
+
+    @property
+    def dir(self) -> Path:
+        return SIM_ROOT / self.key
+
+
+def ncores() -> int:
+    env = os.environ.get("DERVISH_JOBS")
+    if env:
+        return max(1, int(env))
+    try:
+        return max(1, len(os.sched_getaffinity(0)))
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
+def _done(job: Job) -> bool:
+    return (job.dir / "done").exists() and all((job.dir / o).exists() for o in job.outputs)
+
+
+def _run_one(job: Job) -> Path:
+    d = job.dir
+    if _done(job):
+        return d
+    tmp = d.with_name(d.name + f".tmp{os.getpid()}_{id(job)}")
+    shutil.rmtree(tmp, ignore_errors=True)
+    tmp.mkdir(parents=True)
+    shutil.copy(SPINIT, tmp / ".spiceinit")
+    (tmp / "deck.spice").write_text(job.deck)
+    with open(tmp / "ngspice.log", "w") as log:
+        # one thread per job: jobs run in parallel across cores instead
+        env = {**os.environ, "OMP_NUM_THREADS": "1"}
+        proc = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=tmp, stdout=log, stderr=subprocess.STDOUT,
+                              timeout=job.timeout, env=env)
+    missing = [o for o in job.outputs if not (tmp / o).exists()]
+    if proc.returncode != 0 or missing:
+        tail = (tmp / "ngspice.log").read_text(errors="replace").splitlines()[-15:]
+        raise RuntimeError(f"ngspice failed for {job.label} (rc {proc.returncode}, missing {missing}) in {tmp}:\n"
+                           + "\n".join(tail))
+    (tmp / "done").write_text("ok\n")
+    if d.exists():
+        shutil.rmtree(tmp)           # another process finished the same job
+    else:
+        tmp.rename(d)
+    return d
+
+
+def run_jobs(jobs: list[Job], what: str = "sim", quiet: bool = False) -> list[Path]:
+    """Run jobs (cached ones are skipped) on all cores; returns result directories in order."""
+    SIM_ROOT.mkdir(parents=True, exist_ok=True)
+    todo = [j for j in jobs if not _done(j)]
+    uniq = {}
+    for j in todo:
+        uniq.setdefault(j.key, j)
+    n = len(uniq)
+    if not quiet and len(jobs) > n:
+        print(f"[{what}] {len(jobs) - n} of {len(jobs)} results reused from {SIM_ROOT}", flush=True)
+    t0 = time.time()
+    if n:
+        workers = min(ncores(), n)
+        if not quiet:
+            print(f"[{what}] running {n} ngspice job(s) on {workers} core(s)", flush=True)
+        with ThreadPoolExecutor(max_workers=workers) as ex:
+            futs = {ex.submit(_timed, j): j for j in uniq.values()}
+            for i, f in enumerate(as_completed(futs), 1):
+                j = futs[f]
+                dt = f.result()
+                if not quiet:
+                    print(f"[{what}] {i}/{n} done ({n - i} left): {j.label}  {dt:.1f} s", flush=True)
+        if not quiet:
+            print(f"[{what}] {n} job(s) in {time.time() - t0:.1f} s wall", flush=True)
+    return [j.dir for j in jobs]
+
+
+def _timed(job: Job) -> float:
+    t = time.time()
+    _run_one(job)
+    return time.time() - t
+
+
+def log(msg: str):
+    print(msg, file=sys.stderr, flush=True)

@@ -1,0 +1,93 @@
+"""Start-up transient bench: random / symmetric / operating-point starts, mode per start."""
+from __future__ import annotations
+
+import json
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from .. import BUILD
+from ..blocks import Block
+from ..generators.jinja_backend import env
+from ..generators.params import RingParams
+from .conditions import NOMINAL, Condition
+from .measure import analyse_run, read_wrdata
+from .runner import MODEL_LIB, Job, run_jobs
+
+NET_DIR = BUILD / "netlists"
+
+
+@dataclass(frozen=True)
+class Start:
+    label: str
+    seed: object
+    ic: tuple[float, ...] | None = None
+    uic: bool = False
+    kick: str | None = None
+    kick_t: str = "20p"
+
+
+def starts(n: int, vdd: float, seeds: int = 8, symmetric: bool = True, op: bool = True) -> list[Start]:
+    """Fixed-seed random starts (uniform 0..VDD per node), the symmetric start, the OP start."""
+    out = []
+    if op:
+        out.append(Start("operating point + 1-node kick", "op", kick="50u"))
+    if symmetric:
+        out.append(Start("symmetric (all nodes 0 V)", "symmetric", ic=tuple([0.0] * n), uic=True))
+    for s in range(1, seeds + 1):
+        ic = np.random.default_rng(s).uniform(0.0, vdd, n)
+        out.append(Start(f"random seed {s}", s, ic=tuple(float(x) for x in ic), uic=True))
+    return out
+
+
+def write_netlist(p: RingParams) -> Path:
+    """The netlist a bench includes: written from the parameters (jinja backend) into build/."""
+    from ..generators.jinja_backend import netlist
+    text = netlist(p)
+    import hashlib
+    h = hashlib.sha256(text.encode()).hexdigest()[:12]
+    path = NET_DIR / f"{p.name}_{h}.spice"
+    if not path.exists():
+        NET_DIR.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+    return path
+
+
+def tran_job(block: Block, p: RingParams, cond: Condition, start: Start, code: int | None = None,
+             netlist: Path | None = None, tstop_ns: float | None = None, label: str = "") -> Job:
+    netlist = netlist or write_netlist(p)
+    code = block.nominal_code if code is None else code
+    tstop = tstop_ns or block.bench.get("tstop_ns", 15)
+    deck = env().get_template("bench/tran.spice.j2").render(
+        title=f"{p.name} start-up", cond=cond, start=start, model_lib=MODEL_LIB, netlist=netlist,
+        options="", load=block.load, trim_bits=p.trim.bits if p.trim else 0, code=code,
+        ports=p.ports, subckt=p.subckt, stages=p.stages,
+        tstep=f"{block.bench.get('tstep_ps', 1)}p", tstop=f"{tstop}n")
+    return Job(label=label or f"{p.name} {cond.label} code {code} start {start.seed}", deck=deck,
+               includes=[netlist])
+
+
+def result(job_dir: Path, vdd: float, n: int, seed) -> dict:
+    """Measure a finished tran job (cached as result.json beside the waveform)."""
+    cache = job_dir / "result.json"
+    if cache.exists():
+        d = json.loads(cache.read_text())
+        d["seed"] = seed
+        return d
+    names, data = read_wrdata(job_dir / "out.txt")
+    t = data[:, 0]
+    v = data[:, 1:1 + n]
+    idd = data[:, 1 + n]
+    r = analyse_run(t, v, idd, vdd, seed=seed).to_json()
+    cache.write_text(json.dumps(r))
+    return r
+
+
+def run_starts(block: Block, cond: Condition = NOMINAL, seeds: int = 8, code: int | None = None,
+               p: RingParams | None = None, what: str = "startup", **kw) -> list[dict]:
+    p = p or block.params
+    st = starts(p.stages, cond.vdd, seeds)
+    jobs = [tran_job(block, p, cond, s, code=code, **kw) for s in st]
+    dirs = run_jobs(jobs, what=what)
+    return [result(d, cond.vdd, p.stages, s.seed) for d, s in zip(dirs, st)]

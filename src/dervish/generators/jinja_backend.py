@@ -1,0 +1,25 @@
+"""Plain-ngspice netlist from readable Jinja2 templates (templates/netlist/)."""
+from __future__ import annotations
+
+import jinja2
+
+from .. import REPO
+from .params import RingParams
+
+TEMPLATES = REPO / "templates"
+
+
+def fmt(x: float) -> str:
+    """Microns, trimmed: the kit sets `.option scale=1u`, so sizes are plain numbers."""
+    return f"{x:.4f}".rstrip("0").rstrip(".")
+
+
+def env() -> jinja2.Environment:
+    e = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)), undefined=jinja2.StrictUndefined,
+                           keep_trailing_newline=True)
+    e.globals["fmt"] = fmt
+    return e
+
+
+def netlist(p: RingParams) -> str:
+    return env().get_template("netlist/ring.spice.j2").render(p=p)

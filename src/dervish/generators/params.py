@@ -1,0 +1,126 @@
+"""Typed parameters of an FRO/MFRO block and the sizing rule that realises alpha.
+
+Sizing rule (one source: `RingParams.realise`):
+- A *unit finger* is one nfet of width wn and one pfet of width wp, both of length l.
+- The direct path (a1 = 1) of every stage has `fingers` unit fingers (M).
+- A path of ratio a_k gets n_k = round(a_k * M) fingers; its realised ratio is n_k / M, so the
+  quantisation error is at most 1 / (2M). A nonzero a_k that rounds to 0 is an error.
+- Trim: `trim.bits` binary-weighted switched segments (1, 2, 4 ... unit fingers) on path
+  `trim.path`. A segment finger stacks a switch device in series with the input device (same
+  W, L) on both sides, so its drive is `trim.stack_factor` of a unit finger (0.5 for two equal
+  devices in series, to first order). Realised a_trim(code) = (n_path + stack_factor * code) / M.
+- Kit minimum: W >= 0.42 um, L >= 0.15 um (sky130_fd_pr__nfet_01v8 / pfet_01v8).
+"""
+from __future__ import annotations
+
+from dataclasses import asdict, dataclass, field
+from math import gcd
+
+W_MIN_UM = 0.42
+L_MIN_UM = 0.15
+
+
+class ParamError(ValueError):
+    """Parameters no generator should accept."""
+
+
+@dataclass(frozen=True)
+class TrimParams:
+    bits: int = 3
+    path: int = 6                 # which a_k the trim adds to (1-based path index)
+    stack_factor: float = 0.5     # drive of a stacked segment finger relative to a unit finger
+
+    @property
+    def segment_fingers(self) -> list[int]:
+        return [1 << b for b in range(self.bits)]
+
+
+@dataclass(frozen=True)
+class RingParams:
+    name: str
+    stages: int
+    alpha: tuple[float, ...]      # requested [a1 .. a_{N-1}], a1 = 1
+    wn: float = 0.84              # unit finger nfet width, um
+    wp: float = 1.68              # unit finger pfet width, um
+    l: float = 0.15               # channel length, um
+    fingers: int = 4              # direct-path fingers M
+    trim: TrimParams | None = field(default_factory=TrimParams)
+
+    def __post_init__(self):
+        object.__setattr__(self, "alpha", tuple(float(a) for a in self.alpha))
+        if self.stages < 3:
+            raise ParamError("stages must be >= 3")
+        if len(self.alpha) != self.stages - 1:
+            raise ParamError(f"alpha has {len(self.alpha)} entries; a {self.stages}-stage ring needs "
+                             f"{self.stages - 1} (a1 .. a{self.stages - 1})")
+        if abs(self.alpha[0] - 1.0) > 1e-12:
+            raise ParamError("a1 (the direct path) must be 1")
+        if any(a < 0 for a in self.alpha):
+            raise ParamError("feedforward ratios must be >= 0")
+        for nm, w in (("wn", self.wn), ("wp", self.wp)):
+            if w < W_MIN_UM - 1e-9:
+                raise ParamError(f"{nm} = {w} um is below the kit minimum width {W_MIN_UM} um")
+        if self.l < L_MIN_UM - 1e-9:
+            raise ParamError(f"l = {self.l} um is below the kit minimum length {L_MIN_UM} um")
+        if self.fingers < 1:
+            raise ParamError("fingers must be >= 1")
+        if self.trim is not None:
+            if not 1 <= self.trim.path <= self.stages - 1:
+                raise ParamError(f"trim path a{self.trim.path} is not a path of this ring")
+            if self.trim.bits < 1:
+                raise ParamError("trim bits must be >= 1")
+        for k, a in enumerate(self.alpha, start=1):
+            if a > 0 and round(a * self.fingers) == 0:
+                raise ParamError(f"a{k} = {a} rounds to zero fingers with M = {self.fingers}; raise fingers")
+
+    # ---------------------------------------------------------------- sizing rule
+    @property
+    def path_fingers(self) -> dict[int, int]:
+        """{path k: unit fingers} for the fixed (untrimmed) paths with nonzero alpha."""
+        return {k: int(round(a * self.fingers)) for k, a in enumerate(self.alpha, start=1) if a > 0}
+
+    def realised_alpha(self, code: int = 0) -> list[float]:
+        """Realised [a1 .. a_{N-1}] for a trim code (fixed fingers plus enabled segments)."""
+        out = [0.0] * (self.stages - 1)
+        for k, n in self.path_fingers.items():
+            out[k - 1] = n / self.fingers
+        if self.trim is not None:
+            out[self.trim.path - 1] += self.trim.stack_factor * code / self.fingers
+        elif code:
+            raise ParamError("this ring has no trim")
+        return out
+
+    @property
+    def codes(self) -> range:
+        return range(1 << self.trim.bits) if self.trim else range(1)
+
+    @property
+    def subckt(self) -> str:
+        return self.name.replace("-", "_")
+
+    @property
+    def ports(self) -> list[str]:
+        return ["vdd", "vss"] + [f"ph{i}" for i in range(self.stages)] + \
+            ([f"trim{b}" for b in range(self.trim.bits)] if self.trim else [])
+
+    def phase_order(self, mode: int) -> list[int]:
+        """Rising-edge order of the phases in mode k (docs/mode-model.md (b))."""
+        n = self.stages
+        lag = [((n - mode) * i) % n for i in range(n)]      # rising-edge time in units of T/N
+        return sorted(range(n), key=lambda i: lag[i])
+
+    def distinct_phases(self, mode: int) -> int:
+        return self.stages // gcd(mode, self.stages)
+
+    def to_dict(self) -> dict:
+        return asdict(self)
+
+    def with_alpha(self, **paths: float) -> "RingParams":
+        """Copy with some a_k replaced, e.g. with_alpha(a4=0.5)."""
+        al = list(self.alpha)
+        for nm, v in paths.items():
+            k = int(nm.lstrip("a"))
+            if not 2 <= k <= self.stages - 1:
+                raise ParamError(f"{nm} is not a feedforward path of this ring")
+            al[k - 1] = float(v)
+        return RingParams(**{**self.__dict__, "alpha": tuple(al)})

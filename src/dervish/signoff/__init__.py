@@ -1,0 +1,1 @@
+"""Sign-off steps: netgen comparison, DRC, LVS, extraction."""

@@ -1,0 +1,33 @@
+* {{ title }}
+* start-up bench: {{ cond.label }}, start = {{ start.label }}
+* ideal sources belong here, in the bench, never in the block
+.lib {{ model_lib }} {{ cond.lib_section }}
+.include {{ netlist }}
+.option temp={{ cond.temp }} {{ options }}
+{% include "bench/load.spice.j2" %}
+vdd vdd 0 {{ cond.vdd }}
+vss vss 0 0
+{%- for b in range(trim_bits) %}
+vtrim{{ b }} trim{{ b }} 0 {{ cond.vdd if (code // 2 ** b) % 2 else 0 }}
+{%- endfor %}
+xdut {{ ports|join(' ') }} {{ subckt }}
+{%- for i in range(stages) %}
+xload{{ i }} ph{{ i }} vdd vss sampler_load
+{%- endfor %}
+{%- if start.kick %}
+* a small charge kick into ph0 excites every spatial mode equally (an impulse at one node)
+ikick 0 ph0 pulse(0 {{ start.kick }} {{ start.kick_t }} 5p 5p 10p 1)
+{%- endif %}
+{%- if start.ic %}
+.ic {% for i in range(stages) %}v(ph{{ i }})={{ "%.4f"|format(start.ic[i]) }} {% endfor %}
+{%- endif %}
+.save {% for i in range(stages) %}v(ph{{ i }}) {% endfor %}i(vdd)
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+tran {{ tstep }} {{ tstop }}{{ " uic" if start.uic else "" }}
+wrdata out.txt {% for i in range(stages) %}v(ph{{ i }}) {% endfor %}i(vdd)
+quit
+.endc
+.end
