@@ -26,3 +26,17 @@ test: setup
 
 clean:
 	rm -rf build
+
+# --- hdl21 venv ---
+# hdl21 runs in its own venv (its wheel installs a top-level package `tests` that would shadow
+# ours); generators/hdl21_backend.py runs it as a subprocess. If the install fails the venv is
+# removed again: the netlist backend "auto" then falls back to Jinja2 and the hdl21 tests skip.
+HDL21_VENV := .venv-hdl21
+.PHONY: hdl21
+hdl21: $(HDL21_VENV)/.stamp
+$(HDL21_VENV)/.stamp: requirements-hdl21.txt
+	rm -rf $(HDL21_VENV)
+	$(PYTHON) -m venv $(HDL21_VENV) && $(HDL21_VENV)/bin/python -m pip install -q -r requirements-hdl21.txt \
+	  && $(HDL21_VENV)/bin/python -c 'import hdl21, sky130_hdl21' && touch $@ \
+	  || { rm -rf $(HDL21_VENV); echo "WARNING: could not install hdl21 (.venv-hdl21); netlists fall back to Jinja2, hdl21 tests skip"; }
+test: hdl21

@@ -188,5 +188,66 @@ def _register_netlist(sub):
 _EXTRA_COMMANDS.append(_register_netlist)
 
 
+
+# ---------------------------------------------------------------- sim
+def cmd_sim(args):
+    from . import blocks
+    from .benches.conditions import PROCESS, Condition
+    from .benches.tran import run_starts
+    from .generators import ParamError
+    if args.corner not in PROCESS:
+        raise UsageError(f"unknown corner {args.corner!r} (choose {', '.join(PROCESS)})")
+    if not 1.0 <= args.vdd <= 2.0:
+        raise UsageError("--vdd must be within 1.0 .. 2.0 V for 1.8 V devices")
+    try:
+        b = blocks.load(args.block)
+        p = b.params
+        if args.set:
+            kv = {}
+            for item in args.set.split(","):
+                if "=" not in item:
+                    raise UsageError(f"--set wants aK=value pairs, got {item!r}")
+                k, v = item.split("=", 1)
+                kv[k.strip()] = float(v)
+            p = p.with_alpha(**kv)
+        if args.code is not None and args.code not in p.codes:
+            raise UsageError(f"trim code {args.code} out of range {p.codes.start}..{p.codes.stop - 1}")
+    except (ParamError, ValueError) as e:
+        raise UsageError(str(e)) from None
+    cond = Condition(args.corner, args.vdd, args.temp)
+    res = run_starts(b, cond, seeds=args.seeds, code=args.code, p=p, what=f"sim {args.block}")
+    keys = ("seed", "mode", "phases", "latched", "freq_hz", "duty", "spacing_deg", "idd_a")
+    if args.json:
+        print(json.dumps([{k: r[k] for k in keys} | {"status": r["status"], "step_deg": r["step_deg"]}
+                          for r in res]))
+        return 0
+    print(f"{p.name} {cond.label} code {b.nominal_code if args.code is None else args.code} "
+          f"realised alpha {[round(a, 3) for a in p.realised_alpha(b.nominal_code if args.code is None else args.code)]}")
+    print(f"{'start':>10} {'status':>11} {'mode':>4} {'phases':>6} {'f (GHz)':>8} {'duty min..max (%)':>18} "
+          f"{'spacing err max (deg)':>21} {'Idd (mA)':>8}")
+    for r in res:
+        duty = f"{100 * min(r['duty']):.1f}..{100 * max(r['duty']):.1f}"
+        sp = f"{max(abs(x) for x in r['spacing_err_deg']):.2f}" if r["spacing_err_deg"] else "-"
+        print(f"{str(r['seed']):>10} {r['status']:>11} {r['mode']:>4} {r['phases']:>6} {r['freq_hz'] / 1e9:8.3f} "
+              f"{duty:>18} {sp:>21} {r['idd_a'] * 1e3:8.3f}")
+    return 0
+
+
+def _register_sim(sub):
+    s = sub.add_parser("sim", help="start-up transients: mode per start state")
+    s.add_argument("block")
+    s.add_argument("--corner", default="tt")
+    s.add_argument("--vdd", type=float, default=1.8)
+    s.add_argument("--temp", type=float, default=27)
+    s.add_argument("--seeds", type=int, default=8)
+    s.add_argument("--set")
+    s.add_argument("--code", type=int)
+    s.add_argument("--json", action="store_true")
+    s.set_defaults(func=cmd_sim)
+
+
+_EXTRA_COMMANDS.append(_register_sim)
+
+
 if __name__ == "__main__":
     sys.exit(main())

@@ -84,10 +84,38 @@ def result(job_dir: Path, vdd: float, n: int, seed) -> dict:
     return r
 
 
+@dataclass(frozen=True)
+class Case:
+    """One start-up transient: a ring, its conditions, trim code and start state."""
+    block: Block
+    p: RingParams
+    cond: Condition
+    start: Start
+    code: int | None = None
+    tstop_ns: float | None = None
+    netlist: Path | None = None
+    tag: str = ""
+
+    def job(self) -> Job:
+        label = f"{self.tag or self.p.name} {self.cond.label} code {self.code_used} start {self.start.seed}"
+        return tran_job(self.block, self.p, self.cond, self.start, code=self.code_used, netlist=self.netlist,
+                        tstop_ns=self.tstop_ns, label=label)
+
+    @property
+    def code_used(self) -> int:
+        return self.block.nominal_code if self.code is None else self.code
+
+
+def simulate(cases: list[Case], what: str = "tran") -> list[dict]:
+    """Run every case in one parallel batch (cached) and measure each."""
+    dirs = run_jobs([c.job() for c in cases], what=what)
+    return [result(d, c.cond.vdd, c.p.stages, c.start.seed) for d, c in zip(dirs, cases)]
+
+
 def run_starts(block: Block, cond: Condition = NOMINAL, seeds: int = 8, code: int | None = None,
-               p: RingParams | None = None, what: str = "startup", **kw) -> list[dict]:
+               p: RingParams | None = None, what: str = "startup", netlist: Path | None = None,
+               tstop_ns: float | None = None) -> list[dict]:
     p = p or block.params
-    st = starts(p.stages, cond.vdd, seeds)
-    jobs = [tran_job(block, p, cond, s, code=code, **kw) for s in st]
-    dirs = run_jobs(jobs, what=what)
-    return [result(d, cond.vdd, p.stages, s.seed) for d, s in zip(dirs, st)]
+    cases = [Case(block, p, cond, s, code=code, netlist=netlist, tstop_ns=tstop_ns)
+             for s in starts(p.stages, cond.vdd, seeds)]
+    return simulate(cases, what=what)

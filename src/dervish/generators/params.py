@@ -7,8 +7,8 @@ Sizing rule (one source: `RingParams.realise`):
   quantisation error is at most 1 / (2M). A nonzero a_k that rounds to 0 is an error.
 - Trim: `trim.bits` binary-weighted switched segments (1, 2, 4 ... unit fingers) on path
   `trim.path`. A segment finger stacks a switch device in series with the input device (same
-  W, L) on both sides, so its drive is `trim.stack_factor` of a unit finger (0.5 for two equal
-  devices in series, to first order). Realised a_trim(code) = (n_path + stack_factor * code) / M.
+  W; length `trim.switch_l`, default l) on both sides, so its drive is `trim.stack_factor` of a
+  unit finger (the nominal figure used for realised alpha; the unit-stage bench measures it). Realised a_trim(code) = (n_path + stack_factor * code) / M.
 - Kit minimum: W >= 0.42 um, L >= 0.15 um (sky130_fd_pr__nfet_01v8 / pfet_01v8).
 """
 from __future__ import annotations
@@ -29,6 +29,10 @@ class TrimParams:
     bits: int = 3
     path: int = 6                 # which a_k the trim adds to (1-based path index)
     stack_factor: float = 0.5     # drive of a stacked segment finger relative to a unit finger
+    switch_l: float | None = None # switch-device length (None = the unit l); longer = weaker segment
+
+    def switch_length(self, l: float) -> float:
+        return self.switch_l if self.switch_l is not None else l
 
     @property
     def segment_fingers(self) -> list[int]:
@@ -69,6 +73,8 @@ class RingParams:
                 raise ParamError(f"trim path a{self.trim.path} is not a path of this ring")
             if self.trim.bits < 1:
                 raise ParamError("trim bits must be >= 1")
+            if self.trim.switch_l is not None and self.trim.switch_l < L_MIN_UM - 1e-9:
+                raise ParamError(f"trim switch_l = {self.trim.switch_l} um is below the kit minimum length")
         for k, a in enumerate(self.alpha, start=1):
             if a > 0 and round(a * self.fingers) == 0:
                 raise ParamError(f"a{k} = {a} rounds to zero fingers with M = {self.fingers}; raise fingers")

@@ -1,0 +1,195 @@
+"""One device row drawn with the project's own transistors, in canonical orientation.
+
+Canonical row: diffusion spans y in [0, W]; the *gate zone* (poly contacts, gate straps) is
+below (y < 0), the *source/drain zone* (S/D straps, the rail tap ring) is above (y > W).
+Gates are vertical poly at a fixed pitch; every S/D region is contacted (licon + li), so
+fingers of one device and the series stacks of the trim segments share diffusion.
+
+A row is a list of islands (continuous diffusion); each island is a region/gate sequence.
+Every island end gets a dummy poly line on field oxide (no diffusion under it, so it is not a
+device and LVS sees nothing), tied to the row's rail through a poly contact and li.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+from . import rules as R
+from .geom import Canvas
+
+
+@dataclass
+class Island:
+    regions: list[str]          # nets of the S/D regions, len = len(gates) + 1
+    gates: list[str]            # gate nets
+    slot0: int                  # slot of the first gate
+    devs: list[str] = field(default_factory=list)   # a device name per gate (for the Tcl comments)
+
+    def __post_init__(self):
+        if len(self.regions) != len(self.gates) + 1:
+            raise ValueError("an island has one more region than gates")
+        for a, b in zip(self.regions, self.regions[1:]):
+            if a == b:
+                raise ValueError(f"gate between two regions of net {a}: a shorted device")
+
+
+@dataclass
+class RowGeom:
+    """Dimensions of a canonical row, all nm, derived from W, L and the rules."""
+    w: int
+    l: int
+    n_gate_tracks: int
+    n_sd_tracks: int
+    track_pitch: int = 400
+    strap_w: int = 260
+
+    @property
+    def region(self) -> int:            # contacted S/D region width
+        return 2 * R.LICON_GATE + R.LICON
+
+    @property
+    def pitch(self) -> int:
+        return self.l + self.region
+
+    @property
+    def end_ext(self) -> int:           # diffusion beyond the outer gate
+        return max(R.DIFF_EXT, R.LICON_GATE + R.LICON + R.DIFF_ENC_DIR)
+
+    @property
+    def dummy_off(self) -> int:         # gate centre -> dummy centre at an island end
+        return self.l // 2 + self.end_ext + R.POLY_DIFF_SP + R.GRID + self.l // 2
+
+    # y levels
+    pc_gap = 250                        # diffusion edge -> poly-contact licon (>= licon.9 + psdm.5a)
+
+    @property
+    def sd_contact(self) -> tuple[int, int]:
+        """contact y range: li (contact +- li.5) stays 40 nm inside the diffusion on the gate side,
+        so it clears the gate-contact li by li.3; diffusion enclosure licon.5c on the other side."""
+        return 40 + R.LI_ENC_DIR, self.w - R.DIFF_ENC_DIR
+
+    def gate_track(self, k: int) -> int:
+        return -(800 + k * self.track_pitch)
+
+    def sd_track(self, k: int) -> int:
+        return self.w + 500 + k * self.track_pitch
+
+    @property
+    def ring_sd(self) -> int:           # lower edge of the tap ring band on the S/D side
+        return self.sd_track(self.n_sd_tracks - 1) + self.strap_w // 2 + 200
+
+    @property
+    def ring_gate(self) -> int:         # upper edge (toward the row) of a ring band on the gate side
+        return self.gate_track(self.n_gate_tracks - 1) - self.strap_w // 2 - 200
+
+    ring_w = 410
+
+
+@dataclass
+class RowOut:
+    gate_pts: dict[str, list[int]]      # net -> x of mcons on its gate-zone track
+    sd_pts: dict[str, list[int]]        # net -> x of mcons on its S/D-zone track
+    xspan: tuple[int, int]              # x extent of everything drawn
+    gates: list[tuple[str, str, int]]   # (device, gate net, x)
+
+
+def draw_row(cv: Canvas, g: RowGeom, islands: list[Island], x0: int, kind: str, rail: str,
+             gate_tracks: dict[str, int], sd_tracks: dict[str, int], title: str) -> RowOut:
+    """Draw islands (slot s gate centre at x0 + s*pitch) in canonical coordinates through cv.xf."""
+    diff, cont = ("ndiff", "ndc") if kind == "n" else ("pdiff", "pdc")
+    L, W, P = g.l, g.w, g.pitch
+    half_l = L // 2
+    cy1, cy2 = g.sd_contact
+    li_lo, li_hi = cy1 - R.LI_ENC_DIR, cy2 + R.LI_ENC_DIR
+    pc_y2 = -g.pc_gap
+    pc_y1 = pc_y2 - R.LICON
+    pad_y1, pad_y2 = pc_y1 - R.POLY_ENC_DIR, pc_y2 + R.POLY_ENC_DIR
+    ring_li = g.ring_sd + 40
+    gate_pts: dict[str, list[int]] = {}
+    sd_pts: dict[str, list[int]] = {}
+    gates_out = []
+    xs = []
+    dummies: list[int] = []
+    for isl in sorted(islands, key=lambda i: i.slot0):
+        cv.section(f"{title}: island at slot {isl.slot0}: regions {' '.join(isl.regions)}")
+        gx = [x0 + (isl.slot0 + j) * P for j in range(len(isl.gates))]
+        dx1 = gx[0] - half_l - g.end_ext
+        dx2 = gx[-1] + half_l + g.end_ext
+        cv.rect(diff, dx1, 0, dx2, W)
+        xs += [dx1, dx2]
+        # gates: poly over the diffusion, pad + poly contact + li in the gate zone, li down to the track
+        for j, (x, net) in enumerate(zip(gx, isl.gates)):
+            dev = isl.devs[j] if isl.devs else net
+            gates_out.append((dev, net, x))
+            cv.rect("poly", x - half_l, pad_y2 - 10, x + half_l, W + R.POLY_ENDCAP)
+            cv.rect("poly", x - 135, pad_y1, x + 135, pad_y2)
+            cv.rect("pc", x - 85, pc_y1, x + 85, pc_y2)
+            if net not in gate_tracks:
+                raise ValueError(f"{title}: gate net {net} has no gate track")
+            yt = g.gate_track(gate_tracks[net])
+            cv.rect("li", x - 85, yt - 85, x + 85, pad_y2)
+            cv.call("mcon", "", x, yt)
+            gate_pts.setdefault(net, []).append(x)
+        # S/D regions: contact over the width, li over it, li up to a strap track or the rail ring
+        rx = [gx[0] - half_l - R.LICON_GATE - R.LICON // 2] + [x + half_l + R.LICON_GATE + R.LICON // 2 for x in gx]
+        for x, net in zip(rx, isl.regions):
+            cv.rect(cont, x - 85, cy1, x + 85, cy2)
+            top = li_hi
+            if net == rail:
+                top = ring_li + 100
+            elif net in sd_tracks:
+                yt = g.sd_track(sd_tracks[net])
+                top = yt + 85
+                cv.call("mcon", "", x, yt)
+                sd_pts.setdefault(net, []).append(x)
+            elif sum(1 for n in isl.regions if n == net) > 1:
+                raise ValueError(f"{title}: net {net} has several regions and no strap track")
+            cv.rect("li", x - 85, li_lo, x + 85, top)
+        dummies += [gx[0] - g.dummy_off, gx[-1] + g.dummy_off]
+    # dummy poly at island ends: two dummies too close for poly/li spacing merge into one
+    dummies.sort()
+    merged: list[int] = []
+    for d in dummies:
+        if merged and d - merged[-1] < g.l + R.POLY_SP + 300:
+            merged[-1] = R.snap((merged[-1] + d) / 2)
+        else:
+            merged.append(d)
+    cv.section(f"{title}: dummy poly on field at the island ends, tied to {rail}")
+    for d in merged:
+        cv.rect("poly", d - half_l, -R.POLY_ENDCAP - 40, d + half_l, W + 250 + R.LICON)
+        cv.rect("poly", d - 135, W + 250 - R.POLY_ENC_DIR, d + 135, W + 250 + R.LICON + R.POLY_ENC_DIR)
+        cv.rect("pc", d - 85, W + 250, d + 85, W + 250 + R.LICON)
+        cv.rect("li", d - 85, W + 250 - R.LI_ENC_DIR, d + 85, ring_li + 100)
+        xs += [d - 135, d + 135]
+    return RowOut(gate_pts, sd_pts, (min(xs), max(xs)), gates_out)
+
+
+def draw_strap(cv: Canvas, g: RowGeom, zone: str, track: int, xs: list[int], ext: int = 170):
+    """A met1 strap on a track of the gate zone or the S/D zone over [min xs - ext, max xs + ext]."""
+    y = g.gate_track(track) if zone == "gate" else g.sd_track(track)
+    h = g.strap_w // 2
+    cv.rect("metal1", min(xs) - ext, y - h, max(xs) + ext, y + h)
+
+
+def draw_ring_band(cv: Canvas, tap: str, tapc: str, x1: int, y1: int, x2: int, y2: int, horizontal: bool,
+                   cont_margin: int = 0):
+    """One side of a tap ring: tap diffusion, a contact strip, li and met1 over it, mcons along.
+    cont_margin keeps the contact strips off the corners (no L-shaped contact areas)."""
+    cv.rect(tap, x1, y1, x2, y2)
+    if horizontal:
+        yc = (y1 + y2) // 2
+        cv.rect("li", x1, yc - 165, x2, yc + 165)
+        cv.rect("metal1", x1, yc - 165, x2, yc + 165)
+        cx1, cx2 = x1 + cont_margin, x2 - cont_margin
+        cv.rect(tapc, cx1, yc - 85, cx2, yc + 85)
+        n = (cx2 - cx1 - 170) // 500
+        for k in range(n + 1):
+            cv.call("mcon", "", cx1 + 85 + k * 500, yc)
+    else:
+        xc = (x1 + x2) // 2
+        cv.rect("li", xc - 165, y1, xc + 165, y2)
+        cv.rect("metal1", xc - 165, y1, xc + 165, y2)
+        cy1, cy2 = y1 + cont_margin, y2 - cont_margin
+        cv.rect(tapc, xc - 85, cy1, xc + 85, cy2)
+        n = (cy2 - cy1 - 170) // 500
+        for k in range(n + 1):
+            cv.call("mcon", "", xc, cy1 + 85 + k * 500)

@@ -1,0 +1,48 @@
+{%- from "netlist/stage.j2" import stage, trim_inverters -%}
+* {{ p.name }} unit stage: {{ cond.label }}, trim code {{ code }}
+* node `out` is driven by one stage (all its inputs on `in`) and loaded as a phase node is in the
+* ring: the fan-out (one stage replica whose inputs are all `out`, its output held at VM) and the
+* sampler load. DC: gain at the switching point. AC: gm and node capacitance for fT = gm / (2 pi C).
+.lib {{ model_lib }} {{ cond.lib_section }}
+.option temp={{ cond.temp }}
+{% include "bench/load.spice.j2" %}
+vdd vdd 0 {{ cond.vdd }}
+vss vss 0 0
+{%- if p.trim %}
+{%- for b in range(p.trim.bits) %}
+vtrim{{ b }} trim{{ b }} 0 {{ cond.vdd if (code // 2 ** b) % 2 else 0 }}
+{%- endfor %}
+{{ trim_inverters(p) }}
+{%- endif %}
+* driving stage
+{%- set inputs = {} %}{% for k in range(1, p.stages) %}{% set _ = inputs.update({k: "in"}) %}{% endfor %}
+{{- stage(p, 0, "out", inputs) }}
+* fan-out replica
+{%- set fo = {} %}{% for k in range(1, p.stages) %}{% set _ = fo.update({k: "out"}) %}{% endfor %}
+{{- stage(p, 1, "fo", fo) }}
+vfo fo 0 {{ vm }}
+xload out vdd vss sampler_load
+vin in 0 dc {{ vm }} ac 0
+{%- if hold %}
+vhold out 0 dc {{ vm }} ac 1
+{%- endif %}
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+{%- if not hold %}
+dc vin 0 {{ cond.vdd }} 1m
+wrdata dc.txt v(out)
+{%- else %}
+ac lin 1 {{ f_ac }} {{ f_ac }}
+let yc = i(vhold)
+print real(yc) imag(yc) > ac_c.txt
+alter @vhold[acmag] = 0
+alter @vin[acmag] = 1
+ac lin 1 {{ f_ac }} {{ f_ac }}
+let ygm = i(vhold)
+print real(ygm) imag(ygm) > ac_gm.txt
+{%- endif %}
+quit
+.endc
+.end
