@@ -249,5 +249,42 @@ def _register_sim(sub):
 _EXTRA_COMMANDS.append(_register_sim)
 
 
+
+# ---------------------------------------------------------------- check
+def cmd_check(args):
+    from . import blocks
+    from .spec.check import ALL_ROWS, run
+    from pathlib import Path
+    if args.block not in blocks.names():
+        raise UsageError(f"unknown block {args.block!r}")
+    if not (blocks.BLOCKS_DIR / args.block / "spec.yaml").exists():
+        raise UsageError(f"block {args.block!r} has no spec.yaml")
+    only = None
+    if args.rows:
+        only = [r.strip() for r in args.rows.split(",")]
+        bad = [r for r in only if r not in ALL_ROWS]
+        if bad:
+            raise UsageError(f"unknown row(s) {', '.join(bad)} (rows: {', '.join(ALL_ROWS)})")
+    net = Path(args.netlist).resolve() if args.netlist else None
+    if net is not None and not net.exists():
+        raise UsageError(f"no such netlist {net}")
+    return run(args.block, args.form, netlist=net, only=only, as_json=args.json,
+               report=Path(args.report) if args.report else None)
+
+
+def _register_check(sub):
+    c = sub.add_parser("check", help="hold measured figures against blocks/<name>/spec.yaml")
+    c.add_argument("block")
+    c.add_argument("--form", choices=["short", "full"], default="short")
+    c.add_argument("--rows", help="comma-separated subset of rows")
+    c.add_argument("--netlist", help="check this netlist (e.g. an extracted one) instead of the generated block")
+    c.add_argument("--report", help="also write the table as Markdown here")
+    c.add_argument("--json", action="store_true")
+    c.set_defaults(func=cmd_check)
+
+
+_EXTRA_COMMANDS.append(_register_check)
+
+
 if __name__ == "__main__":
     sys.exit(main())

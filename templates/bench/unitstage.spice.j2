@@ -23,16 +23,27 @@ vtrim{{ b }} trim{{ b }} 0 {{ cond.vdd if (code // 2 ** b) % 2 else 0 }}
 vfo fo 0 {{ vm }}
 xload out vdd vss sampler_load
 vin in 0 dc {{ vm }} ac 0
-{%- if hold %}
+{%- if mode == "ac" %}
 vhold out 0 dc {{ vm }} ac 1
+{%- endif %}
+{%- if mode == "trnoise" %}
+* the ring's per-node noise current, as a white trnoise source (rms {{ na }} A every {{ nt }})
+inoise 0 out dc 0 trnoise({{ na }} {{ nt }} 0 0)
 {%- endif %}
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-{%- if not hold %}
+{%- if mode == "dc" %}
 dc vin 0 {{ cond.vdd }} 1m
 wrdata dc.txt v(out)
+{%- elif mode == "noise" %}
+noise v(out) vin dec 20 1meg 100g
+setplot noise1
+wrdata noise.txt onoise_spectrum
+{%- elif mode == "trnoise" %}
+tran {{ nt }} {{ tstop }} 0 {{ nt }}
+wrdata trnoise.txt v(out)
 {%- else %}
 ac lin 1 {{ f_ac }} {{ f_ac }}
 let yc = i(vhold)

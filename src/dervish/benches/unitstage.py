@@ -37,9 +37,10 @@ class UnitStage:
         return asdict(self)
 
 
-def _deck(block: Block, p: RingParams, cond: Condition, code: int, vm: float, hold: bool) -> str:
+def deck(block: Block, p: RingParams, cond: Condition, code: int, vm: float, mode: str, **kw) -> str:
+    """mode: dc (transfer curve), ac (gm and node admittance), noise (.noise), trnoise (static stage + trnoise)."""
     return env().get_template("bench/unitstage.spice.j2").render(
-        p=p, cond=cond, code=code, vm=f"{vm:.6f}", hold=hold, model_lib=MODEL_LIB, load=block.load, f_ac=F_AC)
+        p=p, cond=cond, code=code, vm=f"{vm:.6f}", mode=mode, model_lib=MODEL_LIB, load=block.load, f_ac=F_AC, **kw)
 
 
 def _read_print(path: Path) -> complex:
@@ -52,7 +53,7 @@ def measure(block: Block, cond: Condition = NOMINAL, code: int | None = None, p:
     p = p or block.params
     code = block.nominal_code if code is None else code
     tag = f"{p.name} unit stage {cond.label} code {code}"
-    (d_dc,) = run_jobs([Job(f"{tag} dc", _deck(block, p, cond, code, cond.vdd / 2, hold=False), outputs=["dc.txt"])],
+    (d_dc,) = run_jobs([Job(f"{tag} dc", deck(block, p, cond, code, cond.vdd / 2, "dc"), outputs=["dc.txt"])],
                        what="unitstage", quiet=quiet)
     _, data = read_wrdata(d_dc / "dc.txt")
     vin, vout = data[:, 0], data[:, 1]
@@ -61,7 +62,7 @@ def measure(block: Block, cond: Condition = NOMINAL, code: int | None = None, p:
     vm = float(vin[j] - diff[j] * (vin[j + 1] - vin[j]) / (diff[j + 1] - diff[j]))
     slope = np.gradient(vout, vin)
     gain = float(-np.interp(vm, vin, slope))
-    (d_ac,) = run_jobs([Job(f"{tag} ac", _deck(block, p, cond, code, vm, hold=True),
+    (d_ac,) = run_jobs([Job(f"{tag} ac", deck(block, p, cond, code, vm, "ac"),
                             outputs=["ac_c.txt", "ac_gm.txt"])], what="unitstage", quiet=quiet)
     y = _read_print(d_ac / "ac_c.txt")      # current into vhold's + node per volt: -(g + jwC)
     ygm = _read_print(d_ac / "ac_gm.txt")   # short-circuit output current per input volt

@@ -1,0 +1,110 @@
+"""Period jitter from transient noise, with the noise sources sized and checked against .noise.
+
+1. `.noise` on the unit stage biased at its switching point gives the output voltage density
+   S_v(f). With the node admittance Y = g_out + j 2 pi f C (unit-stage AC bench) the stage's
+   output noise current is S_i(f) = S_v(f) |Y(f)|^2; its white level S_i0 (median over
+   WHITE_BAND) is what one stage injects into its phase node.
+2. ngspice's trnoise(NA NT) draws a Gaussian of rms NA every NT and interpolates linearly; its
+   one-sided density below 1/NT is 2 NA^2 NT, so NA = sqrt(S_i0 / (2 NT)).
+3. Check: the same source on the static biased stage; the Welch density of v(out) is compared
+   with .noise's S_v over CHECK_BAND (ratio reported).
+4. The ring with one such source per phase node runs >= 500 periods; period jitter = standard
+   deviation of ph0's rising-edge periods after settling, with a chi-square 95 % interval. A
+   noiseless run of the same deck gives the numerical floor.
+"""
+from __future__ import annotations
+
+import math
+from pathlib import Path
+
+import numpy as np
+from scipy import signal, stats
+
+from ..blocks import Block
+from ..generators.jinja_backend import env
+from ..generators.params import RingParams
+from .conditions import NOMINAL, Condition
+from .measure import read_wrdata, rising_edges
+from .runner import MODEL_LIB, Job, run_jobs
+from .tran import write_netlist
+from .unitstage import deck as unit_deck
+from .unitstage import measure as measure_unit
+
+NT = 2e-12                   # trnoise sample interval (s): well below the ~30 ps edges
+WHITE_BAND = (0.3e9, 3e9)    # where S_i is flat (above the flicker corner)
+CHECK_BAND = (0.3e9, 2e9)     # white part of S_i, below the node pole roll-off noise floor
+MIN_PERIODS = 500
+
+
+def noise_density(block: Block, cond: Condition = NOMINAL, code: int | None = None,
+                  p: RingParams | None = None) -> dict:
+    p = p or block.params
+    code = block.nominal_code if code is None else code
+    u = measure_unit(block, cond, code=code, p=p, quiet=True)
+    (d,) = run_jobs([Job(f"{p.name} unit stage {cond.label} noise", unit_deck(block, p, cond, code, u.vm, "noise"),
+                         outputs=["noise.txt"])], what="jitter", quiet=True)
+    _, data = read_wrdata(d / "noise.txt")
+    f, sv = data[:, 0], data[:, 1] ** 2                       # onoise_spectrum is V/sqrt(Hz)
+    si = sv * (u.g_out ** 2 + (2 * math.pi * f * u.c_node) ** 2)
+    band = (f >= WHITE_BAND[0]) & (f <= WHITE_BAND[1])
+    si0 = float(np.median(si[band]))
+    return {"unit": u.to_json(), "f": f.tolist(), "sv": sv.tolist(), "si": si.tolist(), "si_white": si0,
+            "na": math.sqrt(si0 / (2 * NT)), "nt": NT, "vm": u.vm, "code": code}
+
+
+def trnoise_check(block: Block, nd: dict, cond: Condition = NOMINAL, p: RingParams | None = None,
+                  tstop: float = 400e-9) -> dict:
+    """The trnoise source on the static stage versus .noise: density ratio over CHECK_BAND."""
+    p = p or block.params
+    txt = unit_deck(block, p, cond, nd["code"], nd["vm"], "trnoise", na=f"{nd['na']:.6e}", nt=f"{NT:.3e}",
+                    tstop=f"{tstop:.3e}")
+    (d,) = run_jobs([Job(f"{p.name} unit stage {cond.label} trnoise check", txt, outputs=["trnoise.txt"])],
+                    what="jitter", quiet=True)
+    _, data = read_wrdata(d / "trnoise.txt")
+    t, v = data[:, 0], data[:, 1]
+    keep = t > 5e-9                                             # skip the start
+    tu = np.arange(t[keep][0], t[-1], NT)
+    vu = np.interp(tu, t, v)
+    fw, pw = signal.welch(vu - vu.mean(), fs=1 / NT, nperseg=min(len(vu), 1 << 14))
+    f, sv = np.array(nd["f"]), np.array(nd["sv"])
+    bw = (fw >= CHECK_BAND[0]) & (fw <= CHECK_BAND[1])
+    bn = (f >= CHECK_BAND[0]) & (f <= CHECK_BAND[1])
+    ratio = float(np.mean(pw[bw]) / np.mean(np.interp(fw[bw], f[bn], sv[bn])))
+    return {"ratio_trnoise_over_noise": ratio, "band_hz": CHECK_BAND, "welch_f": fw[bw].tolist(),
+            "welch_psd": pw[bw].tolist()}
+
+
+def ring_jitter(block: Block, nd: dict, cond: Condition = NOMINAL, periods: int = MIN_PERIODS,
+                f_est: float = 1.8e9, p: RingParams | None = None, netlist: Path | None = None,
+                seed: int = 1) -> dict:
+    p = p or block.params
+    netlist = netlist or write_netlist(p)
+    settle = 3e-9
+    tstop = settle + 1.1 * periods / f_est
+    jobs = []
+    for na in (nd["na"], 0.0):
+        txt = env().get_template("bench/jitter.spice.j2").render(
+            title=f"{p.name} jitter {cond.label} code {nd['code']} {'noise' if na else 'noiseless control'}",
+            cond=cond, model_lib=MODEL_LIB, netlist=netlist, load=block.load, trim_bits=p.trim.bits if p.trim else 0,
+            code=nd["code"], ports=p.ports, subckt=p.subckt, stages=p.stages, na=f"{na:.6e}" if na else None,
+            nt=f"{NT:.3e}", tstop=f"{tstop:.4e}", seed=seed)
+        jobs.append(Job(f"{p.name} jitter {cond.label} {'trnoise' if na else 'noiseless'}", txt,
+                        includes=[netlist], outputs=["jitter.txt"], timeout=4 * 3600))
+    dirs = run_jobs(jobs, what="jitter")
+    out = {"cond": cond.label, "na": nd["na"], "nt": NT, "si_white": nd["si_white"]}
+    for key, d in zip(("noise", "floor"), dirs):
+        _, data = read_wrdata(d / "jitter.txt")
+        t = data[:, 0]
+        per_all = []
+        for i in range(p.stages):
+            e = rising_edges(t, data[:, 1 + i], cond.vdd / 2)
+            e = e[e > settle]
+            per_all.append(np.diff(e))
+        per0 = per_all[0]
+        n = len(per0)
+        s = float(np.std(per0, ddof=1))
+        lo = s * math.sqrt((n - 1) / stats.chi2.ppf(0.975, n - 1))
+        hi = s * math.sqrt((n - 1) / stats.chi2.ppf(0.025, n - 1))
+        out[key] = {"periods": n, "mean_period_s": float(np.mean(per0)), "jitter_rms_s": s, "ci95_s": (lo, hi),
+                    "jitter_rms_each_phase_s": [float(np.std(x, ddof=1)) for x in per_all]}
+    return out

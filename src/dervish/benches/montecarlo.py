@@ -1,0 +1,59 @@
+"""Monte Carlo with mismatch: mode and adjacent-phase spacing of every sample, one ngspice session."""
+from __future__ import annotations
+
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+
+from ..blocks import Block
+from ..generators.jinja_backend import env
+from ..generators.params import RingParams
+from .conditions import NOMINAL, Condition
+from .runner import MODEL_LIB, Job, run_jobs
+from .tran import result, write_netlist
+
+FULL_SAMPLES = 40
+SHORT_SAMPLES = 8
+
+
+def mc_job(block: Block, p: RingParams, cond: Condition, seeds: list[int], code: int | None = None,
+           netlist: Path | None = None, tstop_ns: float | None = None) -> Job:
+    netlist = netlist or write_netlist(p)
+    code = block.nominal_code if code is None else code
+    deck = env().get_template("bench/montecarlo.spice.j2").render(
+        title=f"{p.name} Monte Carlo {cond.label} code {code} seeds {seeds[0]}..{seeds[-1]}", cond=cond,
+        model_lib=MODEL_LIB, netlist=netlist, load=block.load, trim_bits=p.trim.bits if p.trim else 0, code=code,
+        ports=p.ports, subckt=p.subckt, stages=p.stages, seeds=seeds,
+        tstep=f"{block.bench.get('tstep_ps', 2)}p", tstop=f"{tstop_ns or block.bench.get('tstop_ns', 12)}n")
+    return Job(label=f"{p.name} MC {cond.label} {len(seeds)} samples", deck=deck, includes=[netlist],
+               outputs=[f"mc_{s}.txt" for s in seeds], timeout=4 * 3600)
+
+
+def run_mc(block: Block, samples: int = FULL_SAMPLES, cond: Condition = NOMINAL, p: RingParams | None = None,
+           netlist: Path | None = None, code: int | None = None) -> dict:
+    """Samples 1..`samples` (fixed seeds). Returns per-sample results and the phase-step error:
+    rms over all samples and edge-order steps of (spacing - 360/N)."""
+    p = p or block.params
+    cond = replace(cond, mismatch=True)
+    seeds = list(range(1, samples + 1))
+    job = mc_job(block, p, cond, seeds, code=code, netlist=netlist)
+    (d,) = run_jobs([job], what="montecarlo")
+    runs = []
+    for s in seeds:
+        # each sample's waveform is measured like a start-up run (result cache per sample)
+        sub = d / f"sample_{s}"
+        sub.mkdir(exist_ok=True)
+        src = d / f"mc_{s}.txt"
+        link = sub / "out.txt"
+        if not link.exists():
+            link.symlink_to(src)
+        runs.append(result(sub, cond.vdd, p.stages, s))
+    errs = [e for r in runs for e in r["spacing_err_deg"]]
+    modes = [r["mode"] if r["status"] == "oscillating" else 0 for r in runs]
+    freqs = [r["freq_hz"] for r in runs]
+    return {"cond": cond.label, "samples": samples, "runs": runs, "modes": modes,
+            "phase_step_rms_deg": float(np.sqrt(np.mean(np.square(errs)))) if errs else float("inf"),
+            "phase_step_max_deg": float(np.max(np.abs(errs))) if errs else float("inf"),
+            "freq_mean_hz": float(np.mean(freqs)), "freq_std_hz": float(np.std(freqs, ddof=1)) if len(freqs) > 1 else 0.0,
+            "duty_min": float(min(min(r["duty"]) for r in runs)), "duty_max": float(max(max(r["duty"]) for r in runs))}

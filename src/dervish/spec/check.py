@@ -1,0 +1,214 @@
+"""`dervish check`: run (or reuse) what the spec table needs and hold each figure against its limit.
+
+Forms: short = tt/27/1.8 and the extremes ss/125/1.62, ff/-40/1.98 (plus sf, fs for the mode
+row), 8 Monte Carlo samples; full = all 45 corners and 40 samples. Simulations are cached by
+deck content (benches/runner.py), so nothing already simulated runs again."""
+from __future__ import annotations
+
+import json
+import math
+import time
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+from .. import BUILD, REPO
+from .. import blocks as blocks_mod
+from ..benches import conditions as C
+from ..benches.corners import startup_at, trim_sweep
+from ..benches.montecarlo import FULL_SAMPLES, SHORT_SAMPLES, run_mc
+from ..benches.unitstage import measure as measure_unit
+from ..model import analyse
+from .table import Row, fmt_value, load
+
+ALL_ROWS = ("mode", "model_margin", "frequency", "supply_current", "duty", "phase_step_error", "period_jitter",
+            "area")
+
+
+@dataclass
+class Figure:
+    value: object
+    condition: str
+    detail: list[str] = field(default_factory=list)
+    estimate: bool = False
+
+
+def _forms(form: str):
+    if form == "short":
+        return dict(mode_conds=C.SHORT_MODE, spec_conds=C.SHORT_SPEC, mc=SHORT_SAMPLES,
+                    jitter_conds=C.SHORT_SPEC)
+    if form == "full":
+        return dict(mode_conds=C.FULL, spec_conds=C.FULL, mc=FULL_SAMPLES, jitter_conds=C.SHORT_SPEC)
+    raise ValueError(f"unknown form {form!r} (short or full)")
+
+
+def _step(msg, t0):
+    print(f"[check] {msg} ({time.time() - t0:.0f} s)", flush=True)
+
+
+def gather(block_name: str, form: str = "short", netlist: Path | None = None, only=None,
+           post_layout: bool = False) -> tuple[dict, dict]:
+    """Measure every row (or `only` those); returns ({row id: Figure}, raw data)."""
+    fm = _forms(form)
+    block = blocks_mod.load(block_name)
+    p = block.params
+    want = set(only or ALL_ROWS)
+    figs, raw = {}, {}
+    t0 = time.time()
+    need_start = want & {"mode", "duty"}
+    need_trim = want & {"mode", "supply_current", "duty", "frequency"}
+    st, tr, mc = {}, None, None
+    if need_start:
+        st = startup_at(block, fm["mode_conds"], seeds=8, netlist=netlist, what="check start-up")
+        _step(f"start-up at {len(fm['mode_conds'])} conditions x 10 starts", t0)
+    if need_trim:
+        tr = trim_sweep(block, fm["spec_conds"], netlist=netlist, what="check trim")
+        raw["trim"] = {k: v for k, v in tr.items() if k != "table"} | {
+            "table": {lab: {str(k): {x: r[x] for x in ("mode", "status", "freq_hz", "idd_a", "duty")}
+                            for k, r in row.items()} for lab, row in tr["table"].items()}}
+        _step(f"trim sweep at {len(tr['conds'])} conditions x {len(p.codes)} codes", t0)
+    if want & {"mode", "phase_step_error", "duty"}:
+        mc = run_mc(block, samples=fm["mc"], netlist=netlist)
+        raw["mc"] = {k: v for k, v in mc.items() if k != "runs"}
+        _step(f"Monte Carlo {fm['mc']} samples", t0)
+
+    if "mode" in want:
+        runs = [(lab, str(r["seed"]), r) for lab, rr in st.items() for r in rr]
+        runs += [(lab, f"op code {k}", r) for lab, row in tr["table"].items() for k, r in row.items()]
+        runs += [(f"tt_mm MC", f"sample {r['seed']}", r) for r in mc["runs"]]
+        bad = [(lab, s, r) for lab, s, r in runs if not (r["status"] == "oscillating" and r["mode"] == block.intended_mode)]
+        worst = bad[0][2]["mode"] if bad else block.intended_mode
+        figs["mode"] = Figure(value=worst if bad else block.intended_mode,
+                              condition=f"{len(runs)} runs: {len(st)} corners x 10 starts, trim codes, {len(mc['runs'])} MC",
+                              detail=[f"{lab} start {s}: {r['status']} mode {r['mode']} {r['notes'][:1]}" for lab, s, r in bad[:10]])
+    if "model_margin" in want:
+        u0 = measure_unit(block, C.NOMINAL, code=0, quiet=True)
+        u7 = measure_unit(block, C.NOMINAL, code=max(p.codes), quiet=True)
+        ucode = measure_unit(block, C.NOMINAL, quiet=True)
+        A = ucode.dcgain
+        unit_gm = u0.gm / (sum(p.realised_alpha(0)) * p.fingers)
+        stack_meas = (u7.gm - u0.gm) / unit_gm / max(p.codes) if p.trim else 0.0
+        worst, where = math.inf, ""
+        rows = []
+        for k in p.codes:
+            for label, sf in (("nominal stack", p.trim.stack_factor if p.trim else 0), ("measured stack", stack_meas)):
+                al = p.realised_alpha(0)
+                if p.trim:
+                    al[p.trim.path - 1] += sf * k / p.fingers
+                for rule in ("mfile", "physical"):
+                    m = analyse(al, dcgain=A, latch_rule=rule)
+                    mg = float(m.margin) if int(m.dominant) == block.intended_mode else 0.0
+                    rows.append((k, label, rule, mg, int(m.dominant)))
+                    if mg < worst:
+                        worst, where = mg, f"code {k}, {label}, {rule} rule (mode {int(m.dominant)})"
+        figs["model_margin"] = Figure(value=worst, condition=f"A = {A:.1f} measured; stack factor nominal "
+                                      f"{p.trim.stack_factor if p.trim else 0} / measured {stack_meas:.3f}; worst at {where}")
+        raw["model_margin"] = {"A": A, "stack_measured": stack_meas, "rows": rows}
+    if "frequency" in want:
+        r = tr["table"][C.NOMINAL.label][block.nominal_code]
+        figs["frequency"] = Figure(value=r["freq_hz"], condition=f"{C.NOMINAL.label}, code {block.nominal_code}, OP start")
+    if "supply_current" in want:
+        vals = [(lab, k, tr["table"][lab][k]["idd_a"]) for lab, k in tr["picked"].items() if k is not None]
+        lab, k, worst = max(vals, key=lambda x: x[2])
+        nominal = max(((lab2, row[block.nominal_code]["idd_a"]) for lab2, row in tr["table"].items()), key=lambda x: x[1])
+        figs["supply_current"] = Figure(value=worst, condition=f"worst of {len(vals)} conditions at picked code: {lab} code {k}",
+                                        detail=[f"for information, at the nominal code {block.nominal_code} (untrimmed) the worst "
+                                                f"is {nominal[1] * 1e3:.3f} mA at {nominal[0]}"])
+    if "duty" in want:
+        ds = [(f"{lab} start {r['seed']}", d) for lab, rr in st.items() for r in rr if r["status"] == "oscillating" for d in r["duty"]]
+        ds += [(f"{lab} code {k}", d) for lab, k in tr["picked"].items() if k is not None for d in tr["table"][lab][k]["duty"]]
+        ds += [(f"MC sample {r['seed']}", d) for r in mc["runs"] if r["status"] == "oscillating" for d in r["duty"]]
+        lo, hi = min(ds, key=lambda x: x[1]), max(ds, key=lambda x: x[1])
+        figs["duty"] = Figure(value=(lo[1], hi[1]), condition=f"{len(ds)} phase duties; min at {lo[0]}, max at {hi[0]}")
+    if "phase_step_error" in want:
+        figs["phase_step_error"] = Figure(value=mc["phase_step_rms_deg"],
+                                          condition=f"{mc['samples']} MC samples x 8 steps, {mc['cond']}, code {block.nominal_code}",
+                                          detail=[f"largest single step error {mc['phase_step_max_deg']:.2f} deg"])
+    if "period_jitter" in want:
+        from ..benches.jitter import noise_density, ring_jitter, trnoise_check
+        worst, where, det = 0.0, "", []
+        raw["jitter"] = {}
+        for c in fm["jitter_conds"]:
+            nd = noise_density(block, c)
+            chk = trnoise_check(block, nd, c)
+            f_est = (tr["table"][c.label][block.nominal_code]["freq_hz"] if tr and c.label in tr["table"] else 1.8e9)
+            j = ring_jitter(block, nd, c, f_est=f_est, netlist=netlist)
+            raw["jitter"][c.label] = {"noise": j["noise"], "floor": j["floor"], "na": j["na"], "si_white": j["si_white"],
+                                     "check_ratio": chk["ratio_trnoise_over_noise"]}
+            v = j["noise"]["jitter_rms_s"]
+            det.append(f"{c.label}: {v * 1e12:.3f} ps rms over {j['noise']['periods']} periods "
+                       f"(95 % {j['noise']['ci95_s'][0] * 1e12:.3f}..{j['noise']['ci95_s'][1] * 1e12:.3f}); noiseless floor "
+                       f"{j['floor']['jitter_rms_s'] * 1e12:.3f} ps; trnoise/.noise density {chk['ratio_trnoise_over_noise']:.3f}")
+            if v > worst:
+                worst, where = v, c.label
+        _step("jitter", t0)
+        figs["period_jitter"] = Figure(value=worst, condition=f"worst at {where}", detail=det)
+    if "area" in want:
+        figs["area"] = area_figure(block_name)
+    return figs, raw
+
+
+def area_figure(block_name: str) -> Figure:
+    try:
+        from ..signoff.extract import area as layout_area
+        a = layout_area(block_name)
+        um2 = a["um2"] if isinstance(a, dict) else a[0]
+        return Figure(value=um2 * 1e-6, condition=f"layout bounding box {um2:.0f} um^2")
+    except Exception as e:  # no layout yet: a stated estimate
+        block = blocks_mod.load(block_name)
+        p = block.params
+        fingers = p.stages * (sum(p.path_fingers.values()) + (2 * sum(p.trim.segment_fingers) if p.trim else 0))
+        pitch = 1.2            # um per finger, contacted poly pitch with L = 0.25
+        h = p.wn + p.wp + 6.0  # n row + p row + taps and routing, um
+        est = fingers * pitch * h * 2.0 * 1e-6   # x2 for routing and guard ring
+        return Figure(value=est, condition=f"ESTIMATE (no layout: {type(e).__name__}): {fingers} finger pairs", estimate=True)
+
+
+def table(block_name: str, figs: dict) -> tuple[list[dict], bool]:
+    rows = load(block_name)
+    out, all_ok = [], True
+    for r in rows:
+        if r.id not in figs:
+            continue
+        f = figs[r.id]
+        ok, margin = r.judge(f.value)
+        all_ok &= ok
+        out.append({"id": r.id, "row": r.name, "condition": f.condition, "measured": fmt_value(f.value, r.unit),
+                    "value": f.value, "limit": r.limit_text(), "brief": r.brief,
+                    "margin": None if margin is None else margin, "pass": ok, "estimate": f.estimate,
+                    "detail": f.detail})
+    return out, all_ok
+
+
+def render(rows: list[dict], title: str) -> str:
+    lines = [f"## {title}", "", "| row | condition | measured | limit | brief's figure | margin | verdict |",
+             "|---|---|---|---|---|---|---|"]
+    for r in rows:
+        m = "-" if r["margin"] is None else f"{100 * r['margin']:+.1f} %"
+        v = ("PASS" if r["pass"] else "FAIL") + (" (estimate)" if r["estimate"] else "")
+        lines.append(f"| {r['row']} | {r['condition']} | {r['measured']} | {r['limit']} | {r['brief']} | {m} | {v} |")
+    for r in rows:
+        for d in r["detail"]:
+            lines.append(f"- {r['id']}: {d}")
+    return "\n".join(lines) + "\n"
+
+
+def run(block_name: str, form: str = "short", netlist: Path | None = None, only=None, as_json=False,
+        report: Path | None = None) -> int:
+    t0 = time.time()
+    figs, raw = gather(block_name, form, netlist=netlist, only=only)
+    rows, ok = table(block_name, figs)
+    title = f"{block_name} specification, {form} form" + (f" (netlist {netlist})" if netlist else "")
+    out_dir = BUILD / "results"
+    out_dir.mkdir(parents=True, exist_ok=True)
+    (out_dir / f"check_{block_name}_{form}{'_alt' if netlist else ''}.json").write_text(
+        json.dumps({"rows": rows, "raw": raw}, default=str, indent=1))
+    if as_json:
+        print(json.dumps({"pass": ok, "rows": rows}, default=str))
+    else:
+        print(render(rows, title))
+        print(f"overall: {'PASS' if ok else 'FAIL'}  ({time.time() - t0:.0f} s)")
+    if report:
+        report.write_text(f"# {title}\n\nGenerated by `dervish check {block_name} --form {form}`; every figure measured by "
+                          "the benches named in the conditions (see docs/spec-review.md for the limits).\n\n"
+                          + render(rows, "Table") + f"\nOverall: {'PASS' if ok else 'FAIL'}\n")
+    return 0 if ok else 1

@@ -1,0 +1,35 @@
+* {{ title }}
+* Monte Carlo with mismatch ({{ cond.lib_section }}): one ngspice session; each sample is
+* `setseed N` + `mc_source` (re-draws the mismatch) + the transient, so sample N is the same
+* whatever else runs in the session
+.lib {{ model_lib }} {{ cond.lib_section }}
+.include {{ netlist }}
+.option temp={{ cond.temp }}
+{% include "bench/load.spice.j2" %}
+vdd vdd 0 {{ cond.vdd }}
+vss vss 0 0
+{%- for b in range(trim_bits) %}
+vtrim{{ b }} trim{{ b }} 0 {{ cond.vdd if (code // 2 ** b) % 2 else 0 }}
+{%- endfor %}
+xdut {{ ports|join(' ') }} {{ subckt }}
+{%- for i in range(stages) %}
+xload{{ i }} ph{{ i }} vdd vss sampler_load
+{%- endfor %}
+* operating-point start with a one-node kick, as the start-up bench
+ikick 0 ph0 pulse(0 50u 20p 5p 5p 10p 1)
+.save {% for i in range(stages) %}v(ph{{ i }}) {% endfor %}i(vdd)
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+{%- for s in seeds %}
+echo "mc sample {{ s }} ({{ loop.index }} of {{ seeds|length }})"
+setseed {{ s }}
+mc_source
+tran {{ tstep }} {{ tstop }}
+wrdata mc_{{ s }}.txt {% for i in range(stages) %}v(ph{{ i }}) {% endfor %}i(vdd)
+destroy all
+{%- endfor %}
+quit
+.endc
+.end

@@ -1,0 +1,83 @@
+"""Mode detection on synthetic waveforms with known answers (no simulator needed)."""
+import numpy as np
+import pytest
+
+from dervish.benches.measure import analyse_run
+
+VDD = 1.8
+
+
+def ring_waves(n, k, f=2e9, tstop=10e-9, dt=1e-12, skew=None, duty=0.5, settle=0.0):
+    """ph_i = square-ish wave leading ph_(i-1) by 360 k / N (the model's convention)."""
+    t = np.arange(0, tstop, dt)
+    v = np.empty((len(t), n))
+    for i in range(n):
+        ph = 2 * np.pi * k * i / n + (0 if skew is None else skew[i])
+        s = np.sin(2 * np.pi * f * t + ph) + np.cos(np.pi * duty) * 0 + (np.sin(np.pi * (duty - 0.5)))
+        v[:, i] = VDD / 2 * (1 + np.tanh(4 * s))
+    idd = -1e-3 * np.ones_like(t)
+    return t, v, idd
+
+
+@pytest.mark.parametrize("n,k", [(5, 2), (8, 3), (4, 1), (8, 2), (5, 1)])
+def test_mode_from_crossing_order(n, k):
+    t, v, idd = ring_waves(n, k)
+    r = analyse_run(t, v, idd, VDD)
+    assert r.status == "oscillating" and r.mode == k
+    assert r.freq_hz == pytest.approx(2e9, rel=1e-3)
+    from math import gcd
+    assert r.phases == n // gcd(k, n)
+    assert max(abs(e) for e in r.step_err_deg) < 0.5
+    assert r.idd_a == pytest.approx(1e-3, rel=1e-6)
+
+
+def test_octal_mode3_edge_order_and_spacing():
+    t, v, idd = ring_waves(8, 3)
+    r = analyse_run(t, v, idd, VDD)
+    assert r.edge_order == [0, 5, 2, 7, 4, 1, 6, 3]
+    assert all(abs(s - 45) < 0.5 for s in r.spacing_deg)
+
+
+def test_four_phase_counts_four_phases():
+    t, v, idd = ring_waves(8, 2)
+    r = analyse_run(t, v, idd, VDD)
+    assert r.mode == 2 and r.phases == 4 and len(r.spacing_deg) == 4
+
+
+def test_skewed_phase_is_measured_not_rounded():
+    skew = np.zeros(8)
+    skew[3] = np.deg2rad(4.0)          # ph3 leads by 4 degrees more than nominal
+    t, v, idd = ring_waves(8, 3, skew=skew)
+    r = analyse_run(t, v, idd, VDD)
+    assert r.mode == 3
+    assert r.step_err_deg[3] == pytest.approx(4.0, abs=0.3)
+    assert r.step_err_deg[4] == pytest.approx(-4.0, abs=0.3)
+
+
+def test_latch_detected():
+    t = np.arange(0, 10e-9, 1e-12)
+    v = np.tile([0.02, 1.78, 0.02, 1.78], (len(t), 1))
+    r = analyse_run(t, v, None, VDD)
+    assert r.status == "latched" and r.latched and r.mode == 0
+
+
+def test_irregular_when_order_is_not_uniform():
+    skew = np.deg2rad(np.array([0, 0, 40, 0, 0, 0, 0, 0.0]))
+    t, v, idd = ring_waves(8, 3, skew=skew)
+    r = analyse_run(t, v, idd, VDD)
+    assert r.status == "irregular" and r.mode == 0
+
+
+def test_unsettled_when_period_drifts():
+    t = np.arange(0, 10e-9, 1e-12)
+    f = 1e9 * (1 + 0.05 * t / 10e-9)            # chirp: the period never settles
+    phase = 2 * np.pi * np.cumsum(f) * 1e-12
+    v = np.stack([VDD / 2 * (1 + np.tanh(4 * np.sin(phase + 2 * np.pi * 3 * i / 8))) for i in range(8)], axis=1)
+    r = analyse_run(t, v, None, VDD)
+    assert r.status == "irregular"
+
+
+def test_duty_measured():
+    t, v, idd = ring_waves(5, 2, duty=0.6)
+    r = analyse_run(t, v, idd, VDD)
+    assert all(abs(d - 0.6) < 0.01 for d in r.duty)

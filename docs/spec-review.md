@@ -1,0 +1,79 @@
+# octal-sampler: specification review (first milestone, done once)
+
+Each row of `blocks/octal-sampler/spec.yaml` is confirmed or revised here, once, with a hand
+analysis. The brief's figure is always printed beside the limit; no limit changes to pass.
+Figures quoted from the unit-stage bench (`src/dervish/benches/unitstage.py`, tt/27 C/1.8 V,
+code 3): switching point 0.79 V, stage gm 1.2 mS, node capacitance C = 50 fF (own drains, the
+fan-out of one stage, the sampler buffer), DC gain A = 38, stage output noise current
+S_i = 3.2e-23 A^2/Hz (white, `.noise`).
+
+| row | brief's figure | limit kept | decision |
+|---|---|---|---|
+| mode | mode 3 everywhere | mode 3 in every corner, start, trim code, MC sample | confirmed |
+| model margin | >= 1.2 | >= 1.2 | confirmed |
+| frequency | >= 1.5 GHz at tt, 27 C, 1.8 V | >= 1.5 GHz, same conditions | confirmed |
+| supply current | <= 3 mA | <= 3 mA at each corner's trim code | confirmed; condition written out |
+| duty cycle | 45-55 % | 45-55 % every phase | confirmed |
+| phase-step error | <= 2 deg rms (40 MC) | <= 2 deg rms | confirmed |
+| period jitter | <= 2 ps rms | <= 2 ps rms | confirmed |
+| area | <= 0.01 mm^2 | <= 0.01 mm^2 | confirmed |
+
+## Mode
+Not a number to trade: a sampler clocked by the four-phase mode 2 samples at half the intended
+rate with pairs of coincident clocks. The row covers every corner, every start state (operating
+point with a one-node kick, symmetric, eight random), every trim code and every Monte Carlo sample.
+
+## Model margin >= 1.2
+Mismatch moves the realised alphas: a path of n fingers of 0.45 x 0.25 um with sigma(Vt) of about
+15 mV per finger (Pelgrom, A_Vt about 5 mV um) changes its drive by about 1.3 sigma(Vt)/(Vgs - Vt)
+/ sqrt(n) = 1.5 % for n = 4. Near the a4 = 0.5 / a6 = 1.5 boundary the gain ratio of modes 3 and 2
+changes by about 0.4 per unit of a6, so 1.2 is 0.5 in a6, some 30 sigma of path mismatch; the
+thesis' Monte Carlo (fig. 3-18) saw mixed modes only within about 0.15 of a boundary. 1.2 is
+confirmed. The checker takes the worst over every trim code, both latch rules, and both the
+nominal (0.5) and measured trim stack factor.
+
+## Frequency >= 1.5 GHz at tt
+A 1/4-rate sampler for 6 Gb/s needs 1.5 GHz. Hand estimate: in mode 3 each stage contributes a
+45 degree (T/8) delay beyond its inversion. The stage charges C = 50 fF through the direct and
+feedforward drivers (about 2.0 mA of saturation current summed over n and p paths at VDD/2,
+partly opposed by the a4 path whose input is in antiphase), t_stage ~ C (VDD/2) / I_eff: with
+I_eff of about 0.7 mA, t_stage ~ 65 ps and f ~ 1 / (8 x 65 ps) = 1.9 GHz. The design centres
+about 20 % above the limit at tt so that the trim can hold it at the slow corners. Confirmed.
+
+## Supply current <= 3 mA
+I = N C VDD f (1 + k), k the short-circuit (crowbar) share. At tt, code 3, f = 1.85 GHz:
+8 x 50 fF x 1.8 V x 1.85 GHz = 1.33 mA; with k of about 0.6 (slow shared edges, feedforward
+drivers contending) 2.1 mA. At ff/-40 C/1.98 V the untrimmed ring runs near 2.6 GHz, giving
+8 x 50 fF x 1.98 V x 2.6 GHz x 1.6 = 3.3 mA: the current follows the frequency. The trim exists
+to re-centre the frequency, and a user runs the ring at its trimmed code; at the re-centred
+frequency (code 0 at ff, about 2.1 GHz) the same estimate gives 2.7 mA. The limit of 3 mA is kept
+and applies at each corner's trimmed code; the untrimmed worst case is printed beside it for
+information, never hidden.
+
+## Duty cycle 45-55 %
+The duty of a phase is 50 % plus (t_fall - t_rise)/(2 T) in first order; with the switching point
+at 0.79 V (weak long-channel pfet, wp/wn = 3.3) the high time is a little short: at T = 540 ps a
+5 % duty error is 27 ps of rise/fall imbalance, several times what the sf/fs corners shift.
+Confirmed.
+
+## Phase-step error <= 2 deg rms over 40 Monte Carlo runs
+Each stage's delay (T/8 = 45 degrees) moves by about 1.3 sigma(Vt)/(Vgs - Vt) per stage: with about
+10 fingers of n and p sharing the node, sigma(Vt) ~ 15 mV / sqrt(10) = 5 mV, so about 0.7 % of
+45 degrees = 0.3 degrees per stage; the feedforward coupling spreads a stage's error over its
+neighbours, so the edge-order spacing error is expected near 0.5 degree rms. The 2 degree limit
+(an interpolator with 64 steps of 5.6 degrees needs its input phases well inside half a step) is
+confirmed.
+
+## Period jitter <= 2 ps rms
+A transition lasting tau ~ 40 ps integrates the stage's white current noise into
+sigma_Q = sqrt(S_i/2 x tau) = sqrt(1.6e-23 x 4e-11) = 2.5e-17 C, sigma_V = sigma_Q / C = 0.5 mV; at a
+slew of 1.8 V / 60 ps = 3e10 V/s that is 0.017 ps per transition. A period of ph0 collects about
+2N = 16 independent transitions: sigma_T ~ 4 x 0.017 = 0.07 ps, with flicker noise (not in the
+white trnoise) adding little over a single period. The brief's 2 ps is the sampler's timing budget,
+some 30 times the estimate; confirmed as is. The bench must also show its numerical floor (a
+noiseless run of the same deck) so that a figure this small is not a time-step artefact.
+
+## Area <= 0.01 mm^2
+8 stages x (4 + 2 + 2 fixed + 2 x 7 trim) = 176 transistor pairs plus 3 trim inverters; at about
+1.2 um per finger and a 12 um tall n+p row pair with taps, about 176 x 1.2 x 12 = 2500 um^2 of
+devices, twice that with routing and the guard ring: about 0.005 mm^2. Confirmed.
