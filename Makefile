@@ -40,3 +40,23 @@ $(HDL21_VENV)/.stamp: requirements-hdl21.txt
 	  && $(HDL21_VENV)/bin/python -c 'import hdl21, sky130_hdl21' && touch $@ \
 	  || { rm -rf $(HDL21_VENV); echo "WARNING: could not install hdl21 (.venv-hdl21); netlists fall back to Jinja2, hdl21 tests skip"; }
 test: hdl21
+
+# --- layout and sign-off ---
+# Generated layout and sign-off of one block (BLOCK=octal-sampler); everything goes to build/.
+#   layout: Python writes Magic Tcl (templates/magic/), Magic paints .mag + GDS (build/layout/$(BLOCK)/)
+#   drc:    Magic drc(full) + KLayout sky130A_mr.drc (feol, beol, offgrid) + the guard-ring rule; zero required
+#   lvs:    Magic extraction + netgen against the Jinja2 schematic netlist; unique match required
+#   pex:    extracted netlists for simulation (C and RC), area, phase-node capacitances
+#   layout-report: reports/$(BLOCK)-layout.md from a fresh run of all of the above
+.PHONY: layout drc lvs pex layout-report
+layout: setup
+	$(PY) -m dervish.signoff layout --block $(BLOCK)
+drc: setup
+	$(PY) -m dervish.signoff drc --block $(BLOCK)
+lvs: setup
+	$(PY) -m dervish.signoff lvs --block $(BLOCK)
+pex: setup
+	$(PY) -m dervish.signoff pex --block $(BLOCK)
+layout-report: setup
+	$(PY) -m dervish.signoff report --block $(BLOCK)
+# --- end layout and sign-off ---

@@ -45,3 +45,9 @@ proc pin {name index layer x1 y1 x2 y2} {
     label $name c $layer
     port make $index
 }
+
+# erase layers (a list) inside a rectangle: used by the planted faults of the sign-off tests
+proc erase_rect {layers x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    foreach l $layers { erase $l }
+}

@@ -32,6 +32,8 @@ def build(block: str = "octal-sampler", params: RingParams | None = None, out_di
                f"{p.trim.segment_fingers} on a{p.trim.path}; nfet {p.wn}/{p.l} um, pfet {p.wp}/{p.l} um per finger")
     tcl = out / f"{cell}.build.tcl"
     mag, gds = out / f"{cell}.mag", out / f"{cell}.gds"
+    for old in (mag, gds):          # `load` would otherwise open the previous layout and paint over it
+        old.unlink(missing_ok=True)
     tcl.write_text(build_script(cv, block, cell, mag, gds, p.ports, summary))
     with Timer(f"layout {block}: magic paints {sum(len(s.rects) + len(s.calls) for s in cv.sections)} pieces", quiet):
         run_magic(tcl, out, out / "build.log")

@@ -12,10 +12,10 @@ Pattern (docs/layout.md has the drawing):
 - A half slice is an NMOS row (next to the central channel) and a PMOS row (outside), each one
   diffusion island with every S/D region contacted; dummy poly on field at both island ends.
 - Central channel: one met3 track per phase node, all the full width of the stage columns, plus
-  a vss shield track at each side. Each half slice drops four met2 stubs (its output and its three
-  input nets) to the tracks. Every phase node has one output and three input roles in every
-  half, so each node gets 4 stubs from the top row and 4 from the bottom row: the sum of its stub
-  lengths is 4 x (channel height) for every track, and every track is crossed by 28 stubs.
+  a vss shield track at each side. Each half slice drops one met2 stub per role (its output and
+  each input net) to the tracks. Every phase node has the same roles in every half, so with R roles
+  each node gets R stubs from the top row and R from the bottom row: the sum of its stub lengths is
+  R x (channel height) for every track (octal-sampler: R = 4, each track crossed by 28 stubs).
 - Trim inverters and the trim/trimb lines sit in a column at the right end.
 - Guard rings: one p-tap ring (vss) around both NMOS rows and the channel; one n-tap ring (vdd) in
   the n-well around each PMOS row.
@@ -110,17 +110,16 @@ class Floorplan:
         n_sd = max(1 + multi, self.bits)
         self.gn = RowGeom(w=R.um(p.wn), l=R.um(p.l), n_gate_tracks=n_gate, n_sd_tracks=n_sd)
         self.gp = RowGeom(w=R.um(p.wp), l=R.um(p.l), n_gate_tracks=n_gate, n_sd_tracks=n_sd)
-        if self.gn.pitch != self.gp.pitch:
-            raise AssertionError
+        self.l = R.um(p.l)
+        self.l_sw = R.um(p.trim.switch_length(p.l) if hasattr(p.trim, "switch_length") else p.l)
         # gate tracks: input nets first (by path), then the trim buses
         self.gate_track_of = {f"in{k}": j for j, k in enumerate(self.paths)}
         for b in range(self.bits):
             self.gate_track_of[f"t{b}"] = max(len(self.paths), self.bits) + b
         # x: column pitch from the widest half
-        P = self.gn.pitch
-        ng = max(len(pl.gates) for pl in self.plans.values())
-        self.first_gate = self.gn.dummy_off + 135 + 245            # column edge -> first gate centre
-        self.col_pitch = R.snap(2 * self.first_gate + (ng - 1) * P)
+        span = max(self.gn.span(self.lengths(pl.gates)) for pl in self.plans.values())
+        self.first_gate = self.gn.dummy_off + 135 + 245            # column edge -> first gate's left poly edge
+        self.col_pitch = R.snap(2 * self.first_gate + span)
         self.roles = ["out"] + [f"in{k}" for k in self.paths]
         self.vert_x = {r: VERT_X0 + j * VERT_PITCH for j, r in enumerate(self.roles)}
         if max(self.vert_x.values()) > self.col_pitch // 2 - 300:
@@ -140,6 +139,10 @@ class Floorplan:
         self.y0p = ntap_bot - self.gp.w + self.gp.ring_sd + self.gp.ring_w
         self.xf_n = Xform(1, 1, 0, self.y0n)
         self.xf_p = Xform(1, -1, 0, self.y0p + self.gp.w)
+
+    def lengths(self, generic_gates: list[str]) -> list[int]:
+        """Gate length per gate: trim switches may be longer than the unit length."""
+        return [self.l_sw if g.startswith("t") else self.l for g in generic_gates]
 
     # ------------------------------------------------------------------ nets
     def net(self, generic: str, stage: int, kind: str) -> str:
@@ -163,6 +166,8 @@ class Floorplan:
     # ------------------------------------------------------------------ drawing
     def draw(self) -> Canvas:
         cv = Canvas()
+        # features the sign-off faults and reports look up (absolute nm)
+        self.feat = {"gates": {}, "dummies": {}, "stubs": {}}
         self.bus_pts: dict[tuple[str, str], list[int]] = {}      # (row 'top'/'bot', net) -> abs x
         for i in range(self.n):
             self.draw_half(cv, i, "A")
@@ -197,12 +202,14 @@ class Floorplan:
         for kind, g, xf in (("n", self.gn, self.xf_n), ("p", self.gp, self.xf_p)):
             cv.xf = xf.then(outer)
             nm = lambda gen: self.net(gen, i, kind)
-            isl = Island(regions=[nm(r) for r in plan.regions], gates=[nm(x) for x in plan.gates], slot0=0,
-                         devs=[f"{kind}{d}" for d in plan.devs])
+            isl = Island(regions=[nm(r) for r in plan.regions], gates=[nm(x) for x in plan.gates], x=x0,
+                         lengths=self.lengths(plan.gates), devs=[f"{kind}{d}" for d in plan.devs])
             gt = {nm(gen): t for gen, t in self.gate_track_of.items()}
             st = {nm(gen): t for gen, t in sd_track_of.items()}
-            ro = draw_row(cv, g, [isl], x0, kind, nm("rail"), gt, st,
+            ro = draw_row(cv, g, [isl], kind, nm("rail"), gt, st,
                           f"{where}: {'NMOS' if kind == 'n' else 'PMOS'} row")
+            self.feat["gates"][(i, half, kind)] = ro.gate_boxes
+            self.feat["dummies"][(i, half, kind)] = ro.dummy_boxes
             cv.section(f"{where}: {'NMOS' if kind == 'n' else 'PMOS'} straps")
             for gen, t in self.gate_track_of.items():
                 net = nm(gen)
@@ -230,33 +237,35 @@ class Floorplan:
             ph = int(net[2:])
             yt = outer.sy * self.track_y(ph)         # local y of the absolute track
             cv.rect("metal2", vx[r] - 140, yt - 185, vx[r] + 140, ytop + 165)
+            self.feat["stubs"][(i, half, r)] = outer.box(vx[r] - 140, yt - 185, vx[r] + 140, ytop + 165)
             cv.call("via2", "", vx[r], yt)
         cv.xf = Xform()
 
     # ------------------------------------------------------------------ trim column
-    def trim_islands(self, kind: str) -> list[Island]:
+    def trim_islands(self, kind: str, x0: int) -> list[Island]:
+        """Trim inverters (one finger each, unit size): bits paired on islands [trimb b] [rail] [trimb b+1]."""
         rail = "vss" if kind == "n" else "vdd"
         isl = []
         b = 0
-        slot = 0
+        x = x0
+        L = self.l
         while b < self.bits:
             if b + 1 < self.bits:
-                isl.append(Island([f"trimb{b}", rail, f"trimb{b + 1}"], [f"trim{b}", f"trim{b + 1}"], slot,
+                isl.append(Island([f"trimb{b}", rail, f"trimb{b + 1}"], [f"trim{b}", f"trim{b + 1}"], x, [L, L],
                                   devs=[f"{kind}inv{b}", f"{kind}inv{b + 1}"]))
                 b += 2
-                slot += 5
             else:
-                isl.append(Island([rail, f"trimb{b}"], [f"trim{b}"], slot, devs=[f"{kind}inv{b}"]))
+                isl.append(Island([rail, f"trimb{b}"], [f"trim{b}"], x, [L], devs=[f"{kind}inv{b}"]))
                 b += 1
-                slot += 4
+            x += self.gn.span(isl[-1].lengths) + 2 * self.gn.dummy_off + 900
         return isl
 
     def draw_trim_column(self, cv: Canvas):
         XT = self.XL + self.n * self.col_pitch
         x0 = XT + self.first_gate
-        islands = self.trim_islands("n")
-        last_slot = max(i.slot0 + len(i.gates) - 1 for i in islands)
-        xv0 = x0 + last_slot * self.gn.pitch + self.gn.dummy_off + 135 + 600
+        islands = self.trim_islands("n", x0)
+        right = max(i.gate_x(self.gn.region)[-1][1] for i in islands)
+        xv0 = right + self.gn.dummy_off + 135 + 600
         self.trim_vx = {}
         for b in range(self.bits):
             self.trim_vx[f"trim{b}"] = xv0 + (2 * b) * VERT_PITCH
@@ -267,7 +276,7 @@ class Floorplan:
         cv.xf = self.xf_n
         gtn = {f"trim{b}": nin + b for b in range(self.bits)}
         sdt = {f"trimb{b}": b for b in range(self.bits)}
-        ro = draw_row(cv, self.gn, self.trim_islands("n"), x0, "n", "vss", gtn, sdt, "trim inverters: NMOS row")
+        ro = draw_row(cv, self.gn, self.trim_islands("n", x0), "n", "vss", gtn, sdt, "trim inverters: NMOS row")
         cv.section("trim inverters: NMOS straps and vias")
         for b in range(self.bits):
             self.bus_pts.setdefault(("top", f"trim{b}"), []).extend(ro.gate_pts.get(f"trim{b}", []))
@@ -277,7 +286,7 @@ class Floorplan:
         # P row: gates on local straps (gate tracks b), outputs on S/D tracks b, trimb buses pass by
         cv.xf = self.xf_p
         gtp = {f"trim{b}": b for b in range(self.bits)}
-        ro = draw_row(cv, self.gp, self.trim_islands("p"), x0, "p", "vdd", gtp, sdt, "trim inverters: PMOS row")
+        ro = draw_row(cv, self.gp, self.trim_islands("p", x0), "p", "vdd", gtp, sdt, "trim inverters: PMOS row")
         cv.section("trim inverters: PMOS straps and vias")
         for b in range(self.bits):
             draw_strap(cv, self.gp, "gate", b, ro.gate_pts[f"trim{b}"] + [self.trim_vx[f"trim{b}"]])

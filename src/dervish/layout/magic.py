@@ -36,7 +36,7 @@ def build_script(cv: Canvas, block: str, cell: str, mag: Path, gds: Path, ports:
             sections.append({"title": s.title, "plain": plain, "cuts": cuts})
     labels = sorted(cv.labels, key=lambda l: l.port or 0)
     return render("build.tcl.j2", generator="src/dervish/layout", block=block, cell=cell, sections=sections,
-                  labels=labels, mag=mag.with_suffix(""), gds=gds, ports=ports, summary=summary)
+                  labels=labels, mag=mag.stem, gds=gds.name, ports=ports, summary=summary)
 
 
 def run_magic(script: Path, cwd: Path, log: Path, timeout: float = 1800) -> subprocess.CompletedProcess:

@@ -2,7 +2,7 @@
 
 Canonical row: diffusion spans y in [0, W]; the *gate zone* (poly contacts, gate straps) is
 below (y < 0), the *source/drain zone* (S/D straps, the rail tap ring) is above (y > W).
-Gates are vertical poly at a fixed pitch; every S/D region is contacted (licon + li), so
+Gates are vertical poly (each with its own length) at a fixed S/D spacing; every S/D region is contacted (licon + li), so
 fingers of one device and the series stacks of the trim segments share diffusion.
 
 A row is a list of islands (continuous diffusion); each island is a region/gate sequence.
@@ -21,15 +21,24 @@ from .geom import Canvas
 class Island:
     regions: list[str]          # nets of the S/D regions, len = len(gates) + 1
     gates: list[str]            # gate nets
-    slot0: int                  # slot of the first gate
+    x: int                      # left edge of the first gate's poly
+    lengths: list[int]          # gate lengths (nm), one per gate
     devs: list[str] = field(default_factory=list)   # a device name per gate (for the Tcl comments)
 
     def __post_init__(self):
-        if len(self.regions) != len(self.gates) + 1:
-            raise ValueError("an island has one more region than gates")
+        if len(self.regions) != len(self.gates) + 1 or len(self.lengths) != len(self.gates):
+            raise ValueError("an island has one more region than gates and one length per gate")
         for a, b in zip(self.regions, self.regions[1:]):
             if a == b:
                 raise ValueError(f"gate between two regions of net {a}: a shorted device")
+
+    def gate_x(self, region: int) -> list[tuple[int, int]]:
+        """(left, right) poly edges of every gate."""
+        out, x = [], self.x
+        for L in self.lengths:
+            out.append((x, x + L))
+            x += L + region
+        return out
 
 
 @dataclass
@@ -46,17 +55,17 @@ class RowGeom:
     def region(self) -> int:            # contacted S/D region width
         return 2 * R.LICON_GATE + R.LICON
 
-    @property
-    def pitch(self) -> int:
-        return self.l + self.region
+    def span(self, lengths: list[int]) -> int:
+        """Poly-to-poly extent of an island's gates."""
+        return sum(lengths) + (len(lengths) - 1) * self.region
 
     @property
     def end_ext(self) -> int:           # diffusion beyond the outer gate
         return max(R.DIFF_EXT, R.LICON_GATE + R.LICON + R.DIFF_ENC_DIR)
 
     @property
-    def dummy_off(self) -> int:         # gate centre -> dummy centre at an island end
-        return self.l // 2 + self.end_ext + R.POLY_DIFF_SP + R.GRID + self.l // 2
+    def dummy_off(self) -> int:         # outer gate poly edge -> dummy centre at an island end
+        return self.end_ext + R.POLY_DIFF_SP + R.GRID + self.l // 2
 
     # y levels
     pc_gap = 250                        # diffusion edge -> poly-contact licon (>= licon.9 + psdm.5a)
@@ -90,14 +99,16 @@ class RowOut:
     sd_pts: dict[str, list[int]]        # net -> x of mcons on its S/D-zone track
     xspan: tuple[int, int]              # x extent of everything drawn
     gates: list[tuple[str, str, int]]   # (device, gate net, x)
+    gate_boxes: list[tuple[str, str, tuple[int, int, int, int]]] = field(default_factory=list)  # absolute
+    dummy_boxes: list[tuple[int, int, int, int]] = field(default_factory=list)                  # absolute
 
 
-def draw_row(cv: Canvas, g: RowGeom, islands: list[Island], x0: int, kind: str, rail: str,
+def draw_row(cv: Canvas, g: RowGeom, islands: list[Island], kind: str, rail: str,
              gate_tracks: dict[str, int], sd_tracks: dict[str, int], title: str) -> RowOut:
-    """Draw islands (slot s gate centre at x0 + s*pitch) in canonical coordinates through cv.xf."""
+    """Draw islands in canonical coordinates through cv.xf."""
     diff, cont = ("ndiff", "ndc") if kind == "n" else ("pdiff", "pdc")
-    L, W, P = g.l, g.w, g.pitch
-    half_l = L // 2
+    W = g.w
+    half_d = g.l // 2
     cy1, cy2 = g.sd_contact
     li_lo, li_hi = cy1 - R.LI_ENC_DIR, cy2 + R.LI_ENC_DIR
     pc_y2 = -g.pc_gap
@@ -107,21 +118,26 @@ def draw_row(cv: Canvas, g: RowGeom, islands: list[Island], x0: int, kind: str, 
     gate_pts: dict[str, list[int]] = {}
     sd_pts: dict[str, list[int]] = {}
     gates_out = []
+    gate_boxes = []
+    dummy_boxes = []
     xs = []
     dummies: list[int] = []
-    for isl in sorted(islands, key=lambda i: i.slot0):
-        cv.section(f"{title}: island at slot {isl.slot0}: regions {' '.join(isl.regions)}")
-        gx = [x0 + (isl.slot0 + j) * P for j in range(len(isl.gates))]
-        dx1 = gx[0] - half_l - g.end_ext
-        dx2 = gx[-1] + half_l + g.end_ext
+    for isl in sorted(islands, key=lambda i: i.x):
+        edges = isl.gate_x(g.region)
+        ax, ay = cv.xf.pt(isl.x, 0)
+        cv.section(f"{title}: island from the gate edge at ({ax}, {ay}): regions {' '.join(isl.regions)}; gates {' '.join(isl.gates)}")
+        dx1 = edges[0][0] - g.end_ext
+        dx2 = edges[-1][1] + g.end_ext
         cv.rect(diff, dx1, 0, dx2, W)
         xs += [dx1, dx2]
         # gates: poly over the diffusion, pad + poly contact + li in the gate zone, li down to the track
-        for j, (x, net) in enumerate(zip(gx, isl.gates)):
+        for j, ((a, b), net) in enumerate(zip(edges, isl.gates)):
+            x = (a + b) // 2
             dev = isl.devs[j] if isl.devs else net
             gates_out.append((dev, net, x))
-            cv.rect("poly", x - half_l, pad_y2 - 10, x + half_l, W + R.POLY_ENDCAP)
-            cv.rect("poly", x - 135, pad_y1, x + 135, pad_y2)
+            gate_boxes.append((dev, net, cv.xf.box(a, 0, b, W)))
+            cv.rect("poly", a, pad_y2 - 10, b, W + R.POLY_ENDCAP)
+            cv.rect("poly", min(a, x - 135), pad_y1, max(b, x + 135), pad_y2)
             cv.rect("pc", x - 85, pc_y1, x + 85, pc_y2)
             if net not in gate_tracks:
                 raise ValueError(f"{title}: gate net {net} has no gate track")
@@ -130,7 +146,7 @@ def draw_row(cv: Canvas, g: RowGeom, islands: list[Island], x0: int, kind: str, 
             cv.call("mcon", "", x, yt)
             gate_pts.setdefault(net, []).append(x)
         # S/D regions: contact over the width, li over it, li up to a strap track or the rail ring
-        rx = [gx[0] - half_l - R.LICON_GATE - R.LICON // 2] + [x + half_l + R.LICON_GATE + R.LICON // 2 for x in gx]
+        rx = [edges[0][0] - R.LICON_GATE - R.LICON // 2] + [b + R.LICON_GATE + R.LICON // 2 for a, b in edges]
         for x, net in zip(rx, isl.regions):
             cv.rect(cont, x - 85, cy1, x + 85, cy2)
             top = li_hi
@@ -144,7 +160,7 @@ def draw_row(cv: Canvas, g: RowGeom, islands: list[Island], x0: int, kind: str, 
             elif sum(1 for n in isl.regions if n == net) > 1:
                 raise ValueError(f"{title}: net {net} has several regions and no strap track")
             cv.rect("li", x - 85, li_lo, x + 85, top)
-        dummies += [gx[0] - g.dummy_off, gx[-1] + g.dummy_off]
+        dummies += [edges[0][0] - g.dummy_off, edges[-1][1] + g.dummy_off]
     # dummy poly at island ends: two dummies too close for poly/li spacing merge into one
     dummies.sort()
     merged: list[int] = []
@@ -155,12 +171,13 @@ def draw_row(cv: Canvas, g: RowGeom, islands: list[Island], x0: int, kind: str, 
             merged.append(d)
     cv.section(f"{title}: dummy poly on field at the island ends, tied to {rail}")
     for d in merged:
-        cv.rect("poly", d - half_l, -R.POLY_ENDCAP - 40, d + half_l, W + 250 + R.LICON)
+        cv.rect("poly", d - half_d, -R.POLY_ENDCAP - 40, d + half_d, W + 250 + R.LICON)
         cv.rect("poly", d - 135, W + 250 - R.POLY_ENC_DIR, d + 135, W + 250 + R.LICON + R.POLY_ENC_DIR)
         cv.rect("pc", d - 85, W + 250, d + 85, W + 250 + R.LICON)
         cv.rect("li", d - 85, W + 250 - R.LI_ENC_DIR, d + 85, ring_li + 100)
         xs += [d - 135, d + 135]
-    return RowOut(gate_pts, sd_pts, (min(xs), max(xs)), gates_out)
+        dummy_boxes.append(cv.xf.box(d - half_d, -R.POLY_ENDCAP - 40, d + half_d, W))
+    return RowOut(gate_pts, sd_pts, (min(xs), max(xs)), gates_out, gate_boxes, dummy_boxes)
 
 
 def draw_strap(cv: Canvas, g: RowGeom, zone: str, track: int, xs: list[int], ext: int = 170):

@@ -1,0 +1,47 @@
+"""python -m dervish.signoff {layout,drc,lvs,pex,report} [--block NAME]
+
+Exit status 0 only when the step passes (DRC: zero errors in Magic and KLayout and the guard-ring
+rule holds; LVS: circuits match uniquely with equal pins and no property errors; pex: the
+extracted netlists exist with the schematic's subckt and ports)."""
+from __future__ import annotations
+
+import argparse
+import sys
+import time
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m dervish.signoff", description=__doc__.splitlines()[0])
+    ap.add_argument("step", choices=["layout", "drc", "lvs", "pex", "report"])
+    ap.add_argument("--block", default="octal-sampler")
+    a = ap.parse_args(argv)
+    t0 = time.monotonic()
+    ok = True
+    if a.step == "layout":
+        from ..layout import build
+        r = build(a.block)
+        print(f"[dervish] layout: {r['gds']} and {r['mag']} (script {r['tcl']})")
+    elif a.step == "drc":
+        from . import drc, guardring
+        from .flow import ensure_layout
+        d = ensure_layout(a.block)
+        m, k, g = drc.magic_drc(d), drc.klayout_drc(d), guardring.check(d)
+        ok = m.clean and k.clean and g.ok
+    elif a.step == "lvs":
+        from . import lvs
+        ok = lvs.run(a.block).match
+    elif a.step == "pex":
+        from . import extract
+        r = extract.run(a.block)
+        ar = extract.area(a.block)
+        print(f"[dervish] area: {ar['width_um']:.2f} x {ar['height_um']:.2f} um = {ar['um2']:.0f} um^2 = {ar['mm2']:.5f} mm^2")
+    elif a.step == "report":
+        from . import report
+        text = report.write(a.block)
+        ok = "FAIL" not in text and "MISMATCH" not in text
+    print(f"[dervish] {a.step} {a.block}: {'PASS' if ok else 'FAIL'} in {time.monotonic() - t0:.1f} s")
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,75 @@
+"""Planted faults: Magic Tcl edits of a copy of the generated layout, each placed from the
+floorplan's own features (never from typed coordinates), so they follow block.yaml too.
+Used by tests/test_layout.py through dervish.signoff.flow.edited_copy."""
+from __future__ import annotations
+
+from ..blocks import load
+from ..layout import rules as R
+from ..layout.floorplan import CH_W, Floorplan
+
+
+def floorplan(block: str = "octal-sampler") -> Floorplan:
+    fp = Floorplan(load(block).params)
+    fp.draw()
+    return fp
+
+
+def short_phases(fp: Floorplan, a: int = 0, b: int = 1) -> str:
+    """met3 bridge between the channel tracks of ph<a> and ph<b> (adjacent tracks)."""
+    ya, yb = sorted((fp.track_y(a), fp.track_y(b)))
+    if abs(fp.ch_y[a + 1] - fp.ch_y[b + 1]) != abs(fp.ch_y[1] - fp.ch_y[2]):
+        raise ValueError("short two adjacent tracks, or the bridge crosses a third")
+    x = fp.XL + fp.col_pitch // 2
+    return f"rect metal3 {x} {ya} {x + 400} {yb}   ;# short ph{a} to ph{b}"
+
+
+def poly_spacing(fp: Floorplan, gap: int = 100) -> str:
+    """A poly line on field beside the left dummy of stage 1's NMOS row, `gap` nm away (< poly.2)."""
+    x1, y1, x2, y2 = fp.feat["dummies"][(1, "A", "n")][0]
+    if gap >= R.POLY_SP:
+        raise ValueError("the planted gap must be below the rule")
+    return f"rect poly {x1 - gap - R.POLY_W} {y1} {x1 - gap} {y2}   ;# poly {gap} nm from a dummy (rule {R.POLY_SP})"
+
+
+def _ring_bands(fp: Floorplan, which: str):
+    (xl1, xl2, xr1, xr2), pb, nb, nt = fp.ring_boxes()
+    if which == "p":
+        return [(xl1, pb[0], xr2, pb[1]), (xl1, -pb[1], xr2, -pb[0]), (xl1, -pb[1], xl2, pb[1]), (xr1, -pb[1], xr2, pb[1])]
+    return [(xl1, nb[0], xr2, nb[1]), (xl1, nt[0], xr2, nt[1]), (xl1, nb[0], xl2, nt[1]), (xr1, nb[0], xr2, nt[1])]
+
+
+def ring_deleted(fp: Floorplan, which: str = "p") -> str:
+    """Remove the tap ring (tap diffusion and its contacts) on every side; metals stay."""
+    tap, tapc = ("psd", "psc") if which == "p" else ("nsd", "nsc")
+    return "\n".join(f"erase_rect {{{tap} {tapc}}} {x1} {y1} {x2} {y2}" for x1, y1, x2, y2 in _ring_bands(fp, which))
+
+
+def ring_broken(fp: Floorplan, which: str = "p") -> str:
+    """Cut a 1 um gap through the left side of the ring (all of its layers): no longer closed."""
+    x1, y1, x2, y2 = _ring_bands(fp, which)[2]
+    ym = (y1 + y2) // 2
+    return f"erase_rect {{psd psc nsd nsc li metal1 mcon}} {x1 - 50} {ym - 500} {x2 + 50} {ym + 500}"
+
+
+def ring_untied(fp: Floorplan, which: str = "p") -> str:
+    """Remove the ring's tap contacts: the ring diffusion stays closed but reaches no metal."""
+    tapc = "psc" if which == "p" else "nsc"
+    return "\n".join(f"erase_rect {{{tapc}}} {x1} {y1} {x2} {y2}" for x1, y1, x2, y2 in _ring_bands(fp, which))
+
+
+def open_net(fp: Floorplan, stage: int = 0, role: str = "out") -> str:
+    """Cut stage <stage> half A's met2 stub (its output by default) between the channel and the row."""
+    x1, y1, x2, y2 = fp.feat["stubs"][(stage, "A", role)]
+    ch_top = max(fp.ch_y.values()) + CH_W // 2
+    y = ch_top + 200
+    return f"erase_rect {{metal2}} {x1 - 10} {y} {x2 + 10} {y + 300}   ;# open ph{stage} ({role} stub)"
+
+
+def missize(fp: Floorplan, stage: int = 0, dev: str = "na1", extra: int = 100) -> tuple[str, str]:
+    """Widen one finger of a key device (stage 0's direct-path NMOS by default) by `extra` nm of
+    diffusion on its source/drain side. Returns (tcl, device description)."""
+    for name, net, (x1, y1, x2, y2) in fp.feat["gates"][(stage, "A", "n")]:
+        if name == dev:
+            tcl = f"rect ndiff {x1 - 100} {y2} {x2 + 100} {y2 + extra}   ;# widen one {dev} finger of stage {stage}"
+            return tcl, f"stage {stage} {dev} finger (gate {net}) W + {extra} nm"
+    raise KeyError(dev)

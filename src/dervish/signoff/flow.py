@@ -1,0 +1,96 @@
+"""Shared plumbing of the layout sign-off steps: where a design's files live, building what is
+missing, Magic runs, timing, and edited copies (planted faults) of a layout."""
+from __future__ import annotations
+
+import shutil
+from dataclasses import dataclass
+from pathlib import Path
+
+from ..generators.params import RingParams
+
+from .. import BUILD, REPO
+from ..blocks import load
+from ..layout import build, layout_dir
+from ..layout.magic import MAGICRC, TEMPLATES, Timer, render, run_magic
+
+__all__ = ["Design", "design", "ensure_layout", "edited_copy", "Timer", "magic_script"]
+
+# files whose change makes a generated layout stale
+_GEN_SOURCES = [REPO / "src" / "dervish" / "layout", TEMPLATES]
+
+
+@dataclass(frozen=True)
+class Design:
+    """A Magic cell and its GDS in one directory (the generated block, or an edited copy)."""
+    cell: str
+    dir: Path
+    block: str
+    p: RingParams | None = None        # parameters when not the block's own (generator tests)
+
+    @property
+    def mag(self) -> Path:
+        return self.dir / f"{self.cell}.mag"
+
+    @property
+    def gds(self) -> Path:
+        return self.dir / f"{self.cell}.gds"
+
+    @property
+    def params(self) -> RingParams:
+        return self.p or load(self.block).params
+
+
+def design(block: str = "octal-sampler") -> Design:
+    return Design(cell=load(block).params.subckt, dir=layout_dir(block), block=block)
+
+
+def _newest(paths) -> float:
+    t = 0.0
+    for p in paths:
+        p = Path(p)
+        if p.is_dir():
+            t = max([t] + [q.stat().st_mtime for q in p.rglob("*") if q.is_file() and q.suffix in (".py", ".tcl", ".j2")])
+        elif p.exists():
+            t = max(t, p.stat().st_mtime)
+    return t
+
+
+def ensure_layout(block: str = "octal-sampler", force: bool = False, quiet: bool = False) -> Design:
+    """The block's generated layout; (re)built when missing or older than block.yaml or the generator."""
+    d = design(block)
+    src_t = _newest(_GEN_SOURCES + [load(block).dir / "block.yaml"])
+    if force or not d.mag.exists() or not d.gds.exists() or d.gds.stat().st_mtime < src_t:
+        build(block, quiet=quiet)
+    return d
+
+
+def magic_script(d: Design, name: str, template: str, quiet: bool = False, **kw) -> Path:
+    """Render templates/magic/<template> for design d, run Magic in d.dir; returns the log path."""
+    tcl = d.dir / f"{name}.tcl"
+    tcl.write_text(render(template, cell=d.cell, **kw))
+    log = d.dir / f"{name}.log"
+    run_magic(tcl, d.dir, log)
+    return log
+
+
+def edited_copy(d: Design, dest: Path, tcl_edit: str, why: str) -> Design:
+    """Copy d's .mag into dest (a directory under build/), apply Magic Tcl `tcl_edit` to the copy,
+    save it and write its GDS. The source layout is never touched."""
+    dest = Path(dest)
+    if not dest.resolve().is_relative_to(BUILD.resolve()):
+        raise ValueError(f"edited copies go under {BUILD}, not {dest}")
+    if dest.resolve() == d.dir.resolve():
+        raise ValueError("an edited copy needs its own directory")
+    if dest.exists():
+        shutil.rmtree(dest)
+    dest.mkdir(parents=True)
+    shutil.copy(d.mag, dest / d.mag.name)
+    e = Design(cell=d.cell, dir=dest, block=d.block, p=d.p)
+    magic_script(e, "edit", "edit.tcl.j2", edit=tcl_edit, why=why)
+    if not e.gds.exists():
+        raise RuntimeError(f"the edit wrote no GDS; see {dest / 'edit.log'}")
+    return e
+
+
+def magicrc() -> Path:
+    return MAGICRC
