@@ -215,7 +215,14 @@ def cmd_sim(args):
     except (ParamError, ValueError) as e:
         raise UsageError(str(e)) from None
     cond = Condition(args.corner, args.vdd, args.temp)
-    res = run_starts(b, cond, seeds=args.seeds, code=args.code, p=p, what=f"sim {args.block}")
+    net = None
+    if args.netlist:
+        from pathlib import Path
+        net = Path(args.netlist).resolve()
+        if not net.exists():
+            raise UsageError(f"no such netlist {net}")
+    res = run_starts(b, cond, seeds=args.seeds, code=args.code, p=p, what=f"sim {args.block}", netlist=net,
+                     tstop_ns=args.tstop)
     keys = ("seed", "mode", "phases", "latched", "freq_hz", "duty", "spacing_deg", "idd_a")
     if args.json:
         print(json.dumps([{k: r[k] for k in keys} | {"status": r["status"], "step_deg": r["step_deg"]}
@@ -242,6 +249,8 @@ def _register_sim(sub):
     s.add_argument("--seeds", type=int, default=8)
     s.add_argument("--set")
     s.add_argument("--code", type=int)
+    s.add_argument("--netlist", help="simulate this netlist (same subckt and ports), e.g. an extracted one")
+    s.add_argument("--tstop", type=float, help="transient length in ns (default from block.yaml)")
     s.add_argument("--json", action="store_true")
     s.set_defaults(func=cmd_sim)
 
