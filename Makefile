@@ -7,7 +7,7 @@ BLOCK ?= octal-sampler
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 
-.PHONY: setup test test-fast clean
+.PHONY: setup test test-fast clean signoff check accept faults
 setup: $(VENV)/.stamp
 
 $(VENV)/.stamp: requirements.txt pyproject.toml
@@ -22,7 +22,20 @@ $(VENV)/.stamp: requirements.txt pyproject.toml
 
 # the README's test command; CI runs it through .ci/run
 test: setup
-	$(PY) -m pytest -p no:cacheprovider tests
+	$(PY) -m pytest -p no:cacheprovider --durations=40 tests
+
+# the main job: layout, DRC, guard ring, LVS, extraction, spec on schematic and extracted netlist
+signoff: setup hdl21
+	$(PY) -m dervish.spec.signoff $(BLOCK)
+
+# the spec table alone (FORM=short|full); reports/<block>-spec.md from the full form
+FORM ?= short
+check: setup
+	$(PY) -m dervish check $(BLOCK) --form $(FORM) $(if $(filter full,$(FORM)),--report reports/$(BLOCK)-spec.md)
+
+# every planted fault, one line each (fault, check, caught / MISSED); exits 1 on any MISSED
+faults: setup
+	$(PY) -m dervish.faults
 
 clean:
 	rm -rf build
@@ -60,3 +73,18 @@ pex: setup
 layout-report: setup
 	$(PY) -m dervish.signoff report --block $(BLOCK)
 # --- end layout and sign-off ---
+
+# --- views ---
+# Hand-over views of a block (BLOCK=octal-sampler): generated intermediates go to build/views/.
+#   lef:       Magic `lef write` on the signed-off layout -> blocks/$(BLOCK)/<cell>.lef (checked against ports, bbox)
+#   va:        Verilog-A model from the mode model + fit to the trim bench -> blocks/$(BLOCK)/<cell>.va,
+#              compiled by OpenVAF into build/views/ and compared with the transistor-level block
+#   datasheet: blocks/$(BLOCK)/datasheet.md and datasheet/*.png from measured results only
+.PHONY: lef va datasheet
+lef: setup
+	$(PY) -m dervish.views lef --block $(BLOCK)
+va: setup
+	$(PY) -m dervish.views va --block $(BLOCK)
+datasheet: setup
+	$(PY) -m dervish.views datasheet --block $(BLOCK)
+# --- end views ---

@@ -284,7 +284,7 @@ def cmd_check(args):
 def _register_check(sub):
     c = sub.add_parser("check", help="hold measured figures against blocks/<name>/spec.yaml")
     c.add_argument("block")
-    c.add_argument("--form", choices=["short", "full"], default="short")
+    c.add_argument("--form", choices=["short", "full", "post"], default="short")
     c.add_argument("--rows", help="comma-separated subset of rows")
     c.add_argument("--netlist", help="check this netlist (e.g. an extracted one) instead of the generated block")
     c.add_argument("--report", help="also write the table as Markdown here")
@@ -293,6 +293,24 @@ def _register_check(sub):
 
 
 _EXTRA_COMMANDS.append(_register_check)
+
+
+
+# ---------------------------------------------------------------- accept
+def cmd_accept(args):
+    from .benches.acceptance import run_all
+    for p in run_all(args.form):
+        print(f"wrote {p}")
+    return 0
+
+
+def _register_accept(sub):
+    a = sub.add_parser("accept", help="model-versus-simulation acceptance benches (full form writes reports/)")
+    a.add_argument("--form", choices=["short", "full"], default="short")
+    a.set_defaults(func=cmd_accept)
+
+
+_EXTRA_COMMANDS.append(_register_accept)
 
 
 if __name__ == "__main__":

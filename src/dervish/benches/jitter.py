@@ -30,10 +30,11 @@ from .tran import write_netlist
 from .unitstage import deck as unit_deck
 from .unitstage import measure as measure_unit
 
-NT = 2e-12                   # trnoise sample interval (s): well below the ~30 ps edges
+NT = 5e-12                   # trnoise sample interval (s): well below the ~40 ps edges; white to >> the node pole
 WHITE_BAND = (0.3e9, 3e9)    # where S_i is flat (above the flicker corner)
 CHECK_BAND = (0.3e9, 2e9)     # white part of S_i, below the node pole roll-off noise floor
 MIN_PERIODS = 500
+FLOOR_PERIODS = 100          # the noiseless control needs fewer periods to show its floor
 
 
 def noise_density(block: Block, cond: Condition = NOMINAL, code: int | None = None,
@@ -80,9 +81,9 @@ def ring_jitter(block: Block, nd: dict, cond: Condition = NOMINAL, periods: int 
     p = p or block.params
     netlist = netlist or write_netlist(p)
     settle = 3e-9
-    tstop = settle + 1.1 * periods / f_est
     jobs = []
     for na in (nd["na"], 0.0):
+        tstop = settle + 1.1 * (periods if na else min(periods, FLOOR_PERIODS)) / f_est
         txt = env().get_template("bench/jitter.spice.j2").render(
             title=f"{p.name} jitter {cond.label} code {nd['code']} {'noise' if na else 'noiseless control'}",
             cond=cond, model_lib=MODEL_LIB, netlist=netlist, load=block.load, trim_bits=p.trim.bits if p.trim else 0,

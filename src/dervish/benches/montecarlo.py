@@ -30,17 +30,29 @@ def mc_job(block: Block, p: RingParams, cond: Condition, seeds: list[int], code:
                outputs=[f"mc_{s}.txt" for s in seeds], timeout=4 * 3600)
 
 
+def chunks(seeds: list[int], n: int) -> list[list[int]]:
+    """Split the seed list into n contiguous sessions (a sample depends only on its seed:
+    `setseed N` + `mc_source`; tests/test_spec.py checks that)."""
+    n = max(1, min(n, len(seeds)))
+    size = -(-len(seeds) // n)
+    return [seeds[i:i + size] for i in range(0, len(seeds), size)]
+
+
 def run_mc(block: Block, samples: int = FULL_SAMPLES, cond: Condition = NOMINAL, p: RingParams | None = None,
-           netlist: Path | None = None, code: int | None = None) -> dict:
-    """Samples 1..`samples` (fixed seeds). Returns per-sample results and the phase-step error:
-    rms over all samples and edge-order steps of (spacing - 360/N)."""
+           netlist: Path | None = None, code: int | None = None, sessions: int | None = None) -> dict:
+    """Samples 1..`samples` (fixed seeds), in `sessions` ngspice sessions run in parallel (default:
+    one per core). Returns per-sample results and the phase-step error: rms over all samples and
+    edge-order steps of (spacing - 360/N)."""
+    from .runner import ncores
     p = p or block.params
     cond = replace(cond, mismatch=True)
     seeds = list(range(1, samples + 1))
-    job = mc_job(block, p, cond, seeds, code=code, netlist=netlist)
-    (d,) = run_jobs([job], what="montecarlo")
+    groups = chunks(seeds, sessions or ncores())
+    dirs = run_jobs([mc_job(block, p, cond, g, code=code, netlist=netlist) for g in groups], what="montecarlo")
+    where = {s: d for g, d in zip(groups, dirs) for s in g}
     runs = []
     for s in seeds:
+        d = where[s]
         # each sample's waveform is measured like a start-up run (result cache per sample)
         sub = d / f"sample_{s}"
         sub.mkdir(exist_ok=True)

@@ -73,9 +73,12 @@ def _run_one(job: Job) -> Path:
         proc = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=tmp, stdout=log, stderr=subprocess.STDOUT,
                               timeout=job.timeout, env=env)
     missing = [o for o in job.outputs if not (tmp / o).exists()]
-    if proc.returncode != 0 or missing:
+    logtext = (tmp / "ngspice.log").read_text(errors="replace")
+    aborted = "simulation(s) aborted" in logtext or "Timestep too small" in logtext
+    if proc.returncode != 0 or missing or aborted:
         tail = (tmp / "ngspice.log").read_text(errors="replace").splitlines()[-15:]
-        raise RuntimeError(f"ngspice failed for {job.label} (rc {proc.returncode}, missing {missing}) in {tmp}:\n"
+        raise RuntimeError(f"ngspice failed for {job.label} (rc {proc.returncode}, missing {missing}, "
+                           f"aborted {aborted}) in {tmp}:\n"
                            + "\n".join(tail))
     (tmp / "done").write_text("ok\n")
     if d.exists():

@@ -29,15 +29,19 @@ class Start:
 
 
 def starts(n: int, vdd: float, seeds: int = 8, symmetric: bool = True, op: bool = True) -> list[Start]:
-    """Fixed-seed random starts (uniform 0..VDD per node), the symmetric start, the OP start."""
+    """Fixed-seed random starts (uniform 0..VDD per node), the symmetric start, the OP start.
+
+    Start states are `.ic` without `uic`: ngspice solves the operating point with the phase nodes
+    held at their start voltages, so every other node (trim stacks, loads, device internals) starts
+    consistent with them; `uic` left those at 0 V and could abort the transient at t = 0."""
     out = []
     if op:
         out.append(Start("operating point + 1-node kick", "op", kick="50u"))
     if symmetric:
-        out.append(Start("symmetric (all nodes 0 V)", "symmetric", ic=tuple([0.0] * n), uic=True))
+        out.append(Start("symmetric (all nodes 0 V)", "symmetric", ic=tuple([0.0] * n)))
     for s in range(1, seeds + 1):
         ic = np.random.default_rng(s).uniform(0.0, vdd, n)
-        out.append(Start(f"random seed {s}", s, ic=tuple(float(x) for x in ic), uic=True))
+        out.append(Start(f"random seed {s}", s, ic=tuple(float(x) for x in ic)))
     return out
 
 
@@ -68,6 +72,19 @@ def tran_job(block: Block, p: RingParams, cond: Condition, start: Start, code: i
                includes=[netlist])
 
 
+def _deck_tstop(job_dir: Path) -> float | None:
+    import re
+    deck = job_dir / "deck.spice"
+    if not deck.exists():
+        deck = job_dir.parent / "deck.spice"
+    m = re.search(r"^tran\s+\S+\s+(\S+)", deck.read_text(), flags=re.M) if deck.exists() else None
+    if not m:
+        return None
+    v = m.group(1).lower()
+    scale = {"n": 1e-9, "p": 1e-12, "u": 1e-6}.get(v[-1], 1.0)
+    return float(v[:-1] if v[-1] in "npu" else v) * scale
+
+
 def result(job_dir: Path, vdd: float, n: int, seed) -> dict:
     """Measure a finished tran job (cached as result.json beside the waveform)."""
     cache = job_dir / "result.json"
@@ -77,6 +94,9 @@ def result(job_dir: Path, vdd: float, n: int, seed) -> dict:
         return d
     names, data = read_wrdata(job_dir / "out.txt")
     t = data[:, 0]
+    tstop = _deck_tstop(job_dir)
+    if tstop and t[-1] < 0.999 * tstop:
+        raise RuntimeError(f"transient in {job_dir} stopped at {t[-1]:.3e} s of {tstop:.3e} s (see ngspice.log)")
     v = data[:, 1:1 + n]
     idd = data[:, 1 + n]
     r = analyse_run(t, v, idd, vdd, seed=seed).to_json()

@@ -32,13 +32,23 @@ class Figure:
     estimate: bool = False
 
 
+def mode_figure(runs, intended: int, condition: str = "") -> Figure:
+    """The mode row: the intended mode in every run, else the first offending mode (0 = latch or irregular)."""
+    bad = [(lab, s, r) for lab, s, r in runs if not (r["status"] == "oscillating" and r["mode"] == intended)]
+    value = bad[0][2]["mode"] if bad else intended
+    return Figure(value=value, condition=condition or f"{len(runs)} runs",
+                  detail=[f"{lab} start {s}: {r['status']} mode {r['mode']} {r['notes'][:1]}" for lab, s, r in bad[:10]])
+
+
 def _forms(form: str):
     if form == "short":
         return dict(mode_conds=C.SHORT_MODE, spec_conds=C.SHORT_SPEC, mc=SHORT_SAMPLES,
-                    jitter_conds=C.SHORT_SPEC)
+                    jitter_conds=C.SHORT_SPEC, seeds=8)
     if form == "full":
-        return dict(mode_conds=C.FULL, spec_conds=C.FULL, mc=FULL_SAMPLES, jitter_conds=C.SHORT_SPEC)
-    raise ValueError(f"unknown form {form!r} (short or full)")
+        return dict(mode_conds=C.FULL, spec_conds=C.FULL, mc=FULL_SAMPLES, jitter_conds=C.SHORT_SPEC, seeds=8)
+    if form == "post":   # post-layout re-simulation: tt and the two extremes, fewer random starts
+        return dict(mode_conds=C.SHORT_SPEC, spec_conds=C.SHORT_SPEC, mc=SHORT_SAMPLES, jitter_conds=(), seeds=2)
+    raise ValueError(f"unknown form {form!r} (short, full or post)")
 
 
 def _step(msg, t0):
@@ -58,8 +68,8 @@ def gather(block_name: str, form: str = "short", netlist: Path | None = None, on
     need_trim = want & {"mode", "supply_current", "duty", "frequency"}
     st, tr, mc = {}, None, None
     if need_start:
-        st = startup_at(block, fm["mode_conds"], seeds=8, netlist=netlist, what="check start-up")
-        _step(f"start-up at {len(fm['mode_conds'])} conditions x 10 starts", t0)
+        st = startup_at(block, fm["mode_conds"], seeds=fm["seeds"], netlist=netlist, what="check start-up")
+        _step(f"start-up at {len(fm['mode_conds'])} conditions x {fm['seeds'] + 2} starts", t0)
     if need_trim:
         tr = trim_sweep(block, fm["spec_conds"], netlist=netlist, what="check trim")
         raw["trim"] = {k: v for k, v in tr.items() if k != "table"} | {
@@ -75,11 +85,8 @@ def gather(block_name: str, form: str = "short", netlist: Path | None = None, on
         runs = [(lab, str(r["seed"]), r) for lab, rr in st.items() for r in rr]
         runs += [(lab, f"op code {k}", r) for lab, row in tr["table"].items() for k, r in row.items()]
         runs += [(f"tt_mm MC", f"sample {r['seed']}", r) for r in mc["runs"]]
-        bad = [(lab, s, r) for lab, s, r in runs if not (r["status"] == "oscillating" and r["mode"] == block.intended_mode)]
-        worst = bad[0][2]["mode"] if bad else block.intended_mode
-        figs["mode"] = Figure(value=worst if bad else block.intended_mode,
-                              condition=f"{len(runs)} runs: {len(st)} corners x 10 starts, trim codes, {len(mc['runs'])} MC",
-                              detail=[f"{lab} start {s}: {r['status']} mode {r['mode']} {r['notes'][:1]}" for lab, s, r in bad[:10]])
+        figs["mode"] = mode_figure(runs, block.intended_mode,
+                                   f"{len(runs)} runs: {len(st)} conditions x {fm['seeds'] + 2} starts, trim codes, {len(mc['runs'])} MC")
     if "model_margin" in want:
         u0 = measure_unit(block, C.NOMINAL, code=0, quiet=True)
         u7 = measure_unit(block, C.NOMINAL, code=max(p.codes), quiet=True)
@@ -127,6 +134,8 @@ def gather(block_name: str, form: str = "short", netlist: Path | None = None, on
         from ..benches.jitter import noise_density, ring_jitter, trnoise_check
         worst, where, det = 0.0, "", []
         raw["jitter"] = {}
+        if not fm["jitter_conds"]:
+            raise ValueError("this form does not simulate jitter")
         for c in fm["jitter_conds"]:
             nd = noise_density(block, c)
             chk = trnoise_check(block, nd, c)

@@ -1,0 +1,126 @@
+"""`make faults`: plant every fault on a copy in build/ and report whether its named check caught it.
+
+One line per fault: fault, check, caught or MISSED; exit 1 on any MISSED. The same faults are
+kept as pytest tests (tests/test_benches.py, tests/test_spec.py, tests/test_layout.py)."""
+from __future__ import annotations
+
+import json
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from . import BUILD, blocks
+from .benches.conditions import NOMINAL
+from .benches.tran import Case, simulate, starts
+
+OUT = BUILD / "faults"
+BLOCK = "octal-sampler"
+
+
+def shrink_feedforward(text: str) -> str:
+    """Every feedforward input device (a4, a6, trim inputs) cut to one 0.42 um finger, 4x longer."""
+    return re.sub(r"^(x(?:mn|mp)\d+_a[46]|xt[np]\d+_b\d_in)( .*?) w=\S+ l=(\S+) nf=\d+$",
+                  lambda m: f"{m.group(1)}{m.group(2)} w=0.42 l={4 * float(m.group(3)):g} nf=1", text, flags=re.M)
+
+
+def halve_stage_nfet(text: str, stage: int = 3) -> str:
+    """Stage `stage`'s direct-path nfet: half its fingers (half the width)."""
+    return re.sub(rf"^(xmn{stage}_a1 .*) w=(\S+) l=(\S+) nf=(\d+)$",
+                  lambda m: f"{m.group(1)} w={float(m.group(2)) / 2:g} l={m.group(3)} nf={int(m.group(4)) // 2}",
+                  text, flags=re.M)
+
+
+def _netlist_copy(name: str, edit) -> Path:
+    b = blocks.load(BLOCK)
+    text = b.netlist_path.read_text()
+    new = edit(text)
+    if new == text:
+        raise RuntimeError(f"fault {name}: the edit changed nothing")
+    OUT.mkdir(parents=True, exist_ok=True)
+    path = OUT / f"{name}.spice"
+    path.write_text(new)
+    return path
+
+
+def fault_latch() -> bool:
+    from .spec.check import mode_figure
+    from .spec.table import load
+    b = blocks.load(BLOCK)
+    net = _netlist_copy("feedforward-shrunk", shrink_feedforward)
+    runs = simulate([Case(b, b.params, NOMINAL, s, netlist=net) for s in starts(8, NOMINAL.vdd, 1)],
+                    what="fault feedforward shrunk")
+    fig = mode_figure([("tt", str(r["seed"]), r) for r in runs], b.intended_mode)
+    row = [r for r in load(BLOCK) if r.id == "mode"][0]
+    return not row.judge(fig.value)[0]
+
+
+def fault_nfet_halved() -> bool:
+    net = _netlist_copy("nfet-halved", halve_stage_nfet)
+    p = subprocess.run([sys.executable, "-m", "dervish", "check", BLOCK, "--rows", "phase_step_error", "--netlist",
+                        str(net), "--json"], capture_output=True, text=True)
+    d = json.loads(p.stdout.strip().splitlines()[-1])
+    return p.returncode == 1 and d["rows"][0]["pass"] is False
+
+
+def _layout_faults():
+    from .signoff import drc, faults, guardring, lvs
+    from .signoff.flow import edited_copy, ensure_layout
+    d = ensure_layout(BLOCK)
+    fp = faults.floorplan(BLOCK)
+    root = BUILD / "layout-faults"
+
+    def copy(name, tcl):
+        return edited_copy(d, root / name, tcl, why=name)
+
+    def short():
+        r = lvs.lvs(copy("short-ph0-ph1", faults.short_phases(fp, 0, 1)))
+        return not r.match
+
+    def poly():
+        m = drc.magic_drc(copy("poly-spacing", faults.poly_spacing(fp, 100)))
+        return m.count > 0
+
+    def ring():
+        return not guardring.check(copy("ring-p-deleted", faults.ring_deleted(fp, "p"))).ok
+
+    def missize():
+        tcl, _ = faults.missize(fp, 0, "na1", 100)
+        r = lvs.lvs(copy("missized-a1", tcl))
+        return (not r.match) and r.property_errors
+
+    def opened():
+        r = lvs.lvs(copy("open-ph0", faults.open_net(fp, 0, "out")))
+        return not r.match
+
+    return [("two phase nodes shorted in the layout", "LVS", short),
+            ("a poly spacing cut", "DRC", poly),
+            ("guard ring deleted", "guard-ring rule", ring),
+            ("a key device mis-sized in the layout", "LVS (property error)", missize),
+            ("a net opened in the layout", "LVS", opened)]
+
+
+def main() -> int:
+    t0 = time.time()
+    plan = [("feedforward inverters shrunk until the ring latches", "mode row", fault_latch),
+            ("one stage's nfet width halved", "phase-step error row", fault_nfet_halved)]
+    plan += _layout_faults()
+    lines, missed = [], 0
+    for name, check, fn in plan:
+        t = time.time()
+        try:
+            caught = bool(fn())
+        except Exception as e:  # a crash is not a catch
+            caught = False
+            name += f" ({type(e).__name__}: {e})"
+        missed += not caught
+        line = f"{name:55s} {check:24s} {'caught' if caught else 'MISSED'}  ({time.time() - t:.0f} s)"
+        lines.append(line)
+        print(line, flush=True)
+    print(f"faults: {len(plan) - missed} caught, {missed} MISSED ({time.time() - t0:.0f} s)")
+    return 1 if missed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

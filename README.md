@@ -2,34 +2,57 @@
 
 Feedforward ring oscillators (FRO) and multi-feedforward rings (MFRO) on SkyWater SKY130
 (1.8 V `sky130_fd_pr__nfet_01v8` / `pfet_01v8`), generated, simulated and signed off with open
-tools, proving the oscillation **mode** as well as the frequency.
+tools, proving the oscillation **mode** (from the zero-crossing order of every phase) as well as
+the frequency. The central block, **octal-sampler**, is an eight-stage MFRO [1,0,0,a4,0,a6,0]
+giving eight phases 45 degrees apart (mode 3) for 1/4-rate samplers, with a 3-bit feedforward trim.
 
-Chain: Python mode model (port of Han's FRO/MFRO model) -> netlist generators (hdl21, Jinja2
-fallback) -> ngspice benches -> spec check -> Magic layout -> DRC / LVS / extraction ->
-views (LEF, Verilog-A, datasheet).
+Chain: Python mode model (port of Han's FRO/MFRO model, `docs/mode-model.md`) -> netlist
+generators (hdl21 in its own venv, Jinja2 fallback) -> ngspice benches (start states, corners,
+trim, Monte Carlo, transient noise) -> spec check (`blocks/<name>/spec.yaml`) -> Magic layout
+written from Python -> DRC (Magic, KLayout), guard-ring rule, netgen LVS, extraction and
+re-simulation -> views (LEF, Verilog-A compiled by OpenVAF, datasheet).
 
 ## Set-up on a fresh machine: two commands
 
-    make test                          # creates .venv (and .venv-hdl21), runs every test
-    make signoff BLOCK=octal-sampler   # the main job: benches, spec, layout, DRC, LVS, extraction
+    make test                          # creates .venv and .venv-hdl21, runs every test (CI: .ci/run)
+    make signoff BLOCK=octal-sampler   # the main job: layout, DRC, LVS, extraction, spec pre/post layout
 
-Needs ngspice, Magic, netgen, KLayout, OpenVAF on PATH and the sky130A kit under `$PDK_ROOT`.
+Needs on PATH: ngspice (45), magic (8.3), netgen, klayout, openvaf; the sky130A kit under
+`$PDK_ROOT` (default /opt/pdk). Python 3.11. Everything generated goes to `build/` (git-ignored).
+Simulations are cached by deck content in `build/sim/` and run on all cores (`DERVISH_JOBS=N` caps it).
 
-## Commands
+## Other targets
 
-    dervish mode --alpha 1,0,0,0.46,0,1,0 [--dcgain 15] [--json]
+    make check BLOCK=octal-sampler [FORM=short|full]   # spec table; full form writes reports/<block>-spec.md
+    make faults                                         # every planted fault: caught or MISSED
+    make layout | drc | lvs | pex | layout-report BLOCK=octal-sampler
+    make datasheet | lef | va BLOCK=octal-sampler
+
+## Commands (`.venv/bin/dervish`)
+
+    dervish mode --alpha 1,0,0,0.46,0,1,0 [--dcgain 15] [--latch-rule mfile|physical] [--json]
     dervish mode --stages 4 --ff 0.6
     dervish modemap --alpha 1,0,0,a4,0,a6,0 --sweep a4=0:2:41 --sweep a6=0:2:41 -o build/map.png
     dervish netlist octal-sampler [--backend hdl21|jinja] [-o FILE]
-    dervish netlist --stages 5 --alpha 1,1.5,0,0 --wn 0.42 --wp 1.5 --l 0.25
+    dervish netlist --stages 5 --alpha 1,1.5,0,0 --wn 0.45 --wp 1.5 --l 0.25
+    dervish sim octal-sampler [--corner tt --vdd 1.8 --temp 27] [--seeds 8] [--set a4=0.5,a6=1] [--code 3] [--netlist F] [--json]
+    dervish check octal-sampler [--form short|full|post] [--rows ...] [--netlist F] [--json]
+    dervish accept [--form short|full]                 # model-versus-simulation acceptance, reports/
 
-(`.venv/bin/dervish`, or `python -m dervish` inside the venv.)
+## Blocks
 
-## Layout of the repository
+| block | ring | mode | notes |
+|---|---|---|---|
+| octal-sampler | 8-stage MFRO [1,0,0,0.5,0,0.5+trim,0] | 3 (eight phases) | laid out and signed off |
+| quad-clock | 4-stage FRO [1,1,0] | 1 (four phases) | schematic level |
+| odd-five | 5-stage FRO [1,1.5,0,0] | 1 (five phases) | schematic level |
+| octal-fourphase | 8-stage [1,1,0.5,0,0,0,0] | 2 (four phases) | the known four-phase case, kept as a counter-example |
 
-- `src/dervish/` - the package: `model/`, `generators/`, `benches/`, `layout/`, `signoff/`, `views/`, `spec/`
-- `blocks/<name>/` - `block.yaml` (the one source of a block's parameters), committed netlist, spec, views
-- `templates/` - ngspice decks and netlist templates, Magic Tcl templates
-- `docs/` - derivations (`mode-model.md`), spec review
+## Repository
+
+- `src/dervish/` - `model/`, `generators/`, `benches/`, `layout/`, `signoff/`, `views/`, `spec/`, `cli.py`
+- `blocks/<name>/` - `block.yaml` (the one source of a block's parameters), netlist, `spec.yaml`, views, datasheet
+- `templates/` - netlist and ngspice deck templates, Magic Tcl templates
+- `docs/` - `mode-model.md` (derivations), `spec-review.md` (limits), `layout.md` (placement)
 - `reports/` - short Markdown reports with the figures behind each claim
 - `tests/` - pytest; `tests/cases/` inputs the project wrote itself
