@@ -117,3 +117,18 @@ def test_resistor_loaded_limits():
 def test_bad_alpha_rejected(bad):
     with pytest.raises(ValueError):
         analyse(bad)
+
+
+def test_static_latch_patterns():
+    from dervish.model import static_latch_patterns
+    # an even inverter ring holds its alternating pattern; a weak feedforward does not break it
+    assert [p for p, _ in static_latch_patterns([1, 0, 0])] == ["0101", "1010"]
+    assert static_latch_patterns([1, 0.3, 0])[0][1] == pytest.approx(0.7)
+    # the thesis' remedy a = 1 ties the contention: no strict latch
+    assert static_latch_patterns([1, 1, 0]) == []
+    # a dominant a4 holds x(i-4) = not x(i): the feedforward-path latch of the thesis' fig. 3-5(b)
+    pats = [p for p, _ in static_latch_patterns([1, 0, 0, 2, 0, 0, 0])]
+    assert "00001111" in pats
+    # octal-sampler at every trim code (a6 = 0.5 .. 1.375): none
+    for code in range(8):
+        assert static_latch_patterns([1, 0, 0, 0.5, 0, 0.5 + 0.125 * code, 0]) == []

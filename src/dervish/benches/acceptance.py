@@ -12,7 +12,7 @@ import numpy as np
 from .. import BUILD, REPO
 from .. import blocks as blocks_mod
 from ..generators.params import RingParams
-from ..model import analyse
+from ..model import analyse, static_latch_patterns
 from .conditions import NOMINAL
 from .tran import Case, simulate, starts
 from .unitstage import measure as measure_unit
@@ -75,8 +75,11 @@ def mode_grid(block_name="octal-sampler", values=(0.0, 0.5, 1.0, 1.5, 2.0), seed
         meas = [_mode_label(r, p.stages) for r in rr]
         op = meas[0]
         distinct = sorted(set(meas))
+        lat = static_latch_patterns(ra)
         rows.append({
             keys[0]: x, keys[1]: y, "realised_alpha": ra,
+            "static_latches": len(lat), "static_latch_margin": max((m for _, m in lat), default=0.0),
+            "static_latch_example": lat[0][0] if lat else "",
             "model_mfile": _model_label(m_lit, p.stages), "margin_mfile": float(m_lit.margin),
             "model_physical": _model_label(m_phy, p.stages), "margin_physical": float(m_phy.margin),
             "f_norm_model": float(m_phy.f_norm),
@@ -101,13 +104,17 @@ def write_modegrid_report(g: dict, path: Path | None = None, notes: str = "") ->
              f"(switching point {g['unit_stage']['vm']:.3f} V, fT = {g['unit_stage']['ft_hz'] / 1e9:.2f} GHz).",
              "Measured mode: from the zero-crossing order (docs/mode-model.md (b)); L = latched, irr = irregular.",
              f"Starts per point: operating point + one-node kick, symmetric (all 0 V), {g['seeds']} random (seeds 1..{g['seeds']}).",
-             "", f"| {k0} | {k1} | model (m-file) | margin | model (physical latch rule) | margin | measured, OP start | "
-             "measured, every start (op, sym, seeds) | f (GHz), OP start | agrees (m-file / physical) | bistable |",
-             "|---|---|---|---|---|---|---|---|---|---|---|"]
+             "Static latch patterns: binary states held by a strict majority of path strengths at every node "
+             "(dervish.model.static_latch_patterns; a large-signal check the small-signal model cannot make).",
+             "", f"| {k0} | {k1} | model (m-file) | margin | model (physical latch rule) | margin | static latch patterns |"
+             " measured, OP start | measured, every start (op, sym, seeds) | f (GHz), OP start | agrees (m-file / physical) | bistable |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for r in g["rows"]:
         f0 = r["freq_hz"][0]
+        sl = (f"{r['static_latches']} (e.g. {r['static_latch_example']}, margin {r['static_latch_margin']:.2f})"
+              if r.get("static_latches") else "none")
         lines.append(f"| {r[k0]:.2f} | {r[k1]:.2f} | {r['model_mfile']} | {r['margin_mfile']:.2f} | {r['model_physical']} | "
-                     f"{r['margin_physical']:.2f} | {r['measured_op']} | {' '.join(r['measured_starts'])} | "
+                     f"{r['margin_physical']:.2f} | {sl} | {r['measured_op']} | {' '.join(r['measured_starts'])} | "
                      f"{f0 / 1e9:.3f} | {'yes' if r['agree_mfile'] else 'NO'} / {'yes' if r['agree_physical'] else 'NO'} | "
                      f"{'BISTABLE' if r['bistable'] else '-'} |")
     n = len(g["rows"])

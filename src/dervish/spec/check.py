@@ -43,11 +43,13 @@ def mode_figure(runs, intended: int, condition: str = "") -> Figure:
 def _forms(form: str):
     if form == "short":
         return dict(mode_conds=C.SHORT_MODE, spec_conds=C.SHORT_SPEC, mc=SHORT_SAMPLES,
-                    jitter_conds=C.SHORT_SPEC, seeds=8)
+                    jitter_conds=C.SHORT_SPEC, seeds=8, code_starts="extremes")
     if form == "full":
-        return dict(mode_conds=C.FULL, spec_conds=C.FULL, mc=FULL_SAMPLES, jitter_conds=C.SHORT_SPEC, seeds=8)
+        return dict(mode_conds=C.FULL, spec_conds=C.FULL, mc=FULL_SAMPLES, jitter_conds=C.SHORT_SPEC, seeds=8,
+                    code_starts="all")
     if form == "post":   # post-layout re-simulation: tt and the two extremes, fewer random starts
-        return dict(mode_conds=C.SHORT_SPEC, spec_conds=C.SHORT_SPEC, mc=SHORT_SAMPLES, jitter_conds=(), seeds=2)
+        return dict(mode_conds=C.SHORT_SPEC, spec_conds=C.SHORT_SPEC, mc=SHORT_SAMPLES, jitter_conds=(), seeds=2,
+                    code_starts=None)
     raise ValueError(f"unknown form {form!r} (short, full or post)")
 
 
@@ -70,6 +72,17 @@ def gather(block_name: str, form: str = "short", netlist: Path | None = None, on
     if need_start:
         st = startup_at(block, fm["mode_conds"], seeds=fm["seeds"], netlist=netlist, what="check start-up")
         _step(f"start-up at {len(fm['mode_conds'])} conditions x {fm['seeds'] + 2} starts", t0)
+    code_runs = []
+    if "mode" in want and fm["code_starts"] and p.trim:
+        # every start state at other trim codes too (tt): no code may open a second stable state
+        codes = [c for c in (p.codes if fm["code_starts"] == "all" else (min(p.codes), max(p.codes)))
+                 if c != block.nominal_code]
+        from ..benches.tran import Case, simulate, starts
+        cs = [Case(block, p, C.NOMINAL, s_, code=k, netlist=netlist) for k in codes
+              for s_ in starts(p.stages, C.NOMINAL.vdd, fm["seeds"])]
+        code_runs = [(f"{C.NOMINAL.label} code {c.code}", str(c.start.seed), r)
+                     for c, r in zip(cs, simulate(cs, what="check starts per trim code"))]
+        _step(f"every start at trim codes {codes}", t0)
     if need_trim:
         tr = trim_sweep(block, fm["spec_conds"], netlist=netlist, what="check trim")
         raw["trim"] = {k: v for k, v in tr.items() if k != "table"} | {
@@ -85,8 +98,10 @@ def gather(block_name: str, form: str = "short", netlist: Path | None = None, on
         runs = [(lab, str(r["seed"]), r) for lab, rr in st.items() for r in rr]
         runs += [(lab, f"op code {k}", r) for lab, row in tr["table"].items() for k, r in row.items()]
         runs += [(f"tt_mm MC", f"sample {r['seed']}", r) for r in mc["runs"]]
+        runs += code_runs
         figs["mode"] = mode_figure(runs, block.intended_mode,
-                                   f"{len(runs)} runs: {len(st)} conditions x {fm['seeds'] + 2} starts, trim codes, {len(mc['runs'])} MC")
+                                   f"{len(runs)} runs: {len(st)} conditions x {fm['seeds'] + 2} starts, every code "
+                                   f"(op start), {len(code_runs)} starts at other codes (tt), {len(mc['runs'])} MC")
     if "model_margin" in want:
         u0 = measure_unit(block, C.NOMINAL, code=0, quiet=True)
         u7 = measure_unit(block, C.NOMINAL, code=max(p.codes), quiet=True)

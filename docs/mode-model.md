@@ -100,3 +100,27 @@ port, `"physical"` the variant; reports show both columns.
 What neither rule captures: large-signal latches with no small-signal counterpart, such as the
 "feedforward-path latch" of fig. 3-5(b) for a >> 1, and bistability (see (c)). The benches find
 those; the model does not.
+
+## Static latches: the large-signal rule (`dervish.model.static_latch_patterns`)
+
+The small-signal model answers "which pattern grows fastest from the symmetric operating point".
+A ring can also hold a *static* binary pattern that is not a small-signal eigenvector at all. Treat
+each inverter as a switch of strength a_k (n and p sized for equal drive): node i is pulled up by
+the paths whose input is low and down by those whose input is high. A pattern x_0..x_(N-1) is a
+static latch when, at every node, the paths holding x_i outweigh the others:
+
+    x_i = 1:  sum{a_k : x_(i-k) = 0} - sum{a_k : x_(i-k) = 1} > 0     (and the mirror for x_i = 0)
+
+Examples, each a test in `tests/test_model.py`:
+- any even inverter ring [1, 0, ...]: the alternating pattern, held with margin 1 (Table 2-1's latch);
+- four-stage FRO [1, a, 0]: alternating pattern held with margin 1 - a for a < 1, which is the large-
+  signal reason for the band 0.5 < a < 1 in (c); at a = 1 the contention ties and no strict latch exists;
+- [1, 0, 0, a4, 0, 0, 0] with a4 > 1: x(i-4) = not x(i) (for example 00001111) is held by the a4 path
+  against the direct path: the thesis' "feedforward-path latch" (fig. 3-5(b)), which the
+  small-signal model cannot predict. The mode grid (reports/octal-sampler-modegrid.md) finds it at
+  a4 = 2, a6 = 0 from every start, including the operating point.
+
+A pattern found by this rule is a candidate second stable state; whether a start reaches it (its
+basin) is for the simulator. With ties the outcome is decided by the device asymmetry (switching
+point 0.79 V, not VDD/2), so the rule counts strict majorities only and the benches decide the ties.
+octal-sampler has no static latch pattern at any trim code.
