@@ -90,6 +90,36 @@ def test_phase_capacitance_spread(signed):
     assert ph["spread_pct"] < 2.0
 
 
+# the layout's budget for the wiring of a phase node (docs/layout.md): at most this much extracted
+# capacitance per node, the nodes within SPREAD_MAX_PCT of each other
+WIRING_C_MAX_FF = 15.0
+SPREAD_MAX_PCT = 2.0
+
+
+def test_phase_capacitance_budget(signed):
+    """Every phase node's extracted wiring capacitance (to the substrate, the supplies and every other
+    net) within the budget, and the nodes matched."""
+    ph = signed["phase"]
+    over = {k: round(v, 2) for k, v in ph["caps_ff"].items() if v > WIRING_C_MAX_FF}
+    assert not over, f"wiring capacitance above {WIRING_C_MAX_FF} fF: {over}"
+    assert ph["spread_pct"] <= SPREAD_MAX_PCT, f"spread {ph['spread_pct']:.2f} % > {SPREAD_MAX_PCT} %"
+
+
+def test_rc_netlist_is_small_and_faithful(signed):
+    """The RC netlist: resistance on the phase nodes only, a few hundred resistors, every resistor node
+    reached from its port, and the same capacitance per phase node as the C netlist (extract.rc_cleanup
+    raises otherwise; its statistics are checked here)."""
+    import json
+    stats = json.loads((signed["design"].dir / "rc_stats.json").read_text())
+    assert 0 < stats["resistors"] <= 500, stats
+    assert stats["nets"] == [f"ph{i}" for i in range(load(BLOCK).params.stages)]
+    c = extract.node_caps(signed["c"])
+    rc = extract.node_caps(signed["rc"])
+    for net in stats["nets"]:
+        total = sum(v for n, v in rc.items() if n == net or n.startswith(net + "."))
+        assert abs(total - c[net]) <= 0.02 * c[net], (net, total, c[net])
+
+
 def test_area(signed):
     a = signed["area"]
     assert 0 < a["mm2"] < 0.01 and a["um2"] == pytest.approx(a["width_um"] * a["height_um"])
@@ -173,13 +203,26 @@ def test_netgen_counts_shorted_dummies():
 
 
 def test_fixed_paths_are_common_centroid(fp):
-    """Every stage's fixed-path fingers (NMOS and PMOS) have their centroid at the block centre."""
+    """Every stage's fixed-path fingers have one common centroid, per path and device type (NMOS and
+    PMOS apart): a linear gradient in any direction shifts every stage's paths alike. The halves are
+    point images about the block centre, so the common centroid lies on the centre line (y = 0) and
+    within a column of the centre in x."""
+    cents = {}
     for i in range(fp.n):
-        pts = [((x1 + x2) / 2, (y1 + y2) / 2) for h in "AB" for k in "np"
-               for dev, net, (x1, y1, x2, y2) in fp.feat["gates"][(i, h, k)] if dev[1] == "a"]
-        cx = sum(x for x, _ in pts) / len(pts)
-        cy = sum(y for _, y in pts) / len(pts)
-        assert abs(cx - fp.xm) < 1 and abs(cy) < 1, (i, cx - fp.xm, cy)
+        for k in "np":
+            paths = {}
+            for h in "AB":
+                for dev, net, (x1, y1, x2, y2) in fp.feat["gates"][(i, h, k)]:
+                    if dev[1] == "a":
+                        paths.setdefault(dev[1:], []).append(((x1 + x2) / 2, (y1 + y2) / 2))
+            for path, pts in paths.items():
+                cents.setdefault((k, path), []).append((sum(x for x, _ in pts) / len(pts), sum(y for _, y in pts) / len(pts)))
+    assert cents
+    for (k, path), cs in cents.items():
+        assert len(cs) == fp.n, (k, path)
+        xs, ys = [c[0] for c in cs], [c[1] for c in cs]
+        assert max(xs) - min(xs) < 1 and max(abs(y) for y in ys) < 1, (k, path, xs, ys)
+        assert abs(xs[0] - fp.xm) < fp.col_pitch, (k, path, xs[0] - fp.xm)
 
 
 def test_inverter_unit_is_clean():

@@ -69,8 +69,8 @@ def test_monte_carlo_sample_depends_only_on_its_seed():
     """Justifies running the samples in parallel sessions: sample 3 alone equals sample 3 after 1 and 2."""
     from dervish.benches.montecarlo import run_mc
     octal = blocks.load("octal-sampler")
-    together = run_mc(octal, samples=3, sessions=1)["runs"][2]
-    alone = run_mc(octal, samples=3, sessions=3)["runs"][2]
+    together = run_mc(octal, samples=3, session_samples=3)["runs"][2]
+    alone = run_mc(octal, samples=3, session_samples=1)["runs"][2]
     assert together["seed"] == alone["seed"] == 3
     assert together["freq_hz"] == pytest.approx(alone["freq_hz"], rel=1e-9)
     assert together["spacing_err_deg"] == pytest.approx(alone["spacing_err_deg"], abs=1e-6)

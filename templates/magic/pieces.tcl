@@ -46,8 +46,22 @@ proc pin {name index layer x1 y1 x2 y2} {
     port make $index
 }
 
+# a label naming an internal net (no port)
+proc netlabel {name layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name c $layer
+}
+
 # erase layers (a list) inside a rectangle: used by the planted faults of the sign-off tests
 proc erase_rect {layers x1 y1 x2 y2} {
     box values [um $x1] [um $y1] [um $x2] [um $y2]
     foreach l $layers { erase $l }
+}
+
+# via3 (met3 -> met4) centred at (x, y): met3 pad longer in x (via3.5 one-direction enclosure),
+# met4 pad at the via (met4.3); stacks on a via2 or lands on a met3 track
+proc via3 {x y} {
+    rect metal3 [expr {$x-190}] [expr {$y-160}] [expr {$x+190}] [expr {$y+160}]
+    rect metal4 [expr {$x-165}] [expr {$y-165}] [expr {$x+165}] [expr {$y+165}]
+    rect via3   [expr {$x-160}] [expr {$y-160}] [expr {$x+160}] [expr {$y+160}]
 }

@@ -30,24 +30,25 @@ def mc_job(block: Block, p: RingParams, cond: Condition, seeds: list[int], code:
                outputs=[f"mc_{s}.txt" for s in seeds], timeout=4 * 3600)
 
 
-def chunks(seeds: list[int], n: int) -> list[list[int]]:
-    """Split the seed list into n contiguous sessions (a sample depends only on its seed:
-    `setseed N` + `mc_source`; tests/test_spec.py checks that)."""
-    n = max(1, min(n, len(seeds)))
-    size = -(-len(seeds) // n)
+SESSION_SAMPLES = 4   # samples per ngspice session: fixed, so the cached sessions do not depend on the core count
+
+
+def chunks(seeds: list[int], size: int = SESSION_SAMPLES) -> list[list[int]]:
+    """Split the seed list into sessions of `size` samples (a sample depends only on its seed:
+    `setseed N` + `mc_source`; tests/test_spec.py checks that), run in parallel."""
+    size = max(1, size)
     return [seeds[i:i + size] for i in range(0, len(seeds), size)]
 
 
 def run_mc(block: Block, samples: int = FULL_SAMPLES, cond: Condition = NOMINAL, p: RingParams | None = None,
-           netlist: Path | None = None, code: int | None = None, sessions: int | None = None) -> dict:
-    """Samples 1..`samples` (fixed seeds), in `sessions` ngspice sessions run in parallel (default:
-    one per core). Returns per-sample results and the phase-step error: rms over all samples and
+           netlist: Path | None = None, code: int | None = None, session_samples: int = SESSION_SAMPLES) -> dict:
+    """Samples 1..`samples` (fixed seeds), `session_samples` per ngspice session, sessions in
+    parallel. Returns per-sample results and the phase-step error: rms over all samples and
     edge-order steps of (spacing - 360/N)."""
-    from .runner import ncores
     p = p or block.params
     cond = replace(cond, mismatch=True)
     seeds = list(range(1, samples + 1))
-    groups = chunks(seeds, sessions or ncores())
+    groups = chunks(seeds, session_samples)
     dirs = run_jobs([mc_job(block, p, cond, g, code=code, netlist=netlist) for g in groups], what="montecarlo")
     where = {s: d for g, d in zip(groups, dirs) for s in g}
     runs = []

@@ -31,13 +31,17 @@ class Job:
     outputs: list[str] = field(default_factory=lambda: ["out.txt"])
     timeout: float = 3600
 
-    @property
-    def key(self) -> str:
+    def __post_init__(self):
+        # the key is fixed when the job is made: an include rewritten later cannot move its result
         h = hashlib.sha256(self.deck.encode())
         for p in self.includes:
             h.update(Path(p).read_bytes())
         h.update(MODEL_LIB.as_posix().encode())
-        return h.hexdigest()[:20]
+        self._key = h.hexdigest()[:20]
+
+    @property
+    def key(self) -> str:
+        return self._key
 
     @property
     def dir(self) -> Path:

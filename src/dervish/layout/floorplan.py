@@ -1,50 +1,94 @@
 """Floorplan of a trimmed FRO/MFRO block, every count and size taken from its RingParams.
 
-Pattern (docs/layout.md has the drawing):
-- Each stage is split into two *half slices* A and B. The fixed paths (a1, a4, a6 ...) are split
-  finger by finger (A gets ceil(n/2), B floor(n/2)); each switched trim segment is one stacked
-  device with one internal node, so it stays whole and the segments are dealt to the halves,
-  largest first, to the half with fewer stacked fingers.
+Pattern (docs/layout.md has the drawing and the reasons):
+- Each stage is split into two *half slices* A and B: the fixed paths (a1, a4, a6 ...) finger by
+  finger (A gets ceil(n/2), B floor(n/2)); the switched trim segments stay whole (one internal node
+  each) and are dealt to the halves, largest first, to the half with fewer fingers.
+- A half slice is a column of four device rows. The *phase rows* (NMOS and PMOS) hold only the
+  devices whose terminals are phase nodes (fixed fingers and the input devices of the trim stacks);
+  the *switch rows* beside them hold the trim switches (gates on the static trim lines). So a column
+  is as narrow as the phase devices allow, and every track that crosses the block is short.
+- In a phase row every gate of one input net is joined by one poly bar at the row edge and
+  contacted once (a riser to one pad); the output regions drop in li across the bars to one met1
+  output strap; supply and stack-node regions leave on the other side. Nothing of a phase node
+  lies beside the output strap except the bars it crosses at right angles.
 - Top row: half A of stage i in column i. Bottom row: the point image (rotation by 180 degrees
-  about the block centre) of the top row, holding half B of stage i - so stage i's halves sit at
-  point-symmetric positions and every stage has its centroid at the block centre: linear
-  gradients in x and y cancel for every phase node alike.
-- A half slice is an NMOS row (next to the central channel) and a PMOS row (outside), each one
-  diffusion island with every S/D region contacted; dummy poly on field at both island ends.
-- Central channel: one met3 track per phase node, all the full width of the stage columns, plus
-  a vss shield track at each side. Each half slice drops one met2 stub per role (its output and
-  each input net) to the tracks. Every phase node has the same roles in every half, so with R roles
-  each node gets R stubs from the top row and R from the bottom row: the sum of its stub lengths is
-  R x (channel height) for every track (octal-sampler: R = 4, each track crossed by 28 stubs).
-- Trim inverters and the trim/trimb lines sit in a column at the right end.
-- Guard rings: one p-tap ring (vss) around both NMOS rows and the channel; one n-tap ring (vdd) in
-  the n-well around each PMOS row.
+  about the block centre) of a row of B halves, so stage i's B half sits at the image of its A
+  half: all stages share one centroid per path, and linear gradients cancel for every phase alike.
+- Central channel: one met3 track per phase node, all the full width of the columns, in an order in
+  which neighbouring tracks carry phases 3 apart (45 degrees apart in mode 3). Each half slice has
+  one met2 line per role (its output and each input net) from its PMOS contact through its NMOS
+  contact into the channel, continuing on met2 or (via2 + via3) on met4 - half of a half's roles on
+  each, the other half the other way round - down (top row) or up (bottom row) to the net's track.
+  A phase node has every role in one A and one B half, so its line lengths per layer are the same
+  for every track.
+- Trim inverters sit at the right end of each half row, with the trim pins; guard rings: one
+  p-tap ring (vss) around all NMOS rows and the channel, one n-tap ring (vdd) around each PMOS band.
 """
 from __future__ import annotations
 
 from dataclasses import dataclass, field
+from itertools import product
 from math import ceil
 
 from ..generators.params import RingParams
 from . import rules as R
 from .geom import Canvas, Xform
-from .rows import Island, RowGeom, draw_ring_band, draw_row, draw_strap
+from .rows import Island, draw_ring_band
 
-CH_PITCH = 700          # channel track pitch (met3 0.40 wide, 0.30 space)
-CH_W = 400
-VERT_PITCH = 700        # met2 stub pitch inside a slice
-VERT_X0 = 1000          # first stub, from the column's left edge
+# ---------------------------------------------------------------- derived dimensions (nm)
+REGION = 2 * R.LICON_GATE + R.LICON                              # contacted S/D region between gates
+END_EXT = max(R.DIFF_EXT, R.LICON_GATE + R.LICON + R.DIFF_ENC_DIR)  # diffusion beyond an outer gate
+CONT_IN = R.DIFF_ENC_DIR                                         # S/D contact inset from the diffusion edge
+DUMMY_GAP = R.POLY_DIFF_SP + 4 * R.GRID                          # diffusion end -> dummy poly (its contact clears mcon.2)
+BAR_GAP = 100                                                    # diffusion edge -> poly bar (>= poly.4)
+BAR_W = R.POLY_W                                                 # poly bar width
+PAD_H = R.LICON + 2 * R.POLY_ENC_DIR                             # poly / li pad height around a contact
+PAD_HW = R.LICON // 2 + R.POLY_ENC                               # poly pad half width
+OUT_Y = 450                                                      # out strap centre below a phase row
+PAD_Y = OUT_Y + R.LICON // 2 + R.LI_SP + PAD_H // 2 + 15         # input pad centre below a phase row
+CONN = PAD_Y + PAD_H // 2                                        # depth of the contact zone
+STRAP_W = 260                                                    # met1 straps
+Z3_FIRST = R.PC_PDIFF_SP + R.LICON // 2 + 10                     # phase row top -> rail strap (dummy contacts)
+Z3_PITCH = 400                                                   # stack-node strap pitch
+Z3_RAIL = 420                                                    # rail strap -> stack-node strap (dummy pads)
+TRIM_PAD0 = BAR_GAP + BAR_W + PAD_H // 2 - 35                    # switch row top -> first trim pad
+TRIM_PAD_STEP = PAD_H + R.POLY_SP + 10                           # between trim pad levels
+RING_W = 410
+TRACK_W = 340                                                    # met3 track width: encloses a via2 pad (met3.4)
+VIA_MIN_SEP = 400                                                # role lines: via pads must clear each other
+M4_W = 300                                                       # met4 stub width (met4.1)
+LINE_HW = 70                                                     # half width of the met2 role lines (met2.1)
+M4_SEP = 630                                                     # met4 stubs: centre distance (via3 pads 330 + met4.2)
+M3_PAD_EXT = 320                                                 # met3 of a via2/via3 stack, extended (met3.6)
+
+
+@dataclass
+class RowPlan:
+    regions: list[str]          # generic nets: rail, out, tn<b>
+    gates: list[str]            # generic nets: in<k>, t<b>
+    devs: list[str]             # a<k>, b<b>_in, b<b>_sw
+
+    def groups(self) -> list[tuple[int, int, str]]:
+        """Maximal runs of consecutive gates on one net: (first, last, net)."""
+        out = []
+        for j, g in enumerate(self.gates):
+            if out and out[-1][2] == g and out[-1][1] == j - 1:
+                out[-1] = (out[-1][0], j, g)
+            else:
+                out.append((j, j, g))
+        return out
 
 
 @dataclass
 class Half:
-    """One half slice of one stage: the same sequence for the NMOS and the PMOS row."""
-    stage: int
-    half: str                                   # "A" or "B"
-    regions: list[str]                          # generic nets: rail, out, tn<b>
-    gates: list[str]                            # generic nets: in<k>, t<b>
-    devs: list[str]
+    """One half slice of one stage: phase-row and switch-row sequences (same for NMOS and PMOS)."""
+    half: str
+    ph: RowPlan
+    sw: RowPlan
+    bits: list[int]
     segments: list[int] = field(default_factory=list)
+    sw_alts: list = field(default_factory=list)     # equivalent switch-row sequences to choose from
 
 
 def trim_split(p: RingParams) -> dict[str, list[int]]:
@@ -60,44 +104,104 @@ def trim_split(p: RingParams) -> dict[str, list[int]]:
     return out
 
 
-def half_plan(p: RingParams, half: str) -> Half:
-    """Region/gate sequence of one half slice in generic nets."""
-    cur = "rail"
-    regions, gates, devs = ["rail"], [], []
-    other = {"rail": "out", "out": "rail"}
-    for k, n in sorted(p.path_fingers.items()):
-        nh = ceil(n / 2) if half == "A" else n // 2
-        for _ in range(nh):
-            gates.append(f"in{k}")
-            devs.append(f"a{k}")
-            cur = other[cur]
-            regions.append(cur)
-    segs = trim_split(p)[half]
-    for b in segs:
-        for _ in range(p.trim.segment_fingers[b]):
-            if cur == "rail":
-                gates += [f"t{b}", f"in{p.trim.path}"]
-                regions += [f"tn{b}", "out"]
-                cur = "out"
+def _chain(items: list[tuple[str, str, str]], starts: list[str]) -> tuple[list[str], list[str], list[str]] | None:
+    """Regions of a gate sequence. items: (gate net, device, region pair 'a|b'); the region after a
+    gate is the other member of its pair. Tries each start region; None if none is valid."""
+    best = None
+    for s in starts:
+        regions, gates, devs, cur, ok = [s], [], [], s, True
+        for g, d, pair in items:
+            a, b = pair.split("|")
+            if cur == a:
+                cur = b
+            elif cur == b:
+                cur = a
             else:
-                gates += [f"in{p.trim.path}", f"t{b}"]
-                regions += [f"tn{b}", "rail"]
-                cur = "rail"
-            devs += [f"b{b}_sw" if gates[-2].startswith("t") else f"b{b}_in",
-                     f"b{b}_in" if gates[-2].startswith("t") else f"b{b}_sw"]
-    return Half(stage=-1, half=half, regions=regions, gates=gates, devs=devs, segments=segs)
+                ok = False
+                break
+            regions.append(cur)
+            gates.append(g)
+            devs.append(d)
+        if ok and (best is None or regions.count("out") < best[0].count("out")):
+            best = (regions, gates, devs)
+    return best
+
+
+def half_plan(p: RingParams, half: str) -> Half:
+    """Phase row: [trim single] [trim pairs] [fixed trim-path fingers] [other fixed paths], or the other
+    fixed paths first when there is no single segment finger; the fewest output regions win.
+    Switch row: pairs of switch fingers, then the single finger (its stack node at the island end)."""
+    T = p.trim.path
+    seg = p.trim.segment_fingers
+    bits = trim_split(p)[half]
+    fixed = {k: (ceil(n / 2) if half == "A" else n // 2) for k, n in p.path_fingers.items()}
+    singles = [b for b in bits if seg[b] % 2]
+    if len(singles) > 1:
+        raise ValueError(f"half {half}: more than one odd trim segment ({singles}) needs a second island")
+    tin = lambda b: (f"in{T}", f"b{b}_in", f"out|tn{b}")
+    s_items = [tin(b) for b in singles]
+    pair_items = [tin(b) for b in bits for _ in range(2 * (seg[b] // 2))]
+    fix_T = [(f"in{T}", f"a{T}", "rail|out")] * fixed.get(T, 0)
+    others = [(f"in{k}", f"a{k}", "rail|out") for k in sorted(fixed) if k != T for _ in range(fixed[k])]
+    # a pair of trim fingers shares its stack node: [out] in [tn] in [out]
+    from itertools import permutations
+    best = None
+    starts = ["rail", "out"] + [f"tn{b}" for b in bits]
+    for blocks in permutations([s_items, pair_items, fix_T, others]):
+        r = _chain([it for blk in blocks for it in blk], starts)
+        if r and (best is None or r[0].count("out") < best[0].count("out")):
+            best = r
+    if best is None:
+        raise ValueError(f"half {half}: no valid phase-row sequence")
+    ph = RowPlan(*best)
+    pairs_sw = [(f"t{b}", f"b{b}_sw", f"rail|tn{b}") for b in bits for _ in range(2 * (seg[b] // 2))]
+    singles_sw = [(f"t{b}", f"b{b}_sw", f"rail|tn{b}") for b in singles]
+    alts = []
+    for items in (pairs_sw + singles_sw, singles_sw + pairs_sw):
+        sw = _chain(items, ["rail"] + [f"tn{b}" for b in bits])
+        if sw is not None and RowPlan(*sw) not in alts:
+            alts.append(RowPlan(*sw))
+    if not alts:
+        raise ValueError(f"half {half}: no valid switch-row sequence")
+    return Half(half=half, ph=ph, sw=alts[0], bits=bits, segments=[seg[b] for b in bits], sw_alts=alts)
 
 
 def input_paths(p: RingParams) -> list[int]:
-    """Path indices whose input net reaches a slice (fixed paths and the trim path), sorted."""
     ks = set(p.path_fingers)
     if p.trim is not None:
         ks.add(p.trim.path)
     return sorted(ks)
 
 
+def track_order(n: int, mode: int) -> list[int]:
+    """Phase nodes from the top track down: neighbours `step` apart, where step is the index
+    distance whose phase difference in the intended mode is closest to zero (45 degrees for
+    octal-sampler in mode 3: step 3)."""
+    from math import cos, gcd, pi
+    best = None
+    for step in range(1, n):
+        if gcd(step, n) != 1:
+            continue
+        dphi = 2 * pi * ((n - mode) * step % n) / n
+        score = -cos(dphi)
+        if best is None or score < best[0]:
+            best = (score, step)
+    step = best[1]
+    return [(k * step) % n for k in range(n)]
+
+
+_ROLE_SEARCH: dict = {}      # role-line rankings per (parameters, column pitch), per process
+
+
 class Floorplan:
-    def __init__(self, p: RingParams):
+    def __init__(self, p: RingParams, track_pitch: int = 1400, track_edge: int = 500, mode: int = 3,
+                 order: list[int] | None = None, role_rank: int = 3, edge_pitch: int | None = 1700):
+        """track_pitch: channel track pitch (nm); track_edge: outer track -> contact zone margin;
+        mode: the intended mode (track order); order: track order override; edge_pitch: pitch between
+        the outer tracks and their neighbours (None: track_pitch); role_rank: which of the role-line
+        choices ranked by spacing to use. The defaults of the last two were chosen with the phase-error
+        model of docs/layout.md ("Matching, measured") on octal-sampler; any value gives a clean,
+        matched layout."""
         if p.trim is None:
             raise ValueError("the layout generator draws trimmed rings (trim in block.yaml)")
         self.p = p
@@ -105,48 +209,23 @@ class Floorplan:
         self.bits = p.trim.bits
         self.paths = input_paths(p)
         self.plans = {h: half_plan(p, h) for h in "AB"}
-        n_gate = max(len(self.paths), self.bits) + self.bits
-        multi = max(sum(1 for b in range(self.bits) if pl.regions.count(f"tn{b}") > 1) for pl in self.plans.values())
-        n_sd = max(1 + multi, self.bits)
-        self.gn = RowGeom(w=R.um(p.wn), l=R.um(p.l), n_gate_tracks=n_gate, n_sd_tracks=n_sd)
-        self.gp = RowGeom(w=R.um(p.wp), l=R.um(p.l), n_gate_tracks=n_gate, n_sd_tracks=n_sd)
         self.l = R.um(p.l)
-        self.l_sw = R.um(p.trim.switch_length(p.l) if hasattr(p.trim, "switch_length") else p.l)
-        # gate tracks: input nets first (by path), then the trim buses
-        self.gate_track_of = {f"in{k}": j for j, k in enumerate(self.paths)}
-        for b in range(self.bits):
-            self.gate_track_of[f"t{b}"] = max(len(self.paths), self.bits) + b
-        # x: column pitch from the widest half
-        span = max(self.gn.span(self.lengths(pl.gates)) for pl in self.plans.values())
-        self.first_gate = self.gn.dummy_off + 135 + 245            # column edge -> first gate's left poly edge
-        self.col_pitch = R.snap(2 * self.first_gate + span)
+        self.l_sw = R.um(p.trim.switch_length(p.l))
+        self.wn, self.wp = R.um(p.wn), R.um(p.wp)
         self.roles = ["out"] + [f"in{k}" for k in self.paths]
-        self.vert_x = {r: VERT_X0 + j * VERT_PITCH for j, r in enumerate(self.roles)}
-        if max(self.vert_x.values()) > self.col_pitch // 2 - 300:
-            raise ValueError("stubs do not fit in the left half of a column")
-        self.XL = 0
-        self.xm = self.XL + self.n * self.col_pitch // 2             # rotation centre (x)
-        # y: channel centred on 0, NMOS row above it, PMOS row above the rings
-        ntr = self.n + 2
-        self.ch_y = {t: R.snap((t - (ntr - 1) / 2) * CH_PITCH) for t in range(ntr)}
-        ch_top = self.ch_y[ntr - 1] + CH_W // 2
-        gz_low = self.gn.gate_track(self.gn.n_gate_tracks - 1) - self.gn.strap_w // 2
-        self.y0n = R.snap(ch_top + 500 - gz_low)
-        ptap_top = self.y0n + self.gn.ring_sd + self.gn.ring_w
-        ntap_bot = ptap_top + R.PTAP_NWELL_SP + R.NWELL_ENC_NTAP
-        # P row canonical -> absolute: y_abs = y0p + wp - y_canonical; its S/D-side ring band lower edge:
-        # y0p + wp - (ring_sd + ring_w) = ntap_bot
-        self.y0p = ntap_bot - self.gp.w + self.gp.ring_sd + self.gp.ring_w
-        self.xf_n = Xform(1, 1, 0, self.y0n)
-        self.xf_p = Xform(1, -1, 0, self.y0p + self.gp.w)
-
-    def lengths(self, generic_gates: list[str]) -> list[int]:
-        """Gate length per gate: trim switches may be longer than the unit length."""
-        return [self.l_sw if g.startswith("t") else self.l for g in generic_gates]
+        self.mode = mode
+        self.role_rank = role_rank
+        self.edge_pitch = edge_pitch
+        self.order = list(order) if order else track_order(self.n, mode)
+        self.track_pitch, self.track_edge = track_pitch, track_edge
+        # switch-row rails leave upward to the ring band between the trim pads when the switch gates
+        # are long enough (li of a rail line clears li of a trim pad); otherwise down to a zone strap
+        self.rails_up = (self.l_sw + REGION) // 2 - R.LI_W >= R.LI_SP
+        self._x_layout()
+        self._y_layout()
 
     # ------------------------------------------------------------------ nets
     def net(self, generic: str, stage: int, kind: str) -> str:
-        p = self.p
         if generic == "rail":
             return "vss" if kind == "n" else "vdd"
         if generic == "out":
@@ -159,198 +238,643 @@ class Floorplan:
             return f"{'trim' if kind == 'n' else 'trimb'}{generic[1:]}"
         raise ValueError(generic)
 
+    def lengths(self, gates: list[str]) -> list[int]:
+        return [self.l_sw if g.startswith("t") else self.l for g in gates]
+
+    @staticmethod
+    def span(lengths: list[int]) -> int:
+        return sum(lengths) + (len(lengths) - 1) * REGION
+
+    def island_len(self, rp: RowPlan) -> int:
+        return self.span(self.lengths(rp.gates)) + 2 * END_EXT
+
+    @property
+    def dummy_off(self) -> int:
+        """outer gate poly edge -> dummy centre"""
+        return END_EXT + DUMMY_GAP + self.l // 2
+
+    # ------------------------------------------------------------------ x layout
+    def _x_layout(self):
+        lens = [self.island_len(pl.ph) for pl in self.plans.values()] + \
+               [self.island_len(pl.sw) for pl in self.plans.values()]
+        self.col_pitch = R.snap(max(lens) + 2 * DUMMY_GAP + self.l + 10)
+        if self.col_pitch % 10:
+            self.col_pitch += 5
+        self.XL = 0
+        self.xm = self.n * self.col_pitch // 2
+        # per half: island x (left poly edge of the first gate) relative to the column, role lines
+        self.cell = {}
+        cp = self.col_pitch
+        slack = {h: cp - self.island_len(pl.ph) - 2 * DUMMY_GAP - self.l for h, pl in self.plans.items()}
+        centred = {h: R.snap((cp - self.island_len(pl.ph)) // 2 + END_EXT) for h, pl in self.plans.items()}
+
+        def pad_sets(h, ph_x):
+            rp = self.plans[h].ph
+            edges = self.gate_edges(rp.gates, ph_x)
+            rx = self.region_x(edges)
+            groups = [g for g in rp.groups() if g[2].startswith("in")]
+            outs = [x for x, r in zip(rx, rp.regions) if r == "out"]
+            mid = lambda j: (edges[j][0] + edges[j][1]) // 2
+            for pick in product(*[range(a, b + 1) for a, b, _ in groups]):
+                yield {net: mid(j) for (a, b, net), j in zip(groups, pick)}, \
+                      {net: j for (a, b, net), j in zip(groups, pick)}, (min(outs), max(outs))
+
+        def min_gap(xs):
+            xs = sorted(xs)
+            return min([b - a for a, b in zip(xs, xs[1:])] + [xs[0] + cp - xs[-1]])
+
+        # Channel stubs: with an even number of roles, half of a top (A) half's roles run on met2 and
+        # the other half on met4, and the bottom (B) half the other way round, so every node has the
+        # same met2 and met4 lengths, and each layer holds only half the lines of a column.
+        roles = self.roles
+        if len(roles) % 2 == 0:
+            from itertools import combinations
+            groupings = [set(("out",) + c) for c in combinations([r for r in roles if r != "out"], len(roles) // 2 - 1)]
+        else:
+            groupings = [set(roles)]
+
+        def cost_of(ra, rb, g2):
+            """negative of the narrowest spacing of a choice's parallel lines: the four joins of each
+            half in its rows, and each channel layer's lines of a column (top half's lines at x, the
+            rotated bottom half's at column pitch - x); met4 lines need M4_SEP. None if too close."""
+            rowa = [x for x in ra.values()]
+            rowb = [cp - x for x in rb.values()]
+            m2 = [ra[r] for r in ra if r in g2] + [cp - rb[r] for r in rb if r not in g2]
+            m4 = [ra[r] for r in ra if r not in g2] + [cp - rb[r] for r in rb if r in g2]
+            gap4 = (min_gap(m4) - (M4_SEP - VIA_MIN_SEP)) if m4 else 10 ** 6
+            worst = min(min_gap(rowa), min_gap(rowb), min_gap(m2), gap4)
+            return None if worst < VIA_MIN_SEP else -worst
+
+        key = (self.p, cp)
+        ranked = _ROLE_SEARCH.get(key)
+        if ranked is None:
+            ranked = _ROLE_SEARCH[key] = self._rank_roles(pad_sets, cost_of, groupings, slack, centred)
+        if not ranked:
+            raise ValueError("role lines of the two halves do not fit side by side in a column")
+        best = ranked[min(self.role_rank, len(ranked) - 1)]
+        best = (best[0], best[1], best[2], best[3], set(best[4]))
+        self._apply_roles(best, roles, groupings, centred)
+
+    @staticmethod
+    def _rank_roles(pad_sets, cost_of, groupings, slack, centred):
+        """Every admissible role-line choice (bottom half's offset, pad gates, output-line x, channel
+        layer grouping), widest narrowest spacing first (ties: the smaller offset, then the order of
+        enumeration)."""
+        ranked = []
+        shifts = range(-(slack["B"] // 2) // 40 * 40, slack["B"] // 2 + 1, 40) if slack["B"] > 0 else [0]
+        for sh in shifts:
+            for pa, ga, (loa, hia) in pad_sets("A", centred["A"]):
+                outs_a = [x for x in range(loa, hia + 1, 120) if all(abs(x - p) >= VIA_MIN_SEP for p in pa.values())]
+                for pb, gb, (lob, hib) in pad_sets("B", centred["B"] + sh):
+                    outs_b = [x for x in range(lob, hib + 1, 120) if all(abs(x - p) >= VIA_MIN_SEP for p in pb.values())]
+                    for g2 in groupings:
+                        for xa in outs_a:
+                            for xb in outs_b:
+                                ra, rb = {**pa, "out": xa}, {**pb, "out": xb}
+                                c = cost_of(ra, rb, g2)
+                                if c is None:
+                                    continue
+                                score = (-c, -abs(sh))
+                                ranked.append((score, sh, (ra, ga), (rb, gb), tuple(sorted(g2))))
+        ranked.sort(key=lambda t: t[0], reverse=True)
+        return ranked
+
+    def _apply_roles(self, best, roles, groupings, centred):
+        g2 = best[4]
+        self.stub_layer = {"A": {r: ("metal2" if r in g2 else "metal4") for r in roles},
+                           "B": {r: ("metal4" if r in g2 and len(groupings[0]) < len(roles) else "metal2") for r in roles}}
+        for h, x0, (role_x, pad_gate) in (("A", centred["A"], best[2]), ("B", centred["B"] + best[1], best[3])):
+            edges = self.gate_edges(self.plans[h].ph.gates, x0)
+            self.cell[h] = {"ph_x": x0, "ph_edges": edges, "ph_rx": self.region_x(edges), "role_x": role_x,
+                            "pad_gate": pad_gate}
+        self._zone_plan()
+
+    def gate_edges(self, gates: list[str], x0: int) -> list[tuple[int, int]]:
+        out, x = [], x0
+        for L in self.lengths(gates):
+            out.append((x, x + L))
+            x += L + REGION
+        return out
+
+    @staticmethod
+    def region_x(edges) -> list[int]:
+        return [edges[0][0] - R.LICON_GATE - R.LICON // 2] + [b + R.LICON_GATE + R.LICON // 2 for a, b in edges]
+
+    def _role_candidates(self, rp: RowPlan, edges, rx) -> list:
+        """Every admissible set of role lines of a half: inputs at one gate of their group (the pad),
+        the output on one output region; returns (min gap inside the column, role x, pad gate)."""
+        groups = [g for g in rp.groups() if g[2].startswith("in")]
+        outs = [x for x, r in zip(rx, rp.regions) if r == "out"]
+        mid = lambda j: (edges[j][0] + edges[j][1]) // 2
+        out = []
+        for pick in product(*[range(a, b + 1) for a, b, _ in groups]):
+            pads = [mid(j) for j in pick]
+            for xo in outs:
+                if any(abs(xo - x) < VIA_MIN_SEP for x in pads):
+                    continue
+                xs = sorted(pads + [xo])
+                gap = min([b - a for a, b in zip(xs, xs[1:])] + [xs[0] + self.col_pitch - xs[-1]])
+                role_x = {"out": xo}
+                pad_gate = {}
+                for (a, b, net), j in zip(groups, pick):
+                    role_x[net] = mid(j)
+                    pad_gate[net] = j
+                out.append((gap, role_x, pad_gate))
+        if not out:
+            raise ValueError("no room for the role lines in a half slice")
+        return out
+
+    # ------------------------------------------------------------------ zone between phase and switch rows
+    def _zone_plan(self):
+        """Straps between a phase row and its switch row: rail (phase side), the half's stack nodes,
+        rail (switch side, unless the switch rows' rails leave upward). Stack nodes whose lines lie in
+        disjoint x ranges share one strap level. li lines from the two rows must not meet: the
+        levels, their order and the switch row's x offset are chosen so that they do not."""
+        from itertools import permutations
+
+        def partitions(items):
+            if not items:
+                yield []
+                return
+            first, rest = items[0], items[1:]
+            for p in partitions(rest):
+                for i in range(len(p)):
+                    yield p[:i] + [(first,) + p[i]] + p[i + 1:]
+                yield [(first,)] + p
+
+        found = {}
+        for h, pl in self.plans.items():
+            tns = [f"tn{b}" for b in pl.bits]
+            cands = sorted(partitions(tns), key=len)
+            for part in cands:
+                hit = None
+                for sw in pl.sw_alts:
+                    pl.sw = sw
+                    for order in permutations(part):
+                        straps = ["rail_lo", *order] + ([] if self.rails_up else ["rail_hi"])
+                        off = self._sw_offset(pl, h, straps)
+                        if off is not None:
+                            hit = (straps, off)
+                            break
+                    if hit:
+                        break
+                if hit:
+                    found[h] = hit
+                    break
+            if h not in found:
+                raise ValueError(f"half {h}: no conflict-free zone between phase and switch rows")
+        nz = max(len(v[0]) for v in found.values())
+        self.zone_straps = {}
+        for h, pl in self.plans.items():
+            straps, off = found[h]
+            if len(straps) < nz:                       # same zone height in both rows
+                straps = straps[:-1 if not self.rails_up else len(straps)] + [None] * (nz - len(straps)) + \
+                    ([] if self.rails_up else ["rail_hi"])
+            self.zone_straps[h] = straps
+            c = self.cell[h]
+            c["sw_x"] = off
+            c["sw_edges"] = self.gate_edges(pl.sw.gates, off)
+            c["sw_rx"] = self.region_x(c["sw_edges"])
+            # a switch-row line close to a phase-row line of the same net meets it in li on the strap
+            # (one contact for the two): {switch-row region index: phase-row line x}
+            c["bridges"] = {}
+            for js, (xs, rs) in enumerate(zip(c["sw_rx"], pl.sw.regions)):
+                for xp, rp in zip(c["ph_rx"], pl.ph.regions):
+                    if rp == rs and rs != "rail" and abs(xp - xs) < R.LI_W + R.MCON_SP:
+                        c["bridges"][js] = xp
+
+    @staticmethod
+    def _strap_index(straps, net: str, side: str) -> int:
+        if net == "rail":
+            return straps.index("rail_lo" if side == "ph" else "rail_hi")
+        for k, lv in enumerate(straps):
+            if lv == net or (isinstance(lv, tuple) and net in lv):
+                return k
+        raise ValueError(f"{net} has no strap")
+
+    def _sw_offset(self, pl: Half, h: str, straps) -> int | None:
+        """x of the switch row's first gate (relative to the column): nearest to centred such that no
+        li line of the phase row meets one of the switch row (lines to different straps overlap in y
+        only when the switch-row line goes to a lower strap than the phase-row line)."""
+        ph_rx = self.region_x(self.gate_edges(pl.ph.gates, self.cell[h]["ph_x"]))
+        ph_stubs = [(x, self._strap_index(straps, r, "ph"), r) for x, r in zip(ph_rx, pl.ph.regions) if r != "out"]
+        centre = R.snap((self.col_pitch - self.island_len(pl.sw)) / 2 + END_EXT)
+        for x0 in sorted(range(centre - self.col_pitch // 3, centre + self.col_pitch // 3, 10), key=lambda x: abs(x - centre)):
+            sw_rx = self.region_x(self.gate_edges(pl.sw.gates, x0))
+            sw_stubs = [(x, self._strap_index(straps, r, "sw"), r) for x, r in zip(sw_rx, pl.sw.regions)
+                        if not (r == "rail" and self.rails_up)]
+            if not all(np_ == ns or ks > kp or abs(xp - xs) >= R.LI_W + R.LI_SP
+                       for xp, kp, np_ in ph_stubs for xs, ks, ns in sw_stubs):
+                continue
+            # stack nodes sharing a level: their straps (met1) must stay apart
+            ok = True
+            for lv in straps:
+                if isinstance(lv, tuple) and len(lv) > 1:
+                    spans = []
+                    for net in lv:
+                        xs_ = [x for x, _, r in ph_stubs if r == net] + [x for x, _, r in sw_stubs if r == net]
+                        spans.append((min(xs_) - 170, max(xs_) + 170))
+                    spans.sort()
+                    if any(b[0] - a[1] < R.M1_SP + 20 for a, b in zip(spans, spans[1:])):
+                        ok = False
+            if ok:
+                return x0
+        return None
+
+    # ------------------------------------------------------------------ y layout (top half, absolute)
+    def _y_layout(self):
+        nz = len(next(iter(self.zone_straps.values())))
+        levels = max(len(pl.bits) for pl in self.plans.values())
+        n = self.n
+        ys = [((n - 1) / 2 - k) * self.track_pitch for k in range(n)]
+        if self.edge_pitch is not None:          # the outermost tracks closer to (or farther from) their neighbour
+            ys[0] = ys[1] + self.edge_pitch
+            ys[-1] = ys[-2] - self.edge_pitch
+        self.track_ys = {ph: R.snap(y) for ph, y in zip(self.order, ys)}
+        self.ch_top = max(self.track_ys.values()) + self.track_edge
+        # NMOS band
+        y = self.ch_top + CONN
+        self.yN = self._band(y, self.wn, nz, levels)
+        top = self.yN["trim_top"]
+        c1 = top - PAD_H // 2 + R.LICON // 2 + R.PC_PDIFF_SP + RING_W // 2 + 10   # p-tap ring band centre (licon.9)
+        self.c_ptap = R.snap(c1)
+        ntap_bot = self.c_ptap + RING_W // 2 + R.PTAP_NWELL_SP + R.NWELL_ENC_NTAP
+        self.c_nbot = ntap_bot + RING_W // 2
+        pad_c = self.c_nbot + 165 + R.LI_SP + PAD_H // 2 + 5
+        self.yP = self._band(R.snap(pad_c + PAD_Y), self.wp, nz, levels)
+        self.c_ntop = R.snap(self.yP["trim_top"] + R.LI_SP + 165 + 5)
+
+    def _band(self, yd: int, w: int, nz: int, levels: int) -> dict:
+        """y levels of one device band (phase row at yd, its zone, its switch row, the trim pads)."""
+        d = {"ph": yd, "ph_top": yd + w, "out": yd - OUT_Y, "pad": yd - PAD_Y, "conn_bot": yd - CONN}
+        st = [yd + w + Z3_FIRST]
+        for k in range(1, nz):
+            st.append(st[-1] + (Z3_RAIL if k == 1 or (k == nz - 1 and not self.rails_up) else Z3_PITCH))
+        d["straps"] = st
+        d["sw"] = st[-1] + (300 if self.rails_up else Z3_FIRST)
+        d["sw_top"] = d["sw"] + w
+        d["levels"] = [d["sw_top"] + TRIM_PAD0 + m * TRIM_PAD_STEP for m in range(levels)]
+        d["trim_top"] = d["levels"][-1] + PAD_H // 2 if levels else d["sw_top"] + BAR_GAP + BAR_W
+        return d
+
+    def ring_centre(self, kind: str) -> int:
+        """centre y (top row) of the tap-ring band beyond a band's switch row"""
+        return self.c_ptap if kind == "n" else self.c_ntop
+
+    def strap_y(self, band: dict, net: str, side: str, half: str = "A") -> int:
+        return band["straps"][self._strap_index(self.zone_straps[half], net, side)]
+
     def track_y(self, ph: int) -> int:
-        """Absolute y of the channel track of phase node ph (tracks 1..n; 0 and n+1 are shields)."""
-        return self.ch_y[ph + 1]
+        return self.track_ys[ph]
 
     # ------------------------------------------------------------------ drawing
     def draw(self) -> Canvas:
         cv = Canvas()
-        # features the sign-off faults and reports look up (absolute nm)
-        self.feat = {"gates": {}, "dummies": {}, "stubs": {}}
-        self.bus_pts: dict[tuple[str, str], list[int]] = {}      # (row 'top'/'bot', net) -> abs x
+        self.feat = {"gates": {}, "dummies": {}, "stubs": {}, "stub_layer": {}, "roles": {}}
+        self.dummies = {}                       # (row, kind, 'ph'|'sw') -> list of (x abs, xform)
+        self.pads_abs = {}                      # (row, net) -> abs x of trim-bus pads
         for i in range(self.n):
-            self.draw_half(cv, i, "A")
-            self.draw_half(cv, i, "B")
-        self.draw_trim_column(cv)
-        self.draw_buses(cv)
+            for h in "AB":
+                self.draw_half(cv, i, h)
+        self.draw_trim_cells(cv)
+        self.draw_dummies(cv)
+        self.ring_geometry()
+        self.draw_straps(cv)
         self.draw_channel(cv)
         self.draw_rings(cv)
         self.draw_pins(cv)
+        cv.xf = Xform()
         return cv
 
-    def half_xform(self, stage: int, half: str) -> Xform:
-        """Top-row coordinates of column `stage`; half B is the 180-degree image of it."""
-        if half == "A":
-            return Xform()
-        return Xform(-1, -1, 2 * self.xm, 0)
+    def half_xform(self, half: str) -> Xform:
+        return Xform() if half == "A" else Xform(-1, -1, 2 * self.xm, 0)
 
     def draw_half(self, cv: Canvas, i: int, half: str):
-        plan = self.plans[half]
-        outer = self.half_xform(i, half)
+        pl = self.plans[half]
+        c = self.cell[half]
+        outer = self.half_xform(half)
         col = self.XL + i * self.col_pitch
-        x0 = col + self.first_gate
-        sd_track_of = {"out": 0}
-        k = 1
-        for b in range(self.bits):
-            if plan.regions.count(f"tn{b}") > 1:
-                sd_track_of[f"tn{b}"] = k
-                k += 1
-        vx = {r: col + x for r, x in self.vert_x.items()}
+        row = "top" if half == "A" else "bot"
         where = f"stage {i} half {half} ({'top row, column %d' % i if half == 'A' else 'bottom row, column %d' % (self.n - 1 - i)})"
-        y_abs = {}
-        for kind, g, xf in (("n", self.gn, self.xf_n), ("p", self.gp, self.xf_p)):
-            cv.xf = xf.then(outer)
-            nm = lambda gen: self.net(gen, i, kind)
-            isl = Island(regions=[nm(r) for r in plan.regions], gates=[nm(x) for x in plan.gates], x=x0,
-                         lengths=self.lengths(plan.gates), devs=[f"{kind}{d}" for d in plan.devs])
-            gt = {nm(gen): t for gen, t in self.gate_track_of.items()}
-            st = {nm(gen): t for gen, t in sd_track_of.items()}
-            ro = draw_row(cv, g, [isl], kind, nm("rail"), gt, st,
-                          f"{where}: {'NMOS' if kind == 'n' else 'PMOS'} row")
-            self.feat["gates"][(i, half, kind)] = ro.gate_boxes
-            self.feat["dummies"][(i, half, kind)] = ro.dummy_boxes
-            cv.section(f"{where}: {'NMOS' if kind == 'n' else 'PMOS'} straps")
-            for gen, t in self.gate_track_of.items():
-                net = nm(gen)
-                if gen.startswith("t"):
-                    # trim buses are drawn once per row by draw_buses
-                    row = "top" if half == "A" else "bot"
-                    self.bus_pts.setdefault((row, net), []).extend(cv.xf.pt(x, 0)[0] for x in ro.gate_pts.get(net, []))
-                    continue
-                draw_strap(cv, g, "gate", t, ro.gate_pts.get(net, []) + [vx[gen]])
-                y_abs[(kind, gen)] = g.gate_track(t)
-            for gen, t in sd_track_of.items():
-                net = nm(gen)
-                extra = [vx["out"]] if gen == "out" else []
-                draw_strap(cv, g, "sd", t, ro.sd_pts[net] + extra)
-            # vias from the straps to the stubs
-            for r in self.roles:
-                y = g.sd_track(0) if r == "out" else g.gate_track(self.gate_track_of[r])
-                cv.call("via1", "", vx[r], y)
-        # stubs: met2 from the PMOS strap down to the channel track of the net
         cv.xf = outer
-        cv.section(f"{where}: met2 stubs to the channel")
-        for r in self.roles:
-            ytop = self.xf_p.pt(0, self.gp.sd_track(0) if r == "out" else self.gp.gate_track(self.gate_track_of[r]))[1]
+        self.feat["gates"][(i, half, "n")] = []
+        self.feat["gates"][(i, half, "p")] = []
+        for kind, band, w in (("n", self.yN, self.wn), ("p", self.yP, self.wp)):
+            nm = lambda gen: self.net(gen, i, kind)
+            cv.section(f"{where}: {'NMOS' if kind == 'n' else 'PMOS'} phase row")
+            self.draw_ph_row(cv, kind, band, w, col + c["ph_x"], pl.ph, nm, {r: c["pad_gate"][r] for r in c["pad_gate"]},
+                             (i, half, kind), row)
+            cv.section(f"{where}: {'NMOS' if kind == 'n' else 'PMOS'} switch row")
+            self.draw_sw_row(cv, kind, band, w, col + c["sw_x"], pl.sw, nm, (i, half, kind), row, half)
+        # role lines: met2 from the PMOS contact through the NMOS contact to the channel; there on
+        # met2 (via2 onto the track) or, for the half's met4 roles, via2 + via3 up to a met4 stub
+        cv.section(f"{where}: role lines (met2) and channel stubs (met2 or met4) to the tracks")
+        for r, x in c["role_x"].items():
+            X = col + x
+            yn = self.yN["out"] if r == "out" else self.yN["pad"]
+            yp = self.yP["out"] if r == "out" else self.yP["pad"]
             net = self.net(r, i, "n")
             ph = int(net[2:])
             yt = outer.sy * self.track_y(ph)         # local y of the absolute track
-            cv.rect("metal2", vx[r] - 140, yt - 185, vx[r] + 140, ytop + 165)
-            self.feat["stubs"][(i, half, r)] = outer.box(vx[r] - 140, yt - 185, vx[r] + 140, ytop + 165)
-            cv.call("via2", "", vx[r], yt)
-        cv.xf = Xform()
-
-    # ------------------------------------------------------------------ trim column
-    def trim_islands(self, kind: str, x0: int) -> list[Island]:
-        """Trim inverters (one finger each, unit size): bits paired on islands [trimb b] [rail] [trimb b+1]."""
-        rail = "vss" if kind == "n" else "vdd"
-        isl = []
-        b = 0
-        x = x0
-        L = self.l
-        while b < self.bits:
-            if b + 1 < self.bits:
-                isl.append(Island([f"trimb{b}", rail, f"trimb{b + 1}"], [f"trim{b}", f"trim{b + 1}"], x, [L, L],
-                                  devs=[f"{kind}inv{b}", f"{kind}inv{b + 1}"]))
-                b += 2
+            layer = self.stub_layer[half][r]
+            if r == "out":
+                cv.call("via1", "", X, yn)
+                cv.call("via1", "", X, yp)
+            if layer == "metal2":
+                cv.rect("metal2", X - LINE_HW, yt - 185, X + LINE_HW, yp + 160)
+                cv.call("via2", "", X, yt)
+                stub = (X - 130, yt - 185, X + 130, yn - 160)
             else:
-                isl.append(Island([rail, f"trimb{b}"], [f"trim{b}"], x, [L], devs=[f"{kind}inv{b}"]))
-                b += 1
-            x += self.gn.span(isl[-1].lengths) + 2 * self.gn.dummy_off + 900
-        return isl
-
-    def draw_trim_column(self, cv: Canvas):
-        XT = self.XL + self.n * self.col_pitch
-        x0 = XT + self.first_gate
-        islands = self.trim_islands("n", x0)
-        right = max(i.gate_x(self.gn.region)[-1][1] for i in islands)
-        xv0 = right + self.gn.dummy_off + 135 + 600
-        self.trim_vx = {}
-        for b in range(self.bits):
-            self.trim_vx[f"trim{b}"] = xv0 + (2 * b) * VERT_PITCH
-            self.trim_vx[f"trimb{b}"] = xv0 + (2 * b + 1) * VERT_PITCH
-        self.XR = max(self.trim_vx.values()) + 700          # inner edge of the right ring side
-        nin = max(len(self.paths), self.bits)
-        # N row: gates on the trim buses, outputs on S/D tracks b
-        cv.xf = self.xf_n
-        gtn = {f"trim{b}": nin + b for b in range(self.bits)}
-        sdt = {f"trimb{b}": b for b in range(self.bits)}
-        ro = draw_row(cv, self.gn, self.trim_islands("n", x0), "n", "vss", gtn, sdt, "trim inverters: NMOS row")
-        cv.section("trim inverters: NMOS straps and vias")
-        for b in range(self.bits):
-            self.bus_pts.setdefault(("top", f"trim{b}"), []).extend(ro.gate_pts.get(f"trim{b}", []))
-            draw_strap(cv, self.gn, "sd", b, ro.sd_pts[f"trimb{b}"] + [self.trim_vx[f"trimb{b}"]])
-            cv.call("via1", "", self.trim_vx[f"trimb{b}"], self.gn.sd_track(b))
-            cv.call("via1", "", self.trim_vx[f"trim{b}"], self.gn.gate_track(nin + b))
-        # P row: gates on local straps (gate tracks b), outputs on S/D tracks b, trimb buses pass by
-        cv.xf = self.xf_p
-        gtp = {f"trim{b}": b for b in range(self.bits)}
-        ro = draw_row(cv, self.gp, self.trim_islands("p", x0), "p", "vdd", gtp, sdt, "trim inverters: PMOS row")
-        cv.section("trim inverters: PMOS straps and vias")
-        for b in range(self.bits):
-            draw_strap(cv, self.gp, "gate", b, ro.gate_pts[f"trim{b}"] + [self.trim_vx[f"trim{b}"]])
-            cv.call("via1", "", self.trim_vx[f"trim{b}"], self.gp.gate_track(b))
-            draw_strap(cv, self.gp, "sd", b, ro.sd_pts[f"trimb{b}"] + [self.trim_vx[f"trimb{b}"]])
-            cv.call("via1", "", self.trim_vx[f"trimb{b}"], self.gp.sd_track(b))
-            cv.call("via1", "", self.trim_vx[f"trimb{b}"], self.gp.gate_track(nin + b))
+                # via2 + via3 stacked on the NMOS contact; the met4 stub runs from there to the track
+                cv.rect("metal2", X - LINE_HW, yn - 160, X + LINE_HW, yp + 160)
+                cv.rect("metal3", X - 190, yn - 165, X + 190, yn + 165 + M3_PAD_EXT)   # met3.6 minimum area
+                cv.call("via2", "", X, yn)
+                cv.call("via3", "", X, yn)
+                cv.rect("metal4", X - M4_W // 2, yt - M4_W // 2, X + M4_W // 2, yn + M4_W // 2)
+                cv.call("via3", "", X, yt)
+                stub = (X - M4_W // 2, yt - M4_W // 2, X + M4_W // 2, yn - M4_W // 2)
+            self.feat["stubs"][(i, half, r)] = outer.box(*stub)
+            self.feat["stub_layer"][(i, half, r)] = layer
+            self.feat["roles"][(i, half, r)] = (outer.pt(X, 0)[0], net)
         cv.xf = Xform()
-        # bottom-row vias onto the buses and the long met2 lines
-        cv.section("trim lines: met2 from the top rows to the bottom rows")
-        for b in range(self.bits):
-            x = self.trim_vx[f"trim{b}"]
-            ytop = self.xf_p.pt(0, self.gp.gate_track(b))[1]
-            ybot = -self.xf_n.pt(0, self.gn.gate_track(nin + b))[1]
-            cv.rect("metal2", x - 140, ybot - 165, x + 140, ytop + 165)
-            cv.call("via1", "", x, ybot)
-            x = self.trim_vx[f"trimb{b}"]
-            ytop = self.xf_p.pt(0, self.gp.gate_track(nin + b))[1]
-            cv.rect("metal2", x - 140, -ytop - 165, x + 140, ytop + 165)
-            cv.call("via1", "", x, -ytop)
 
-    def draw_buses(self, cv: Canvas):
-        nin = max(len(self.paths), self.bits)
-        cv.section("trim buses (met1, full width): trim<b> on the NMOS gate zones, trimb<b> on the PMOS gate zones")
-        h = self.gn.strap_w // 2
-        for b in range(self.bits):
-            for row, sgn in (("top", 1), ("bot", -1)):
-                for net, y in ((f"trim{b}", self.xf_n.pt(0, self.gn.gate_track(nin + b))[1]),
-                               (f"trimb{b}", self.xf_p.pt(0, self.gp.gate_track(nin + b))[1])):
-                    xs = self.bus_pts.get((row, net), []) + [self.trim_vx[net]]
-                    cv.rect("metal1", min(xs) - 170, sgn * y - h, max(xs) + 170, sgn * y + h)
+    # -------------------------------------------------------------- rows
+    def draw_ph_row(self, cv, kind, band, w, x0, rp: RowPlan, nm, pad_gate: dict, key, row):
+        diff, cont = ("ndiff", "ndc") if kind == "n" else ("pdiff", "pdc")
+        y0 = band["ph"]
+        edges = self.gate_edges(rp.gates, x0)
+        rx = self.region_x(edges)
+        cv.rect(diff, edges[0][0] - END_EXT, y0, edges[-1][1] + END_EXT, y0 + w)
+        # one contact per input net: a riser from the group's poly bar to a pad under the role line
+        # (a pad per gate would cost more capacitance than its contact resistance saves; measured)
+        pads = {j: g for g, j in pad_gate.items()}
+        for j, ((a, b), g, dev) in enumerate(zip(edges, rp.gates, rp.devs)):
+            ybot = y0 - PAD_Y - PAD_H // 2 if j in pads else y0 - BAR_GAP - BAR_W
+            cv.rect("poly", a, ybot, b, y0 + w + R.POLY_ENDCAP)
+            self.feat["gates"][key].append((f"{kind}{dev}", nm(g), cv.xf.box(a, y0, b, y0 + w)))
+        for j1, j2, g in rp.groups():
+            if j2 > j1:
+                cv.rect("poly", edges[j1][0], y0 - BAR_GAP - BAR_W, edges[j2][1], y0 - BAR_GAP)
+        for j in pads:
+            x = (edges[j][0] + edges[j][1]) // 2
+            yp = band["pad"]
+            cv.rect("poly", x - PAD_HW, yp - PAD_H // 2, x + PAD_HW, yp + PAD_H // 2)
+            cv.rect("pc", x - 85, yp - 85, x + 85, yp + 85)
+            cv.rect("li", x - 85, yp - PAD_H // 2, x + 85, yp + PAD_H // 2)
+            cv.call("mcon", "", x, yp)
+            cv.call("via1", "", x, yp)
+        cy1, cy2 = y0 + CONT_IN, y0 + w - CONT_IN
+        outs = []
+        for x, r in zip(rx, rp.regions):
+            cv.rect(cont, x - 85, cy1, x + 85, cy2)
+            if r == "out":
+                cv.rect("li", x - 85, band["out"] - 85, x + 85, cy2 + R.LI_ENC_DIR)
+                cv.call("mcon", "", x, band["out"])
+                outs.append(x)
+            else:
+                s = self.strap_y(band, r, "ph", "A" if row == "top" else "B")
+                cv.rect("li", x - 85, cy1 - R.LI_ENC_DIR, x + 85, s + 85)
+                cv.call("mcon", "", x, s)
+                self._strap_pts(row, kind, nm(r), s, cv.xf.pt(x, s)[0])
+        if outs:
+            cv.rect("metal1", min(outs) - 145, band["out"] - STRAP_W // 2, max(outs) + 145, band["out"] + STRAP_W // 2)
+        self._dummy(cv, row, kind, "ph", edges)
+
+    def draw_sw_row(self, cv, kind, band, w, x0, rp: RowPlan, nm, key, row, half):
+        diff, cont = ("ndiff", "ndc") if kind == "n" else ("pdiff", "pdc")
+        y0 = band["sw"]
+        edges = self.gate_edges(rp.gates, x0)
+        rx = self.region_x(edges)
+        cv.rect(diff, edges[0][0] - END_EXT, y0, edges[-1][1] + END_EXT, y0 + w)
+        groups = rp.groups()
+        bits_here = self.row_bits(half)
+        pad_of = {}
+        for j1, j2, g in groups:
+            pad_of[(j1 + j2) // 2] = g
+        for j, ((a, b), g, dev) in enumerate(zip(edges, rp.gates, rp.devs)):
+            lvl = band["levels"][bits_here.index(int(g[1:]))]
+            ytop = lvl + PAD_H // 2 if j in pad_of else y0 + w + BAR_GAP + BAR_W
+            cv.rect("poly", a, y0 - R.POLY_ENDCAP, b, ytop)
+            self.feat["gates"][key].append((f"{kind}{dev}", nm(g), cv.xf.box(a, y0, b, y0 + w)))
+        for j1, j2, g in groups:
+            if j2 > j1:
+                cv.rect("poly", edges[j1][0], y0 + w + BAR_GAP, edges[j2][1], y0 + w + BAR_GAP + BAR_W)
+        for j, g in pad_of.items():
+            x = (edges[j][0] + edges[j][1]) // 2
+            yl = band["levels"][bits_here.index(int(g[1:]))]
+            cv.rect("poly", x - PAD_HW, yl - PAD_H // 2, x + PAD_HW, yl + PAD_H // 2)
+            cv.rect("pc", x - 85, yl - 85, x + 85, yl + 85)
+            cv.rect("li", x - 85, yl - PAD_H // 2, x + 85, yl + PAD_H // 2)
+            cv.call("mcon", "", x, yl)
+            self.pads_abs.setdefault((row, kind, nm(g)), []).append(cv.xf.pt(x, yl)[0])
+        cy1, cy2 = y0 + CONT_IN, y0 + w - CONT_IN
+        bridges = self.cell[half]["bridges"]
+        ring_li = self.ring_centre(kind) - 165
+        for js, (x, r) in enumerate(zip(rx, rp.regions)):
+            cv.rect(cont, x - 85, cy1, x + 85, cy2)
+            if r == "rail" and self.rails_up:
+                cv.rect("li", x - 85, cy1 - R.LI_ENC_DIR, x + 85, ring_li + 100)
+                continue
+            s = self.strap_y(band, r, "sw", half)
+            cv.rect("li", x - 85, s - 85, x + 85, cy2 + R.LI_ENC_DIR)
+            if js in bridges:
+                xp = bridges[js] - self.cell[half]["ph_x"] + (x0 - self.cell[half]["sw_x"]) + self.cell[half]["ph_x"]
+                cv.rect("li", min(x, xp) - 85, s - 85, max(x, xp) + 85, s + 85)
+                continue
+            cv.call("mcon", "", x, s)
+            self._strap_pts(row, kind, nm(r), s, cv.xf.pt(x, s)[0])
+        self._dummy(cv, row, kind, "sw", edges)
+
+    def row_bits(self, half: str) -> list[int]:
+        return sorted(self.plans[half].bits, reverse=True)
+
+    def _strap_pts(self, row, kind, net, y, x_abs):
+        """Stack-node straps are local (drawn per half from their points); rails are full width."""
+        if net in ("vss", "vdd"):
+            return
+        self.__dict__.setdefault("tn_pts", {}).setdefault((row, kind, net, y), []).append(x_abs)
+
+    def _dummy(self, cv, row, kind, which, edges):
+        for x in (edges[0][0] - self.dummy_off, edges[-1][1] + self.dummy_off):
+            X = cv.xf.pt(x, 0)[0]
+            self.dummies.setdefault((row, kind, which), []).append(X)
+
+    # -------------------------------------------------------------- trim inverters
+    def draw_trim_cells(self, cv: Canvas):
+        """Per half row: one inverter per trim bit of that row (trim<b> -> trimb<b>), at the right end
+        (the bottom row's cell is drawn at the left end of its canonical row, i.e. the right after
+        rotation). Each bit has a trim line (met2: both gates, the switch-gate bus, the pin) and a
+        trimb line (met2: both drains, the PMOS switch-gate bus)."""
+        self.trim_lines = {}
+        TB = 2300
+        for half in "AB":
+            bits = self.row_bits(half)
+            outer = self.half_xform(half)
+            row = "top" if half == "A" else "bot"
+            x_start = self.n * self.col_pitch if half == "A" else -TB * len(bits)
+            cv.xf = outer
+            for m, b in enumerate(bits):
+                xg = x_start + m * TB + 800
+                xd = xg + self.l // 2 + R.LICON_GATE + R.LICON // 2
+                xtb = xd + 800
+                cv.section(f"trim inverter for bit {b} ({row} row)")
+                for kind, band, w in (("n", self.yN, self.wn), ("p", self.yP, self.wp)):
+                    diff, cont = ("ndiff", "ndc") if kind == "n" else ("pdiff", "pdc")
+                    rail = "vss" if kind == "n" else "vdd"
+                    y0 = band["ph"]
+                    a, bb = xg - self.l // 2, xg + self.l - self.l // 2
+                    cv.rect(diff, a - END_EXT, y0, bb + END_EXT, y0 + w)
+                    cv.rect("poly", a, band["pad"] - PAD_H // 2, bb, y0 + w + R.POLY_ENDCAP)
+                    self.feat["gates"].setdefault(("trim", b, kind), []).append(
+                        (f"{kind}inv{b}", f"trim{b}", cv.xf.box(a, y0, bb, y0 + w)))
+                    yp = band["pad"]
+                    cv.rect("poly", xg - PAD_HW, yp - PAD_H // 2, xg + PAD_HW, yp + PAD_H // 2)
+                    cv.rect("pc", xg - 85, yp - 85, xg + 85, yp + 85)
+                    cv.rect("li", xg - 85, yp - PAD_H // 2, xg + 85, yp + PAD_H // 2)
+                    cv.call("mcon", "", xg, yp)
+                    cv.call("via1", "", xg, yp)
+                    cy1, cy2 = y0 + CONT_IN, y0 + w - CONT_IN
+                    xs = a - R.LICON_GATE - R.LICON // 2
+                    cv.rect(cont, xs - 85, cy1, xs + 85, cy2)
+                    s = self.strap_y(band, "rail", "ph")
+                    cv.rect("li", xs - 85, cy1 - R.LI_ENC_DIR, xs + 85, s + 85)
+                    cv.call("mcon", "", xs, s)
+                    cv.rect(cont, xd - 85, cy1, xd + 85, cy2)
+                    cv.rect("li", xd - 85, band["out"] - 85, xd + 85, cy2 + R.LI_ENC_DIR)
+                    cv.call("mcon", "", xd, band["out"])
+                    cv.rect("metal1", xd - 145, band["out"] - STRAP_W // 2, xtb + 160, band["out"] + STRAP_W // 2)
+                    cv.call("via1", "", xtb, band["out"])
+                    self._dummy(cv, row, kind, "ph", [(a, bb)])
+                lvl_n = self.yN["levels"][m]
+                lvl_p = self.yP["levels"][m]
+                cv.section(f"trim lines for bit {b} ({row} row): trim (gates, NMOS switch bus, pin) and trimb")
+                cv.rect("metal2", xg - 130, self.yN["pad"] - 160, xg + 130, self.yP["pad"] + 160)
+                cv.call("via1", "", xg, lvl_n)
+                cv.rect("metal2", xtb - 130, self.yN["out"] - 160, xtb + 130, lvl_p + 160)
+                cv.call("via1", "", xtb, lvl_p)
+                self.pads_abs.setdefault((row, "n", f"trim{b}"), []).append(cv.xf.pt(xg, 0)[0])
+                self.pads_abs.setdefault((row, "p", f"trimb{b}"), []).append(cv.xf.pt(xtb, 0)[0])
+                self.trim_lines[b] = {"x": cv.xf.pt(xg, 0)[0], "y": cv.xf.pt(0, (self.yN["ph_top"] + self.yN["sw"]) // 2)[1],
+                                      "row": row, "xb": cv.xf.pt(xtb, 0)[0]}
+        cv.xf = Xform()
+
+    # -------------------------------------------------------------- dummies
+    def draw_dummies(self, cv: Canvas):
+        """Dummy poly on field at every island end (merged where two ends meet), tied to the rail strap
+        of its zone (phase rows: the strap beside the phase row; switch rows: the one beside the switch row)."""
+        self.feat["dummies"] = {}
+        half_l = self.l // 2
+        for (row, kind, which), xs in sorted(self.dummies.items()):
+            band = self.yN if kind == "n" else self.yP
+            w = self.wn if kind == "n" else self.wp
+            sgn = 1 if row == "top" else -1
+            xs = sorted(xs)
+            merged: list[int] = []
+            for d in xs:
+                if merged and d - merged[-1] < 2 * PAD_HW + R.POLY_SP:
+                    merged[-1] = R.snap((merged[-1] + d) / 2)
+                else:
+                    merged.append(d)
+            rail = "vss" if kind == "n" else "vdd"
+            cv.section(f"dummy poly, {row} row {'NMOS' if kind == 'n' else 'PMOS'} {which} row, tied to {rail}")
+            for d in merged:
+                if which == "ph":
+                    s = self.strap_y(band, "rail", "ph")
+                    y1, y2 = band["ph"] - R.POLY_ENDCAP - 40, s + PAD_H // 2
+                elif not self.rails_up:
+                    s = self.strap_y(band, "rail", "sw")
+                    y1, y2 = s - PAD_H // 2, band["sw_top"] + R.POLY_ENDCAP + 40
+                else:
+                    # up through the trim zone to a contact below the ring band; li joins the band's li
+                    rc = self.ring_centre(kind)
+                    s = rc - RING_W // 2 - R.PC_PDIFF_SP - R.LICON // 2
+                    y1, y2 = band["sw"] - R.POLY_ENDCAP - 40, s + PAD_H // 2
+                box = lambda x1, a, x2, b: (x1, min(sgn * a, sgn * b), x2, max(sgn * a, sgn * b))
+                cv.rect("poly", *box(d - half_l, y1, d + half_l, y2))
+                cv.rect("poly", *box(d - PAD_HW, s - PAD_H // 2, d + PAD_HW, s + PAD_H // 2))
+                cv.rect("pc", *box(d - 85, s - 85, d + 85, s + 85))
+                if which == "sw" and self.rails_up:
+                    cv.rect("li", *box(d - 85, s - PAD_H // 2, d + 85, rc - 165 + 100))
+                else:
+                    cv.rect("li", *box(d - 85, s - PAD_H // 2, d + 85, s + PAD_H // 2))
+                    cv.call("mcon", "", d, sgn * s)
+                self.feat["dummies"].setdefault((row, kind, which), []).append(
+                    box(d - half_l, band["ph"] if which == "ph" else band["sw"], d + half_l,
+                        band["ph_top"] if which == "ph" else band["sw_top"]))
+        # per stage: the phase-row dummies beside each half's island (faults look them up)
+        for i in range(self.n):
+            for h in "AB":
+                row = "top" if h == "A" else "bot"
+                for kind in "np":
+                    c = self.cell[h]
+                    col = self.XL + i * self.col_pitch
+                    edges = self.gate_edges(self.plans[h].ph.gates, col + c["ph_x"])
+                    outer = self.half_xform(h)
+                    lo = outer.pt(edges[0][0], 0)[0]
+                    hi = outer.pt(edges[-1][1], 0)[0]
+                    lo, hi = min(lo, hi), max(lo, hi)
+                    ds = self.feat["dummies"][(row, kind, "ph")]
+                    left = max((d for d in ds if d[2] <= lo), key=lambda d: d[2])
+                    right = min((d for d in ds if d[0] >= hi), key=lambda d: d[0])
+                    self.feat["dummies"][(i, h, kind)] = [left, right]
+
+    # -------------------------------------------------------------- straps and buses
+    def draw_straps(self, cv: Canvas):
+        xl, xr = self.ring_x[1], self.ring_x[2]        # inner edges of the ring sides
+        xc_l, xc_r = (self.ring_x[0] + self.ring_x[1]) // 2, (self.ring_x[2] + self.ring_x[3]) // 2
+        cv.section("rail straps (met1, full width, ending on the ring sides) beside every phase and switch row")
+        for kind, band in (("n", self.yN), ("p", self.yP)):
+            for side in ("ph",) if self.rails_up else ("ph", "sw"):
+                s = self.strap_y(band, "rail", side)
+                for sgn in (1, -1):
+                    cv.rect("metal1", xc_l - 165, sgn * s - STRAP_W // 2, xc_r + 165, sgn * s + STRAP_W // 2)
+        cv.section("stack-node straps (met1), one per stack node per half")
+        for (row, kind, net, y), xs in sorted(self.__dict__.get("tn_pts", {}).items()):
+            sgn = 1 if row == "top" else -1
+            if xs:
+                cv.rect("metal1", min(xs) - 170, sgn * y - STRAP_W // 2, max(xs) + 170, sgn * y + STRAP_W // 2)
+                cv.label(net, "metal1", min(xs) - 60, sgn * y - 60, min(xs) + 60, sgn * y + 60)
+        cv.section("trim buses (met1, full width): trim<b> over the NMOS switch rows, trimb<b> over the PMOS switch rows")
+        for (row, kind, net), xs in sorted(self.pads_abs.items()):
+            half = "A" if row == "top" else "B"
+            band = self.yN if kind == "n" else self.yP
+            b = int(net.lstrip("trimb"))
+            y = band["levels"][self.row_bits(half).index(b)]
+            sgn = 1 if row == "top" else -1
+            cv.rect("metal1", min(xs) - 170, sgn * y - STRAP_W // 2, max(xs) + 170, sgn * y + STRAP_W // 2)
 
     # ------------------------------------------------------------------ channel, rings, pins
     def draw_channel(self, cv: Canvas):
-        cv.section("channel: one met3 track per phase node, vss shields at both sides")
-        x1 = self.XL + 300
-        x2 = self.XL + self.n * self.col_pitch - 300
-        ntr = self.n + 2
-        for t in range(ntr):
-            y = self.ch_y[t]
-            if t in (0, ntr - 1):
-                xs = self.XL - 205
-                cv.rect("metal3", xs - 165, y - CH_W // 2, x2, y + CH_W // 2)
-                cv.call("via2", "", xs, y)
-                cv.call("via1v", "", xs, y)
-            else:
-                cv.rect("metal3", x1, y - CH_W // 2, x2, y + CH_W // 2)
+        cv.section("channel: one met3 track per phase node, neighbours 3 apart in index")
+        xs = [x for (x, net) in self.feat["roles"].values()]
+        self.track_x = (min(xs) - 300, max(xs) + 300)
+        for ph, y in self.track_ys.items():
+            cv.rect("metal3", self.track_x[0], y - TRACK_W // 2, self.track_x[1], y + TRACK_W // 2)
+
+    def ring_geometry(self):
+        """x of the ring sides (outer left, inner left, inner right, outer right), from what is drawn."""
+        xs = [d for v in self.dummies.values() for d in v]
+        x_lo = min(xs) - PAD_HW - 500
+        x_hi = max(max(xs) + PAD_HW, max(v["x"] for v in self.trim_lines.values()) + 2000) + 500
+        x_lo, x_hi = R.snap(x_lo), R.snap(x_hi)
+        self.ring_x = (x_lo - RING_W, x_lo, x_hi, x_hi + RING_W)
 
     def ring_boxes(self):
-        """(x1, x2) of the ring sides and the y bands, absolute."""
-        xl1, xl2 = self.XL - self.gn.ring_w, self.XL
-        xr1, xr2 = self.XR, self.XR + self.gn.ring_w
-        ptop = self.y0n + self.gn.ring_sd
-        p_band = (ptop, ptop + self.gn.ring_w)
-        nb = self.xf_p.pt(0, self.gp.ring_sd + self.gp.ring_w)[1]
-        nt = self.xf_p.pt(0, self.gp.ring_gate)[1]
-        n_bot = (nb, nb + self.gp.ring_w)
-        n_top = (nt, nt + self.gp.ring_w)
-        return (xl1, xl2, xr1, xr2), p_band, n_bot, n_top
+        """(x1, x2, x3, x4) of the ring sides and the y bands (centre) of the p ring and the top n ring."""
+        return self.ring_x, (self.c_ptap - RING_W // 2, self.c_ptap + RING_W // 2), \
+            (self.c_nbot - RING_W // 2, self.c_nbot + RING_W // 2), (self.c_ntop - RING_W // 2, self.c_ntop + RING_W // 2)
+
+    def ring_bands(self, which: str) -> list[tuple[int, int, int, int]]:
+        """The four sides of the p-tap ring (which='p') or of the top n-tap ring ('n')."""
+        (xl1, xl2, xr1, xr2), pb, nb, nt = self.ring_boxes()
+        if which == "p":
+            return [(xl1, pb[0], xr2, pb[1]), (xl1, -pb[1], xr2, -pb[0]), (xl1, -pb[1], xl2, pb[1]), (xr1, -pb[1], xr2, pb[1])]
+        return [(xl1, nb[0], xr2, nb[1]), (xl1, nt[0], xr2, nt[1]), (xl1, nb[0], xl2, nt[1]), (xr1, nb[0], xr2, nt[1])]
 
     def draw_rings(self, cv: Canvas):
         (xl1, xl2, xr1, xr2), pb, nb, nt = self.ring_boxes()
         m = 600
-        cv.section("guard ring: p-substrate taps (vss) around both NMOS rows and the channel")
+        cv.section("guard ring: p-substrate taps (vss) around all NMOS rows and the channel")
         draw_ring_band(cv, "psd", "psc", xl1, pb[0], xr2, pb[1], True, m)
         draw_ring_band(cv, "psd", "psc", xl1, -pb[1], xr2, -pb[0], True, m)
         draw_ring_band(cv, "psd", "psc", xl1, -pb[1], xl2, pb[1], False, m)
@@ -359,7 +883,7 @@ class Floorplan:
             y1, y2 = sorted((sgn * nb[0], sgn * nt[1]))
             b1 = sorted((sgn * nb[0], sgn * nb[1]))
             b2 = sorted((sgn * nt[0], sgn * nt[1]))
-            cv.section(f"guard ring: n-well taps (vdd) around the {name} PMOS row")
+            cv.section(f"guard ring: n-well taps (vdd) around the {name} PMOS rows")
             cv.rect("nwell", xl1 - R.NWELL_ENC_NTAP, y1 - R.NWELL_ENC_NTAP, xr2 + R.NWELL_ENC_NTAP, y2 + R.NWELL_ENC_NTAP)
             draw_ring_band(cv, "nsd", "nsc", xl1, b1[0], xr2, b1[1], True, m)
             draw_ring_band(cv, "nsd", "nsc", xl1, b2[0], xr2, b2[1], True, m)
@@ -374,17 +898,17 @@ class Floorplan:
 
     def draw_pins(self, cv: Canvas):
         (xl1, xl2, xr1, xr2), pb, nb, nt = self.ring_boxes()
-        ports = self.p.ports
-        idx = {n: j + 1 for j, n in enumerate(ports)}
+        idx = {n: j + 1 for j, n in enumerate(self.p.ports)}
         xm = (xl1 + xr2) // 2
         cv.label("vdd", "metal1", xm - 500, nt[0] + 40, xm + 500, nt[1] - 40, idx["vdd"])
         cv.label("vss", "metal1", xm - 500, pb[0] + 40, xm + 500, pb[1] - 40, idx["vss"])
+        x0 = self.track_x[0]
         for j in range(self.n):
             y = self.track_y(j)
-            cv.label(f"ph{j}", "metal3", self.XL + 300, y - 150, self.XL + 700, y + 150, idx[f"ph{j}"])
-        for b in range(self.bits):
-            x = self.trim_vx[f"trim{b}"]
-            cv.label(f"trim{b}", "metal2", x - 100, -300, x + 100, 300, idx[f"trim{b}"])
+            cv.label(f"ph{j}", "metal3", x0 + 20, y - 130, x0 + 220, y + 130, idx[f"ph{j}"])
+        for b, t in self.trim_lines.items():
+            cv.label(f"trim{b}", "metal2", t["x"] - 100, t["y"] - 100, t["x"] + 100, t["y"] + 100, idx[f"trim{b}"])
+            cv.label(f"trimb{b}", "metal2", t["xb"] - 60, t["y"] - 60, t["xb"] + 60, t["y"] + 60)
 
     # ------------------------------------------------------------------ facts
     def devices_expected(self) -> dict[str, int]:

@@ -15,7 +15,7 @@ TEMPLATES = REPO / "templates" / "magic"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 PDK = os.environ.get("PDK", "sky130A")
 MAGICRC = PDK_ROOT / PDK / "libs.tech" / "magic" / f"{PDK}.magicrc"
-CUT_LAYERS = {"ndc", "pdc", "psc", "nsc", "pc", "mcon", "via", "via2"}
+CUT_LAYERS = {"ndc", "pdc", "psc", "nsc", "pc", "mcon", "via", "via2", "via3"}
 
 
 def env() -> jinja2.Environment:
@@ -34,7 +34,7 @@ def build_script(cv: Canvas, block: str, cell: str, mag: Path, gds: Path, ports:
         cuts = [f"rect {r.layer} {r.x1} {r.y1} {r.x2} {r.y2}" for r in s.rects if r.layer in CUT_LAYERS] + s.calls
         if plain or cuts:
             sections.append({"title": s.title, "plain": plain, "cuts": cuts})
-    labels = sorted(cv.labels, key=lambda l: l.port or 0)
+    labels = sorted(cv.labels, key=lambda l: (l.port is None, l.port or 0, l.text))
     return render("build.tcl.j2", generator="src/dervish/layout", block=block, cell=cell, sections=sections,
                   labels=labels, mag=mag.stem, gds=gds.name, ports=ports, summary=summary)
 

@@ -3,8 +3,9 @@
 `extracted_netlist(block, rc)` returns a SPICE file whose top subcircuit is the block's subckt
 (octal_sampler) with the schematic's port order, so a testbench `.include`s it in place of the
 schematic netlist. rc=False: devices and every parasitic capacitance (ext2spice cthresh 0);
-rc=True: plus wire resistance (extresist). Device junction and gate capacitance stay in the
-device models (ad/as/pd/ps on every transistor); the figures below are the wiring capacitance.
+rc=True: plus the resistance of the phase nodes (extresist on ph0..), cleaned by rc_cleanup.
+Device junction and gate capacitance stay in the device models (ad/as/pd/ps on every
+transistor); the figures below are the wiring capacitance.
 
     python -m dervish.signoff pex --block octal-sampler
 """
@@ -23,17 +24,136 @@ def pex_paths(d: Design) -> tuple[Path, Path]:
     return d.dir / f"{d.cell}.pex.c.spice", d.dir / f"{d.cell}.pex.rc.spice"
 
 
+RC_TOLERANCE = 10          # extresist tolerance
+RC_MERGE_OHM = 100.0       # nodes joined by less than this are merged (a few 0.1 ps on a device terminal)
+
+
+def rc_nets(d: Design) -> list[str]:
+    return [f"ph{i}" for i in range(d.params.stages)]
+
+
 def extract_pex(d: Design, quiet: bool = False) -> tuple[Path, Path]:
     c_out, rc_out = pex_paths(d)
-    for p in (c_out, rc_out):
+    rc_raw = d.dir / f"{d.cell}.pex.rc.raw.spice"
+    for p in (c_out, rc_out, rc_raw):
         p.unlink(missing_ok=True)
-    with Timer(f"magic extraction for simulation (C: cthresh 0; RC: extresist) of {d.cell}", quiet):
-        magic_script(d, "extract_pex", "extract_pex.tcl.j2", c_out=c_out.name, rc_out=rc_out.name)
-    for p in (c_out, rc_out):
+    with Timer(f"magic extraction for simulation (C: cthresh 0; RC: extresist on the phase nodes) of {d.cell}", quiet):
+        magic_script(d, "extract_pex", "extract_pex.tcl.j2", c_out=c_out.name, rc_raw=rc_raw.name,
+                     rc_nets=rc_nets(d), tolerance=RC_TOLERANCE)
+    for p in (c_out, rc_raw):
         if not p.exists():
             raise RuntimeError(f"ext2spice wrote no {p.name}; see {d.dir / 'extract_pex.log'}")
+    stats = rc_cleanup(rc_raw, rc_out, c_out, rc_nets(d), d.params.ports)
+    (d.dir / "rc_stats.json").write_text(__import__("json").dumps(stats, indent=1))
+    for p in (c_out, rc_out):
         check_ports(p, d.cell, d.params.ports)
+    if not quiet:
+        print(f"[dervish] RC netlist: {stats['resistors']} resistors ({stats['resistors_raw']} from extresist), "
+              f"{stats['dropped_caps']} duplicate capacitors ({stats['dropped_ff']:.1f} fF) removed")
     return c_out, rc_out
+
+
+def _elements(path: Path):
+    for ln in path.read_text(errors="replace").splitlines():
+        yield ln, ln.split()
+
+
+def rc_cleanup(raw: Path, out: Path, c_netlist: Path, nets: list[str], ports: list[str],
+               merge_ohm: float = RC_MERGE_OHM) -> dict:
+    """Make ext2spice's extresist netlist a faithful RC netlist of the C netlist:
+
+    1. ext2spice keeps every net's lumped capacitors (at the net's port node) and also writes the
+       node capacitance that extresist distributed over the resistor nodes, as capacitors to the
+       substrate net (flagged "**FLOATING"): the same capacitance twice. The distributed copies are
+       removed; per net they must equal the net's coupling capacitance in the C netlist.
+    2. Nodes joined by a resistor below merge_ohm are merged (the port keeps its name): the
+       resistance left is the contact and poly resistance on the way to each device terminal.
+    3. Checks: every resistor node of a net is reached from its port through resistors, and every
+       net's total capacitance equals the C netlist's within 2 % (extresist moves a few 0.1 fF of a
+       net's substrate capacitance; measured per net in the report)."""
+    cnet = node_caps(c_netlist)
+    lines = list(_elements(raw))
+    is_sub = lambda n: any(n.startswith(x + ".") for x in nets)
+    dropped = defaultdict(float)
+    kept = []
+    for ln, t in lines:
+        if ln[:1] in ("C", "c") and len(t) >= 4 and "FLOATING" in ln and (is_sub(t[1]) or is_sub(t[2])):
+            dropped[(t[1] if is_sub(t[1]) else t[2]).split(".")[0]] += _value_ff(t[3])
+            continue
+        kept.append((ln, t))
+    # merge nodes across small resistors
+    parent: dict[str, str] = {}
+
+    def find(x):
+        while parent.get(x, x) != x:
+            x = parent[x]
+        return x
+    res = [(t[1], t[2], float(t[3])) for ln, t in kept if ln[:1] in ("R", "r") and len(t) >= 4]
+    for a, b, v in sorted(res, key=lambda r: r[2]):
+        if v >= merge_ohm:
+            break
+        ra, rb = find(a), find(b)
+        if ra != rb:
+            if rb in ports:
+                ra, rb = rb, ra
+            parent[rb] = ra
+    rkept: dict[tuple[str, str], float] = {}
+    body = []
+    for ln, t in kept:
+        c = ln[:1]
+        if c in ("R", "r") and len(t) >= 4:
+            a, b = sorted((find(t[1]), find(t[2])))
+            if a != b:
+                v = float(t[3])
+                rkept[(a, b)] = v if (a, b) not in rkept else rkept[(a, b)] * v / (rkept[(a, b)] + v)
+            continue
+        if c in ("X", "x"):
+            body.append(" ".join([t[0]] + [find(n) for n in t[1:5]] + t[5:]))
+        elif c in ("C", "c") and len(t) >= 4:
+            body.append(" ".join([t[0], find(t[1]), find(t[2])] + t[3:]))
+        elif ln.startswith(".ends"):
+            body += [f"R{k} {a} {b} {v:.4f}" for k, ((a, b), v) in enumerate(sorted(rkept.items()))]
+            body.append(ln)
+        else:
+            body.append(ln)
+    out.write_text("\n".join(body) + "\n")
+    # checks
+    adj = defaultdict(set)
+    for a, b in rkept:
+        adj[a].add(b)
+        adj[b].add(a)
+    rcap = node_caps(out)
+    for net in nets:
+        seen, todo = {net}, [net]
+        while todo:
+            u = todo.pop()
+            for v in adj[u] - seen:
+                seen.add(v)
+                todo.append(v)
+        subs = {n for pair in rkept for n in pair if n == net or n.startswith(net + ".")}
+        if subs - seen:
+            raise RuntimeError(f"{out.name}: {len(subs - seen)} resistor nodes of {net} are not reached from its port")
+        total = sum(v for n, v in rcap.items() if n == net or n.startswith(net + "."))
+        if abs(total - cnet.get(net, 0.0)) > 0.02 * cnet.get(net, 1.0):
+            raise RuntimeError(f"{out.name}: {net} carries {total:.2f} fF, the C netlist {cnet.get(net, 0):.2f} fF")
+        if abs(dropped[net] - (cnet.get(net, 0.0) - _gnd_part(c_netlist, net))) > 0.02 * cnet.get(net, 1.0):
+            raise RuntimeError(f"{raw.name}: the distributed capacitance of {net} ({dropped[net]:.2f} fF) is not the "
+                               f"duplicate ext2spice is known to write")
+    return {"resistors_raw": len(res), "resistors": len(rkept), "merge_ohm": merge_ohm, "tolerance": RC_TOLERANCE,
+            "dropped_caps": sum(1 for ln, t in lines if "FLOATING" in ln and ln[:1] in ("C", "c")
+                                and (is_sub(t[1]) or is_sub(t[2]))),
+            "dropped_ff": sum(dropped.values()), "nets": nets}
+
+
+def _gnd_part(c_netlist: Path, net: str) -> float:
+    """capacitance of a net to the substrate node (fF) in a C netlist; ext2spice names the substrate
+    after the p-tap ring's net (vss)"""
+    g = 0.0
+    for ln, t in _elements(c_netlist):
+        if ln[:1] in ("C", "c") and len(t) >= 4 and net in (t[1], t[2]):
+            if (t[2] if t[1] == net else t[1]) in ("vss", "VSUBS", "0"):
+                g += _value_ff(t[3])
+    return g
 
 
 def subckt_ports(path: Path, cell: str) -> list[str] | None:
@@ -96,6 +216,42 @@ def phase_caps(block_or_design: str | Design = "octal-sampler") -> dict:
     mean = sum(vals) / len(vals)
     return {"caps_ff": ph, "mean_ff": mean, "min_ff": min(vals), "max_ff": max(vals),
             "spread_pct": 100.0 * (max(vals) - min(vals)) / mean, "netlist": c_out}
+
+
+def phase_breakdown(block_or_design: str | Design = "octal-sampler") -> dict:
+    """Per phase node: the extracted wiring capacitance (fF) split by the other terminal: vss and the
+    substrate, vdd, the trim lines (trim<b>, trimb<b>), the trim stacks' internal nodes (and any
+    other unnamed node), and each other phase node."""
+    d = block_or_design if isinstance(block_or_design, Design) else ensure_layout(block_or_design)
+    c_out, _ = pex_paths(d)
+    if _stale(c_out, d):
+        extract_pex(d)
+    n = d.params.stages
+    out = {f"ph{i}": {"total": 0.0, "vss": 0.0, "vdd": 0.0, "trim": 0.0, "internal": 0.0, "phases": defaultdict(float)}
+           for i in range(n)}
+    for ln in c_out.read_text(errors="replace").splitlines():
+        t = ln.split()
+        if not (ln[:1] in ("C", "c") and len(t) >= 4):
+            continue
+        v = _value_ff(t[3])
+        for a, b in ((t[1], t[2]), (t[2], t[1])):
+            if a not in out:
+                continue
+            o = out[a]
+            o["total"] += v
+            if b in ("vss", "VSUBS", "0"):
+                o["vss"] += v
+            elif b == "vdd":
+                o["vdd"] += v
+            elif re.fullmatch(r"trimb?\d+", b):
+                o["trim"] += v
+            elif b in out:
+                o["phases"][b] += v
+            else:
+                o["internal"] += v
+    for o in out.values():
+        o["phases"] = dict(sorted(o["phases"].items(), key=lambda t: int(t[0][2:])))
+    return out
 
 
 def area(block_or_design: str | Design = "octal-sampler") -> dict:

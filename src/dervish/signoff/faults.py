@@ -5,7 +5,7 @@ from __future__ import annotations
 
 from ..blocks import load
 from ..layout import rules as R
-from ..layout.floorplan import CH_W, Floorplan
+from ..layout.floorplan import TRACK_W, Floorplan
 
 
 def floorplan(block: str = "octal-sampler") -> Floorplan:
@@ -15,16 +15,16 @@ def floorplan(block: str = "octal-sampler") -> Floorplan:
 
 
 def short_phases(fp: Floorplan, a: int = 0, b: int = 1) -> str:
-    """met3 bridge between the channel tracks of ph<a> and ph<b> (adjacent tracks)."""
+    """A met4 bridge (via3 on each track) between the channel tracks of ph<a> and ph<b>: shorts exactly
+    those two nodes, wherever their tracks lie."""
     ya, yb = sorted((fp.track_y(a), fp.track_y(b)))
-    if abs(fp.ch_y[a + 1] - fp.ch_y[b + 1]) != abs(fp.ch_y[1] - fp.ch_y[2]):
-        raise ValueError("short two adjacent tracks, or the bridge crosses a third")
-    x = fp.XL + fp.col_pitch // 2
-    return f"rect metal3 {x} {ya} {x + 400} {yb}   ;# short ph{a} to ph{b}"
+    x = fp.track_x[0] + fp.col_pitch // 2
+    return (f"via3 {x} {ya}\nvia3 {x} {yb}\n"
+            f"rect metal4 {x - 200} {ya} {x + 200} {yb}   ;# short ph{a} to ph{b}")
 
 
 def poly_spacing(fp: Floorplan, gap: int = 100) -> str:
-    """A poly line on field beside the left dummy of stage 1's NMOS row, `gap` nm away (< poly.2)."""
+    """A poly line on field beside the left dummy of stage 1's NMOS phase row, `gap` nm away (< poly.2)."""
     x1, y1, x2, y2 = fp.feat["dummies"][(1, "A", "n")][0]
     if gap >= R.POLY_SP:
         raise ValueError("the planted gap must be below the rule")
@@ -32,10 +32,7 @@ def poly_spacing(fp: Floorplan, gap: int = 100) -> str:
 
 
 def _ring_bands(fp: Floorplan, which: str):
-    (xl1, xl2, xr1, xr2), pb, nb, nt = fp.ring_boxes()
-    if which == "p":
-        return [(xl1, pb[0], xr2, pb[1]), (xl1, -pb[1], xr2, -pb[0]), (xl1, -pb[1], xl2, pb[1]), (xr1, -pb[1], xr2, pb[1])]
-    return [(xl1, nb[0], xr2, nb[1]), (xl1, nt[0], xr2, nt[1]), (xl1, nb[0], xl2, nt[1]), (xr1, nb[0], xr2, nt[1])]
+    return fp.ring_bands(which)
 
 
 def ring_deleted(fp: Floorplan, which: str = "p") -> str:
@@ -58,11 +55,16 @@ def ring_untied(fp: Floorplan, which: str = "p") -> str:
 
 
 def open_net(fp: Floorplan, stage: int = 0, role: str = "out") -> str:
-    """Cut stage <stage> half A's met2 stub (its output by default) between the channel and the row."""
+    """Cut stage <stage> half A's channel stub of a role (its output by default) between its track and
+    the row: that half's devices lose the node."""
     x1, y1, x2, y2 = fp.feat["stubs"][(stage, "A", role)]
-    ch_top = max(fp.ch_y.values()) + CH_W // 2
-    y = ch_top + 200
-    return f"erase_rect {{metal2}} {x1 - 10} {y} {x2 + 10} {y + 300}   ;# open ph{stage} ({role} stub)"
+    layer = fp.feat["stub_layer"][(stage, "A", role)]
+    net = fp.net(role, stage, "n")
+    yt = fp.track_y(int(net[2:]))
+    y = yt + TRACK_W // 2 + 300
+    if y + 300 > y2:
+        raise ValueError("the stub is too short to cut between its track and the row")
+    return f"erase_rect {{{layer}}} {x1 - 10} {y} {x2 + 10} {y + 300}   ;# open {net} ({role} stub of stage {stage} A)"
 
 
 def missize(fp: Floorplan, stage: int = 0, dev: str = "na1", extra: int = 100) -> tuple[str, str]:

@@ -3,10 +3,11 @@
 import pya
 
 CONDUCTORS = {"poly": (66, 20), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
-              "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20)}
+              "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44),
+              "met4": (71, 20)}
 PAIRS = [("act", "licon"), ("poly", "licon"), ("licon", "li"), ("li", "mcon"), ("mcon", "met1"),
-         ("met1", "via"), ("via", "met2"), ("met2", "via2"), ("via2", "met3")]
-LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
+         ("met1", "via"), ("via", "met2"), ("met2", "via2"), ("via2", "met3"), ("met3", "via3"), ("via3", "met4")]
+LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 
 
 def region(ly, top, l, d):

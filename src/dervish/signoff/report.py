@@ -45,9 +45,62 @@ def run_all(block: str = "octal-sampler") -> dict:
         rt = extract.phase_routing(d)
     times["phase-net geometry"] = t.seconds
     ar = extract.area(d)
+    brk = extract.phase_breakdown(d)
+    with Timer("post-layout simulation: schematic, C and RC netlists (tt, nominal code)") as t:
+        sims = simulate_netlists(block, {"schematic": None, "C only": c_out, "RC": rc_out})
+    times["post-layout simulation (cached by deck)"] = t.seconds
+    with Timer("transient run time: 10 ns, one start, per netlist (uncached)") as t:
+        runtimes = transient_runtimes(block, {"C only": c_out, "RC": rc_out})
+    times["run-time measurement"] = t.seconds
+    import json
+    rcstats = json.loads((d.dir / "rc_stats.json").read_text())
     times["total"] = time.monotonic() - t0
     return {"block": block, "fp": lay["floorplan"], "magic": mdrc, "klayout": kdrc, "guardring": gr, "lvs": lv,
-            "c": c_out, "rc": rc_out, "phase": pc, "routing": rt, "area": ar, "times": times, "design": d}
+            "c": c_out, "rc": rc_out, "phase": pc, "routing": rt, "area": ar, "times": times, "design": d,
+            "breakdown": brk, "sims": sims, "runtimes": runtimes, "rcstats": rcstats}
+
+
+def simulate_netlists(block: str, netlists: dict) -> dict:
+    """Start-up transients (operating-point and symmetric starts) of the block at the nominal condition
+    and trim code with each netlist (None = the schematic), measured by the same bench as
+    `dervish sim <block> --seeds 0 [--netlist ...]`."""
+    from ..benches.conditions import NOMINAL
+    from ..benches.tran import run_starts
+    from ..blocks import load as load_block
+    b = load_block(block)
+    out = {}
+    for name, net in netlists.items():
+        out[name] = run_starts(b, NOMINAL, seeds=0, netlist=net, what=f"report {block}: {name}")
+    return out
+
+
+def transient_runtimes(block: str, netlists: dict, tstop_ns: float = 10.0) -> dict:
+    """Wall time of one ngspice run (operating-point start, tstop_ns) per netlist, run one after the
+    other in fresh directories (no result cache), one thread each."""
+    import os
+    import shutil
+    from ..benches.conditions import NOMINAL
+    from ..benches.runner import SPINIT
+    from ..benches.tran import starts, tran_job
+    from ..blocks import load as load_block
+    from .. import BUILD
+    b = load_block(block)
+    st = [s for s in starts(b.params.stages, NOMINAL.vdd, seeds=0) if s.seed == "op"][0]
+    out = {}
+    for name, net in netlists.items():
+        job = tran_job(b, b.params, NOMINAL, st, netlist=net, tstop_ns=tstop_ns)
+        wd = BUILD / "sim-timing" / name.replace(" ", "_")
+        shutil.rmtree(wd, ignore_errors=True)
+        wd.mkdir(parents=True)
+        shutil.copy(SPINIT, wd / ".spiceinit")
+        (wd / "deck.spice").write_text(job.deck)
+        t = time.monotonic()
+        with open(wd / "ngspice.log", "w") as fh:
+            r = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=wd, stdout=fh, stderr=subprocess.STDOUT,
+                               env={**os.environ, "OMP_NUM_THREADS": "1"}, timeout=3600)
+        out[name] = {"seconds": time.monotonic() - t, "ok": r.returncode == 0 and (wd / "out.txt").exists(),
+                     "elements": sum(1 for ln in net.read_text().splitlines() if ln[:1] in "RrCcXx")}
+    return out
 
 
 def _rel(p) -> str:
@@ -59,6 +112,10 @@ def _rel(p) -> str:
 
 def write(block: str = "octal-sampler") -> str:
     r = run_all(block)
+    from ..benches.conditions import NOMINAL
+    from ..blocks import load as load_block
+    r["sims_cond"] = NOMINAL.label
+    r["code"] = load_block(block).nominal_code
     fp = r["fp"]
     p = fp.p
     ph = r["phase"]
@@ -117,6 +174,63 @@ def write(block: str = "octal-sampler") -> str:
         f"Mean {ph['mean_ff']:.3f} fF, min {ph['min_ff']:.3f} fF, max {ph['max_ff']:.3f} fF; "
         f"spread (max - min) / mean = **{ph['spread_pct']:.2f} %** (target within 2 %: "
         f"{'met' if ph['spread_pct'] <= 2.0 else 'NOT met'}).",
+        "",
+        "### Where the capacitance is",
+        "",
+        "Per node, the extracted wiring capacitance split by the other terminal: the substrate and vss "
+        "(p-tap ring, rail straps), vdd (n-well rings, rail straps), the static trim lines, the trim "
+        "stacks' internal nodes, and the other phase nodes (sum, and the largest single one).",
+        "",
+        "| node | total (fF) | vss + substrate | vdd | trim lines | stack nodes | other phases | largest |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for k, b in r["breakdown"].items():
+        big = max(b["phases"].items(), key=lambda t: t[1])
+        lines.append(f"| {k} | {b['total']:.2f} | {b['vss']:.2f} | {b['vdd']:.2f} | {b['trim']:.2f} | "
+                     f"{b['internal']:.2f} | {sum(b['phases'].values()):.2f} | {big[0]} {big[1]:.2f} |")
+    mean = {key: sum(b[key] for b in r["breakdown"].values()) / len(r["breakdown"]) for key in ("total", "vss", "vdd")}
+    lines += [
+        "",
+        f"Mean per node: {mean['total']:.2f} fF, of which {mean['vss']:.2f} fF to vss/substrate, "
+        f"{mean['vdd']:.2f} fF to vdd. Budget: 15 fF per node "
+        f"({'met' if ph['max_ff'] <= 15.0 else 'NOT met: ' + format(ph['max_ff'], '.1f') + ' fF'}).",
+        "",
+        "## Post-layout simulation",
+        "",
+        f"`dervish sim {block} --seeds 0 [--netlist ...]` ({r['sims_cond']}, nominal trim code "
+        f"{r['code']}), operating-point and symmetric starts; spacing error is the largest deviation of "
+        "adjacent rising edges from 360/8 degrees.",
+        "",
+        "| netlist | start | mode | f (GHz) | f vs schematic | max spacing error (deg) | duty (%) | Idd (mA) |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    f0 = {st["seed"]: st["freq_hz"] for st in r["sims"]["schematic"]}
+    for name, runs in r["sims"].items():
+        for st in runs:
+            sp = max(abs(x) for x in st["spacing_err_deg"]) if st["spacing_err_deg"] else float("nan")
+            rel = 100 * (st["freq_hz"] / f0[st["seed"]] - 1) if f0.get(st["seed"]) else float("nan")
+            lines.append(f"| {name} | {st['seed']} | {st['mode']} | {st['freq_hz'] / 1e9:.3f} | {rel:+.1f} % | "
+                         f"{sp:.2f} | {100 * min(st['duty']):.1f}..{100 * max(st['duty']):.1f} | {st['idd_a'] * 1e3:.3f} |")
+    fc = {st["seed"]: st["freq_hz"] for st in r["sims"]["C only"]}
+    frc = {st["seed"]: st["freq_hz"] for st in r["sims"]["RC"]}
+    d_rc = max(abs(frc[k] / fc[k] - 1) for k in fc if fc[k] and k in frc) * 100
+    rs = r["rcstats"]
+    rt_ = r["runtimes"]
+    lines += [
+        "",
+        f"RC netlist: extresist (tolerance {rs['tolerance']}) on the phase nodes only, {rs['resistors_raw']} "
+        f"resistors; nodes joined by less than {rs['merge_ohm']:g} ohm merged: **{rs['resistors']} resistors**. "
+        f"ext2spice's duplicate of the node capacitance on the resistor nodes ({rs['dropped_caps']} capacitors, "
+        f"{rs['dropped_ff']:.1f} fF in all) is removed (extract.rc_cleanup). RC frequency vs C only: "
+        f"**{d_rc:.1f} %** (largest over the starts).",
+        "",
+        "| netlist | elements | 10 ns transient, one start (s) | vs C only |",
+        "|---|---|---|---|",
+    ]
+    for name, v in rt_.items():
+        lines.append(f"| {name} | {v['elements']} | {v['seconds']:.1f}{'' if v['ok'] else ' (FAILED)'} | "
+                     f"{v['seconds'] / rt_['C only']['seconds']:.2f}x |")
+    lines += [
         "",
         "## Phase-node routing, measured",
         "",

@@ -70,5 +70,8 @@ def fmt_value(v, unit: str) -> str:
 
 def load(block: str) -> list[Row]:
     data = yaml.safe_load((BLOCKS_DIR / block / "spec.yaml").read_text())
-    return [Row(id=r["id"], name=r["name"], brief=r["brief"], limit=r["limit"], unit=r.get("unit", ""),
+    def num(v):  # YAML 1.1 reads 1.5e9 (no exponent sign) as text: insist on numbers
+        return v if isinstance(v, (int, float)) else float(v)
+    return [Row(id=r["id"], name=r["name"], brief=r["brief"], limit={k: num(v) for k, v in r["limit"].items()},
+                unit=r.get("unit", ""),
                 conditions=r["conditions"].strip()) for r in data["rows"]]

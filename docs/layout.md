@@ -10,81 +10,148 @@ script template `templates/magic/build.tcl.j2`) and Magic paints it:
     make drc    BLOCK=octal-sampler     # Magic drc(full) + KLayout sky130A_mr.drc + guard-ring rule
     make lvs    BLOCK=octal-sampler     # Magic extraction + netgen vs. the Jinja2 schematic
     make pex    BLOCK=octal-sampler     # extracted netlists (C, RC), area, phase-node capacitance
-    make layout-report BLOCK=octal-sampler   # all of it, fresh, into reports/octal-sampler-layout.md
+    make layout-report BLOCK=octal-sampler   # all of it, fresh, plus post-layout simulation, into
+                                             # reports/octal-sampler-layout.md
 
 Only the kit's `sky130_fd_pr__nfet_01v8` and `pfet_01v8` appear, made of the project's own
-diffusion, poly, licon, li, mcon, met1-3 and vias. No kit cell, macro or Magic device generator is
+diffusion, poly, licon, li, mcon, met1-4 and vias. No kit cell, macro or Magic device generator is
 used; the block is one flat cell (`octal_sampler`), so LVS sees no black box of ours.
+
+## Why this floorplan (the wiring budget)
+
+Every phase node of the ring sees ~50 fF of device capacitance (gates, drains). Wiring adds to it:
+the first generated layout added ~57 fF per node and the ring ran at 0.81 GHz instead of 1.85 GHz.
+Measured sensitivities (schematic plus a grounded capacitor on every node, tt, code 3): +5 fF ->
+1.70 GHz, +10 fF -> 1.57 GHz, +15 fF -> 1.46 GHz; the layout's drain areas alone (the extracted
+netlist with every wiring capacitor removed) give 1.75 GHz, because the schematic has no
+junction area (ad = as = 0). Magic's sky130 extraction charges ~80-90 aF per um of any wire (the
+fringe to the substrate dominates, on every metal), so the only lever is wire length, and wires of
+different phases side by side (they couple with factor |1 - exp(j dphi)|, 1.85 for a stage's
+input and output). The floorplan below is built for short wires and for identical surroundings of
+every node; the report has the measured result.
 
 ## Floorplan
 
-Not to scale; x to the right, y up; `Ai` = half A of stage i, `Bi` = half B of stage i.
+Not to scale; y up; `Ai` = half A of stage i, `Bi` = half B of stage i; the bottom half is the top
+half rotated by 180 degrees about the block centre (stage i's B half at the image of its A half).
 
 ```
-            column:  0      1      2      3      4      5      6      7      trim
-   n-tap ring (vdd) +-------------------------------------------------------------+
-   n-well           | P: A0     A1     A2     A3     A4     A5     A6     A7   inv |  PMOS row, top
-                    +-------------------------------------------------------------+
-   p-tap ring (vss) +-------------------------------------------------------------+
-                    | N: A0     A1     A2     A3     A4     A5     A6     A7   inv |  NMOS row, top
-                    |     |      |  stubs (met2) down to the tracks  |      |   | |
-                    | ==== vss shield ==================================== (met3)| |
-                    | ==== ph0 ...                                       ====  | |  channel:
-                    | ==== ...  one full-width met3 track per phase node ====  | |  8 tracks
-                    | ==== ph7 ...                                       ====  | |
-                    | ==== vss shield ====================================     | |
-                    |     |      |  stubs (met2) up to the tracks    |      |   | |  trim lines
-                    | N: B7     B6     B5     B4     B3     B2     B1     B0     | |  (met2)
-                    +-------------------------------------------------------------+
-   n-tap ring (vdd) +-------------------------------------------------------------+
-   n-well           | P: B7     B6     B5     B4     B3     B2     B1     B0       |  PMOS row, bottom
-                    +-------------------------------------------------------------+
+  column:       0       1       2      ...      7     trim inverters
+  n-tap ring  +-----------------------------------------------------+  vdd
+              | P switch rows (trim segments' pfet switches)        |
+              | zone: vdd rail strap, stack-node straps (tp)        |
+              | P phase rows:  A0      A1      A2     ...     A7    |  inv (trim2)
+              | poly bars, output strap, contact pads (facing down) |
+  n-tap ring  +-----------------------------------------------------+
+  p-tap ring  +-----------------------------------------------------+  vss
+              | trim-gate pads and trim buses (met1)                |
+              | N switch rows                                       |
+              | zone: vss rail strap, stack-node straps (tn)        |
+              | N phase rows:  A0      A1      A2     ...     A7    |  inv (trim2)
+              | poly bars, output strap, contact pads (facing down) |
+              |   ||  ||  ||  role lines (met2 / met4) per column   |
+              | == ph0 ==================================== (met3)  |
+              | == ph5 ...  8 tracks, neighbours 3 apart in index    |
+              | == ph3 ====================================         |
+              |   ||  ||  ||                                        |
+              | N phase rows:  B7      B6      B5     ...     B0    |  inv (trim1, trim0)
+              | ... (the top half rotated)                          |
+  p-tap ring  +-----------------------------------------------------+
+  n-tap ring  ...  P phase rows, P switch rows of the bottom half    ...
 ```
 
-The bottom half is the top half rotated by 180 degrees about the block centre (the centre of the
-eight stage columns and of the channel). Half B of stage i is the image of half A of stage i.
+### A half slice
+
+Each stage is split into halves A and B (`floorplan.half_plan`): the fixed paths finger by finger
+(A gets ceil(n/2), B floor(n/2)); the trim segments whole (a segment is a stack of input device and
+switch with one internal node, tn<i>_b<b> / tp<i>_b<b>, which must stay one node for LVS), dealt
+largest first to the lighter half. A half slice is a column of four device rows:
+
+- the **phase rows** (NMOS and PMOS, same sequence) hold the devices whose terminals are phase
+  nodes: the fixed fingers and the input devices of the trim stacks;
+- the **switch rows** beside them hold the trim switches (gates on the static trim lines), joined to
+  the stack nodes through the zone between the rows.
+
+For octal-sampler (M = 4, a4 = a6 = 0.5, segments 1, 2, 4 on a6) the phase and switch rows read
+(`[net]` an S/D region, between them the gate's net; `out` = ph<i>, `in k` = ph<i-k>, `t b` =
+trim<b>, `tn b` = the segment's stack node; PMOS rows likewise with vdd, tp and trimb):
+
+```
+A phase : [rail] in6 [out] in6 [tn2] in6 [out] in6 [tn2] in6 [out] in1 [rail] in1 [out] in4 [rail]
+A switch: [rail] t2 [tn2] t2 [rail] t2 [tn2] t2 [rail]
+B phase : [tn0] in6 [out] in6 [tn1] in6 [out] in6 [rail] in1 [out] in1 [rail] in4 [out]
+B switch: [tn0] t0 [rail] t1 [tn1] t1 [rail]
+```
+
+The sequences are chosen (`_chain`, all orders of the blocks: odd trim finger, trim pairs, fixed
+fingers of the trim path, other fixed paths) for the fewest output regions (the drain area of the
+node: 4 per half, the minimum for 8 and 7 input gates) with every input net's gates contiguous.
+
+Inside a phase row, facing the channel (the PMOS row faces the NMOS row across the rings):
+
+- the gates of one input net are joined by a poly bar just off the diffusion and contacted once: a
+  riser from the bar to a pad (licon, li, mcon, via1 stacked) under the net's role line;
+- the output regions drop in li across the bars to one met1 output strap;
+- supply and stack-node regions leave on the other side, to the zone straps. Nothing of another
+  phase runs beside the output strap; the bars and drops cross at right angles.
+
+Trim switch gates are joined by bars on the far side of the switch row and contacted at one or two
+pad levels onto full-width met1 trim buses; the switch rows' rails rise in li to the ring band
+(when the switch gates are long enough for the li to clear the pads, else to a second zone strap).
+
+### Role lines and channel
+
+Each half has one vertical line per role (its output and its three input nets): met2 from the PMOS
+contact through the NMOS contact (the only n-p joins) down (top row) or up (bottom row) into the
+channel. In the channel half of a half's roles continue on met2 and half on met4 (via2 + via3 on the
+NMOS contact), the other half's the other way round, so that every node has the same met2 and met4
+lengths and each layer carries only half of a column's lines. The line positions (pad gates, output
+via, bottom half's offset, layer grouping) are chosen for the widest spacing of the lines in the rows
+and in each channel layer (`_x_layout`, strategy "gap"); of the top choices the one with the
+smallest predicted phase error is used (`role_rank`, see below).
+
+The channel holds one met3 track per phase node, all over the full width of the columns:
+
+- every node has every role once in an A half and once in a B half, so for each role the A line
+  (from the top down to the track at y) and the B line (from the bottom up) have the length
+  Y_top + Y_bottom whatever y: all nodes have the same stub lengths, and every track is crossed by
+  4 stubs of every other node;
+- the track order puts phases 3 apart in index side by side (0 5 2 7 4 1 6 3 from the top): in
+  mode 3 they are 45 degrees apart, the cheapest neighbour coupling;
+- a straight row of tracks has two ends: the outer tracks lack one neighbour (the pair 0-3) and see
+  more substrate. The outer tracks sit 1.7 um from their neighbours (1.4 um elsewhere), which
+  balances the two effects (see "Matching" below).
+
+Per-layer geometry of every phase net (area and centre-line length of poly, li, met1-4 and the
+contacts) is measured on the GDS (`extract.phase_routing`) and identical within 0.5 %.
 
 ## Common-centroid stage placement
 
-Each stage is split into two half slices, A and B (`floorplan.half_plan`):
+Half A of stage i sits in column i of the top row, half B in column 7 - i of the bottom row, rotated
+by 180 degrees about the block centre. Every A half is the same cell and every B half is the same
+cell, so for each fixed path (a1, a4, a6) and device type every stage's fingers have the same
+centroid: on the block's centre line (y = 0) and within a column of its centre in x (exactly at the
+centre would need identical A and B sequences, i.e. the same trim segments in both halves, which
+the whole segments do not allow). A linear gradient of threshold, mobility or oxide in any direction
+shifts every stage's paths alike, so the phase nodes stay matched
+(`tests/test_layout.py::test_fixed_paths_are_common_centroid`). The trim segments are whole: b2 in
+A, b1 + b0 in B; their centroids are common to all stages too, but not to the fixed paths.
 
-- fixed paths (the direct path a1 and the feedforward paths, here a4 and a6): `ceil(n/2)` fingers in A,
-  `floor(n/2)` in B, in the same slots of both halves;
-- trim segments: a segment is a stack of input device and switch with one internal node
-  (tn<i>_b<b> / tp<i>_b<b>), and the schematic has one such node per segment, so a segment stays whole
-  (splitting it would need a long wire between the halves for every internal node). Segments are dealt
-  largest first to the half with fewer stacked fingers.
+## Matching, measured
 
-For octal-sampler (M = 4, a4 = a6 = 0.5 -> 2 fingers each, segments 1, 2, 4 fingers) one NMOS row reads,
-left to right (`[net]` an S/D region, between them the gate's net; `rail` = vss, `out` = ph<i>,
-`in k` = ph<i-k>, `t b` = trim<b>; the PMOS row is the same with vdd, tp and trimb):
-
-```
-A: [rail] in1 [out] in1 [rail] in4 [out] in6 [rail] t2 [tn2] in6 [out] in6 [tn2] t2 [rail] t2 [tn2] in6 [out] in6 [tn2] t2 [rail]
-B: [rail] in1 [out] in1 [rail] in4 [out] in6 [rail] t1 [tn1] in6 [out] in6 [tn1] t1 [rail] t0 [tn0] in6 [out]
-```
-
-Half A of stage i sits in column i of the top row, half B in column 7 - i of the bottom row (the
-180-degree image). So, for every stage:
-
-- the fixed-path fingers of A and B are point-symmetric about the block centre: their centroid is
-  the block centre, exactly, for every stage (NMOS and PMOS alike). A linear gradient of threshold,
-  mobility or oxide thickness in any direction shifts all eight stages' fixed paths alike, so the phase
-  nodes stay matched;
-- every stage has the same composition in the same place of each half, and every stage has one half in
-  the top row and one in the bottom row, so every phase node sees the same surroundings (the two rows
-  differ only by the 180-degree rotation, which maps each stage onto itself);
-- residual: the trim segments are whole, b2 (4 fingers) in A and b1 + b0 (3) in B, so the trim's own
-  centroid is off the centre by about 1/7 of the half's distance from it (at most about 5 um in x and
-  1.4 um in y here). This only affects the trim increment (0.0625 .. 0.4375 of a6 via the stacked
-  segments), not the fixed alpha of the ring.
+The layout's systematic phase error comes from a coupling matrix that is not circulant (node j to
+j + d not the same for every j) and from unequal substrate capacitance. A linear model, built from
+five simulations of a symmetrised extracted netlist with one 2 fF perturbation each (a capacitor
+from ph0 to ph1, ph2, ph3, ph4 and to vss), predicts the spacing error of any extracted netlist
+within ~0.06 degree of the simulator; it was used to choose the outer-track spacing and the role-line
+choice (`edge_pitch`, `role_rank`). The report gives the simulated figures.
 
 ## Dummies
 
-Every island (continuous diffusion) ends at a dummy poly line on field oxide at the gate's
-neighbour distance (diffusion end + 0.08 um), so the outer gates see poly on both sides like the inner
-ones. Each dummy is tied to the row's rail (vss for NMOS, vdd for PMOS) through a poly contact and li
-into the tap ring.
+Every island (continuous diffusion) ends at a dummy poly line on field oxide 95 nm from the
+diffusion end, so the outer gates see poly on both sides like the inner ones; where two islands'
+dummies meet they merge into one. Phase-row dummies are tied to the rail strap beside the row through
+a poly contact; switch-row dummies rise to a contact below the ring band whose li joins the band.
 
 Why poly on field and not dummy transistors: netgen (1.5.321 with the kit's setup) keeps a transistor
 whose drain, gate, source and body are all one net as a device: a layout with such dummies has
@@ -92,40 +159,24 @@ more devices than the schematic and does not match ("Circuit 1 contains 4 device
 contains 2 devices"; `tests/test_layout.py::test_netgen_counts_shorted_dummies` shows it). Deleting or
 ignoring them in the comparison would be a waiver; dummies that are not devices need no waiver.
 
-## Matched phase-node routing
-
-- Inside a half slice, each net has one met1 strap per row zone (gate straps under the NMOS/over the
-  PMOS row, S/D straps on the other side); a met2 stub per role (output, and the three input nets)
-  joins the NMOS and PMOS straps and runs down (top row) or up (bottom row) to the channel.
-- The channel holds one met3 track per phase node, all of the same length (the full width of the eight
-  columns), with a vss shield track on each side so the outer tracks have a neighbour like the inner
-  ones.
-- Every phase node plays the same four roles (output of its stage, a1 input of the next, a4 and a6
-  inputs of the stages 4 and 6 further on) in one A and one B half: it has 4 stubs from the top row and
-  4 from the bottom row. A top stub to a track at height y is (Y_top - y) long and a bottom stub
-  (y - Y_bottom): the total is 4 (Y_top - Y_bottom) for every track. Each track is crossed by the 28
-  stubs of the other seven nets.
-- Measured on the GDS (`extract.phase_routing`, KLayout): every phase net has the same drawn area and
-  half perimeter on every layer (spread 0.000 %), and the extracted wiring capacitance of the eight
-  nodes is within the 2 % target (reports/octal-sampler-layout.md has the figures).
-
 ## Guard rings
 
-- p-substrate tap ring (psdm tap, contacts, li and met1, all closed) around both NMOS rows and the
-  channel, tied to vss (the vss pin is on its met1);
-- an n-well tap ring (nsdm tap in the n-well, li and met1) around each PMOS row, tied to vdd (pin on the
-  top ring's met1; a met2 line over the right ring side joins the two).
+- p-substrate tap ring (psdm tap, contacts, li and met1, all closed) around all NMOS rows and the
+  channel, tied to vss (the vss pin is on its met1; the rail straps end on its sides);
+- an n-well tap ring (nsdm tap in the n-well, li and met1) around each half's PMOS rows, tied to vdd
+  (pin on the top ring's met1; a met2 line over the right ring side joins the two).
 - The project's rule (`src/dervish/signoff/guardring_kl.py`, KLayout on the GDS): every NMOS gate inside
   a closed p-tap ring and every PMOS gate inside a closed n-tap ring (a tap polygon with a hole), the
   ring's li and met1 closed around the same gates, and the ring's net (grown through licon, li, mcon,
   met1, vias) carrying the vss / vdd label. Missing, broken or untied rings fail it (tests).
 
-## Pins
+## Pins and names
 
 Labels made ports in the schematic's order (vdd vss ph0 .. ph7 trim0 trim1 trim2): vdd and vss on the
-ring met1, ph<k> on the met3 tracks at the left end, trim<b> on the met2 trim lines. The extracted
-netlists therefore start `.subckt octal_sampler vdd vss ph0 ... trim2`, so a testbench `.include`s them
-in place of the schematic.
+ring met1, ph<k> on the met3 tracks at the left end, trim<b> on the met2 trim lines of the trim
+inverters. The extracted netlists therefore start `.subckt octal_sampler vdd vss ph0 ... trim2`, so a
+testbench `.include`s them in place of the schematic. The internal nets trimb<b>, tn<i>_b<b> and
+tp<i>_b<b> carry (non-port) labels with the schematic's names.
 
 ## Sign-off and its limits
 
@@ -135,9 +186,19 @@ in place of the schematic.
 - LVS: `extract all`, `ext2spice lvs`, netgen with `sky130A_setup.tcl` against
   `jinja_backend.netlist(params)`; the fingers extracted as separate devices are combined by netgen's
   parallel reduction (`w add`), so `w=1.8 nf=4` in the schematic meets four 0.45 um fingers.
-- Extraction for simulation: `ext2spice cthresh 0` (C) and `extresist` (RC). The RC netlist has about
-  6000 resistors and simulates slowly (minutes per ns with ngspice); the C netlist is the quick one.
-- Planted faults (tests/test_layout.py, on copies in build/layout-faults/): shorted phase nodes and an
-  opened phase stub fail LVS; a widened direct-path finger fails LVS with a property error; a poly line
-  0.10 um from a dummy fails both DRCs (poly.2); a deleted, broken or untied ring fails the guard-ring
-  rule.
+- Extraction for simulation (`templates/magic/extract_pex.tcl.j2`, `signoff/extract.py`):
+  - C: `ext2spice cthresh 0`: every parasitic capacitor, no resistance;
+  - RC: `extresist` (tolerance 10) on the phase nodes only (`extresist include ph<k>`): their wire,
+    poly and contact resistance is in the signal path; supplies, trim lines and stack nodes stay
+    lumped. `extresist threshold` is not used: with any threshold this Magic (8.3.629) roots five of
+    the eight nets at a node that is not the port and the netlist leaves those ports unconnected.
+    `extract.rc_cleanup` then (1) removes ext2spice's second copy of each net's node capacitance,
+    written as capacitors from the resistor nodes to the substrate (flagged `**FLOATING`; per net
+    they sum to the net's coupling capacitance, which stays lumped at the port: without this the RC
+    netlist carries ~60 fF per node instead of ~32 and the ring runs at ~0.8 GHz), and (2) merges
+    nodes joined by less than 100 ohm (the port keeps its name). Checks: every resistor node reached
+    from its port, per-net capacitance equal to the C netlist's within 2 %.
+- Planted faults (tests/test_layout.py, on copies in build/layout-faults/): two phase nodes shorted
+  (a met4 bridge between their tracks) and an opened channel stub fail LVS; a widened direct-path
+  finger fails LVS with a property error; a poly line 0.10 um from a dummy fails both DRCs (poly.2);
+  a deleted, broken or untied ring fails the guard-ring rule.
