@@ -165,18 +165,16 @@ def spec_post(block: str, run: bool = True) -> dict:
 
 # ------------------------------------------------------------------ collection
 def _mc(block: str, run: bool):
-    """Monte Carlo for the histograms: the full 40 samples if they have been simulated (in any number
-    of sessions), else the short form's 8 (run here when missing)."""
+    """Monte Carlo for the histograms: the full 40 samples if they have been simulated, else the
+    short form's 8 (run here when missing)."""
     from ..benches import montecarlo as mcm
-    from ..benches.runner import _done, ncores
+    from ..benches.runner import _done
     b = load(block)
     cond = C.Condition(mismatch=True)
     for n in (mcm.FULL_SAMPLES, mcm.SHORT_SAMPLES):
-        seeds = list(range(1, n + 1))
-        for sessions in dict.fromkeys([1, 2, 3, 4, ncores()]):
-            groups = mcm.chunks(seeds, sessions)
-            if all(_done(mcm.mc_job(b, b.params, cond, g)) for g in groups):
-                return mcm.run_mc(b, samples=n, sessions=sessions)
+        groups = mcm.chunks(list(range(1, n + 1)))
+        if all(_done(mcm.mc_job(b, b.params, cond, g)) for g in groups):
+            return mcm.run_mc(b, samples=n)
     return mcm.run_mc(b, samples=mcm.SHORT_SAMPLES) if run else None
 
 
