@@ -34,13 +34,13 @@ from math import ceil
 from ..generators.params import RingParams
 from . import rules as R
 from .geom import Canvas, Xform
-from .rows import Island, draw_ring_band
+from .rows import DIFF_END, SD_C, Island, draw_ring_band, dummy_offset, gate_mid
 
 # ---------------------------------------------------------------- derived dimensions (nm)
 REGION = 2 * R.LICON_GATE + R.LICON                              # contacted S/D region between gates
-END_EXT = max(R.DIFF_EXT, R.LICON_GATE + R.LICON + R.DIFF_ENC_DIR)  # diffusion beyond an outer gate
+END_EXT = DIFF_END                                               # diffusion beyond an outer gate
 CONT_IN = R.DIFF_ENC_DIR                                         # S/D contact inset from the diffusion edge
-DUMMY_GAP = R.POLY_DIFF_SP + 4 * R.GRID                          # diffusion end -> dummy poly (its contact clears mcon.2)
+DUMMY_GAP = R.POLY_DIFF_SP + 4 * R.GRID                          # diffusion end -> dummy poly, at least (rows.dummy_offset)
 BAR_GAP = 100                                                    # diffusion edge -> poly bar (>= poly.4)
 BAR_W = R.POLY_W                                                 # poly bar width
 PAD_H = R.LICON + 2 * R.POLY_ENC_DIR                             # poly / li pad height around a contact
@@ -210,6 +210,7 @@ class Floorplan:
         self.paths = input_paths(p)
         self.plans = {h: half_plan(p, h) for h in "AB"}
         self.l = R.um(p.l)
+        self.l_lo = self.l // 2 // R.GRID * R.GRID        # centre -> left poly edge of a centred gate (on the grid)
         self.l_sw = R.um(p.trim.switch_length(p.l))
         self.wn, self.wp = R.um(p.wn), R.um(p.wp)
         self.roles = ["out"] + [f"in{k}" for k in self.paths]
@@ -220,7 +221,7 @@ class Floorplan:
         self.track_pitch, self.track_edge = track_pitch, track_edge
         # switch-row rails leave upward to the ring band between the trim pads when the switch gates
         # are long enough (li of a rail line clears li of a trim pad); otherwise down to a zone strap
-        self.rails_up = (self.l_sw + REGION) // 2 - R.LI_W >= R.LI_SP
+        self.rails_up = gate_mid(0, self.l_sw) + SD_C - R.LI_W >= R.LI_SP
         self._x_layout()
         self._y_layout()
 
@@ -250,14 +251,22 @@ class Floorplan:
 
     @property
     def dummy_off(self) -> int:
-        """outer gate poly edge -> dummy centre"""
-        return END_EXT + DUMMY_GAP + self.l // 2
+        """outer gate poly edge -> dummy centre: the dummy poly DUMMY_GAP beyond the diffusion end, and
+        the dummy's contact (licon, li pad, mcon on the rail strap, at the level where the outer S/D
+        region's li line and mcon lie) clear of that region's contact column (mcon.2 / ct.2, li.3) and
+        its poly pad clear of the outer gate (poly.2). For short gates the contact rules set it."""
+        return dummy_offset(self.l, DUMMY_GAP, PAD_HW)
+
+    @property
+    def dummy_room(self) -> int:
+        """x between two neighbouring islands whose end dummies coincide (diffusion to diffusion)"""
+        return 2 * (self.dummy_off - END_EXT)
 
     # ------------------------------------------------------------------ x layout
     def _x_layout(self):
         lens = [self.island_len(pl.ph) for pl in self.plans.values()] + \
                [self.island_len(pl.sw) for pl in self.plans.values()]
-        self.col_pitch = R.snap(max(lens) + 2 * DUMMY_GAP + self.l + 10)
+        self.col_pitch = R.snap(max(lens) + self.dummy_room + 10)
         if self.col_pitch % 10:
             self.col_pitch += 5
         self.XL = 0
@@ -265,7 +274,7 @@ class Floorplan:
         # per half: island x (left poly edge of the first gate) relative to the column, role lines
         self.cell = {}
         cp = self.col_pitch
-        slack = {h: cp - self.island_len(pl.ph) - 2 * DUMMY_GAP - self.l for h, pl in self.plans.items()}
+        slack = {h: cp - self.island_len(pl.ph) - self.dummy_room for h, pl in self.plans.items()}
         centred = {h: R.snap((cp - self.island_len(pl.ph)) // 2 + END_EXT) for h, pl in self.plans.items()}
 
         def pad_sets(h, ph_x):
@@ -274,7 +283,7 @@ class Floorplan:
             rx = self.region_x(edges)
             groups = [g for g in rp.groups() if g[2].startswith("in")]
             outs = [x for x, r in zip(rx, rp.regions) if r == "out"]
-            mid = lambda j: (edges[j][0] + edges[j][1]) // 2
+            mid = lambda j: gate_mid(*edges[j])
             for pick in product(*[range(a, b + 1) for a, b, _ in groups]):
                 yield {net: mid(j) for (a, b, net), j in zip(groups, pick)}, \
                       {net: j for (a, b, net), j in zip(groups, pick)}, (min(outs), max(outs))
@@ -365,7 +374,7 @@ class Floorplan:
         the output on one output region; returns (min gap inside the column, role x, pad gate)."""
         groups = [g for g in rp.groups() if g[2].startswith("in")]
         outs = [x for x, r in zip(rx, rp.regions) if r == "out"]
-        mid = lambda j: (edges[j][0] + edges[j][1]) // 2
+        mid = lambda j: gate_mid(*edges[j])
         out = []
         for pick in product(*[range(a, b + 1) for a, b, _ in groups]):
             pads = [mid(j) for j in pick]
@@ -459,7 +468,8 @@ class Floorplan:
         ph_rx = self.region_x(self.gate_edges(pl.ph.gates, self.cell[h]["ph_x"]))
         ph_stubs = [(x, self._strap_index(straps, r, "ph"), r) for x, r in zip(ph_rx, pl.ph.regions) if r != "out"]
         centre = R.snap((self.col_pitch - self.island_len(pl.sw)) / 2 + END_EXT)
-        for x0 in sorted(range(centre - self.col_pitch // 3, centre + self.col_pitch // 3, 10), key=lambda x: abs(x - centre)):
+        reach = self.col_pitch // 3 // 10 * 10
+        for x0 in sorted(range(centre - reach, centre + reach, 10), key=lambda x: abs(x - centre)):
             sw_rx = self.region_x(self.gate_edges(pl.sw.gates, x0))
             sw_stubs = [(x, self._strap_index(straps, r, "sw"), r) for x, r in zip(sw_rx, pl.sw.regions)
                         if not (r == "rail" and self.rails_up)]
@@ -616,7 +626,7 @@ class Floorplan:
             if j2 > j1:
                 cv.rect("poly", edges[j1][0], y0 - BAR_GAP - BAR_W, edges[j2][1], y0 - BAR_GAP)
         for j in pads:
-            x = (edges[j][0] + edges[j][1]) // 2
+            x = gate_mid(*edges[j])
             yp = band["pad"]
             cv.rect("poly", x - PAD_HW, yp - PAD_H // 2, x + PAD_HW, yp + PAD_H // 2)
             cv.rect("pc", x - 85, yp - 85, x + 85, yp + 85)
@@ -660,7 +670,7 @@ class Floorplan:
             if j2 > j1:
                 cv.rect("poly", edges[j1][0], y0 + w + BAR_GAP, edges[j2][1], y0 + w + BAR_GAP + BAR_W)
         for j, g in pad_of.items():
-            x = (edges[j][0] + edges[j][1]) // 2
+            x = gate_mid(*edges[j])
             yl = band["levels"][bits_here.index(int(g[1:]))]
             cv.rect("poly", x - PAD_HW, yl - PAD_H // 2, x + PAD_HW, yl + PAD_H // 2)
             cv.rect("pc", x - 85, yl - 85, x + 85, yl + 85)
@@ -715,14 +725,14 @@ class Floorplan:
             cv.xf = outer
             for m, b in enumerate(bits):
                 xg = x_start + m * TB + 800
-                xd = xg + self.l // 2 + R.LICON_GATE + R.LICON // 2
+                xd = xg - self.l_lo + self.l + R.LICON_GATE + R.LICON // 2
                 xtb = xd + 800
                 cv.section(f"trim inverter for bit {b} ({row} row)")
                 for kind, band, w in (("n", self.yN, self.wn), ("p", self.yP, self.wp)):
                     diff, cont = ("ndiff", "ndc") if kind == "n" else ("pdiff", "pdc")
                     rail = "vss" if kind == "n" else "vdd"
                     y0 = band["ph"]
-                    a, bb = xg - self.l // 2, xg + self.l - self.l // 2
+                    a, bb = xg - self.l_lo, xg - self.l_lo + self.l
                     cv.rect(diff, a - END_EXT, y0, bb + END_EXT, y0 + w)
                     cv.rect("poly", a, band["pad"] - PAD_H // 2, bb, y0 + w + R.POLY_ENDCAP)
                     self.feat["gates"].setdefault(("trim", b, kind), []).append(
@@ -763,7 +773,7 @@ class Floorplan:
         """Dummy poly on field at every island end (merged where two ends meet), tied to the rail strap
         of its zone (phase rows: the strap beside the phase row; switch rows: the one beside the switch row)."""
         self.feat["dummies"] = {}
-        half_l = self.l // 2
+        lo, hi = self.l_lo, self.l - self.l_lo       # poly edges about the dummy centre (on the grid)
         for (row, kind, which), xs in sorted(self.dummies.items()):
             band = self.yN if kind == "n" else self.yP
             w = self.wn if kind == "n" else self.wp
@@ -790,7 +800,7 @@ class Floorplan:
                     s = rc - RING_W // 2 - R.PC_PDIFF_SP - R.LICON // 2
                     y1, y2 = band["sw"] - R.POLY_ENDCAP - 40, s + PAD_H // 2
                 box = lambda x1, a, x2, b: (x1, min(sgn * a, sgn * b), x2, max(sgn * a, sgn * b))
-                cv.rect("poly", *box(d - half_l, y1, d + half_l, y2))
+                cv.rect("poly", *box(d - lo, y1, d + hi, y2))
                 cv.rect("poly", *box(d - PAD_HW, s - PAD_H // 2, d + PAD_HW, s + PAD_H // 2))
                 cv.rect("pc", *box(d - 85, s - 85, d + 85, s + 85))
                 if which == "sw" and self.rails_up:
@@ -799,7 +809,7 @@ class Floorplan:
                     cv.rect("li", *box(d - 85, s - PAD_H // 2, d + 85, s + PAD_H // 2))
                     cv.call("mcon", "", d, sgn * s)
                 self.feat["dummies"].setdefault((row, kind, which), []).append(
-                    box(d - half_l, band["ph"] if which == "ph" else band["sw"], d + half_l,
+                    box(d - lo, band["ph"] if which == "ph" else band["sw"], d + hi,
                         band["ph_top"] if which == "ph" else band["sw_top"]))
         # per stage: the phase-row dummies beside each half's island (faults look them up)
         for i in range(self.n):

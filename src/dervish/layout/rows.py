@@ -12,9 +12,36 @@ device and LVS sees nothing), tied to the row's rail through a poly contact and 
 from __future__ import annotations
 
 from dataclasses import dataclass, field
+from math import ceil
 
 from . import rules as R
 from .geom import Canvas
+
+
+def ceil_grid(v: float) -> int:
+    """nm, rounded up to the 5 nm grid."""
+    return -(-int(ceil(v)) // R.GRID) * R.GRID
+
+
+def gate_mid(a: int, b: int) -> int:
+    """centre line of a gate from poly edge a to b, on the grid (pads and contacts are drawn about it)"""
+    return a + (b - a) // 2 // R.GRID * R.GRID
+
+
+SD_C = R.LICON_GATE + R.LICON // 2          # gate poly edge -> centre of the next S/D contact
+DIFF_END = max(R.DIFF_EXT, SD_C + R.LICON // 2 + R.DIFF_ENC_DIR)   # diffusion beyond an outer gate
+
+
+def dummy_offset(l: int, diff_gap: int, pad_hw: int = 135) -> int:
+    """Outer gate poly edge -> centre of the dummy poly line at an island end, for gate length l (nm).
+    The dummy lies diff_gap (>= poly.4) beyond the diffusion end, and its contact (licon in a poly pad
+    of half width pad_hw, li, an mcon) sits at the level where the outer S/D region's li line (and its
+    mcon) run, so it must clear that contact column: mcon.2 (ct.2) and li.3 between the two columns,
+    poly.2 between its pad and the outer gate. For long gates the first term sets it, for short gates
+    (L = 0.15 um) the contact rules do."""
+    return ceil_grid(max(DIFF_END + diff_gap + l / 2,
+                         SD_C + max(R.MCON + R.MCON_SP, R.LI_W + R.LI_SP),
+                         pad_hw + R.POLY_SP))
 
 
 @dataclass
@@ -61,11 +88,11 @@ class RowGeom:
 
     @property
     def end_ext(self) -> int:           # diffusion beyond the outer gate
-        return max(R.DIFF_EXT, R.LICON_GATE + R.LICON + R.DIFF_ENC_DIR)
+        return DIFF_END
 
     @property
     def dummy_off(self) -> int:         # outer gate poly edge -> dummy centre at an island end
-        return self.end_ext + R.POLY_DIFF_SP + R.GRID + self.l // 2
+        return dummy_offset(self.l, R.POLY_DIFF_SP + R.GRID)
 
     # y levels
     pc_gap = 250                        # diffusion edge -> poly-contact licon (>= licon.9 + psdm.5a)
@@ -108,7 +135,8 @@ def draw_row(cv: Canvas, g: RowGeom, islands: list[Island], kind: str, rail: str
     """Draw islands in canonical coordinates through cv.xf."""
     diff, cont = ("ndiff", "ndc") if kind == "n" else ("pdiff", "pdc")
     W = g.w
-    half_d = g.l // 2
+    lo = g.l // 2 // R.GRID * R.GRID              # dummy centre -> its left poly edge (on the grid)
+    hi = g.l - lo
     cy1, cy2 = g.sd_contact
     li_lo, li_hi = cy1 - R.LI_ENC_DIR, cy2 + R.LI_ENC_DIR
     pc_y2 = -g.pc_gap
@@ -132,7 +160,7 @@ def draw_row(cv: Canvas, g: RowGeom, islands: list[Island], kind: str, rail: str
         xs += [dx1, dx2]
         # gates: poly over the diffusion, pad + poly contact + li in the gate zone, li down to the track
         for j, ((a, b), net) in enumerate(zip(edges, isl.gates)):
-            x = (a + b) // 2
+            x = gate_mid(a, b)
             dev = isl.devs[j] if isl.devs else net
             gates_out.append((dev, net, x))
             gate_boxes.append((dev, net, cv.xf.box(a, 0, b, W)))
@@ -171,12 +199,12 @@ def draw_row(cv: Canvas, g: RowGeom, islands: list[Island], kind: str, rail: str
             merged.append(d)
     cv.section(f"{title}: dummy poly on field at the island ends, tied to {rail}")
     for d in merged:
-        cv.rect("poly", d - half_d, -R.POLY_ENDCAP - 40, d + half_d, W + 250 + R.LICON)
+        cv.rect("poly", d - lo, -R.POLY_ENDCAP - 40, d + hi, W + 250 + R.LICON)
         cv.rect("poly", d - 135, W + 250 - R.POLY_ENC_DIR, d + 135, W + 250 + R.LICON + R.POLY_ENC_DIR)
         cv.rect("pc", d - 85, W + 250, d + 85, W + 250 + R.LICON)
         cv.rect("li", d - 85, W + 250 - R.LI_ENC_DIR, d + 85, ring_li + 100)
         xs += [d - 135, d + 135]
-        dummy_boxes.append(cv.xf.box(d - half_d, -R.POLY_ENDCAP - 40, d + half_d, W))
+        dummy_boxes.append(cv.xf.box(d - lo, -R.POLY_ENDCAP - 40, d + hi, W))
     return RowOut(gate_pts, sd_pts, (min(xs), max(xs)), gates_out, gate_boxes, dummy_boxes)
 
 

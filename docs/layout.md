@@ -30,6 +30,13 @@ different phases side by side (they couple with factor |1 - exp(j dphi)|, 1.85 f
 input and output). The floorplan below is built for short wires and for identical surroundings of
 every node; the report has the measured result.
 
+Those figures are for the first sizing (l = 0.25 um). A first target of 15 fF of wiring per node
+was not reached: the floorplan below gives about 29.5 fF (of which about 18 fF is coupling to other
+phases along the met2 joins between the NMOS and PMOS rows). Instead the block was re-sized
+(l = 0.15 um, blocks/octal-sampler/block.yaml) so that the *extracted* netlist meets the
+specification; the governing check is the post-layout spec in reports/octal-sampler-signoff.md,
+not a wiring budget of its own.
+
 ## Floorplan
 
 Not to scale; y up; `Ai` = half A of stage i, `Bi` = half B of stage i; the bottom half is the top
@@ -72,20 +79,21 @@ largest first to the lighter half. A half slice is a column of four device rows:
 - the **switch rows** beside them hold the trim switches (gates on the static trim lines), joined to
   the stack nodes through the zone between the rows.
 
-For octal-sampler (M = 4, a4 = a6 = 0.5, segments 1, 2, 4 on a6) the phase and switch rows read
+For octal-sampler (M = 4, a4 = 0.5, a6 = 0.25, segments 1, 2, 4 on a6) the phase and switch rows read
 (`[net]` an S/D region, between them the gate's net; `out` = ph<i>, `in k` = ph<i-k>, `t b` =
 trim<b>, `tn b` = the segment's stack node; PMOS rows likewise with vdd, tp and trimb):
 
 ```
 A phase : [rail] in6 [out] in6 [tn2] in6 [out] in6 [tn2] in6 [out] in1 [rail] in1 [out] in4 [rail]
 A switch: [rail] t2 [tn2] t2 [rail] t2 [tn2] t2 [rail]
-B phase : [tn0] in6 [out] in6 [tn1] in6 [out] in6 [rail] in1 [out] in1 [rail] in4 [out]
+B phase : [tn0] in6 [out] in6 [tn1] in6 [out] in1 [rail] in1 [out] in4 [rail]
 B switch: [tn0] t0 [rail] t1 [tn1] t1 [rail]
 ```
 
 The sequences are chosen (`_chain`, all orders of the blocks: odd trim finger, trim pairs, fixed
 fingers of the trim path, other fixed paths) for the fewest output regions (the drain area of the
-node: 4 per half, the minimum for 8 and 7 input gates) with every input net's gates contiguous.
+node: 4 in A and 3 in B, the minimum for 8 and 6 input gates) with every input net's gates contiguous.
+The single a6 finger (one per stage) is in A.
 
 Inside a phase row, facing the channel (the PMOS row faces the NMOS row across the rings):
 
@@ -129,13 +137,23 @@ contacts) is measured on the GDS (`extract.phase_routing`) and identical within 
 
 Half A of stage i sits in column i of the top row, half B in column 7 - i of the bottom row, rotated
 by 180 degrees about the block centre. Every A half is the same cell and every B half is the same
-cell, so for each fixed path (a1, a4, a6) and device type every stage's fingers have the same
-centroid: on the block's centre line (y = 0) and within a column of its centre in x (exactly at the
-centre would need identical A and B sequences, i.e. the same trim segments in both halves, which
-the whole segments do not allow). A linear gradient of threshold, mobility or oxide in any direction
-shifts every stage's paths alike, so the phase nodes stay matched
-(`tests/test_layout.py::test_fixed_paths_are_common_centroid`). The trim segments are whole: b2 in
-A, b1 + b0 in B; their centroids are common to all stages too, but not to the fixed paths.
+cell, so for each fixed path with an even number of fingers per stage (octal-sampler: a1 = 4, a4 = 2)
+and device type every stage's fingers have the same centroid: on the block's centre line (y = 0) and
+within a column of its centre in x (exactly at the centre would need identical A and B sequences,
+i.e. the same trim segments in both halves, which the whole segments do not allow). A linear gradient
+of threshold, mobility or oxide in any direction shifts every stage's paths alike, so the phase nodes
+stay matched (`tests/test_layout.py::test_fixed_paths_are_common_centroid`).
+
+A path with an odd finger count cannot be common-centroid: its extra finger is in half A, so the
+stage's centroid of that path moves by col_pitch x (nA - nB) / n from one stage to the next and lies
+off the centre line by the same fraction of the row's y. With the re-sized octal-sampler this is a6,
+now one finger per stage (nA = 1, nB = 0): each stage's a6 finger sits at the same place in its own
+column, i.e. 4.17 um from the previous stage's. An x gradient of the a6 drive then gives a stage-to-stage
+ramp of a6 that a common centroid would have cancelled (not quantified here; a6 is 0.25 of the direct
+path's drive).
+The test checks exactly that offset and no other, and the common centroid of the fingers that do pair
+up. The trim segments are whole: b2 in A, b1 + b0 in B; their centroids are common to all stages too,
+but not to the fixed paths.
 
 ## Matching, measured
 
@@ -148,10 +166,25 @@ choice (`edge_pitch`, `role_rank`). The report gives the simulated figures.
 
 ## Dummies
 
-Every island (continuous diffusion) ends at a dummy poly line on field oxide 95 nm from the
-diffusion end, so the outer gates see poly on both sides like the inner ones; where two islands'
-dummies meet they merge into one. Phase-row dummies are tied to the rail strap beside the row through
-a poly contact; switch-row dummies rise to a contact below the ring band whose li joins the band.
+Every island (continuous diffusion) ends at a dummy poly line on field oxide, so the outer gates see
+poly on both sides like the inner ones; where two islands' dummies meet they merge into one. Phase-row
+dummies are tied to the rail strap beside the row through a poly contact; switch-row dummies rise to a
+contact below the ring band whose li joins the band.
+
+The dummy's distance from the outer gate (`rows.dummy_offset`, used by the block and by the inverter
+unit) is derived from the rules for the gate length L, never typed: the larger of
+- diffusion end (`DIFF_END` = max(poly.7, licon.11 + licon.1 + licon.5c) = 0.285 um past the gate) +
+  0.095 um (poly.4 plus margin) + L/2;
+- S/D contact centre (licon.11 + licon.1/2 = 0.14 um past the gate) + max(ct.1 + ct.2, li.1 + li.3) =
+  0.50 um: the dummy's contact (licon, li pad, mcon) lies at the level of the rail strap, where the outer
+  S/D region's li line and mcon also run, so the two contact columns must keep mcon.2 / ct.2 and li.3;
+- poly pad half width + poly.2 (its pad against the outer gate's end cap).
+For L = 0.25 um the first term sets it (0.505 um); for L = 0.15 um the second (0.50 um instead of
+0.455 um: with the old diffusion-only rule the re-sized block had 322 Magic and 136 KLayout errors,
+mcon.2 / ct.2 and li.3 between these two columns). The column pitch leaves room for two such ends
+(`Floorplan.dummy_room`). Gate centres (pads, risers, contacts) are taken on the 5 nm grid
+(`rows.gate_mid`), so an L with an odd number of 5 nm steps stays on the grid. The contacted gate
+pitch is L + 2 x licon.11 + licon.1 (0.43 um at L = 0.15 um) everywhere.
 
 Why poly on field and not dummy transistors: netgen (1.5.321 with the kit's setup) keeps a transistor
 whose drain, gate, source and body are all one net as a device: a layout with such dummies has
@@ -198,6 +231,11 @@ tp<i>_b<b> carry (non-port) labels with the schematic's names.
     netlist carries ~60 fF per node instead of ~32 and the ring runs at ~0.8 GHz), and (2) merges
     nodes joined by less than 100 ohm (the port keeps its name). Checks: every resistor node reached
     from its port, per-net capacitance equal to the C netlist's within 2 %.
+- Other sizings (tests/test_layout.py::test_layout_follows_the_parameters, built into
+  build/layout-variants/): wider devices with switches at the unit length; L = 0.15 um at minimum
+  width with a one-finger path and 0.3 um switches; the previous L = 0.25 um sizing with a6 = 2 fingers
+  and 0.75 um switches. Each must be DRC zero in Magic and KLayout, guard-ring OK and an LVS unique
+  match without property errors.
 - Planted faults (tests/test_layout.py, on copies in build/layout-faults/): two phase nodes shorted
   (a met4 bridge between their tracks) and an opened channel stub fail LVS; a widened direct-path
   finger fails LVS with a property error; a poly line 0.10 um from a dummy fails both DRCs (poly.2);

@@ -1,8 +1,8 @@
 # octal-sampler: layout and sign-off
 
-Written by `python -m dervish.signoff report --block octal-sampler` (`make layout-report BLOCK=octal-sampler`) on 2026-12-16 04:10 (vm); every figure below is measured by that run. Generated files live in `build/layout/octal-sampler/` (not committed).
+Written by `python -m dervish.signoff report --block octal-sampler` (`make layout-report BLOCK=octal-sampler`) on 2026-12-16 04:34 (vm); every figure below is measured by that run. Generated files live in `build/layout/octal-sampler/` (not committed).
 
-Block: 8 stages, paths {1: 4, 4: 2, 6: 2} unit fingers, trim segments [1, 2, 4] on a6; nfet 0.45 um, pfet 1.5 um per finger, L = 0.25 um (trim switches L = 0.75 um). Layout fingers: 179 nfet + 179 pfet (expected 179 + 179).
+Block: 8 stages, paths {1: 4, 4: 2, 6: 1} unit fingers, trim segments [1, 2, 4] on a6; nfet 0.45 um, pfet 1.0 um per finger, L = 0.15 um (trim switches L = 0.5 um). Layout fingers: 171 nfet + 171 pfet (expected 171 + 171).
 
 ## Results
 
@@ -11,9 +11,9 @@ Block: 8 stages, paths {1: 4, 4: 2, 6: 2} unit fingers, trim segments [1, 2, 4] 
 | Magic DRC, `drc style drc(full)`, `drc list count total` | 0 errors |
 | KLayout DRC, `sky130A_mr.drc` feol + beol + offgrid, `<item>` count | 0 errors |
 | density / fill rules | not run: the block is not a finished tile |
-| guard rings (project rule) | OK: p-tap ring(s) 1 around 179 NMOS gates, n-tap ring(s) 2 around 179 PMOS gates, all closed (tap, li, met1) and tied |
+| guard rings (project rule) | OK: p-tap ring(s) 1 around 171 NMOS gates, n-tap ring(s) 2 around 171 PMOS gates, all closed (tap, li, met1) and tied |
 | LVS (netgen, kit setup, vs. the Jinja2 schematic) | Circuits match uniquely. pins match, no property errors |
-| area (bounding box) | 47.95 um x 36.29 um = 1740 um^2 = 0.00174 mm^2 |
+| area (bounding box) | 41.47 um x 34.29 um = 1422 um^2 = 0.00142 mm^2 |
 | extracted netlist (RC) | `build/layout/octal-sampler/octal_sampler.pex.rc.spice`: `.subckt octal_sampler vdd vss ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 trim0 trim1 trim2` |
 | extracted netlist (C only) | `build/layout/octal-sampler/octal_sampler.pex.c.spice` |
 
@@ -23,16 +23,16 @@ Extracted wiring capacitance (Magic, `ext2spice cthresh 0`): the sum of every ca
 
 | node | C (fF) | vs. mean |
 |---|---|---|
-| ph0 | 31.518 | -0.69 % |
-| ph1 | 31.886 | +0.46 % |
-| ph2 | 31.770 | +0.10 % |
-| ph3 | 31.474 | -0.84 % |
-| ph4 | 31.723 | -0.05 % |
-| ph5 | 31.926 | +0.59 % |
-| ph6 | 31.776 | +0.12 % |
-| ph7 | 31.836 | +0.31 % |
+| ph0 | 29.467 | -0.26 % |
+| ph1 | 29.638 | +0.32 % |
+| ph2 | 29.482 | -0.21 % |
+| ph3 | 29.381 | -0.55 % |
+| ph4 | 29.343 | -0.68 % |
+| ph5 | 29.877 | +1.12 % |
+| ph6 | 29.603 | +0.20 % |
+| ph7 | 29.565 | +0.07 % |
 
-Mean 31.739 fF, min 31.474 fF, max 31.926 fF; spread (max - min) / mean = **1.43 %** (target within 2 %: met).
+Mean 29.545 fF, min 29.343 fF, max 29.877 fF; spread (max - min) / mean = **1.81 %** (target within 2 %: met).
 
 ### Where the capacitance is
 
@@ -40,36 +40,36 @@ Per node, the extracted wiring capacitance split by the other terminal: the subs
 
 | node | total (fF) | vss + substrate | vdd | trim lines | stack nodes | other phases | largest |
 |---|---|---|---|---|---|---|---|
-| ph0 | 31.52 | 7.02 | 4.83 | 1.04 | 1.47 | 17.17 | ph1 3.46 |
-| ph1 | 31.89 | 6.36 | 4.72 | 0.85 | 1.41 | 18.55 | ph0 3.46 |
-| ph2 | 31.77 | 6.81 | 4.81 | 1.07 | 1.40 | 17.66 | ph7 3.50 |
-| ph3 | 31.47 | 7.40 | 4.85 | 1.16 | 1.45 | 16.61 | ph6 3.18 |
-| ph4 | 31.72 | 6.45 | 4.71 | 0.85 | 1.40 | 18.31 | ph7 3.55 |
-| ph5 | 31.93 | 6.28 | 4.71 | 0.85 | 1.41 | 18.68 | ph2 3.38 |
-| ph6 | 31.78 | 6.48 | 4.74 | 0.79 | 1.41 | 18.37 | ph1 3.38 |
-| ph7 | 31.84 | 6.63 | 4.76 | 0.87 | 1.36 | 18.22 | ph4 3.55 |
+| ph0 | 29.47 | 6.02 | 3.80 | 0.87 | 1.23 | 17.55 | ph1 3.77 |
+| ph1 | 29.64 | 5.51 | 3.70 | 0.72 | 1.17 | 18.54 | ph0 3.77 |
+| ph2 | 29.48 | 5.97 | 3.79 | 0.90 | 1.17 | 17.65 | ph1 3.71 |
+| ph3 | 29.38 | 6.43 | 3.83 | 0.98 | 1.20 | 16.94 | ph4 3.17 |
+| ph4 | 29.34 | 5.60 | 3.70 | 0.72 | 1.17 | 18.16 | ph5 3.64 |
+| ph5 | 29.88 | 5.42 | 3.70 | 0.72 | 1.17 | 18.86 | ph6 3.66 |
+| ph6 | 29.60 | 5.61 | 3.72 | 0.68 | 1.17 | 18.43 | ph5 3.66 |
+| ph7 | 29.57 | 5.78 | 3.72 | 0.75 | 1.17 | 18.15 | ph4 3.41 |
 
-Mean per node: 31.74 fF, of which 6.68 fF to vss/substrate, 4.77 fF to vdd. Budget: 15 fF per node (NOT met: 31.9 fF).
+Mean per node: 29.54 fF, of which 5.79 fF to vss/substrate, 3.74 fF to vdd. Budget: 15 fF per node (NOT met: 29.9 fF).
 
 ## Post-layout simulation
 
-`dervish sim octal-sampler --seeds 0 [--netlist ...]` (tt/27C/1.80V, nominal trim code 3), operating-point and symmetric starts; spacing error is the largest deviation of adjacent rising edges from 360/8 degrees.
+`dervish sim octal-sampler --seeds 0 [--netlist ...]` (tt/27C/1.80V, nominal trim code 4), operating-point and symmetric starts; spacing error is the largest deviation of adjacent rising edges from 360/8 degrees.
 
 | netlist | start | mode | f (GHz) | f vs schematic | max spacing error (deg) | duty (%) | Idd (mA) |
 |---|---|---|---|---|---|---|---|
-| schematic | op | 3 | 1.852 | +0.0 % | 0.02 | 47.4..47.5 | 2.114 |
-| schematic | symmetric | 3 | 1.851 | +0.0 % | 0.05 | 47.4..47.5 | 2.114 |
-| C only | op | 3 | 1.136 | -38.7 % | 0.39 | 47.6..47.7 | 2.011 |
-| C only | symmetric | 3 | 1.136 | -38.6 % | 0.37 | 47.6..47.7 | 2.011 |
-| RC | op | 3 | 1.107 | -40.2 % | 0.46 | 47.6..47.6 | 1.956 |
-| RC | symmetric | 3 | 1.108 | -40.2 % | 0.45 | 47.5..47.6 | 1.957 |
+| schematic | op | 3 | 3.220 | +0.0 % | 0.01 | 49.0..49.1 | 2.523 |
+| schematic | symmetric | 3 | 3.220 | +0.0 % | 0.02 | 49.0..49.1 | 2.522 |
+| C only | op | 3 | 1.635 | -49.2 % | 0.77 | 48.8..48.9 | 2.281 |
+| C only | symmetric | 3 | 1.636 | -49.2 % | 0.77 | 48.8..48.9 | 2.281 |
+| RC | op | 3 | 1.592 | -50.6 % | 0.81 | 48.7..49.0 | 2.210 |
+| RC | symmetric | 3 | 1.592 | -50.5 % | 0.81 | 48.7..49.1 | 2.210 |
 
-RC netlist: extresist (tolerance 10) on the phase nodes only, 952 resistors; nodes joined by less than 100 ohm merged: **440 resistors**. ext2spice's duplicate of the node capacitance on the resistor nodes (952 capacitors, 198.8 fF in all) is removed (extract.rc_cleanup). RC frequency vs C only: **2.5 %** (largest over the starts).
+RC netlist: extresist (tolerance 10) on the phase nodes only, 888 resistors; nodes joined by less than 100 ohm merged: **464 resistors**. ext2spice's duplicate of the node capacitance on the resistor nodes (888 capacitors, 188.4 fF in all) is removed (extract.rc_cleanup). RC frequency vs C only: **2.6 %** (largest over the starts).
 
 | netlist | elements | 10 ns transient, one start (s) | vs C only |
 |---|---|---|---|
-| C only | 922 | 19.5 | 1.00x |
-| RC | 1362 | 22.7 | 1.16x |
+| C only | 893 | 16.6 | 1.00x |
+| RC | 1357 | 18.8 | 1.13x |
 
 ## Phase-node routing, measured
 
@@ -77,15 +77,15 @@ Each phase net grown from its pin through the contact stack on the GDS (KLayout)
 
 | layer | area per net (um^2) | half perimeter per net (um) | spread between nets |
 |---|---|---|---|
-| act | 4.378 | 20.09 | 0.000 % |
-| li | 4.835 | 33.20 | 0.000 % |
-| licon | 1.503 | 17.68 | 0.000 % |
-| mcon | 0.809 | 9.52 | 0.000 % |
-| met1 | 4.607 | 21.88 | 0.000 % |
+| act | 2.842 | 14.07 | 0.000 % |
+| li | 3.720 | 26.30 | 0.000 % |
+| licon | 1.156 | 13.60 | 0.000 % |
+| mcon | 0.751 | 8.84 | 0.000 % |
+| met1 | 3.536 | 17.76 | 0.000 % |
 | met2 | 10.795 | 74.53 | 0.000 % |
-| met3 | 14.306 | 43.63 | 0.000 % |
+| met3 | 12.140 | 37.26 | 0.000 % |
 | met4 | 7.644 | 26.66 | 0.000 % |
-| poly | 13.398 | 60.33 | 0.000 % |
+| poly | 7.228 | 48.26 | 0.000 % |
 | via | 0.360 | 4.80 | 0.000 % |
 | via2 | 0.320 | 3.20 | 0.000 % |
 | via3 | 0.320 | 3.20 | 0.000 % |
@@ -94,16 +94,16 @@ Each phase net grown from its pin through the contact stack on the GDS (KLayout)
 
 | step | seconds |
 |---|---|
-| layout | 6.6 |
-| Magic DRC | 1.3 |
+| layout | 1.7 |
+| Magic DRC | 1.0 |
 | KLayout DRC | 3.7 |
-| guard-ring rule | 3.2 |
-| LVS (extraction + netgen) | 0.8 |
-| extraction (C, RC) | 0.9 |
-| phase-net geometry | 2.7 |
-| post-layout simulation (cached by deck) | 53.2 |
-| run-time measurement | 42.2 |
-| total | 116.8 |
+| guard-ring rule | 2.3 |
+| LVS (extraction + netgen) | 0.7 |
+| extraction (C, RC) | 0.7 |
+| phase-net geometry | 1.8 |
+| post-layout simulation (cached by deck) | 41.5 |
+| run-time measurement | 35.4 |
+| total | 90.6 |
 
 Tools: 8.3.629 (Magic), Netgen 1.5.321, KLayout 0.30.8.
 
