@@ -34,6 +34,7 @@ NT = 5e-12                   # trnoise sample interval (s): well below the ~40 p
 WHITE_BAND = (0.3e9, 3e9)    # where S_i is flat (above the flicker corner)
 CHECK_BAND = (0.3e9, 2e9)     # white part of S_i, below the node pole roll-off noise floor
 MIN_PERIODS = 500
+SETTLE = 3e-9                # start-up time excluded from the period statistics
 FLOOR_PERIODS = 100          # the noiseless control needs fewer periods to show its floor
 
 
@@ -75,15 +76,15 @@ def trnoise_check(block: Block, nd: dict, cond: Condition = NOMINAL, p: RingPara
             "welch_psd": pw[bw].tolist()}
 
 
-def ring_jitter(block: Block, nd: dict, cond: Condition = NOMINAL, periods: int = MIN_PERIODS,
-                f_est: float = 1.8e9, p: RingParams | None = None, netlist: Path | None = None,
-                seed: int = 1) -> dict:
+def ring_jitter_jobs(block: Block, nd: dict, cond: Condition = NOMINAL, periods: int = MIN_PERIODS,
+                     f_est: float = 1.8e9, p: RingParams | None = None, netlist: Path | None = None,
+                     seed: int = 1) -> list[Job]:
+    """The trnoise run (>= `periods` periods) and its noiseless control (FLOOR_PERIODS)."""
     p = p or block.params
     netlist = netlist or write_netlist(p)
-    settle = 3e-9
     jobs = []
     for na in (nd["na"], 0.0):
-        tstop = settle + 1.1 * (periods if na else min(periods, FLOOR_PERIODS)) / f_est
+        tstop = SETTLE + 1.1 * (periods if na else min(periods, FLOOR_PERIODS)) / f_est
         txt = env().get_template("bench/jitter.spice.j2").render(
             title=f"{p.name} jitter {cond.label} code {nd['code']} {'noise' if na else 'noiseless control'}",
             cond=cond, model_lib=MODEL_LIB, netlist=netlist, load=block.load, trim_bits=p.trim.bits if p.trim else 0,
@@ -91,15 +92,19 @@ def ring_jitter(block: Block, nd: dict, cond: Condition = NOMINAL, periods: int 
             nt=f"{NT:.3e}", tstop=f"{tstop:.4e}", seed=seed)
         jobs.append(Job(f"{p.name} jitter {cond.label} {'trnoise' if na else 'noiseless'}", txt,
                         includes=[netlist], outputs=["jitter.txt"], timeout=4 * 3600))
-    dirs = run_jobs(jobs, what="jitter")
+    return jobs
+
+
+def ring_jitter_result(dirs: list[Path], nd: dict, cond: Condition, stages: int) -> dict:
+    """Period jitter of the trnoise run and the floor of the noiseless control."""
     out = {"cond": cond.label, "na": nd["na"], "nt": NT, "si_white": nd["si_white"]}
     for key, d in zip(("noise", "floor"), dirs):
         _, data = read_wrdata(d / "jitter.txt")
         t = data[:, 0]
         per_all = []
-        for i in range(p.stages):
+        for i in range(stages):
             e = rising_edges(t, data[:, 1 + i], cond.vdd / 2)
-            e = e[e > settle]
+            e = e[e > SETTLE]
             per_all.append(np.diff(e))
         per0 = per_all[0]
         n = len(per0)
@@ -109,3 +114,11 @@ def ring_jitter(block: Block, nd: dict, cond: Condition = NOMINAL, periods: int 
         out[key] = {"periods": n, "mean_period_s": float(np.mean(per0)), "jitter_rms_s": s, "ci95_s": (lo, hi),
                     "jitter_rms_each_phase_s": [float(np.std(x, ddof=1)) for x in per_all]}
     return out
+
+
+def ring_jitter(block: Block, nd: dict, cond: Condition = NOMINAL, periods: int = MIN_PERIODS,
+                f_est: float = 1.8e9, p: RingParams | None = None, netlist: Path | None = None,
+                seed: int = 1) -> dict:
+    p = p or block.params
+    dirs = run_jobs(ring_jitter_jobs(block, nd, cond, periods, f_est, p, netlist, seed), what="jitter")
+    return ring_jitter_result(dirs, nd, cond, p.stages)

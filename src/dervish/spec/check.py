@@ -146,22 +146,27 @@ def gather(block_name: str, form: str = "short", netlist: Path | None = None, on
                                           condition=f"{mc['samples']} MC samples x 8 steps, {mc['cond']}, code {block.nominal_code}",
                                           detail=[f"largest single step error {mc['phase_step_max_deg']:.2f} deg"])
     if "period_jitter" in want:
-        from ..benches.jitter import noise_density, ring_jitter, trnoise_check
-        worst, where, det = 0.0, "", []
-        raw["jitter"] = {}
+        from ..benches.jitter import noise_density, ring_jitter_jobs, ring_jitter_result, trnoise_check
+        from ..benches.runner import run_jobs
         if not fm["jitter_conds"]:
             raise ValueError("this form does not simulate jitter")
+        plan = []
         for c in fm["jitter_conds"]:
             nd = noise_density(block, c)
             chk = trnoise_check(block, nd, c)
             f_est = (tr["table"][c.label][block.nominal_code]["freq_hz"] if tr and c.label in tr["table"] else 1.8e9)
-            j = ring_jitter(block, nd, c, f_est=f_est, netlist=netlist)
+            plan.append((c, nd, chk, ring_jitter_jobs(block, nd, c, f_est=f_est, netlist=netlist)))
+        dirs = run_jobs([j for *_, jobs in plan for j in jobs], what="jitter")   # every condition at once
+        worst, where, det = 0.0, "", []
+        raw["jitter"] = {}
+        for i, (c, nd, chk, jobs) in enumerate(plan):
+            j = ring_jitter_result(dirs[2 * i:2 * i + 2], nd, c, p.stages)
             raw["jitter"][c.label] = {"noise": j["noise"], "floor": j["floor"], "na": j["na"], "si_white": j["si_white"],
                                      "check_ratio": chk["ratio_trnoise_over_noise"]}
             v = j["noise"]["jitter_rms_s"]
             det.append(f"{c.label}: {v * 1e12:.3f} ps rms over {j['noise']['periods']} periods "
                        f"(95 % {j['noise']['ci95_s'][0] * 1e12:.3f}..{j['noise']['ci95_s'][1] * 1e12:.3f}); noiseless floor "
-                       f"{j['floor']['jitter_rms_s'] * 1e12:.3f} ps; trnoise/.noise density {chk['ratio_trnoise_over_noise']:.3f}")
+                       f"{j['floor']['jitter_rms_s'] * 1e12:.4f} ps; trnoise/.noise density {chk['ratio_trnoise_over_noise']:.3f}")
             if v > worst:
                 worst, where = v, c.label
         _step("jitter", t0)
