@@ -2,7 +2,7 @@
 from __future__ import annotations
 
 import json
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -126,10 +126,31 @@ class Case:
         return self.block.nominal_code if self.code is None else self.code
 
 
+UNSETTLED = "period not settled"
+MAX_EXTENSIONS = 2     # a run that has not settled is run again 2x longer, at most twice
+
+
 def simulate(cases: list[Case], what: str = "tran") -> list[dict]:
-    """Run every case in one parallel batch (cached) and measure each."""
+    """Run every case in one parallel batch (cached) and measure each. Settling is judged from the
+    period, not a fixed time: a run whose period has not settled by the end is simulated again
+    with twice the length (up to MAX_EXTENSIONS times) before it is called irregular."""
+    cases = list(cases)
     dirs = run_jobs([c.job() for c in cases], what=what)
-    return [result(d, c.cond.vdd, c.p.stages, c.start.seed) for d, c in zip(dirs, cases)]
+    res = [result(d, c.cond.vdd, c.p.stages, c.start.seed) for d, c in zip(dirs, cases)]
+    for _ in range(MAX_EXTENSIONS):
+        redo = [i for i, r in enumerate(res) if r["status"] == "irregular" and any(UNSETTLED in n for n in r["notes"])]
+        if not redo:
+            break
+        longer = []
+        for i in redo:
+            c = cases[i]
+            t = c.tstop_ns or c.block.bench.get("tstop_ns", 12)
+            cases[i] = replace(c, tstop_ns=2 * t)
+            longer.append(cases[i])
+        dd = run_jobs([c.job() for c in longer], what=f"{what} (not settled: 2x longer)")
+        for i, d in zip(redo, dd):
+            res[i] = result(d, cases[i].cond.vdd, cases[i].p.stages, cases[i].start.seed)
+    return res
 
 
 def run_starts(block: Block, cond: Condition = NOMINAL, seeds: int = 8, code: int | None = None,
