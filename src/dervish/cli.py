@@ -92,10 +92,6 @@ def cmd_modemap(args):
     return 0
 
 
-def _alpha_with_names(text):
-    return text
-
-
 def build_parser():
     p = _Parser(prog="dervish", description=__doc__)
     sub = p.add_subparsers(dest="cmd", parser_class=_Parser)

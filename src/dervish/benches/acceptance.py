@@ -3,7 +3,6 @@ odd-five sweep, sign convention. Each returns data; `write_*` turn it into repor
 from __future__ import annotations
 
 import json
-import time
 from dataclasses import replace
 from pathlib import Path
 
@@ -144,7 +143,6 @@ def crossover(block_name="quad-clock", alphas=None, seeds=3, fingers=20, tstop_n
         pts.append((a, p, len(st)))
         cases += [Case(block, p, NOMINAL, s, code=0, tstop_ns=tstop_ns, tag=f"{block_name} a={a}") for s in st]
     res = simulate(cases, what=f"crossover {block_name}")
-    A = measured_dcgain(replace(block, params=base))["dcgain"] if False else None
     rows, i = [], 0
     for a, p, ns in pts:
         rr = res[i:i + ns]

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from ..blocks import Block
 from ..generators.params import RingParams
-from .conditions import NOMINAL, Condition
+from .conditions import NOMINAL
 from .tran import Case, simulate, starts
 
 

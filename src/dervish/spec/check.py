@@ -8,17 +8,17 @@ from __future__ import annotations
 import json
 import math
 import time
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, field
 from pathlib import Path
 
-from .. import BUILD, REPO
+from .. import BUILD
 from .. import blocks as blocks_mod
 from ..benches import conditions as C
 from ..benches.corners import startup_at, trim_sweep
 from ..benches.montecarlo import FULL_SAMPLES, SHORT_SAMPLES, run_mc
 from ..benches.unitstage import measure as measure_unit
 from ..model import analyse
-from .table import Row, fmt_value, load
+from .table import fmt_value, load
 
 ALL_ROWS = ("mode", "model_margin", "frequency", "supply_current", "duty", "phase_step_error", "period_jitter",
             "area")
