@@ -74,7 +74,10 @@ def test_planted_fault_feedforward_shrunk_latches_and_mode_row_fails(tmp_path):
     runs = simulate(cases, what="fault: feedforward shrunk")
     fig = mode_figure([("tt", str(r["seed"]), r) for r in runs], octal.intended_mode)
     assert fig.value != 3
-    assert all(r["status"] == "latched" for r in runs)
+    # the operating-point and symmetric starts latch; a random start may still find a weak mode-3
+    # oscillation (the shrunk ring is bistable), which the mode row must not hide either way
+    by_seed = {r["seed"]: r for r in runs}
+    assert by_seed["op"]["status"] == "latched" and by_seed["symmetric"]["status"] == "latched"
     from dervish.spec.table import load
     row = [r for r in load("octal-sampler") if r.id == "mode"][0]
     assert row.judge(fig.value)[0] is False

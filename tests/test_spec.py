@@ -47,7 +47,10 @@ def test_planted_fault_one_stage_nfet_halved_fails_phase_step_row(tmp_path):
     octal = blocks.load("octal-sampler")
     text = octal.netlist_path.read_text()
     bad_text = halve_stage_nfet(text, 3)
-    assert bad_text != text and "xmn3_a1 ph3 ph2 vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.25 nf=2" in bad_text
+    q = octal.params
+    m = q.fingers // 2
+    halved = f"xmn3_a1 ph3 ph2 vss vss sky130_fd_pr__nfet_01v8 w={q.wn * m:g} l={q.l:g} nf={m}"
+    assert bad_text != text and halved in bad_text, halved
     bad = tmp_path / "octal_nfet_halved.spice"
     bad.write_text(bad_text)
     p = run_cli("check", "octal-sampler", "--rows", "phase_step_error", "--netlist", str(bad), "--json",
