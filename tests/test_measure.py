@@ -81,3 +81,13 @@ def test_duty_measured():
     t, v, idd = ring_waves(5, 2, duty=0.6)
     r = analyse_run(t, v, idd, VDD)
     assert all(abs(d - 0.6) < 0.01 for d in r.duty)
+
+
+def test_spiceinit_pins_one_openmp_thread(tmp_path):
+    """Every deck's .spiceinit is the kit's spinit plus `set num_threads=1`: ngspice's default of two
+    busy-waiting OpenMP threads made 2 parallel jobs on 2 cores 3.4x slower (measured)."""
+    from dervish.benches.runner import SPINIT, write_spiceinit
+    write_spiceinit(tmp_path)
+    text = (tmp_path / ".spiceinit").read_text()
+    assert text.startswith(SPINIT.read_text())
+    assert text.rstrip().splitlines()[-1] == "set num_threads=1"

@@ -21,6 +21,15 @@ PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 PDK = os.environ.get("PDK", "sky130A")
 MODEL_LIB = PDK_ROOT / PDK / "libs.tech" / "combined" / "sky130.lib.spice"
 SPINIT = PDK_ROOT / PDK / "libs.tech" / "ngspice" / "spinit"
+# ngspice built with OpenMP evaluates devices on 2 threads unless told otherwise; two busy-waiting
+# threads per job on a machine we already fill with one job per core made 8 parallel jobs 4x slower
+# and 2 jobs on 2 cores 3.4x slower (measured). One thread per job, jobs in parallel instead.
+ONE_THREAD = "set num_threads=1\n"
+
+
+def write_spiceinit(dest_dir: Path) -> None:
+    """The kit's spinit beside a deck, plus one OpenMP thread per ngspice process."""
+    (dest_dir / ".spiceinit").write_text(SPINIT.read_text() + ONE_THREAD)
 
 
 @dataclass
@@ -69,7 +78,7 @@ def _run_one(job: Job) -> Path:
     tmp = d.with_name(d.name + f".tmp{os.getpid()}_{id(job)}")
     shutil.rmtree(tmp, ignore_errors=True)
     tmp.mkdir(parents=True)
-    shutil.copy(SPINIT, tmp / ".spiceinit")
+    write_spiceinit(tmp)
     (tmp / "deck.spice").write_text(job.deck)
     with open(tmp / "ngspice.log", "w") as log:
         # one thread per job: jobs run in parallel across cores instead

@@ -183,6 +183,25 @@ def extracted_netlist(block_name: str = "octal-sampler", rc: bool = True) -> Pat
     return out
 
 
+def frozen_netlist(block_name: str = "octal-sampler", rc: bool = True) -> tuple[Path, str]:
+    """The extracted netlist of the current layout, copied under its content hash to
+    build/pex/<block>/ (benches key on the included file's path and content, and the layout in
+    build/layout/ may be regenerated while benches run): every post-layout bench (sign-off, views,
+    datasheet) includes this one copy, so the same extraction is never simulated twice.
+    Returns (copy, GDS sha256[:12])."""
+    import hashlib
+
+    from .. import BUILD
+    net = extracted_netlist(block_name, rc=rc)
+    gds = hashlib.sha256(ensure_layout(block_name, quiet=True).gds.read_bytes()).hexdigest()[:12]
+    dest_dir = BUILD / "pex" / block_name
+    dest_dir.mkdir(parents=True, exist_ok=True)
+    dest = dest_dir / f"{net.stem}.{hashlib.sha256(net.read_bytes()).hexdigest()[:12]}.spice"
+    if not dest.exists():
+        dest.write_bytes(net.read_bytes())
+    return dest, gds
+
+
 def _value_ff(tok: str) -> float:
     m = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", tok)
     if not m:

@@ -80,7 +80,7 @@ def transient_runtimes(block: str, netlists: dict, tstop_ns: float = 10.0) -> di
     import os
     import shutil
     from ..benches.conditions import NOMINAL
-    from ..benches.runner import SPINIT
+    from ..benches.runner import write_spiceinit
     from ..benches.tran import starts, tran_job
     from ..blocks import load as load_block
     from .. import BUILD
@@ -92,7 +92,7 @@ def transient_runtimes(block: str, netlists: dict, tstop_ns: float = 10.0) -> di
         wd = BUILD / "sim-timing" / name.replace(" ", "_")
         shutil.rmtree(wd, ignore_errors=True)
         wd.mkdir(parents=True)
-        shutil.copy(SPINIT, wd / ".spiceinit")
+        write_spiceinit(wd)
         (wd / "deck.spice").write_text(job.deck)
         t = time.monotonic()
         with open(wd / "ngspice.log", "w") as fh:

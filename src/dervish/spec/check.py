@@ -127,7 +127,13 @@ def gather(block_name: str, form: str = "short", netlist: Path | None = None, on
         raw["model_margin"] = {"A": A, "stack_measured": stack_meas, "rows": rows}
     if "frequency" in want:
         r = tr["table"][C.NOMINAL.label][block.nominal_code]
-        figs["frequency"] = Figure(value=r["freq_hz"], condition=f"{C.NOMINAL.label}, code {block.nominal_code}, OP start")
+        fu, ft = tr["f_untrimmed_range"], tr["f_trimmed_range"]
+        figs["frequency"] = Figure(
+            value=r["freq_hz"], condition=f"{C.NOMINAL.label}, code {block.nominal_code}, OP start",
+            detail=[f"trim over {len(tr['conds'])} conditions (target {tr['f_target_hz'] / 1e9:.3f} GHz; spread = (max - min) / target): untrimmed "
+                    f"{fu[0] / 1e9:.3f} .. {fu[1] / 1e9:.3f} GHz (spread {100 * tr['spread_untrimmed']:.1f} %), at the "
+                    f"picked code {ft[0] / 1e9:.3f} .. {ft[1] / 1e9:.3f} GHz (spread {100 * tr['spread_trimmed']:.1f} %)",
+                    "picked codes: " + ", ".join(f"{lab} {k}" for lab, k in tr["picked"].items())])
     if "supply_current" in want:
         vals = [(lab, k, tr["table"][lab][k]["idd_a"]) for lab, k in tr["picked"].items() if k is not None]
         lab, k, worst = max(vals, key=lambda x: x[2])

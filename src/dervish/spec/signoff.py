@@ -20,7 +20,7 @@ def _fmt_row(rows, rid):
 
 def run(block: str = "octal-sampler", form: str = "short", rc: bool = True) -> int:
     from ..signoff import report as layout_report
-    from ..signoff.extract import extracted_netlist
+    from ..signoff.extract import frozen_netlist
     t0 = time.time()
     times = {}
     print(f"[signoff] {block}: layout, DRC, guard ring, LVS, extraction", flush=True)
@@ -29,7 +29,7 @@ def run(block: str = "octal-sampler", form: str = "short", rc: bool = True) -> i
     drc_ok = lay["magic"].clean and lay["klayout"].clean
     gr_ok = lay["guardring"].ok
     lvs_ok = lay["lvs"].match
-    net = extracted_netlist(block, rc=rc)
+    net, _ = frozen_netlist(block, rc=rc)
     print(f"[signoff] schematic benches ({form} form)", flush=True)
     t1 = time.time()
     pre_figs, _ = gather(block, form)

@@ -24,7 +24,6 @@ from . import build_dir
 
 RESULTS = BUILD / "results"
 FIG_DIR = "datasheet"
-LAID_OUT = {"octal-sampler"}
 POST_ROWS = ("mode", "frequency", "supply_current", "duty", "phase_step_error")
 FIGURES_TAG = "dervish-figures"
 
@@ -117,32 +116,22 @@ def _sha(path: Path) -> str:
 
 
 def frozen_extraction(block: str) -> tuple[Path, str]:
-    """The C-extracted netlist of the current layout, copied to build/views/<block>/ under its content
-    hash (the bench cache keys on the included file's content, and the layout - hence the extraction in
-    build/layout/ - may be regenerated while benches run); returns (copy, GDS hash)."""
-    from ..signoff.extract import extracted_netlist
-    from ..signoff.flow import ensure_layout
-    net = extracted_netlist(block, rc=False)
-    gds = _sha(ensure_layout(block, quiet=True).gds)
-    dest = build_dir(block) / f"{net.stem}.{_sha(net)}.spice"
-    if not dest.exists():
-        dest.write_bytes(net.read_bytes())
-    return dest, gds
+    """The RC-extracted netlist of the current layout (the one copy every post-layout bench uses)."""
+    from ..signoff.extract import frozen_netlist
+    return frozen_netlist(block, rc=True)
 
 
 def spec_post(block: str, run: bool = True) -> dict:
-    """The same checker on the C-extracted netlist (rc=False); the rows the netlist changes."""
+    """The same checker on the RC-extracted netlist; the rows the netlist changes."""
     from ..spec.check import _forms as forms, gather
-    from ..signoff.flow import ensure_layout
     path = RESULTS / f"views_check_{block}_pex.json"
     old = json.loads(path.read_text()) if path.exists() else None
     if not run:
         return old or {"pending": "post-extraction run not done"}
     try:
-        gds_now = _sha(ensure_layout(block, quiet=True).gds)
-        if old and old.get("gds_sha") == gds_now:
-            return old
         net, gds = frozen_extraction(block)
+        if old and old.get("gds_sha") == gds and old.get("netlist") == str(net):
+            return old
     except Exception as e:  # noqa: BLE001 - the column is marked pending with the reason
         return {"pending": f"extraction failed: {type(e).__name__}: {str(e)[:200]}"}
     try:
@@ -394,8 +383,8 @@ def _how_measured_octal(block, f) -> list[str]:
         "| model mode and margin | mode model with the measured A at the realised alpha | `dervish.model.analyse` |",
         "| spec table, schematic | spec checker | `dervish.spec.check.gather` / `table`, from "
         f"`{f['spec_sch'].get('source', 'pending')}` |",
-        "| spec table, post-extraction | the same checker on the C-extracted netlist (`ext2spice cthresh 0`) | "
-        "`dervish.signoff.extract.extracted_netlist(rc=False)` |",
+        "| spec table, post-extraction | the same checker on the RC-extracted netlist (`ext2spice cthresh 0`, "
+        "`extresist` on the phase nodes) | `dervish.signoff.extract.frozen_netlist(rc=True)` |",
         "| Monte Carlo histograms | one ngspice session, `tt_mm` mismatch, fixed seeds, OP start | "
         "`dervish.benches.montecarlo.run_mc` |",
         "| period jitter | trnoise sized from the unit stage's `.noise`, >= 500 periods, noiseless floor | "
@@ -428,7 +417,12 @@ def render_octal(block: str, f: dict, made: dict) -> tuple[str, dict]:
          "Where a result does not exist yet the entry says **pending**.", "",
          "## Description", ""]
     head = (b.dir / "block.yaml").read_text().splitlines()[0].lstrip("# ").strip()
+    from .veriloga import characterised_text
     L += [f"{head}", "",
+          f"**Characterised on {characterised_text(ch)}**: the description, trim table, waveform, Verilog-A fit "
+          "and the comparison with the view below are post-layout figures. The schematic (no wiring) runs about "
+          "twice as fast; it appears only in the spec table's schematic column, the Monte Carlo histograms and "
+          "the jitter figure, each marked so.", "",
           f"- Eight-stage multi-feedforward ring, paths a1 = 1, a4 = {p.alpha[3]:g}, a6 = {p.alpha[5]:g} + trim "
           f"(3-bit, {p.trim.segment_fingers} stacked segment fingers, nominal stack factor {p.trim.stack_factor}); "
           f"unit finger nfet {p.wn}/{p.l} um, pfet {p.wp}/{p.l} um, direct path M = {p.fingers}. SKY130 "
@@ -504,10 +498,10 @@ def render_octal(block: str, f: dict, made: dict) -> tuple[str, dict]:
     else:
         L += [f"Schematic figures from `{sch['source']}` ({sch['form']} form, written {sch['written']}); "
               + (f"post-extraction figures from `{post['source']}` (checker `{post['form']}` form on "
-                 f"`{_rel(post['netlist'])}`, C-extracted from GDS `{post.get('gds_sha', '?')}`"
+                 f"`{_rel(post['netlist'])}`, RC-extracted from GDS `{post.get('gds_sha', '?')}`"
                  + ("" if post.get("gds_sha") == f["gds_sha"] else " - NOT the layout snapshot above: the layout changed "
                     "after this run; rerun `make datasheet`")
-                 + "; devices plus every wiring capacitance)."
+                 + "; devices, every wiring capacitance and the phase nodes' wiring resistance)."
                  if "pending" not in post else f"post-extraction column **pending**: {post['pending']}."), "",
               "| row | limit | brief's figure | schematic | post-extraction | margin (schematic / post) | verdict |",
               "|---|---|---|---|---|---|---|"]
@@ -572,7 +566,8 @@ def render_octal(block: str, f: dict, made: dict) -> tuple[str, dict]:
         keyfig["fit rms_pct"] = ft["rms_pct"]
         keyfig["fit max_pct"] = ft["max_pct"]
     if vac:
-        L += [f"**Against the transistor-level block** (same load bench, operating-point start, code {code0}); "
+        L += [f"**Against the transistor-level block** ({characterised_text(ch)}; same load bench, operating-point "
+              f"start, code {code0}); "
               f"stated tolerance: +-{f['va']['tol_tt']:g} % at tt (the fit error plus margin), "
               f"+-{f['va']['tol_corner']:g} % at the process corners (a single measured ratio per corner; its residual "
               "over the corner's runs is in the table above). The view does not model process beyond that ratio, "
@@ -605,8 +600,9 @@ def render_octal(block: str, f: dict, made: dict) -> tuple[str, dict]:
            "modegrid": "Model versus simulated mode over (a4, a6) (`build/results/modegrid_%s.json`)." % block,
            "frequency": "Frequency against VDD and temperature at tt: nominal code (solid) and the trim bench's picked "
                         "code (dashed).",
-           "montecarlo": "Monte Carlo with mismatch: frequency and edge-order spacing error.",
-           "jitter": "Period jitter of ph0 per condition with its 95 % interval, beside the noiseless numerical floor.",
+           "montecarlo": "Monte Carlo with mismatch (schematic netlist): frequency and edge-order spacing error.",
+           "jitter": "Period jitter of ph0 per condition with its 95 % interval, beside the noiseless numerical floor "
+                     "(schematic netlist).",
            "veriloga": "Verilog-A view frequency error against the transistor-level block.",
            "layout": "The signed-off layout (KLayout, drawn layers)."}
     for name in ("phases", "frequency", "montecarlo", "jitter", "modegrid", "veriloga", "layout"):
@@ -620,7 +616,7 @@ def render_octal(block: str, f: dict, made: dict) -> tuple[str, dict]:
             L += [f"- {name}: **pending** - {why or src}", ""]
     if f.get("mc"):
         mc = f["mc"]
-        L += [f"Monte Carlo: {mc['samples']} samples at {mc['cond']}: modes {sorted(set(mc['modes']))}, frequency "
+        L += [f"Monte Carlo (schematic netlist): {mc['samples']} samples at {mc['cond']}: modes {sorted(set(mc['modes']))}, frequency "
               f"{_ghz(mc['freq_mean_hz'])} +- {mc['freq_std_hz'] / 1e6:.1f} MHz (1 sigma), phase-step error "
               f"{mc['phase_step_rms_deg']:.3f} deg rms (worst {mc['phase_step_max_deg']:.3f} deg), duty "
               f"{100 * mc['duty_min']:.1f} .. {100 * mc['duty_max']:.1f} %.", ""]
@@ -763,6 +759,7 @@ def datasheet_path(block: str) -> Path:
 
 def write(block: str = "octal-sampler", run: bool = True) -> Path:
     t0 = time.time()
+    from .veriloga import LAID_OUT
     if block in LAID_OUT:
         f = collect_octal(block, run=run)
         made = figures(block, f)

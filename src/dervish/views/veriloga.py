@@ -90,29 +90,43 @@ def transition_time(out_txt: Path, n: int, vdd: float, window: tuple[float, floa
     return float(np.mean(trs))
 
 
+LAID_OUT = {"octal-sampler"}   # blocks characterised on their extracted netlist
+
+
+def characterised_netlist(block_name: str) -> Path | None:
+    """What the view stands for: the RC-extracted netlist of the signed-off layout for a laid-out
+    block (the schematic runs about 2x faster: it has no wiring), the schematic otherwise (None)."""
+    if block_name not in LAID_OUT:
+        return None
+    from ..signoff.extract import frozen_netlist
+    return frozen_netlist(block_name, rc=True)[0]
+
+
 def characterise(block_name: str = "octal-sampler", what: str = "views va") -> dict:
     """Run (or reuse) every bench the view is fitted to; saved as build/results/views_<block>.json."""
     block = load(block_name)
     p = block.params
+    net = characterised_netlist(block_name)
     grid = [C.Condition("tt", v, t) for v in C.VDDS for t in C.TEMPS]
-    tr = trim_sweep(block, grid, what=f"{what} trim")
+    tr = trim_sweep(block, grid, netlist=net, what=f"{what} trim")
     tt_rows = []
     for c in grid:
         for k, r in tr["table"][c.label].items():
             tt_rows.append(_row(c, k, r))
     pc = proc_conditions(block)
     op = _op(block)
-    res = simulate([Case(block, p, c, op, code=k) for c, k in pc], what=f"{what} process")
+    res = simulate([Case(block, p, c, op, code=k, netlist=net) for c, k in pc], what=f"{what} process")
     proc_rows = [_row(c, k, r) for (c, k), r in zip(pc, res)]
     # the nominal waveform: duty, swing, transition time
-    nom_case = Case(block, p, C.NOMINAL, op, code=block.nominal_code)
+    nom_case = Case(block, p, C.NOMINAL, op, code=block.nominal_code, netlist=net)
     (nom_dir,) = run_jobs([nom_case.job()], what=what, quiet=True)
     nom = result(nom_dir, C.NOMINAL.vdd, p.stages, "op")
     trf = transition_time(nom_dir / "out.txt", p.stages, C.NOMINAL.vdd, tuple(nom["window_s"])) / nom["period_s"]
     unit = measure_unit(block, C.NOMINAL, quiet=True)
     ra = p.realised_alpha(block.nominal_code)
     m = analyse(ra, dcgain=unit.dcgain, latch_rule="physical")
-    data = {"block": block_name, "nominal_code": block.nominal_code, "tt": tt_rows, "proc": proc_rows,
+    data = {"block": block_name, "netlist": str(net) if net else "schematic",
+            "nominal_code": block.nominal_code, "tt": tt_rows, "proc": proc_rows,
             "nominal": {"freq_hz": nom["freq_hz"], "duty": nom["duty"], "swing_v": nom["swing_v"], "trf": trf,
                         "idd_a": nom["idd_a"], "edge_order": nom["edge_order"], "sim_dir": str(nom_dir)},
             "unit": unit.to_json(),
@@ -227,7 +241,16 @@ def render(block_name: str, data: dict, ft: dict, mode: int | None = None) -> st
         dcgain=md["dcgain"], mode=k, margin=md["margin"], step_deg=360.0 * k / n,
         order_txt=", ".join(f"ph{i}" for i in p.phase_order(k)), code_ref=ft["code_ref"], vref=VREF, tref=TREF,
         fit=ft, f0=ft["f0"], terms=ft["terms"], proc=ft["proc"], proc_txt=proc_txt, duty=duty,
-        trf=data["nominal"]["trf"], idd=ft["idd"], ft=u["ft_hz"], fnorm=md["fnorm"], kmodel=kmodel, outs=outs)
+        trf=data["nominal"]["trf"], idd=ft["idd"], ft=u["ft_hz"], fnorm=md["fnorm"], kmodel=kmodel, outs=outs,
+        characterised=characterised_text(data))
+
+
+def characterised_text(data: dict) -> str:
+    net = data.get("netlist", "schematic")
+    if net == "schematic":
+        return "the schematic netlist (the block is not laid out)"
+    return (f"the RC-extracted netlist of the signed-off layout ({Path(net).name}: devices, every wiring "
+            "capacitance, the phase nodes' wiring resistance)")
 
 
 def va_path(block_name: str) -> Path:
@@ -312,7 +335,7 @@ def compare(block_name: str = "octal-sampler", conds=C.SHORT_SPEC, code: int | N
     osdi = osdi or compile_va(va)
     code = block.nominal_code if code is None else code
     rv = run_va(block, va, osdi, conds, code=code, params=params)
-    rt = run_transistor(block, conds, code=code)
+    rt = run_transistor(block, conds, code=code, netlist=characterised_netlist(block_name))
     out = []
     for c, a, b in zip(conds, rv, rt):
         err = 100 * (a["freq_hz"] / b["freq_hz"] - 1) if a["freq_hz"] and b["freq_hz"] else float("inf")

@@ -77,3 +77,24 @@ noiseless run of the same deck) so that a figure this small is not a time-step a
 8 stages x (4 + 2 + 2 fixed + 2 x 7 trim) = 176 transistor pairs plus 3 trim inverters; at about
 1.2 um per finger and a 12 um tall n+p row pair with taps, about 176 x 1.2 x 12 = 2500 um^2 of
 devices, twice that with routing and the guard ring: about 0.005 mm^2. Confirmed.
+
+## Addendum: the re-sized block (figures only; no limit changed)
+
+The review above used the first sizing (L = 0.25 um, wp 1.5 um, a6 = 0.5 + trim, code 3). The block
+was re-sized once the extracted layout showed about 30 fF of wiring per phase node (block.yaml
+`why`): L = 0.15 um, wn 0.45 / wp 1.0 um, a6 = 0.25 + trim, nominal code 4. The unit-stage bench
+now gives a DC gain A = 11.7 (shorter channels: lower output resistance), gm = 1.64 mS,
+C = 31 fF of devices and load per node before wiring. The hand estimates move as follows:
+
+- Model margin: with A = 11.7 the margin of mode 3 is 1.93 at the worst trim code (code 7, nominal
+  stack factor 0.5, m-file latch rule); the argument for 1.2 (mismatch moves alpha by about 1.5 %) is unchanged.
+- Frequency: the node now carries about 31 fF of devices plus 30 fF of wiring; with the same
+  I_eff estimate (faster devices, about 1.0 mA) t_stage ~ 61 fF x 0.9 V / 1.0 mA = 55 ps and
+  f ~ 1 / (8 x 55 ps) ~ 2.3 GHz small-signal; the measured post-layout figure (1.59 GHz, RC) is
+  lower because each edge is shared by three contending drivers. The limit stays at the brief's
+  1.5 GHz and is judged on the extracted netlist as well as on the schematic.
+- Supply current: I = N C V f (1 + k) = 8 x 61 fF x 1.8 V x 1.6 GHz x 1.6 = 2.2 mA at tt
+  (measured post-layout 2.2 mA); at ff/-40 C/1.98 V the untrimmed ring would draw about 3.5 mA,
+  so the trimmed condition of the row matters more than before.
+- Jitter: a larger node C lowers sigma_V in proportion and the slower slew raises the time error by
+  about the same factor; the estimate stays near 0.1 ps, far inside 2 ps.
