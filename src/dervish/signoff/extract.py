@@ -196,7 +196,11 @@ def frozen_netlist(block_name: str = "octal-sampler", rc: bool = True) -> tuple[
     gds = hashlib.sha256(ensure_layout(block_name, quiet=True).gds.read_bytes()).hexdigest()[:12]
     dest_dir = BUILD / "pex" / block_name
     dest_dir.mkdir(parents=True, exist_ok=True)
-    dest = dest_dir / f"{net.stem}.{hashlib.sha256(net.read_bytes()).hexdigest()[:12]}.spice"
+    # keyed on the circuit, not the text: Magic numbers and orders the same parasitics differently from
+    # run to run (measured: two extractions of one GDS differed in 511 capacitor lines, equal once
+    # element names are dropped and the lines sorted)
+    canon = "\n".join(sorted(" ".join(ln.split()[1:]) for ln in net.read_text().splitlines()))
+    dest = dest_dir / f"{net.stem}.{hashlib.sha256(canon.encode()).hexdigest()[:12]}.spice"
     if not dest.exists():
         dest.write_bytes(net.read_bytes())
     return dest, gds
