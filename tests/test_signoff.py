@@ -2,7 +2,7 @@
 tt/27/1.8, ss/125/1.62 and ff/-40/1.98 (the same checker as the schematic, form "post")."""
 import pytest
 
-from dervish.signoff.extract import extracted_netlist
+from dervish.signoff.extract import frozen_netlist
 from dervish.spec.check import gather, table
 from dervish.spec.signoff import POST_ROWS
 
@@ -10,7 +10,8 @@ pytestmark = pytest.mark.sim
 
 
 def test_extracted_netlist_meets_the_spec():
-    net = extracted_netlist("octal-sampler", rc=True)
+    # the frozen copy: the same file (hence the same cached runs) as the views' transistor-level runs
+    net, _ = frozen_netlist("octal-sampler", rc=True)
     figs, _ = gather("octal-sampler", "post", netlist=net, only=POST_ROWS)
     rows, ok = table("octal-sampler", figs)
     assert [r["id"] for r in rows] == POST_ROWS

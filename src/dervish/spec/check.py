@@ -41,14 +41,17 @@ def mode_figure(runs, intended: int, condition: str = "") -> Figure:
 
 
 def _forms(form: str):
+    # The short and post forms are CI's (60 min on 2 cores, measured 76 min before this cut): 4 random
+    # starts, not 8, and jitter at tt only (the full form's worst corner, ss/125/1.62, is 0.152 ps
+    # against 2 ps; the three jitter corners cost about 9 min of CI). The full form is unchanged.
     if form == "short":
         return dict(mode_conds=C.SHORT_MODE, spec_conds=C.SHORT_SPEC, mc=SHORT_SAMPLES,
-                    jitter_conds=C.SHORT_SPEC, seeds=8, code_starts="extremes")
+                    jitter_conds=(C.NOMINAL,), seeds=4, code_starts="extremes")
     if form == "full":
         return dict(mode_conds=C.FULL, spec_conds=C.FULL, mc=FULL_SAMPLES, jitter_conds=C.SHORT_SPEC, seeds=8,
                     code_starts="all")
     if form == "post":   # post-layout re-simulation: tt and the two extremes, fewer random starts
-        return dict(mode_conds=C.SHORT_SPEC, spec_conds=C.SHORT_SPEC, mc=SHORT_SAMPLES, jitter_conds=(), seeds=2,
+        return dict(mode_conds=C.SHORT_SPEC, spec_conds=C.SHORT_SPEC, mc=SHORT_SAMPLES, jitter_conds=(), seeds=1,
                     code_starts=None)
     raise ValueError(f"unknown form {form!r} (short, full or post)")
 
