@@ -174,6 +174,16 @@ def test_backends_give_the_same_devices(block, netlists):
     assert h == j
 
 
+@needs_hdl21
+def test_backends_give_the_same_buffered_devices():
+    """The output-buffer option (octal-sampler's candidate) through both backends."""
+    c = blocks.load("octal-sampler", blocks.BLOCKS_DIR / "octal-sampler" / "candidate-buffered.yaml").params
+    j = canonical(parse_subckt(netlist(c, backend="jinja")))
+    h = canonical(parse_subckt(netlist(c, backend="hdl21")))
+    assert h == j
+    assert j["xon0_2"] == (("ph0", "m0", "vss", "vss"), "sky130_fd_pr__nfet_01v8", 0.9, 0.2, 2)
+
+
 def test_auto_backend(params):
     text = netlist(params["quad-clock"], backend="auto")
     assert ("hdl21 backend" in text) == hdl21_available()

@@ -91,3 +91,11 @@ def test_spiceinit_pins_one_openmp_thread(tmp_path):
     text = (tmp_path / ".spiceinit").read_text()
     assert text.startswith(SPINIT.read_text())
     assert text.rstrip().splitlines()[-1] == "set num_threads=1"
+
+
+def test_still_settling_extends_drifting_and_unsettled_runs_only():
+    from dervish.benches.tran import still_settling
+    assert still_settling({"status": "irregular", "notes": ["phase order drifts by 2.5 deg across the window"]})
+    assert still_settling({"status": "irregular", "notes": ["period not settled (3.1 % between halves)"]})
+    assert not still_settling({"status": "irregular", "notes": ["non-uniform steps [45.0, 90.0]"]})
+    assert not still_settling({"status": "oscillating", "notes": ["phase order drifts by 2.5 deg across the window"]})

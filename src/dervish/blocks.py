@@ -7,7 +7,7 @@ from pathlib import Path
 import yaml
 
 from . import REPO
-from .generators.params import ParamError, RingParams, TrimParams
+from .generators.params import OutputBuffer, ParamError, RingParams, TrimParams
 
 BLOCKS_DIR = REPO / "blocks"
 
@@ -18,6 +18,17 @@ class Load:
     wp: float
     l: float
     cout_ff: float
+    # "shared": the sampler buffers sit on the block's vdd (i(vdd) counts them too);
+    # "separate": they have their own bench rail, so i(vdd) is the block's own supply current
+    supply: str = "shared"
+
+    def __post_init__(self):
+        if self.supply not in ("shared", "separate"):
+            raise ParamError(f"load supply must be 'shared' or 'separate', not {self.supply!r}")
+
+    @property
+    def rail(self) -> str:
+        return "vdd" if self.supply == "shared" else "vload"
 
 
 @dataclass(frozen=True)
@@ -49,15 +60,28 @@ def names() -> list[str]:
 def params_from_dict(name: str, ring: dict) -> RingParams:
     ring = dict(ring)
     trim = ring.pop("trim", None)
+    ob = ring.pop("output_buffer", None)
     return RingParams(name=name, trim=TrimParams(**trim) if trim else None,
+                      output_buffer=OutputBuffer(**ob) if ob else None,
                       alpha=tuple(ring.pop("alpha")), **ring)
 
 
-def load(name: str) -> Block:
-    path = BLOCKS_DIR / name / "block.yaml"
+def _merge(base: dict, over: dict) -> dict:
+    out = dict(base)
+    for k, v in over.items():
+        out[k] = _merge(base[k], v) if isinstance(v, dict) and isinstance(base.get(k), dict) else v
+    return out
+
+
+def load(name: str, config: Path | None = None) -> Block:
+    """blocks/<name>/block.yaml, or another configuration of the same block (a design candidate)."""
+    path = Path(config) if config else BLOCKS_DIR / name / "block.yaml"
     if not path.exists():
         raise ParamError(f"unknown block {name!r}; known: {', '.join(names())}")
     raw = yaml.safe_load(path.read_text())
+    if "based_on" in raw:           # a candidate: only what differs from the block's own configuration
+        base = yaml.safe_load((path.parent / raw.pop("based_on")).read_text())
+        raw = _merge(base, raw)
     params = params_from_dict(name, raw["ring"])
     return Block(name=name, dir=path.parent, params=params, load=Load(**raw["load"]),
                  bench=raw.get("bench", {}), raw=raw)

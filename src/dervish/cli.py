@@ -273,8 +273,11 @@ def cmd_check(args):
     net = Path(args.netlist).resolve() if args.netlist else None
     if net is not None and not net.exists():
         raise UsageError(f"no such netlist {net}")
+    cfg = Path(args.config).resolve() if args.config else None
+    if cfg is not None and not cfg.exists():
+        raise UsageError(f"no such configuration {cfg}")
     return run(args.block, args.form, netlist=net, only=only, as_json=args.json,
-               report=Path(args.report) if args.report else None)
+               report=Path(args.report) if args.report else None, config=cfg)
 
 
 def _register_check(sub):
@@ -283,6 +286,7 @@ def _register_check(sub):
     c.add_argument("--form", choices=["short", "full", "post"], default="short")
     c.add_argument("--rows", help="comma-separated subset of rows")
     c.add_argument("--netlist", help="check this netlist (e.g. an extracted one) instead of the generated block")
+    c.add_argument("--config", help="a candidate configuration of the block (YAML like block.yaml) instead of block.yaml")
     c.add_argument("--report", help="also write the table as Markdown here")
     c.add_argument("--json", action="store_true")
     c.set_defaults(func=cmd_check)

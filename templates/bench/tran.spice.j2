@@ -7,27 +7,31 @@
 {% include "bench/load.spice.j2" %}
 vdd vdd 0 {{ cond.vdd }}
 vss vss 0 0
+{%- if load_rail != "vdd" %}
+* the sampler buffers are the next block: their own rail, so i(vdd) is this block's current alone
+vload {{ load_rail }} 0 {{ cond.vdd }}
+{%- endif %}
 {%- for b in range(trim_bits) %}
 vtrim{{ b }} trim{{ b }} 0 {{ cond.vdd if (code // 2 ** b) % 2 else 0 }}
 {%- endfor %}
 xdut {{ ports|join(' ') }} {{ subckt }}
 {%- for i in range(stages) %}
-xload{{ i }} ph{{ i }} vdd vss sampler_load
+xload{{ i }} ph{{ i }} {{ load_rail }} vss sampler_load
 {%- endfor %}
 {%- if start.kick %}
 * a small charge kick into ph0 excites every spatial mode equally (an impulse at one node)
-ikick 0 ph0 pulse(0 {{ start.kick }} {{ start.kick_t }} 5p 5p 10p 1)
+ikick 0 {{ ring_nodes[0] }} pulse(0 {{ start.kick }} {{ start.kick_t }} 5p 5p 10p 1)
 {%- endif %}
 {%- if start.ic %}
-.ic {% for i in range(stages) %}v(ph{{ i }})={{ "%.4f"|format(start.ic[i]) }} {% endfor %}
+.ic {% for i in range(stages) %}v({{ ring_nodes[i] }})={{ "%.4f"|format(start.ic[i]) }} {% endfor %}
 {%- endif %}
-.save {% for i in range(stages) %}v(ph{{ i }}) {% endfor %}i(vdd)
+.save {% for i in range(stages) %}v(ph{{ i }}) {% endfor %}i(vdd){{ " i(vload)" if load_rail != "vdd" else "" }}
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
 tran {{ tstep }} {{ tstop }}{{ " uic" if start.uic else "" }}
-wrdata out.txt {% for i in range(stages) %}v(ph{{ i }}) {% endfor %}i(vdd)
+wrdata out.txt {% for i in range(stages) %}v(ph{{ i }}) {% endfor %}i(vdd){{ " i(vload)" if load_rail != "vdd" else "" }}
 quit
 .endc
 .end

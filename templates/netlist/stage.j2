@@ -23,3 +23,13 @@ xbn{{ b }} trimb{{ b }} trim{{ b }} vss vss sky130_fd_pr__nfet_01v8 w={{ fmt(p.w
 xbp{{ b }} trimb{{ b }} trim{{ b }} vdd vdd sky130_fd_pr__pfet_01v8 w={{ fmt(p.wp) }} l={{ fmt(p.l) }} nf=1
 {%- endfor %}
 {%- endmacro %}
+
+{% macro output_buffers(p) -%}
+{%- set wn, wp = p.output_buffer.widths(p) %}
+{%- for i in range(p.stages) %}
+{%- for inv, a, y, f in (("1", p.ring_node(i), "m%d" % i, p.output_buffer.inv1), ("2", "m%d" % i, "ph%d" % i, p.output_buffer.inv2)) %}
+xon{{ i }}_{{ inv }} {{ y }} {{ a }} vss vss sky130_fd_pr__nfet_01v8 w={{ fmt(f * wn) }} l={{ fmt(p.l) }} nf={{ f }}
+xop{{ i }}_{{ inv }} {{ y }} {{ a }} vdd vdd sky130_fd_pr__pfet_01v8 w={{ fmt(f * wp) }} l={{ fmt(p.l) }} nf={{ f }}
+{%- endfor %}
+{%- endfor %}
+{%- endmacro %}

@@ -26,7 +26,7 @@ from ..generators.params import RingParams
 from .conditions import NOMINAL, Condition
 from .measure import read_wrdata, rising_edges
 from .runner import MODEL_LIB, Job, run_jobs
-from .tran import write_netlist
+from .tran import ring_nodes, write_netlist
 from .unitstage import deck as unit_deck
 from .unitstage import measure as measure_unit
 
@@ -87,7 +87,7 @@ def ring_jitter_jobs(block: Block, nd: dict, cond: Condition = NOMINAL, periods:
         tstop = SETTLE + 1.1 * (periods if na else min(periods, FLOOR_PERIODS)) / f_est
         txt = env().get_template("bench/jitter.spice.j2").render(
             title=f"{p.name} jitter {cond.label} code {nd['code']} {'noise' if na else 'noiseless control'}",
-            cond=cond, model_lib=MODEL_LIB, netlist=netlist, load=block.load, trim_bits=p.trim.bits if p.trim else 0,
+            cond=cond, model_lib=MODEL_LIB, netlist=netlist, load=block.load, load_rail=block.load.rail, ring_nodes=ring_nodes(p), trim_bits=p.trim.bits if p.trim else 0,
             code=nd["code"], ports=p.ports, subckt=p.subckt, stages=p.stages, na=f"{na:.6e}" if na else None,
             nt=f"{NT:.3e}", tstop=f"{tstop:.4e}", seed=seed)
         jobs.append(Job(f"{p.name} jitter {cond.label} {'trnoise' if na else 'noiseless'}", txt,

@@ -11,7 +11,7 @@ from ..generators.jinja_backend import env
 from ..generators.params import RingParams
 from .conditions import NOMINAL, Condition
 from .runner import MODEL_LIB, Job, run_jobs
-from .tran import result, write_netlist
+from .tran import result, ring_nodes, write_netlist
 
 FULL_SAMPLES = 40
 SHORT_SAMPLES = 8
@@ -23,7 +23,7 @@ def mc_job(block: Block, p: RingParams, cond: Condition, seeds: list[int], code:
     code = block.nominal_code if code is None else code
     deck = env().get_template("bench/montecarlo.spice.j2").render(
         title=f"{p.name} Monte Carlo {cond.label} code {code} seeds {seeds[0]}..{seeds[-1]}", cond=cond,
-        model_lib=MODEL_LIB, netlist=netlist, load=block.load, trim_bits=p.trim.bits if p.trim else 0, code=code,
+        model_lib=MODEL_LIB, netlist=netlist, load=block.load, load_rail=block.load.rail, ring_nodes=ring_nodes(p), trim_bits=p.trim.bits if p.trim else 0, code=code,
         ports=p.ports, subckt=p.subckt, stages=p.stages, seeds=seeds,
         tstep=f"{block.bench.get('tstep_ps', 2)}p", tstop=f"{tstop_ns or block.bench.get('tstop_ns', 12)}n")
     return Job(label=f"{p.name} MC {cond.label} {len(seeds)} samples", deck=deck, includes=[netlist],

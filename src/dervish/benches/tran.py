@@ -58,6 +58,12 @@ def write_netlist(p: RingParams) -> Path:
     return path
 
 
+def ring_nodes(p: RingParams) -> list[str]:
+    """Where a bench sets start states, kicks and injects noise: the ring's own nodes, seen from the
+    top level (behind an output buffer they are internal nodes of the instance xdut)."""
+    return [p.ring_node(i) if not p.output_buffer else f"xdut.{p.ring_node(i)}" for i in range(p.stages)]
+
+
 def tran_job(block: Block, p: RingParams, cond: Condition, start: Start, code: int | None = None,
              netlist: Path | None = None, tstop_ns: float | None = None, label: str = "") -> Job:
     netlist = netlist or write_netlist(p)
@@ -65,7 +71,7 @@ def tran_job(block: Block, p: RingParams, cond: Condition, start: Start, code: i
     tstop = tstop_ns or block.bench.get("tstop_ns", 15)
     deck = env().get_template("bench/tran.spice.j2").render(
         title=f"{p.name} start-up", cond=cond, start=start, model_lib=MODEL_LIB, netlist=netlist,
-        options="", load=block.load, trim_bits=p.trim.bits if p.trim else 0, code=code,
+        options="", load=block.load, load_rail=block.load.rail, ring_nodes=ring_nodes(p), trim_bits=p.trim.bits if p.trim else 0, code=code,
         ports=p.ports, subckt=p.subckt, stages=p.stages,
         tstep=f"{block.bench.get('tstep_ps', 1)}p", tstop=f"{tstop}n")
     return Job(label=label or f"{p.name} {cond.label} code {code} start {start.seed}", deck=deck,
@@ -100,6 +106,9 @@ def result(job_dir: Path, vdd: float, n: int, seed) -> dict:
     v = data[:, 1:1 + n]
     idd = data[:, 1 + n]
     r = analyse_run(t, v, idd, vdd, seed=seed).to_json()
+    if data.shape[1] > 2 + n and r.get("window_s"):      # the sampler buffers' own rail (load supply "separate")
+        w = (t >= r["window_s"][0]) & (t <= r["window_s"][1])
+        r["idd_load_a"] = float(-np.trapezoid(data[w, 2 + n], t[w]) / (t[w][-1] - t[w][0]))
     cache.write_text(json.dumps(r))
     return r
 
@@ -127,18 +136,26 @@ class Case:
 
 
 UNSETTLED = "period not settled"
+DRIFTING = "phase order drifts"
 MAX_EXTENSIONS = 2     # a run that has not settled is run again 2x longer, at most twice
+
+
+def still_settling(r: dict) -> bool:
+    """Irregular only because it has not settled yet: the period, or the phase order, still moves
+    (measured: the extracted netlist at ss/27 C/1.62 V, codes 5 and 6, drifted 2.2-2.5 deg in the 12 ns
+    window and ran in mode 3 at 36 ns)."""
+    return r["status"] == "irregular" and any(UNSETTLED in n or DRIFTING in n for n in r["notes"])
 
 
 def simulate(cases: list[Case], what: str = "tran") -> list[dict]:
     """Run every case in one parallel batch (cached) and measure each. Settling is judged from the
-    period, not a fixed time: a run whose period has not settled by the end is simulated again
+    period, not a fixed time: a run whose period (or phase order) has not settled by the end is simulated again
     with twice the length (up to MAX_EXTENSIONS times) before it is called irregular."""
     cases = list(cases)
     dirs = run_jobs([c.job() for c in cases], what=what)
     res = [result(d, c.cond.vdd, c.p.stages, c.start.seed) for d, c in zip(dirs, cases)]
     for _ in range(MAX_EXTENSIONS):
-        redo = [i for i, r in enumerate(res) if r["status"] == "irregular" and any(UNSETTLED in n for n in r["notes"])]
+        redo = [i for i, r in enumerate(res) if still_settling(r)]
         if not redo:
             break
         longer = []

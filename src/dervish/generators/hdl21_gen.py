@@ -31,7 +31,7 @@ from typing import Optional, Tuple
 
 # params.py (standard library only) is the one source of validation and the sizing rule
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-from dervish.generators.params import RingParams, TrimParams  # noqa: E402
+from dervish.generators.params import OutputBuffer, RingParams, TrimParams  # noqa: E402
 
 import hdl21 as h  # noqa: E402
 import sky130_hdl21  # noqa: E402,F401  (registers the PDK)
@@ -64,6 +64,15 @@ class TrimGenParams:
 
 
 @h.paramclass
+class OutputBufferGenParams:
+    """Two-inverter output buffer per phase (see params.OutputBuffer)."""
+    inv1 = h.Param(dtype=int, desc="fingers of the first inverter", default=1)
+    inv2 = h.Param(dtype=int, desc="fingers of the second inverter", default=2)
+    wn = h.Param(dtype=Optional[float], desc="finger nfet width, um (None = unit finger)", default=None)
+    wp = h.Param(dtype=Optional[float], desc="finger pfet width, um (None = unit finger)", default=None)
+
+
+@h.paramclass
 class RingGenParams:
     """Parameters of one FRO/MFRO block (mirror of params.RingParams)."""
     name = h.Param(dtype=str, desc="block name; subcircuit name with '-' -> '_'")
@@ -74,6 +83,7 @@ class RingGenParams:
     l = h.Param(dtype=float, desc="channel length, um", default=0.15)
     fingers = h.Param(dtype=int, desc="direct-path fingers M", default=4)
     trim = h.Param(dtype=Optional[TrimGenParams], desc="trim segments, or None", default=None)
+    output_buffer = h.Param(dtype=Optional[OutputBufferGenParams], desc="output buffers, or None", default=None)
 
 
 
@@ -82,16 +92,20 @@ def to_ring(gp: RingGenParams) -> RingParams:
     t = gp.trim
     trim = (TrimParams(bits=t.bits, path=t.path, stack_factor=t.stack_factor, switch_l=t.switch_l)
             if t is not None else None)
+    o = gp.output_buffer
+    ob = OutputBuffer(inv1=o.inv1, inv2=o.inv2, wn=o.wn, wp=o.wp) if o is not None else None
     return RingParams(name=gp.name, stages=gp.stages, alpha=tuple(gp.alpha), wn=gp.wn, wp=gp.wp,
-                      l=gp.l, fingers=gp.fingers, trim=trim)
+                      l=gp.l, fingers=gp.fingers, trim=trim, output_buffer=ob)
 
 
 def from_ring(p: RingParams) -> RingGenParams:
     trim = (TrimGenParams(bits=p.trim.bits, path=p.trim.path, stack_factor=p.trim.stack_factor,
                           switch_l=p.trim.switch_l)
             if p.trim is not None else None)
+    o = p.output_buffer
+    ob = OutputBufferGenParams(inv1=o.inv1, inv2=o.inv2, wn=o.wn, wp=o.wp) if o is not None else None
     return RingGenParams(name=p.name, stages=p.stages, alpha=tuple(p.alpha), wn=p.wn, wp=p.wp, l=p.l,
-                         fingers=p.fingers, trim=trim)
+                         fingers=p.fingers, trim=trim, output_buffer=ob)
 
 
 def um(x: float) -> h.Prefixed:
@@ -121,20 +135,20 @@ def ring(gp: RingGenParams) -> h.Module:
         port(nm)
     vdd, vss = sig["vdd"], sig["vss"]
 
-    def nfet(name, d, g, s, f, l=p.l):
-        m.add(mos(NFET, f * p.wn, l, f)(d=net(d), g=net(g), s=net(s), b=vss), name=name)
+    def nfet(name, d, g, s, f, l=p.l, w=p.wn):
+        m.add(mos(NFET, f * w, l, f)(d=net(d), g=net(g), s=net(s), b=vss), name=name)
 
-    def pfet(name, d, g, s, f, l=p.l):
-        m.add(mos(PFET, f * p.wp, l, f)(d=net(d), g=net(g), s=net(s), b=vdd), name=name)
+    def pfet(name, d, g, s, f, l=p.l, w=p.wp):
+        m.add(mos(PFET, f * w, l, f)(d=net(d), g=net(g), s=net(s), b=vdd), name=name)
 
     for i in range(p.stages):
-        out = f"ph{i}"
+        out = p.ring_node(i)
         for k, n in p.path_fingers.items():
-            src = f"ph{(i - k) % p.stages}"
+            src = p.ring_node((i - k) % p.stages)
             nfet(f"mn{i}_a{k}", out, src, "vss", n)
             pfet(f"mp{i}_a{k}", out, src, "vdd", n)
         if p.trim:
-            src = f"ph{(i - p.trim.path) % p.stages}"
+            src = p.ring_node((i - p.trim.path) % p.stages)
             for b, f in enumerate(p.trim.segment_fingers):
                 nfet(f"tn{i}_b{b}_in", out, src, f"tn{i}_b{b}", f)
                 nfet(f"tn{i}_b{b}_sw", f"tn{i}_b{b}", f"trim{b}", "vss", f, p.trim.switch_length(p.l))
@@ -144,6 +158,13 @@ def ring(gp: RingGenParams) -> h.Module:
         for b in range(p.trim.bits):       # trim inverters: trimb<b> = not trim<b>
             nfet(f"bn{b}", f"trimb{b}", f"trim{b}", "vss", 1)
             pfet(f"bp{b}", f"trimb{b}", f"trim{b}", "vdd", 1)
+    if p.output_buffer:                    # ph<i> = r<i> through two inverters
+        wn, wp = p.output_buffer.widths(p)
+        for i in range(p.stages):
+            for inv, a, y, f in (("1", p.ring_node(i), f"m{i}", p.output_buffer.inv1),
+                                 ("2", f"m{i}", f"ph{i}", p.output_buffer.inv2)):
+                nfet(f"on{i}_{inv}", y, a, "vss", f, w=wn)
+                pfet(f"op{i}_{inv}", y, a, "vdd", f, w=wp)
     return m
 
 
@@ -156,13 +177,19 @@ def header(p: RingParams) -> str:
     if p.trim:
         lines.append(f"* trim: {p.trim.bits} bits on path a{p.trim.path}, segments {p.trim.segment_fingers} "
                      "stacked fingers (trim<b> high = enabled)")
+    if p.output_buffer:
+        wn, wp = p.output_buffer.widths(p)
+        lines.append(f"* output buffer: inv1 {p.output_buffer.inv1} finger(s), inv2 {p.output_buffer.inv2}, "
+                     f"finger nfet {wn} / pfet {wp} um")
     return "\n".join(lines) + "\n"
 
 
 def main() -> int:
     d = json.load(sys.stdin)
     trim = d.pop("trim", None)
-    p = RingParams(**{**d, "alpha": tuple(d["alpha"]), "trim": TrimParams(**trim) if trim else None})
+    ob = d.pop("output_buffer", None)
+    p = RingParams(**{**d, "alpha": tuple(d["alpha"]), "trim": TrimParams(**trim) if trim else None,
+                      "output_buffer": OutputBuffer(**ob) if ob else None})
     module = ring(from_ring(p))
     # h.generator appends a hash of the parameter values to the name ("quad_clock(3d78...)"); the
     # subcircuit is a block's public interface, so it gets the block's plain name back

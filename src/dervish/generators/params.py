@@ -9,6 +9,11 @@ Sizing rule (one source: `RingParams.realise`):
   `trim.path`. A segment finger stacks a switch device in series with the input device (same
   W; length `trim.switch_l`, default l) on both sides, so its drive is `trim.stack_factor` of a
   unit finger (the nominal figure used for realised alpha; the unit-stage bench measures it). Realised a_trim(code) = (n_path + stack_factor * code) / M.
+- Output buffer (optional): each phase output ph<i> is the ring node r<i> through two inverters,
+  inv1 (`inv1` fingers) then inv2 (`inv2` fingers), of unit fingers wn/wp (or the buffer's own
+  wn/wp). Two inverters of equal fan-out cancel their rise/fall skew to first order, so the
+  outputs keep a 50 % duty cycle while the ring node's crossing point follows the n/p strength
+  ratio of the corner (docs/duty.md). Without it the ring nodes are the ports ph<i>.
 - Kit minimum: W >= 0.42 um, L >= 0.15 um (sky130_fd_pr__nfet_01v8 / pfet_01v8).
 """
 from __future__ import annotations
@@ -40,6 +45,17 @@ class TrimParams:
 
 
 @dataclass(frozen=True)
+class OutputBuffer:
+    inv1: int = 1                 # fingers of the first inverter (its gate loads the ring node)
+    inv2: int = 2                 # fingers of the second (drives the port)
+    wn: float | None = None       # finger widths, um (None = the ring's unit finger)
+    wp: float | None = None
+
+    def widths(self, p: "RingParams") -> tuple[float, float]:
+        return (self.wn if self.wn is not None else p.wn, self.wp if self.wp is not None else p.wp)
+
+
+@dataclass(frozen=True)
 class RingParams:
     name: str
     stages: int
@@ -49,6 +65,7 @@ class RingParams:
     l: float = 0.15               # channel length, um
     fingers: int = 4              # direct-path fingers M
     trim: TrimParams | None = field(default_factory=TrimParams)
+    output_buffer: OutputBuffer | None = None
 
     def __post_init__(self):
         object.__setattr__(self, "alpha", tuple(float(a) for a in self.alpha))
@@ -75,6 +92,13 @@ class RingParams:
                 raise ParamError("trim bits must be >= 1")
             if self.trim.switch_l is not None and self.trim.switch_l < L_MIN_UM - 1e-9:
                 raise ParamError(f"trim switch_l = {self.trim.switch_l} um is below the kit minimum length")
+        if self.output_buffer is not None:
+            ob = self.output_buffer
+            if ob.inv1 < 1 or ob.inv2 < 1:
+                raise ParamError("output buffer inverters need at least one finger each")
+            for nm, w in zip(("output_buffer wn", "output_buffer wp"), ob.widths(self)):
+                if w < W_MIN_UM - 1e-9:
+                    raise ParamError(f"{nm} = {w} um is below the kit minimum width {W_MIN_UM} um")
         for k, a in enumerate(self.alpha, start=1):
             if a > 0 and round(a * self.fingers) == 0:
                 raise ParamError(f"a{k} = {a} rounds to zero fingers with M = {self.fingers}; raise fingers")
@@ -108,6 +132,10 @@ class RingParams:
     def ports(self) -> list[str]:
         return ["vdd", "vss"] + [f"ph{i}" for i in range(self.stages)] + \
             ([f"trim{b}" for b in range(self.trim.bits)] if self.trim else [])
+
+    def ring_node(self, i: int) -> str:
+        """The ring's own node of stage i: the port itself, or r<i> behind the output buffer."""
+        return f"r{i}" if self.output_buffer else f"ph{i}"
 
     def phase_order(self, mode: int) -> list[int]:
         """Rising-edge order of the phases in mode k (docs/mode-model.md (b))."""

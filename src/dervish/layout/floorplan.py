@@ -204,6 +204,9 @@ class Floorplan:
         matched layout."""
         if p.trim is None:
             raise ValueError("the layout generator draws trimmed rings (trim in block.yaml)")
+        if p.output_buffer is not None:
+            raise ValueError("the layout generator does not draw output buffers yet "
+                             "(blocks/octal-sampler/candidate-buffered.yaml is a schematic candidate)")
         self.p = p
         self.n = p.stages
         self.bits = p.trim.bits

@@ -183,6 +183,12 @@ def extracted_netlist(block_name: str = "octal-sampler", rc: bool = True) -> Pat
     return out
 
 
+def file_sha12(path: Path) -> str:
+    """sha256[:12] of a file: how views and reports name the GDS they were made from."""
+    import hashlib
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()[:12]
+
+
 def frozen_netlist(block_name: str = "octal-sampler", rc: bool = True) -> tuple[Path, str]:
     """The extracted netlist of the current layout, copied under its content hash to
     build/pex/<block>/ (benches key on the included file's path and content, and the layout in
@@ -193,7 +199,7 @@ def frozen_netlist(block_name: str = "octal-sampler", rc: bool = True) -> tuple[
 
     from .. import BUILD
     net = extracted_netlist(block_name, rc=rc)
-    gds = hashlib.sha256(ensure_layout(block_name, quiet=True).gds.read_bytes()).hexdigest()[:12]
+    gds = file_sha12(ensure_layout(block_name, quiet=True).gds)
     dest_dir = BUILD / "pex" / block_name
     dest_dir.mkdir(parents=True, exist_ok=True)
     # keyed on the circuit, not the text: Magic numbers and orders the same parasitics differently from

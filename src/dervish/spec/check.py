@@ -61,10 +61,11 @@ def _step(msg, t0):
 
 
 def gather(block_name: str, form: str = "short", netlist: Path | None = None, only=None,
-           post_layout: bool = False) -> tuple[dict, dict]:
-    """Measure every row (or `only` those); returns ({row id: Figure}, raw data)."""
+           post_layout: bool = False, config: Path | None = None) -> tuple[dict, dict]:
+    """Measure every row (or `only` those); returns ({row id: Figure}, raw data). `config`: another
+    configuration of the block (a design candidate) in place of its block.yaml."""
     fm = _forms(form)
-    block = blocks_mod.load(block_name)
+    block = blocks_mod.load(block_name, config)
     p = block.params
     want = set(only or ALL_ROWS)
     figs, raw = {}, {}
@@ -141,9 +142,15 @@ def gather(block_name: str, form: str = "short", netlist: Path | None = None, on
         vals = [(lab, k, tr["table"][lab][k]["idd_a"]) for lab, k in tr["picked"].items() if k is not None]
         lab, k, worst = max(vals, key=lambda x: x[2])
         nominal = max(((lab2, row[block.nominal_code]["idd_a"]) for lab2, row in tr["table"].items()), key=lambda x: x[1])
-        figs["supply_current"] = Figure(value=worst, condition=f"worst of {len(vals)} conditions at picked code: {lab} code {k}",
-                                        detail=[f"for information, at the nominal code {block.nominal_code} (untrimmed) the worst "
-                                                f"is {nominal[1] * 1e3:.3f} mA at {nominal[0]}"])
+        rail = ("block's vdd pin only; the sampler buffers on their own rail" if block.load.supply == "separate"
+                else "block and sampler buffers on one vdd")
+        detail = [f"for information, at the nominal code {block.nominal_code} (untrimmed) the worst "
+                  f"is {nominal[1] * 1e3:.3f} mA at {nominal[0]}"]
+        if block.load.supply == "separate":
+            ld = tr["table"][lab][k].get("idd_load_a")
+            detail.append(f"for information, the eight sampler buffers (not this block) draw {ld * 1e3:.3f} mA there")
+        figs["supply_current"] = Figure(value=worst, condition=f"worst of {len(vals)} conditions at picked code: {lab} code {k} ({rail})",
+                                        detail=detail)
     if "duty" in want:
         ds = [(f"{lab} start {r['seed']}", d) for lab, rr in st.items() for r in rr if r["status"] == "oscillating" for d in r["duty"]]
         ds += [(f"{lab} code {k}", d) for lab, k in tr["picked"].items() if k is not None for d in tr["table"][lab][k]["duty"]]
@@ -181,20 +188,25 @@ def gather(block_name: str, form: str = "short", netlist: Path | None = None, on
         _step("jitter", t0)
         figs["period_jitter"] = Figure(value=worst, condition=f"worst at {where}", detail=det)
     if "area" in want:
-        figs["area"] = area_figure(block_name)
+        figs["area"] = area_figure(block_name) if config is None else area_figure(block_name, block)
     return figs, raw
 
 
-def area_figure(block_name: str) -> Figure:
+def area_figure(block_name: str, candidate: "blocks_mod.Block | None" = None) -> Figure:
+    """The signed-off layout's bounding box; an estimate for a candidate configuration (its layout
+    is not the one in build/layout) or before any layout exists."""
     try:
+        if candidate is not None:
+            raise LookupError("candidate configuration, not the drawn layout")
         from ..signoff.extract import area as layout_area
         a = layout_area(block_name)
         um2 = a["um2"] if isinstance(a, dict) else a[0]
         return Figure(value=um2 * 1e-6, condition=f"layout bounding box {um2:.0f} um^2")
     except Exception as e:  # no layout yet: a stated estimate
-        block = blocks_mod.load(block_name)
+        block = candidate or blocks_mod.load(block_name)
         p = block.params
-        fingers = p.stages * (sum(p.path_fingers.values()) + (2 * sum(p.trim.segment_fingers) if p.trim else 0))
+        fingers = p.stages * (sum(p.path_fingers.values()) + (2 * sum(p.trim.segment_fingers) if p.trim else 0)
+                              + (p.output_buffer.inv1 + p.output_buffer.inv2 if p.output_buffer else 0))
         pitch = 1.2            # um per finger, contacted poly pitch with L = 0.25
         h = p.wn + p.wp + 6.0  # n row + p row + taps and routing, um
         est = fingers * pitch * h * 2.0 * 1e-6   # x2 for routing and guard ring
@@ -231,16 +243,18 @@ def render(rows: list[dict], title: str) -> str:
 
 
 def run(block_name: str, form: str = "short", netlist: Path | None = None, only=None, as_json=False,
-        report: Path | None = None) -> int:
+        report: Path | None = None, config: Path | None = None) -> int:
     t0 = time.time()
-    figs, raw = gather(block_name, form, netlist=netlist, only=only)
+    figs, raw = gather(block_name, form, netlist=netlist, only=only, config=config)
     rows, ok = table(block_name, figs)
-    title = f"{block_name} specification, {form} form" + (f" (netlist {Path(netlist).name})" if netlist else "")
+    title = f"{block_name} specification, {form} form" + (f" (netlist {Path(netlist).name})" if netlist else "") + (
+        f" (candidate {Path(config).name})" if config else "")
     cmd = f"dervish check {block_name} --form {form}" + (f" --rows {','.join(only)}" if only else "") + (
-        f" --netlist {Path(netlist).name}" if netlist else "")
+        f" --netlist {Path(netlist).name}" if netlist else "") + (f" --config {Path(config).name}" if config else "")
     out_dir = BUILD / "results"
     out_dir.mkdir(parents=True, exist_ok=True)
-    (out_dir / f"check_{block_name}_{form}{'_alt' if netlist else ''}.json").write_text(
+    tag = ("_alt" if netlist else "") + (f"_{Path(config).stem}" if config else "")
+    (out_dir / f"check_{block_name}_{form}{tag}.json").write_text(
         json.dumps({"rows": rows, "raw": raw}, default=str, indent=1))
     if as_json:
         print(json.dumps({"pass": ok, "rows": rows}, default=str))

@@ -110,17 +110,6 @@ def spec_schematic(block: str, run: bool = True) -> dict:
             "written": datetime.datetime.now().strftime("%Y-%m-%d %H:%M")}
 
 
-def _sha(path: Path) -> str:
-    import hashlib
-    return hashlib.sha256(Path(path).read_bytes()).hexdigest()[:12]
-
-
-def frozen_extraction(block: str) -> tuple[Path, str]:
-    """The RC-extracted netlist of the current layout (the one copy every post-layout bench uses)."""
-    from ..signoff.extract import frozen_netlist
-    return frozen_netlist(block, rc=True)
-
-
 def spec_post(block: str, run: bool = True) -> dict:
     """The same checker on the RC-extracted netlist; the rows the netlist changes."""
     from ..spec.check import _forms as forms, gather
@@ -129,7 +118,8 @@ def spec_post(block: str, run: bool = True) -> dict:
     if not run:
         return old or {"pending": "post-extraction run not done"}
     try:
-        net, gds = frozen_extraction(block)
+        from ..signoff.extract import frozen_netlist
+        net, gds = frozen_netlist(block, rc=True)      # the one RC copy every post-layout bench uses
         if old and old.get("gds_sha") == gds and old.get("netlist") == str(net):
             return old
     except Exception as e:  # noqa: BLE001 - the column is marked pending with the reason
@@ -203,14 +193,14 @@ def jitter_cached(block: str, f_by_cond: dict) -> dict | None:
 
 
 def collect_octal(block: str = "octal-sampler", run: bool = True) -> dict:
-    from ..signoff.extract import area
+    from ..signoff.extract import area, file_sha12
     from ..signoff.flow import ensure_layout
     from . import lef as lefmod
     from . import veriloga
     f: dict = {"block": block, "laid_out": True}
     d = ensure_layout(block)
     f["gds"] = str(d.gds)
-    f["gds_sha"] = _sha(d.gds)
+    f["gds_sha"] = file_sha12(d.gds)
     f["gds_time"] = datetime.datetime.fromtimestamp(d.gds.stat().st_mtime).strftime("%Y-%m-%d %H:%M")
     f["area"] = area(block)
     lp = lefmod.lef_path(block)

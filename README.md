@@ -24,6 +24,9 @@ Simulations are cached by deck content in `build/sim/` and run on all cores (`DE
 ## Other targets
 
     make check BLOCK=octal-sampler [FORM=short|full]   # spec table; full form writes reports/<block>-spec.md
+    make check BLOCK=octal-sampler CONFIG=blocks/octal-sampler/candidate-buffered.yaml FORM=full
+                                                        # the same table for a design candidate (schematic only)
+    make studies                                        # reports/octal-sampler-duty.md, -wiring-budget.md
     make faults                                         # every planted fault: caught or MISSED
     make layout | drc | lvs | pex | layout-report BLOCK=octal-sampler
     make datasheet | lef | va BLOCK=octal-sampler
@@ -36,14 +39,14 @@ Simulations are cached by deck content in `build/sim/` and run on all cores (`DE
     dervish netlist octal-sampler [--backend hdl21|jinja] [-o FILE]
     dervish netlist --stages 5 --alpha 1,1.5,0,0 --wn 0.45 --wp 1.5 --l 0.25
     dervish sim octal-sampler [--corner tt --vdd 1.8 --temp 27] [--seeds 8] [--set a4=0.5,a6=1] [--code 3] [--netlist F] [--json]
-    dervish check octal-sampler [--form short|full|post] [--rows ...] [--netlist F] [--json]
+    dervish check octal-sampler [--form short|full|post] [--rows ...] [--netlist F] [--config F] [--json]
     dervish accept [--form short|full]                 # model-versus-simulation acceptance, reports/
 
 ## Blocks
 
 | block | ring | mode | notes |
 |---|---|---|---|
-| octal-sampler | 8-stage MFRO [1,0,0,0.5,0,0.5+trim,0] | 3 (eight phases) | laid out and signed off |
+| octal-sampler | 8-stage MFRO [1,0,0,0.5,0,0.25+trim,0] | 3 (eight phases) | laid out and signed off; duty and supply-current rows FAIL on the schematic (issue 5); `candidate-buffered.yaml` (output buffers, L = 0.2 um) is the schematic-level fix, not yet drawn |
 | quad-clock | 4-stage FRO [1,1,0] | 1 (four phases) | schematic level |
 | odd-five | 5-stage FRO [1,1.5,0,0] | 1 (five phases) | schematic level |
 | octal-fourphase | 8-stage [1,1,0.5,0,0,0,0] | 2 (four phases) | the known four-phase case, kept as a counter-example |
@@ -53,6 +56,6 @@ Simulations are cached by deck content in `build/sim/` and run on all cores (`DE
 - `src/dervish/` - `model/`, `generators/`, `benches/`, `layout/`, `signoff/`, `views/`, `spec/`, `cli.py`
 - `blocks/<name>/` - `block.yaml` (the one source of a block's parameters), netlist, `spec.yaml`, views, datasheet
 - `templates/` - netlist and ngspice deck templates, Magic Tcl templates
-- `docs/` - `mode-model.md` (derivations), `spec-review.md` (limits), `layout.md` (placement)
+- `docs/` - `mode-model.md` (derivations), `spec-review.md` (limits), `layout.md` (placement), `duty.md` (the output-buffer candidate)
 - `reports/` - short Markdown reports with the figures behind each claim
 - `tests/` - pytest; `tests/cases/` inputs the project wrote itself
