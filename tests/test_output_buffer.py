@@ -100,3 +100,14 @@ def test_buffer_fixes_the_duty_where_the_signed_off_block_fails(cand):
     assert min(rb["duty"]) < 0.45                              # the signed-off block fails here
     assert 0.47 <= min(rc["duty"]) and max(rc["duty"]) <= 0.53, rc["duty"]
     assert "idd_load_a" not in rb and 0 < rc["idd_load_a"] < rc["idd_a"]
+
+
+def test_unit_stage_bench_loads_the_node_as_the_block_does(cand):
+    """Behind an output buffer the ring node sees inv1, not the sampler buffer (gain, C, noise)."""
+    from dervish.benches.conditions import NOMINAL
+    from dervish.benches.unitstage import deck
+    base = blocks.load("octal-sampler")
+    d_c = deck(cand, cand.params, NOMINAL, 4, 0.8, "dc")
+    d_b = deck(base, base.params, NOMINAL, 4, 0.8, "dc")
+    assert "xon_1 bm out vss vss sky130_fd_pr__nfet_01v8 w=0.45 l=0.2 nf=1" in d_c and "xload bo vdd vss sampler_load" in d_c
+    assert "xload out vdd vss sampler_load" in d_b and "xon_1" not in d_b

@@ -21,7 +21,17 @@ vtrim{{ b }} trim{{ b }} 0 {{ cond.vdd if (code // 2 ** b) % 2 else 0 }}
 {%- set fo = {} %}{% for k in range(1, p.stages) %}{% set _ = fo.update({k: "out"}) %}{% endfor %}
 {{- stage(p, 1, "fo", fo) }}
 vfo fo 0 {{ vm }}
+{%- if p.output_buffer %}
+{%- set bwn, bwp = p.output_buffer.widths(p) %}
+* the ring node drives the output buffer (inv1 -> inv2), and inv2 the sampler load
+xon_1 bm out vss vss sky130_fd_pr__nfet_01v8 w={{ fmt(p.output_buffer.inv1 * bwn) }} l={{ fmt(p.l) }} nf={{ p.output_buffer.inv1 }}
+xop_1 bm out vdd vdd sky130_fd_pr__pfet_01v8 w={{ fmt(p.output_buffer.inv1 * bwp) }} l={{ fmt(p.l) }} nf={{ p.output_buffer.inv1 }}
+xon_2 bo bm vss vss sky130_fd_pr__nfet_01v8 w={{ fmt(p.output_buffer.inv2 * bwn) }} l={{ fmt(p.l) }} nf={{ p.output_buffer.inv2 }}
+xop_2 bo bm vdd vdd sky130_fd_pr__pfet_01v8 w={{ fmt(p.output_buffer.inv2 * bwp) }} l={{ fmt(p.l) }} nf={{ p.output_buffer.inv2 }}
+xload bo vdd vss sampler_load
+{%- else %}
 xload out vdd vss sampler_load
+{%- endif %}
 vin in 0 dc {{ vm }} ac 0
 {%- if mode == "ac" %}
 vhold out 0 dc {{ vm }} ac 1

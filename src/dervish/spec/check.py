@@ -53,7 +53,12 @@ def _forms(form: str):
     if form == "post":   # post-layout re-simulation: tt and the two extremes, fewer random starts
         return dict(mode_conds=C.SHORT_SPEC, spec_conds=C.SHORT_SPEC, mc=SHORT_SAMPLES, jitter_conds=(), seeds=1,
                     code_starts=None)
-    raise ValueError(f"unknown form {form!r} (short, full or post)")
+    if form == "post-ci":  # CI's cut of the post form (the 60 min budget on 2 cores, measured 58.3 min with
+        # the post form): no random start and 4 MC samples on the extracted netlist, about 7 RC runs of
+        # 65 s fewer; `make signoff` runs the post form itself
+        return dict(mode_conds=C.SHORT_SPEC, spec_conds=C.SHORT_SPEC, mc=4, jitter_conds=(), seeds=0,
+                    code_starts=None)
+    raise ValueError(f"unknown form {form!r} (short, full, post or post-ci)")
 
 
 def _step(msg, t0):
