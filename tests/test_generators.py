@@ -181,7 +181,7 @@ def test_backends_give_the_same_buffered_devices():
     j = canonical(parse_subckt(netlist(c, backend="jinja")))
     h = canonical(parse_subckt(netlist(c, backend="hdl21")))
     assert h == j
-    assert j["xon0_2"] == (("ph0", "m0", "vss", "vss"), "sky130_fd_pr__nfet_01v8", 0.9, 0.2, 2)
+    assert j["xon0_2"] == (("ph0", "m0", "vss", "vss"), "sky130_fd_pr__nfet_01v8", 6 * c.wn, c.l, 6)
 
 
 def test_auto_backend(params):

@@ -99,3 +99,16 @@ def test_still_settling_extends_drifting_and_unsettled_runs_only():
     assert still_settling({"status": "irregular", "notes": ["period not settled (3.1 % between halves)"]})
     assert not still_settling({"status": "irregular", "notes": ["non-uniform steps [45.0, 90.0]"]})
     assert not still_settling({"status": "oscillating", "notes": ["phase order drifts by 2.5 deg across the window"]})
+
+
+def test_symmetric_equilibrium_is_told_from_a_latch_and_extended():
+    """Planted: all nodes flat and equal (the symmetric equilibrium) vs an alternating rail pattern."""
+    import numpy as np
+    from dervish.benches.measure import SYMMETRIC_EQ, analyse_run
+    from dervish.benches.tran import still_settling
+    t = np.linspace(0, 12e-9, 2001)
+    eq = analyse_run(t, np.full((t.size, 8), 0.697), None, 1.62).to_json()
+    latch = analyse_run(t, np.tile([1.6, 0.02], (t.size, 4)), None, 1.62).to_json()
+    assert eq["status"] == latch["status"] == "latched"
+    assert any(SYMMETRIC_EQ in n for n in eq["notes"]) and still_settling(eq)
+    assert not any(SYMMETRIC_EQ in n for n in latch["notes"]) and not still_settling(latch)

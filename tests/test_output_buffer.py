@@ -22,7 +22,7 @@ def cand():
 
 def test_candidate_is_the_block_plus_its_overrides(cand):
     base = blocks.load("octal-sampler")
-    assert cand.params.l == 0.2 and cand.params.output_buffer == OutputBuffer(inv1=1, inv2=2)
+    assert cand.params.l == 0.22 and cand.params.output_buffer == OutputBuffer(inv1=3, inv2=6)
     assert cand.load.supply == "separate" and base.load.supply == "shared"
     for k in ("stages", "alpha", "wn", "wp", "fingers", "trim"):
         assert getattr(cand.params, k) == getattr(base.params, k), k
@@ -40,13 +40,13 @@ def test_bad_buffer_and_supply_rejected():
 
 
 def buffer_errors(text: str, p) -> list[str]:
-    """What is wrong with a buffered netlist: each port ph<i> driven only by inv2 (input m<i>, nf=2),
+    """What is wrong with a buffered netlist: each port ph<i> driven only by inv2 (input m<i>, its fingers),
     m<i> only by inv1 (input r<i>), and no device inside listening to a port."""
     devs = [ln.split() for ln in text.splitlines() if ln.startswith("x")]
     errs = []
     for i in range(p.stages):
         drivers = [d for d in devs if d[1] == f"ph{i}"]
-        if sorted(d[0] for d in drivers) != [f"xon{i}_2", f"xop{i}_2"] or not all(d[2] == f"m{i}" and "nf=2" in d for d in drivers):
+        if sorted(d[0] for d in drivers) != [f"xon{i}_2", f"xop{i}_2"] or not all(d[2] == f"m{i}" and f"nf={p.output_buffer.inv2}" in d for d in drivers):
             errs.append(f"ph{i} drivers {[d[0] for d in drivers]}")
         first = [d for d in devs if d[1] == f"m{i}"]
         if sorted(d[0] for d in first) != [f"xon{i}_1", f"xop{i}_1"] or not all(d[2] == f"r{i}" for d in first):
@@ -109,5 +109,5 @@ def test_unit_stage_bench_loads_the_node_as_the_block_does(cand):
     base = blocks.load("octal-sampler")
     d_c = deck(cand, cand.params, NOMINAL, 4, 0.8, "dc")
     d_b = deck(base, base.params, NOMINAL, 4, 0.8, "dc")
-    assert "xon_1 bm out vss vss sky130_fd_pr__nfet_01v8 w=0.45 l=0.2 nf=1" in d_c and "xload bo vdd vss sampler_load" in d_c
+    assert "xon_1 bm out vss vss sky130_fd_pr__nfet_01v8 w=1.35 l=0.22 nf=3" in d_c and "xload bo vdd vss sampler_load" in d_c
     assert "xload out vdd vss sampler_load" in d_b and "xon_1" not in d_b

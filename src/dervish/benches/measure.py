@@ -15,6 +15,7 @@ import numpy as np
 PERIOD_TOL = 0.005
 MIN_WINDOW_PERIODS = 6
 STEP_TOL_DEG = 360.0 / 16      # a step further than this from every 360 k / N is irregular
+SYMMETRIC_EQ = "symmetric equilibrium, not started"
 DRIFT_TOL_DEG = 2.0            # step change between the window's halves beyond this: drifting
 
 
@@ -87,6 +88,11 @@ def analyse_run(t: np.ndarray, v: np.ndarray, idd: np.ndarray | None, vdd: float
         stuck = [float(np.mean(vl[:, i])) for i in range(n)]
         latched = status == "latched"
         notes.append(why)
+        if max(stuck) - min(stuck) < 0.02 * vdd and max(float(np.ptp(vl[:, i])) for i in range(n)) < 0.05 * vdd:
+            # every node equal and flat: no static latch pattern of an inverting ring looks like this; it
+            # is the symmetric equilibrium (ring nodes at the switching point), which a noiseless deck
+            # leaves only on numerical noise (measured: ss/-40 C/1.62 V, symmetric start, left at 19 ns)
+            notes.append(f"{SYMMETRIC_EQ}: every node at {np.mean(stuck):.3f} V")
         return RunResult(seed=seed, mode=0, status=status, phases=0, latched=latched, freq_hz=0.0, period_s=nan,
                          duty=[float(np.mean(vl[:, i] > level)) for i in range(n)], step_deg=[], step_err_deg=[],
                          spacing_deg=[], spacing_err_deg=[], edge_order=[],

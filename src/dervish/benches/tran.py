@@ -12,7 +12,7 @@ from ..blocks import Block
 from ..generators.jinja_backend import env
 from ..generators.params import RingParams
 from .conditions import NOMINAL, Condition
-from .measure import analyse_run, read_wrdata
+from .measure import SYMMETRIC_EQ, analyse_run, read_wrdata
 from .runner import MODEL_LIB, Job, run_jobs
 
 NET_DIR = BUILD / "netlists"
@@ -141,10 +141,13 @@ MAX_EXTENSIONS = 2     # a run that has not settled is run again 2x longer, at m
 
 
 def still_settling(r: dict) -> bool:
-    """Irregular only because it has not settled yet: the period, or the phase order, still moves
-    (measured: the extracted netlist at ss/27 C/1.62 V, codes 5 and 6, drifted 2.2-2.5 deg in the 12 ns
-    window and ran in mode 3 at 36 ns)."""
-    return r["status"] == "irregular" and any(UNSETTLED in n or DRIFTING in n for n in r["notes"])
+    """Not settled yet: the period or the phase order still moves (measured: the extracted netlist at
+    ss/27 C/1.62 V, codes 5 and 6, drifted 2.2-2.5 deg in the 12 ns window and ran in mode 3 at 36 ns),
+    or every node still sits at the symmetric equilibrium (a noiseless deck's start can take ~20 ns to
+    leave it). A static latch pattern is final and is not extended."""
+    if r["status"] == "irregular":
+        return any(UNSETTLED in n or DRIFTING in n for n in r["notes"])
+    return r["status"] == "latched" and any(SYMMETRIC_EQ in n for n in r["notes"])
 
 
 def simulate(cases: list[Case], what: str = "tran") -> list[dict]:
