@@ -23,11 +23,18 @@ vtrim{{ b }} trim{{ b }} 0 {{ cond.vdd if (code // 2 ** b) % 2 else 0 }}
 vfo fo 0 {{ vm }}
 {%- if p.output_buffer %}
 {%- set bwn, bwp = p.output_buffer.widths(p) %}
+{%- set bl = p.output_buffer.length(p) %}
+{%- if p.output_buffer.stages == 1 %}
+* the ring node drives one output-buffer inverter (of the antiphase port), which drives the sampler load
+xon_1 bo out vss vss sky130_fd_pr__nfet_01v8 w={{ fmt(p.output_buffer.inv1 * bwn) }} l={{ fmt(bl) }} nf={{ p.output_buffer.inv1 }}
+xop_1 bo out vdd vdd sky130_fd_pr__pfet_01v8 w={{ fmt(p.output_buffer.inv1 * bwp) }} l={{ fmt(bl) }} nf={{ p.output_buffer.inv1 }}
+{%- else %}
 * the ring node drives the output buffer (inv1 -> inv2), and inv2 the sampler load
-xon_1 bm out vss vss sky130_fd_pr__nfet_01v8 w={{ fmt(p.output_buffer.inv1 * bwn) }} l={{ fmt(p.l) }} nf={{ p.output_buffer.inv1 }}
-xop_1 bm out vdd vdd sky130_fd_pr__pfet_01v8 w={{ fmt(p.output_buffer.inv1 * bwp) }} l={{ fmt(p.l) }} nf={{ p.output_buffer.inv1 }}
-xon_2 bo bm vss vss sky130_fd_pr__nfet_01v8 w={{ fmt(p.output_buffer.inv2 * bwn) }} l={{ fmt(p.l) }} nf={{ p.output_buffer.inv2 }}
-xop_2 bo bm vdd vdd sky130_fd_pr__pfet_01v8 w={{ fmt(p.output_buffer.inv2 * bwp) }} l={{ fmt(p.l) }} nf={{ p.output_buffer.inv2 }}
+xon_1 bm out vss vss sky130_fd_pr__nfet_01v8 w={{ fmt(p.output_buffer.inv1 * bwn) }} l={{ fmt(bl) }} nf={{ p.output_buffer.inv1 }}
+xop_1 bm out vdd vdd sky130_fd_pr__pfet_01v8 w={{ fmt(p.output_buffer.inv1 * bwp) }} l={{ fmt(bl) }} nf={{ p.output_buffer.inv1 }}
+xon_2 bo bm vss vss sky130_fd_pr__nfet_01v8 w={{ fmt(p.output_buffer.inv2 * bwn) }} l={{ fmt(bl) }} nf={{ p.output_buffer.inv2 }}
+xop_2 bo bm vdd vdd sky130_fd_pr__pfet_01v8 w={{ fmt(p.output_buffer.inv2 * bwp) }} l={{ fmt(bl) }} nf={{ p.output_buffer.inv2 }}
+{%- endif %}
 xload bo vdd vss sampler_load
 {%- else %}
 xload out vdd vss sampler_load

@@ -27,9 +27,9 @@ xbp{{ b }} trimb{{ b }} trim{{ b }} vdd vdd sky130_fd_pr__pfet_01v8 w={{ fmt(p.w
 {% macro output_buffers(p) -%}
 {%- set wn, wp = p.output_buffer.widths(p) %}
 {%- for i in range(p.stages) %}
-{%- for inv, a, y, f in (("1", p.ring_node(i), "m%d" % i, p.output_buffer.inv1), ("2", "m%d" % i, "ph%d" % i, p.output_buffer.inv2)) %}
-xon{{ i }}_{{ inv }} {{ y }} {{ a }} vss vss sky130_fd_pr__nfet_01v8 w={{ fmt(f * wn) }} l={{ fmt(p.l) }} nf={{ f }}
-xop{{ i }}_{{ inv }} {{ y }} {{ a }} vdd vdd sky130_fd_pr__pfet_01v8 w={{ fmt(f * wp) }} l={{ fmt(p.l) }} nf={{ f }}
+{%- for inv, a, y, f in p.output_buffer.inverters(p, i) %}
+xon{{ i }}_{{ inv }} {{ y }} {{ a }} vss vss sky130_fd_pr__nfet_01v8 w={{ fmt(f * wn) }} l={{ fmt(p.output_buffer.length(p)) }} nf={{ f }}
+xop{{ i }}_{{ inv }} {{ y }} {{ a }} vdd vdd sky130_fd_pr__pfet_01v8 w={{ fmt(f * wp) }} l={{ fmt(p.output_buffer.length(p)) }} nf={{ f }}
 {%- endfor %}
 {%- endfor %}
 {%- endmacro %}

@@ -87,7 +87,7 @@ def _run_one(job: Job) -> Path:
                               timeout=job.timeout, env=env)
     missing = [o for o in job.outputs if not (tmp / o).exists()]
     logtext = (tmp / "ngspice.log").read_text(errors="replace")
-    aborted = "simulation(s) aborted" in logtext or "Timestep too small" in logtext
+    aborted = ("simulation(s) aborted" in logtext or "Timestep too small" in logtext) and not _aborted_at_stop(logtext, job.deck)
     if proc.returncode != 0 or missing or aborted:
         tail = (tmp / "ngspice.log").read_text(errors="replace").splitlines()[-15:]
         raise RuntimeError(f"ngspice failed for {job.label} (rc {proc.returncode}, missing {missing}, "
@@ -99,6 +99,26 @@ def _run_one(job: Job) -> Path:
     else:
         tmp.rename(d)
     return d
+
+
+_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def _seconds(v: str) -> float:
+    v = v.lower().rstrip("s")
+    return float(v[:-1]) * _SCALE[v[-1]] if v and v[-1] in _SCALE else float(v)
+
+
+def _aborted_at_stop(logtext: str, deck: str) -> bool:
+    """ngspice 45 sometimes reports "Timestep too small" on the very last time point (time = tstop)
+    after writing the whole run (seen: a buffered ring at sf/-40 C/1.62 V, 24 ns). Only that case is
+    not an abort; the caller's measure still checks that the waveform reaches tstop."""
+    import re
+    m = re.findall(r"Timestep too small; time = ([0-9.eE+-]+)", logtext)
+    t = re.search(r"^tran\s+\S+\s+(\S+)", deck, flags=re.M)
+    if len(m) != 1 or not t or logtext.count("simulation(s) aborted") > 1:
+        return False
+    return float(m[0]) >= 0.9999 * _seconds(t.group(1))
 
 
 def run_jobs(jobs: list[Job], what: str = "sim", quiet: bool = False) -> list[Path]:

@@ -68,8 +68,10 @@ class OutputBufferGenParams:
     """Two-inverter output buffer per phase (see params.OutputBuffer)."""
     inv1 = h.Param(dtype=int, desc="fingers of the first inverter", default=1)
     inv2 = h.Param(dtype=int, desc="fingers of the second inverter", default=2)
+    stages = h.Param(dtype=int, desc="1: ph<i> = not r<i+N/2>; 2: two inverters from r<i>", default=2)
     wn = h.Param(dtype=Optional[float], desc="finger nfet width, um (None = unit finger)", default=None)
     wp = h.Param(dtype=Optional[float], desc="finger pfet width, um (None = unit finger)", default=None)
+    l = h.Param(dtype=Optional[float], desc="channel length, um (None = the ring's l)", default=None)
 
 
 @h.paramclass
@@ -93,7 +95,7 @@ def to_ring(gp: RingGenParams) -> RingParams:
     trim = (TrimParams(bits=t.bits, path=t.path, stack_factor=t.stack_factor, switch_l=t.switch_l)
             if t is not None else None)
     o = gp.output_buffer
-    ob = OutputBuffer(inv1=o.inv1, inv2=o.inv2, wn=o.wn, wp=o.wp) if o is not None else None
+    ob = OutputBuffer(inv1=o.inv1, inv2=o.inv2, stages=o.stages, wn=o.wn, wp=o.wp, l=o.l) if o is not None else None
     return RingParams(name=gp.name, stages=gp.stages, alpha=tuple(gp.alpha), wn=gp.wn, wp=gp.wp,
                       l=gp.l, fingers=gp.fingers, trim=trim, output_buffer=ob)
 
@@ -103,7 +105,7 @@ def from_ring(p: RingParams) -> RingGenParams:
                           switch_l=p.trim.switch_l)
             if p.trim is not None else None)
     o = p.output_buffer
-    ob = OutputBufferGenParams(inv1=o.inv1, inv2=o.inv2, wn=o.wn, wp=o.wp) if o is not None else None
+    ob = OutputBufferGenParams(inv1=o.inv1, inv2=o.inv2, stages=o.stages, wn=o.wn, wp=o.wp, l=o.l) if o is not None else None
     return RingGenParams(name=p.name, stages=p.stages, alpha=tuple(p.alpha), wn=p.wn, wp=p.wp, l=p.l,
                          fingers=p.fingers, trim=trim, output_buffer=ob)
 
@@ -158,13 +160,13 @@ def ring(gp: RingGenParams) -> h.Module:
         for b in range(p.trim.bits):       # trim inverters: trimb<b> = not trim<b>
             nfet(f"bn{b}", f"trimb{b}", f"trim{b}", "vss", 1)
             pfet(f"bp{b}", f"trimb{b}", f"trim{b}", "vdd", 1)
-    if p.output_buffer:                    # ph<i> = r<i> through two inverters
+    if p.output_buffer:                    # ph<i> from the ring through one or two inverters
         wn, wp = p.output_buffer.widths(p)
+        lb = p.output_buffer.length(p)
         for i in range(p.stages):
-            for inv, a, y, f in (("1", p.ring_node(i), f"m{i}", p.output_buffer.inv1),
-                                 ("2", f"m{i}", f"ph{i}", p.output_buffer.inv2)):
-                nfet(f"on{i}_{inv}", y, a, "vss", f, w=wn)
-                pfet(f"op{i}_{inv}", y, a, "vdd", f, w=wp)
+            for inv, a, y, f in p.output_buffer.inverters(p, i):
+                nfet(f"on{i}_{inv}", y, a, "vss", f, l=lb, w=wn)
+                pfet(f"op{i}_{inv}", y, a, "vdd", f, l=lb, w=wp)
     return m
 
 
@@ -179,8 +181,11 @@ def header(p: RingParams) -> str:
                      "stacked fingers (trim<b> high = enabled)")
     if p.output_buffer:
         wn, wp = p.output_buffer.widths(p)
-        lines.append(f"* output buffer: inv1 {p.output_buffer.inv1} finger(s), inv2 {p.output_buffer.inv2}, "
-                     f"finger nfet {wn} / pfet {wp} um")
+        ob = p.output_buffer
+        what = (f"one inverter of {ob.inv1} finger(s) from the antiphase node" if ob.stages == 1
+                else f"inv1 {ob.inv1} finger(s), inv2 {ob.inv2}")
+        lines.append(f"* output buffer: {what}, "
+                     f"finger nfet {wn} / pfet {wp} um, l {p.output_buffer.length(p)} um")
     return "\n".join(lines) + "\n"
 
 

@@ -9,11 +9,16 @@ Sizing rule (one source: `RingParams.realise`):
   `trim.path`. A segment finger stacks a switch device in series with the input device (same
   W; length `trim.switch_l`, default l) on both sides, so its drive is `trim.stack_factor` of a
   unit finger (the nominal figure used for realised alpha; the unit-stage bench measures it). Realised a_trim(code) = (n_path + stack_factor * code) / M.
-- Output buffer (optional): each phase output ph<i> is the ring node r<i> through two inverters,
-  inv1 (`inv1` fingers) then inv2 (`inv2` fingers), of unit fingers wn/wp (or the buffer's own
-  wn/wp). Two inverters of equal fan-out cancel their rise/fall skew to first order, so the
-  outputs keep a 50 % duty cycle while the ring node's crossing point follows the n/p strength
-  ratio of the corner (docs/duty.md). Without it the ring nodes are the ports ph<i>.
+- Output buffer (optional), `stages` 1 or 2:
+  - 1 (antiphase inverter): ph<i> = not r<i + N/2>, one inverter of `inv1` fingers. In an odd mode of
+    an even ring node i + N/2 is node i's antiphase, so ph<i> runs in phase with r<i>; for any mode
+    the offset is the same for every phase, so the mode read from the ports is the ring's. The
+    inverter switches at its own switching point, which tracks the ring's centre (same devices and
+    n/p ratio), so the port has a near-50 % duty while the ring node's crossing follows the corner's
+    n/p strength (docs/duty.md). One stage: least current and one device pair's mismatch per phase.
+  - 2: ph<i> = r<i> through inv1 (`inv1` fingers) then inv2 (`inv2` fingers); the two skews cancel
+    only near one fan-out ratio (reports/octal-sampler-sizing.md).
+  Unit fingers wn/wp/l (or the buffer's own wn/wp/l). Without a buffer the ring nodes are the ports.
 - Kit minimum: W >= 0.42 um, L >= 0.15 um (sky130_fd_pr__nfet_01v8 / pfet_01v8).
 """
 from __future__ import annotations
@@ -47,12 +52,23 @@ class TrimParams:
 @dataclass(frozen=True)
 class OutputBuffer:
     inv1: int = 1                 # fingers of the first inverter (its gate loads the ring node)
-    inv2: int = 2                 # fingers of the second (drives the port)
+    inv2: int = 2                 # fingers of the second (drives the port); unused when stages = 1
+    stages: int = 2               # 1: ph<i> = not r<i + N/2>; 2: ph<i> = r<i> through two inverters
     wn: float | None = None       # finger widths, um (None = the ring's unit finger)
     wp: float | None = None
+    l: float | None = None        # channel length, um (None = the ring's l)
 
     def widths(self, p: "RingParams") -> tuple[float, float]:
         return (self.wn if self.wn is not None else p.wn, self.wp if self.wp is not None else p.wp)
+
+    def length(self, p: "RingParams") -> float:
+        return self.l if self.l is not None else p.l
+
+    def inverters(self, p: "RingParams", i: int) -> list[tuple[str, str, str, int]]:
+        """(name suffix, input, output, fingers) of phase i's buffer inverters, input to port."""
+        if self.stages == 1:
+            return [("1", p.ring_node((i + p.stages // 2) % p.stages), f"ph{i}", self.inv1)]
+        return [("1", p.ring_node(i), f"m{i}", self.inv1), ("2", f"m{i}", f"ph{i}", self.inv2)]
 
 
 @dataclass(frozen=True)
@@ -94,11 +110,17 @@ class RingParams:
                 raise ParamError(f"trim switch_l = {self.trim.switch_l} um is below the kit minimum length")
         if self.output_buffer is not None:
             ob = self.output_buffer
-            if ob.inv1 < 1 or ob.inv2 < 1:
+            if ob.stages not in (1, 2):
+                raise ParamError("output_buffer stages must be 1 (antiphase inverter) or 2")
+            if ob.stages == 1 and self.stages % 2:
+                raise ParamError("a one-inverter output buffer takes the antiphase node i + N/2: N must be even")
+            if ob.inv1 < 1 or (ob.stages == 2 and ob.inv2 < 1):
                 raise ParamError("output buffer inverters need at least one finger each")
             for nm, w in zip(("output_buffer wn", "output_buffer wp"), ob.widths(self)):
                 if w < W_MIN_UM - 1e-9:
                     raise ParamError(f"{nm} = {w} um is below the kit minimum width {W_MIN_UM} um")
+            if ob.length(self) < L_MIN_UM - 1e-9:
+                raise ParamError(f"output_buffer l = {ob.length(self)} um is below the kit minimum length {L_MIN_UM} um")
         for k, a in enumerate(self.alpha, start=1):
             if a > 0 and round(a * self.fingers) == 0:
                 raise ParamError(f"a{k} = {a} rounds to zero fingers with M = {self.fingers}; raise fingers")
