@@ -124,6 +124,7 @@ def test_generates_flat_subckt_with_ports(block, backend, netlists, params):
     assert s["name"].lower() == p.subckt
     assert s["ports"] == p.ports
     n_dev = 2 * p.stages * len(p.path_fingers) + (4 * p.stages * p.trim.bits + 2 * p.trim.bits if p.trim else 0)
+    n_dev += 2 * p.stages * (p.output_buffer.stages if p.output_buffer else 0)
     assert len(s["devices"]) == n_dev
 
 
@@ -175,13 +176,22 @@ def test_backends_give_the_same_devices(block, netlists):
 
 
 @needs_hdl21
-def test_backends_give_the_same_buffered_devices():
-    """The output-buffer option (octal-sampler's candidate) through both backends."""
-    c = blocks.load("octal-sampler", blocks.BLOCKS_DIR / "octal-sampler" / "candidate-buffered.yaml").params
+@pytest.mark.parametrize("ob", [None, {"inv1": 3, "inv2": 6, "stages": 2, "l": 0.2}])
+def test_backends_give_the_same_buffered_devices(ob):
+    """The output buffer through both backends: octal-sampler's own (one inverter from the antiphase
+    node) and the two-inverter option with its own length."""
+    from dataclasses import replace
+    from dervish.generators.params import OutputBuffer
+    c = blocks.load("octal-sampler").params
+    if ob:
+        c = replace(c, output_buffer=OutputBuffer(**ob))
     j = canonical(parse_subckt(netlist(c, backend="jinja")))
     h = canonical(parse_subckt(netlist(c, backend="hdl21")))
     assert h == j
-    assert j["xon0_2"] == (("ph0", "m0", "vss", "vss"), "sky130_fd_pr__nfet_01v8", 6 * c.wn, c.l, 6)
+    if ob:
+        assert j["xon0_2"] == (("ph0", "m0", "vss", "vss"), "sky130_fd_pr__nfet_01v8", 6 * c.wn, 0.2, 6)
+    else:
+        assert j["xon0_1"] == (("ph0", "r4", "vss", "vss"), "sky130_fd_pr__nfet_01v8", 2 * c.wn, c.l, 2)
 
 
 def test_auto_backend(params):

@@ -9,6 +9,7 @@ import pytest
 
 from dervish import BUILD
 from dervish.blocks import load
+from dervish.generators.params import OutputBuffer
 from dervish.layout import build
 from dervish.signoff import drc, extract, faults, guardring, lvs
 from dervish.signoff.flow import Design, edited_copy, ensure_layout
@@ -82,28 +83,67 @@ def test_extracted_netlists(signed):
 
 
 def test_phase_capacitance_spread(signed):
+    """The ring nodes (r<k> behind the output buffers) carry matched wiring capacitance; the ports
+    (the buffers' outputs) are reported beside them."""
+    p = load(BLOCK).params
     ph = signed["phase"]
-    assert len(ph["caps_ff"]) == load(BLOCK).params.stages
+    assert list(ph["caps_ff"]) == [p.ring_node(i) for i in range(p.stages)]
     assert all(v > 1.0 for v in ph["caps_ff"].values())
-    print("phase-node wiring capacitance (fF):", {k: round(v, 3) for k, v in ph["caps_ff"].items()},
+    print("ring-node wiring capacitance (fF):", {k: round(v, 3) for k, v in ph["caps_ff"].items()},
           f"spread {ph['spread_pct']:.2f} %")
     assert ph["spread_pct"] < 2.0
+    if p.output_buffer is not None:
+        pp = ph["ports"]
+        assert list(pp["caps_ff"]) == [f"ph{i}" for i in range(p.stages)]
+        print("port (buffer output) wiring capacitance (fF):", {k: round(v, 3) for k, v in pp["caps_ff"].items()},
+              f"spread {pp['spread_pct']:.2f} %")
+        assert all(0.1 < v < ph["min_ff"] for v in pp["caps_ff"].values())
+
+
+def test_buffer_bank_adds_little_and_alike(signed):
+    """The output-buffer bank's wiring on the ring nodes, measured against the same block drawn without
+    output buffers (its ring nodes are then the ports ph<k>): a little over 1 fF per node, and the same on
+    every node (measured 1.27 .. 1.33 fF), so the spread of the ring nodes does not grow."""
+    p = load(BLOCK).params
+    if p.output_buffer is None:
+        pytest.skip("the block has no output buffers")
+    q = dataclasses.replace(p, output_buffer=None)
+    out = BUILD / "layout-variants" / "unbuffered"
+    build(BLOCK, params=q, out_dir=out, quiet=True)
+    d = Design(cell=q.subckt, dir=out, block=BLOCK, p=q)
+    base = extract.phase_caps(d)
+    with_bank = signed["phase"]
+    add = {k: with_bank["caps_ff"][p.ring_node(k)] - base["caps_ff"][f"ph{k}"] for k in range(p.stages)}
+    print("added by the buffer bank (fF):", {p.ring_node(k): round(v, 3) for k, v in add.items()},
+          f"unbuffered spread {base['spread_pct']:.2f} %, buffered {with_bank['spread_pct']:.2f} %")
+    assert all(0 < v < 1.5 for v in add.values()), add
+    assert max(add.values()) - min(add.values()) < 0.1, add
+    assert with_bank["spread_pct"] <= base["spread_pct"] + 0.05
 
 
 
 def test_rc_netlist_is_small_and_faithful(signed):
-    """The RC netlist: resistance on the phase nodes only, a few hundred resistors, every resistor node
-    reached from its port, and the same capacitance per phase node as the C netlist (extract.rc_cleanup
-    raises otherwise; its statistics are checked here)."""
+    """The RC netlist: resistance on the ring nodes and the buffered ports only, a few hundred resistors
+    (at most 70 per ring node, 10 per port), every resistor node reached from its net's node, and the same
+    capacitance per net as the C netlist (extract.rc_cleanup raises otherwise; its statistics are checked
+    here)."""
     import json
+    p = load(BLOCK).params
     stats = json.loads((signed["design"].dir / "rc_stats.json").read_text())
-    assert 0 < stats["resistors"] <= 500, stats
-    assert stats["nets"] == [f"ph{i}" for i in range(load(BLOCK).params.stages)]
+    ring, ports = extract.ring_nodes(p), extract.port_nodes(p)
+    assert stats["nets"] == ring + ports
+    per_net = {}
+    for ln in signed["rc"].read_text().splitlines():
+        if ln.startswith("R"):
+            per_net[ln.split()[1].split(".")[0]] = per_net.get(ln.split()[1].split(".")[0], 0) + 1
+    assert set(per_net) <= set(stats["nets"]), per_net
+    assert 0 < stats["resistors"] == sum(per_net.values()), stats
+    assert all(per_net.get(n, 0) <= 70 for n in ring) and all(per_net.get(n, 0) <= 10 for n in ports), per_net
     c = extract.node_caps(signed["c"])
     rc = extract.node_caps(signed["rc"])
     for net in stats["nets"]:
         total = sum(v for n, v in rc.items() if n == net or n.startswith(net + "."))
-        assert abs(total - c[net]) <= 0.02 * c[net], (net, total, c[net])
+        assert abs(total - c[net]) <= max(extract.CAP_TOL * c[net], extract.CAP_TOL_FF), (net, total, c[net])
 
 
 def test_area(signed):
@@ -113,7 +153,10 @@ def test_area(signed):
 
 def _variant(name: str):
     """Other sizes for the same generator (none of them octal-sampler's own): each must come out
-    DRC clean in both tools and LVS clean, so nothing in the layout is typed in for one sizing."""
+    DRC clean in both tools and LVS clean, so nothing in the layout is typed in for one sizing.
+    "short" and "long" have no output buffer (the ring nodes are the ports, drawn as before the
+    buffers), "wide" keeps the block's buffers (at its own widths), "buffer4" has wider buffers of
+    four fingers (two stripes per strip) with their own widths and length."""
     p0 = load(BLOCK).params
     al = list(p0.alpha)
     if name == "wide":              # wider nfet and pfet, switches at the unit length
@@ -121,23 +164,30 @@ def _variant(name: str):
     if name == "short":             # minimum channel, a one-finger path (a6 = 1/M), another switch length
         al[5] = 1.0 / p0.fingers
         return dataclasses.replace(p0, l=0.15, wn=0.42, wp=0.84, alpha=tuple(al),
-                                   trim=dataclasses.replace(p0.trim, switch_l=0.3))
+                                   trim=dataclasses.replace(p0.trim, switch_l=0.3), output_buffer=None)
     if name == "long":              # the previous octal-sampler sizing: long channel, a6 = 2 fingers
         al[5] = 2.0 / p0.fingers
         return dataclasses.replace(p0, l=0.25, wn=0.45, wp=1.5, alpha=tuple(al),
-                                   trim=dataclasses.replace(p0.trim, switch_l=0.75))
+                                   trim=dataclasses.replace(p0.trim, switch_l=0.75), output_buffer=None)
+    if name == "buffer4":           # four-finger buffers, own widths and length
+        return dataclasses.replace(p0, output_buffer=OutputBuffer(inv1=4, stages=1, wn=0.5, wp=1.2, l=0.18))
     raise ValueError(name)
 
 
-@pytest.mark.parametrize("variant", ["wide", "short", "long"])
+@pytest.mark.parametrize("variant", ["wide", "short", "long", "buffer4"])
 def test_layout_follows_the_parameters(variant):
     """Same generator, other sizes: DRC zero in Magic and KLayout, LVS a unique match without
-    property errors, guard rings OK."""
+    property errors, guard rings OK. Without output buffers the ports are the channel tracks (met3);
+    with them, the buffers' outputs (met2, at the block's left edge)."""
     p = _variant(variant)
     if variant == "short":
         assert p.l == 0.15 and 1 in p.path_fingers.values() and p.trim.switch_length(p.l) not in (p.l, 0.5)
     out = BUILD / "layout-variants" / variant
-    build(BLOCK, params=p, out_dir=out, quiet=True)
+    r = build(BLOCK, params=p, out_dir=out, quiet=True)
+    tcl = r["tcl"].read_text()
+    pin_layer = "metal3" if p.output_buffer is None else "metal2"
+    assert all(f"pin ph{i} {i + 3} {pin_layer} " in tcl for i in range(p.stages))
+    assert (r["floorplan"].bank is None) == (p.output_buffer is None)
     d = Design(cell=p.subckt, dir=out, block=BLOCK, p=p)
     m, k = drc.magic_drc(d, quiet=True), drc.klayout_drc(d, quiet=True)
     assert m.count == 0, m.summary()
@@ -145,6 +195,17 @@ def test_layout_follows_the_parameters(variant):
     assert guardring.check(d).ok
     r = lvs.lvs(d, quiet=True)
     assert r.match and r.unique and not r.property_errors, r.summary()
+
+
+def test_refuses_buffers_it_does_not_draw():
+    """Two-inverter buffers and odd finger counts are refused with a clear error, never drawn."""
+    from dervish.layout.floorplan import Floorplan
+    p0 = load(BLOCK).params
+    ob = p0.output_buffer or OutputBuffer(inv1=2, stages=1)
+    with pytest.raises(ValueError, match="one-inverter output buffers only.*stages: 2"):
+        Floorplan(dataclasses.replace(p0, output_buffer=dataclasses.replace(ob, stages=2)))
+    with pytest.raises(ValueError, match="even number of fingers.*inv1 = 3"):
+        Floorplan(dataclasses.replace(p0, output_buffer=dataclasses.replace(ob, inv1=3)))
 
 
 # ------------------------------------------------------------------ planted faults
@@ -158,6 +219,17 @@ def test_fault_open_net_fails_lvs(signed, fp):
     d = fault(signed, "open-ph0", faults.open_net(fp, 0, "out"))
     r = lvs.lvs(d)
     assert not r.match and not r.unique, r.summary()
+
+
+def test_fault_buffer_on_wrong_track_fails_lvs(signed, fp):
+    """ph0's output buffer fed from the track next to its own (its track cut at the bank, the bank's stub
+    bridged on met4 to the other track): the buffer sees another ring node, LVS must fail."""
+    if fp.bank is None:
+        pytest.skip("the block has no output buffers")
+    tcl, what = faults.buffer_on_wrong_track(fp, 0)
+    d = fault(signed, "buffer-wrong-track", tcl)
+    r = lvs.lvs(d)
+    assert not r.match and not r.unique, f"{what}: {r.summary()}"
 
 
 def test_fault_missized_device_is_a_property_error(signed, fp):
@@ -186,9 +258,10 @@ def test_fault_guard_ring_fails_rule(signed, fp, which, how):
 
 
 def test_phase_routing_is_matched(signed):
-    """Measured on the GDS: every phase net has the same drawn area and length on every layer."""
+    """Measured on the GDS: every ring node's net has the same drawn area and length on every layer."""
+    p = load(BLOCK).params
     rt = extract.phase_routing(signed["design"])
-    assert all(rt["nets"][f"ph{i}"] for i in range(load(BLOCK).params.stages))
+    assert all(rt["nets"][p.ring_node(i)] for i in range(p.stages))
     assert {"met2", "met3"} <= set(rt["layers"])
     worst = max(rt["spread_pct"].values())
     assert worst < 0.5, {k: v for k, v in rt["spread_pct"].items() if v >= 0.5}

@@ -25,13 +25,13 @@ ikick 0 {{ ring_nodes[0] }} pulse(0 {{ start.kick }} {{ start.kick_t }} 5p 5p 10
 {%- if start.ic %}
 .ic {% for i in range(stages) %}v({{ ring_nodes[i] }})={{ "%.4f"|format(start.ic[i]) }} {% endfor %}
 {%- endif %}
-.save {% for i in range(stages) %}v(ph{{ i }}) {% endfor %}i(vdd){{ " i(vload)" if load_rail != "vdd" else "" }}
+.save {% for i in range(stages) %}v(ph{{ i }}) {% endfor %}i(vdd){{ " i(vload)" if load_rail != "vdd" else "" }}{{ ring_saves }}
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
 tran {{ tstep }} {{ tstop }}{{ " uic" if start.uic else "" }}
-wrdata out.txt {% for i in range(stages) %}v(ph{{ i }}) {% endfor %}i(vdd){{ " i(vload)" if load_rail != "vdd" else "" }}
+wrdata out.txt {% for i in range(stages) %}v(ph{{ i }}) {% endfor %}i(vdd){{ " i(vload)" if load_rail != "vdd" else "" }}{{ ring_saves }}
 quit
 .endc
 .end

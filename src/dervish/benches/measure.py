@@ -73,8 +73,11 @@ def _wrap180(x):
     return (np.asarray(x) + 180.0) % 360.0 - 180.0
 
 
-def analyse_run(t: np.ndarray, v: np.ndarray, idd: np.ndarray | None, vdd: float, seed=None) -> RunResult:
-    """t: (T,), v: (T, N) phase voltages, idd: (T,) current into the VDD source's + node."""
+def analyse_run(t: np.ndarray, v: np.ndarray, idd: np.ndarray | None, vdd: float, seed=None,
+                v_ring: np.ndarray | None = None) -> RunResult:
+    """t: (T,), v: (T, N) phase voltages, idd: (T,) current into the VDD source's + node; v_ring: (T, N)
+    the ring's own nodes when the ports are buffered (only to recognise the symmetric equilibrium:
+    behind a buffer the ports sit at the rails while the ring nodes sit equal at the switching point)."""
     n = v.shape[1]
     level = vdd / 2
     tend = t[-1]
@@ -88,11 +91,13 @@ def analyse_run(t: np.ndarray, v: np.ndarray, idd: np.ndarray | None, vdd: float
         stuck = [float(np.mean(vl[:, i])) for i in range(n)]
         latched = status == "latched"
         notes.append(why)
-        if max(stuck) - min(stuck) < 0.02 * vdd and max(float(np.ptp(vl[:, i])) for i in range(n)) < 0.05 * vdd:
+        vr = v_ring[last] if v_ring is not None else vl
+        rs = [float(np.mean(vr[:, i])) for i in range(n)]
+        if max(rs) - min(rs) < 0.02 * vdd and max(float(np.ptp(vr[:, i])) for i in range(n)) < 0.05 * vdd:
             # every node equal and flat: no static latch pattern of an inverting ring looks like this; it
             # is the symmetric equilibrium (ring nodes at the switching point), which a noiseless deck
             # leaves only on numerical noise (measured: ss/-40 C/1.62 V, symmetric start, left at 19 ns)
-            notes.append(f"{SYMMETRIC_EQ}: every node at {np.mean(stuck):.3f} V")
+            notes.append(f"{SYMMETRIC_EQ}: every {'ring ' if v_ring is not None else ''}node at {np.mean(rs):.3f} V")
         return RunResult(seed=seed, mode=0, status=status, phases=0, latched=latched, freq_hz=0.0, period_s=nan,
                          duty=[float(np.mean(vl[:, i] > level)) for i in range(n)], step_deg=[], step_err_deg=[],
                          spacing_deg=[], spacing_err_deg=[], edge_order=[],

@@ -72,6 +72,8 @@ def tran_job(block: Block, p: RingParams, cond: Condition, start: Start, code: i
     deck = env().get_template("bench/tran.spice.j2").render(
         title=f"{p.name} start-up", cond=cond, start=start, model_lib=MODEL_LIB, netlist=netlist,
         options="", load=block.load, load_rail=block.load.rail, ring_nodes=ring_nodes(p), trim_bits=p.trim.bits if p.trim else 0, code=code,
+        # behind an output buffer the ring's own nodes are saved too (symmetric-equilibrium check)
+        ring_saves="".join(f" v({r})" for r in ring_nodes(p)) if p.output_buffer else "",
         ports=p.ports, subckt=p.subckt, stages=p.stages,
         tstep=f"{block.bench.get('tstep_ps', 1)}p", tstop=f"{tstop}n")
     return Job(label=label or f"{p.name} {cond.label} code {code} start {start.seed}", deck=deck,
@@ -103,12 +105,15 @@ def result(job_dir: Path, vdd: float, n: int, seed) -> dict:
     tstop = _deck_tstop(job_dir)
     if tstop and t[-1] < 0.999 * tstop:
         raise RuntimeError(f"transient in {job_dir} stopped at {t[-1]:.3e} s of {tstop:.3e} s (see ngspice.log)")
-    v = data[:, 1:1 + n]
-    idd = data[:, 1 + n]
-    r = analyse_run(t, v, idd, vdd, seed=seed).to_json()
-    if data.shape[1] > 2 + n and r.get("window_s"):      # the sampler buffers' own rail (load supply "separate")
+    col = {nm.lower(): j for j, nm in enumerate(names)}
+    v = data[:, [col[f"v(ph{i})"] for i in range(n)]]
+    idd = data[:, col["i(vdd)"]]
+    ring = [col.get(f"v(xdut.r{i})") for i in range(n)]
+    v_ring = data[:, ring] if all(j is not None for j in ring) else None
+    r = analyse_run(t, v, idd, vdd, seed=seed, v_ring=v_ring).to_json()
+    if "i(vload)" in col and r.get("window_s"):      # the sampler buffers' own rail (load supply "separate")
         w = (t >= r["window_s"][0]) & (t <= r["window_s"][1])
-        r["idd_load_a"] = float(-np.trapezoid(data[w, 2 + n], t[w]) / (t[w][-1] - t[w][0]))
+        r["idd_load_a"] = float(-np.trapezoid(data[w, col["i(vload)"]], t[w]) / (t[w][-1] - t[w][0]))
     cache.write_text(json.dumps(r))
     return r
 

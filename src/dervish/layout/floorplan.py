@@ -33,6 +33,7 @@ from math import ceil
 
 from ..generators.params import RingParams
 from . import rules as R
+from .bank import BufferBank
 from .geom import Canvas, Xform
 from .rows import DIFF_END, SD_C, Island, draw_ring_band, dummy_offset, gate_mid
 
@@ -204,9 +205,9 @@ class Floorplan:
         matched layout."""
         if p.trim is None:
             raise ValueError("the layout generator draws trimmed rings (trim in block.yaml)")
-        if p.output_buffer is not None:
-            raise ValueError("the layout generator does not draw output buffers yet "
-                             "(blocks/octal-sampler/candidate-buffered.yaml is a schematic candidate)")
+        if p.output_buffer is not None and p.output_buffer.stages != 1:
+            raise ValueError(f"the layout generator draws one-inverter output buffers only (output_buffer stages: 1, "
+                             f"ph<i> = not r<i + N/2>); stages: {p.output_buffer.stages} is not drawn")
         self.p = p
         self.n = p.stages
         self.bits = p.trim.bits
@@ -225,6 +226,9 @@ class Floorplan:
         # switch-row rails leave upward to the ring band between the trim pads when the switch gates
         # are long enough (li of a rail line clears li of a trim pad); otherwise down to a zone strap
         self.rails_up = gate_mid(0, self.l_sw) + SD_C - R.LI_W >= R.LI_SP
+        self.bank = None
+        if p.output_buffer is not None:
+            BufferBank.check(p)
         self._x_layout()
         self._y_layout()
 
@@ -233,14 +237,21 @@ class Floorplan:
         if generic == "rail":
             return "vss" if kind == "n" else "vdd"
         if generic == "out":
-            return f"ph{stage}"
+            return self.p.ring_node(stage)
         if generic.startswith("in"):
-            return f"ph{(stage - int(generic[2:])) % self.n}"
+            return self.p.ring_node((stage - int(generic[2:])) % self.n)
         if generic.startswith("tn"):
             return f"{'tn' if kind == 'n' else 'tp'}{stage}_b{generic[2:]}"
         if generic.startswith("t"):
             return f"{'trim' if kind == 'n' else 'trimb'}{generic[1:]}"
         raise ValueError(generic)
+
+    def node_index(self, net: str) -> int:
+        """k of a ring node's net name (r<k>, or ph<k> without an output buffer)"""
+        for k in range(self.n):
+            if self.p.ring_node(k) == net:
+                return k
+        raise ValueError(f"{net} is not a ring node")
 
     def lengths(self, gates: list[str]) -> list[int]:
         return [self.l_sw if g.startswith("t") else self.l for g in gates]
@@ -551,10 +562,21 @@ class Floorplan:
                 self.draw_half(cv, i, h)
         self.draw_trim_cells(cv)
         self.draw_dummies(cv)
+        if self.p.output_buffer is not None:
+            # buffer bank at the left end of the channel: its NMOS gate pads as close to the tracks'
+            # ends as the leftmost role lines allow (pad stack met2 140 nm from theirs), plus room for a cut
+            xr = min(x for (x, net) in self.feat["roles"].values())
+            self.bank = BufferBank(self, R.snap(xr - LINE_HW - 2 * R.M2_SP - 140 - 100))
         self.ring_geometry()
+        if self.bank is not None:
+            self.bank.place_pmos(self.ring_x[0])
         self.draw_straps(cv)
         self.draw_channel(cv)
         self.draw_rings(cv)
+        if self.bank is not None:
+            (xl1, xl2, xr1, xr2), pb, nb, nt = self.ring_boxes()
+            self.feat["bank"] = self.bank.draw(cv, {"n": (xl1 + xl2) // 2, "p": sum(self.bank.nring_l) // 2},
+                                               (nb[0] + nb[1]) // 2, self.ring_x)
         self.draw_pins(cv)
         cv.xf = Xform()
         return cv
@@ -587,8 +609,7 @@ class Floorplan:
             yn = self.yN["out"] if r == "out" else self.yN["pad"]
             yp = self.yP["out"] if r == "out" else self.yP["pad"]
             net = self.net(r, i, "n")
-            ph = int(net[2:])
-            yt = outer.sy * self.track_y(ph)         # local y of the absolute track
+            yt = outer.sy * self.track_y(self.node_index(net))        # local y of the absolute track
             layer = self.stub_layer[half][r]
             if r == "out":
                 cv.call("via1", "", X, yn)
@@ -861,6 +882,9 @@ class Floorplan:
         cv.section("channel: one met3 track per phase node, neighbours 3 apart in index")
         xs = [x for (x, net) in self.feat["roles"].values()]
         self.track_x = (min(xs) - 300, max(xs) + 300)
+        self.channel_x0 = self.label_x = self.track_x[0]      # the channel's left end (labels of the tracks)
+        if self.bank is not None:           # the tracks run on over the buffer bank (its gate pads)
+            self.track_x = (self.bank.track_left, self.track_x[1])
         for ph, y in self.track_ys.items():
             cv.rect("metal3", self.track_x[0], y - TRACK_W // 2, self.track_x[1], y + TRACK_W // 2)
 
@@ -868,6 +892,8 @@ class Floorplan:
         """x of the ring sides (outer left, inner left, inner right, outer right), from what is drawn."""
         xs = [d for v in self.dummies.values() for d in v]
         x_lo = min(xs) - PAD_HW - 500
+        if self.bank is not None:
+            x_lo = min(x_lo, self.bank.ring_inner_max)
         x_hi = max(max(xs) + PAD_HW, max(v["x"] for v in self.trim_lines.values()) + 2000) + 500
         x_lo, x_hi = R.snap(x_lo), R.snap(x_hi)
         self.ring_x = (x_lo - RING_W, x_lo, x_hi, x_hi + RING_W)
@@ -915,10 +941,14 @@ class Floorplan:
         xm = (xl1 + xr2) // 2
         cv.label("vdd", "metal1", xm - 500, nt[0] + 40, xm + 500, nt[1] - 40, idx["vdd"])
         cv.label("vss", "metal1", xm - 500, pb[0] + 40, xm + 500, pb[1] - 40, idx["vss"])
-        x0 = self.track_x[0]
+        x0 = self.label_x
         for j in range(self.n):
             y = self.track_y(j)
-            cv.label(f"ph{j}", "metal3", x0 + 20, y - 130, x0 + 220, y + 130, idx[f"ph{j}"])
+            node = self.p.ring_node(j)
+            cv.label(node, "metal3", x0 + 20, y - 130, x0 + 220, y + 130, idx.get(node))
+        if self.bank is not None:           # the ports are the buffers' outputs, at the block's left edge
+            for i, (x1, y1, x2, y2) in sorted(self.feat["bank"]["pins"].items()):
+                cv.label(f"ph{i}", "metal2", x1 + 20, y1 + 20, x2 - 20, y2 - 20, idx[f"ph{i}"])
         for b, t in self.trim_lines.items():
             cv.label(f"trim{b}", "metal2", t["x"] - 100, t["y"] - 100, t["x"] + 100, t["y"] + 100, idx[f"trim{b}"])
             cv.label(f"trimb{b}", "metal2", t["xb"] - 60, t["y"] - 60, t["xb"] + 60, t["y"] + 60)
@@ -928,4 +958,6 @@ class Floorplan:
         """Device (gate) counts per type the layout must contain: one per finger."""
         p = self.p
         per_stage = sum(p.path_fingers.values()) + 2 * sum(p.trim.segment_fingers)
+        if p.output_buffer is not None:
+            per_stage += sum(f for _, _, _, f in p.output_buffer.inverters(p, 0))
         return {"nfet": self.n * per_stage + self.bits, "pfet": self.n * per_stage + self.bits}

@@ -1,9 +1,12 @@
-"""Extraction for simulation, area and phase-node capacitances.
+"""Extraction for simulation, area and ring-node capacitances.
 
 `extracted_netlist(block, rc)` returns a SPICE file whose top subcircuit is the block's subckt
 (octal_sampler) with the schematic's port order, so a testbench `.include`s it in place of the
 schematic netlist. rc=False: devices and every parasitic capacitance (ext2spice cthresh 0);
-rc=True: plus the resistance of the phase nodes (extresist on ph0..), cleaned by rc_cleanup.
+rc=True: plus the resistance of the ring nodes and the ports (extresist on r0.. and ph0.. with an
+output buffer, on ph0.. without one: then the ring nodes are the ports), cleaned by rc_cleanup.
+The critical nets are the ring nodes (`RingParams.ring_node`: r<k> behind an output buffer): their
+capacitance sets the ring's frequency and current; the ports ph<k> are reported beside them.
 Device junction and gate capacitance stay in the device models (ad/as/pd/ps on every
 transistor); the figures below are the wiring capacitance.
 
@@ -26,10 +29,26 @@ def pex_paths(d: Design) -> tuple[Path, Path]:
 
 RC_TOLERANCE = 10          # extresist tolerance
 RC_MERGE_OHM = 100.0       # nodes joined by less than this are merged (a few 0.1 ps on a device terminal)
+# per net, the RC netlist's capacitance must equal the C netlist's within the larger of these: extresist
+# moves a few 0.01 .. 0.1 fF between a net's coupling and its substrate capacitance, which is within 2 %
+# on a ring node (~30 fF) but not on a buffered port (~1.2 fF, measured 0.05 fF = 4 %)
+CAP_TOL = 0.02
+CAP_TOL_FF = 0.1
+
+
+def ring_nodes(p) -> list[str]:
+    """The ring's own nodes, in stage order (r<k> behind an output buffer, else the ports ph<k>)."""
+    return [p.ring_node(i) for i in range(p.stages)]
+
+
+def port_nodes(p) -> list[str]:
+    """The phase ports when they are not the ring nodes (the output buffers' outputs), else []."""
+    return [f"ph{i}" for i in range(p.stages)] if p.output_buffer is not None else []
 
 
 def rc_nets(d: Design) -> list[str]:
-    return [f"ph{i}" for i in range(d.params.stages)]
+    """Nets whose resistance goes into the RC netlist: the ring nodes and the buffered ports."""
+    return ring_nodes(d.params) + port_nodes(d.params)
 
 
 def extract_pex(d: Design, quiet: bool = False) -> tuple[Path, Path]:
@@ -37,7 +56,8 @@ def extract_pex(d: Design, quiet: bool = False) -> tuple[Path, Path]:
     rc_raw = d.dir / f"{d.cell}.pex.rc.raw.spice"
     for p in (c_out, rc_out, rc_raw):
         p.unlink(missing_ok=True)
-    with Timer(f"magic extraction for simulation (C: cthresh 0; RC: extresist on the phase nodes) of {d.cell}", quiet):
+    with Timer(f"magic extraction for simulation (C: cthresh 0; RC: extresist on {' '.join(rc_nets(d))}) of {d.cell}",
+               quiet):
         magic_script(d, "extract_pex", "extract_pex.tcl.j2", c_out=c_out.name, rc_raw=rc_raw.name,
                      rc_nets=rc_nets(d), tolerance=RC_TOLERANCE)
     for p in (c_out, rc_raw):
@@ -66,11 +86,12 @@ def rc_cleanup(raw: Path, out: Path, c_netlist: Path, nets: list[str], ports: li
        node capacitance that extresist distributed over the resistor nodes, as capacitors to the
        substrate net (flagged "**FLOATING"): the same capacitance twice. The distributed copies are
        removed; per net they must equal the net's coupling capacitance in the C netlist.
-    2. Nodes joined by a resistor below merge_ohm are merged (the port keeps its name): the
-       resistance left is the contact and poly resistance on the way to each device terminal.
-    3. Checks: every resistor node of a net is reached from its port through resistors, and every
-       net's total capacitance equals the C netlist's within 2 % (extresist moves a few 0.1 fF of a
-       net's substrate capacitance; measured per net in the report)."""
+    2. Nodes joined by a resistor below merge_ohm are merged (the net's own node - the port, or an
+       internal net's named node such as r0 - keeps its name): the resistance left is the contact and
+       poly resistance on the way to each device terminal.
+    3. Checks: every resistor node of a net is reached from its named node through resistors, and every
+       net's total capacitance equals the C netlist's within 2 % or 0.1 fF, whichever is larger
+       (extresist moves a few 0.01 .. 0.1 fF of a net's substrate capacitance; per net in rc_stats.json)."""
     cnet = node_caps(c_netlist)
     lines = list(_elements(raw))
     is_sub = lambda n: any(n.startswith(x + ".") for x in nets)
@@ -89,12 +110,13 @@ def rc_cleanup(raw: Path, out: Path, c_netlist: Path, nets: list[str], ports: li
             x = parent[x]
         return x
     res = [(t[1], t[2], float(t[3])) for ln, t in kept if ln[:1] in ("R", "r") and len(t) >= 4]
+    named = set(ports) | set(nets)
     for a, b, v in sorted(res, key=lambda r: r[2]):
         if v >= merge_ohm:
             break
         ra, rb = find(a), find(b)
         if ra != rb:
-            if rb in ports:
+            if rb in named:
                 ra, rb = rb, ra
             parent[rb] = ra
     rkept: dict[tuple[str, str], float] = {}
@@ -123,6 +145,7 @@ def rc_cleanup(raw: Path, out: Path, c_netlist: Path, nets: list[str], ports: li
         adj[a].add(b)
         adj[b].add(a)
     rcap = node_caps(out)
+    check = {}
     for net in nets:
         seen, todo = {net}, [net]
         while todo:
@@ -132,17 +155,20 @@ def rc_cleanup(raw: Path, out: Path, c_netlist: Path, nets: list[str], ports: li
                 todo.append(v)
         subs = {n for pair in rkept for n in pair if n == net or n.startswith(net + ".")}
         if subs - seen:
-            raise RuntimeError(f"{out.name}: {len(subs - seen)} resistor nodes of {net} are not reached from its port")
+            raise RuntimeError(f"{out.name}: {len(subs - seen)} resistor nodes of {net} are not reached from its node")
         total = sum(v for n, v in rcap.items() if n == net or n.startswith(net + "."))
-        if abs(total - cnet.get(net, 0.0)) > 0.02 * cnet.get(net, 1.0):
+        tol = max(CAP_TOL * cnet.get(net, 0.0), CAP_TOL_FF)
+        check[net] = {"c_ff": cnet.get(net, 0.0), "rc_ff": total, "dropped_ff": dropped[net],
+                      "coupling_ff": cnet.get(net, 0.0) - _gnd_part(c_netlist, net)}
+        if abs(total - cnet.get(net, 0.0)) > tol:
             raise RuntimeError(f"{out.name}: {net} carries {total:.2f} fF, the C netlist {cnet.get(net, 0):.2f} fF")
-        if abs(dropped[net] - (cnet.get(net, 0.0) - _gnd_part(c_netlist, net))) > 0.02 * cnet.get(net, 1.0):
+        if abs(dropped[net] - (cnet.get(net, 0.0) - _gnd_part(c_netlist, net))) > tol:
             raise RuntimeError(f"{raw.name}: the distributed capacitance of {net} ({dropped[net]:.2f} fF) is not the "
                                f"duplicate ext2spice is known to write")
     return {"resistors_raw": len(res), "resistors": len(rkept), "merge_ohm": merge_ohm, "tolerance": RC_TOLERANCE,
             "dropped_caps": sum(1 for ln, t in lines if "FLOATING" in ln and ln[:1] in ("C", "c")
                                 and (is_sub(t[1]) or is_sub(t[2]))),
-            "dropped_ff": sum(dropped.values()), "nets": nets}
+            "dropped_ff": sum(dropped.values()), "nets": nets, "per_net": check}
 
 
 def _gnd_part(c_netlist: Path, net: str) -> float:
@@ -232,32 +258,46 @@ def node_caps(spice: Path) -> dict[str, float]:
     return dict(caps)
 
 
+def _stats(caps: dict[str, float]) -> dict:
+    vals = list(caps.values())
+    mean = sum(vals) / len(vals)
+    return {"caps_ff": caps, "mean_ff": mean, "min_ff": min(vals), "max_ff": max(vals),
+            "spread_pct": 100.0 * (max(vals) - min(vals)) / mean}
+
+
 def phase_caps(block_or_design: str | Design = "octal-sampler") -> dict:
-    """Extracted wiring capacitance of every phase node (fF) and the spread (max - min) / mean."""
+    """Extracted wiring capacitance (fF) of every ring node (caps_ff, mean, min, max and the spread
+    (max - min) / mean): the critical figure. With an output buffer also of every port ph<k> (the
+    buffers' outputs) under "ports", same keys; without one the ring nodes are the ports ("ports" None)."""
     d = block_or_design if isinstance(block_or_design, Design) else ensure_layout(block_or_design)
     c_out, _ = pex_paths(d)
     if _stale(c_out, d):
         extract_pex(d)
     caps = node_caps(c_out)
-    n = d.params.stages
-    ph = {f"ph{i}": caps.get(f"ph{i}", 0.0) for i in range(n)}
-    vals = list(ph.values())
-    mean = sum(vals) / len(vals)
-    return {"caps_ff": ph, "mean_ff": mean, "min_ff": min(vals), "max_ff": max(vals),
-            "spread_pct": 100.0 * (max(vals) - min(vals)) / mean, "netlist": c_out}
+    p = d.params
+    out = _stats({n: caps.get(n, 0.0) for n in ring_nodes(p)})
+    out["netlist"] = c_out
+    ports = port_nodes(p)
+    out["ports"] = _stats({n: caps.get(n, 0.0) for n in ports}) if ports else None
+    return out
+
+
+def _node_key(name: str) -> int:
+    return int(re.sub(r"\D", "", name))
 
 
 def phase_breakdown(block_or_design: str | Design = "octal-sampler") -> dict:
-    """Per phase node: the extracted wiring capacitance (fF) split by the other terminal: vss and the
+    """Per ring node: the extracted wiring capacitance (fF) split by the other terminal: vss and the
     substrate, vdd, the trim lines (trim<b>, trimb<b>), the trim stacks' internal nodes (and any
-    other unnamed node), and each other phase node."""
+    other unnamed node), each other ring node ("phases"), and with an output buffer the ports ph<k>
+    (the buffers' outputs, "outputs"; its own buffer's output is outputs[ph<k + N/2>])."""
     d = block_or_design if isinstance(block_or_design, Design) else ensure_layout(block_or_design)
     c_out, _ = pex_paths(d)
     if _stale(c_out, d):
         extract_pex(d)
-    n = d.params.stages
-    out = {f"ph{i}": {"total": 0.0, "vss": 0.0, "vdd": 0.0, "trim": 0.0, "internal": 0.0, "phases": defaultdict(float)}
-           for i in range(n)}
+    ports = set(port_nodes(d.params))
+    out = {n: {"total": 0.0, "vss": 0.0, "vdd": 0.0, "trim": 0.0, "internal": 0.0, "phases": defaultdict(float),
+               "outputs": defaultdict(float)} for n in ring_nodes(d.params)}
     for ln in c_out.read_text(errors="replace").splitlines():
         t = ln.split()
         if not (ln[:1] in ("C", "c") and len(t) >= 4):
@@ -276,10 +316,13 @@ def phase_breakdown(block_or_design: str | Design = "octal-sampler") -> dict:
                 o["trim"] += v
             elif b in out:
                 o["phases"][b] += v
+            elif b in ports:
+                o["outputs"][b] += v
             else:
                 o["internal"] += v
     for o in out.values():
-        o["phases"] = dict(sorted(o["phases"].items(), key=lambda t: int(t[0][2:])))
+        o["phases"] = dict(sorted(o["phases"].items(), key=lambda t: _node_key(t[0])))
+        o["outputs"] = dict(sorted(o["outputs"].items(), key=lambda t: _node_key(t[0])))
     return out
 
 
@@ -306,22 +349,28 @@ def run(block: str = "octal-sampler", quiet: bool = False) -> dict:
     pc = phase_caps(d)
     if not quiet:
         print(f"[dervish] extracted: {rc_out} (RC), {c_out} (C)")
-        print("[dervish] phase-node wiring capacitance: " +
+        print("[dervish] ring-node wiring capacitance: " +
               ", ".join(f"{k} {v:.2f} fF" for k, v in pc["caps_ff"].items()) +
-              f"; spread {pc['spread_pct']:.2f} %")
+              f"; mean {pc['mean_ff']:.2f} fF, spread {pc['spread_pct']:.2f} %")
+        if pc["ports"]:
+            print("[dervish] port (buffer output) wiring capacitance: " +
+                  ", ".join(f"{k} {v:.2f} fF" for k, v in pc["ports"]["caps_ff"].items()) +
+                  f"; mean {pc['ports']['mean_ff']:.2f} fF, spread {pc['ports']['spread_pct']:.2f} %")
     return {"c": c_out, "rc": rc_out, "phase": pc}
 
 
-def phase_routing(block_or_design: str | Design = "octal-sampler") -> dict:
-    """Measured drawn geometry of every phase net on the GDS (KLayout): per layer area (um^2),
-    half perimeter (um) and shape count, plus the largest relative difference between nets per layer."""
+def phase_routing(block_or_design: str | Design = "octal-sampler", nets: list[str] | None = None) -> dict:
+    """Measured drawn geometry of every ring node (or of `nets`, e.g. the ports) on the GDS (KLayout):
+    per layer area (um^2), half perimeter (um) and shape count, plus the largest relative difference
+    between nets per layer."""
     import json
     import subprocess
     d = block_or_design if isinstance(block_or_design, Design) else ensure_layout(block_or_design)
     here = Path(__file__).parent
-    out = d.dir / "phase_routing.json"
+    names = nets or ring_nodes(d.params)
+    out = d.dir / f"routing_{names[0]}.json"
     out.unlink(missing_ok=True)
-    nets = ",".join(f"ph{i}" for i in range(d.params.stages))
+    nets = ",".join(names)
     r = subprocess.run(["klayout", "-b", "-r", str(here / "netgeom_kl.py"), "-rd", f"gds={d.gds}", "-rd",
                         f"cell={d.cell}", "-rd", f"out={out}", "-rd", f"script={here}", "-rd", f"nets={nets}"],
                        capture_output=True, text=True, timeout=900)

@@ -15,12 +15,13 @@ def floorplan(block: str = "octal-sampler") -> Floorplan:
 
 
 def short_phases(fp: Floorplan, a: int = 0, b: int = 1) -> str:
-    """A met4 bridge (via3 on each track) between the channel tracks of ph<a> and ph<b>: shorts exactly
-    those two nodes, wherever their tracks lie."""
+    """A met4 bridge (via3 on each track) between the channel tracks of ring nodes a and b (ph<a>, ph<b>;
+    r<a>, r<b> behind an output buffer), half a column into the channel: shorts exactly those two nodes,
+    wherever their tracks lie."""
     ya, yb = sorted((fp.track_y(a), fp.track_y(b)))
-    x = fp.track_x[0] + fp.col_pitch // 2
+    x = fp.channel_x0 + fp.col_pitch // 2
     return (f"via3 {x} {ya}\nvia3 {x} {yb}\n"
-            f"rect metal4 {x - 200} {ya} {x + 200} {yb}   ;# short ph{a} to ph{b}")
+            f"rect metal4 {x - 200} {ya} {x + 200} {yb}   ;# short {fp.p.ring_node(a)} to {fp.p.ring_node(b)}")
 
 
 def poly_spacing(fp: Floorplan, gap: int = 100) -> str:
@@ -60,7 +61,7 @@ def open_net(fp: Floorplan, stage: int = 0, role: str = "out") -> str:
     x1, y1, x2, y2 = fp.feat["stubs"][(stage, "A", role)]
     layer = fp.feat["stub_layer"][(stage, "A", role)]
     net = fp.net(role, stage, "n")
-    yt = fp.track_y(int(net[2:]))
+    yt = fp.track_y(fp.node_index(net))
     y = yt + TRACK_W // 2 + 300
     if y + 300 > y2:
         raise ValueError("the stub is too short to cut between its track and the row")
@@ -75,3 +76,29 @@ def missize(fp: Floorplan, stage: int = 0, dev: str = "na1", extra: int = 100) -
             tcl = f"rect ndiff {x1 - 100} {y2} {x2 + 100} {y2 + extra}   ;# widen one {dev} finger of stage {stage}"
             return tcl, f"stage {stage} {dev} finger (gate {net}) W + {extra} nm"
     raise KeyError(dev)
+
+
+def buffer_on_wrong_track(fp: Floorplan, port: int = 0, to: int | None = None) -> tuple[str, str]:
+    """Wire the output buffer of ph<port> to the wrong ring node: cut its track (met3) between the buffer
+    bank's NMOS gate pads and the channel, so the buffer keeps only the stub left of the cut, and bridge
+    that stub (met4, via3 on both) to the track of ring node `to` (default: the track next to it).
+    Returns (tcl, description)."""
+    bank = fp.bank
+    if bank is None:
+        raise ValueError("this layout has no output buffers")
+    k = (port + fp.n // 2) % fp.n                     # the ring node the buffer should see
+    ys = sorted(fp.track_ys.values())
+    yk = fp.track_y(k)
+    if to is None:
+        j = ys.index(yk)
+        to = bank.node_of(ys[j + 1] if j + 1 < len(ys) else ys[j - 1])
+    if to == k:
+        raise ValueError("the wrong track must be another node's")
+    yj = fp.track_y(to)
+    xc = bank.x["n"]["pad"] + 200                    # cut: right of the NMOS pad stack's met3 (+-165)
+    xb = (fp.ring_x[0] + fp.ring_x[1]) // 2           # bridge: over the p-tap ring's left side
+    y1, y2 = sorted((yk, yj))
+    tcl = (f"erase_rect {{metal3}} {xc} {yk - 200} {xc + 150} {yk + 200}   ;# cut {fp.p.ring_node(k)} right of ph{port}'s buffer\n"
+           f"via3 {xb} {yk}\nvia3 {xb} {yj}\n"
+           f"rect metal4 {xb - 150} {y1} {xb + 150} {y2}   ;# ph{port}'s buffer onto {fp.p.ring_node(to)}")
+    return tcl, f"ph{port}'s buffer input moved from {fp.p.ring_node(k)} to {fp.p.ring_node(to)}"

@@ -41,9 +41,11 @@ def run_all(block: str = "octal-sampler") -> dict:
         c_out, rc_out = extract.extract_pex(d)
     times["extraction (C, RC)"] = t.seconds
     pc = extract.phase_caps(d)
-    with Timer("phase-net geometry on the GDS (KLayout)") as t:
+    with Timer("ring-node (and port) geometry on the GDS (KLayout)") as t:
         rt = extract.phase_routing(d)
-    times["phase-net geometry"] = t.seconds
+        ports = extract.port_nodes(d.params)
+        rt_ports = extract.phase_routing(d, ports) if ports else None
+    times["net geometry"] = t.seconds
     ar = extract.area(d)
     brk = extract.phase_breakdown(d)
     with Timer("post-layout simulation: schematic, C and RC netlists (tt, nominal code)") as t:
@@ -56,7 +58,8 @@ def run_all(block: str = "octal-sampler") -> dict:
     rcstats = json.loads((d.dir / "rc_stats.json").read_text())
     times["total"] = time.monotonic() - t0
     return {"block": block, "fp": lay["floorplan"], "magic": mdrc, "klayout": kdrc, "guardring": gr, "lvs": lv,
-            "c": c_out, "rc": rc_out, "phase": pc, "routing": rt, "area": ar, "times": times, "design": d,
+            "c": c_out, "rc": rc_out, "phase": pc, "routing": rt, "routing_ports": rt_ports, "area": ar,
+            "times": times, "design": d,
             "breakdown": brk, "sims": sims, "runtimes": runtimes, "rcstats": rcstats}
 
 
@@ -127,6 +130,13 @@ def write(block: str = "octal-sampler") -> str:
         lay_text = fh.read()
     n_nfet = lay_text.count("sky130_fd_pr__nfet_01v8 ")
     n_pfet = lay_text.count("sky130_fd_pr__pfet_01v8 ")
+    ob = p.output_buffer
+    buf_text = ""
+    if ob is not None:
+        wn_b, wp_b = ob.widths(p)
+        buf_text = (f" Output buffers: ph<i> = not r<(i + {p.stages // 2}) % {p.stages}>, one inverter of {ob.inv1} "
+                    f"fingers (nfet {wn_b} um, pfet {wp_b} um, L = {ob.length(p)} um) per port, in a bank at the left "
+                    "end of the channel (docs/layout.md, \"Output buffers\").")
     lines = [
         f"# {block}: layout and sign-off",
         "",
@@ -137,7 +147,7 @@ def write(block: str = "octal-sampler") -> str:
         "",
         f"Block: {p.stages} stages, paths {dict(sorted(p.path_fingers.items()))} unit fingers, trim segments "
         f"{p.trim.segment_fingers} on a{p.trim.path}; nfet {p.wn} um, pfet {p.wp} um per finger, L = {p.l} um "
-        f"(trim switches L = {fp.l_sw / 1000:g} um). Layout fingers: {n_nfet} nfet + {n_pfet} pfet "
+        f"(trim switches L = {fp.l_sw / 1000:g} um).{buf_text} Layout fingers: {n_nfet} nfet + {n_pfet} pfet "
         f"(expected {counts['nfet']} + {counts['pfet']}).",
         "",
         "## Results",
@@ -159,10 +169,12 @@ def write(block: str = "octal-sampler") -> str:
         f"| extracted netlist (RC) | `{_rel(r['rc'])}`: `.subckt {r['design'].cell} {' '.join(p.ports)}` |",
         f"| extracted netlist (C only) | `{_rel(r['c'])}` |",
         "",
-        "## Phase-node capacitance",
+        "## Ring-node capacitance",
         "",
         "Extracted wiring capacitance (Magic, `ext2spice cthresh 0`): the sum of every capacitor on the "
-        "node, to substrate and to every other net. Junction and gate capacitance are in the device models.",
+        "node, to substrate and to every other net. Junction and gate capacitance are in the device models."
+        + (" The ring's own nodes are r0 .. r7 (internal nets: the channel tracks); the ports ph<k> are the "
+           "output buffers' outputs (next table)." if ob is not None else " The ring nodes are the ports ph<k>."),
         "",
         "| node | C (fF) | vs. mean |",
         "|---|---|---|",
@@ -175,19 +187,43 @@ def write(block: str = "octal-sampler") -> str:
         f"spread (max - min) / mean = **{ph['spread_pct']:.2f} %** (target within 2 %: "
         f"{'met' if ph['spread_pct'] <= 2.0 else 'NOT met'}).",
         "",
+    ]
+    if ph["ports"]:
+        pp = ph["ports"]
+        lines += [
+            "Ports (the buffers' outputs; not in the ring, so a spread here moves no ring node):",
+            "",
+            "| port | C (fF) | vs. mean |",
+            "|---|---|---|",
+        ]
+        for k, v in pp["caps_ff"].items():
+            lines.append(f"| {k} | {v:.3f} | {100 * (v / pp['mean_ff'] - 1):+.2f} % |")
+        lines += [
+            "",
+            f"Mean {pp['mean_ff']:.3f} fF, min {pp['min_ff']:.3f} fF, max {pp['max_ff']:.3f} fF; spread "
+            f"{pp['spread_pct']:.2f} %.",
+            "",
+        ]
+    lines += [
         "### Where the capacitance is",
         "",
-        "Per node, the extracted wiring capacitance split by the other terminal: the substrate and vss "
+        "Per ring node, the extracted wiring capacitance split by the other terminal: the substrate and vss "
         "(p-tap ring, rail straps), vdd (n-well rings, rail straps), the static trim lines, the trim "
-        "stacks' internal nodes, and the other phase nodes (sum, and the largest single one).",
+        "stacks' internal nodes, and the other ring nodes (sum, and the largest single one)"
+        + ("; and the ports (the buffer outputs; of which its own buffer's, in antiphase)." if ob is not None else "."),
         "",
-        "| node | total (fF) | vss + substrate | vdd | trim lines | stack nodes | other phases | largest |",
-        "|---|---|---|---|---|---|---|---|",
+        "| node | total (fF) | vss + substrate | vdd | trim lines | stack nodes | other ring nodes | largest |"
+        + (" ports | own buffer's output |" if ob is not None else ""),
+        "|---|---|---|---|---|---|---|---|" + ("---|---|" if ob is not None else ""),
     ]
     for k, b in r["breakdown"].items():
         big = max(b["phases"].items(), key=lambda t: t[1])
-        lines.append(f"| {k} | {b['total']:.2f} | {b['vss']:.2f} | {b['vdd']:.2f} | {b['trim']:.2f} | "
-                     f"{b['internal']:.2f} | {sum(b['phases'].values()):.2f} | {big[0]} {big[1]:.2f} |")
+        row = (f"| {k} | {b['total']:.2f} | {b['vss']:.2f} | {b['vdd']:.2f} | {b['trim']:.2f} | "
+               f"{b['internal']:.2f} | {sum(b['phases'].values()):.2f} | {big[0]} {big[1]:.2f} |")
+        if ob is not None:
+            own = f"ph{(fp.node_index(k) + p.stages // 2) % p.stages}"
+            row += f" {sum(b['outputs'].values()):.2f} | {own} {b['outputs'].get(own, 0.0):.2f} |"
+        lines.append(row)
     mean = {key: sum(b[key] for b in r["breakdown"].values()) / len(r["breakdown"]) for key in ("total", "vss", "vdd")}
     lines += [
         "",
@@ -218,7 +254,8 @@ def write(block: str = "octal-sampler") -> str:
     rt_ = r["runtimes"]
     lines += [
         "",
-        f"RC netlist: extresist (tolerance {rs['tolerance']}) on the phase nodes only, {rs['resistors_raw']} "
+        f"RC netlist: extresist (tolerance {rs['tolerance']}) on {', '.join([rs['nets'][0] + ' ..', rs['nets'][-1]])} "
+        f"only, {rs['resistors_raw']} "
         f"resistors; nodes joined by less than {rs['merge_ohm']:g} ohm merged: **{rs['resistors']} resistors**. "
         f"ext2spice's duplicate of the node capacitance on the resistor nodes ({rs['dropped_caps']} capacitors, "
         f"{rs['dropped_ff']:.1f} fF in all) is removed (extract.rc_cleanup). RC frequency vs C only: "
@@ -232,11 +269,11 @@ def write(block: str = "octal-sampler") -> str:
                      f"{v['seconds'] / rt_['C only']['seconds']:.2f}x |")
     lines += [
         "",
-        "## Phase-node routing, measured",
+        "## Ring-node routing, measured",
         "",
-        "Each phase net grown from its pin through the contact stack on the GDS (KLayout); per layer the drawn "
-        "area and the half perimeter (the centre-line length of thin wires) of the whole net. Equal figures "
-        "mean the same layers and lengths for every phase node.",
+        "Each ring node's net grown from its label through the contact stack on the GDS (KLayout); per layer the "
+        "drawn area and the half perimeter (the centre-line length of thin wires) of the whole net. Equal figures "
+        "mean the same layers and lengths for every ring node.",
         "",
         "| layer | area per net (um^2) | half perimeter per net (um) | spread between nets |",
         "|---|---|---|---|",
@@ -246,6 +283,11 @@ def write(block: str = "octal-sampler") -> str:
     for layer in rt["layers"]:
         sp = max(rt["spread_pct"][(layer, "area_um2")], rt["spread_pct"][(layer, "half_perimeter_um")])
         lines.append(f"| {layer} | {first[layer]['area_um2']:.3f} | {first[layer]['half_perimeter_um']:.2f} | {sp:.3f} % |")
+    if r["routing_ports"]:
+        rp = r["routing_ports"]
+        worst = max(rp["spread_pct"].items(), key=lambda t: t[1]) if rp["spread_pct"] else (("-", "-"), 0.0)
+        lines += ["", f"The ports (buffer outputs) measured the same way: layers {', '.join(rp['layers'])}; largest "
+                      f"spread between ports {worst[1]:.3f} % ({worst[0][0]} {worst[0][1]})."]
     lines += [
         "",
         "## Run times",

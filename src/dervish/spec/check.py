@@ -211,7 +211,7 @@ def area_figure(block_name: str, candidate: "blocks_mod.Block | None" = None) ->
         block = candidate or blocks_mod.load(block_name)
         p = block.params
         fingers = p.stages * (sum(p.path_fingers.values()) + (2 * sum(p.trim.segment_fingers) if p.trim else 0)
-                              + (p.output_buffer.inv1 + p.output_buffer.inv2 if p.output_buffer else 0))
+                              + (sum(f for *_, f in p.output_buffer.inverters(p, 0)) if p.output_buffer else 0))
         pitch = 1.2            # um per finger, contacted poly pitch with L = 0.25
         h = p.wn + p.wp + 6.0  # n row + p row + taps and routing, um
         est = fingers * pitch * h * 2.0 * 1e-6   # x2 for routing and guard ring

@@ -1,6 +1,8 @@
-"""Why octal-sampler's duty fails at the skewed corners, and what the output buffer does about it.
+"""Why octal-sampler's ring node cannot give the duty row at the skewed corners, and what the output
+buffer does about it.
 
-For the signed-off block and the candidate (blocks/octal-sampler/candidate-buffered.yaml), at the
+For the ring without its output buffer (block.yaml with `output_buffer` removed, the ring node is the
+port) and the block (each port one inverter fed from the antiphase ring node), at the
 corners that bound the full form's duty (sf/-40 C/1.62 V and fs/125 C/1.62 V, codes 0 and 7) and
 at tt: the duty of ph0 at VDD/2, the threshold at which ph0 would have a 50 % duty, the duty's
 slope against the threshold (% per volt) and the unit stage's switching point at that corner.
@@ -20,7 +22,6 @@ from ..benches.runner import run_jobs
 from ..benches.tran import Case, starts
 from ..benches.unitstage import measure as measure_unit
 
-CANDIDATE = blocks.BLOCKS_DIR / "octal-sampler" / "candidate-buffered.yaml"
 POINTS = [(Condition("sf", 1.62, -40), 7), (Condition("sf", 1.62, -40), 0), (NOMINAL, 4),
           (Condition("fs", 1.62, 125), 0), (Condition("fs", 1.62, 125), 7)]
 REPORT = REPO / "reports" / "octal-sampler-duty.md"
@@ -68,8 +69,8 @@ def render(base: list[dict], cand: list[dict]) -> str:
          "second half of the run). *level for 50 %*: the threshold at which ph0's duty would be 50 %; "
          "*slope*: change of duty per volt of threshold at VDD/2; *stage VM*: the unit stage's switching "
          "point at that corner and code (unit-stage bench).", ""]
-    for title, rows in (("Signed-off block (block.yaml): ph0 is the ring node", base),
-                        ("Candidate (candidate-buffered.yaml): ph0 is the output of two inverters", cand)):
+    for title, rows in (("Without the output buffer: ph0 is the ring node", base),
+                        ("The block (block.yaml): ph0 is one inverter fed from the antiphase ring node r4", cand)):
         L += [f"## {title}", "", "| condition | code | duty at VDD/2 | level for 50 % | VDD/2 | stage VM | slope |",
               "|---|---|---|---|---|---|---|"]
         for r in rows:
@@ -82,8 +83,10 @@ def render(base: list[dict], cand: list[dict]) -> str:
 
 def main() -> int:
     t0 = time.time()
-    base = analyse(blocks.load("octal-sampler"))
-    cand = analyse(blocks.load("octal-sampler", CANDIDATE))
+    from dataclasses import replace
+    block = blocks.load("octal-sampler")
+    base = analyse(replace(block, params=replace(block.params, output_buffer=None)))
+    cand = analyse(block)
     REPORT.write_text(render(base, cand) + f"\nRun time {time.time() - t0:.0f} s.\n")
     print(REPORT.read_text())
     return 0

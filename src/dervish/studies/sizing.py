@@ -1,28 +1,30 @@
-"""Sizing study for octal-sampler (issue 5): ring length and output-buffer size against the rows that
-trade against each other (frequency at tt, supply current at the fast corners' re-centred code, duty at
-the skewed corners, phase-step error from mismatch, mode from the symmetric start at the slow corner).
+"""Sizing study behind octal-sampler's output buffer and pfet width (issue 5).
 
-Each design point is block.yaml plus overrides, simulated with a bench-only estimate of layout wiring:
-an ideal capacitor from every ring node r<i>, buffer mid node m<i> and port ph<i> to vss, added to a
-copy of the netlist in build/ (the block netlist is never changed). The rows judged here are a
-screening subset of the full form; the chosen point is then checked with `dervish check`.
+The rows that trade against each other: frequency at tt (limit 1.5 GHz, judged after extraction),
+supply current at the fast corners' re-centred trim code (limit 3 mA), duty at the skewed corners
+(45-55 %), phase-step error under mismatch (2 deg rms) and the mode from the symmetric start at the
+slow, cold corner. Each design point is block.yaml with overrides, simulated on the schematic plus a
+bench-only estimate of layout wiring: an ideal capacitor from every ring node to vss (30 fF, what the
+unbuffered layout measured per phase node, reports/octal-sampler-layout.md) and 5 fF on every port,
+added to a copy of the netlist in build/ (the block netlist is never changed). All runs of all points
+go in one parallel batch (cached by deck).
 
-    python -m dervish.studies.sizing [--points NAME,...] [--report reports/octal-sampler-sizing.md]
+    python -m dervish.studies.sizing        # writes reports/octal-sampler-sizing.md
 """
 from __future__ import annotations
 
 import argparse
-import json
 import sys
 import time
+from dataclasses import replace
 from pathlib import Path
 
-import numpy as np
 import yaml
 
 from .. import BUILD, REPO, blocks
 from ..benches.conditions import NOMINAL, Condition
-from ..benches.montecarlo import run_mc
+from ..benches.montecarlo import chunks, mc_job, run_mc
+from ..benches.runner import run_jobs
 from ..benches.tran import NET_DIR, Case, simulate, starts, write_netlist
 
 FAST_HOT = Condition("ff", 1.98, 125)
@@ -30,42 +32,52 @@ FAST_COLD = Condition("ff", 1.98, -40)
 SLOW = Condition("ss", 1.62, 125)
 SF_COLD = Condition("sf", 1.62, -40)
 FS_HOT = Condition("fs", 1.62, 125)
+WIRE = (30.0, 3.0, 5.0)          # fF on each ring node r<i>, two-inverter mid node m<i>, port ph<i>
+MC_SAMPLES = 16
+REPORT = REPO / "reports" / "octal-sampler-sizing.md"
 
-# name: (overrides of block.yaml, wiring estimate in fF on (r, m, ph)); r is the ring node
-POINTS: dict[str, tuple[dict, tuple[float, float, float]]] = {}
+# name: (overrides of block.yaml, wiring estimate in fF on (r, m, ph), what it shows)
+POINTS: dict[str, tuple[dict, tuple[float, float, float], str]] = {}
 
 
-def point(name: str, ring: dict, wire=(0.0, 0.0, 0.0), load: dict | None = None):
-    POINTS[name] = ({"ring": ring, "load": {"supply": "separate", **(load or {})}}, wire)
+def point(name: str, ring: dict, wire=WIRE, why: str = "", load: dict | None = None):
+    POINTS[name] = ({"ring": ring, "load": {"supply": "separate", **(load or {})}}, wire, why)
 
 
-# the signed-off sizing (no buffer) and the previous session's candidate, for reference
-point("signed-off", {}, (0, 0, 0))
-point("cand-l022-3+6", {"l": 0.22, "output_buffer": {"inv1": 3, "inv2": 6}})
-for L in (0.15, 0.18):
-    for i1, i2 in ((2, 2), (3, 2), (3, 3), (3, 4), (2, 3)):
-        for w in (0, 15, 30):
-            point(f"l{L:g}-b{i1}+{i2}-w{w}", {"l": L, "output_buffer": {"inv1": i1, "inv2": i2}}, (w, 3, 5))
+NO_BUFFER = {"output_buffer": None}
+point("unbuffered wp 1.0", {**NO_BUFFER, "wp": 1.0}, why="the signed-off sizing before issue 5's re-size")
+point("unbuffered wp 0.9", {**NO_BUFFER, "wp": 0.9}, why="a ratio change alone")
+for wp in (0.8, 1.0):
+    for i1, i2 in ((2, 6), (3, 6)):
+        point(f"two inverters {i1}+{i2}, wp {wp:.1f}", {"wp": wp, "output_buffer": {"inv1": i1, "inv2": i2, "stages": 2}},
+              why="ph<i> = r<i> through two inverters")
+for wp in (0.8, 0.9, 1.0):
+    for f1 in (2, 3):
+        point(f"antiphase inverter {f1}, wp {wp:.1f}", {"wp": wp, "output_buffer": {"inv1": f1, "stages": 1}},
+              why="ph<i> = not r<i+4>")
 
 
 def config_file(name: str) -> Path:
-    over, _ = POINTS[name]
+    over, _, _ = POINTS[name]
     d = BUILD / "studies" / "sizing"
     d.mkdir(parents=True, exist_ok=True)
-    path = d / f"{name}.yaml"
-    path.write_text(yaml.safe_dump({"based_on": str((blocks.BLOCKS_DIR / 'octal-sampler' / 'block.yaml')), **over}))
+    path = d / (name.replace(" ", "_").replace(",", "").replace("+", "p") + ".yaml")
+    path.write_text(yaml.safe_dump({"based_on": str(blocks.BLOCKS_DIR / "octal-sampler" / "block.yaml"), **over}))
     return path
 
 
+def load_point(name: str):
+    return blocks.load("octal-sampler", config_file(name))      # output_buffer: null drops block.yaml's buffer
+
+
 def wired_netlist(block, wire) -> Path:
+    """The point's netlist plus the bench-only wiring estimate (ideal capacitors to vss)."""
     p = block.params
     base = write_netlist(p)
     cr, cm, cph = wire
-    if not any(wire):
-        return base
     lines = [f"cw_r{i} {p.ring_node(i)} vss {cr:g}f" for i in range(p.stages) if cr]
     if p.output_buffer:
-        lines += [f"cw_m{i} m{i} vss {cm:g}f" for i in range(p.stages) if cm]
+        lines += [f"cw_m{i} m{i} vss {cm:g}f" for i in range(p.stages) if cm and p.output_buffer.stages == 2]
         lines += [f"cw_ph{i} ph{i} vss {cph:g}f" for i in range(p.stages) if cph]
     text = base.read_text().replace(f".ends {p.subckt}", "* wiring estimate (bench only)\n" + "\n".join(lines)
                                     + f"\n.ends {p.subckt}")
@@ -74,96 +86,94 @@ def wired_netlist(block, wire) -> Path:
     return path
 
 
-def cases_for(block, net):
+def plan(block) -> list[tuple[Condition, int, str]]:
     p = block.params
-    op = starts(p.stages, NOMINAL.vdd, 0, symmetric=False)[0]
-    sym = starts(p.stages, 1.62, 0, op=False)[0]
-    out = []
-    for cond in (NOMINAL, FAST_HOT, FAST_COLD, SF_COLD):
-        out += [(cond, k, op) for k in p.codes]
-    out += [(SLOW, max(p.codes), op), (FS_HOT, 0, op), (FS_HOT, max(p.codes), op), (SF_COLD, block.nominal_code, sym)]
-    return [Case(block, p, c, s, code=k, netlist=net) for c, k, s in out]
+    out = [(c, k, "op") for c in (NOMINAL, FAST_HOT, FAST_COLD) for k in p.codes]
+    out += [(c, k, "op") for c, k in ((SLOW, max(p.codes)), (SF_COLD, 0), (SF_COLD, max(p.codes)),
+                                       (FS_HOT, 0), (FS_HOT, max(p.codes)))]
+    return out + [(SF_COLD, block.nominal_code, "symmetric")]
 
 
-def evaluate(name: str, mc_samples: int = 8) -> dict:
-    over, wire = POINTS[name]
-    b = blocks.load("octal-sampler", config_file(name))
-    p = b.params
-    net = wired_netlist(b, wire)
-    cs = cases_for(b, net)
-    res = simulate(cs, what=f"sizing {name}")
-    tab = {(c.cond.label, c.code, c.start.seed): r for c, r in zip(cs, res)}
-    f_t = tab[(NOMINAL.label, b.nominal_code, "op")]["freq_hz"]
-    ok = lambda r: r["status"] == "oscillating" and r["mode"] == b.intended_mode
-    bad = [f"{k[0]} c{k[1]} {k[2]}: {r['status']} {r['mode']}" for k, r in tab.items() if not ok(r)]
-    cur = {}
-    for cond in (FAST_HOT, FAST_COLD, SF_COLD):
-        row = {k: tab[(cond.label, k, "op")] for k in p.codes if ok(tab[(cond.label, k, "op")])}
-        k = min(row, key=lambda k: abs(row[k]["freq_hz"] - f_t)) if row else None
-        cur[cond.label] = (k, row[k]["idd_a"] if k is not None else float("nan"),
-                           row[k].get("idd_load_a", 0.0) if k is not None else float("nan"))
-    duties = [d for r in res if ok(r) for d in r["duty"]]
-    mc = run_mc(b, samples=mc_samples, netlist=net) if mc_samples else None
-    return {"name": name, "wire_ff": wire, "f_tt": f_t,
-            "f_tt_range": [tab[(NOMINAL.label, k, "op")]["freq_hz"] for k in p.codes],
-            "f_ss_code7": tab[(SLOW.label, max(p.codes), "op")]["freq_hz"],
-            "idd_tt": tab[(NOMINAL.label, b.nominal_code, "op")]["idd_a"],
-            "current": cur, "duty": (min(duties), max(duties)) if duties else (0, 0), "bad": bad,
-            "mc_rms": mc["phase_step_rms_deg"] if mc else None, "mc_modes": mc["modes"] if mc else None}
+def evaluate(names: list[str], mc_samples: int = MC_SAMPLES) -> list[dict]:
+    cases, keys, mcjobs, nets = [], [], [], {}
+    for nm in names:
+        b = load_point(nm)
+        net = nets[nm] = wired_netlist(b, POINTS[nm][1])
+        st = {s.seed: s for s in starts(b.params.stages, 1.62, 0)}
+        for c, k, s in plan(b):
+            cases.append(Case(b, b.params, c, st[s], code=k, netlist=net))
+            keys.append((nm, c.label, k, s))
+        mcjobs += [mc_job(b, b.params, replace(NOMINAL, mismatch=True), g, netlist=net)
+                   for g in chunks(list(range(1, mc_samples + 1)))]
+    print(f"[sizing] {len(names)} points: {len(cases)} start-up runs and {len(mcjobs)} Monte Carlo sessions", flush=True)
+    run_jobs(mcjobs, what="sizing Monte Carlo")
+    tab = dict(zip(keys, simulate(cases, what="sizing")))
+    rows = []
+    for nm in names:
+        b = load_point(nm)
+        p = b.params
+        ok = lambda r: r["status"] == "oscillating" and r["mode"] == b.intended_mode
+        get = lambda c, k, s="op": tab[(nm, c.label, k, s)]
+        f_t = get(NOMINAL, b.nominal_code)["freq_hz"]
+        cur = {}
+        for c in (FAST_HOT, FAST_COLD):
+            row = {k: get(c, k) for k in p.codes if ok(get(c, k))}
+            k = min(row, key=lambda k: abs(row[k]["freq_hz"] - f_t))
+            cur[c.label] = (k, row[k]["freq_hz"], row[k]["idd_a"], row[k].get("idd_load_a", float("nan")))
+        skew = [get(c, k) for c, k in ((SF_COLD, 0), (SF_COLD, max(p.codes)), (FS_HOT, 0), (FS_HOT, max(p.codes)))]
+        duties = [d for r in skew if ok(r) for d in r["duty"]]
+        mc = run_mc(b, samples=mc_samples, netlist=nets[nm])
+        bad = [f"{lab} code {k} {s}: {r['status']} {r['mode']}" for (n2, lab, k, s), r in tab.items()
+               if n2 == nm and not ok(r)]
+        rows.append({"name": nm, "why": POINTS[nm][2], "f_tt": f_t,
+                     "f_codes": (get(NOMINAL, 0)["freq_hz"], get(NOMINAL, max(p.codes))["freq_hz"]),
+                     "f_ss": get(SLOW, max(p.codes))["freq_hz"], "idd_tt": get(NOMINAL, b.nominal_code)["idd_a"],
+                     "current": cur, "duty": (min(duties), max(duties)) if duties else (0.0, 0.0),
+                     "mc": mc["phase_step_rms_deg"], "mc_duty": (mc["duty_min"], mc["duty_max"]),
+                     "sym": get(SF_COLD, b.nominal_code, "symmetric"), "bad": bad})
+    return rows
 
 
-def render(rows: list[dict]) -> str:
-    L = ["| point | wiring r/m/ph (fF) | tt code 4 | tt codes 0..7 | ss/125/1.62 code 7 | I tt | I ff/125/1.98 (code) | "
-         "I ff/-40/1.98 (code) | sampler buffers there | duty min..max | MC phase step (8) | not mode 3 |",
-         "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+def render(rows: list[dict], seconds: float) -> str:
+    fh, fc = FAST_HOT.label, FAST_COLD.label
+    L = ["# octal-sampler: sizing study (output buffer, pfet width)", "",
+         "Generated by `python -m dervish.studies.sizing` (`make studies`). Schematic netlists with a bench-only "
+         f"wiring estimate: {WIRE[0]:g} fF from every ring node to vss (the unbuffered layout measured 29.5 fF per "
+         f"phase node), {WIRE[2]:g} fF on every port ({WIRE[1]:g} fF on a two-inverter chain's mid node). The "
+         "sampler clock buffers (the stated load) are on their own rail: *I* is the block's vdd pin; *sampler* "
+         "is the eight sampler buffers' current at the worse fast corner, for information. Picked code: the trim "
+         "code closest to the point's own tt frequency (the trim bench's rule). Duty: every port at sf/-40 C/1.62 V "
+         f"and fs/125 C/1.62 V, codes 0 and 7. MC: {MC_SAMPLES} mismatch samples at tt, code 4, rms of (edge "
+         "spacing - 45 deg). Symmetric: the all-zero start at sf/-40 C/1.62 V.", "",
+         "| point | tt code 4 | tt codes 0..7 | ss/125C/1.62V code 7 | I tt | I ff/125C/1.98V (code, f) | "
+         "I ff/-40C/1.98V (code, f) | sampler | duty at skewed corners | MC phase step | MC duty | symmetric | "
+         "not mode 3 |", "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for r in rows:
-        ch, cc = r["current"][FAST_HOT.label], r["current"][FAST_COLD.label]
-        L.append(f"| {r['name']} | {'/'.join(f'{x:g}' for x in r['wire_ff'])} | {r['f_tt'] / 1e9:.3f} GHz | "
-                 f"{min(r['f_tt_range']) / 1e9:.2f}..{max(r['f_tt_range']) / 1e9:.2f} | {r['f_ss_code7'] / 1e9:.3f} GHz | "
-                 f"{r['idd_tt'] * 1e3:.2f} mA | {ch[1] * 1e3:.3f} mA ({ch[0]}) | {cc[1] * 1e3:.3f} mA ({cc[0]}) | "
-                 f"{max(ch[2], cc[2]) * 1e3:.2f} mA | {100 * r['duty'][0]:.1f}..{100 * r['duty'][1]:.1f} % | "
-                 f"{r['mc_rms']:.2f} deg | {'; '.join(r['bad']) or '-'} |")
-    return "\n".join(L) + "\n"
+        h, c = r["current"][fh], r["current"][fc]
+        L.append(f"| {r['name']} | {r['f_tt'] / 1e9:.3f} GHz | {r['f_codes'][0] / 1e9:.2f}..{r['f_codes'][1] / 1e9:.2f} GHz | "
+                 f"{r['f_ss'] / 1e9:.3f} GHz | {r['idd_tt'] * 1e3:.2f} mA | {h[2] * 1e3:.3f} mA ({h[0]}, {h[1] / 1e9:.2f} GHz) | "
+                 f"{c[2] * 1e3:.3f} mA ({c[0]}, {c[1] / 1e9:.2f} GHz) | {max(h[3], c[3]) * 1e3:.2f} mA | "
+                 f"{100 * r['duty'][0]:.1f}..{100 * r['duty'][1]:.1f} % | {r['mc']:.2f} deg | "
+                 f"{100 * r['mc_duty'][0]:.1f}..{100 * r['mc_duty'][1]:.1f} % | {r['sym']['status']} {r['sym']['mode']} | "
+                 f"{'; '.join(r['bad']) or '-'} |")
+    L += ["", "Points: " + "; ".join(f"*{r['name']}*: {r['why']}" for r in rows) + ".", "",
+          f"Run time {seconds:.0f} s.", ""]
+    return "\n".join(L)
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser()
-    ap.add_argument("--points", default=",".join(POINTS))
-    ap.add_argument("--mc", type=int, default=8)
-    ap.add_argument("--report", type=Path)
+    ap = argparse.ArgumentParser(prog="python -m dervish.studies.sizing")
+    ap.add_argument("--points", help="comma-separated point names (default: all)")
+    ap.add_argument("--report", type=Path, default=REPORT)
     a = ap.parse_args(argv)
     t0 = time.time()
-    rows = []
-    names = a.points.split(",")
-    for i, nm in enumerate(names, 1):
-        print(f"[sizing] point {i}/{len(names)}: {nm}", flush=True)
-        rows.append(evaluate(nm, a.mc))
-        out = BUILD / "studies" / "sizing" / f"{nm}.json"
-        out.write_text(json.dumps(rows[-1], default=str))
-    text = render(rows)
+    names = a.points.split(",") if a.points else list(POINTS)
+    rows = evaluate(names)
+    text = render(rows, time.time() - t0)
+    a.report.write_text(text)
     print(text)
-    print(f"run time {time.time() - t0:.0f} s")
-    if a.report:
-        a.report.write_text(text)
     return 0
 
 
 if __name__ == "__main__":
     sys.exit(main())
-
-
-def screen(names: list[str], conds: list[tuple[Condition, int]], what: str = "screen") -> dict:
-    """OP-start runs of many points at a few (condition, code) pairs, in one parallel batch:
-    {point: {(cond label, code): result}}."""
-    cases, keys = [], []
-    for nm in names:
-        b = blocks.load("octal-sampler", config_file(nm))
-        net = wired_netlist(b, POINTS[nm][1])
-        op = starts(b.params.stages, NOMINAL.vdd, 0, symmetric=False)[0]
-        for c, k in conds:
-            cases.append(Case(b, b.params, c, op, code=k, netlist=net))
-            keys.append((nm, c.label, k))
-    out = {}
-    for (nm, lab, k), r in zip(keys, simulate(cases, what=what)):
-        out.setdefault(nm, {})[(lab, k)] = r
-    return out
