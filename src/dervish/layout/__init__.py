@@ -29,7 +29,9 @@ def build(block: str = "octal-sampler", params: RingParams | None = None, out_di
         fp = Floorplan(p)
         cv = fp.draw()
     summary = (f"{p.stages} stages, paths {dict(sorted(p.path_fingers.items()))} fingers, trim segments "
-               f"{p.trim.segment_fingers} on a{p.trim.path}; nfet {p.wn}/{p.l} um, pfet {p.wp}/{p.l} um per finger")
+               f"{p.trim.segment_fingers} on a{p.trim.path}; nfet {p.wn}/{p.l} um, pfet {p.wp}/{p.l} um per finger" +
+               (f"; output buffers of {p.output_buffer.inv1} fingers (nfet/pfet {'/'.join(map(str, p.output_buffer.widths(p)))} "
+                f"um, l {p.output_buffer.length(p)} um)" if p.output_buffer else ""))
     tcl = out / f"{cell}.build.tcl"
     mag, gds = out / f"{cell}.mag", out / f"{cell}.gds"
     for old in (mag, gds):          # `load` would otherwise open the previous layout and paint over it

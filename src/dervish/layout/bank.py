@@ -9,18 +9,21 @@ except the neighbouring strips' identical tracks.
 
 A strip's devices have *horizontal* gates (poly along x, the finger width along x): the f fingers of
 one inverter are f / 2 diffusion stripes side by side in x, each stripe a pair of gates about the
-output region at the strip centre ([rail] gate [out] gate [rail] in y); the rail regions lie between
-strips and are shared by neighbouring strips, so all strips of one kind form one island per stripe
-(a vertical diffusion column), with dummy poly at its two ends (rows.dummy_offset). The gates of a
-strip run on to one poly pad on the channel side of the stripes.
+output region at the strip centre ([rail] gate [out] gate [rail] in y; the gates cross every stripe).
+The rail regions lie between strips and are shared by neighbouring strips, so all strips of one kind
+form one island per stripe (a vertical diffusion column), with dummy poly at its two ends
+(rows.dummy_offset). A strip's gates run on to one poly pad on the channel side of the stripes; the
+dummies' contact pads sit in the same column, beyond the outer strips.
 
-x, from the channel leftwards:
-  NMOS gate pads | NMOS stripes | dummy pads | p-tap ring (the block's ring, its left side moved out)
-  | n-well: n-tap ring | PMOS gate pads | PMOS stripes | dummy pads | n-tap ring | block edge
+x, from the channel leftwards (y: the strips at the track ys; the bank spans the channel's height):
+  NMOS gate and dummy pads | NMOS stripes | p-tap ring (the block's ring, its left side moved out)
+  | n-well: n-tap ring | PMOS gate and dummy pads | PMOS stripes | n-tap ring | block edge (pins)
 Output of strip k: li on the NMOS output region, mcon, a met1 jog OUT_DY below the track, via1, met2 to
 the PMOS output region (via1, met1 jog, mcon) and on to the block's left edge, where the port label
-ph<i> sits on the met2. The rails leave on li to the ring side on the far side of the stripes (vss to the
-p-tap ring, vdd to the bank's n-tap ring, which met1 ties to the PMOS rows' n-tap rings).
+ph<i> sits on the met2. The rails (and the dummies) leave on li to the ring side beyond the stripes (vss
+to the p-tap ring, vdd to the bank's own n-tap ring, which met1 ties to the PMOS rows' n-tap rings).
+Even finger counts only (a stripe holds a pair); the track pitch must hold a strip (two gates and a rail
+contact between strips).
 """
 from __future__ import annotations
 
@@ -39,7 +42,7 @@ RAIL_SIDE = 300                                 # stripe -> tap ring on the rail
 CONT_IN = R.DIFF_ENC_DIR                        # S/D contact inset from the stripe edges (licon.5c)
 RING_W = 410
 DUMMY_GAP = R.POLY_DIFF_SP + 4 * R.GRID         # diffusion end -> dummy poly, at least (as the rows)
-OUT_DY = int(__import__("os").environ.get("OUT_DY", 420))                                    # output line below the track (clears the pad stack's met2)
+OUT_DY = 420                                    # output line below the track (clears the pad stack's met2)
 TRACK_HW = 170                                  # half width of a channel track (floorplan.TRACK_W)
 SUPPLY_TIE_W = 330                              # met1 of the vdd tie (as the ring's met1)
 
@@ -122,7 +125,6 @@ class BufferBank:
         """ring_cx: centre x of the ring side each kind's rails and dummies run to (n: the p-tap ring's
         left side, p: the bank's own n-tap ring's left side); c_nbot: centre y of the PMOS rows'
         n-tap ring band nearest the channel (the vdd tie lands on it)."""
-        fp = self.fp
         self.feat = {"gates": {}, "out_y": {}, "in_y": {}, "pins": {}, "dummies": []}
         for kind in "np":
             self._draw_column(cv, kind, ring_cx[kind])
@@ -174,7 +176,7 @@ class BufferBank:
             for xl, xr in X["stripes"]:
                 cv.rect(cont, xl + CONT_IN, yr - 85, xr - CONT_IN, yr + 85)
             cv.rect("li", ring_cx, yr - 85, X["right"] - CONT_IN + R.LI_ENC_DIR, yr + 85)
-        cv.section(f"output buffers: {name} dummy poly at the two column ends, contacted on the ring side, li to {rail}")
+        cv.section(f"output buffers: {name} dummy poly at the two column ends, contacted in the pad column, li to {rail}")
         hi = self.l - self.lo
         xd = X["dummy_pad"]
         for yd in self.dummy_y:
@@ -192,7 +194,7 @@ class BufferBank:
         met3 pads; a via stack ties it to the p-tap ring's left side (met1)."""
         fp = self.fp
         xr = ring_x[0] + RING_W // 2
-        cv.section(f"output buffers: vss lines (met3) one track pitch beyond the outer tracks, over the bank")
+        cv.section("output buffers: vss lines (met3) one track pitch beyond the outer tracks, over the bank")
         self.edge_ys = (self.y_hi + fp.track_pitch, self.y_lo - fp.track_pitch)
         for y in self.edge_ys:
             cv.rect("metal3", self.track_left, y - TRACK_HW, self.x["n"]["pad"], y + TRACK_HW)
@@ -224,10 +226,11 @@ class BufferBank:
         draw_ring_band(cv, "nsd", "nsc", xl1, yt1, xr2, yt2, True, m)
         draw_ring_band(cv, "nsd", "nsc", xl1, yb1, xl2, yt2, False, m)
         draw_ring_band(cv, "nsd", "nsc", xr1, yb1, xr2, yt2, False, m)
-        cv.section("output buffers: vdd tie (met1) from the bank's n-tap ring to the PMOS rows' n-tap rings")
+        cv.section("output buffers: vdd tie (met1) from the bank's n-tap ring to the PMOS rows' n-tap rings: up (down) "
+                   "its left side to the band of the top (bottom) ring nearest the channel, along that band to the ring")
         xc = (xl1 + xl2) // 2
         h = SUPPLY_TIE_W // 2
-        for sgn in (1, -1):
-            ya, yb = sorted((sgn * (yt1 + yt2) // 2 if sgn > 0 else (yb1 + yb2) // 2, sgn * c_nbot))
+        for y_band, y_ring in (((yt1 + yt2) // 2, c_nbot), ((yb1 + yb2) // 2, -c_nbot)):
+            ya, yb = sorted((y_band, y_ring))
             cv.rect("metal1", xc - h, ya - h, xc + h, yb + h)
-            cv.rect("metal1", xc - h, sgn * c_nbot - h, ring_x[0] + RING_W, sgn * c_nbot + h)
+            cv.rect("metal1", xc - h, y_ring - h, ring_x[0] + RING_W, y_ring + h)

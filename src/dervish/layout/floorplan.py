@@ -24,6 +24,9 @@ Pattern (docs/layout.md has the drawing and the reasons):
   for every track.
 - Trim inverters sit at the right end of each half row, with the trim pins; guard rings: one
   p-tap ring (vss) around all NMOS rows and the channel, one n-tap ring (vdd) around each PMOS band.
+- Output buffers (output_buffer stages: 1): the tracks carry the ring nodes r<k> and run on over a
+  bank at the channel's left end, one inverter per track at the track's y (layout/bank.py); the ports
+  ph<i> are the buffers' outputs, at the block's left edge. Without buffers the tracks are the ports.
 """
 from __future__ import annotations
 
@@ -563,10 +566,11 @@ class Floorplan:
         self.draw_trim_cells(cv)
         self.draw_dummies(cv)
         if self.p.output_buffer is not None:
-            # buffer bank at the left end of the channel: its NMOS gate pads as close to the tracks'
-            # ends as the leftmost role lines allow (pad stack met2 140 nm from theirs), plus room for a cut
+            # buffer bank at the left end of the channel: its NMOS gate pads as close to the tracks' ends as
+            # the leftmost role line allows (its via2 pad, met2.2, the pad stack's met2: 420 nm), plus 170 nm
+            # of bare track between them (where a planted fault cuts a track: faults.buffer_on_wrong_track)
             xr = min(x for (x, net) in self.feat["roles"].values())
-            self.bank = BufferBank(self, R.snap(xr - LINE_HW - 2 * R.M2_SP - 140 - 100))
+            self.bank = BufferBank(self, R.snap(xr - (140 + R.M2_SP + 140) - 170))
         self.ring_geometry()
         if self.bank is not None:
             self.bank.place_pmos(self.ring_x[0])

@@ -106,6 +106,15 @@ def transient_runtimes(block: str, netlists: dict, tstop_ns: float = 10.0) -> di
     return out
 
 
+def _net_ranges(nets: list[str]) -> str:
+    """['r0', .., 'r7', 'ph0', .., 'ph7'] -> 'r0 .. r7 and ph0 .. ph7'"""
+    import re
+    groups: dict[str, list[str]] = {}
+    for n in nets:
+        groups.setdefault(re.sub(r"\d+$", "", n), []).append(n)
+    return " and ".join(f"{g[0]} .. {g[-1]}" if len(g) > 1 else g[0] for g in groups.values())
+
+
 def _rel(p) -> str:
     try:
         return str(p.relative_to(REPO))
@@ -254,8 +263,7 @@ def write(block: str = "octal-sampler") -> str:
     rt_ = r["runtimes"]
     lines += [
         "",
-        f"RC netlist: extresist (tolerance {rs['tolerance']}) on {', '.join([rs['nets'][0] + ' ..', rs['nets'][-1]])} "
-        f"only, {rs['resistors_raw']} "
+        f"RC netlist: extresist (tolerance {rs['tolerance']}) on {_net_ranges(rs['nets'])} only, {rs['resistors_raw']} "
         f"resistors; nodes joined by less than {rs['merge_ohm']:g} ohm merged: **{rs['resistors']} resistors**. "
         f"ext2spice's duplicate of the node capacitance on the resistor nodes ({rs['dropped_caps']} capacitors, "
         f"{rs['dropped_ff']:.1f} fF in all) is removed (extract.rc_cleanup). RC frequency vs C only: "

@@ -19,7 +19,8 @@ used; the block is one flat cell (`octal_sampler`), so LVS sees no black box of 
 
 ## Why this floorplan (the wiring budget)
 
-Every phase node of the ring sees ~50 fF of device capacitance (gates, drains). Wiring adds to it:
+Every phase node of the ring (with output buffers: every ring node r<k>, the ports ph<k> being the
+buffers' outputs) sees ~50 fF of device capacitance (gates, drains). Wiring adds to it:
 the first generated layout added ~57 fF per node and the ring ran at 0.81 GHz instead of 1.85 GHz.
 Measured sensitivities (schematic plus a grounded capacitor on every node, tt, code 3): +5 fF ->
 1.70 GHz, +10 fF -> 1.57 GHz, +15 fF -> 1.46 GHz; the layout's drain areas alone (the extracted
@@ -41,6 +42,8 @@ not a wiring budget of its own.
 
 Not to scale; y up; `Ai` = half A of stage i, `Bi` = half B of stage i; the bottom half is the top
 half rotated by 180 degrees about the block centre (stage i's B half at the image of its A half).
+The tracks carry the ring nodes: ph<k> without output buffers, r<k> with them (then the output-buffer
+bank sits left of the channel, see "Output buffers"; the drawing shows the unbuffered names).
 
 ```
   column:       0       1       2      ...      7     trim inverters
@@ -197,19 +200,68 @@ ignoring them in the comparison would be a waiver; dummies that are not devices 
 - p-substrate tap ring (psdm tap, contacts, li and met1, all closed) around all NMOS rows and the
   channel, tied to vss (the vss pin is on its met1; the rail straps end on its sides);
 - an n-well tap ring (nsdm tap in the n-well, li and met1) around each half's PMOS rows, tied to vdd
-  (pin on the top ring's met1; a met2 line over the right ring side joins the two).
+  (pin on the top ring's met1; a met2 line over the right ring side joins the two);
+- with output buffers: the buffers' NMOS inside the p-tap ring (its left side moved out past them),
+  their PMOS in an n-well of their own with its own closed n-tap ring (tap, li, met1), tied to vdd by
+  met1 from its left side to the PMOS rows' n-tap rings (see "Output buffers").
 - The project's rule (`src/dervish/signoff/guardring_kl.py`, KLayout on the GDS): every NMOS gate inside
   a closed p-tap ring and every PMOS gate inside a closed n-tap ring (a tap polygon with a hole), the
   ring's li and met1 closed around the same gates, and the ring's net (grown through licon, li, mcon,
   met1, vias) carrying the vss / vdd label. Missing, broken or untied rings fail it (tests).
 
+## Output buffers
+
+With `output_buffer: {stages: 1}` each port is one inverter, ph<i> = not r<(i + 4) % 8> (`inv1` unit
+fingers, `OutputBuffer.widths`, `.length`), and the channel tracks carry the ring nodes r<k>
+(`src/dervish/layout/bank.py`). The ring node's capacitance is the figure that matters, so the buffers
+sit where each ring node already ends: in a bank at the left end of the channel, one *strip* per track,
+centred on the track's y. Track k simply runs on (met3, same width) over its strip; one via stack
+(via2, via1, mcon, licon) drops onto the gate pad of the strip's NMOS and one, further left, onto the
+PMOS's. No other wire is added to r<k>, and every strip is the same cell at its own track, so every
+ring node gets the same addition. From the channel leftwards:
+
+```
+  block edge                                                                    channel ->
+  | n-tap |    PMOS stripes     PMOS  | n-tap | p-tap ring |  NMOS stripes  NMOS  |
+  | ring  |    (gates along x)  pads  | ring  | left side  |  (gates along x) pads |
+  |       |                      X========================================X===========  r<k>, met3
+  |  [ph<i> pin]=====================================================  ph<i>, met2 (0.42 um lower)
+  X: via stack to the strip's gate pad; the met2 takes both outputs (via1 + met1 jog + mcon)
+```
+
+- Devices with horizontal gates (poly along x, finger width along x): an inverter's fingers are pairs
+  of gates about an output region at the track's y, one diffusion stripe per pair (4 fingers: two
+  stripes side by side, the gates crossing both). The rail regions lie between strips and are shared by
+  neighbours, so each stripe is one diffusion column through all 8 strips, with a dummy poly line at
+  each end (`rows.dummy_offset`, contacted in the pad column, li to the rail's ring side). Even finger
+  counts only; a two-inverter buffer (`stages: 2`) and odd counts are refused with an error. The track
+  pitch must hold two gates and a rail contact (1.4 um holds L up to 0.28 um).
+- Rails leave on li to the ring side beyond the stripes: vss to the p-tap ring's left side, vdd to the
+  bank's n-tap ring. The output leaves each output region through an mcon, a met1 jog 0.42 um down (clear
+  of the pad stack) and via1 onto one met2 line that joins the NMOS and PMOS outputs and ends at the
+  block's left edge, where the port label sits (met2, reachable for a LEF).
+- Over the bank an outer track would lack the neighbour every inner track has: a vss met3 line one
+  track pitch beyond each outer track, over the bank's width (tied to the p-tap ring), gives it one.
+  Without it the bank added 0.07 fF less to the two outer nodes than to the inner ones.
+- Measured on octal-sampler (Magic C extraction, against the same block drawn without buffers): the
+  bank adds 1.27 .. 1.33 fF of wiring to every ring node (mean 1.29 fF on 29.4 fF, +4.4 %; the
+  buffers' gate capacitance is in the device models): on an inner node about 0.45 to the neighbouring
+  tracks, 0.33 to vdd, 0.24 to vss, 0.23 to its own buffer's output (device level: the output contacts
+  beside the gates and under the track) and 0.05 to other outputs; an outer node trades half of the
+  neighbour coupling for vss (the vss line, substrate) and vdd. The ring-node
+  spread is 1.68 % (1.82 % without buffers). Each port carries 1.17 .. 1.21 fF. The block grows by
+  3.45 um in x (44.92 x 33.89 um, +8 %). The r<k> routing is identical on every layer
+  (`extract.phase_routing`), as are the ports'.
+
 ## Pins and names
 
 Labels made ports in the schematic's order (vdd vss ph0 .. ph7 trim0 trim1 trim2): vdd and vss on the
-ring met1, ph<k> on the met3 tracks at the left end, trim<b> on the met2 trim lines of the trim
+ring met1, ph<k> on the met2 outputs of the buffer bank at the block's left edge (without output
+buffers: on the met3 tracks at the channel's left end), trim<b> on the met2 trim lines of the trim
 inverters. The extracted netlists therefore start `.subckt octal_sampler vdd vss ph0 ... trim2`, so a
-testbench `.include`s them in place of the schematic. The internal nets trimb<b>, tn<i>_b<b> and
-tp<i>_b<b> carry (non-port) labels with the schematic's names.
+testbench `.include`s them in place of the schematic. The internal nets r<k> (on the tracks, at the
+channel's left end), trimb<b>, tn<i>_b<b> and tp<i>_b<b> carry (non-port) labels with the schematic's
+names.
 
 ## Sign-off and its limits
 
@@ -221,22 +273,30 @@ tp<i>_b<b> carry (non-port) labels with the schematic's names.
   parallel reduction (`w add`), so `w=1.8 nf=4` in the schematic meets four 0.45 um fingers.
 - Extraction for simulation (`templates/magic/extract_pex.tcl.j2`, `signoff/extract.py`):
   - C: `ext2spice cthresh 0`: every parasitic capacitor, no resistance;
-  - RC: `extresist` (tolerance 10) on the phase nodes only (`extresist include ph<k>`): their wire,
-    poly and contact resistance is in the signal path; supplies, trim lines and stack nodes stay
-    lumped. `extresist threshold` is not used: with any threshold this Magic (8.3.629) roots five of
-    the eight nets at a node that is not the port and the netlist leaves those ports unconnected.
+  - RC: `extresist` (tolerance 10) on the ring nodes and the ports only (`extresist include r<k>` and
+    `ph<k>`; without buffers the ring nodes are the ports): their wire, poly and contact resistance
+    is in the signal path; supplies, trim lines and stack nodes stay lumped. `extresist threshold`
+    is not used: with any threshold this Magic (8.3.629) roots five of the eight nets at a node that
+    is not the port and the netlist leaves those ports unconnected.
     `extract.rc_cleanup` then (1) removes ext2spice's second copy of each net's node capacitance,
     written as capacitors from the resistor nodes to the substrate (flagged `**FLOATING`; per net
     they sum to the net's coupling capacitance, which stays lumped at the port: without this the RC
     netlist carries ~60 fF per node instead of ~32 and the ring runs at ~0.8 GHz), and (2) merges
-    nodes joined by less than 100 ohm (the port keeps its name). Checks: every resistor node reached
-    from its port, per-net capacitance equal to the C netlist's within 2 %.
+    nodes joined by less than 100 ohm (the port, or the internal net's named node, keeps its name).
+    Checks: every resistor node reached from its net's node, per-net capacitance equal to the C netlist's
+    within 2 % or 0.1 fF, whichever is larger (extresist moves some capacitance from a net's coupling
+    to its substrate part: measured up to 0.54 fF, 1.8 %, on a ring node, and 0.05 fF, 4 %, on a 1.2 fF
+    port).
 - Other sizings (tests/test_layout.py::test_layout_follows_the_parameters, built into
   build/layout-variants/): wider devices with switches at the unit length; L = 0.15 um at minimum
   width with a one-finger path and 0.3 um switches; the previous L = 0.25 um sizing with a6 = 2 fingers
-  and 0.75 um switches. Each must be DRC zero in Magic and KLayout, guard-ring OK and an LVS unique
-  match without property errors.
-- Planted faults (tests/test_layout.py, on copies in build/layout-faults/): two phase nodes shorted
-  (a met4 bridge between their tracks) and an opened channel stub fail LVS; a widened direct-path
-  finger fails LVS with a property error; a poly line 0.10 um from a dummy fails both DRCs (poly.2);
-  a deleted, broken or untied ring fails the guard-ring rule.
+  and 0.75 um switches (these two without output buffers: ports on the tracks, the layout byte for byte
+  as before the buffers); four-finger buffers (two stripes) with their own widths (0.5 / 1.2 um) and
+  length (0.18 um). Each must be DRC zero in Magic and KLayout, guard-ring OK and an LVS unique match
+  without property errors.
+- Planted faults (tests/test_layout.py, on copies in build/layout-faults/): two ring nodes shorted
+  (a met4 bridge between their tracks), an opened channel stub, and an output buffer fed from the wrong
+  ring node (its track cut between the bank and the channel, the bank's stub bridged on met4 to the
+  next track) fail LVS; a widened direct-path finger fails LVS with a property error; a poly line
+  0.10 um from a dummy fails both DRCs (poly.2); a deleted, broken or untied ring fails the guard-ring
+  rule.
