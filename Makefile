@@ -30,15 +30,16 @@ signoff: setup hdl21
 
 # the spec table alone (FORM=short|full); reports/<block>-spec.md from the full form
 FORM ?= short
-# CONFIG=blocks/<block>/<candidate>.yaml checks a design candidate instead of block.yaml
+# CONFIG=<file>.yaml (block.yaml overrides, `based_on: block.yaml`) checks a design candidate instead
 CONFIG ?=
 check: setup
 	$(PY) -m dervish check $(BLOCK) --form $(FORM) $(if $(CONFIG),--config $(CONFIG)) \
 	  $(if $(filter full,$(FORM)),--report reports/$(BLOCK)$(if $(CONFIG),-$(basename $(notdir $(CONFIG))))-spec.md)
 
-# design studies behind the octal-sampler re-size (issue 5): reports/octal-sampler-duty.md, -wiring-budget.md
+# design studies behind the octal-sampler re-size (issue 5): reports/octal-sampler-sizing.md, -duty.md, -wiring-budget.md
 .PHONY: studies
 studies: setup
+	$(PY) -m dervish.studies.sizing
 	$(PY) -m dervish.studies.duty
 	$(PY) -m dervish.studies.wiring
 

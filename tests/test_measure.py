@@ -112,3 +112,33 @@ def test_symmetric_equilibrium_is_told_from_a_latch_and_extended():
     assert eq["status"] == latch["status"] == "latched"
     assert any(SYMMETRIC_EQ in n for n in eq["notes"]) and still_settling(eq)
     assert not any(SYMMETRIC_EQ in n for n in latch["notes"]) and not still_settling(latch)
+
+
+def test_symmetric_equilibrium_behind_an_output_buffer_is_read_on_the_ring_nodes():
+    """Behind the buffer the ports sit near the rails (each inverter amplifies the tiny differences)
+    while the ring nodes sit equal at the switching point: the ring nodes decide. Planted: the same
+    ports with ring nodes that show a static latch pattern are not extended."""
+    import numpy as np
+    from dervish.benches.measure import SYMMETRIC_EQ, analyse_run
+    from dervish.benches.tran import still_settling
+    t = np.linspace(0, 12e-9, 2001)
+    ports = np.tile([0.04, 0.1, 0.0, 0.08, 0.01, 0.0, 0.1, 0.0], (t.size, 1))
+    eq = analyse_run(t, ports, None, 1.62, v_ring=np.full((t.size, 8), 0.70)).to_json()
+    latch = analyse_run(t, ports, None, 1.62, v_ring=np.tile([1.6, 0.02], (t.size, 4))).to_json()
+    blind = analyse_run(t, ports, None, 1.62).to_json()
+    assert eq["status"] == latch["status"] == blind["status"] == "latched"
+    assert any(SYMMETRIC_EQ in n for n in eq["notes"]) and still_settling(eq)
+    assert not still_settling(latch) and not still_settling(blind)
+
+
+def test_abort_only_forgiven_on_the_last_time_point():
+    """ngspice 45 can report 'Timestep too small' at time = tstop after writing the whole run; anywhere
+    earlier it is an abort (planted: the same message 12 ns into a 24 ns run)."""
+    from dervish.benches.runner import _aborted_at_stop
+    deck = "* x\n.control\ntran 2p 24n\n.endc\n"
+    msg = ('doAnalyses: TRAN:  Timestep too small; time = {t}, timestep = 2.5e-24: trouble with node "x"\n'
+           "tran simulation(s) aborted\n")
+    assert _aborted_at_stop(msg.format(t="2.4e-08"), deck)
+    assert not _aborted_at_stop(msg.format(t="1.2e-08"), deck)
+    assert not _aborted_at_stop(msg.format(t="2.4e-08") * 2, deck)
+    assert not _aborted_at_stop("tran simulation(s) aborted\n", deck)

@@ -120,3 +120,21 @@ def test_unit_stage_bench_loads_the_node_as_the_block_does(octal, unbuffered):
     assert "xon_1 bo out vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 nf=2" in d_c and "xload bo vdd vss sampler_load" in d_c
     assert "xon_2" not in d_c
     assert "xload out vdd vss sampler_load" in d_b and "xon_1" not in d_b
+
+
+@pytest.mark.sim
+def test_planted_fault_strong_port_nfet_fails_duty_row(octal, tmp_path):
+    """One port's buffer nfet made 4x wider: that port's high time shrinks and the duty row fails, while
+    the ring keeps mode 3 and the other ports keep their duty."""
+    from dervish.faults import strengthen_port_nfet
+    from dervish.spec.table import load
+    text = octal.netlist_path.read_text()
+    bad = tmp_path / "port_nfet_strong.spice"
+    bad.write_text(strengthen_port_nfet(text, 2))
+    assert "xon2_1 ph2 r6 vss vss sky130_fd_pr__nfet_01v8 w=3.6 l=0.15 nf=8" in bad.read_text()
+    op = starts(8, NOMINAL.vdd, 0, symmetric=False)[0]
+    r = simulate([Case(octal, octal.params, NOMINAL, op, netlist=bad)], what="fault: port nfet strengthened")[0]
+    assert r["status"] == "oscillating" and r["mode"] == 3
+    row = [x for x in load("octal-sampler") if x.id == "duty"][0]
+    assert not row.judge((min(r["duty"]), max(r["duty"])))[0], r["duty"]
+    assert min(r["duty"]) == r["duty"][2] and all(0.45 <= d <= 0.55 for i, d in enumerate(r["duty"]) if i != 2)

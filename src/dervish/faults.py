@@ -32,6 +32,15 @@ def halve_stage_nfet(text: str, stage: int = 3) -> str:
                   text, flags=re.M)
 
 
+def strengthen_port_nfet(text: str, port: int = 2, factor: int = 4) -> str:
+    """The output buffer of port `port`: its nfet `factor` times wider (more fingers). Its switching
+    point drops, so the port falls early and rises late: a short high time (measured at tt: 43.6 % with
+    4x, the other ports 50.8-51.2 %) that still leaves the edge order of mode 3."""
+    return re.sub(rf"^(xon{port}_1 .*?) w=(\S+) l=(\S+) nf=(\d+)$",
+                  lambda m: f"{m.group(1)} w={factor * float(m.group(2)):g} l={m.group(3)} nf={factor * int(m.group(4))}",
+                  text, flags=re.M)
+
+
 def _netlist_copy(name: str, edit) -> Path:
     b = blocks.load(BLOCK)
     text = b.netlist_path.read_text()
@@ -64,6 +73,17 @@ def fault_nfet_halved() -> bool:
     return p.returncode == 1 and d["rows"][0]["pass"] is False
 
 
+def fault_duty() -> bool:
+    """The duty row on one OP-start run at tt with one port's buffer nfet made 4x wider."""
+    from .spec.table import load
+    b = blocks.load(BLOCK)
+    net = _netlist_copy("port-nfet-strong", strengthen_port_nfet)
+    r = simulate([Case(b, b.params, NOMINAL, starts(8, NOMINAL.vdd, 0, symmetric=False)[0], netlist=net)],
+                 what="fault port nfet strengthened")[0]
+    row = [x for x in load(BLOCK) if x.id == "duty"][0]
+    return r["status"] == "oscillating" and not row.judge((min(r["duty"]), max(r["duty"])))[0]
+
+
 def _layout_faults():
     from .signoff import drc, faults, guardring, lvs
     from .signoff.flow import edited_copy, ensure_layout
@@ -75,7 +95,7 @@ def _layout_faults():
         return edited_copy(d, root / name, tcl, why=name)
 
     def short():
-        r = lvs.lvs(copy("short-ph0-ph1", faults.short_phases(fp, 0, 1)))
+        r = lvs.lvs(copy("short-r0-r1", faults.short_phases(fp, 0, 1)))
         return not r.match
 
     def poly():
@@ -91,20 +111,27 @@ def _layout_faults():
         return (not r.match) and r.property_errors
 
     def opened():
-        r = lvs.lvs(copy("open-ph0", faults.open_net(fp, 0, "out")))
+        r = lvs.lvs(copy("open-r0", faults.open_net(fp, 0, "out")))
         return not r.match
 
-    return [("two phase nodes shorted in the layout", "LVS", short),
+    def buffer():
+        tcl, _ = faults.buffer_on_wrong_track(fp, 0)
+        r = lvs.lvs(copy("buffer-wrong-track", tcl))
+        return not r.match
+
+    return [("two ring nodes shorted in the layout", "LVS", short),
             ("a poly spacing cut", "DRC", poly),
             ("guard ring deleted", "guard-ring rule", ring),
             ("a key device mis-sized in the layout", "LVS (property error)", missize),
-            ("a net opened in the layout", "LVS", opened)]
+            ("a net opened in the layout", "LVS", opened),
+            ("an output buffer fed from the wrong ring node", "LVS", buffer)]
 
 
 def main() -> int:
     t0 = time.time()
     plan = [("feedforward inverters shrunk until the ring latches", "mode row", fault_latch),
-            ("one stage's nfet width halved", "phase-step error row", fault_nfet_halved)]
+            ("one stage's nfet width halved", "phase-step error row", fault_nfet_halved),
+            ("one port's buffer nfet made 4x wider", "duty row", fault_duty)]
     plan += _layout_faults()
     lines, missed = [], 0
     for name, check, fn in plan:

@@ -8,8 +8,8 @@
 {% include "bench/load.spice.j2" %}
 vdd vdd 0 {{ cond.vdd }}
 * the loads draw from their own source (same voltage), so i(vdd) is the view's own supply current, which
-* stands for the block AND its characterisation loads (the transistor bench's i(vdd)); i(vddl) is the
-* loads' share, printed beside it
+* stands for what the transistor bench's i(vdd) measured{{ " (the block's own pin: there the loads have their own rail too)" if load.supply == "separate" else " (the block AND its loads)" }};
+* i(vddl) is the loads' share, printed beside it
 vddl vddl 0 {{ cond.vdd }}
 vss vss 0 0
 {%- for b in range(trim_bits) %}

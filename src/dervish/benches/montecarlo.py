@@ -11,7 +11,7 @@ from ..generators.jinja_backend import env
 from ..generators.params import RingParams
 from .conditions import NOMINAL, Condition
 from .runner import MODEL_LIB, Job, run_jobs
-from .tran import result, ring_nodes, write_netlist
+from .tran import MAX_EXTENSIONS, result, ring_nodes, still_settling, write_netlist
 
 FULL_SAMPLES = 40
 SHORT_SAMPLES = 8
@@ -40,6 +40,24 @@ def chunks(seeds: list[int], size: int = SESSION_SAMPLES) -> list[list[int]]:
     return [seeds[i:i + size] for i in range(0, len(seeds), size)]
 
 
+def _samples(block, p, cond, seeds, code, netlist, session_samples, tstop, what="montecarlo") -> list[dict]:
+    """Measure the given seeds, `session_samples` per ngspice session (sessions in parallel, cached)."""
+    groups = chunks(seeds, session_samples)
+    dirs = run_jobs([mc_job(block, p, cond, g, code=code, netlist=netlist, tstop_ns=tstop) for g in groups], what=what)
+    where = {s: d for g, d in zip(groups, dirs) for s in g}
+    runs = []
+    for s in seeds:
+        d = where[s]
+        # each sample's waveform is measured like a start-up run (result cache per sample)
+        sub = d / f"sample_{s}"
+        sub.mkdir(exist_ok=True)
+        link = sub / "out.txt"
+        if not link.exists():
+            link.symlink_to(d / f"mc_{s}.txt")
+        runs.append(result(sub, cond.vdd, p.stages, s))
+    return runs
+
+
 def run_mc(block: Block, samples: int = FULL_SAMPLES, cond: Condition = NOMINAL, p: RingParams | None = None,
            netlist: Path | None = None, code: int | None = None, session_samples: int = SESSION_SAMPLES) -> dict:
     """Samples 1..`samples` (fixed seeds), `session_samples` per ngspice session, sessions in
@@ -48,20 +66,20 @@ def run_mc(block: Block, samples: int = FULL_SAMPLES, cond: Condition = NOMINAL,
     p = p or block.params
     cond = replace(cond, mismatch=True)
     seeds = list(range(1, samples + 1))
-    groups = chunks(seeds, session_samples)
-    dirs = run_jobs([mc_job(block, p, cond, g, code=code, netlist=netlist) for g in groups], what="montecarlo")
-    where = {s: d for g, d in zip(groups, dirs) for s in g}
-    runs = []
-    for s in seeds:
-        d = where[s]
-        # each sample's waveform is measured like a start-up run (result cache per sample)
-        sub = d / f"sample_{s}"
-        sub.mkdir(exist_ok=True)
-        src = d / f"mc_{s}.txt"
-        link = sub / "out.txt"
-        if not link.exists():
-            link.symlink_to(src)
-        runs.append(result(sub, cond.vdd, p.stages, s))
+    tstop = block.bench.get("tstop_ns", 12)
+    runs = _samples(block, p, cond, seeds, code, netlist, session_samples, tstop)
+    # a sample whose period or phase order has not settled is run again alone, 2x longer (up to
+    # MAX_EXTENSIONS times), like the start-up runs (tran.simulate): a large mismatch draw can take
+    # longer than the window to settle its phase order (measured: sample 2, 12 ns, drift 2.7 deg)
+    for _ in range(MAX_EXTENSIONS):
+        redo = [i for i, r in enumerate(runs) if still_settling(r)]
+        if not redo:
+            break
+        tstop *= 2
+        longer = _samples(block, p, cond, [seeds[i] for i in redo], code, netlist, 1, tstop,
+                          what="montecarlo (not settled: 2x longer)")
+        for i, r in zip(redo, longer):
+            runs[i] = r
     errs = [e for r in runs for e in r["spacing_err_deg"]]
     modes = [r["mode"] if r["status"] == "oscillating" else 0 for r in runs]
     freqs = [r["freq_hz"] for r in runs]

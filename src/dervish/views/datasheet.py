@@ -417,10 +417,17 @@ def render_octal(block: str, f: dict, made: dict) -> tuple[str, dict]:
           f"(3-bit, {p.trim.segment_fingers} stacked segment fingers, nominal stack factor {p.trim.stack_factor}); "
           f"unit finger nfet {p.wn}/{p.l} um, pfet {p.wp}/{p.l} um, direct path M = {p.fingers}. SKY130 "
           "`nfet_01v8` / `pfet_01v8` only.",
+          *([f"- Every port ph<i> is one inverter ({p.output_buffer.inv1} unit fingers, L {p.output_buffer.length(p):g} um) "
+             f"fed from the antiphase ring node r<i+{p.stages // 2}>: it runs in phase with r<i>, switches at its own "
+             "switching point (which tracks the ring's), and gives the port sharp edges and a duty near 50 % at "
+             "every corner (docs/duty.md)."] if p.output_buffer and p.output_buffer.stages == 1 else []),
           f"- Oscillates in **mode {md['mode']}** (eight distinct phases, 45 deg apart): mode model margin "
           f"{md['margin']:.2f} at code {code0} with the measured DC gain A = {md['dcgain']:.1f}.",
-          f"- {_ghz(nom['freq_hz'])} and {_ma(nom['idd_a'])} at tt / 27 C / 1.80 V, code {code0} (bench current, "
-          f"eight sampler-buffer loads included); duty {100 * min(nom['duty']):.1f} .. {100 * max(nom['duty']):.1f} %; "
+          f"- {_ghz(nom['freq_hz'])} and {_ma(nom['idd_a'])} at tt / 27 C / 1.80 V, code {code0} ("
+          + (f"the block's own vdd pin; the eight sampler-buffer loads, on their own rail, draw "
+             f"{_ma(nom['idd_load_a'])} more" if b.load.supply == "separate" and "idd_load_a" in nom
+             else "bench current, eight sampler-buffer loads included")
+          + f"); duty {100 * min(nom['duty']):.1f} .. {100 * max(nom['duty']):.1f} %; "
           f"swing {min(nom['swing_v']):.3f} .. {max(nom['swing_v']):.3f} V; 10-90 % rise time "
           f"{nom['trf'] / nom['freq_hz'] * 1e12:.1f} ps.",
           f"- Layout {f['area']['width_um']:.2f} um x {f['area']['height_um']:.2f} um = "
@@ -455,7 +462,11 @@ def render_octal(block: str, f: dict, made: dict) -> tuple[str, dict]:
     ld = b.load
     L += [f"**Load:** every phase was characterised driving one sampler clock buffer: an inverter of kit devices, "
           f"nfet {ld.wn}/{ld.l} um and pfet {ld.wp}/{ld.l} um, itself driving {ld.cout_ff:g} fF "
-          "(`block.yaml` `load`, `templates/bench/load.spice.j2`). A heavier load lowers the frequency.", ""]
+          "(`block.yaml` `load`, `templates/bench/load.spice.j2`): the clock buffer of a 1/4-rate sampler, whose "
+          "output carries the input of the next release's phase interpolator. "
+          + ("The loads sit on their own supply rail (they are the next block): every supply current here is "
+             "the block's own vdd pin. " if ld.supply == "separate" else "")
+          + "The ports are inverter outputs, so a heavier load slows their edges but hardly the ring.", ""]
     # trim table
     tt = {(r["vdd"], r["temp"], r["code"]): r for r in ch["tt"]}
     L += ["## Trim", "",
@@ -543,8 +554,9 @@ def render_octal(block: str, f: dict, made: dict) -> tuple[str, dict]:
         for c in ft["proc"]:
             if c["n"]:
                 L.append(f"| {c['name']} | {c['value']:.4f} | {c['n']} | {c['rms_pct']:.2f} % | {c['max_pct']:.2f} % | {c['ki']:.4f} |")
-        L += ["", f"Supply current: ln I(vdd) = the same polynomial with its own coefficients (bench current, loads "
-                  f"included): fit rms {ft['idd']['rms_pct']:.2f} %, worst {ft['idd']['max_pct']:.2f} %; per-corner "
+        L += ["", f"Supply current: ln I(vdd) = the same polynomial with its own coefficients ("
+                  + ("the block's own pin" if b.load.supply == "separate" else "bench current, loads included")
+                  + f"): fit rms {ft['idd']['rms_pct']:.2f} %, worst {ft['idd']['max_pct']:.2f} %; per-corner "
                   f"current ratio ki as for the frequency. Duty {100 * float(np.mean(ch['nominal']['duty'])):.2f} % and "
                   f"10-90 % transition {100 * ch['nominal']['trf']:.2f} % of the period are the tt/27/1.8 figures; "
                   "the outputs swing rail to rail (VDD, VSS). Trim inputs are read as logic levels at VDD/2; "

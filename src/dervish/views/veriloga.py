@@ -242,7 +242,7 @@ def render(block_name: str, data: dict, ft: dict, mode: int | None = None) -> st
         order_txt=", ".join(f"ph{i}" for i in p.phase_order(k)), code_ref=ft["code_ref"], vref=VREF, tref=TREF,
         fit=ft, f0=ft["f0"], terms=ft["terms"], proc=ft["proc"], proc_txt=proc_txt, duty=duty,
         trf=data["nominal"]["trf"], idd=ft["idd"], ft=u["ft_hz"], fnorm=md["fnorm"], kmodel=kmodel, outs=outs,
-        characterised=characterised_text(data))
+        characterised=characterised_text(data), loads_separate=block.load.supply == "separate")
 
 
 def characterised_text(data: dict) -> str:

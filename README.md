@@ -4,7 +4,10 @@ Feedforward ring oscillators (FRO) and multi-feedforward rings (MFRO) on SkyWate
 (1.8 V `sky130_fd_pr__nfet_01v8` / `pfet_01v8`), generated, simulated and signed off with open
 tools, proving the oscillation **mode** (from the zero-crossing order of every phase) as well as
 the frequency. The central block, **octal-sampler**, is an eight-stage MFRO [1,0,0,a4,0,a6,0]
-giving eight phases 45 degrees apart (mode 3) for 1/4-rate samplers, with a 3-bit feedforward trim.
+giving eight phases 45 degrees apart (mode 3) for 1/4-rate samplers, with a 3-bit feedforward trim;
+each phase leaves through one inverter fed from the antiphase ring node (sharp edges, duty near 50 %
+at every corner, sized to drive a sampler clock buffer and, behind it, the next release's phase
+interpolator).
 
 Chain: Python mode model (port of Han's FRO/MFRO model, `docs/mode-model.md`) -> netlist
 generators (hdl21 in its own venv, Jinja2 fallback) -> ngspice benches (start states, corners,
@@ -24,9 +27,10 @@ Simulations are cached by deck content in `build/sim/` and run on all cores (`DE
 ## Other targets
 
     make check BLOCK=octal-sampler [FORM=short|full]   # spec table; full form writes reports/<block>-spec.md
-    make check BLOCK=octal-sampler CONFIG=blocks/octal-sampler/candidate-buffered.yaml FORM=full
-                                                        # the same table for a design candidate (schematic only)
-    make studies                                        # reports/octal-sampler-duty.md, -wiring-budget.md
+    make check BLOCK=octal-sampler CONFIG=cand.yaml FORM=full
+                                                        # the same table for a design candidate (schematic only;
+                                                        # cand.yaml: `based_on: <path to block.yaml>` plus overrides)
+    make studies                                        # reports/octal-sampler-sizing.md, -duty.md, -wiring-budget.md
     make faults                                         # every planted fault: caught or MISSED
     make layout | drc | lvs | pex | layout-report BLOCK=octal-sampler
     make datasheet | lef | va BLOCK=octal-sampler
@@ -46,7 +50,7 @@ Simulations are cached by deck content in `build/sim/` and run on all cores (`DE
 
 | block | ring | mode | notes |
 |---|---|---|---|
-| octal-sampler | 8-stage MFRO [1,0,0,0.5,0,0.25+trim,0] | 3 (eight phases) | laid out and signed off; duty and supply-current rows FAIL on the schematic (issue 5); `candidate-buffered.yaml` (output buffers, L = 0.2 um) is the schematic-level fix, not yet drawn |
+| octal-sampler | 8-stage MFRO [1,0,0,0.5,0,0.25+trim,0] | 3 (eight phases) | one-inverter output buffer per phase; laid out and signed off (reports/octal-sampler-signoff.md, -spec.md) |
 | quad-clock | 4-stage FRO [1,1,0] | 1 (four phases) | schematic level |
 | odd-five | 5-stage FRO [1,1.5,0,0] | 1 (five phases) | schematic level |
 | octal-fourphase | 8-stage [1,1,0.5,0,0,0,0] | 2 (four phases) | the known four-phase case, kept as a counter-example |
@@ -56,6 +60,6 @@ Simulations are cached by deck content in `build/sim/` and run on all cores (`DE
 - `src/dervish/` - `model/`, `generators/`, `benches/`, `layout/`, `signoff/`, `views/`, `spec/`, `cli.py`
 - `blocks/<name>/` - `block.yaml` (the one source of a block's parameters), netlist, `spec.yaml`, views, datasheet
 - `templates/` - netlist and ngspice deck templates, Magic Tcl templates
-- `docs/` - `mode-model.md` (derivations), `spec-review.md` (limits), `layout.md` (placement), `duty.md` (the output-buffer candidate)
+- `docs/` - `mode-model.md` (derivations), `spec-review.md` (limits), `layout.md` (placement), `duty.md` (the output buffer and the current row)
 - `reports/` - short Markdown reports with the figures behind each claim
 - `tests/` - pytest; `tests/cases/` inputs the project wrote itself

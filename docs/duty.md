@@ -1,74 +1,47 @@
-# octal-sampler: the duty row, the current row and the output-buffer candidate (issue 5)
+# octal-sampler: the duty row, the current row and the output buffer (issue 5)
 
-The signed-off sizing (block.yaml) fails two rows on the schematic's full form
-(reports/octal-sampler-spec.md):
-- duty: 44.22 % at sf/-40 C/1.62 V, code 7 (max 52.98 % at fs/125 C/1.62 V);
-- supply current: 3.262 mA at ff/125 C/1.98 V, code 2.
+The unbuffered sizing (L 0.15 um, wn 0.45 / wp 1.0 um, the ring node as the port) failed two rows of the
+schematic's full form: duty 44.22 % at sf/-40 C/1.62 V (code 7) and supply current 3.262 mA at
+ff/125 C/1.98 V (code 2, sampler buffers included). The extracted netlist failed the duty row as well
+(43.3 %). This note gives the reasons and the fix that block.yaml now carries; the figures are from
+`make studies` (reports/octal-sampler-duty.md, reports/octal-sampler-sizing.md,
+reports/octal-sampler-wiring-budget.md).
 
-The extracted netlist fails the duty row as well (43.3 % at the same corner).
+## Why no n/p ratio fixes the ring node's duty
+- Near VDD/2 the duty of a ring node changes by 21-31 % per volt of threshold: the node is nearly
+  sinusoidal (three contending paths drive it).
+- Its centre follows the stage's switching point VM: 0.62-0.70 V at sf/-40 C/1.62 V, 0.82-0.92 V at
+  fs/125 C/1.62 V, against VDD/2 = 0.81 V. A ratio change moves every corner the same way, so it cannot
+  centre both skewed corners (reports/octal-sampler-duty.md, "without the output buffer").
 
-## Why no wp/wn ratio fixes the duty
-Measured in reports/octal-sampler-duty.md (`make studies`), for the signed-off block:
-- Near VDD/2 the duty of a ring node changes by 21-31 % per volt of threshold. The node is nearly
-  sinusoidal.
-- The level at which the node would have a 50 % duty follows the stage's switching point (VM):
+## The fix: one inverter per port, fed from the antiphase ring node
+ph<i> = not r<i+4> (`output_buffer: {inv1: 2, stages: 1}`; generators/params.py `OutputBuffer`):
+- in mode 3 node i+4 is node i's antiphase, so ph<i> runs in phase with r<i>; for any mode the offset is
+  the same for every port, so the mode read from the ports is the ring's;
+- the inverter switches at its own VM, which tracks the ring's centre (same devices, ratio and length),
+  and gives the port sharp edges, so the corner's n/p imbalance shows only as a small rise/fall skew;
+- measured (sizing study, 30 fF of bench wiring per ring node): duty 50.6-52.5 % at the skewed corners;
+  on the schematic 48.7-52.1 % over the short form including Monte Carlo.
 
-| corner (1.62 V, VDD/2 = 0.81 V) | stage VM | level for 50 % duty |
-|---|---|---|
-| sf/-40 C | 0.70 V | 0.62-0.66 V |
-| fs/125 C | 0.92 V | 0.90-0.91 V |
+Two inverters per port (r<i> -> m<i> -> ph<i>) were measured too. Their skews cancel only near one
+fan-out ratio (2+6 fingers: 47.5-50.2 %; 2+2: 43-44 %), the second inverter adds its own mismatch
+(phase-step error 2.5 deg with 2+6 fingers, 1.6 deg with 3+6, against 1.59 deg for one 2-finger inverter)
+and costs about 0.4 mA more at the fast corner.
 
-A ratio change moves every corner together. Centring the two extremes (+1.4 % of duty) would leave
-about 0.6 % of margin on the schematic, and none on the extracted netlist.
+## The current row follows the drive, not the wiring
+The current row is judged at the trim code that re-centres each corner on the tt frequency. The ring's
+frequency is f ~ I_drive / (C V) and its current I = N C V f (1 + k), so at a given re-centring
+I ~ N I_drive (1 + k): wiring lowers the frequency, not the current at the re-centred code. Measured on
+the two-inverter 2+2 point: 3.67 mA with no wiring (3.22 GHz), 3.22 mA with 30 fF (1.70 GHz). The
+levers are the device drive (wp 1.0 -> 0.9 takes 0.35 mA off at ff/125 C/1.98 V for 2 % of frequency)
+and what the buffer draws (one 2-finger inverter about 0.3 mA there).
 
-## The fix: two inverters of equal fan-out per phase
-Each port ph<i> is now the ring node r<i> buffered by two inverters: inv1 has one unit finger and
-inv2 has two. Inv2 drives the sampler buffer, which is about two unit fingers.
-- inv1 switches at its own VM. That VM tracks the ring's centre, because it is the same device type
-  and ratio, so inv1's input is near 50 % duty at every corner.
-- Each inverter then turns the corner's n/p imbalance into a rise/fall skew. With equal fan-out the
-  two skews are equal and opposite, and they cancel.
-- When inv2 has only one finger, the fan-outs are unequal and the cancellation is lost. An
-  exploration prototype measured 43.2 % at sf/-40 C (L = 0.15 ring, wp = 0.7).
-- Result, same report: the candidate's ph0 duty is 49.03-49.61 % at those corners, against
-  44.25-52.94 % for the signed-off block. Its slope is 8-14 %/V, because the outputs are sharper.
+The sampler clock buffers (the stated load) are the next block. The benches give them their own rail
+(`load: {supply: separate}`), so `i(vdd)` is this block's own pin (ring and output buffer), and their
+current is printed beside the row (docs/spec-review.md, addendum 2).
 
-## Why the ring also goes to L = 0.2 um
-The buffers cost current. An exploration prototype with an L = 0.15 ring drew 3.23 mA at
-ff/125 C/1.98 V, measured on the block's own pin.
-The supply-current row is judged at the code the trim picks to re-centre on the tt frequency, so the
-current follows that frequency.
-- On the schematic, which has no wiring, the L = 0.15 ring runs at 3.2-3.4 GHz at tt.
-- L = 0.2 lowers the drive per unit of gate capacitance. The schematic then runs at 2.38 GHz, and the
-  block draws 2.47 mA at ff/125 C/1.98 V at the re-centred code.
-
-## The sampler buffers are the next block
-The benches now give the eight sampler clock buffers (the stated load) their own rail
-(`load: {supply: separate}`). `i(vdd)` is then the current into this block's own vdd pin; the
-buffers' current is reported beside it.
-- The signed-off block keeps `supply: shared`, so its committed reports are unchanged.
-- Measured on the signed-off block at ff/125 C/1.98 V, code 2 (an exploration run with split rails;
-  no committed script reproduces it):
-  - ring alone: 2.65 mA;
-  - sampler buffers: 0.62 mA.
-
-So the 3.26 mA FAIL on the signed-off block was 19 % the next block's current. Even so, the
-signed-off block still fails the duty row.
-
-## What the next layout must do
-reports/octal-sampler-wiring-budget.md gives, for the candidate, the frequency at tt (code 4)
-against the wiring capacitance on each ring node:
-
-| wiring per ring node | tt, code 4 |
-|---|---|
-| 0 fF | 2.38 GHz |
-| 15 fF | 1.69 GHz |
-| 20 fF | 1.54 GHz |
-| 30 fF | 1.31 GHz |
-
-The frequency limit is 1.5 GHz, and the brief's figure is also 1.5 GHz. The signed-off layout has
-29.5 fF per phase node, so the candidate needs a layout with at most about 20 fF per ring node:
-shorter channel tracks, and the buffers placed beside their stages.
-
-Until that layout exists, the layout generator refuses a ring with output buffers. The signed-off
-layout, LEF, Verilog-A and datasheet are still those of block.yaml.
+## What the layout must give
+The ring nodes carry the frequency: every fF of wiring on r<i> costs about 0.9 % of it at tt
+(reports/octal-sampler-wiring-budget.md). The output buffers sit in a bank at the channel's left end
+and add about 1.3 fF per ring node (docs/layout.md, "Output buffers"). Post-layout figures:
+reports/octal-sampler-signoff.md.

@@ -98,3 +98,39 @@ C = 31 fF of devices and load per node before wiring. The hand estimates move as
   so the trimmed condition of the row matters more than before.
 - Jitter: a larger node C lowers sigma_V in proportion and the slower slew raises the time error by
   about the same factor; the estimate stays near 0.1 ps, far inside 2 ps.
+
+## Addendum 2: the output buffer and the supply-current condition (issue 5 re-size; no limit changed)
+
+The unbuffered sizing failed the duty row (44.2 % at sf/-40 C/1.62 V) and the supply-current row
+(3.262 mA at ff/125 C/1.98 V) on the schematic's full form. The block now drives each port through one
+inverter from the antiphase ring node, with wp 0.9 um (docs/duty.md, reports/octal-sampler-sizing.md).
+The limits stay as reviewed above; the hand estimates move as follows.
+
+- **Supply current, condition.** The row is now the block's own vdd pin: ring, trim inverters and
+  output buffer. The stated load (a sampler clock buffer per phase, kit devices, 10 fF of interpolator
+  input behind it) is the next block and is supplied from its own bench rail; its current is printed
+  beside the figure and never hidden. Before, the bench had both on one source, so the 3.262 mA included
+  about 0.6 mA of sampler buffers running at 3.3 GHz. The limit (3 mA, the brief's figure) is unchanged.
+- **Supply current, estimate.** Ring: I = N C V f (1 + k) with the re-centred f of the fast corner equal
+  to the tt frequency; since f ~ I_drive / (C V), I ~ N I_drive (1 + k) depends on the device drive and
+  hardly on the wiring. wp 1.0 -> 0.9 lowers the pfet drive by 10 % and the measured current by 12 %.
+  Buffer: 8 x C_ph x V x f with C_ph ~ 12 fF (two drains, the sampler buffer's 3 um of gate, 1.2 fF of
+  wiring) = 8 x 12 fF x 1.98 V x 1.6 GHz ~ 0.3 mA plus a small crowbar share (sharp edges).
+- **Duty.** The port inverter switches at its own VM, which tracks the ring stage's VM within the
+  corner (same devices, ratio and length), so its input crosses its threshold at close to 50 % of the
+  period. Its output edges are fast (fan-out about 2: the sampler buffer's 3.0 um of gate plus wiring on
+  2 x 1.35 um of buffer), so the corner's n/p imbalance leaves a rise/fall skew of about 10-20 ps, i.e.
+  0.8-1.6 % of duty at 600 ps. The 45-55 % limit is confirmed.
+- **Phase-step error.** The buffer adds its own mismatch: its switching point moves by sigma(VM) and the
+  port's edge by sigma(VM) / slew of the ring node (slew ~ 2 pi f A ~ 8 mV/ps at 1.6 GHz). Measured: 1.59
+  deg rms with the buffer against 0.83 deg without (16 samples, 30 fF wiring), i.e. about 1.4 deg from
+  the buffer: a two-finger inverter is the smallest that keeps the row inside 2 deg (one finger in a
+  two-inverter chain gave 5.4 deg). The 2 deg limit (half an interpolator step of 5.6 deg, with room)
+  is confirmed.
+- **Jitter.** The bench injects each ring node's noise (the unit stage's .noise) and measures the
+  port's period; the buffer inverter's own noise is not injected. Its share is one more transition per
+  edge with a faster slew: about 0.02 ps rms per edge (the hand estimate above for one transition), so
+  about 0.03 ps of period jitter beside the bench's 0.1-0.2 ps, against 2 ps.
+- **Frequency.** The nominal code stays 4. After extraction the ring runs 2.1 times slower than the
+  schematic (about 31 fF of wiring per ring node against about 30 fF of devices); the margin at tt is
+  printed in reports/octal-sampler-signoff.md, and codes 5-7 give the user 8-24 % more at tt.
