@@ -18,10 +18,13 @@ Pattern (docs/layout.md has the drawing and the reasons):
 - Central channel: one met3 track per phase node, all the full width of the columns, in an order in
   which neighbouring tracks carry phases 3 apart (45 degrees apart in mode 3). Each half slice has
   one met2 line per role (its output and each input net) from its PMOS contact through its NMOS
-  contact into the channel, continuing on met2 or (via2 + via3) on met4 - half of a half's roles on
-  each, the other half the other way round - down (top row) or up (bottom row) to the net's track.
-  A phase node has every role in one A and one B half, so its line lengths per layer are the same
-  for every track.
+  contact into the channel, continuing on met1 (from the NMOS contact's via1) or (via2 + via3) on
+  met4 - half of a half's roles on each, the other half the other way round - down (top row) or up
+  (bottom row) to the net's track. A phase node has every role in one A and one B half, so its line
+  lengths per layer are the same for every track. The order of the input groups along the phase
+  rows, the pad gates, the output line and the layer grouping are chosen for the least
+  phase-weighted coupling between neighbouring lines (weight 1 - cos of their phase difference):
+  neighbours are mostly phases 3 apart (45 degrees, weight 0.29) or the same node.
 - Trim inverters sit at the right end of each half row, with the trim pins; guard rings: one
   p-tap ring (vss) around all NMOS rows and the channel, one n-tap ring (vdd) around each PMOS band.
 - Output buffers (output_buffer stages: 1): the tracks carry the ring nodes r<k> and run on over a
@@ -65,6 +68,18 @@ M4_W = 300                                                       # met4 stub wid
 LINE_HW = 70                                                     # half width of the met2 role lines (met2.1)
 M4_SEP = 630                                                     # met4 stubs: centre distance (via3 pads 330 + met4.2)
 M3_PAD_EXT = 320                                                 # met3 of a via2/via3 stack, extended (met3.6)
+TRACK_LEAD = 1500                                                # tracks run on this far left of the first role line
+                                                                 # (the leftmost stub sees the same with or without
+                                                                 # the buffer bank beyond; docs/layout.md)
+PAD_SEP = max(2 * PAD_HW + R.POLY_SP, 320 + R.M1_SP)             # input pads of one half: poly.2, met1.2 (via1 met1)
+# Magic's sidewall coupling model of the sky130A extraction deck (defaultsidewall: aF/um * um, offset um):
+# two parallel lines at edge gap g couple with cap / (g + offset) per um of common length
+SIDEWALL = {"metal1": (44.0, 0.25), "metal2": (50.0, 0.30), "metal3": (74.0, 0.40), "metal4": (94.0, 0.57)}
+LINE_W = {"metal1": 140, "metal2": 2 * LINE_HW, "metal4": M4_W}  # drawn widths of role lines and stubs
+# defaults chosen on octal-sampler (docs/layout.md, "Role lines and channel"): the input groups' order
+# along each half's phase row, and the channel layers of the stubs (first: the top half's output group)
+INPUT_ORDER = {"A": ("in1", "in4", "in6"), "B": ("in4", "in1", "in6")}
+STUB_LAYERS = ("metal1", "metal4")
 
 
 @dataclass
@@ -131,10 +146,14 @@ def _chain(items: list[tuple[str, str, str]], starts: list[str]) -> tuple[list[s
     return best
 
 
-def half_plan(p: RingParams, half: str) -> Half:
-    """Phase row: [trim single] [trim pairs] [fixed trim-path fingers] [other fixed paths], or the other
-    fixed paths first when there is no single segment finger; the fewest output regions win.
-    Switch row: pairs of switch fingers, then the single finger (its stack node at the island end)."""
+def phase_row_plans(p: RingParams, half: str) -> list[RowPlan]:
+    """Every phase-row sequence of a half with the fewest output regions (the drain area of the node)
+    and each input net's gates contiguous. Blocks: the odd trim finger, the trim pairs, the fixed
+    fingers of the trim path (together: the trim path's gates), the other fixed paths one block each,
+    in every order. The first is the sequence of the original rule ([trim single] [trim pairs] [fixed
+    trim-path fingers] [other fixed paths], or the first permutation of these blocks with the fewest
+    output regions)."""
+    from itertools import permutations
     T = p.trim.path
     seg = p.trim.segment_fingers
     bits = trim_split(p)[half]
@@ -147,17 +166,44 @@ def half_plan(p: RingParams, half: str) -> Half:
     pair_items = [tin(b) for b in bits for _ in range(2 * (seg[b] // 2))]
     fix_T = [(f"in{T}", f"a{T}", "rail|out")] * fixed.get(T, 0)
     others = [(f"in{k}", f"a{k}", "rail|out") for k in sorted(fixed) if k != T for _ in range(fixed[k])]
-    # a pair of trim fingers shares its stack node: [out] in [tn] in [out]
-    from itertools import permutations
-    best = None
     starts = ["rail", "out"] + [f"tn{b}" for b in bits]
+    # a pair of trim fingers shares its stack node: [out] in [tn] in [out]
+    first = None
     for blocks in permutations([s_items, pair_items, fix_T, others]):
         r = _chain([it for blk in blocks for it in blk], starts)
-        if r and (best is None or r[0].count("out") < best[0].count("out")):
-            best = r
-    if best is None:
+        if r and (first is None or r[0].count("out") < first[0].count("out")):
+            first = r
+    if first is None:
         raise ValueError(f"half {half}: no valid phase-row sequence")
-    ph = RowPlan(*best)
+    found = [RowPlan(*first)]
+    groups = [[(f"in{k}", f"a{k}", "rail|out")] * fixed[k] for k in sorted(fixed) if k != T and fixed[k]]
+    tblocks = [b for b in (s_items, pair_items, fix_T) if b]
+    for og in permutations(groups):
+        for bt in permutations(tblocks):
+            tb = [it for b in bt for it in b]
+            for pos in range(len(og) + 1):
+                r = _chain([it for g in (list(og[:pos]) + [tb] + list(og[pos:])) for it in g], starts)
+                if r and RowPlan(*r) not in found:
+                    found.append(RowPlan(*r))
+    least = min(rp.regions.count("out") for rp in found)
+    contiguous = lambda rp: len({g for _, _, g in rp.groups()}) == len(rp.groups())
+    return [rp for j, rp in enumerate(found) if rp.regions.count("out") == least and (j == 0 or contiguous(rp))]
+
+
+def input_order(rp: RowPlan) -> tuple[str, ...]:
+    """The input nets of a phase row in the order of their gate groups along the row"""
+    return tuple(g for _, _, g in rp.groups() if g.startswith("in"))
+
+
+def half_plan(p: RingParams, half: str, inputs: tuple[str, ...] | None = None) -> Half:
+    """Phase row: the sequence of phase_row_plans whose input groups lie in the order `inputs` (when
+    one does), else the first (the original rule). Switch row: pairs of switch fingers, then the
+    single finger (its stack node at the island end)."""
+    seg = p.trim.segment_fingers
+    bits = trim_split(p)[half]
+    singles = [b for b in bits if seg[b] % 2]
+    plans = phase_row_plans(p, half)
+    ph = next((rp for rp in plans if inputs is not None and input_order(rp) == tuple(inputs)), plans[0])
     pairs_sw = [(f"t{b}", f"b{b}_sw", f"rail|tn{b}") for b in bits for _ in range(2 * (seg[b] // 2))]
     singles_sw = [(f"t{b}", f"b{b}_sw", f"rail|tn{b}") for b in singles]
     alts = []
@@ -180,32 +226,40 @@ def input_paths(p: RingParams) -> list[int]:
 def track_order(n: int, mode: int) -> list[int]:
     """Phase nodes from the top track down: neighbours `step` apart, where step is the index
     distance whose phase difference in the intended mode is closest to zero (45 degrees for
-    octal-sampler in mode 3: step 3)."""
+    octal-sampler in mode 3: steps 3 and 5; a tie goes to the smaller step, 0 3 6 1 4 7 2 5).
+    (Until the layout rework of the role lines a rounding difference picked step 5, the same
+    order read from the bottom but for the first node.)"""
     from math import cos, gcd, pi
     best = None
     for step in range(1, n):
         if gcd(step, n) != 1:
             continue
         dphi = 2 * pi * ((n - mode) * step % n) / n
-        score = -cos(dphi)
+        score = round(-cos(dphi), 9)
         if best is None or score < best[0]:
             best = (score, step)
     step = best[1]
     return [(k * step) % n for k in range(n)]
 
 
-_ROLE_SEARCH: dict = {}      # role-line rankings per (parameters, column pitch), per process
+_ROLE_SEARCH: dict = {}      # role-line choices per (parameters, phase rows, column pitch), per process
+_ROLE_RANK: dict = {}        # the same ranked by phase-weighted coupling, per channel geometry
 
 
 class Floorplan:
-    def __init__(self, p: RingParams, track_pitch: int = 1400, track_edge: int = 500, mode: int = 3,
-                 order: list[int] | None = None, role_rank: int = 3, edge_pitch: int | None = 1700):
+    def __init__(self, p: RingParams, track_pitch: int = 1300, track_edge: int = 500, mode: int = 3,
+                 order: list[int] | None = None, role_rank: int = 0, edge_pitch: int | None = 1650,
+                 inputs: dict[str, tuple[str, ...]] | None = INPUT_ORDER,
+                 stub_layers: tuple[str, str] = STUB_LAYERS):
         """track_pitch: channel track pitch (nm); track_edge: outer track -> contact zone margin;
-        mode: the intended mode (track order); order: track order override; edge_pitch: pitch between
-        the outer tracks and their neighbours (None: track_pitch); role_rank: which of the role-line
-        choices ranked by spacing to use. The defaults of the last two were chosen with the phase-error
-        model of docs/layout.md ("Matching, measured") on octal-sampler; any value gives a clean,
-        matched layout."""
+        mode: the intended mode (track order, phase weights); order: track order override; edge_pitch:
+        pitch between the outer tracks and their neighbours (None: track_pitch); inputs: per half, the
+        order of the input groups along the phase row (when a sequence with the fewest output regions
+        has it; None: the original rule); stub_layers: the channel layers of the stubs (the top half's
+        output group on the first); role_rank: which of the role-line choices, ranked by phase-weighted
+        coupling, to use. The defaults of the last four and of edge_pitch were chosen with the
+        frequency and phase-error models of docs/layout.md ("Role lines and channel", "Matching,
+        measured") on octal-sampler; any value gives a clean, matched layout."""
         if p.trim is None:
             raise ValueError("the layout generator draws trimmed rings (trim in block.yaml)")
         if p.output_buffer is not None and p.output_buffer.stages != 1:
@@ -215,7 +269,8 @@ class Floorplan:
         self.n = p.stages
         self.bits = p.trim.bits
         self.paths = input_paths(p)
-        self.plans = {h: half_plan(p, h) for h in "AB"}
+        self.inputs = inputs
+        self.plans = {h: half_plan(p, h, (inputs or {}).get(h)) for h in "AB"}
         self.l = R.um(p.l)
         self.l_lo = self.l // 2 // R.GRID * R.GRID        # centre -> left poly edge of a centred gate (on the grid)
         self.l_sw = R.um(p.trim.switch_length(p.l))
@@ -223,6 +278,7 @@ class Floorplan:
         self.roles = ["out"] + [f"in{k}" for k in self.paths]
         self.mode = mode
         self.role_rank = role_rank
+        self.stub_layers = tuple(stub_layers)
         self.edge_pitch = edge_pitch
         self.order = list(order) if order else track_order(self.n, mode)
         self.track_pitch, self.track_edge = track_pitch, track_edge
@@ -233,6 +289,8 @@ class Floorplan:
         if p.output_buffer is not None:
             BufferBank.check(p)
         self._x_layout()
+        self._y_layout()
+        self._rank_by_coupling()
         self._y_layout()
 
     # ------------------------------------------------------------------ nets
@@ -309,9 +367,10 @@ class Floorplan:
             xs = sorted(xs)
             return min([b - a for a, b in zip(xs, xs[1:])] + [xs[0] + cp - xs[-1]])
 
-        # Channel stubs: with an even number of roles, half of a top (A) half's roles run on met2 and
-        # the other half on met4, and the bottom (B) half the other way round, so every node has the
-        # same met2 and met4 lengths, and each layer holds only half the lines of a column.
+        # Channel stubs: with an even number of roles, half of a top (A) half's roles run on the first
+        # stub layer (met1) and the other half on the second (met4), and the bottom (B) half the other way
+        # round, so every node has the same lengths on each, and each layer holds only half the lines of a
+        # column.
         roles = self.roles
         if len(roles) % 2 == 0:
             from itertools import combinations
@@ -322,24 +381,91 @@ class Floorplan:
         def cost_of(ra, rb, g2):
             """negative of the narrowest spacing of a choice's parallel lines: the four joins of each
             half in its rows, and each channel layer's lines of a column (top half's lines at x, the
-            rotated bottom half's at column pitch - x); met4 lines need M4_SEP. None if too close."""
+            rotated bottom half's at column pitch - x); met4 lines need M4_SEP. None if too close, or if two
+            input pads of a half sit on neighbouring gates."""
             rowa = [x for x in ra.values()]
             rowb = [cp - x for x in rb.values()]
-            m2 = [ra[r] for r in ra if r in g2] + [cp - rb[r] for r in rb if r not in g2]
-            m4 = [ra[r] for r in ra if r not in g2] + [cp - rb[r] for r in rb if r in g2]
-            gap4 = (min_gap(m4) - (M4_SEP - VIA_MIN_SEP)) if m4 else 10 ** 6
-            worst = min(min_gap(rowa), min_gap(rowb), min_gap(m2), gap4)
+            first = [ra[r] for r in ra if r in g2] + [cp - rb[r] for r in rb if r not in g2]
+            second = [ra[r] for r in ra if r not in g2] + [cp - rb[r] for r in rb if r in g2]
+            # met4 stubs need M4_SEP (their via3 pads), the others VIA_MIN_SEP
+            gaps = [(min_gap(xs) - ((M4_SEP - VIA_MIN_SEP) if layer == "metal4" else 0)) if xs else 10 ** 6
+                    for xs, layer in ((first, self.stub_layers[0]), (second, self.stub_layers[1]))]
+            worst = min(min_gap(rowa), min_gap(rowb), *gaps)
+            # input pads of one half on neighbouring gates: their poly pads (poly.2) and the met1 of their
+            # via stacks (met1.2) would be too close
+            pads = [sorted(x for r, x in rx.items() if r != "out") for rx in (ra, rb)]
+            if any(b - a < PAD_SEP for xs in pads for a, b in zip(xs, xs[1:])):
+                return None
             return None if worst < VIA_MIN_SEP else -worst
 
-        key = (self.p, cp)
+        key = (self.p, tuple((tuple(pl.ph.regions), tuple(pl.ph.gates)) for pl in self.plans.values()), cp,
+               self.stub_layers)
         ranked = _ROLE_SEARCH.get(key)
         if ranked is None:
             ranked = _ROLE_SEARCH[key] = self._rank_roles(pad_sets, cost_of, groupings, slack, centred)
         if not ranked:
             raise ValueError("role lines of the two halves do not fit side by side in a column")
+        # provisional: the widest spacing (sets the zones and the y levels); _rank_by_coupling chooses
+        self._roles_key, self._admissible, self._groupings, self._centred = key, ranked, groupings, centred
+        best = ranked[0]
+        self._apply_roles((best[0], best[1], best[2], best[3], set(best[4])), roles, groupings, centred)
+
+    def phase_weight(self, a: int, b: int) -> float:
+        """Frequency weight of a capacitance between ring nodes a and b: 1 - cos(phase difference) in the
+        intended mode (a capacitance to a quiet net weighs 1). Measured on octal-sampler (2 fF between
+        r0 and r<d> against 2 fF to vss, tt, code 4): 0.25, 0.97, 1.71, 1.99 for d = 1 .. 4 (45, 90,
+        135, 180 degrees), i.e. 1 - cos within 0.04; the quadrature part of a coupling shifts phases but
+        does not slow the ring."""
+        from math import cos, pi
+        return 1.0 - cos(2 * pi * self.mode * (a - b) / self.n)
+
+    def _line_segments(self, ra: dict, rb: dict, g2) -> dict:
+        """Vertical role lines of a choice, per (region, layer): (x, y1, y2, node). Regions: the joins of
+        the top and the bottom rows (met2) and the channel (the stub layers)."""
+        cp = self.col_pitch
+        layer = self._stub_layers_of(g2)
+        yt = self.track_ys
+        out: dict = {}
+        for i in range(self.n):
+            for h, rx in (("A", ra), ("B", rb)):
+                s = 1 if h == "A" else -1
+                for r, x in rx.items():
+                    X = i * cp + x if h == "A" else 2 * self.xm - (i * cp + x)
+                    k = self.node_index(self.net(r, i, "n"))
+                    yn = self.yN["out"] if r == "out" else self.yN["pad"]
+                    yp = self.yP["out"] if r == "out" else self.yP["pad"]
+                    out.setdefault(("j" + h, "metal2"), []).append((X, min(s * yn, s * yp), max(s * yn, s * yp), k))
+                    out.setdefault(("ch", layer[h][r]), []).append((X, min(s * yn, yt[k]), max(s * yn, yt[k]), k))
+        return out
+
+    def line_coupling(self, ra: dict, rb: dict, g2) -> float:
+        """Phase-weighted sidewall coupling (fF per node, Magic's model) between neighbouring parallel role
+        lines of a choice: joins and channel stubs, each line coupled to its nearest neighbour on its layer
+        on either side wherever both run (a line between two others shields them from each other)."""
+        total = 0.0
+        for (_, layer), segs in self._line_segments(ra, rb, g2).items():
+            cap, off = SIDEWALL[layer]
+            w = LINE_W[layer]
+            ys = sorted({y for _, y1, y2, _ in segs for y in (y1, y2)})
+            for ya, yb in zip(ys, ys[1:]):
+                act = sorted((x, k) for x, y1, y2, k in segs if y1 <= ya and y2 >= yb)
+                for (xa, ka), (xb, kb) in zip(act, act[1:]):
+                    if ka != kb:
+                        total += self.phase_weight(ka, kb) * cap / ((xb - xa - w) / 1000 + off) * (yb - ya) / 1e6
+        return 2 * total / self.n
+
+    def _rank_by_coupling(self):
+        """Rank the admissible role-line choices by phase-weighted coupling of their lines (line_coupling),
+        lowest first, and apply the role_rank-th."""
+        key = (self._roles_key, tuple(sorted(self.track_ys.items())), self.yN["pad"], self.yP["pad"], self.mode)
+        ranked = _ROLE_RANK.get(key)
+        if ranked is None:
+            ranked = sorted(self._admissible, key=lambda t: (round(self.line_coupling(t[2][0], t[3][0], set(t[4])), 6),
+                                                             -t[0][0], -t[0][1]))
+            _ROLE_RANK[key] = ranked
         best = ranked[min(self.role_rank, len(ranked) - 1)]
-        best = (best[0], best[1], best[2], best[3], set(best[4]))
-        self._apply_roles(best, roles, groupings, centred)
+        self._apply_roles((best[0], best[1], best[2], best[3], set(best[4])), self.roles, self._groupings,
+                          self._centred)
 
     @staticmethod
     def _rank_roles(pad_sets, cost_of, groupings, slack, centred):
@@ -365,10 +491,16 @@ class Floorplan:
         ranked.sort(key=lambda t: t[0], reverse=True)
         return ranked
 
+    def _stub_layers_of(self, g2) -> dict:
+        """Channel layer of every role's stub per half: the top half's group g2 on the first stub layer, its
+        other roles on the second, the bottom half the other way round (one layer when the roles are odd)."""
+        one, two = self.stub_layers
+        split = len(g2) < len(self.roles)
+        return {"A": {r: (one if r in g2 else two) for r in self.roles},
+                "B": {r: (two if r in g2 and split else one) for r in self.roles}}
+
     def _apply_roles(self, best, roles, groupings, centred):
-        g2 = best[4]
-        self.stub_layer = {"A": {r: ("metal2" if r in g2 else "metal4") for r in roles},
-                           "B": {r: ("metal4" if r in g2 and len(groupings[0]) < len(roles) else "metal2") for r in roles}}
+        self.stub_layer = self._stub_layers_of(best[4])
         for h, x0, (role_x, pad_gate) in (("A", centred["A"], best[2]), ("B", centred["B"] + best[1], best[3])):
             edges = self.gate_edges(self.plans[h].ph.gates, x0)
             self.cell[h] = {"ph_x": x0, "ph_edges": edges, "ph_rx": self.region_x(edges), "role_x": role_x,
@@ -566,11 +698,11 @@ class Floorplan:
         self.draw_trim_cells(cv)
         self.draw_dummies(cv)
         if self.p.output_buffer is not None:
-            # buffer bank at the left end of the channel: its NMOS gate pads as close to the tracks' ends as
-            # the leftmost role line allows (its via2 pad, met2.2, the pad stack's met2: 420 nm), plus 170 nm
-            # of bare track between them (where a planted fault cuts a track: faults.buffer_on_wrong_track)
+            # buffer bank at the left end of the channel: its NMOS gate pads 290 nm beyond the channel's left
+            # end (TRACK_LEAD left of the leftmost role line), bare track between (where a planted fault cuts a
+            # track: faults.buffer_on_wrong_track)
             xr = min(x for (x, net) in self.feat["roles"].values())
-            self.bank = BufferBank(self, R.snap(xr - (140 + R.M2_SP + 140) - 170))
+            self.bank = BufferBank(self, R.snap(xr - TRACK_LEAD - 290))
         self.ring_geometry()
         if self.bank is not None:
             self.bank.place_pmos(self.ring_x[0])
@@ -622,6 +754,14 @@ class Floorplan:
                 cv.rect("metal2", X - LINE_HW, yt - 185, X + LINE_HW, yp + 160)
                 cv.call("via2", "", X, yt)
                 stub = (X - 130, yt - 185, X + 130, yn - 160)
+            elif layer == "metal1":
+                # the met2 line ends on the NMOS contact's via1; a met1 stub runs from its met1 to the track,
+                # via1 + via2 stacked there
+                cv.rect("metal2", X - LINE_HW, yn - 160, X + LINE_HW, yp + 160)
+                cv.rect("metal1", X - 70, yt - 130, X + 70, yn)
+                cv.call("via1", "", X, yt)
+                cv.call("via2", "", X, yt)
+                stub = (X - 70, yt - 130, X + 70, yn - 130)
             else:
                 # via2 + via3 stacked on the NMOS contact; the met4 stub runs from there to the track
                 cv.rect("metal2", X - LINE_HW, yn - 160, X + LINE_HW, yp + 160)
@@ -885,7 +1025,7 @@ class Floorplan:
     def draw_channel(self, cv: Canvas):
         cv.section("channel: one met3 track per phase node, neighbours 3 apart in index")
         xs = [x for (x, net) in self.feat["roles"].values()]
-        self.track_x = (min(xs) - 300, max(xs) + 300)
+        self.track_x = (min(xs) - TRACK_LEAD, max(xs) + 300)
         self.channel_x0 = self.label_x = self.track_x[0]      # the channel's left end (labels of the tracks)
         if self.bank is not None:           # the tracks run on over the buffer bank (its gate pads)
             self.track_x = (self.bank.track_left, self.track_x[1])

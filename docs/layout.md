@@ -26,14 +26,19 @@ Measured sensitivities (schematic plus a grounded capacitor on every node, tt, c
 1.70 GHz, +10 fF -> 1.57 GHz, +15 fF -> 1.46 GHz; the layout's drain areas alone (the extracted
 netlist with every wiring capacitor removed) give 1.75 GHz, because the schematic has no
 junction area (ad = as = 0). Magic's sky130 extraction charges ~80-90 aF per um of any wire (the
-fringe to the substrate dominates, on every metal), so the only lever is wire length, and wires of
-different phases side by side (they couple with factor |1 - exp(j dphi)|, 1.85 for a stage's
-input and output). The floorplan below is built for short wires and for identical surroundings of
-every node; the report has the measured result.
+fringe to the substrate dominates, on every metal), so the levers are wire length and which phases
+run side by side. A capacitance between two ring nodes slows the ring by its in-phase (Miller) part,
+1 - cos(dphi) times a capacitance to a quiet net: measured on octal-sampler (2 fF from r0 to r<d>
+against 2 fF from r0 to vss, tt, code 4, C-extracted netlist) 0.25, 0.97, 1.71, 1.99 for d = 1 .. 4
+(dphi = 45, 90, 135, 180 degrees in mode 3), 1 - cos within 0.04; the quadrature part moves phases,
+not the frequency. (|1 - exp(j dphi)|, 0.77 .. 2.0, overstates the cheap neighbours.) The floorplan
+below is built for short wires, for neighbours that are 45 degrees apart (or the same node), and for
+identical surroundings of every node; the report has the measured result.
 
 Those figures are for the first sizing (l = 0.25 um). A first target of 15 fF of wiring per node
-was not reached: the floorplan below gives about 29.5 fF (of which about 18 fF is coupling to other
-phases along the met2 joins between the NMOS and PMOS rows). Instead the block was re-sized
+was not reached: the floorplan below gives about 30 fF (of which 15.5 fF is coupling to other
+phases, half of it to the neighbours 45 degrees away; weighted as above the wiring counts as about
+28 fF of capacitance to ground, see "Role lines and channel"). Instead the block was re-sized
 (l = 0.15 um, blocks/octal-sampler/block.yaml) so that the *extracted* netlist meets the
 specification; the governing check is the post-layout spec in reports/octal-sampler-signoff.md,
 not a wiring budget of its own.
@@ -59,10 +64,10 @@ bank sits left of the channel, see "Output buffers"; the drawing shows the unbuf
               | zone: vss rail strap, stack-node straps (tn)        |
               | N phase rows:  A0      A1      A2     ...     A7    |  inv (trim2)
               | poly bars, output strap, contact pads (facing down) |
-              |   ||  ||  ||  role lines (met2 / met4) per column   |
+              |   ||  ||  ||  channel stubs (met1 / met4) per column|
               | == ph0 ==================================== (met3)  |
-              | == ph5 ...  8 tracks, neighbours 3 apart in index    |
-              | == ph3 ====================================         |
+              | == ph3 ...  8 tracks, neighbours 3 apart in index    |
+              | == ph5 ====================================         |
               |   ||  ||  ||                                        |
               | N phase rows:  B7      B6      B5     ...     B0    |  inv (trim1, trim0)
               | ... (the top half rotated)                          |
@@ -87,16 +92,18 @@ For octal-sampler (M = 4, a4 = 0.5, a6 = 0.25, segments 1, 2, 4 on a6) the phase
 trim<b>, `tn b` = the segment's stack node; PMOS rows likewise with vdd, tp and trimb):
 
 ```
-A phase : [rail] in6 [out] in6 [tn2] in6 [out] in6 [tn2] in6 [out] in1 [rail] in1 [out] in4 [rail]
+A phase : [rail] in1 [out] in1 [rail] in4 [out] in6 [tn2] in6 [out] in6 [tn2] in6 [out] in6 [rail]
 A switch: [rail] t2 [tn2] t2 [rail] t2 [tn2] t2 [rail]
-B phase : [tn0] in6 [out] in6 [tn1] in6 [out] in1 [rail] in1 [out] in4 [rail]
-B switch: [tn0] t0 [rail] t1 [tn1] t1 [rail]
+B phase : [rail] in4 [out] in1 [rail] in1 [out] in6 [tn1] in6 [out] in6 [tn0]
+B switch: [rail] t1 [tn1] t1 [rail] t0 [tn0]
 ```
 
-The sequences are chosen (`_chain`, all orders of the blocks: odd trim finger, trim pairs, fixed
-fingers of the trim path, other fixed paths) for the fewest output regions (the drain area of the
-node: 4 in A and 3 in B, the minimum for 8 and 6 input gates) with every input net's gates contiguous.
-The single a6 finger (one per stage) is in A.
+The candidate sequences (`phase_row_plans`: `_chain` over all orders of the blocks odd trim finger,
+trim pairs, fixed fingers of the trim path, each other fixed path) have the fewest output regions
+(the drain area of the node: 4 in A and 3 in B, the minimum for 8 and 6 input gates) with every input
+net's gates contiguous; of these the one whose input groups lie in the order `Floorplan(inputs=...)`
+is drawn (default `INPUT_ORDER`: in1 in4 in6 in A, in4 in1 in6 in B; see "Role lines and channel"),
+else the first (the original rule). The single a6 finger (one per stage) is in A.
 
 Inside a phase row, facing the channel (the PMOS row faces the NMOS row across the rings):
 
@@ -112,14 +119,39 @@ pad levels onto full-width met1 trim buses; the switch rows' rails rise in li to
 
 ### Role lines and channel
 
-Each half has one vertical line per role (its output and its three input nets): met2 from the PMOS
-contact through the NMOS contact (the only n-p joins) down (top row) or up (bottom row) into the
-channel. In the channel half of a half's roles continue on met2 and half on met4 (via2 + via3 on the
-NMOS contact), the other half's the other way round, so that every node has the same met2 and met4
-lengths and each layer carries only half of a column's lines. The line positions (pad gates, output
-via, bottom half's offset, layer grouping) are chosen for the widest spacing of the lines in the rows
-and in each channel layer (`_x_layout`, strategy "gap"); of the top choices the one with the
-smallest predicted phase error is used (`role_rank`, see below).
+Each half has one vertical line per role (its output and its three input nets): a met2 *join* from
+the PMOS contact to the NMOS contact (the only n-p joins), then a *stub* down (top row) or up (bottom
+row) through the channel to the node's track. Half of a half's roles have met1 stubs (the met1 of the
+NMOS contact's via stack runs on; via1 + via2 onto the track), the other half met4 stubs (via2 + via3
+on the NMOS contact, via3 onto the track), and the other half slice the other way round, so that every
+node has the same met1 and met4 lengths and each layer carries only half of a column's stubs
+(`stub_layers`, default met1 / met4: met1 crosses the met3 tracks with about 35 aF against 54 aF for
+met2; met2 stubs would need via pads clear of met1 ones, and met2 is left free in the channel).
+
+Where the ring node's wiring capacitance sits (octal-sampler, the layout before this choice, 30.7 fF
+per node: cut into pieces per role and extracted): 17.7 fF of it coupling to other ring nodes, of
+which 6.6 fF to the neighbours one stage away (135 degrees, the costliest after 180). Most of it was
+between parallel lines of one column: a stage's output line beside its in1 line (one stage back) in
+the joins and again on one channel layer, and the last line of a column beside the first of the next
+(in4 of stage i, in6 of stage i + 1: again one stage apart). The tracks (crossed by the stubs of every
+other node, 3.2 fF) and the track neighbours (45 degrees) cost the least per fF.
+
+The choice now is made for the least phase-weighted coupling (`Floorplan.line_coupling`: Magic's
+sidewall model between each line and its nearest neighbours on its layer, in the joins and in the
+channel, times 1 - cos of their phase difference):
+
+- the input groups' order along the phase rows (`inputs`): in A `in1 in4 in6` with the output line
+  at the right end, so the neighbours in a column are in1 | in4 (45 deg) | in6 (90) | out (90), and across
+  the column boundary out of stage i beside in1 of stage i + 1, the same node; in B `in4 in1 in6`;
+- the pad gates, the output line, the bottom half's offset and the layer grouping (`_rank_roles`:
+  every admissible choice - via pads 400 nm apart, met4 stubs 630 nm, input pads not on neighbouring
+  gates (poly.2 / met1.2 of the pad stacks) - ranked by `line_coupling`; `role_rank` picks one, 0 by
+  default).
+
+The order, the track pitch and the outer tracks' pitch were chosen with the two models of "Matching,
+measured" among about 1000 extracted candidates (the input orders of both halves, the 16 track orders
+with neighbours 3 apart, pitches 1.0 .. 1.4 um), for the lowest phase-weighted capacitance at a
+simulated phase error about as before (RC: 0.72 against 0.69 degree) and a ring-node spread under 2 %.
 
 The channel holds one met3 track per phase node, all over the full width of the columns:
 
@@ -127,11 +159,16 @@ The channel holds one met3 track per phase node, all over the full width of the 
   (from the top down to the track at y) and the B line (from the bottom up) have the length
   Y_top + Y_bottom whatever y: all nodes have the same stub lengths, and every track is crossed by
   4 stubs of every other node;
-- the track order puts phases 3 apart in index side by side (0 5 2 7 4 1 6 3 from the top): in
+- the track order puts phases 3 apart in index side by side (0 3 6 1 4 7 2 5 from the top): in
   mode 3 they are 45 degrees apart, the cheapest neighbour coupling;
-- a straight row of tracks has two ends: the outer tracks lack one neighbour (the pair 0-3) and see
-  more substrate. The outer tracks sit 1.7 um from their neighbours (1.4 um elsewhere), which
-  balances the two effects (see "Matching" below).
+- the tracks are 1.3 um apart (shorter stubs than at 1.4 um: -0.4 fF weighted per node; at 1.2 um
+  -0.8 fF but 0.88 degree of phase error, RC);
+- a straight row of tracks has two ends: the outer tracks lack one neighbour (the pair 0-5) and see
+  more substrate. The outer tracks sit 1.65 um from their neighbours, which balances the two effects
+  (see "Matching" below);
+- the tracks run on 1.5 um left of the first role line (`TRACK_LEAD`), so the leftmost stub (r7's,
+  on met4, crossing five tracks) sees the same whatever lies beyond, the buffer bank or nothing
+  (0.3 um: the bank then added 0.15 fF more to r7 than to the others).
 
 Per-layer geometry of every phase net (area and centre-line length of poly, li, met1-4 and the
 contacts) is measured on the GDS (`extract.phase_routing`) and identical within 0.5 %.
@@ -163,9 +200,23 @@ but not to the fixed paths.
 The layout's systematic phase error comes from a coupling matrix that is not circulant (node j to
 j + d not the same for every j) and from unequal substrate capacitance. A linear model, built from
 five simulations of a symmetrised extracted netlist with one 2 fF perturbation each (a capacitor
-from ph0 to ph1, ph2, ph3, ph4 and to vss), predicts the spacing error of any extracted netlist
-within ~0.06 degree of the simulator; it was used to choose the outer-track spacing and the role-line
-choice (`edge_pitch`, `role_rank`). The report gives the simulated figures.
+from ph0 to ph1, ph2, ph3, ph4 and to vss), predicts the stage steps of any extracted netlist
+within ~0.2 degree and the spacing error within ~0.25 degree of the simulator (the spacing adds three
+steps); it was used to screen the track order, the pitches and the role-line choice, and the few
+best were simulated. The same five simulations give the frequency weights of "Why this floorplan".
+
+Measured (tt, 27 C, 1.8 V, code 4, `dervish sim --seeds 0`; before: the layout with met2 / met4
+stubs, in6 in1 in4 rows, 1.4 / 1.7 um tracks):
+
+| netlist | f before (GHz) | f now (GHz) | spacing error before / now (deg) |
+|---|---|---|---|
+| C only | 1.583 | 1.679 (+6.1 %) | 0.66 / 0.62 |
+| RC | 1.539 | 1.624 (+5.5 %) | 0.69 / 0.72 |
+
+Per ring node (C extraction): 30.7 -> 30.0 fF in all, spread 1.68 -> 1.18 %; coupling to the other
+ring nodes by distance d = 1, 2, 3, 4: 6.59, 3.94, 6.76, 1.10 -> 3.15, 4.80, 8.01, 1.57 fF; weighted
+by 1 - cos(dphi) with the quiet nets: 31.7 -> 28.2 fF. The supply current at ff, 125 C, 1.98 V,
+code 2 stays 2.766 mA (1.660 -> 1.740 GHz).
 
 ## Dummies
 
@@ -235,7 +286,7 @@ ring node gets the same addition. From the channel leftwards:
   neighbours, so each stripe is one diffusion column through all 8 strips, with a dummy poly line at
   each end (`rows.dummy_offset`, contacted in the pad column, li to the rail's ring side). Even finger
   counts only; a two-inverter buffer (`stages: 2`) and odd counts are refused with an error. The track
-  pitch must hold two gates and a rail contact (1.4 um holds L up to 0.28 um).
+  pitch must hold two gates and a rail contact (0.56 um + 2 L: 1.3 um holds L up to 0.37 um).
 - Rails leave on li to the ring side beyond the stripes: vss to the p-tap ring's left side, vdd to the
   bank's n-tap ring. The output leaves each output region through an mcon, a met1 jog 0.42 um down (clear
   of the pad stack) and via1 onto one met2 line that joins the NMOS and PMOS outputs and ends at the
@@ -252,6 +303,9 @@ ring node gets the same addition. From the channel leftwards:
   spread is 1.68 % (1.82 % without buffers). Each port carries 1.17 .. 1.21 fF. The block grows by
   3.45 um in x (44.92 x 33.89 um, +8 %). The r<k> routing is identical on every layer
   (`extract.phase_routing`), as are the ports'.
+  With the present role lines and channel (met1 / met4 stubs, 1.3 um tracks, `TRACK_LEAD`): 1.27 ..
+  1.31 fF (mean 1.29 fF on 30.0 fF), ring-node spread 1.18 % (1.17 % without buffers), ports 1.18 ..
+  1.24 fF, block 46.12 x 33.29 um (0.00154 mm^2).
 
 ## Pins and names
 
@@ -290,8 +344,7 @@ names.
 - Other sizings (tests/test_layout.py::test_layout_follows_the_parameters, built into
   build/layout-variants/): wider devices with switches at the unit length; L = 0.15 um at minimum
   width with a one-finger path and 0.3 um switches; the previous L = 0.25 um sizing with a6 = 2 fingers
-  and 0.75 um switches (these two without output buffers: ports on the tracks, the layout byte for byte
-  as before the buffers); four-finger buffers (two stripes) with their own widths (0.5 / 1.2 um) and
+  and 0.75 um switches (these two without output buffers: ports on the tracks' left ends, no bank); four-finger buffers (two stripes) with their own widths (0.5 / 1.2 um) and
   length (0.18 um). Each must be DRC zero in Magic and KLayout, guard-ring OK and an LVS unique match
   without property errors.
 - Planted faults (tests/test_layout.py, on copies in build/layout-faults/): two ring nodes shorted
