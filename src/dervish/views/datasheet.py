@@ -424,9 +424,9 @@ def render_octal(block: str, f: dict, made: dict) -> tuple[str, dict]:
           f"- Oscillates in **mode {md['mode']}** (eight distinct phases, 45 deg apart): mode model margin "
           f"{md['margin']:.2f} at code {code0} with the measured DC gain A = {md['dcgain']:.1f}.",
           f"- {_ghz(nom['freq_hz'])} and {_ma(nom['idd_a'])} at tt / 27 C / 1.80 V, code {code0} ("
-          + (f"the block's own vdd pin; the eight sampler-buffer loads, on their own rail, draw "
-             f"{_ma(nom['idd_load_a'])} more" if b.load.supply == "separate" and "idd_load_a" in nom
-             else "bench current, eight sampler-buffer loads included")
+          + (("the block's own vdd pin; the eight sampler-buffer loads are on their own rail"
+              + (f" and draw {_ma(nom['idd_load_a'])} more" if "idd_load_a" in nom else ""))
+             if b.load.supply == "separate" else "bench current, eight sampler-buffer loads included")
           + f"); duty {100 * min(nom['duty']):.1f} .. {100 * max(nom['duty']):.1f} %; "
           f"swing {min(nom['swing_v']):.3f} .. {max(nom['swing_v']):.3f} V; 10-90 % rise time "
           f"{nom['trf'] / nom['freq_hz'] * 1e12:.1f} ps.",
