@@ -41,7 +41,7 @@ The sampler clock buffers (the stated load) are the next block. The benches give
 current is printed beside the row (docs/spec-review.md, addendum 2).
 
 ## What the layout must give
-The ring nodes carry the frequency: every fF of wiring on r<i> costs about 0.9 % of it at tt
+The ring nodes carry the frequency: near 30 fF every further fF of wiring on r<i> costs about 1.7 % of it at tt
 (reports/octal-sampler-wiring-budget.md). The output buffers sit in a bank at the channel's left end
 and add about 1.3 fF per ring node (docs/layout.md, "Output buffers"). Post-layout figures:
 reports/octal-sampler-signoff.md.
