@@ -10,9 +10,10 @@ reports/octal-sampler-wiring-budget.md).
 ## Why no n/p ratio fixes the ring node's duty
 - Near VDD/2 the duty of a ring node changes by 21-31 % per volt of threshold: the node is nearly
   sinusoidal (three contending paths drive it).
-- Its centre follows the stage's switching point VM: 0.62-0.70 V at sf/-40 C/1.62 V, 0.82-0.92 V at
-  fs/125 C/1.62 V, against VDD/2 = 0.81 V. A ratio change moves every corner the same way, so it cannot
-  centre both skewed corners (reports/octal-sampler-duty.md, "without the output buffer").
+- Its centre follows the stage's switching point VM: the level at which the node has a 50 % duty is
+  0.60-0.64 V at sf/-40 C/1.62 V (stage VM 0.70 V) and 0.89 V at fs/125 C/1.62 V (VM 0.92 V), against
+  VDD/2 = 0.81 V. A ratio change moves every corner the same way, so it cannot centre both skewed
+  corners (reports/octal-sampler-duty.md, "without the output buffer": 43.7 % and 52.4 % at VDD/2).
 
 ## The fix: one inverter per port, fed from the antiphase ring node
 ph<i> = not r<i+4> (`output_buffer: {inv1: 2, stages: 1}`; generators/params.py `OutputBuffer`):
