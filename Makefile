@@ -98,3 +98,9 @@ va: setup
 datasheet: setup
 	$(PY) -m dervish.views datasheet --block $(BLOCK)
 # --- end views ---
+
+# --- simulation throughput (issue 14) ---
+# the settings before issue 14 against today's on fixed decks: reports/sim-throughput.md
+.PHONY: bench-sim
+bench-sim: setup
+	$(PY) -m dervish.benches.throughput

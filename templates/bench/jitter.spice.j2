@@ -3,7 +3,7 @@
 * sized from the unit stage's .noise output-current density (docs/spec-review.md, jitter)
 .lib {{ model_lib }} {{ cond.lib_section }}
 .include {{ netlist }}
-.option temp={{ cond.temp }}
+.option temp={{ cond.temp }} {{ speed.options }}
 {% include "bench/load.spice.j2" %}
 vdd vdd 0 {{ cond.vdd }}
 vss vss 0 0
@@ -22,7 +22,7 @@ inoise{{ i }} 0 {{ ring_nodes[i] }} dc 0 trnoise({{ na }} {{ nt }} 0 0)
 {%- endif %}
 {%- endfor %}
 ikick 0 {{ ring_nodes[0] }} pulse(0 50u 20p 5p 5p 10p 1)
-.save {% for i in range(stages) %}v(ph{{ i }}) {% endfor %}
+.save {% for i in range(stages) %}v(ph{{ i }}) {% endfor %}{% if not na %}{% for r in ring_nodes %}v({{ r }}) {% endfor %}{% endif %}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -30,6 +30,17 @@ option numdgt=12
 setseed {{ seed }}
 tran {{ nt }} {{ tstop }} 0 {{ nt }}
 wrdata jitter.txt {% for i in range(stages) %}v(ph{{ i }}) {% endfor %}
+{%- if not na %}
+* the noiseless control's ring nodes: their slopes give the hand estimate of the jitter (benches/jitter.py)
+wrdata ring.txt {% for r in ring_nodes %}v({{ r }}) {% endfor %}
+{%- endif %}
+* second measurement path: ph0's mean period over the whole periods after the start-up time, by .meas
+meas tran m_a0 when v(ph0)={{ cond.vdd / 2 }} rise=1 td={{ settle }}
+meas tran m_a1 when v(ph0)={{ cond.vdd / 2 }} rise=2 td={{ settle }}
+meas tran m_tl when v(ph0)={{ cond.vdd / 2 }} rise=last
+let m_k = floor((m_tl - m_a0) / (m_a1 - m_a0) + 0.5)
+let m_t = (m_tl - m_a0) / m_k
+print m_k m_t > meas.txt
 quit
 .endc
 .end

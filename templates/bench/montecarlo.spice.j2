@@ -1,10 +1,11 @@
+{%- from "bench/meas.j2" import meas_ring -%}
 * {{ title }}
 * Monte Carlo with mismatch ({{ cond.lib_section }}): one ngspice session; each sample is
 * `setseed N` + `mc_source` (re-draws the mismatch) + the transient, so sample N is the same
 * whatever else runs in the session
 .lib {{ model_lib }} {{ cond.lib_section }}
 .include {{ netlist }}
-.option temp={{ cond.temp }}
+.option temp={{ cond.temp }} {{ speed.options }}
 {% include "bench/load.spice.j2" %}
 vdd vdd 0 {{ cond.vdd }}
 vss vss 0 0
@@ -30,8 +31,9 @@ option numdgt=8
 echo "mc sample {{ s }} ({{ loop.index }} of {{ seeds|length }})"
 setseed {{ s }}
 mc_source
-tran {{ tstep }} {{ tstop }}
+{{ speed.tran(tstep, tstop) }}
 wrdata mc_{{ s }}.txt {% for i in range(stages) %}v(ph{{ i }}) {% endfor %}i(vdd){{ " i(vload)" if load_rail != "vdd" else "" }}
+{{ meas_ring(phase_ports, cond.vdd, tstop_s, "meas_%d.txt" % s, ["vdd"] + (["vload"] if load_rail != "vdd" else [])) }}
 destroy all
 {%- endfor %}
 quit

@@ -1,9 +1,10 @@
+{%- from "bench/meas.j2" import meas_ring -%}
 * {{ title }}
 * start-up bench: {{ cond.label }}, start = {{ start.label }}
 * ideal sources belong here, in the bench, never in the block
 .lib {{ model_lib }} {{ cond.lib_section }}
 .include {{ netlist }}
-.option temp={{ cond.temp }} {{ options }}
+.option temp={{ cond.temp }} {{ speed.options }} {{ options }}
 {% include "bench/load.spice.j2" %}
 vdd vdd 0 {{ cond.vdd }}
 vss vss 0 0
@@ -30,8 +31,9 @@ ikick 0 {{ ring_nodes[0] }} pulse(0 {{ start.kick }} {{ start.kick_t }} 5p 5p 10
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-tran {{ tstep }} {{ tstop }}{{ " uic" if start.uic else "" }}
+{{ speed.tran(tstep, tstop) }}{{ " uic" if start.uic else "" }}
 wrdata out.txt {% for i in range(stages) %}v(ph{{ i }}) {% endfor %}i(vdd){{ " i(vload)" if load_rail != "vdd" else "" }}{{ ring_saves }}
+{{ meas_ring(phase_ports, cond.vdd, tstop_s, "meas.txt", ["vdd"] + (["vload"] if load_rail != "vdd" else [])) }}
 quit
 .endc
 .end

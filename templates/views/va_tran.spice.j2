@@ -1,10 +1,11 @@
+{%- from "bench/meas.j2" import meas_ring -%}
 * {{ title }}
 * Verilog-A view bench: the behavioural model {{ module }} (compiled by OpenVAF to
 * {{ osdi_name }}) in the same sampler-load bench as the transistor-level start-up bench
 * (templates/bench/tran.spice.j2): same supply, trim levels, loads and time step.
 * The kit library is loaded only for the load buffers (SKY130 devices at {{ cond.lib_section }}).
 .lib {{ model_lib }} {{ cond.lib_section }}
-.option temp={{ cond.temp }}
+.option temp={{ cond.temp }} {{ speed.options }}
 {% include "bench/load.spice.j2" %}
 vdd vdd 0 {{ cond.vdd }}
 * the loads draw from their own source (same voltage), so i(vdd) is the view's own supply current, which
@@ -27,8 +28,9 @@ pre_osdi {{ osdi }}
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-tran {{ tstep }} {{ tstop }}
+{{ speed.tran(tstep, tstop) }}
 wrdata out.txt {% for i in range(stages) %}v(ph{{ i }}) {% endfor %}i(vdd) i(vddl)
+{{ meas_ring(phase_ports, cond.vdd, tstop_s, "meas.txt", ["vdd"]) }}
 quit
 .endc
 .end

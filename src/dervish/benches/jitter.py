@@ -24,8 +24,8 @@ from ..blocks import Block
 from ..generators.jinja_backend import env
 from ..generators.params import RingParams
 from .conditions import NOMINAL, Condition
-from .measure import read_wrdata, rising_edges
-from .runner import MODEL_LIB, Job, run_jobs
+from .measure import MEAS_TOL, MeasureMismatch, read_meas, read_wrdata, rising_edges
+from .runner import MODEL_LIB, fast, Job, Speed, run_jobs
 from .tran import ring_nodes, write_netlist
 from .unitstage import deck as unit_deck
 from .unitstage import measure as measure_unit
@@ -54,14 +54,17 @@ def noise_density(block: Block, cond: Condition = NOMINAL, code: int | None = No
             "na": math.sqrt(si0 / (2 * NT)), "nt": NT, "vm": u.vm, "code": code}
 
 
-def trnoise_check(block: Block, nd: dict, cond: Condition = NOMINAL, p: RingParams | None = None,
-                  tstop: float = 400e-9) -> dict:
-    """The trnoise source on the static stage versus .noise: density ratio over CHECK_BAND."""
+def trnoise_check_job(block: Block, nd: dict, cond: Condition = NOMINAL, p: RingParams | None = None,
+                      tstop: float = 400e-9) -> Job:
+    """The trnoise source on the static biased stage (compared with .noise by trnoise_check_result)."""
     p = p or block.params
     txt = unit_deck(block, p, cond, nd["code"], nd["vm"], "trnoise", na=f"{nd['na']:.6e}", nt=f"{NT:.3e}",
                     tstop=f"{tstop:.3e}")
-    (d,) = run_jobs([Job(f"{p.name} unit stage {cond.label} trnoise check", txt, outputs=["trnoise.txt"])],
-                    what="jitter", quiet=True)
+    return Job(f"{p.name} unit stage {cond.label} trnoise check", txt, outputs=["trnoise.txt"])
+
+
+def trnoise_check_result(d: Path, nd: dict) -> dict:
+    """Density ratio trnoise / .noise of the static stage's output over CHECK_BAND."""
     _, data = read_wrdata(d / "trnoise.txt")
     t, v = data[:, 0], data[:, 1]
     keep = t > 5e-9                                             # skip the start
@@ -76,22 +79,31 @@ def trnoise_check(block: Block, nd: dict, cond: Condition = NOMINAL, p: RingPara
             "welch_psd": pw[bw].tolist()}
 
 
+def trnoise_check(block: Block, nd: dict, cond: Condition = NOMINAL, p: RingParams | None = None,
+                  tstop: float = 400e-9) -> dict:
+    """The trnoise source on the static stage versus .noise: density ratio over CHECK_BAND."""
+    (d,) = run_jobs([trnoise_check_job(block, nd, cond, p, tstop)], what="jitter", quiet=True)
+    return trnoise_check_result(d, nd)
+
+
 def ring_jitter_jobs(block: Block, nd: dict, cond: Condition = NOMINAL, periods: int = MIN_PERIODS,
                      f_est: float = 1.8e9, p: RingParams | None = None, netlist: Path | None = None,
-                     seed: int = 1) -> list[Job]:
+                     seed: int = 1, speed: Speed | None = None) -> list[Job]:
     """The trnoise run (>= `periods` periods) and its noiseless control (FLOOR_PERIODS)."""
     p = p or block.params
+    speed = speed or fast(netlist)
     netlist = netlist or write_netlist(p)
     jobs = []
     for na in (nd["na"], 0.0):
         tstop = SETTLE + 1.1 * (periods if na else min(periods, FLOOR_PERIODS)) / f_est
         txt = env().get_template("bench/jitter.spice.j2").render(
             title=f"{p.name} jitter {cond.label} code {nd['code']} {'noise' if na else 'noiseless control'}",
-            cond=cond, model_lib=MODEL_LIB, netlist=netlist, load=block.load, load_rail=block.load.rail, ring_nodes=ring_nodes(p), trim_bits=p.trim.bits if p.trim else 0,
+            cond=cond, model_lib=speed.model_lib, speed=speed, netlist=netlist, load=block.load, load_rail=block.load.rail, ring_nodes=ring_nodes(p), trim_bits=p.trim.bits if p.trim else 0,
             code=nd["code"], ports=p.ports, subckt=p.subckt, stages=p.stages, na=f"{na:.6e}" if na else None,
-            nt=f"{NT:.3e}", tstop=f"{tstop:.4e}", seed=seed)
+            nt=f"{NT:.3e}", tstop=f"{tstop:.4e}", seed=seed, settle=f"{SETTLE:.3e}")
         jobs.append(Job(f"{p.name} jitter {cond.label} {'trnoise' if na else 'noiseless'}", txt,
-                        includes=[netlist], outputs=["jitter.txt"], timeout=4 * 3600))
+                        includes=[netlist], outputs=["jitter.txt", "meas.txt"] + ([] if na else ["ring.txt"]),
+                        timeout=4 * 3600))
     return jobs
 
 
@@ -99,21 +111,78 @@ def ring_jitter_result(dirs: list[Path], nd: dict, cond: Condition, stages: int)
     """Period jitter of the trnoise run and the floor of the noiseless control."""
     out = {"cond": cond.label, "na": nd["na"], "nt": NT, "si_white": nd["si_white"]}
     for key, d in zip(("noise", "floor"), dirs):
-        _, data = read_wrdata(d / "jitter.txt")
-        t = data[:, 0]
-        per_all = []
-        for i in range(stages):
-            e = rising_edges(t, data[:, 1 + i], cond.vdd / 2)
-            e = e[e > SETTLE]
-            per_all.append(np.diff(e))
-        per0 = per_all[0]
-        n = len(per0)
-        s = float(np.std(per0, ddof=1))
-        lo = s * math.sqrt((n - 1) / stats.chi2.ppf(0.975, n - 1))
-        hi = s * math.sqrt((n - 1) / stats.chi2.ppf(0.025, n - 1))
-        out[key] = {"periods": n, "mean_period_s": float(np.mean(per0)), "jitter_rms_s": s, "ci95_s": (lo, hi),
-                    "jitter_rms_each_phase_s": [float(np.std(x, ddof=1)) for x in per_all]}
+        out[key] = jitter_from_file(d / "jitter.txt", cond, stages)
+    out["hand"] = hand_estimate(dirs[1] / "ring.txt", nd, cond.vdd)
     return out
+
+
+def jitter_from_file(path: Path, cond: Condition, stages: int) -> dict:
+    """Period jitter of ph0 (and of every phase) in one jitter run's waveform, after SETTLE."""
+    _, data = read_wrdata(path)
+    t = data[:, 0]
+    per_all = []
+    for i in range(stages):
+        e = rising_edges(t, data[:, 1 + i], cond.vdd / 2)
+        e = e[e > SETTLE]
+        per_all.append(np.diff(e))
+    per0 = per_all[0]
+    n = len(per0)
+    s = float(np.std(per0, ddof=1))
+    lo = s * math.sqrt((n - 1) / stats.chi2.ppf(0.975, n - 1))
+    hi = s * math.sqrt((n - 1) / stats.chi2.ppf(0.025, n - 1))
+    mean = float(np.mean(per0))
+    # the second measurement path: ngspice's .meas of the mean period over the same whole periods
+    m = read_meas(Path(path).parent / "meas.txt")
+    if not m or "m_t" not in m:
+        raise MeasureMismatch(f"{path}: no .meas period")
+    if abs(m["m_t"] / mean - 1) > MEAS_TOL["freq_rel"]:
+        raise MeasureMismatch(f"{path}: mean period python {mean:.6e} s, .meas {m['m_t']:.6e} s")
+    return {"periods": n, "mean_period_s": mean, "mean_period_meas_s": m["m_t"], "jitter_rms_s": s, "ci95_s": (lo, hi),
+            "jitter_rms_each_phase_s": [float(np.std(x, ddof=1)) for x in per_all]}
+
+
+def hand_estimate(ring_file: Path, nd: dict, vdd: float, periods: int = 5) -> dict:
+    """Period jitter from the .noise figures and the noiseless waveform, without trnoise (docs/jitter.md):
+    white noise current of one-sided density S_i0 into each ring node of capacitance C; a charge dq on
+    node i at time t moves the oscillation along its orbit by dt = v_i'(t) dq / (C |v'(t)|^2) (the
+    perturbation projected on the orbit's tangent; the transverse part decays), so the period's timing
+    variance is  sigma_T^2 = sum_i int_0^T (S_i0 / 2) (v_i' / (C |v'|^2))^2 dt, averaged over the last
+    `periods` whole periods of the noiseless run."""
+    _, data = read_wrdata(ring_file)
+    t, v = data[:, 0], data[:, 1:]
+    e = rising_edges(t, v[:, 0], vdd / 2)
+    e = e[e > SETTLE]
+    t0, t1 = e[-1 - periods], e[-1]
+    keep = (t >= t0) & (t <= t1)
+    tk, vk = t[keep], v[keep]
+    dv = np.gradient(vk, tk, axis=0)
+    norm2 = np.sum(dv ** 2, axis=1)
+    h = dv / (nd["unit"]["c_node"] * norm2[:, None])
+    var = float(np.sum(np.trapezoid(0.5 * nd["si_white"] * h ** 2, tk, axis=0))) / periods
+    return {"jitter_rms_s": math.sqrt(var), "periods": periods, "c_node_f": nd["unit"]["c_node"],
+            "si_white": nd["si_white"]}
+
+
+# the gates of the jitter bench (issue 16): without them the figure is not trusted
+GATES = {"ratio_min": 0.8, "ratio_max": 1.25, "floor_max": 0.10, "periods_min": MIN_PERIODS, "hand_factor": 2.0}
+
+
+def gates(res: dict, check_ratio: float) -> list[str]:
+    """What makes a jitter figure untrustworthy (empty: none): the trnoise sources' density against .noise,
+    the noiseless numerical floor, the number of periods, and the hand estimate."""
+    bad = []
+    j = res["noise"]["jitter_rms_s"]
+    if not GATES["ratio_min"] <= check_ratio <= GATES["ratio_max"]:
+        bad.append(f"trnoise/.noise density {check_ratio:.3f} outside {GATES['ratio_min']}..{GATES['ratio_max']}")
+    if res["floor"]["jitter_rms_s"] >= GATES["floor_max"] * j:
+        bad.append(f"noiseless floor {res['floor']['jitter_rms_s'] * 1e12:.4f} ps >= {100 * GATES['floor_max']:.0f} % "
+                   f"of the jitter {j * 1e12:.4f} ps")
+    if res["noise"]["periods"] < GATES["periods_min"]:
+        bad.append(f"{res['noise']['periods']} periods < {GATES['periods_min']}")
+    hj = res["hand"]["jitter_rms_s"]
+    if not 1 / GATES["hand_factor"] <= j / hj <= GATES["hand_factor"]:
+        bad.append(f"transient {j * 1e12:.4f} ps vs hand estimate {hj * 1e12:.4f} ps: not within a factor {GATES['hand_factor']:g}")
+    return bad
 
 
 def ring_jitter(block: Block, nd: dict, cond: Condition = NOMINAL, periods: int = MIN_PERIODS,

@@ -17,6 +17,8 @@ MIN_WINDOW_PERIODS = 6
 STEP_TOL_DEG = 360.0 / 16      # a step further than this from every 360 k / N is irregular
 SYMMETRIC_EQ = "symmetric equilibrium, not started"
 DRIFT_TOL_DEG = 2.0            # step change between the window's halves beyond this: drifting
+PHASE_TOL_DEG = 0.05           # a period's phases count as settled within this of their final lags
+DRIFTING = "phase order drifts"
 
 
 def read_wrdata(path: Path) -> tuple[list[str], np.ndarray]:
@@ -38,6 +40,21 @@ def falling_edges(t, v, level):
     return rising_edges(t, -v, -level)
 
 
+def edge_duty(rise: np.ndarray, fall: np.ndarray, w0: float, w1: float) -> float:
+    """Duty cycle from interpolated edge times: the mean over the whole periods inside [w0, w1] of
+    (falling edge - rising edge) / (next rising edge - rising edge)."""
+    r = rise[(rise >= w0) & (rise <= w1)]
+    d = []
+    for a, b in zip(r[:-1], r[1:]):
+        f = fall[(fall > a) & (fall < b)]
+        if len(f) != 1:
+            raise ValueError(f"{len(f)} falling edges between rising edges at {a:.4e} and {b:.4e} s")
+        d.append((f[0] - a) / (b - a))
+    if not d:
+        raise ValueError("no whole period in the window")
+    return float(np.mean(d))
+
+
 @dataclass
 class RunResult:
     seed: object                    # int for random starts, "op" or "symmetric"
@@ -53,6 +70,7 @@ class RunResult:
     spacing_deg: list[float]        # consecutive rising edges in time order (edge-order spacing)
     spacing_err_deg: list[float]    # spacing - 360 / phases
     edge_order: list[int]           # phase indices in rising-edge order, from ph0
+    lag_deg: list[float]            # per phase: mean lag of its rising edge behind ph0's, [0, 360)
     swing_v: list[float]            # max - min per phase in the window
     settle_s: float                 # time after which the period stays settled
     idd_a: float                    # average supply current over whole periods (positive = drawn)
@@ -100,7 +118,7 @@ def analyse_run(t: np.ndarray, v: np.ndarray, idd: np.ndarray | None, vdd: float
             notes.append(f"{SYMMETRIC_EQ}: every {'ring ' if v_ring is not None else ''}node at {np.mean(rs):.3f} V")
         return RunResult(seed=seed, mode=0, status=status, phases=0, latched=latched, freq_hz=0.0, period_s=nan,
                          duty=[float(np.mean(vl[:, i] > level)) for i in range(n)], step_deg=[], step_err_deg=[],
-                         spacing_deg=[], spacing_err_deg=[], edge_order=[],
+                         spacing_deg=[], spacing_err_deg=[], edge_order=[], lag_deg=[],
                          swing_v=[float(np.ptp(vl[:, i])) for i in range(n)], settle_s=nan,
                          idd_a=float(-np.mean(idd[last])) if idd is not None else nan,
                          window_s=(float(t[last][0]), float(tend)),
@@ -143,6 +161,23 @@ def analyse_run(t: np.ndarray, v: np.ndarray, idd: np.ndarray | None, vdd: float
                 lags.append(360.0 * ((nxt[0] - r) / T % 1.0))
         return _circ_mean_deg(lags)
 
+    # the phases settle after the period does: the window starts where every phase's lag stays within
+    # PHASE_TOL of its value over the last periods (the .meas path reads the last periods; measured:
+    # a random start at ss/125 C/1.62 V had a settled period from 0.3 ns but a lag still 0.12 deg off)
+    refs = e0[(e0 >= w0) & (e0 < w1)]
+    lags = np.array([[360.0 * (((ei[ei >= r - 1e-15][0] - r) / T) % 1.0) if np.any(ei >= r - 1e-15) else np.nan
+                      for ei in edges] for r in refs])
+    final = np.array([_circ_mean_deg(lags[-MIN_WINDOW_PERIODS:, i]) for i in range(n)])
+    dev = np.abs(_wrap180(lags - final[None, :]))
+    bad_p = np.nonzero(~np.all(dev <= PHASE_TOL_DEG, axis=1))[0]
+    first_p = 0 if len(bad_p) == 0 else bad_p[-1] + 1
+    if len(refs) - first_p < MIN_WINDOW_PERIODS:
+        return not_osc("irregular", f"{DRIFTING}: only {len(refs) - first_p} periods at the end with every phase "
+                                    f"within {PHASE_TOL_DEG} deg of its final lag")
+    w0 = float(refs[first_p])
+    settle = w0
+    T = float(np.mean(np.diff(e0[(e0 >= w0) & (e0 <= w1)])))
+
     lag = np.array([phase_of(i, w0, w1) for i in range(n)])
     mid = 0.5 * (w0 + w1)
     lag_a = np.array([phase_of(i, w0, mid) for i in range(n)])
@@ -183,15 +218,75 @@ def analyse_run(t: np.ndarray, v: np.ndarray, idd: np.ndarray | None, vdd: float
     sp_err = sp - 360.0 / max(len(sp), 1)
 
     win = (t >= w0) & (t <= w1)
-    duty = []
-    for i in range(n):
-        tw, vw = t[win], v[win, i]
-        above = (vw > level).astype(float)
-        duty.append(float(np.trapezoid(above, tw) / (tw[-1] - tw[0])))
+    try:
+        duty = [edge_duty(edges[i], falling_edges(t, v[:, i], level), w0, w1) for i in range(n)]
+    except ValueError as e:          # a glitch (two crossings in one half period) is not a settled run
+        return not_osc("irregular", f"duty: {e}")
     swing = [float(np.ptp(v[win, i])) for i in range(n)]
     idd_avg = float(-np.trapezoid(idd[win], t[win]) / (t[win][-1] - t[win][0])) if idd is not None else nan
     return RunResult(seed=seed, mode=k if status == "oscillating" else 0, status=status,
                      phases=distinct if status == "oscillating" else 0, latched=False, freq_hz=1.0 / T, period_s=T,
                      duty=duty, step_deg=step.tolist(), step_err_deg=step_err.tolist(), spacing_deg=sp.tolist(),
-                     spacing_err_deg=sp_err.tolist(), edge_order=order, swing_v=swing, settle_s=settle,
+                     spacing_err_deg=sp_err.tolist(), edge_order=order, lag_deg=lag.tolist(), swing_v=swing, settle_s=settle,
                      idd_a=idd_avg, window_s=(float(w0), float(w1)), notes=notes)
+
+
+# ---------------------------------------------------------------- the second measurement path
+# Tolerances of the comparison between ngspice's .meas (templates/bench/meas.j2: the last whole periods
+# of the run) and the Python edge code (the whole settled window). In a settled noiseless run both see
+# the same periodic waveform; they differ by the interpolation of the saved points and by what is left
+# of the settling, which the drift test (DRIFT_TOL_DEG) bounds.
+MEAS_TOL = {"freq_rel": 1e-3, "duty_abs": 2e-3, "lag_deg": 0.1, "idd_rel": 5e-3}
+
+
+class MeasureMismatch(RuntimeError):
+    """The two measurement paths of one run disagree beyond MEAS_TOL: neither figure is trusted."""
+
+
+def read_meas(path: Path) -> dict[str, float] | None:
+    """`print` output of the .meas block: `name = value` lines; None when the file is missing."""
+    if not Path(path).exists():
+        return None
+    out = {}
+    for ln in Path(path).read_text().splitlines():
+        parts = ln.split("=")
+        if len(parts) == 2:
+            try:
+                out[parts[0].strip()] = float(parts[1])
+            except ValueError:
+                pass
+    return out
+
+
+def meas_figures(m: dict[str, float], n: int, supplies=("vdd",)) -> dict:
+    """Frequency, per-port duty and lag behind ph0, and supply currents from the .meas values alone."""
+    need = ["m_t", "m_r0"] + [f"m_{x}{i}" for i in range(n) for x in "rfn"] + [f"m_i_{s}" for s in supplies]
+    missing = [k for k in need if k not in m]
+    if missing:
+        raise KeyError(f".meas values missing: {', '.join(missing[:6])}")
+    T = m["m_t"]
+    duty = [(m[f"m_f{i}"] - m[f"m_r{i}"]) / (m[f"m_n{i}"] - m[f"m_r{i}"]) for i in range(n)]
+    lag = [360.0 * (((m[f"m_r{i}"] - m["m_r0"]) / T) % 1.0) for i in range(n)]
+    return {"freq_hz": 1.0 / T, "duty": duty, "lag_deg": lag, "periods": int(round(m["m_k"])),
+            "idd_a": {s: -m[f"m_i_{s}"] for s in supplies}}
+
+
+def compare_meas(r: dict, mf: dict, supplies=("vdd",), idd_python: dict | None = None) -> list[str]:
+    """Disagreements (empty when none) between a run's Python figures `r` and its .meas figures `mf`."""
+    bad = []
+    df = mf["freq_hz"] / r["freq_hz"] - 1
+    if abs(df) > MEAS_TOL["freq_rel"]:
+        bad.append(f"frequency: python {r['freq_hz'] / 1e9:.5f} GHz, .meas {mf['freq_hz'] / 1e9:.5f} GHz ({100 * df:+.3f} %)")
+    for i, (a, b) in enumerate(zip(r["duty"], mf["duty"])):
+        if abs(a - b) > MEAS_TOL["duty_abs"]:
+            bad.append(f"duty ph{i}: python {100 * a:.3f} %, .meas {100 * b:.3f} %")
+    for i, (a, b) in enumerate(zip(r["lag_deg"], mf["lag_deg"])):
+        d = float(_wrap180(b - a))
+        if abs(d) > MEAS_TOL["lag_deg"]:
+            bad.append(f"lag ph{i}: python {a:.3f} deg, .meas {b:.3f} deg ({d:+.3f})")
+    for s in supplies:
+        a = (idd_python or {}).get(s, r["idd_a"] if s == "vdd" else None)
+        b = mf["idd_a"][s]
+        if a is None or abs(b / a - 1) > MEAS_TOL["idd_rel"]:
+            bad.append(f"current i({s}): python {a}, .meas {b}")
+    return bad

@@ -10,7 +10,7 @@ from ..blocks import Block
 from ..generators.jinja_backend import env
 from ..generators.params import RingParams
 from .conditions import NOMINAL, Condition
-from .runner import MODEL_LIB, Job, run_jobs
+from .runner import fast, Job, Speed, run_jobs
 from .tran import MAX_EXTENSIONS, result, ring_nodes, still_settling, write_netlist
 
 FULL_SAMPLES = 40
@@ -18,14 +18,17 @@ SHORT_SAMPLES = 8
 
 
 def mc_job(block: Block, p: RingParams, cond: Condition, seeds: list[int], code: int | None = None,
-           netlist: Path | None = None, tstop_ns: float | None = None) -> Job:
+           netlist: Path | None = None, tstop_ns: float | None = None, speed: Speed | None = None) -> Job:
+    speed = speed or fast(netlist)
     netlist = netlist or write_netlist(p)
     code = block.nominal_code if code is None else code
-    deck = env().get_template("bench/montecarlo.spice.j2").render(
+    tstop = tstop_ns or block.bench.get("tstop_ns", 12)
+    deck = env().get_template("bench/montecarlo.spice.j2").render(speed=speed, tstop_s=tstop * 1e-9,
+        phase_ports=[f"ph{i}" for i in range(p.stages)],
         title=f"{p.name} Monte Carlo {cond.label} code {code} seeds {seeds[0]}..{seeds[-1]}", cond=cond,
-        model_lib=MODEL_LIB, netlist=netlist, load=block.load, load_rail=block.load.rail, ring_nodes=ring_nodes(p), trim_bits=p.trim.bits if p.trim else 0, code=code,
+        model_lib=speed.model_lib, netlist=netlist, load=block.load, load_rail=block.load.rail, ring_nodes=ring_nodes(p), trim_bits=p.trim.bits if p.trim else 0, code=code,
         ports=p.ports, subckt=p.subckt, stages=p.stages, seeds=seeds,
-        tstep=f"{block.bench.get('tstep_ps', 2)}p", tstop=f"{tstop_ns or block.bench.get('tstop_ns', 12)}n")
+        tstep=f"{block.bench.get('tstep_ps', 2)}p", tstop=f"{tstop}n")
     return Job(label=f"{p.name} MC {cond.label} {len(seeds)} samples", deck=deck, includes=[netlist],
                outputs=[f"mc_{s}.txt" for s in seeds], timeout=4 * 3600)
 
@@ -51,11 +54,21 @@ def _samples(block, p, cond, seeds, code, netlist, session_samples, tstop, what=
         # each sample's waveform is measured like a start-up run (result cache per sample)
         sub = d / f"sample_{s}"
         sub.mkdir(exist_ok=True)
-        link = sub / "out.txt"
-        if not link.exists():
-            link.symlink_to(d / f"mc_{s}.txt")
+        for name, target in (("out.txt", f"mc_{s}.txt"), ("meas.txt", f"meas_{s}.txt")):
+            link = sub / name
+            if not link.is_symlink() and (d / target).exists():
+                link.symlink_to(d / target)
         runs.append(result(sub, cond.vdd, p.stages, s))
     return runs
+
+
+def phase_step_stats(runs: list[dict]) -> dict:
+    """rms and largest magnitude of the edge-order spacing errors over every sample and every step; a
+    sample that does not oscillate has no spacing and makes both infinite (it fails the row)."""
+    if any(r["status"] != "oscillating" for r in runs) or not runs:
+        return {"phase_step_rms_deg": float("inf"), "phase_step_max_deg": float("inf")}
+    errs = np.array([e for r in runs for e in r["spacing_err_deg"]])
+    return {"phase_step_rms_deg": float(np.sqrt(np.mean(errs ** 2))), "phase_step_max_deg": float(np.max(np.abs(errs)))}
 
 
 def run_mc(block: Block, samples: int = FULL_SAMPLES, cond: Condition = NOMINAL, p: RingParams | None = None,
@@ -80,11 +93,8 @@ def run_mc(block: Block, samples: int = FULL_SAMPLES, cond: Condition = NOMINAL,
                           what="montecarlo (not settled: 2x longer)")
         for i, r in zip(redo, longer):
             runs[i] = r
-    errs = [e for r in runs for e in r["spacing_err_deg"]]
     modes = [r["mode"] if r["status"] == "oscillating" else 0 for r in runs]
     freqs = [r["freq_hz"] for r in runs]
-    return {"cond": cond.label, "samples": samples, "runs": runs, "modes": modes,
-            "phase_step_rms_deg": float(np.sqrt(np.mean(np.square(errs)))) if errs else float("inf"),
-            "phase_step_max_deg": float(np.max(np.abs(errs))) if errs else float("inf"),
+    return {"cond": cond.label, "samples": samples, "runs": runs, "modes": modes, **phase_step_stats(runs),
             "freq_mean_hz": float(np.mean(freqs)), "freq_std_hz": float(np.std(freqs, ddof=1)) if len(freqs) > 1 else 0.0,
             "duty_min": float(min(min(r["duty"]) for r in runs)), "duty_max": float(max(max(r["duty"]) for r in runs))}

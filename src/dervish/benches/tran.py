@@ -12,8 +12,8 @@ from ..blocks import Block
 from ..generators.jinja_backend import env
 from ..generators.params import RingParams
 from .conditions import NOMINAL, Condition
-from .measure import SYMMETRIC_EQ, analyse_run, read_wrdata
-from .runner import MODEL_LIB, Job, run_jobs
+from .measure import DRIFTING, SYMMETRIC_EQ, MeasureMismatch, analyse_run, compare_meas, meas_figures, read_meas, read_wrdata
+from .runner import fast, Job, Speed, run_jobs
 
 NET_DIR = BUILD / "netlists"
 
@@ -65,12 +65,15 @@ def ring_nodes(p: RingParams) -> list[str]:
 
 
 def tran_job(block: Block, p: RingParams, cond: Condition, start: Start, code: int | None = None,
-             netlist: Path | None = None, tstop_ns: float | None = None, label: str = "") -> Job:
+             netlist: Path | None = None, tstop_ns: float | None = None, label: str = "",
+             speed: Speed | None = None) -> Job:
+    speed = speed or fast(netlist)
     netlist = netlist or write_netlist(p)
     code = block.nominal_code if code is None else code
     tstop = tstop_ns or block.bench.get("tstop_ns", 15)
     deck = env().get_template("bench/tran.spice.j2").render(
-        title=f"{p.name} start-up", cond=cond, start=start, model_lib=MODEL_LIB, netlist=netlist,
+        title=f"{p.name} start-up", cond=cond, start=start, model_lib=speed.model_lib, netlist=netlist, speed=speed,
+        tstop_s=tstop * 1e-9, phase_ports=[f"ph{i}" for i in range(p.stages)],
         options="", load=block.load, load_rail=block.load.rail, ring_nodes=ring_nodes(p), trim_bits=p.trim.bits if p.trim else 0, code=code,
         # behind an output buffer the ring's own nodes are saved too (symmetric-equilibrium check)
         ring_saves="".join(f" v({r})" for r in ring_nodes(p)) if p.output_buffer else "",
@@ -93,13 +96,26 @@ def _deck_tstop(job_dir: Path) -> float | None:
     return float(v[:-1] if v[-1] in "npu" else v) * scale
 
 
+def _measure_code_key() -> str:
+    """The measurement code's content: a cached result made by other code is measured again."""
+    import hashlib
+    from . import measure
+    h = hashlib.sha256(Path(measure.__file__).read_bytes())
+    h.update(Path(__file__).read_bytes())
+    return h.hexdigest()[:16]
+
+
 def result(job_dir: Path, vdd: float, n: int, seed) -> dict:
-    """Measure a finished tran job (cached as result.json beside the waveform)."""
+    """Measure a finished tran job (cached as result.json beside the waveform, keyed on the measuring
+    code). Every oscillating run is measured twice, by the Python edge code and by ngspice's .meas in
+    the deck (meas.txt); a disagreement beyond measure.MEAS_TOL raises MeasureMismatch."""
     cache = job_dir / "result.json"
+    key = _measure_code_key()
     if cache.exists():
         d = json.loads(cache.read_text())
-        d["seed"] = seed
-        return d
+        if d.get("code_key") == key:
+            d["seed"] = seed
+            return d
     names, data = read_wrdata(job_dir / "out.txt")
     t = data[:, 0]
     tstop = _deck_tstop(job_dir)
@@ -111,9 +127,25 @@ def result(job_dir: Path, vdd: float, n: int, seed) -> dict:
     ring = [col.get(f"v(xdut.r{i})") for i in range(n)]
     v_ring = data[:, ring] if all(j is not None for j in ring) else None
     r = analyse_run(t, v, idd, vdd, seed=seed, v_ring=v_ring).to_json()
+    supplies = ["vdd"]
     if "i(vload)" in col and r.get("window_s"):      # the sampler buffers' own rail (load supply "separate")
         w = (t >= r["window_s"][0]) & (t <= r["window_s"][1])
         r["idd_load_a"] = float(-np.trapezoid(data[w, col["i(vload)"]], t[w]) / (t[w][-1] - t[w][0]))
+        supplies.append("vload")
+    r["meas"] = None
+    if r["status"] == "oscillating":
+        m = read_meas(job_dir / "meas.txt")
+        if m is None:
+            raise MeasureMismatch(f"{job_dir}: the run oscillates (python) but its deck wrote no .meas results")
+        try:
+            mf = meas_figures(m, n, supplies)
+        except KeyError as e:
+            raise MeasureMismatch(f"{job_dir}: the run oscillates (python) but {e}") from None
+        bad = compare_meas(r, mf, supplies, {"vdd": r["idd_a"], "vload": r.get("idd_load_a")})
+        if bad:
+            raise MeasureMismatch(f"{job_dir}: python edge code and ngspice .meas disagree:\n  " + "\n  ".join(bad))
+        r["meas"] = mf
+    r["code_key"] = key
     cache.write_text(json.dumps(r))
     return r
 
@@ -141,7 +173,6 @@ class Case:
 
 
 UNSETTLED = "period not settled"
-DRIFTING = "phase order drifts"
 MAX_EXTENSIONS = 2     # a run that has not settled is run again 2x longer, at most twice
 
 

@@ -30,6 +30,7 @@ class Figure:
     condition: str
     detail: list[str] = field(default_factory=list)
     estimate: bool = False
+    invalid: list[str] = field(default_factory=list)   # the bench's own gates that failed: the row fails
 
 
 def mode_figure(runs, intended: int, condition: str = "") -> Figure:
@@ -41,24 +42,18 @@ def mode_figure(runs, intended: int, condition: str = "") -> Figure:
 
 
 def _forms(form: str):
-    # The short and post forms are CI's (60 min on 2 cores, measured 76 min before this cut): 4 random
-    # starts, not 8, and jitter at tt only (the full form's worst corner, ss/125/1.62, is 0.152 ps
-    # against 2 ps; the three jitter corners cost about 9 min of CI). The full form is unchanged.
+    """The conditions and counts of each form. short: CI's schematic form; full: the specification's;
+    post: the extracted netlist at the three short-form corners (CI and `make signoff`)."""
     if form == "short":
         return dict(mode_conds=C.SHORT_MODE, spec_conds=C.SHORT_SPEC, mc=SHORT_SAMPLES,
-                    jitter_conds=(C.NOMINAL,), seeds=4, code_starts="extremes")
+                    jitter_conds=C.SHORT_SPEC, seeds=8, code_starts="extremes")
     if form == "full":
         return dict(mode_conds=C.FULL, spec_conds=C.FULL, mc=FULL_SAMPLES, jitter_conds=C.SHORT_SPEC, seeds=8,
                     code_starts="all")
-    if form == "post":   # post-layout re-simulation: tt and the two extremes, fewer random starts
-        return dict(mode_conds=C.SHORT_SPEC, spec_conds=C.SHORT_SPEC, mc=SHORT_SAMPLES, jitter_conds=(), seeds=1,
+    if form == "post":   # post-layout re-simulation: tt and the two extremes
+        return dict(mode_conds=C.SHORT_SPEC, spec_conds=C.SHORT_SPEC, mc=SHORT_SAMPLES, jitter_conds=(), seeds=8,
                     code_starts=None)
-    if form == "post-ci":  # CI's cut of the post form (the 60 min budget on 2 cores, measured 58.3 min with
-        # the post form): no random start and 4 MC samples on the extracted netlist, about 7 RC runs of
-        # 65 s fewer; `make signoff` runs the post form itself
-        return dict(mode_conds=C.SHORT_SPEC, spec_conds=C.SHORT_SPEC, mc=4, jitter_conds=(), seeds=0,
-                    code_starts=None)
-    raise ValueError(f"unknown form {form!r} (short, full, post or post-ci)")
+    raise ValueError(f"unknown form {form!r} (short, full or post)")
 
 
 def _step(msg, t0):
@@ -144,57 +139,80 @@ def gather(block_name: str, form: str = "short", netlist: Path | None = None, on
                     f"picked code {ft[0] / 1e9:.3f} .. {ft[1] / 1e9:.3f} GHz (spread {100 * tr['spread_trimmed']:.1f} %)",
                     "picked codes: " + ", ".join(f"{lab} {k}" for lab, k in tr["picked"].items())])
     if "supply_current" in want:
-        vals = [(lab, k, tr["table"][lab][k]["idd_a"]) for lab, k in tr["picked"].items() if k is not None]
-        lab, k, worst = max(vals, key=lambda x: x[2])
-        nominal = max(((lab2, row[block.nominal_code]["idd_a"]) for lab2, row in tr["table"].items()), key=lambda x: x[1])
-        rail = ("block's vdd pin only; the sampler buffers on their own rail" if block.load.supply == "separate"
-                else "block and sampler buffers on one vdd")
-        detail = [f"for information, at the nominal code {block.nominal_code} (untrimmed) the worst "
-                  f"is {nominal[1] * 1e3:.3f} mA at {nominal[0]}"]
-        if block.load.supply == "separate":
-            ld = tr["table"][lab][k].get("idd_load_a")
-            detail.append(f"for information, the eight sampler buffers (not this block) draw {ld * 1e3:.3f} mA there")
-        figs["supply_current"] = Figure(value=worst, condition=f"worst of {len(vals)} conditions at picked code: {lab} code {k} ({rail})",
-                                        detail=detail)
+        figs["supply_current"] = supply_figure(block, tr)
     if "duty" in want:
-        ds = [(f"{lab} start {r['seed']}", d) for lab, rr in st.items() for r in rr if r["status"] == "oscillating" for d in r["duty"]]
-        ds += [(f"{lab} code {k}", d) for lab, k in tr["picked"].items() if k is not None for d in tr["table"][lab][k]["duty"]]
-        ds += [(f"MC sample {r['seed']}", d) for r in mc["runs"] if r["status"] == "oscillating" for d in r["duty"]]
-        lo, hi = min(ds, key=lambda x: x[1]), max(ds, key=lambda x: x[1])
-        figs["duty"] = Figure(value=(lo[1], hi[1]), condition=f"{len(ds)} phase duties; min at {lo[0]}, max at {hi[0]}")
+        figs["duty"] = duty_figure(st, tr, mc)
     if "phase_step_error" in want:
-        figs["phase_step_error"] = Figure(value=mc["phase_step_rms_deg"],
-                                          condition=f"{mc['samples']} MC samples x 8 steps, {mc['cond']}, code {block.nominal_code}",
-                                          detail=[f"largest single step error {mc['phase_step_max_deg']:.2f} deg"])
+        figs["phase_step_error"] = phase_step_figure(mc, block.nominal_code)
     if "period_jitter" in want:
-        from ..benches.jitter import noise_density, ring_jitter_jobs, ring_jitter_result, trnoise_check
+        from ..benches.jitter import (gates, noise_density, ring_jitter_jobs, ring_jitter_result,
+                                      trnoise_check_job, trnoise_check_result)
         from ..benches.runner import run_jobs
         if not fm["jitter_conds"]:
             raise ValueError("this form does not simulate jitter")
         plan = []
         for c in fm["jitter_conds"]:
             nd = noise_density(block, c)
-            chk = trnoise_check(block, nd, c)
             f_est = (tr["table"][c.label][block.nominal_code]["freq_hz"] if tr and c.label in tr["table"] else 1.8e9)
-            plan.append((c, nd, chk, ring_jitter_jobs(block, nd, c, f_est=f_est, netlist=netlist)))
-        dirs = run_jobs([j for *_, jobs in plan for j in jobs], what="jitter")   # every condition at once
-        worst, where, det = 0.0, "", []
+            plan.append((c, nd, [trnoise_check_job(block, nd, c)] + ring_jitter_jobs(block, nd, c, f_est=f_est,
+                                                                                     netlist=netlist)))
+        dirs = run_jobs([j for *_, jobs in plan for j in jobs], what="jitter")   # every condition, every run at once
+        worst, where, det, invalid = 0.0, "", [], []
         raw["jitter"] = {}
-        for i, (c, nd, chk, jobs) in enumerate(plan):
-            j = ring_jitter_result(dirs[2 * i:2 * i + 2], nd, c, p.stages)
-            raw["jitter"][c.label] = {"noise": j["noise"], "floor": j["floor"], "na": j["na"], "si_white": j["si_white"],
-                                     "check_ratio": chk["ratio_trnoise_over_noise"]}
+        for i, (c, nd, jobs) in enumerate(plan):
+            chk = trnoise_check_result(dirs[3 * i], nd)
+            j = ring_jitter_result(dirs[3 * i + 1:3 * i + 3], nd, c, p.stages)
+            bad = gates(j, chk["ratio_trnoise_over_noise"])
+            raw["jitter"][c.label] = {"noise": j["noise"], "floor": j["floor"], "hand": j["hand"], "na": j["na"],
+                                     "si_white": j["si_white"], "check_ratio": chk["ratio_trnoise_over_noise"],
+                                     "gates_failed": bad}
             v = j["noise"]["jitter_rms_s"]
             det.append(f"{c.label}: {v * 1e12:.3f} ps rms over {j['noise']['periods']} periods "
                        f"(95 % {j['noise']['ci95_s'][0] * 1e12:.3f}..{j['noise']['ci95_s'][1] * 1e12:.3f}); noiseless floor "
-                       f"{j['floor']['jitter_rms_s'] * 1e12:.4f} ps; trnoise/.noise density {chk['ratio_trnoise_over_noise']:.3f}")
+                       f"{j['floor']['jitter_rms_s'] * 1e12:.4f} ps; trnoise/.noise density {chk['ratio_trnoise_over_noise']:.3f}; "
+                       f"hand estimate {j['hand']['jitter_rms_s'] * 1e12:.3f} ps")
+            invalid += [f"{c.label}: {b}" for b in bad]
             if v > worst:
                 worst, where = v, c.label
         _step("jitter", t0)
-        figs["period_jitter"] = Figure(value=worst, condition=f"worst at {where}", detail=det)
+        figs["period_jitter"] = Figure(value=worst, condition=f"worst at {where}", detail=det + [
+            f"BENCH GATE FAILED, figure not trusted: {b}" for b in invalid], invalid=invalid)
     if "area" in want:
         figs["area"] = area_figure(block_name) if config is None else area_figure(block_name, block)
     return figs, raw
+
+
+def supply_figure(block, tr: dict) -> Figure:
+    """The supply-current row: the MAXIMUM over the conditions, each at the trim code picked for it."""
+    vals = [(lab, k, tr["table"][lab][k]["idd_a"]) for lab, k in tr["picked"].items() if k is not None]
+    lab, k, worst = max(vals, key=lambda x: x[2])
+    nominal = max(((lab2, row[block.nominal_code]["idd_a"]) for lab2, row in tr["table"].items()), key=lambda x: x[1])
+    rail = ("block's vdd pin only; the sampler buffers on their own rail" if block.load.supply == "separate"
+            else "block and sampler buffers on one vdd")
+    detail = [f"for information, at the nominal code {block.nominal_code} (untrimmed) the worst "
+              f"is {nominal[1] * 1e3:.3f} mA at {nominal[0]}"]
+    if block.load.supply == "separate":
+        ld = tr["table"][lab][k].get("idd_load_a")
+        detail.append(f"for information, the eight sampler buffers (not this block) draw {ld * 1e3:.3f} mA there")
+    return Figure(value=worst, condition=f"worst of {len(vals)} conditions at picked code: {lab} code {k} ({rail})",
+                  detail=detail)
+
+
+def duty_figure(st: dict, tr: dict, mc: dict) -> Figure:
+    """The duty row: the MINIMUM and the MAXIMUM over every port of every oscillating run (start-up runs,
+    the picked trim code of each condition, every Monte Carlo sample)."""
+    ds = [(f"{lab} start {r['seed']}", d) for lab, rr in st.items() for r in rr if r["status"] == "oscillating" for d in r["duty"]]
+    ds += [(f"{lab} code {k}", d) for lab, k in tr["picked"].items() if k is not None for d in tr["table"][lab][k]["duty"]]
+    ds += [(f"MC sample {r['seed']}", d) for r in mc["runs"] if r["status"] == "oscillating" for d in r["duty"]]
+    lo, hi = min(ds, key=lambda x: x[1]), max(ds, key=lambda x: x[1])
+    return Figure(value=(lo[1], hi[1]), condition=f"{len(ds)} phase duties; min at {lo[0]}, max at {hi[0]}")
+
+
+def phase_step_figure(mc: dict, code: int) -> Figure:
+    """The phase-step row: the rms over ALL samples and ALL edge-order steps (montecarlo.phase_step_stats)."""
+    return Figure(value=mc["phase_step_rms_deg"],
+                  condition=f"{mc['samples']} MC samples x 8 steps, {mc['cond']}, code {code}",
+                  detail=[f"largest single step error {mc['phase_step_max_deg']:.2f} deg"])
 
 
 def area_figure(block_name: str, candidate: "blocks_mod.Block | None" = None) -> Figure:
@@ -226,6 +244,7 @@ def table(block_name: str, figs: dict) -> tuple[list[dict], bool]:
             continue
         f = figs[r.id]
         ok, margin = r.judge(f.value)
+        ok = ok and not f.invalid
         all_ok &= ok
         out.append({"id": r.id, "row": r.name, "condition": f.condition, "measured": fmt_value(f.value, r.unit),
                     "value": f.value, "limit": r.limit_text(), "brief": r.brief,

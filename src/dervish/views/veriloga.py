@@ -23,7 +23,7 @@ from .. import BUILD
 from ..benches import conditions as C
 from ..benches.corners import trim_sweep
 from ..benches.measure import read_wrdata, rising_edges
-from ..benches.runner import MODEL_LIB, Job, run_jobs
+from ..benches.runner import FAST, Job, run_jobs
 from ..benches.tran import Case, result, simulate, starts
 from ..benches.unitstage import measure as measure_unit
 from ..blocks import Block, load
@@ -298,11 +298,13 @@ def va_job(block: Block, va: Path, osdi: Path, cond: C.Condition, code: int | No
     p = block.params
     code = block.nominal_code if code is None else code
     mod = module_name(va)
+    tstop = tstop_ns or block.bench.get('tstop_ns', 12)
     deck = env().get_template("va_tran.spice.j2").render(
         title=f"{p.name} Verilog-A view {cond.label} code {code}", module=mod, osdi=osdi, osdi_name=osdi.name,
-        cond=cond, corner_index=CORNERS.index(cond.corner), params=params or {}, model_lib=MODEL_LIB,
+        cond=cond, corner_index=CORNERS.index(cond.corner), params=params or {}, model_lib=FAST.model_lib,
+        speed=FAST, tstop_s=tstop * 1e-9, phase_ports=[f"ph{i}" for i in range(p.stages)],
         load=block.load, trim_bits=p.trim.bits if p.trim else 0, code=code, ports=p.ports, stages=p.stages,
-        tstep=f"{block.bench.get('tstep_ps', 2)}p", tstop=f"{tstop_ns or block.bench.get('tstop_ns', 12)}n")
+        tstep=f"{block.bench.get('tstep_ps', 2)}p", tstop=f"{tstop}n")
     return Job(label=f"{p.name} VA view {cond.label} code {code}", deck=deck, includes=[va, osdi])
 
 
@@ -339,6 +341,10 @@ def compare(block_name: str = "octal-sampler", conds=C.SHORT_SPEC, code: int | N
     rt = run_transistor(block, conds, code=code, netlist=characterised_netlist(block_name))
     out = []
     for c, a, b in zip(conds, rv, rt):
+        # the two sides by different measuring code, so that an error in one cannot cancel: the view by the
+        # Python edge code, the transistor-level block by ngspice's .meas (both paths agree on every run)
+        if b["status"] == "oscillating":
+            b = b | {"freq_hz": b["meas"]["freq_hz"], "idd_a": b["meas"]["idd_a"]["vdd"]}
         err = 100 * (a["freq_hz"] / b["freq_hz"] - 1) if a["freq_hz"] and b["freq_hz"] else float("inf")
         tol = TOL_TT_PCT if c.corner == "tt" else TOL_CORNER_PCT
         out.append({"cond": c.label, "corner": c.corner, "code": code, "f_va_hz": a["freq_hz"], "f_tr_hz": b["freq_hz"],

@@ -1,0 +1,210 @@
+"""`make bench-sim`: simulation throughput, the settings before issue 14 against today's, on a fixed set
+of decks, with the difference in every figure (reports/sim-throughput.md).
+
+Decks: octal-sampler's start-up from the operating point on the schematic at tt/27/1.8, on the RC-extracted
+netlist at tt/27/1.8 and at ff/-40/1.98; one Monte Carlo sample (seed 1, tt_mm) on the RC-extracted netlist;
+one period-jitter run (trnoise, >= 500 periods) on the schematic at tt. Each deck is simulated with
+`runner.TODAY` (the kit's combined library, Sparse solver, maximum step = the 2 ps print step) and with
+`runner.fast(netlist)` (FET-only library, KLU, maximum step 5 ps on the schematic, 6 ps on the
+extracted netlist). Throughput is simulated ns per CPU-second of
+the ngspice process (its own user + system time, from wait4), so it does not depend on what else runs.
+The figures of both runs come from the same measuring code, and each run's two measurement paths
+(Python edges and ngspice .meas) are compared as in every bench.
+
+Targets (issue 14): throughput ratio >= 3 on the RC decks; |df| <= 0.1 %, every edge-order spacing within
+0.05 deg, every duty within 0.1 %-points, supply current within 0.2 %, and the two jitter figures equal
+within their statistics: the ratio of the two sample variances inside the 95 % interval of the F
+distribution with both runs' degrees of freedom (the kit's full library draws random numbers that the
+FET-only one does not, so the two trnoise runs are two independent realisations of the same noise). `agreement()` holds them (tests/test_throughput.py); the
+ratio is printed and reported, not tested (a count of seconds is not a test's business)."""
+from __future__ import annotations
+
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from .. import REPO, blocks
+from .conditions import FAST as FAST_COND
+from .conditions import NOMINAL, Condition
+from .runner import TODAY, Job, Speed, fast, run_jobs
+from .tran import result, starts, tran_job
+
+REPORT = REPO / "reports" / "sim-throughput.md"
+BLOCK = "octal-sampler"
+TOL = {"freq_rel": 1e-3, "spacing_deg": 0.05, "duty_abs": 1e-3, "idd_rel": 2e-3}
+
+
+@dataclass(frozen=True)
+class Deck:
+    name: str
+    kind: str                  # "tran", "mc" or "jitter"
+    cond: Condition
+    rc: bool                   # on the RC-extracted netlist (else the schematic)
+
+
+DECKS = (Deck("schematic start-up, tt/27/1.8", "tran", NOMINAL, False),
+         Deck("RC start-up, tt/27/1.8", "tran", NOMINAL, True),
+         Deck("RC start-up, ff/-40/1.98", "tran", FAST_COND, True),
+         Deck("RC Monte Carlo sample 1, tt_mm/27/1.8", "mc", NOMINAL, True),
+         Deck("schematic period jitter, tt/27/1.8", "jitter", NOMINAL, False))
+
+
+def _netlist(rc: bool) -> Path | None:
+    if not rc:
+        return None
+    from ..signoff.extract import frozen_netlist
+    return frozen_netlist(BLOCK, rc=True)[0]
+
+
+def _jobs(deck: Deck, speed: Speed, block) -> tuple[list[Job], float]:
+    """The deck's job(s) in one setting, and the simulated time in ns."""
+    net = _netlist(deck.rc)
+    p = block.params
+    tstop = block.bench.get("tstop_ns", 12)
+    if deck.kind == "tran":
+        op = starts(p.stages, deck.cond.vdd, 0, symmetric=False)[0]
+        return [tran_job(block, p, deck.cond, op, netlist=net, speed=speed, label=f"bench-sim {deck.name}")], tstop
+    if deck.kind == "mc":
+        from dataclasses import replace
+
+        from .montecarlo import mc_job
+        return [mc_job(block, p, replace(deck.cond, mismatch=True), [1], netlist=net, speed=speed)], tstop
+    from .jitter import noise_density, ring_jitter_jobs
+    nd = noise_density(block, deck.cond)
+    j = ring_jitter_jobs(block, nd, deck.cond, f_est=_f_est(block), netlist=net, speed=speed)[0]
+    return [j], _deck_tstop_ns(j.deck)
+
+
+def _f_est(block) -> float:
+    """The jitter deck's length follows the frequency: the schematic start-up's (FAST) figure."""
+    p = block.params
+    op = starts(p.stages, NOMINAL.vdd, 0, symmetric=False)[0]
+    (d,) = run_jobs([tran_job(block, p, NOMINAL, op)], what="bench-sim", quiet=True)
+    return result(d, NOMINAL.vdd, p.stages, "op")["freq_hz"]
+
+
+def _deck_tstop_ns(deck: str) -> float:
+    import re
+    from .runner import _seconds
+    return _seconds(re.search(r"^tran\s+\S+\s+(\S+)", deck, flags=re.M).group(1)) * 1e9
+
+
+def _figures(deck: Deck, d: Path, block) -> dict:
+    p = block.params
+    if deck.kind == "tran":
+        r = result(d, deck.cond.vdd, p.stages, "op")
+    elif deck.kind == "mc":
+        sub = d / "sample_1"
+        sub.mkdir(exist_ok=True)
+        for name, target in (("out.txt", "mc_1.txt"), ("meas.txt", "meas_1.txt")):
+            if not (sub / name).is_symlink():
+                (sub / name).symlink_to(d / target)
+        r = result(sub, deck.cond.vdd, p.stages, 1)
+    else:
+        from .jitter import jitter_from_file
+        j = jitter_from_file(d / "jitter.txt", deck.cond, p.stages)
+        return {"jitter_s": j["jitter_rms_s"], "ci95_s": j["ci95_s"], "periods": j["periods"]}
+    return {"status": r["status"], "mode": r["mode"], "freq_hz": r["freq_hz"], "duty": r["duty"],
+            "spacing_deg": r["spacing_deg"], "idd_a": r["idd_a"]}
+
+
+def f_interval(n_a: int, n_b: int, level: float = 0.95) -> tuple[float, float]:
+    """95 % interval of s_b^2 / s_a^2 for two samples of n_b and n_a periods of equal variance."""
+    from scipy import stats
+    q = (1 - level) / 2
+    return float(stats.f.ppf(q, n_b - 1, n_a - 1)), float(stats.f.ppf(1 - q, n_b - 1, n_a - 1))
+
+
+def agreement(a: dict, b: dict) -> list[str]:
+    """Where the figures of two settings of one deck differ beyond TOL (empty: they agree)."""
+    bad = []
+    if "jitter_s" in a:
+        lo, hi = f_interval(a["periods"], b["periods"])
+        ratio = (b["jitter_s"] / a["jitter_s"]) ** 2
+        if not lo <= ratio <= hi:
+            bad.append(f"jitter variance ratio {ratio:.3f} outside the 95 % F interval {lo:.3f}..{hi:.3f}")
+        return bad
+    if (a["status"], a["mode"]) != (b["status"], b["mode"]):
+        return [f"status/mode {a['status']}/{a['mode']} vs {b['status']}/{b['mode']}"]
+    if abs(b["freq_hz"] / a["freq_hz"] - 1) > TOL["freq_rel"]:
+        bad.append(f"frequency {100 * (b['freq_hz'] / a['freq_hz'] - 1):+.3f} %")
+    ds = np.abs(np.subtract(a["spacing_deg"], b["spacing_deg"]))
+    if len(a["spacing_deg"]) != len(b["spacing_deg"]) or np.max(ds) > TOL["spacing_deg"]:
+        bad.append(f"spacing differs by up to {np.max(ds):.3f} deg")
+    dd = np.abs(np.subtract(a["duty"], b["duty"]))
+    if np.max(dd) > TOL["duty_abs"]:
+        bad.append(f"duty differs by up to {100 * np.max(dd):.3f} %-points")
+    if abs(b["idd_a"] / a["idd_a"] - 1) > TOL["idd_rel"]:
+        bad.append(f"supply current {100 * (b['idd_a'] / a['idd_a'] - 1):+.3f} %")
+    return bad
+
+
+def run(decks=DECKS) -> list[dict]:
+    block = blocks.load(BLOCK)
+    plan = []
+    for deck in decks:
+        for name, speed in (("today", TODAY), ("fast", fast(_netlist(deck.rc)))):
+            jobs, ns = _jobs(deck, speed, block)
+            plan.append((deck, name, jobs[0], ns))
+    dirs = run_jobs([j for *_, j, _ in plan], what="bench-sim")
+    rows = []
+    for i in range(0, len(plan), 2):
+        deck = plan[i][0]
+        row = {"deck": deck.name}
+        for (_, name, _, ns), d in zip(plan[i:i + 2], dirs[i:i + 2]):
+            cpu = float((d / "cpu_s").read_text())
+            row[name] = {"cpu_s": cpu, "sim_ns": ns, "ns_per_cpu_s": ns / cpu, "fig": _figures(deck, d, block)}
+        row["ratio"] = row["fast"]["ns_per_cpu_s"] / row["today"]["ns_per_cpu_s"]
+        row["disagree"] = agreement(row["today"]["fig"], row["fast"]["fig"])
+        rows.append(row)
+    return rows
+
+
+def _diff_text(a: dict, b: dict) -> str:
+    if "jitter_s" in a:
+        lo, hi = f_interval(a["periods"], b["periods"])
+        return (f"jitter {a['jitter_s'] * 1e12:.4f} -> {b['jitter_s'] * 1e12:.4f} ps ({a['periods']} / {b['periods']} "
+                f"periods; variance ratio {(b['jitter_s'] / a['jitter_s']) ** 2:.3f}, 95 % F interval {lo:.3f}..{hi:.3f})")
+    return (f"f {a['freq_hz'] / 1e9:.5f} -> {b['freq_hz'] / 1e9:.5f} GHz ({100 * (b['freq_hz'] / a['freq_hz'] - 1):+.3f} %); "
+            f"spacing max |d| {np.max(np.abs(np.subtract(a['spacing_deg'], b['spacing_deg']))):.4f} deg; "
+            f"duty max |d| {100 * np.max(np.abs(np.subtract(a['duty'], b['duty']))):.3f} %-pt; "
+            f"current {100 * (b['idd_a'] / a['idd_a'] - 1):+.3f} %")
+
+
+def render(rows: list[dict], seconds: float) -> str:
+    L = ["# Simulation throughput: the settings before issue 14 against today's", "",
+         "Generated by `make bench-sim` (src/dervish/benches/throughput.py; the module docstring names the "
+         "decks and settings). Throughput = simulated ns per CPU-second of the ngspice process (wait4 "
+         "user + system time). *before* = `runner.TODAY` (combined kit library, Sparse, max step 2 ps); "
+         "*now* = `runner.fast(netlist)` (FET-only library derived from the kit's, KLU, max step 5 ps on the "
+         "schematic, 6 ps on the extracted netlist).", "",
+         "| deck | CPU s before | CPU s now | ns / CPU-s before | ns / CPU-s now | ratio | figures (before -> now) | agree |",
+         "|---|---|---|---|---|---|---|---|"]
+    for r in rows:
+        a, b = r["today"], r["fast"]
+        L.append(f"| {r['deck']} | {a['cpu_s']:.1f} | {b['cpu_s']:.1f} | {a['ns_per_cpu_s']:.3f} | {b['ns_per_cpu_s']:.3f} | "
+                 f"{r['ratio']:.2f} | {_diff_text(a['fig'], b['fig'])} | "
+                 f"{'yes' if not r['disagree'] else 'NO: ' + '; '.join(r['disagree'])} |")
+    rc = [r["ratio"] for r in rows if r["deck"].startswith("RC")]
+    L += ["", f"Targets: ratio >= 3 on the RC decks (worst here {min(rc):.2f}); |df| <= {100 * TOL['freq_rel']:.1f} %, "
+          f"spacing within {TOL['spacing_deg']} deg, duty within {100 * TOL['duty_abs']:.1f} %-points, current within "
+          f"{100 * TOL['idd_rel']:.1f} %, jitter variance ratio inside its 95 % F interval: "
+          f"{'met on every deck' if all(not r['disagree'] for r in rows) else 'NOT met (see the table)'}.",
+          "", f"Benchmark wall time {seconds:.0f} s (both settings of every deck, in parallel).", ""]
+    return "\n".join(L)
+
+
+def main() -> int:
+    t0 = time.time()
+    rows = run()
+    text = render(rows, time.time() - t0)
+    REPORT.write_text(text)
+    print(text)
+    return 0 if all(not r["disagree"] for r in rows) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

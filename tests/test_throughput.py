@@ -1,0 +1,113 @@
+"""Simulation settings (issue 14): the FET-only library is the kit's own models (same figures, same
+mismatch draws), the fast settings give the figures of the settings before them within the
+benchmark's tolerances, and the benchmark's agreement gate fails just past each tolerance."""
+import os
+from pathlib import Path
+
+import pytest
+
+from dervish.benches import runner
+from dervish.benches import throughput as tp
+from dervish.benches.runner import FAST, TODAY, Job, fet_lib_text, run_jobs
+
+
+def _devices_deck(lib: Path, section: str) -> str:
+    """Three devices: the operating point as loaded, and after a seeded mismatch draw (setseed +
+    mc_source, as every Monte Carlo sample of the benches is drawn)."""
+    return f"""* fet lib check
+.lib {lib} {section}
+xn d g 0 0 sky130_fd_pr__nfet_01v8 w=0.45 l=0.15
+xn2 d2 g 0 0 sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 nf=4
+xp d3 g2 vs vs sky130_fd_pr__pfet_01v8 w=0.9 l=0.15
+vs vs 0 1.8
+vd d 0 1
+vd2 d2 0 1
+vd3 d3 0 1
+vg g 0 0.9
+vg2 g2 0 0.9
+.control
+set wr_singlescale
+option numdgt=12
+op
+print i(vd) i(vd2) i(vd3) > loaded.txt
+setseed 5
+mc_source
+op
+print i(vd) i(vd2) i(vd3) > seed5.txt
+quit
+.endc
+.end
+"""
+
+
+def test_fet_library_is_the_kits_models_with_the_same_mismatch_draws():
+    text = fet_lib_text()
+    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
+    # every section of the kit's combined library, with its own parameters, and only kit files
+    for sec in ("tt", "ff", "ss", "sf", "fs", "tt_mm", "ff_mm", "ss_mm", "sf_mm", "fs_mm"):
+        assert f".lib {sec}\n" in text and f".endl {sec}\n" in text
+    includes = [ln.split()[1] for ln in text.splitlines() if ln.startswith(".include")]
+    assert includes and all(Path(f).is_relative_to(pdk) and Path(f).exists() for f in includes)
+    assert not any("models_diodes" in f or "corners/" in f for f in includes)
+    runner.ensure_model_lib()
+    out = ["loaded.txt", "seed5.txt"]
+    kit, fet, kit_mm, fet_mm = run_jobs(
+        [Job(f"fet lib check, {lib.name} {sec}", _devices_deck(lib, sec), outputs=out)
+         for sec in ("tt", "tt_mm") for lib in (runner.KIT_LIB, runner.MODEL_LIB)], what="fet lib", quiet=True)
+    # nominal models: the same currents to 12 digits
+    a, b = (kit / "loaded.txt").read_text(), (fet / "loaded.txt").read_text()
+    assert a == b and "i(vd)" in a
+    # mismatch: a seeded draw is the same (the FETs draw first); the draw at load is not seeded and
+    # differs (the kit's other models draw too), which no bench uses: every sample is setseed + mc_source
+    a, b = (kit_mm / "seed5.txt").read_text(), (fet_mm / "seed5.txt").read_text()
+    assert a == b and a != (kit / "loaded.txt").read_text()
+
+
+def test_every_job_records_its_cpu_time():
+    (d,) = run_jobs([Job("cpu time", _devices_deck(runner.MODEL_LIB, "tt"), outputs=["loaded.txt"])],
+                    what="cpu", quiet=True)
+    assert 0 < float((d / "cpu_s").read_text()) < 600
+
+
+@pytest.mark.sim
+def test_fast_settings_give_the_figures_of_the_old_ones():
+    """Schematic and RC-extracted start-up at tt, both settings: every figure within the benchmark's
+    tolerances (the speed-up itself is reported by `make bench-sim`, not tested)."""
+    rows = tp.run([d for d in tp.DECKS if d.kind == "tran" and d.cond.corner == "tt"])
+    assert len(rows) == 2
+    for r in rows:
+        assert r["today"]["fig"]["status"] == "oscillating" and r["today"]["fig"]["mode"] == 3
+        assert r["disagree"] == [], (r["deck"], r["disagree"])
+        assert r["today"]["sim_ns"] == r["fast"]["sim_ns"] > 0
+
+
+BASE = {"status": "oscillating", "mode": 3, "freq_hz": 1.6e9, "duty": [0.5] * 8, "spacing_deg": [45.0] * 8,
+        "idd_a": 2e-3}
+
+
+@pytest.mark.parametrize("change,ok", [
+    ({"freq_hz": 1.6e9 * 1.00099}, True), ({"freq_hz": 1.6e9 * 1.00101}, False), ({"freq_hz": 1.6e9 * 0.99899}, False),
+    ({"spacing_deg": [45.049] + [45.0] * 7}, True), ({"spacing_deg": [45.051] + [45.0] * 7}, False),
+    ({"spacing_deg": [44.949] + [45.0] * 7}, False),
+    ({"duty": [0.5] * 7 + [0.50099]}, True), ({"duty": [0.5] * 7 + [0.50101]}, False), ({"duty": [0.49899] + [0.5] * 7}, False),
+    ({"idd_a": 2e-3 * 1.00199}, True), ({"idd_a": 2e-3 * 1.00201}, False), ({"idd_a": 2e-3 * 0.99799}, False),
+    ({"mode": 2}, False), ({"status": "latched"}, False),
+])
+def test_agreement_gate_fails_just_past_each_tolerance(change, ok):
+    assert (tp.agreement(BASE, BASE | change) == []) is ok
+
+
+@pytest.mark.parametrize("scale,ok", [(1.0, True), (1.08, True), (1.10, False), (0.91, False), (0.93, True)])
+def test_jitter_agreement_is_an_f_test(scale, ok):
+    a = {"jitter_s": 1e-13, "ci95_s": (0.9e-13, 1.1e-13), "periods": 550}
+    b = {"jitter_s": 1e-13 * scale, "ci95_s": (0, 1), "periods": 550}
+    lo, hi = tp.f_interval(550, 550)
+    assert 0.84 < lo < 0.85 and 1.18 < hi < 1.19          # F(549, 549) at 95 %
+    assert (tp.agreement(a, b) == []) is ok
+
+
+def test_fast_settings_are_the_documented_ones():
+    assert FAST.options == "klu" and FAST.tmax_ps == 5.0 and runner.FAST_EXTRACTED.tmax_ps == 6.0
+    assert FAST.model_lib == runner.MODEL_LIB and TODAY.model_lib == runner.KIT_LIB and TODAY.tmax_ps is None
+    assert runner.fast(None) is FAST and runner.fast(Path("x.spice")) is runner.FAST_EXTRACTED
+    assert FAST.tran("2p", "12n") == "tran 2p 12n 0 5p" and TODAY.tran("2p", "12n") == "tran 2p 12n"

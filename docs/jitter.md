@@ -1,0 +1,49 @@
+# Period jitter: the transient bench, its gates, and the hand estimate beside it
+
+The spec row "period jitter <= 2 ps rms" is measured by the transient-noise bench
+(`src/dervish/benches/jitter.py`, deck `templates/bench/jitter.spice.j2`):
+
+1. `.noise` on the unit stage biased at its switching point gives the output voltage density S_v(f);
+   with the node admittance Y = g_out + j 2 pi f C from the unit stage's AC bench, the stage's output
+   noise current density is S_i(f) = S_v(f) |Y(f)|^2, and its white level S_i0 (median over 0.3-3 GHz)
+   is what one stage injects into its ring node.
+2. One `trnoise(NA NT)` current source per ring node with NA = sqrt(S_i0 / (2 NT)), NT = 5 ps.
+3. The ring runs >= 500 periods; the period jitter is the standard deviation of ph0's rising-edge
+   periods after the start-up time, with a chi-square 95 % interval.
+
+## Gates: when the figure is not trusted (`jitter.gates`, held in `spec/check.py`)
+
+A failed gate fails the row whatever the figure, and the report names the gate:
+
+| gate | limit | why |
+|---|---|---|
+| trnoise density / .noise density on the static biased stage (0.3-2 GHz) | 0.8 .. 1.25 | the sources inject what .noise says the stage makes |
+| the noiseless control run's period jitter (numerical floor) | < 10 % of the reported jitter | the figure is noise, not the solver's time grid |
+| periods in the statistic | >= 500 | the spec's count |
+| transient figure / hand estimate (below) | 1/2 .. 2 | an independent second estimate within a factor of 2 |
+
+The mean period of the noisy run is also measured by ngspice `.meas` in the deck and compared with the
+Python edge code (0.1 %), as every bench's frequency is.
+
+## The hand estimate (`jitter.hand_estimate`)
+
+No trnoise, no second transient: the .noise figures and the noiseless waveform only. A white noise
+current of one-sided density S_i0 flows into each ring node (capacitance C from the unit stage). A small
+charge dq put on node i at time t changes v_i by dq / C. The oscillation is a stable limit cycle; the
+part of a perturbation across the orbit decays within a few stage delays and only the part along the
+orbit stays, as a time shift. Projecting the perturbation onto the orbit's tangent v'(t) (the vector of
+all ring nodes' slopes) gives the time shift
+
+    dt = v_i'(t) dq / (C |v'(t)|^2),      |v'|^2 = sum_j v_j'(t)^2.
+
+White current noise puts independent charges of variance (S_i0 / 2) dt' on every node in every interval
+dt', so the timing variance accumulated over one period, the period jitter, is
+
+    sigma_T^2 = sum_i  integral over one period of  (S_i0 / 2) (v_i'(t) / (C |v'(t)|^2))^2 dt,
+
+evaluated on the ring nodes' waveforms of the noiseless control run (the last five whole periods,
+slopes by finite differences). The tangent projection is the standard first approximation of a ring
+oscillator's impulse sensitivity (it is exact when the orbit's other directions are orthogonal to
+it); since it neglects the non-orthogonal decay and the noise's filtering by the node pole, the
+estimate is held to a factor of 2, not tighter. The measured ratios are in the spec reports' jitter
+detail lines (`hand estimate`).
