@@ -11,7 +11,7 @@ from ..generators.jinja_backend import env
 from ..generators.params import RingParams
 from .conditions import NOMINAL, Condition
 from .runner import fast, Job, Speed, run_jobs
-from .tran import MAX_EXTENSIONS, result, ring_nodes, still_settling, write_netlist
+from .tran import MAX_EXTENSIONS, default_tstop_ns, result, ring_nodes, still_settling, write_netlist
 
 FULL_SAMPLES = 40
 SHORT_SAMPLES = 8
@@ -20,9 +20,9 @@ SHORT_SAMPLES = 8
 def mc_job(block: Block, p: RingParams, cond: Condition, seeds: list[int], code: int | None = None,
            netlist: Path | None = None, tstop_ns: float | None = None, speed: Speed | None = None) -> Job:
     speed = speed or fast(netlist)
+    tstop = tstop_ns or default_tstop_ns(block, netlist)
     netlist = netlist or write_netlist(p)
     code = block.nominal_code if code is None else code
-    tstop = tstop_ns or block.bench.get("tstop_ns", 12)
     deck = env().get_template("bench/montecarlo.spice.j2").render(speed=speed, tstop_s=tstop * 1e-9,
         phase_ports=[f"ph{i}" for i in range(p.stages)],
         title=f"{p.name} Monte Carlo {cond.label} code {code} seeds {seeds[0]}..{seeds[-1]}", cond=cond,
@@ -79,7 +79,7 @@ def run_mc(block: Block, samples: int = FULL_SAMPLES, cond: Condition = NOMINAL,
     p = p or block.params
     cond = replace(cond, mismatch=True)
     seeds = list(range(1, samples + 1))
-    tstop = block.bench.get("tstop_ns", 12)
+    tstop = default_tstop_ns(block, netlist)
     runs = _samples(block, p, cond, seeds, code, netlist, session_samples, tstop)
     # a sample whose period or phase order has not settled is run again alone, 2x longer (up to
     # MAX_EXTENSIONS times), like the start-up runs (tran.simulate): a large mismatch draw can take

@@ -30,7 +30,7 @@ from .. import REPO, blocks
 from .conditions import FAST as FAST_COND
 from .conditions import NOMINAL, Condition
 from .runner import TODAY, Job, Speed, fast, run_jobs
-from .tran import result, starts, tran_job
+from .tran import default_tstop_ns, result, starts, tran_job
 
 REPORT = REPO / "reports" / "sim-throughput.md"
 BLOCK = "octal-sampler"
@@ -63,7 +63,7 @@ def _jobs(deck: Deck, speed: Speed, block) -> tuple[list[Job], float]:
     """The deck's job(s) in one setting, and the simulated time in ns."""
     net = _netlist(deck.rc)
     p = block.params
-    tstop = block.bench.get("tstop_ns", 12)
+    tstop = default_tstop_ns(block, net)
     if deck.kind == "tran":
         op = starts(p.stages, deck.cond.vdd, 0, symmetric=False)[0]
         return [tran_job(block, p, deck.cond, op, netlist=net, speed=speed, label=f"bench-sim {deck.name}")], tstop

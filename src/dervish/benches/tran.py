@@ -64,13 +64,21 @@ def ring_nodes(p: RingParams) -> list[str]:
     return [p.ring_node(i) if not p.output_buffer else f"xdut.{p.ring_node(i)}" for i in range(p.stages)]
 
 
+def default_tstop_ns(block: Block, netlist: Path | None) -> float:
+    """The first transient length: block.yaml's `tstop_ns` for the generated schematic, `tstop_extracted_ns`
+    for any other netlist (an extracted one runs about half as fast). A run that has not settled by then is
+    run again longer (`simulate`), so this sets the cost of the runs that settle, not a limit."""
+    b = block.bench
+    return float(b.get("tstop_ns", 12) if netlist is None else b.get("tstop_extracted_ns", b.get("tstop_ns", 12)))
+
+
 def tran_job(block: Block, p: RingParams, cond: Condition, start: Start, code: int | None = None,
              netlist: Path | None = None, tstop_ns: float | None = None, label: str = "",
              speed: Speed | None = None) -> Job:
     speed = speed or fast(netlist)
+    tstop = tstop_ns or default_tstop_ns(block, netlist)
     netlist = netlist or write_netlist(p)
     code = block.nominal_code if code is None else code
-    tstop = tstop_ns or block.bench.get("tstop_ns", 15)
     deck = env().get_template("bench/tran.spice.j2").render(
         title=f"{p.name} start-up", cond=cond, start=start, model_lib=speed.model_lib, netlist=netlist, speed=speed,
         tstop_s=tstop * 1e-9, phase_ports=[f"ph{i}" for i in range(p.stages)],
@@ -173,7 +181,7 @@ class Case:
 
 
 UNSETTLED = "period not settled"
-MAX_EXTENSIONS = 2     # a run that has not settled is run again 2x longer, at most twice
+MAX_EXTENSIONS = 3     # a run that has not settled is run again 2x longer, at most three times
 
 
 def still_settling(r: dict) -> bool:
@@ -200,7 +208,7 @@ def simulate(cases: list[Case], what: str = "tran") -> list[dict]:
         longer = []
         for i in redo:
             c = cases[i]
-            t = c.tstop_ns or c.block.bench.get("tstop_ns", 12)
+            t = c.tstop_ns or default_tstop_ns(c.block, c.netlist)
             cases[i] = replace(c, tstop_ns=2 * t)
             longer.append(cases[i])
         dd = run_jobs([c.job() for c in longer], what=f"{what} (not settled: 2x longer)")

@@ -1,0 +1,34 @@
+"""The jitter bench's own gates (docs/jitter.md): each fails just past its limit, on each side."""
+import pytest
+
+from dervish.benches.jitter import GATES, MIN_PERIODS, gates
+
+
+def res(j=1.0e-13, floor=0.05e-13, periods=MIN_PERIODS, hand=1.0e-13):
+    return {"noise": {"jitter_rms_s": j, "periods": periods}, "floor": {"jitter_rms_s": floor},
+            "hand": {"jitter_rms_s": hand}}
+
+
+def test_the_gates_are_the_documented_ones():
+    assert GATES == {"ratio_min": 0.8, "ratio_max": 1.25, "floor_max": 0.10, "periods_min": 500, "hand_factor": 2.0}
+    assert gates(res(), 1.0) == []
+
+
+@pytest.mark.parametrize("ratio,ok", [(0.8, True), (0.799, False), (1.25, True), (1.251, False)])
+def test_trnoise_over_noise_density(ratio, ok):
+    assert (gates(res(), ratio) == []) is ok
+
+
+@pytest.mark.parametrize("floor,ok", [(0.0999e-13, True), (0.1001e-13, False), (0.2e-13, False)])
+def test_noiseless_floor_below_a_tenth(floor, ok):
+    assert (gates(res(floor=floor), 1.0) == []) is ok
+
+
+@pytest.mark.parametrize("periods,ok", [(500, True), (499, False)])
+def test_at_least_500_periods(periods, ok):
+    assert (gates(res(periods=periods), 1.0) == []) is ok
+
+
+@pytest.mark.parametrize("hand,ok", [(0.5e-13, True), (0.499e-13, False), (2.0e-13, True), (2.001e-13, False)])
+def test_hand_estimate_within_a_factor_of_two_on_both_sides(hand, ok):
+    assert (gates(res(hand=hand), 1.0) == []) is ok
