@@ -4,36 +4,33 @@ run, committed netlists, CLI errors.
 The slow external runs (hdl21 subprocess, netgen, ngspice) are done once per session in fixtures
 that run them in parallel (at most 3 at a time); the tests then check their results."""
 import math
-import os
 import re
 import shutil
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import pytest
 
 from dervish import blocks
 from dervish.generators import RingParams, TrimParams, hdl21_available, netlist
+from dervish.benches.runner import MODEL_LIB, write_spiceinit
 from dervish.signoff.netgen import compare
 from helpers import run_cli
 
 BLOCKS = blocks.names()
 BACKENDS = ("jinja", "hdl21")
 DEVICES = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"}
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-COMBINED_LIB = PDK_ROOT / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-SPINIT = PDK_ROOT / "sky130A" / "libs.tech" / "ngspice" / "spinit"
 JOBS = 3   # other engineers share the machine
 
-needs_hdl21 = pytest.mark.skipif(
-    not hdl21_available(),
-    reason="hdl21 backend not installed (.venv-hdl21 missing: `make hdl21` could not install hdl21); "
-           "netlists fall back to the Jinja2 backend")
+
+def test_hdl21_backend_is_installed():
+    """`make test` installs .venv-hdl21 (`make hdl21`, an error when it fails): every hdl21 test below
+    runs, none is skipped."""
+    assert hdl21_available(), "the hdl21 backend is missing: run `make hdl21`"
 
 
 def backends_param():
-    return [pytest.param(b, marks=needs_hdl21) if b == "hdl21" else b for b in BACKENDS]
+    return list(BACKENDS)
 
 
 def pmap(fn, items):
@@ -100,7 +97,7 @@ def params():
 @pytest.fixture(scope="session")
 def netlists(params):
     """{(block, backend): text}; hdl21 generations run in parallel."""
-    keys = [(b, be) for b in BLOCKS for be in BACKENDS if be == "jinja" or hdl21_available()]
+    keys = [(b, be) for b in BLOCKS for be in BACKENDS]
     texts = pmap(lambda k: netlist(params[k[0]], backend=k[1]), keys)
     return dict(zip(keys, texts))
 
@@ -165,7 +162,6 @@ def test_sizes_are_plain_microns(backend, netlists, params):
         assert not re.search(r"[a-z]", pr["w"].strip("'")), f"{name}: w={pr['w']} has a unit/suffix"
 
 
-@needs_hdl21
 @pytest.mark.parametrize("block", BLOCKS)
 def test_backends_give_the_same_devices(block, netlists):
     """Stricter than netgen (which ignores nf and merges parallel devices): same instances, nets,
@@ -175,7 +171,6 @@ def test_backends_give_the_same_devices(block, netlists):
     assert h == j
 
 
-@needs_hdl21
 @pytest.mark.parametrize("ob", [None, {"inv1": 3, "inv2": 6, "stages": 2, "l": 0.2}])
 def test_backends_give_the_same_buffered_devices(ob):
     """The output buffer through both backends: octal-sampler's own (one inverter from the antiphase
@@ -196,8 +191,17 @@ def test_backends_give_the_same_buffered_devices(ob):
 
 def test_auto_backend(params):
     text = netlist(params["quad-clock"], backend="auto")
-    assert ("hdl21 backend" in text) == hdl21_available()
-    assert ("jinja backend" in text) == (not hdl21_available())
+    assert "hdl21 backend" in text and "jinja backend" not in text
+
+
+def test_auto_backend_without_hdl21_is_an_error(params, monkeypatch, tmp_path):
+    """No silent fall-back: without .venv-hdl21 "auto" refuses and names the way to the Jinja2 backend."""
+    import dervish.generators as g
+    from dervish.generators import ParamError
+    monkeypatch.setattr(g, "HDL21_PYTHON", tmp_path / "no-venv" / "python")
+    with pytest.raises(ParamError, match="--backend jinja"):
+        g.netlist(params["quad-clock"], backend="auto")
+    assert "jinja backend" in g.netlist(params["quad-clock"], backend="jinja")
 
 
 def test_hdl21_not_in_main_venv():
@@ -296,7 +300,6 @@ def lvs(netlist_files, params, tmp_path_factory):
     return dict(pmap(run, list(jobs.items())))
 
 
-@needs_hdl21
 @pytest.mark.parametrize("block", BLOCKS)
 def test_netgen_hdl21_equals_jinja(block, lvs):
     r = lvs[block]
@@ -326,13 +329,13 @@ def test_netgen_ignores_consistent_internal_rename(lvs):
 def _op(item):
     (block, backend), path, p, work = item
     work.mkdir(parents=True, exist_ok=True)
-    shutil.copy(SPINIT, work / ".spiceinit")
+    write_spiceinit(work)
     shutil.copy(path, work / "block.spice")
     pins = " ".join("vdd" if q == "vdd" else "0" if q == "vss" or q.startswith("trim") else q
                     for q in p.ports)
     deck = work / "op.spice"
     deck.write_text(f"""* {block} ({backend}) .op smoke run
-.lib {COMBINED_LIB} tt
+.lib {MODEL_LIB} tt
 .include block.spice
 vdd vdd 0 1.8
 x1 {pins} {p.subckt}
@@ -371,7 +374,6 @@ def test_ngspice_op_converges(block, backend, op_runs):
     assert math.isfinite(idd) and 1e-6 < -idd < 0.1, idd     # the ring sits at its DC point drawing current
 
 
-@needs_hdl21
 @pytest.mark.parametrize("block", BLOCKS)
 def test_ngspice_backends_same_current(block, op_runs):
     """Same circuit for the simulator too (catches instance parameters that differ from the kit defaults)."""

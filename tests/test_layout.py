@@ -1,6 +1,6 @@
 """Layout of octal-sampler and its sign-off: the positive flow once per session, and planted
 faults (each on an edited copy under build/layout-faults/, never on the sources) that every
-check must catch. Needs magic, netgen and klayout on PATH and the sky130A kit."""
+check must catch. Needs magic, netgen and klayout on PATH and the kit at $PDK_ROOT/$PDK."""
 from __future__ import annotations
 
 import dataclasses
@@ -105,8 +105,7 @@ def test_buffer_bank_adds_little_and_alike(signed):
     output buffers (its ring nodes are then the ports ph<k>): a little over 1 fF per node, and the same on
     every node (measured 1.27 .. 1.33 fF), so the spread of the ring nodes does not grow."""
     p = load(BLOCK).params
-    if p.output_buffer is None:
-        pytest.skip("the block has no output buffers")
+    assert p.output_buffer is not None, "octal-sampler's block.yaml draws an output buffer per port"
     q = dataclasses.replace(p, output_buffer=None)
     out = BUILD / "layout-variants" / "unbuffered"
     build(BLOCK, params=q, out_dir=out, quiet=True)
@@ -224,8 +223,7 @@ def test_fault_open_net_fails_lvs(signed, fp):
 def test_fault_buffer_on_wrong_track_fails_lvs(signed, fp):
     """ph0's output buffer fed from the track next to its own (its track cut at the bank, the bank's stub
     bridged on met4 to the other track): the buffer sees another ring node, LVS must fail."""
-    if fp.bank is None:
-        pytest.skip("the block has no output buffers")
+    assert fp.bank is not None, "octal-sampler's layout draws the output-buffer bank"
     tcl, what = faults.buffer_on_wrong_track(fp, 0)
     d = fault(signed, "buffer-wrong-track", tcl)
     r = lvs.lvs(d)
@@ -248,7 +246,7 @@ def test_fault_poly_spacing_fails_drc(signed, fp):
 
 
 @pytest.mark.parametrize("which,how", [("p", "deleted"), ("p", "broken"), ("p", "untied"), ("n", "deleted"),
-                                       ("n", "untied")])
+                                       ("n", "broken"), ("n", "untied")])
 def test_fault_guard_ring_fails_rule(signed, fp, which, how):
     tcl = {"deleted": faults.ring_deleted, "broken": faults.ring_broken, "untied": faults.ring_untied}[how](fp, which)
     d = fault(signed, f"ring-{which}-{how}", tcl)

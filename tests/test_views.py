@@ -4,7 +4,7 @@ planted fault (edited copies in tmp_path, never the committed views).
 Cost: the Verilog-A comparison runs the transistor-level block at three conditions (operating-point
 start, 12 ns; cached in build/sim) and the view five times; the LEF check builds the layout if it is
 missing (shared with test_layout.py) and asks KLayout for the bounding box. Needs magic, klayout,
-openvaf and ngspice on PATH and the sky130A kit."""
+openvaf and ngspice on PATH and the kit at $PDK_ROOT/$PDK."""
 from __future__ import annotations
 
 import re
@@ -19,9 +19,13 @@ from dervish.views import datasheet, lef, veriloga
 BLOCK = "octal-sampler"
 SCHEMATIC_ONLY = ("quad-clock", "odd-five")
 
-for tool in ("magic", "klayout", "openvaf", "ngspice"):
-    if shutil.which(tool) is None:
-        pytest.skip(f"{tool} not on PATH", allow_module_level=True)
+TOOLS = ("magic", "klayout", "openvaf", "ngspice")
+
+
+def test_tools_on_path():
+    """The views need these tools: a missing one is a failure here (and in the tests that use it), never a skip."""
+    missing = [t for t in TOOLS if shutil.which(t) is None]
+    assert not missing, f"not on PATH: {missing}"
 
 
 # ------------------------------------------------------------------ LEF

@@ -77,11 +77,33 @@ def load(name: str, config: Path | None = None) -> Block:
     """blocks/<name>/block.yaml, or another configuration of the same block (a design candidate)."""
     path = Path(config) if config else BLOCKS_DIR / name / "block.yaml"
     if not path.exists():
+        if config:
+            raise ParamError(f"no such configuration {path}")
         raise ParamError(f"unknown block {name!r}; known: {', '.join(names())}")
-    raw = yaml.safe_load(path.read_text())
+    raw = _read_yaml(path)
     if "based_on" in raw:           # a candidate: only what differs from the block's own configuration
-        base = yaml.safe_load((path.parent / raw.pop("based_on")).read_text())
-        raw = _merge(base, raw)
-    params = params_from_dict(name, raw["ring"])
-    return Block(name=name, dir=path.parent, params=params, load=Load(**raw["load"]),
-                 bench=raw.get("bench", {}), raw=raw)
+        base_path = path.parent / str(raw.pop("based_on"))
+        if not base_path.is_file():
+            raise ParamError(f"{path}: based_on names {base_path}, which does not exist")
+        raw = _merge(_read_yaml(base_path), raw)
+    try:
+        params = params_from_dict(name, raw["ring"])
+        return Block(name=name, dir=path.parent, params=params, load=Load(**raw["load"]),
+                     bench=raw.get("bench", {}), raw=raw)
+    except KeyError as e:
+        raise ParamError(f"{path}: no {e.args[0]!r} section") from None
+    except TypeError as e:
+        raise ParamError(f"{path}: {e}") from None
+
+
+def _read_yaml(path: Path) -> dict:
+    """A configuration file as a mapping; malformed YAML is a ParamError naming the file and line."""
+    try:
+        raw = yaml.safe_load(path.read_text())
+    except yaml.YAMLError as e:
+        mark = getattr(e, "problem_mark", None)
+        where = f" line {mark.line + 1}" if mark is not None else ""
+        raise ParamError(f"{path}:{where} malformed YAML ({getattr(e, 'problem', None) or type(e).__name__})") from None
+    if not isinstance(raw, dict):
+        raise ParamError(f"{path}: not a YAML mapping of block parameters")
+    return raw

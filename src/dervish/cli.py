@@ -122,15 +122,26 @@ def build_parser():
 _EXTRA_COMMANDS = []
 
 
+def check_kit() -> None:
+    """Every command starts here: the process kit $PDK_ROOT/$PDK must exist (the benches, layout and
+    sign-off read their models and rule decks from it)."""
+    from .benches.runner import PDK, PDK_ROOT
+    if not (PDK_ROOT / PDK).is_dir():
+        raise UsageError(f"no process kit {PDK!r} under {PDK_ROOT} (set PDK and PDK_ROOT; "
+                         f"{PDK_ROOT / PDK} does not exist)")
+
+
 def main(argv=None) -> int:
+    from .generators.params import ParamError
     parser = build_parser()
     try:
         args = parser.parse_args(argv)
         if not getattr(args, "func", None):
             raise UsageError("give a command: " + ", ".join(sorted(parser._subparsers._group_actions[0].choices)))
+        check_kit()
         return int(args.func(args) or 0)
-    except UsageError as e:
-        print(f"dervish: error: {e}", file=sys.stderr)
+    except (UsageError, ParamError) as e:
+        print(f"dervish: error: {str(e).splitlines()[0] if str(e) else type(e).__name__}", file=sys.stderr)
         return 2
 
 
@@ -276,6 +287,8 @@ def cmd_check(args):
     cfg = Path(args.config).resolve() if args.config else None
     if cfg is not None and not cfg.exists():
         raise UsageError(f"no such configuration {cfg}")
+    if cfg is not None:
+        blocks.load(args.block, cfg)        # a bad configuration is a one-line error (ParamError), before any run
     return run(args.block, args.form, netlist=net, only=only, as_json=args.json,
                report=Path(args.report) if args.report else None, config=cfg)
 
@@ -311,6 +324,23 @@ def _register_accept(sub):
 
 
 _EXTRA_COMMANDS.append(_register_accept)
+
+
+
+# ---------------------------------------------------------------- unmet
+def cmd_unmet(args):
+    from .spec.unmet import run
+    return run(release=args.release, as_json=args.json)
+
+
+def _register_unmet(sub):
+    u = sub.add_parser("unmet", help="everything not met yet: spec rows, deliverables, planted faults (reads files only)")
+    u.add_argument("--release", action="store_true", help="exit 1 while a row stands that is not out of reach")
+    u.add_argument("--json", action="store_true")
+    u.set_defaults(func=cmd_unmet)
+
+
+_EXTRA_COMMANDS.append(_register_unmet)
 
 
 if __name__ == "__main__":

@@ -133,20 +133,32 @@ def main() -> int:
             ("one stage's nfet width halved", "phase-step error row", fault_nfet_halved),
             ("one port's buffer nfet made 4x wider", "duty row", fault_duty)]
     plan += _layout_faults()
-    lines, missed = [], 0
+    lines, missed, results = [], 0, {}
     for name, check, fn in plan:
         t = time.time()
+        key = name
         try:
             caught = bool(fn())
         except Exception as e:  # a crash is not a catch
             caught = False
             name += f" ({type(e).__name__}: {e})"
+        results[key] = caught
         missed += not caught
         line = f"{name:55s} {check:24s} {'caught' if caught else 'MISSED'}  ({time.time() - t:.0f} s)"
         lines.append(line)
         print(line, flush=True)
     print(f"faults: {len(plan) - missed} caught, {missed} MISSED ({time.time() - t0:.0f} s)")
+    record(results)
     return 1 if missed else 0
+
+
+def record(results: dict[str, bool]) -> Path:
+    """build/faults/result.json: what this run caught, keyed on the design (read by `dervish unmet`)."""
+    from .spec.summary import design_key
+    OUT.mkdir(parents=True, exist_ok=True)
+    path = OUT / "result.json"
+    path.write_text(json.dumps({"design_keys": {BLOCK: design_key(BLOCK)}, "faults": results}, indent=1))
+    return path
 
 
 if __name__ == "__main__":

@@ -93,13 +93,27 @@ def _deck_tstop(job_dir: Path) -> float | None:
     return float(v[:-1] if v[-1] in "npu" else v) * scale
 
 
+def _measure_key() -> str:
+    """Hash of the code that measures a waveform (benches/measure.py and this module): a result cached
+    under another key was measured by other code and is measured again."""
+    import hashlib
+    h = hashlib.sha256()
+    for f in (Path(__file__).with_name("measure.py"), Path(__file__)):
+        h.update(f.read_bytes())
+    return h.hexdigest()[:16]
+
+
+MEASURE_KEY = _measure_key()
+
+
 def result(job_dir: Path, vdd: float, n: int, seed) -> dict:
-    """Measure a finished tran job (cached as result.json beside the waveform)."""
+    """Measure a finished tran job (cached as result.json beside the waveform, keyed on MEASURE_KEY)."""
     cache = job_dir / "result.json"
     if cache.exists():
         d = json.loads(cache.read_text())
-        d["seed"] = seed
-        return d
+        if d.pop("measure_key", None) == MEASURE_KEY:
+            d["seed"] = seed
+            return d
     names, data = read_wrdata(job_dir / "out.txt")
     t = data[:, 0]
     tstop = _deck_tstop(job_dir)
@@ -114,7 +128,7 @@ def result(job_dir: Path, vdd: float, n: int, seed) -> dict:
     if "i(vload)" in col and r.get("window_s"):      # the sampler buffers' own rail (load supply "separate")
         w = (t >= r["window_s"][0]) & (t <= r["window_s"][1])
         r["idd_load_a"] = float(-np.trapezoid(data[w, col["i(vload)"]], t[w]) / (t[w][-1] - t[w][0]))
-    cache.write_text(json.dumps(r))
+    cache.write_text(json.dumps(r | {"measure_key": MEASURE_KEY}))
     return r
 
 

@@ -1,7 +1,8 @@
 """Netlist generators: hdl21 (own venv, .venv-hdl21) with a Jinja2 fallback.
 
-`netlist(params, backend)` returns the block subcircuit as SPICE text. backend "auto" uses
-hdl21 when .venv-hdl21 exists and falls back to the Jinja2 templates otherwise."""
+`netlist(params, backend)` returns the block subcircuit as SPICE text. backend "auto" is hdl21,
+which needs .venv-hdl21 (`make hdl21`): without it "auto" is an error, never a silent fall-back;
+the Jinja2 templates are used when asked for by name (backend "jinja")."""
 from __future__ import annotations
 
 from .. import REPO
@@ -19,7 +20,10 @@ def netlist(p: RingParams, backend: str = "auto") -> str:
     if backend not in BACKENDS:
         raise ParamError(f"unknown backend {backend!r} (choose {', '.join(BACKENDS)})")
     if backend == "auto":
-        backend = "hdl21" if hdl21_available() else "jinja"
+        if not hdl21_available():
+            raise ParamError("the hdl21 backend is not installed (.venv-hdl21; run `make hdl21`); "
+                             "ask for the Jinja2 backend by name (--backend jinja) to use it instead")
+        backend = "hdl21"
     if backend == "hdl21":
         from .hdl21_backend import netlist as hdl21_netlist
         return hdl21_netlist(p)

@@ -29,7 +29,8 @@ class Figure:
     value: object
     condition: str
     detail: list[str] = field(default_factory=list)
-    estimate: bool = False
+    estimate: bool = False      # a stated estimate: printed, never judged PASS
+    error: str | None = None    # the measurement failed: the row is a FAIL with this reason
 
 
 def mode_figure(runs, intended: int, condition: str = "") -> Figure:
@@ -198,24 +199,30 @@ def gather(block_name: str, form: str = "short", netlist: Path | None = None, on
 
 
 def area_figure(block_name: str, candidate: "blocks_mod.Block | None" = None) -> Figure:
-    """The signed-off layout's bounding box; an estimate for a candidate configuration (its layout
-    is not the one in build/layout) or before any layout exists."""
+    """The signed-off layout's bounding box. A measurement that fails is a FAIL (value None, the error
+    named), never an estimate. An estimate, marked and never judged PASS, stands only for a candidate
+    configuration (its layout is not the one in build/layout)."""
+    if candidate is not None:
+        return area_estimate(candidate, "candidate configuration, not the drawn layout")
     try:
-        if candidate is not None:
-            raise LookupError("candidate configuration, not the drawn layout")
         from ..signoff.extract import area as layout_area
         a = layout_area(block_name)
         um2 = a["um2"] if isinstance(a, dict) else a[0]
-        return Figure(value=um2 * 1e-6, condition=f"layout bounding box {um2:.0f} um^2")
-    except Exception as e:  # no layout yet: a stated estimate
-        block = candidate or blocks_mod.load(block_name)
-        p = block.params
-        fingers = p.stages * (sum(p.path_fingers.values()) + (2 * sum(p.trim.segment_fingers) if p.trim else 0)
-                              + (sum(f for *_, f in p.output_buffer.inverters(p, 0)) if p.output_buffer else 0))
-        pitch = 1.2            # um per finger, contacted poly pitch with L = 0.25
-        h = p.wn + p.wp + 6.0  # n row + p row + taps and routing, um
-        est = fingers * pitch * h * 2.0 * 1e-6   # x2 for routing and guard ring
-        return Figure(value=est, condition=f"ESTIMATE (no layout: {type(e).__name__}): {fingers} finger pairs", estimate=True)
+    except Exception as e:  # noqa: BLE001 - reported as the row's failure, not replaced by an estimate
+        return Figure(value=None, condition=f"layout area not measured: {type(e).__name__}: {str(e)[:200]}",
+                      error=f"{type(e).__name__}: {str(e)[:200]}")
+    return Figure(value=um2 * 1e-6, condition=f"layout bounding box {um2:.0f} um^2")
+
+
+def area_estimate(block: "blocks_mod.Block", why: str) -> Figure:
+    """A stated estimate of the area from the finger count (a candidate configuration)."""
+    p = block.params
+    fingers = p.stages * (sum(p.path_fingers.values()) + (2 * sum(p.trim.segment_fingers) if p.trim else 0)
+                          + (sum(f for *_, f in p.output_buffer.inverters(p, 0)) if p.output_buffer else 0))
+    pitch = 1.2            # um per finger, contacted poly pitch with L = 0.25
+    h = p.wn + p.wp + 6.0  # n row + p row + taps and routing, um
+    est = fingers * pitch * h * 2.0 * 1e-6   # x2 for routing and guard ring
+    return Figure(value=est, condition=f"ESTIMATE ({why}): {fingers} finger pairs", estimate=True)
 
 
 def table(block_name: str, figs: dict) -> tuple[list[dict], bool]:
@@ -225,9 +232,15 @@ def table(block_name: str, figs: dict) -> tuple[list[dict], bool]:
         if r.id not in figs:
             continue
         f = figs[r.id]
-        ok, margin = r.judge(f.value)
+        if f.error is not None or f.value is None:
+            ok, margin = False, None
+            measured = f"not measured ({f.error or 'no value'})"
+        else:
+            ok, margin = r.judge(f.value)
+            ok = ok and not f.estimate          # an estimate is printed, never judged PASS
+            measured = fmt_value(f.value, r.unit)
         all_ok &= ok
-        out.append({"id": r.id, "row": r.name, "condition": f.condition, "measured": fmt_value(f.value, r.unit),
+        out.append({"id": r.id, "row": r.name, "condition": f.condition, "measured": measured,
                     "value": f.value, "limit": r.limit_text(), "brief": r.brief,
                     "margin": None if margin is None else margin, "pass": ok, "estimate": f.estimate,
                     "detail": f.detail})
@@ -239,7 +252,7 @@ def render(rows: list[dict], title: str) -> str:
              "|---|---|---|---|---|---|---|"]
     for r in rows:
         m = "-" if r["margin"] is None else f"{100 * r['margin']:+.1f} %"
-        v = ("PASS" if r["pass"] else "FAIL") + (" (estimate)" if r["estimate"] else "")
+        v = "ESTIMATE (not judged)" if r["estimate"] else ("PASS" if r["pass"] else "FAIL")
         lines.append(f"| {r['row']} | {r['condition']} | {r['measured']} | {r['limit']} | {r['brief']} | {m} | {v} |")
     for r in rows:
         for d in r["detail"]:
@@ -270,4 +283,20 @@ def run(block_name: str, form: str = "short", netlist: Path | None = None, only=
         report.write_text(f"# {title}\n\nGenerated by `{cmd}`; every figure measured by "
                           "the benches named in the conditions (see docs/spec-review.md for the limits).\n\n"
                           + render(rows, "Table") + f"\nOverall: {'PASS' if ok else 'FAIL'}\n")
+        if form == "full":      # the summary `dervish unmet` and the sign-off verdicts read
+            write_summary(Path(report).with_suffix(".json"), block_name, form, netlist, rows, config, cmd)
     return 0 if ok else 1
+
+
+def write_summary(path: Path, block_name: str, form: str, netlist: Path | None, rows: list[dict],
+                  config: Path | None = None, cmd: str = "") -> Path:
+    """reports/<block>-spec*.json beside the full form's report. A run of some rows only (--rows) updates
+    those rows of a summary of the same design, form and netlist and leaves the others."""
+    from . import summary
+    old = summary.read(path)
+    merged = list(rows)
+    if old and old.get("design_key") == summary.design_key(block_name) and old.get("form") == form and \
+            old.get("netlist") == (summary.netlist_kind(netlist) if config is None else "candidate"):
+        have = {r["id"] for r in rows}
+        merged += [{"id": rid, **r} for rid, r in old["rows"].items() if rid not in have]
+    return summary.write(path, block_name, form, netlist, merged, config=config, command=cmd)

@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 from dataclasses import dataclass
+from pathlib import Path
 
 import yaml
 
@@ -68,8 +69,10 @@ def fmt_value(v, unit: str) -> str:
     return str(v)
 
 
-def load(block: str) -> list[Row]:
-    data = yaml.safe_load((BLOCKS_DIR / block / "spec.yaml").read_text())
+def load(block: str, root: Path | None = None) -> list[Row]:
+    """blocks/<block>/spec.yaml's rows (of the repository at `root`, default this one)."""
+    blocks_dir = Path(root) / "blocks" if root is not None else BLOCKS_DIR
+    data = yaml.safe_load((blocks_dir / block / "spec.yaml").read_text())
     def num(v):  # YAML 1.1 reads 1.5e9 (no exponent sign) as text: insist on numbers
         return v if isinstance(v, (int, float)) else float(v)
     return [Row(id=r["id"], name=r["name"], brief=r["brief"], limit={k: num(v) for k, v in r["limit"].items()},

@@ -120,7 +120,8 @@ def spec_post(block: str, run: bool = True) -> dict:
     try:
         from ..signoff.extract import frozen_netlist
         net, gds = frozen_netlist(block, rc=True)      # the one RC copy every post-layout bench uses
-        if old and old.get("gds_sha") == gds and old.get("netlist") == str(net):
+        if old and old.get("gds_sha") == gds and old.get("netlist") == str(net) and \
+                old.get("measure_key") == _measure_key():
             return old
     except Exception as e:  # noqa: BLE001 - the column is marked pending with the reason
         return {"pending": f"extraction failed: {type(e).__name__}: {str(e)[:200]}"}
@@ -136,10 +137,21 @@ def spec_post(block: str, run: bool = True) -> dict:
     except Exception as e:  # noqa: BLE001
         return {"pending": f"post-extraction benches failed: {type(e).__name__}: {str(e)[:200]}"}
     rows, notes = _table(block, figs)
-    d = {"source": _rel(path), "form": form, "netlist": str(net), "gds_sha": gds, "rows": rows, "raw": raw,
+    d = {"source": _rel(path), "form": form, "netlist": str(net), "gds_sha": gds, "measure_key": _measure_key(),
+         "rows": rows, "raw": raw,
          "notes": notes, "seconds": time.time() - t0, "written": datetime.datetime.now().strftime("%Y-%m-%d %H:%M")}
     path.write_text(json.dumps(d, default=str, indent=1))
     return d
+
+
+def _measure_key() -> str:
+    """The waveform measurement's key (benches/tran.py) and the checker's code: a cached post-extraction
+    table measured by other code is measured again."""
+    import hashlib
+
+    from ..benches.tran import MEASURE_KEY
+    from ..spec import check
+    return hashlib.sha256(MEASURE_KEY.encode() + Path(check.__file__).read_bytes()).hexdigest()[:16]
 
 
 # ------------------------------------------------------------------ collection
@@ -355,6 +367,25 @@ def _margin(r):
     return "-" if r["margin"] is None else f"{100 * r['margin']:+.1f} %"
 
 
+def row_verdict(block: str, row, s: dict | None, q: dict | None, form: str) -> str:
+    """A spec row's verdict: PASS only where every full form spec.yaml judges (schematic and RC-extracted)
+    passes on the current design (the committed summaries, dervish.spec.summary); the columns' own runs
+    (s: schematic, q: post-extraction) alone give "short form" at best, and a failure is named."""
+    from ..spec.summary import full_form_verdict
+    hand = None if s is None else bool(s["pass"] and (q is None or q["pass"]))
+    label = "short form" if form == "short" else f"{form} form in build/results only"
+    return full_form_verdict(block, row, hand, hand=label)[0]
+
+
+def verdict_note(block: str) -> str:
+    from ..spec.summary import judged_on, summary_path
+    forms = judged_on(block)
+    files = ", ".join(f"`{_rel(summary_path(block, f['netlist']))}`" for f in forms)
+    return ("Verdict: PASS only where every form the specification judges ("
+            + ", ".join(f"{f['form']} form on the {f['netlist']} netlist" for f in forms)
+            + f") passes on this design, read from {files}; a pass of the columns' runs alone reads \"short form\".")
+
+
 def _how_measured_octal(block, f) -> list[str]:
     b = load(block)
     return [
@@ -527,11 +558,11 @@ def render_octal(block: str, f: dict, made: dict) -> tuple[str, dict]:
                 pv = "pending"
             else:
                 pv = "same as schematic (netlist-independent)" if row.id in ("model_margin", "area") else "not re-simulated"
-            verdict = "-" if s is None else ("PASS" if s["pass"] and (q is None or q["pass"]) else "FAIL")
+            verdict = row_verdict(block, row, s, q, sch["form"])
             L.append(f"| {row.name} | {_limit_text(row)} | {row.brief} | {sv} | {pv} | {_margin(s)} / {_margin(q)} | {verdict} |")
             if s is not None and isinstance(s["value"], (int, float)):
                 keyfig[f"spec {row.id} schematic"] = s["value"]
-        L += [""]
+        L += ["", verdict_note(block), ""]
         for n in dict.fromkeys(sch.get("notes", []) + post.get("notes", [])):
             L += [f"- Note: {n}."]
         for r in sch["rows"]:
