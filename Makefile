@@ -20,9 +20,11 @@ $(VENV)/.stamp: requirements.txt pyproject.toml
 	chmod +x $(VENV)/bin/dervish
 	touch $@
 
-# the README's test command; CI runs it through .ci/run
+# the README's test command; CI runs it through .ci/run. The JUnit XML is what `make unmet` reads.
+JUNIT := build/test-results.xml
 test: setup
-	$(PY) -m pytest -p no:cacheprovider --durations=40 tests
+	@mkdir -p build
+	$(PY) -m pytest -p no:cacheprovider --durations=40 --junitxml=$(JUNIT) tests
 
 # the main job: layout, DRC, guard ring, LVS, extraction, spec on schematic and extracted netlist
 signoff: setup hdl21
@@ -35,6 +37,25 @@ CONFIG ?=
 check: setup
 	$(PY) -m dervish check $(BLOCK) --form $(FORM) $(if $(CONFIG),--config $(CONFIG)) \
 	  $(if $(filter full,$(FORM)),--report reports/$(BLOCK)$(if $(CONFIG),-$(basename $(notdir $(CONFIG))))-spec.md)
+
+# the full form on the RC-extracted netlist of the current layout: reports/<block>-spec-post-rc.md and .json
+.PHONY: check-post-rc
+check-post-rc: setup
+	net=$$($(PY) -c 'from dervish.signoff.extract import frozen_netlist; print(frozen_netlist("$(BLOCK)", rc=True)[0])' | tail -1) \
+	  && $(PY) -m dervish check $(BLOCK) --form full --netlist $$net --report reports/$(BLOCK)-spec-post-rc.md
+
+# everything not met yet (spec rows in every judged full form, the brief's deliverables, planted faults);
+# reads files only, never simulates; a listing, so it always exits 0
+.PHONY: unmet release
+unmet: setup
+	-@$(PY) -m dervish unmet
+
+# an annotated tag, refused (exit 1) while `make unmet` lists a row that is not out of reach
+# (reports/<block>-attempts.md: hand analysis and three recorded attempts)
+VERSION ?= v$(shell sed -n 's/^version = "\(.*\)"/\1/p' pyproject.toml)
+release: setup
+	$(PY) -m dervish unmet --release
+	git tag -a $(VERSION) -m "dervish-ring $(VERSION): make unmet lists no row that is not out of reach"
 
 # design studies behind the octal-sampler re-size (issue 5): reports/octal-sampler-sizing.md, -duty.md, -wiring-budget.md
 .PHONY: studies
@@ -52,8 +73,8 @@ clean:
 
 # --- hdl21 venv ---
 # hdl21 runs in its own venv (its wheel installs a top-level package `tests` that would shadow
-# ours); generators/hdl21_backend.py runs it as a subprocess. If the install fails the venv is
-# removed again: the netlist backend "auto" then falls back to Jinja2 and the hdl21 tests skip.
+# ours); generators/hdl21_backend.py runs it as a subprocess. A failed install is an error: the venv
+# is removed again and make stops (the netlist backend "auto" needs hdl21; nothing falls back).
 HDL21_VENV := .venv-hdl21
 .PHONY: hdl21
 hdl21: $(HDL21_VENV)/.stamp
@@ -61,7 +82,7 @@ $(HDL21_VENV)/.stamp: requirements-hdl21.txt
 	rm -rf $(HDL21_VENV)
 	$(PYTHON) -m venv $(HDL21_VENV) && $(HDL21_VENV)/bin/python -m pip install -q -r requirements-hdl21.txt \
 	  && $(HDL21_VENV)/bin/python -c 'import hdl21, sky130_hdl21' && touch $@ \
-	  || { rm -rf $(HDL21_VENV); echo "WARNING: could not install hdl21 (.venv-hdl21); netlists fall back to Jinja2, hdl21 tests skip"; }
+	  || { rm -rf $(HDL21_VENV); echo "ERROR: could not install hdl21 into $(HDL21_VENV) (requirements-hdl21.txt)" >&2; exit 1; }
 test: hdl21
 
 # --- layout and sign-off ---

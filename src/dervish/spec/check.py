@@ -36,7 +36,8 @@ class Figure:
 def mode_figure(runs, intended: int, condition: str = "") -> Figure:
     """The mode row: the intended mode in every run, else the first offending mode (0 = latch or irregular)."""
     bad = [(lab, s, r) for lab, s, r in runs if not (r["status"] == "oscillating" and r["mode"] == intended)]
-    value = bad[0][2]["mode"] if bad else intended
+    # a run that is not oscillating counts as mode 0 whatever its mode field says
+    value = (bad[0][2]["mode"] if bad[0][2]["status"] == "oscillating" else 0) if bad else intended
     return Figure(value=value, condition=condition or f"{len(runs)} runs",
                   detail=[f"{lab} start {s}: {r['status']} mode {r['mode']} {r['notes'][:1]}" for lab, s, r in bad[:10]])
 

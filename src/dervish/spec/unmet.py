@@ -81,7 +81,21 @@ def junit_totals(root: Path = REPO, path: str = JUNIT) -> dict | None:
     return tot
 
 
-def test_status(node: str, results: dict | None, root: Path = REPO) -> tuple[bool, str]:
+def no_skips(path: str | Path) -> int:
+    """CI's rule: no test skipped or xfailed (JUnit reports both as <skipped>). Prints the offenders;
+    returns 1 when there is one, else 0."""
+    p = Path(path)
+    res = junit_results(p.parent, p.name) if p.is_absolute() else junit_results(Path.cwd(), str(p))
+    if res is None:
+        print(f"no JUnit XML at {p}", file=sys.stderr)
+        return 1
+    bad = sorted(k for k, v in res.items() if v == "skipped")
+    for k in bad:
+        print(f"CI: skipped or xfailed (not allowed): {k}", file=sys.stderr)
+    return 1 if bad else 0
+
+
+def node_status(node: str, results: dict | None, root: Path = REPO) -> tuple[bool, str]:
     """A node id (every parametrisation of it when given without brackets) passed in the last run."""
     file, _, name = node.partition("::")
     src = Path(root) / file
@@ -157,7 +171,7 @@ def fault_status(f: dict, results: dict | None, record: dict | None, root: Path 
         return False, "no check named"
     texts = []
     for t in tests:
-        ok, text = test_status(t, results, root)
+        ok, text = node_status(t, results, root)
         if not ok:
             texts.append(text)
     if texts:
@@ -169,7 +183,7 @@ def check_status(check: dict, results: dict | None, root: Path = REPO, brief: di
     """One check of a deliverable: (met, what it found)."""
     root = Path(root)
     if "test" in check:
-        return test_status(check["test"], results, root)
+        return node_status(check["test"], results, root)
     if "file" in check:
         ok = (root / check["file"]).is_file()
         return ok, ("exists: " if ok else "missing: ") + check["file"]

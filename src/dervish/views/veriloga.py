@@ -339,8 +339,7 @@ def compare(block_name: str = "octal-sampler", conds=C.SHORT_SPEC, code: int | N
     rt = run_transistor(block, conds, code=code, netlist=characterised_netlist(block_name))
     out = []
     for c, a, b in zip(conds, rv, rt):
-        err = 100 * (a["freq_hz"] / b["freq_hz"] - 1) if a["freq_hz"] and b["freq_hz"] else float("inf")
-        tol = TOL_TT_PCT if c.corner == "tt" else TOL_CORNER_PCT
+        err, tol, ok = judge(c, a, b)
         out.append({"cond": c.label, "corner": c.corner, "code": code, "f_va_hz": a["freq_hz"], "f_tr_hz": b["freq_hz"],
                     "err_pct": err, "tol_pct": tol, "mode_va": a["mode"], "mode_tr": b["mode"],
                     "status_va": a["status"], "status_tr": b["status"],
@@ -349,9 +348,20 @@ def compare(block_name: str = "octal-sampler", conds=C.SHORT_SPEC, code: int | N
                     "duty_tr": float(np.mean(b["duty"])) if b["duty"] else None,
                     "idd_va_a": a["idd_a"], "idd_tr_a": b["idd_a"], "idd_load_a": a["idd_load_a"],
                     "idd_err_pct": 100 * (a["idd_a"] / b["idd_a"] - 1) if b["idd_a"] else float("inf"),
-                    "ok": bool(a["status"] == "oscillating" and b["status"] == "oscillating"
-                               and a["edge_order"] == b["edge_order"] and abs(err) <= tol)})
+                    "ok": ok})
     return out
+
+
+def judge(cond: C.Condition, va_run: dict, tr_run: dict) -> tuple[float, float, bool]:
+    """The view's gate at one condition: both oscillate, in the same edge order, and the view's frequency
+    is within the stated tolerance of the transistors' (TOL_TT_PCT at tt, TOL_CORNER_PCT elsewhere).
+    Returns (error %, tolerance %, passed)."""
+    fa, fb = va_run["freq_hz"], tr_run["freq_hz"]
+    err = 100 * (fa / fb - 1) if fa and fb else float("inf")
+    tol = TOL_TT_PCT if cond.corner == "tt" else TOL_CORNER_PCT
+    ok = (va_run["status"] == "oscillating" and tr_run["status"] == "oscillating"
+          and va_run["edge_order"] == tr_run["edge_order"] and abs(err) <= tol)
+    return err, tol, bool(ok)
 
 
 def build(block_name: str = "octal-sampler", rerun: bool = True) -> dict:
