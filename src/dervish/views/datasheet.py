@@ -367,14 +367,14 @@ def _margin(r):
     return "-" if r["margin"] is None else f"{100 * r['margin']:+.1f} %"
 
 
-def row_verdict(block: str, row, s: dict | None, q: dict | None, form: str) -> str:
+def row_verdict(block: str, row, s: dict | None, q: dict | None, form: str, root: Path = REPO) -> str:
     """A spec row's verdict: PASS only where every full form spec.yaml judges (schematic and RC-extracted)
     passes on the current design (the committed summaries, dervish.spec.summary); the columns' own runs
     (s: schematic, q: post-extraction) alone give "short form" at best, and a failure is named."""
     from ..spec.summary import full_form_verdict
     hand = None if s is None else bool(s["pass"] and (q is None or q["pass"]))
     label = "short form" if form == "short" else f"{form} form in build/results only"
-    return full_form_verdict(block, row, hand, hand=label)[0]
+    return full_form_verdict(block, row, hand, root=root, hand=label)[0]
 
 
 def verdict_note(block: str) -> str:
