@@ -21,12 +21,31 @@ re-simulation -> views (LEF, Verilog-A compiled by OpenVAF, datasheet).
     make signoff BLOCK=octal-sampler   # the main job: layout, DRC, LVS, extraction, spec pre/post layout
 
 Needs on PATH: ngspice (45), magic (8.3), netgen, klayout, openvaf; the sky130A kit under
-`$PDK_ROOT` (default /opt/pdk). Python 3.11. Everything generated goes to `build/` (git-ignored).
+`$PDK_ROOT` (default /opt/pdk; `$PDK` names it; every command stops with a one-line error when
+`$PDK_ROOT/$PDK` does not exist). Python 3.11. Everything generated goes to `build/` (git-ignored).
 Simulations are cached by deck content in `build/sim/` and run on all cores (`DERVISH_JOBS=N` caps it).
+
+## What is not met yet
+
+    make unmet                                          # one table: every spec row not passing in every full form
+                                                        # spec.yaml `judged_on` names (schematic, RC-extracted), every
+                                                        # deliverable of docs/brief.yaml whose checks are not met, every
+                                                        # planted fault not shown caught; reads files only, exits 0
+    make release                                        # an annotated tag; refused (exit 1) while `make unmet` holds a row
+
+Spec rows are read from the full forms' JSON summaries committed beside their reports
+(`reports/<block>-spec.json`, `reports/<block>-spec-post-rc.json`, written by `make check FORM=full` and
+`make check-post-rc`), keyed on the design (the block's netlist, block.yaml and the layout generator's
+sources): a summary of another design counts as "not measured on this design". Test-decided entries
+read the last `make test` run's JUnit XML (`build/test-results.xml`). `make signoff` and the datasheet
+print PASS for a row only where those full forms pass on the current design. A row may stand at a
+release only when `reports/<block>-attempts.md` holds its section (`## <block>/<row>`, `Analysis:`,
+`Best:`, and three `### Attempt N` with `Change:` and `Figure:`); it stays printed with its best figure.
 
 ## Other targets
 
-    make check BLOCK=octal-sampler [FORM=short|full]   # spec table; full form writes reports/<block>-spec.md
+    make check BLOCK=octal-sampler [FORM=short|full]   # spec table; full form writes reports/<block>-spec.md and .json
+    make check-post-rc BLOCK=octal-sampler              # the full form on the RC-extracted netlist: reports/<block>-spec-post-rc.md and .json
     make check BLOCK=octal-sampler CONFIG=cand.yaml FORM=full
                                                         # the same table for a design candidate (schematic only;
                                                         # cand.yaml: `based_on: <path to block.yaml>` plus overrides)
@@ -40,11 +59,12 @@ Simulations are cached by deck content in `build/sim/` and run on all cores (`DE
     dervish mode --alpha 1,0,0,0.46,0,1,0 [--dcgain 15] [--latch-rule mfile|physical] [--json]
     dervish mode --stages 4 --ff 0.6
     dervish modemap --alpha 1,0,0,a4,0,a6,0 --sweep a4=0:2:41 --sweep a6=0:2:41 -o build/map.png
-    dervish netlist octal-sampler [--backend hdl21|jinja] [-o FILE]
+    dervish netlist octal-sampler [--backend hdl21|jinja] [-o FILE]    # auto = hdl21 (an error without .venv-hdl21)
     dervish netlist --stages 5 --alpha 1,1.5,0,0 --wn 0.45 --wp 1.5 --l 0.25
     dervish sim octal-sampler [--corner tt --vdd 1.8 --temp 27] [--seeds 8] [--set a4=0.5,a6=1] [--code 3] [--netlist F] [--json]
     dervish check octal-sampler [--form short|full|post] [--rows ...] [--netlist F] [--config F] [--json]
     dervish accept [--form short|full]                 # model-versus-simulation acceptance, reports/
+    dervish unmet [--release] [--json]                 # everything not met yet (make unmet)
 
 ## Blocks
 
