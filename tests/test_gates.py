@@ -156,6 +156,31 @@ def test_drc_gate_fails_on_one_error_from_either_tool(magic, klayout):
     assert not all(g.values())
 
 
+@pytest.fixture(scope="module")
+def one_error_layout():
+    """The block's layout (built if missing, shared with test_layout / test_views) and an edited copy with
+    one met1 strip under the width rule, away from everything: DRC of both by both tools."""
+    from dervish import BUILD
+    from dervish.signoff import drc, faults
+    from dervish.signoff.flow import edited_copy, ensure_layout
+    d = ensure_layout(BLOCK, quiet=True)
+    e = edited_copy(d, BUILD / "layout-faults" / "one-narrow-met1", faults.narrow_metal(faults.floorplan(BLOCK)),
+                    why="one met1 strip under the width rule")
+    return {"clean": {"magic": drc.magic_drc(d, quiet=True), "klayout": drc.klayout_drc(d, quiet=True)},
+            "one": {"magic": drc.magic_drc(e, quiet=True), "klayout": drc.klayout_drc(e, quiet=True)}}
+
+
+def test_drc_gate_on_a_real_one_error_layout(one_error_layout):
+    clean, one = one_error_layout["clean"], one_error_layout["one"]
+    assert clean["magic"].count == 0 and clean["klayout"].count == 0
+    assert one["magic"].count == 1 and list(one["magic"].rules.values()) == [1], one["magic"].summary()
+    assert one["klayout"].count == 1 and list(one["klayout"].rules) == ["m1.1"], one["klayout"].summary()
+    assert all(_gates(_lay() | clean).values())
+    for tool in ("magic", "klayout"):            # the one error from either tool alone fails the gate
+        g = _gates(_lay() | clean | {tool: one[tool]})
+        assert not all(g.values()), tool
+
+
 def test_guard_ring_gate():
     assert _gates(_lay(ring_ok=False))["guard-ring rule"] is False
 

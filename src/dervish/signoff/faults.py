@@ -32,6 +32,14 @@ def poly_spacing(fp: Floorplan, gap: int = 100) -> str:
     return f"rect poly {x1 - gap - R.POLY_W} {y1} {x1 - gap} {y2}   ;# poly {gap} nm from a dummy (rule {R.POLY_SP})"
 
 
+def narrow_metal(fp: Floorplan, away: int = 20000) -> str:
+    """One met1 strip 40 nm narrower than met1.1, `away` nm left of the p-tap ring (outside the drawn
+    block, on nothing else): exactly one DRC error, met1.1 in Magic and m1.1 in KLayout."""
+    x = fp.ring_x[0] - away
+    y = fp.track_y(0)
+    return f"rect metal1 {x} {y} {x + R.M1_W - 40} {y + 1000}   ;# met1 {R.M1_W - 40} nm wide (rule {R.M1_W})"
+
+
 def _ring_bands(fp: Floorplan, which: str):
     return fp.ring_bands(which)
 
