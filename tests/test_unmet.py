@@ -470,7 +470,8 @@ def _ci(tmp_path, test_recipe: str):
 
 def _xml_recipe(status: str, code: int = 0) -> str:
     inner = {"passed": "", "skipped": "<skipped message='s'/>", "failed": "<failure message='f'/>"}[status]
-    xml = (f"<testsuites><testsuite tests='1'><testcase classname='tests.test_a' name='test_one'>{inner}"
+    xml = (f"<testsuites><testsuite tests='1' failures='{int(status == 'failed')}' errors='0' "
+           f"skipped='{int(status == 'skipped')}' time='1.0'><testcase classname='tests.test_a' name='test_one'>{inner}"
            "</testcase></testsuite></testsuites>")
     return f"mkdir -p build && echo \"{xml}\" > build/test-results.xml && exit {code}"
 
@@ -479,7 +480,10 @@ def _xml_recipe(status: str, code: int = 0) -> str:
 def test_ci_run_status_and_unmet_at_the_end(tmp_path, status, code, want):
     p = _ci(tmp_path, _xml_recipe(status, code))
     assert (p.returncode == 0) is (want == 0), p.stdout + p.stderr
-    assert p.stdout.rstrip().splitlines()[-1] == "UNMET-LIST", p.stdout     # printed last, whatever the tests gave
+    last = p.stdout.rstrip().splitlines()
+    assert last[-2] == "UNMET-LIST", p.stdout      # printed after the tests, whatever they gave
+    assert last[-1] == {"passed": "tests: 1 passed, 0 failed, 0 skipped", "failed": "tests: 0 passed, 1 failed, 0 skipped",
+                        "skipped": "tests: 0 passed, 0 failed, 1 skipped"}[status]
     if status == "skipped":
         assert "skipped or xfailed" in p.stderr
 

@@ -95,6 +95,16 @@ def no_skips(path: str | Path) -> int:
     return 1 if bad else 0
 
 
+def counts_line(path: str | Path) -> str:
+    """The closing line CI prints: "tests: N passed, N failed, N skipped" from the JUnit XML."""
+    p = Path(path)
+    tot = junit_totals(p.parent, p.name) if p.is_absolute() else junit_totals(Path.cwd(), str(p))
+    if tot is None:
+        return "tests: no results"
+    failed = tot["failures"] + tot["errors"]
+    return f"tests: {tot['tests'] - failed - tot['skipped']} passed, {failed} failed, {tot['skipped']} skipped"
+
+
 def node_status(node: str, results: dict | None, root: Path = REPO) -> tuple[bool, str]:
     """A node id (every parametrisation of it when given without brackets) passed in the last run."""
     file, _, name = node.partition("::")
