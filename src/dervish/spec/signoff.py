@@ -13,7 +13,7 @@ from pathlib import Path
 
 from .. import REPO
 from .check import gather, table
-from .summary import full_form_verdict, judged_on, summary_path
+from .summary import form_text, full_form_verdict, judged_on, summary_path
 from .table import load
 
 POST_ROWS = ["mode", "frequency", "supply_current", "duty", "phase_step_error"]
@@ -55,7 +55,7 @@ def render(block: str, lay: dict, pre_rows: list[dict], post_rows: list[dict], t
               f"{ar['mm2']:.5f} mm^2 | see the area row |",
               "", "## Specification, schematic and post-extraction", "",
               "Verdict: PASS only where every form the specification judges ("
-              + ", ".join(f"{f['form']} form on the {f['netlist']} netlist" for f in forms)
+              + ", ".join(form_text(f) for f in forms)
               + ") passes on this design, read from "
               + ", ".join(f"`{summary_path(block, f['netlist'], root).relative_to(root).as_posix()}`" for f in forms)
               + "; this run's own figures (the columns below) alone give \"short form\", and a full form that fails "

@@ -21,6 +21,12 @@ from .. import REPO
 # what the layout generator is made of (relative to the repository root)
 LAYOUT_SOURCES = ("src/dervish/layout", "templates/magic")
 NOT_MEASURED = "not measured on this design"
+NETLIST_TEXT = {"schematic": "the schematic", "rc": "the RC-extracted netlist", "c": "the C-extracted netlist"}
+
+
+def form_text(form: dict) -> str:
+    """"full form on the RC-extracted netlist" for {netlist: rc, form: full}."""
+    return f"{form['form']} form on {NETLIST_TEXT.get(form['netlist'], form['netlist'])}"
 
 
 def _files(root: Path, rel: str) -> list[Path]:

@@ -378,11 +378,11 @@ def row_verdict(block: str, row, s: dict | None, q: dict | None, form: str, root
 
 
 def verdict_note(block: str) -> str:
-    from ..spec.summary import judged_on, summary_path
+    from ..spec.summary import form_text, judged_on, summary_path
     forms = judged_on(block)
     files = ", ".join(f"`{_rel(summary_path(block, f['netlist']))}`" for f in forms)
     return ("Verdict: PASS only where every form the specification judges ("
-            + ", ".join(f"{f['form']} form on the {f['netlist']} netlist" for f in forms)
+            + ", ".join(form_text(f) for f in forms)
             + f") passes on this design, read from {files}; a pass of the columns' runs alone reads \"short form\".")
 
 
