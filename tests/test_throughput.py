@@ -1,7 +1,6 @@
 """Simulation settings (issue 14): the FET-only library is the kit's own models (same figures, same
 mismatch draws), the fast settings give the figures of the settings before them within the
 benchmark's tolerances, and the benchmark's agreement gate fails just past each tolerance."""
-import os
 from pathlib import Path
 
 import pytest
@@ -42,7 +41,7 @@ quit
 
 def test_fet_library_is_the_kits_models_with_the_same_mismatch_draws():
     text = fet_lib_text()
-    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
+    pdk = runner.PDK_ROOT / runner.PDK
     # every section of the kit's combined library, with its own parameters, and only kit files
     for sec in ("tt", "ff", "ss", "sf", "fs", "tt_mm", "ff_mm", "ss_mm", "sf_mm", "fs_mm"):
         assert f".lib {sec}\n" in text and f".endl {sec}\n" in text

@@ -104,24 +104,27 @@ def _deck_tstop(job_dir: Path) -> float | None:
     return float(v[:-1] if v[-1] in "npu" else v) * scale
 
 
-def _measure_code_key() -> str:
-    """The measurement code's content: a cached result made by other code is measured again."""
+def _measure_key() -> str:
+    """Hash of the code that measures a waveform (benches/measure.py and this module): a result cached
+    under another key was measured by other code and is measured again."""
     import hashlib
-    from . import measure
-    h = hashlib.sha256(Path(measure.__file__).read_bytes())
-    h.update(Path(__file__).read_bytes())
+    h = hashlib.sha256()
+    for f in (Path(__file__).with_name("measure.py"), Path(__file__)):
+        h.update(f.read_bytes())
     return h.hexdigest()[:16]
 
 
+MEASURE_KEY = _measure_key()
+
+
 def result(job_dir: Path, vdd: float, n: int, seed) -> dict:
-    """Measure a finished tran job (cached as result.json beside the waveform, keyed on the measuring
-    code). Every oscillating run is measured twice, by the Python edge code and by ngspice's .meas in
-    the deck (meas.txt); a disagreement beyond measure.MEAS_TOL raises MeasureMismatch."""
+    """Measure a finished tran job (cached as result.json beside the waveform, keyed on MEASURE_KEY). Every
+    oscillating run is measured twice, by the Python edge code and by ngspice's .meas in the deck
+    (meas.txt); a disagreement beyond measure.MEAS_TOL raises MeasureMismatch."""
     cache = job_dir / "result.json"
-    key = _measure_code_key()
     if cache.exists():
         d = json.loads(cache.read_text())
-        if d.get("code_key") == key:
+        if d.pop("measure_key", None) == MEASURE_KEY:
             d["seed"] = seed
             return d
     names, data = read_wrdata(job_dir / "out.txt")
@@ -153,8 +156,7 @@ def result(job_dir: Path, vdd: float, n: int, seed) -> dict:
         if bad:
             raise MeasureMismatch(f"{job_dir}: python edge code and ngspice .meas disagree:\n  " + "\n  ".join(bad))
         r["meas"] = mf
-    r["code_key"] = key
-    cache.write_text(json.dumps(r))
+    cache.write_text(json.dumps(r | {"measure_key": MEASURE_KEY}))
     return r
 
 
