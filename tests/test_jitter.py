@@ -32,3 +32,18 @@ def test_at_least_500_periods(periods, ok):
 @pytest.mark.parametrize("hand,ok", [(0.5e-13, True), (0.499e-13, False), (2.0e-13, True), (2.001e-13, False)])
 def test_hand_estimate_within_a_factor_of_two_on_both_sides(hand, ok):
     assert (gates(res(hand=hand), 1.0) == []) is ok
+
+
+@pytest.mark.sim
+def test_trnoise_density_matches_noise():
+    """The trnoise sources inject what .noise says the stage makes: the static biased stage with its
+    trnoise source against .noise over the check band, at tt (the short-form check holds the same gate
+    at every jitter corner)."""
+    from dervish import blocks
+    from dervish.benches.conditions import NOMINAL
+    from dervish.benches.jitter import noise_density, trnoise_check
+    b = blocks.load("octal-sampler")
+    nd = noise_density(b, NOMINAL)
+    assert nd["si_white"] > 0 and nd["na"] > 0
+    ratio = trnoise_check(b, nd, NOMINAL)["ratio_trnoise_over_noise"]
+    assert GATES["ratio_min"] <= ratio <= GATES["ratio_max"], ratio
