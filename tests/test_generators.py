@@ -120,10 +120,8 @@ def test_generates_flat_subckt_with_ports(block, backend, netlists, params):
     s = parse_subckt(netlists[(block, backend)])
     assert s["name"].lower() == p.subckt
     assert s["ports"] == p.ports
-    # a finger per instance: every unit finger of every path, trim segment (input and switch) and buffer
-    n_dev = 2 * p.stages * sum(p.path_fingers.values())
-    n_dev += (4 * p.stages * sum(p.trim.segment_fingers) + 2 * p.trim.bits) if p.trim else 0
-    n_dev += 2 * p.stages * sum(f for *_, f in p.output_buffer.inverters(p, 0)) if p.output_buffer else 0
+    n_dev = 2 * p.stages * len(p.path_fingers) + (4 * p.stages * p.trim.bits + 2 * p.trim.bits if p.trim else 0)
+    n_dev += 2 * p.stages * (p.output_buffer.stages if p.output_buffer else 0)
     assert len(s["devices"]) == n_dev
 
 
@@ -151,15 +149,13 @@ def test_sizes_are_plain_microns(backend, netlists, params):
     p = params["octal-sampler"]
     n = p.path_fingers[1]
     dev = parse_subckt(netlists[("octal-sampler", backend)])["devices"]
-    # a finger per instance: path 1 of stage 0 is n instances xmn0_a1_0 .. _<n-1>
-    assert [f"xmn0_a1_{f}" in dev for f in range(n + 1)] == [True] * n + [False]
-    _, model, pr = dev["xmn0_a1_0"]
+    _, model, pr = dev["xmn0_a1"]
     assert model == "sky130_fd_pr__nfet_01v8"
-    assert parse_value(pr["w"]) == pytest.approx(p.wn, abs=1e-9)     # e.g. 0.45, not 4.5e-07
+    assert parse_value(pr["w"]) == pytest.approx(n * p.wn, abs=1e-9)     # e.g. 1.8, not 1.8e-06
     assert parse_value(pr["l"]) == pytest.approx(p.l, abs=1e-9)
-    assert int(parse_value(pr["nf"])) == 1
-    _, model, pr = dev[f"xmp0_a1_{n - 1}"]
-    assert model == "sky130_fd_pr__pfet_01v8" and parse_value(pr["w"]) == pytest.approx(p.wp, abs=1e-9)
+    assert int(parse_value(pr["nf"])) == n
+    _, model, pr = dev["xmp0_a1"]
+    assert model == "sky130_fd_pr__pfet_01v8" and parse_value(pr["w"]) == pytest.approx(n * p.wp, abs=1e-9)
     for name, (_, _, pr) in dev.items():        # every size within the kit range, in microns
         assert 0.42 - 1e-9 <= parse_value(pr["w"]) / int(parse_value(pr["nf"])) < 100, name
         assert 0.15 - 1e-9 <= parse_value(pr["l"]) < 100, name
@@ -188,11 +184,9 @@ def test_backends_give_the_same_buffered_devices(ob):
     h = canonical(parse_subckt(netlist(c, backend="hdl21")))
     assert h == j
     if ob:
-        assert j["xon0_2_5"] == (("ph0", "m0", "vss", "vss"), "sky130_fd_pr__nfet_01v8", c.wn, 0.2, 1)
-        assert "xon0_2_6" not in j
+        assert j["xon0_2"] == (("ph0", "m0", "vss", "vss"), "sky130_fd_pr__nfet_01v8", 6 * c.wn, 0.2, 6)
     else:
-        assert j["xon0_1_1"] == (("ph0", "r4", "vss", "vss"), "sky130_fd_pr__nfet_01v8", c.wn, c.l, 1)
-        assert "xon0_1_2" not in j
+        assert j["xon0_1"] == (("ph0", "r4", "vss", "vss"), "sky130_fd_pr__nfet_01v8", 2 * c.wn, c.l, 2)
 
 
 def test_auto_backend(params):
@@ -237,12 +231,12 @@ def test_realised_alpha_within_quantisation(p):
     dev = canonical(parse_subckt(netlist(p, backend="jinja")))
     width = {}
     for name, (_, _, w, _, _) in dev.items():
-        m = re.fullmatch(r"xmn0_a(\d+)_\d+", name)
+        m = re.fullmatch(r"xmn0_a(\d+)", name)
         if m:
-            width[int(m.group(1))] = width.get(int(m.group(1)), 0.0) + w
+            width[int(m.group(1))] = w
     assert [width.get(k, 0.0) / width[1] for k in range(1, p.stages)] == pytest.approx(real, abs=1e-9)
     if p.trim:
-        seg = sum(w for n, (_, _, w, _, _) in dev.items() if re.fullmatch(r"xtn0_b\d+_in_\d+", n))
+        seg = sum(w for n, (_, _, w, _, _) in dev.items() if re.fullmatch(r"xtn0_b\d+_in", n))
         assert seg / p.wn == pytest.approx((1 << p.trim.bits) - 1)   # 1 + 2 + 4 ... unit fingers
         top = p.realised_alpha((1 << p.trim.bits) - 1)[p.trim.path - 1]
         assert top == pytest.approx(real[p.trim.path - 1] + p.trim.stack_factor * seg / p.wn / p.fingers)
@@ -292,8 +286,8 @@ def lvs(netlist_files, params, tmp_path_factory):
     b = "quad-clock"
     hd = netlist_files.get((b, "hdl21"), netlist_files[(b, "jinja")])
     jd = netlist_files[(b, "jinja")]
-    (root / "resized.spice").write_text(_plant_resize(hd.read_text(), "xmp1_a2_0"))
-    (root / "renamed.spice").write_text(_plant_rename(jd.read_text(), "xmn2_a1_0"))
+    (root / "resized.spice").write_text(_plant_resize(hd.read_text(), "xmp1_a2"))
+    (root / "renamed.spice").write_text(_plant_rename(jd.read_text(), "xmn2_a1"))
     (root / "internal.spice").write_text(jd.read_text().replace("tn0_b1", "tn0_b1_renamed"))
     jobs["fault:resized"] = (root / "resized.spice", jd)
     jobs["fault:renamed"] = (hd, root / "renamed.spice")
@@ -414,9 +408,9 @@ def test_committed_netlist_is_fresh(block, fresh_jinja):
 def test_committed_check_catches_planted_change(fresh_jinja, tmp_path):
     fresh = fresh_jinja["quad-clock"].stdout
     planted = tmp_path / "quad-clock.spice"
-    planted.write_text(_plant_resize(fresh, "xmn0_a1_0"))
+    planted.write_text(_plant_resize(fresh, "xmn0_a1"))
     diff = committed_diff(planted.read_text(), fresh)
-    assert any(d.startswith("-xmn0_a1_0") for d in diff) and any(d.startswith("+xmn0_a1_0") for d in diff)
+    assert any(d.startswith("-xmn0_a1") for d in diff) and any(d.startswith("+xmn0_a1") for d in diff)
     assert committed_diff(fresh, fresh) == []
 
 

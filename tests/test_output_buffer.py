@@ -53,8 +53,8 @@ def buffer_errors(text: str, p) -> list[str]:
         chain = p.output_buffer.inverters(p, i)
         for inv, a, y, f in chain:
             drivers = [d for d in devs if d[1] == y]
-            want = sorted(f"x{t}{i}_{inv}_{k}" for t in ("on", "op") for k in range(f))   # a finger per instance
-            if sorted(d[0] for d in drivers) != want or not all(d[2] == a and "nf=1" in d for d in drivers):
+            if sorted(d[0] for d in drivers) != [f"xon{i}_{inv}", f"xop{i}_{inv}"] or \
+                    not all(d[2] == a and f"nf={f}" in d for d in drivers):
                 errs.append(f"{y} drivers {[(d[0], d[2]) for d in drivers]}")
         if [d for d in devs if d[2] == f"ph{i}"]:
             errs.append(f"a gate listens to port ph{i}")
@@ -66,10 +66,9 @@ def test_buffered_netlist_drives_each_port_from_the_antiphase_node(octal, unbuff
     text = netlist(p, backend="jinja")
     assert text.count(".subckt octal_sampler vdd vss ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 trim0 trim1 trim2") == 1
     base = netlist(unbuffered.params, backend="jinja")
-    assert sum(ln.startswith("x") for ln in text.splitlines()) == \
-        sum(ln.startswith("x") for ln in base.splitlines()) + 2 * p.stages * p.output_buffer.inv1
+    assert sum(ln.startswith("x") for ln in text.splitlines()) == sum(ln.startswith("x") for ln in base.splitlines()) + 2 * p.stages
     assert buffer_errors(text, p) == []
-    assert "xon0_1_1 ph0 r4 vss vss sky130_fd_pr__nfet_01v8 w=0.45 l=0.15 nf=1" in text and "xon0_1_2 " not in text
+    assert "xon0_1 ph0 r4 vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 nf=2" in text
     # the committed netlist is this one
     assert octal.netlist_path.read_text() == text
 
@@ -78,11 +77,11 @@ def test_two_inverter_option(octal):
     p = replace(octal.params, output_buffer=OutputBuffer(inv1=3, inv2=6, stages=2, l=0.2))
     text = netlist(p, backend="jinja")
     assert buffer_errors(text, p) == []
-    assert "xon3_1_2 m3 r3 vss vss sky130_fd_pr__nfet_01v8 w=0.45 l=0.2 nf=1" in text and "xon3_1_3 " not in text
-    assert "xop3_2_5 ph3 m3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=0.2 nf=1" in text and "xop3_2_6 " not in text
+    assert "xon3_1 m3 r3 vss vss sky130_fd_pr__nfet_01v8 w=1.35 l=0.2 nf=3" in text
+    assert "xop3_2 ph3 m3 vdd vdd sky130_fd_pr__pfet_01v8 w=5.4 l=0.2 nf=6" in text
 
 
-@pytest.mark.parametrize("fault", [("xon3_1_0 ph3 r7 ", "xon3_1_0 ph3 r3 "), ("xop5_1_1 ph5 r1 ", "xop5_1_1 ph5 ph1 ")])
+@pytest.mark.parametrize("fault", [("xon3_1 ph3 r7 ", "xon3_1 ph3 r3 "), ("xop5_1 ph5 r1 ", "xop5_1 ph5 ph1 ")])
 def test_buffer_check_catches_planted_miswiring(octal, fault):
     text = netlist(octal.params, backend="jinja")
     assert fault[0] in text
@@ -118,8 +117,8 @@ def test_unit_stage_bench_loads_the_node_as_the_block_does(octal, unbuffered):
     from dervish.benches.unitstage import deck
     d_c = deck(octal, octal.params, NOMINAL, 4, 0.8, "dc")
     d_b = deck(unbuffered, unbuffered.params, NOMINAL, 4, 0.8, "dc")
-    assert "xon_1_1 bo out vss vss sky130_fd_pr__nfet_01v8 w=0.45 l=0.15 nf=1" in d_c and "xload bo vdd vss sampler_load" in d_c
-    assert "xon_2" not in d_c and "xon_1_2 " not in d_c
+    assert "xon_1 bo out vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 nf=2" in d_c and "xload bo vdd vss sampler_load" in d_c
+    assert "xon_2" not in d_c
     assert "xload out vdd vss sampler_load" in d_b and "xon_1" not in d_b
 
 
@@ -132,8 +131,7 @@ def test_planted_fault_strong_port_nfet_fails_duty_row(octal, tmp_path):
     text = octal.netlist_path.read_text()
     bad = tmp_path / "port_nfet_strong.spice"
     bad.write_text(strengthen_port_nfet(text, 2))
-    assert [f"xon2_1_{k} ph2 r6 vss vss sky130_fd_pr__nfet_01v8 w=0.45 l=0.15 nf=1" in bad.read_text()
-            for k in range(9)] == [True] * 8 + [False]
+    assert "xon2_1 ph2 r6 vss vss sky130_fd_pr__nfet_01v8 w=3.6 l=0.15 nf=8" in bad.read_text()
     op = starts(8, NOMINAL.vdd, 0, symmetric=False)[0]
     r = simulate([Case(octal, octal.params, NOMINAL, op, netlist=bad)], what="fault: port nfet strengthened")[0]
     assert r["status"] == "oscillating" and r["mode"] == 3

@@ -48,9 +48,9 @@ def test_planted_fault_one_stage_nfet_halved_fails_phase_step_row(tmp_path):
     text = octal.netlist_path.read_text()
     bad_text = halve_stage_nfet(text, 3)
     q = octal.params
-    kept = [f"xmn3_a1_{f} {q.ring_node(3)} {q.ring_node(2)} vss" for f in range(q.fingers)]
-    assert bad_text != text
-    assert [k in bad_text for k in kept] == [f < q.fingers // 2 for f in range(q.fingers)], kept
+    m = q.fingers // 2
+    halved = f"xmn3_a1 {q.ring_node(3)} {q.ring_node(2)} vss vss sky130_fd_pr__nfet_01v8 w={q.wn * m:g} l={q.l:g} nf={m}"
+    assert bad_text != text and halved in bad_text, halved
     bad = tmp_path / "octal_nfet_halved.spice"
     bad.write_text(bad_text)
     p = run_cli("check", "octal-sampler", "--rows", "phase_step_error", "--netlist", str(bad), "--json",

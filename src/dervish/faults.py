@@ -19,45 +19,26 @@ OUT = BUILD / "faults"
 BLOCK = "octal-sampler"
 
 
-def _fingers_of(text: str, device: str) -> list[str]:
-    """The instance lines of one device (one line per finger: <device>_<f>), in order."""
-    return re.findall(rf"^{device}_\d+ .*$", text, flags=re.M)
-
-
 def shrink_feedforward(text: str) -> str:
-    """Every feedforward input device (a4, a6, trim inputs): its first finger cut to 0.42 um and made
-    4x longer, its other fingers removed."""
-    def cut(m):
-        if m.group(2) != "0":
-            return None
-        return f"{m.group(1)}_0{m.group(3)} w=0.42 l={4 * float(m.group(4)):g} nf=1"
-    out = []
-    for ln in text.splitlines(keepends=True):
-        m = re.match(r"^(x(?:mn|mp)\d+_a[46]|xt[np]\d+_b\d_in)_(\d+)( .*?) w=\S+ l=(\S+) nf=1$", ln.rstrip("\n"))
-        if m:
-            new = cut(m)
-            if new is not None:
-                out.append(new + "\n")
-            continue
-        out.append(ln)
-    return "".join(out)
+    """Every feedforward input device (a4, a6, trim inputs) cut to one 0.42 um finger, 4x longer."""
+    return re.sub(r"^(x(?:mn|mp)\d+_a[46]|xt[np]\d+_b\d_in)( .*?) w=\S+ l=(\S+) nf=\d+$",
+                  lambda m: f"{m.group(1)}{m.group(2)} w=0.42 l={4 * float(m.group(3)):g} nf=1", text, flags=re.M)
 
 
 def halve_stage_nfet(text: str, stage: int = 3) -> str:
-    """Stage `stage`'s direct-path nfet: half its fingers removed (half the width)."""
-    lines = _fingers_of(text, f"xmn{stage}_a1")
-    drop = set(lines[len(lines) // 2:])
-    return "".join(ln for ln in text.splitlines(keepends=True) if ln.rstrip("\n") not in drop)
+    """Stage `stage`'s direct-path nfet: half its fingers (half the width)."""
+    return re.sub(rf"^(xmn{stage}_a1 .*) w=(\S+) l=(\S+) nf=(\d+)$",
+                  lambda m: f"{m.group(1)} w={float(m.group(2)) / 2:g} l={m.group(3)} nf={int(m.group(4)) // 2}",
+                  text, flags=re.M)
 
 
 def strengthen_port_nfet(text: str, port: int = 2, factor: int = 4) -> str:
     """The output buffer of port `port`: its nfet `factor` times wider (more fingers). Its switching
     point drops, so the port falls early and rises late: a short high time (measured at tt: 43.6 % with
     4x, the other ports 50.8-51.2 %) that still leaves the edge order of mode 3."""
-    lines = _fingers_of(text, f"xon{port}_1")
-    extra = [re.sub(rf"^xon{port}_1_(\d+) ", lambda m: f"xon{port}_1_{int(m.group(1)) + k * len(lines)} ", ln)
-             for k in range(1, factor) for ln in lines]
-    return text.replace(lines[-1] + "\n", lines[-1] + "\n" + "".join(e + "\n" for e in extra), 1)
+    return re.sub(rf"^(xon{port}_1 .*?) w=(\S+) l=(\S+) nf=(\d+)$",
+                  lambda m: f"{m.group(1)} w={factor * float(m.group(2)):g} l={m.group(3)} nf={factor * int(m.group(4))}",
+                  text, flags=re.M)
 
 
 def _netlist_copy(name: str, edit) -> Path:

@@ -1,4 +1,4 @@
-{%- from "netlist/stage.j2" import stage, trim_inverters, buffer_inverter -%}
+{%- from "netlist/stage.j2" import stage, trim_inverters -%}
 * {{ p.name }} unit stage: {{ cond.label }}, trim code {{ code }}
 * node `out` is driven by one stage (all its inputs on `in`) and loaded as a phase node is in the
 * ring: the fan-out (one stage replica whose inputs are all `out`, its output held at VM) and the
@@ -26,11 +26,14 @@ vfo fo 0 {{ vm }}
 {%- set bl = p.output_buffer.length(p) %}
 {%- if p.output_buffer.stages == 1 %}
 * the ring node drives one output-buffer inverter (of the antiphase port), which drives the sampler load
-{{- buffer_inverter("_1", "bo", "out", p.output_buffer.inv1, bwn, bwp, bl) }}
+xon_1 bo out vss vss sky130_fd_pr__nfet_01v8 w={{ fmt(p.output_buffer.inv1 * bwn) }} l={{ fmt(bl) }} nf={{ p.output_buffer.inv1 }}
+xop_1 bo out vdd vdd sky130_fd_pr__pfet_01v8 w={{ fmt(p.output_buffer.inv1 * bwp) }} l={{ fmt(bl) }} nf={{ p.output_buffer.inv1 }}
 {%- else %}
 * the ring node drives the output buffer (inv1 -> inv2), and inv2 the sampler load
-{{- buffer_inverter("_1", "bm", "out", p.output_buffer.inv1, bwn, bwp, bl) }}
-{{- buffer_inverter("_2", "bo", "bm", p.output_buffer.inv2, bwn, bwp, bl) }}
+xon_1 bm out vss vss sky130_fd_pr__nfet_01v8 w={{ fmt(p.output_buffer.inv1 * bwn) }} l={{ fmt(bl) }} nf={{ p.output_buffer.inv1 }}
+xop_1 bm out vdd vdd sky130_fd_pr__pfet_01v8 w={{ fmt(p.output_buffer.inv1 * bwp) }} l={{ fmt(bl) }} nf={{ p.output_buffer.inv1 }}
+xon_2 bo bm vss vss sky130_fd_pr__nfet_01v8 w={{ fmt(p.output_buffer.inv2 * bwn) }} l={{ fmt(bl) }} nf={{ p.output_buffer.inv2 }}
+xop_2 bo bm vdd vdd sky130_fd_pr__pfet_01v8 w={{ fmt(p.output_buffer.inv2 * bwp) }} l={{ fmt(bl) }} nf={{ p.output_buffer.inv2 }}
 {%- endif %}
 xload bo vdd vss sampler_load
 {%- else %}

@@ -137,42 +137,36 @@ def ring(gp: RingGenParams) -> h.Module:
         port(nm)
     vdd, vss = sig["vdd"], sig["vss"]
 
-    # every unit finger is its own instance (nf=1): the kit draws mismatch per instance, and the layout
-    # (so the extracted netlist) has one device per finger; instance names end in the finger index
-    def nfet(name, d, g, s, l=p.l, w=p.wn):
-        m.add(mos(NFET, w, l, 1)(d=net(d), g=net(g), s=net(s), b=vss), name=name)
+    def nfet(name, d, g, s, f, l=p.l, w=p.wn):
+        m.add(mos(NFET, f * w, l, f)(d=net(d), g=net(g), s=net(s), b=vss), name=name)
 
-    def pfet(name, d, g, s, l=p.l, w=p.wp):
-        m.add(mos(PFET, w, l, 1)(d=net(d), g=net(g), s=net(s), b=vdd), name=name)
+    def pfet(name, d, g, s, f, l=p.l, w=p.wp):
+        m.add(mos(PFET, f * w, l, f)(d=net(d), g=net(g), s=net(s), b=vdd), name=name)
 
     for i in range(p.stages):
         out = p.ring_node(i)
         for k, n in p.path_fingers.items():
             src = p.ring_node((i - k) % p.stages)
-            for f in range(n):
-                nfet(f"mn{i}_a{k}_{f}", out, src, "vss")
-                pfet(f"mp{i}_a{k}_{f}", out, src, "vdd")
+            nfet(f"mn{i}_a{k}", out, src, "vss", n)
+            pfet(f"mp{i}_a{k}", out, src, "vdd", n)
         if p.trim:
             src = p.ring_node((i - p.trim.path) % p.stages)
-            ls = p.trim.switch_length(p.l)
-            for b, nseg in enumerate(p.trim.segment_fingers):
-                for f in range(nseg):
-                    nfet(f"tn{i}_b{b}_in_{f}", out, src, f"tn{i}_b{b}")
-                    nfet(f"tn{i}_b{b}_sw_{f}", f"tn{i}_b{b}", f"trim{b}", "vss", ls)
-                    pfet(f"tp{i}_b{b}_in_{f}", out, src, f"tp{i}_b{b}")
-                    pfet(f"tp{i}_b{b}_sw_{f}", f"tp{i}_b{b}", f"trimb{b}", "vdd", ls)
+            for b, f in enumerate(p.trim.segment_fingers):
+                nfet(f"tn{i}_b{b}_in", out, src, f"tn{i}_b{b}", f)
+                nfet(f"tn{i}_b{b}_sw", f"tn{i}_b{b}", f"trim{b}", "vss", f, p.trim.switch_length(p.l))
+                pfet(f"tp{i}_b{b}_in", out, src, f"tp{i}_b{b}", f)
+                pfet(f"tp{i}_b{b}_sw", f"tp{i}_b{b}", f"trimb{b}", "vdd", f, p.trim.switch_length(p.l))
     if p.trim:
         for b in range(p.trim.bits):       # trim inverters: trimb<b> = not trim<b>
-            nfet(f"bn{b}_0", f"trimb{b}", f"trim{b}", "vss")
-            pfet(f"bp{b}_0", f"trimb{b}", f"trim{b}", "vdd")
+            nfet(f"bn{b}", f"trimb{b}", f"trim{b}", "vss", 1)
+            pfet(f"bp{b}", f"trimb{b}", f"trim{b}", "vdd", 1)
     if p.output_buffer:                    # ph<i> from the ring through one or two inverters
         wn, wp = p.output_buffer.widths(p)
         lb = p.output_buffer.length(p)
         for i in range(p.stages):
-            for inv, a, y, nfing in p.output_buffer.inverters(p, i):
-                for f in range(nfing):
-                    nfet(f"on{i}_{inv}_{f}", y, a, "vss", l=lb, w=wn)
-                    pfet(f"op{i}_{inv}_{f}", y, a, "vdd", l=lb, w=wp)
+            for inv, a, y, f in p.output_buffer.inverters(p, i):
+                nfet(f"on{i}_{inv}", y, a, "vss", f, l=lb, w=wn)
+                pfet(f"op{i}_{inv}", y, a, "vdd", f, l=lb, w=wp)
     return m
 
 
