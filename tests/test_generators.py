@@ -440,3 +440,46 @@ def test_cli_errors(args, words):
     lines = p.stderr.strip().splitlines()
     assert len(lines) == 1 and lines[0].startswith("dervish: error:") and words in lines[0], p.stderr
     assert "Traceback" not in p.stderr and p.stdout == ""
+
+
+# ---------------------------------------------------------------- Monte Carlo view: a finger per instance
+def test_monte_carlo_view_has_a_device_per_finger(params):
+    from dervish.generators.jinja_backend import netlist as jinja_netlist
+    p = params["octal-sampler"]
+    merged = canonical(parse_subckt(jinja_netlist(p)))
+    sep = canonical(parse_subckt(jinja_netlist(p, separate_fingers=True)))
+    assert all(nf == 1 for *_, nf in sep.values())
+    # every merged device nf=n, width n w, becomes n instances <name>_0 .. <name>_<n-1> of width w, same nets
+    want = {f"{name}_{f}": (nodes, model, w / nf, l, 1) for name, (nodes, model, w, l, nf) in merged.items()
+            for f in range(nf)}
+    assert sep.keys() == want.keys()
+    for k, v in want.items():
+        assert sep[k][:2] == v[:2] and sep[k][2] == pytest.approx(v[2]) and sep[k][3:] == v[3:], k
+
+
+def test_monte_carlo_view_is_the_same_circuit_for_netgen(params, tmp_path):
+    from dervish.generators.jinja_backend import netlist as jinja_netlist
+    p = params["octal-sampler"]
+    a, b = tmp_path / "merged.spice", tmp_path / "separate.spice"
+    a.write_text(jinja_netlist(p))
+    b.write_text(jinja_netlist(p, separate_fingers=True))
+    r = compare(a, p.subckt, b, p.subckt, tmp_path / "netgen")
+    assert r.match and not r.property_errors, r.summary()
+
+
+@pytest.mark.sim
+def test_monte_carlo_view_simulates_like_the_merged_netlist():
+    """Without mismatch the two forms are one circuit: the same frequency, duty and current at tt."""
+    from dervish.benches.conditions import NOMINAL
+    from dervish.benches.runner import FAST, run_jobs
+    from dervish.benches.tran import result, starts, tran_job, write_netlist
+    b = blocks.load("octal-sampler")
+    op = starts(b.params.stages, NOMINAL.vdd, 0, symmetric=False)[0]
+    jobs = [tran_job(b, b.params, NOMINAL, op, netlist=net, speed=FAST, tstop_ns=b.bench["tstop_ns"], label=lab)
+            for lab, net in (("merged", write_netlist(b.params)),
+                             ("separate", write_netlist(b.params, separate_fingers=True)))]
+    ra, rb = [result(d, NOMINAL.vdd, b.params.stages, "op") for d in run_jobs(jobs, what="MC view")]
+    assert ra["status"] == rb["status"] == "oscillating" and ra["mode"] == rb["mode"] == 3
+    assert rb["freq_hz"] == pytest.approx(ra["freq_hz"], rel=2e-4)
+    assert rb["idd_a"] == pytest.approx(ra["idd_a"], rel=2e-4)
+    assert max(abs(x - y) for x, y in zip(ra["duty"], rb["duty"])) < 2e-4

@@ -21,7 +21,8 @@ def mc_job(block: Block, p: RingParams, cond: Condition, seeds: list[int], code:
            netlist: Path | None = None, tstop_ns: float | None = None, speed: Speed | None = None) -> Job:
     speed = speed or fast(netlist)
     tstop = tstop_ns or default_tstop_ns(block, netlist)
-    netlist = netlist or write_netlist(p)
+    # the block's own schematic in its Monte Carlo view: mismatch drawn finger by finger, as in the layout
+    netlist = netlist or write_netlist(p, separate_fingers=True)
     code = block.nominal_code if code is None else code
     deck = env().get_template("bench/montecarlo.spice.j2").render(speed=speed, tstop_s=tstop * 1e-9,
         phase_ports=[f"ph{i}" for i in range(p.stages)],

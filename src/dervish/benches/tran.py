@@ -45,13 +45,14 @@ def starts(n: int, vdd: float, seeds: int = 8, symmetric: bool = True, op: bool 
     return out
 
 
-def write_netlist(p: RingParams) -> Path:
-    """The netlist a bench includes: written from the parameters (jinja backend) into build/."""
+def write_netlist(p: RingParams, separate_fingers: bool = False) -> Path:
+    """The netlist a bench includes: written from the parameters (jinja backend) into build/;
+    `separate_fingers`: the Monte Carlo view (a finger per instance, templates/netlist/stage.j2)."""
     from ..generators.jinja_backend import netlist
-    text = netlist(p)
+    text = netlist(p, separate_fingers=separate_fingers)
     import hashlib
     h = hashlib.sha256(text.encode()).hexdigest()[:12]
-    path = NET_DIR / f"{p.name}_{h}.spice"
+    path = NET_DIR / f"{p.name}{'_mc' if separate_fingers else ''}_{h}.spice"
     if not path.exists():
         NET_DIR.mkdir(parents=True, exist_ok=True)
         path.write_text(text)

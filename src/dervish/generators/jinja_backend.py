@@ -21,5 +21,6 @@ def env() -> jinja2.Environment:
     return e
 
 
-def netlist(p: RingParams) -> str:
-    return env().get_template("netlist/ring.spice.j2").render(p=p)
+def netlist(p: RingParams, separate_fingers: bool = False) -> str:
+    """The block netlist; `separate_fingers`: the Monte Carlo view, a finger per instance (templates/netlist/stage.j2)."""
+    return env().get_template("netlist/ring.spice.j2").render(p=p, separate=separate_fingers)

@@ -70,10 +70,11 @@ def load_point(name: str):
     return blocks.load("octal-sampler", config_file(name))      # output_buffer: null drops block.yaml's buffer
 
 
-def wired_netlist(block, wire) -> Path:
-    """The point's netlist plus the bench-only wiring estimate (ideal capacitors to vss)."""
+def wired_netlist(block, wire, separate_fingers: bool = False) -> Path:
+    """The point's netlist plus the bench-only wiring estimate (ideal capacitors to vss); for the Monte
+    Carlo, in its Monte Carlo view (a finger per instance)."""
     p = block.params
-    base = write_netlist(p)
+    base = write_netlist(p, separate_fingers)
     cr, cm, cph = wire
     lines = [f"cw_r{i} {p.ring_node(i)} vss {cr:g}f" for i in range(p.stages) if cr]
     if p.output_buffer:
@@ -103,7 +104,8 @@ def evaluate(names: list[str], mc_samples: int = MC_SAMPLES) -> list[dict]:
         for c, k, s in plan(b):
             cases.append(Case(b, b.params, c, st[s], code=k, netlist=net))
             keys.append((nm, c.label, k, s))
-        mcjobs += [mc_job(b, b.params, replace(NOMINAL, mismatch=True), g, netlist=net)
+        net_mc = nets[nm + " mc"] = wired_netlist(b, POINTS[nm][1], separate_fingers=True)
+        mcjobs += [mc_job(b, b.params, replace(NOMINAL, mismatch=True), g, netlist=net_mc)
                    for g in chunks(list(range(1, mc_samples + 1)))]
     print(f"[sizing] {len(names)} points: {len(cases)} start-up runs and {len(mcjobs)} Monte Carlo sessions", flush=True)
     run_jobs(mcjobs, what="sizing Monte Carlo")
@@ -122,7 +124,7 @@ def evaluate(names: list[str], mc_samples: int = MC_SAMPLES) -> list[dict]:
             cur[c.label] = (k, row[k]["freq_hz"], row[k]["idd_a"], row[k].get("idd_load_a", float("nan")))
         skew = [get(c, k) for c, k in ((SF_COLD, 0), (SF_COLD, max(p.codes)), (FS_HOT, 0), (FS_HOT, max(p.codes)))]
         duties = [d for r in skew if ok(r) for d in r["duty"]]
-        mc = run_mc(b, samples=mc_samples, netlist=nets[nm])
+        mc = run_mc(b, samples=mc_samples, netlist=nets[nm + " mc"])
         bad = [f"{lab} code {k} {s}: {r['status']} {r['mode']}" for (n2, lab, k, s), r in tab.items()
                if n2 == nm and not ok(r)]
         rows.append({"name": nm, "why": POINTS[nm][2], "f_tt": f_t,
