@@ -30,10 +30,38 @@ def read_wrdata(path: Path) -> tuple[list[str], np.ndarray]:
 
 
 def rising_edges(t: np.ndarray, v: np.ndarray, level: float) -> np.ndarray:
+    """Times where v rises through level. Inverse cubic interpolation through the two samples on
+    each side of the crossing (t as a cubic in v, the Lagrange form) where those four samples rise
+    monotonically, else linear between the two. Linear interpolation of a curved edge errs by a
+    fraction of the time step that changes from period to period as the time grid slides along the
+    waveform: a noiseless ring at 5 ps steps showed 0.0095 ps rms of period variation with linear and
+    0.0050 ps with cubic interpolation (the rest is the solution's own step-to-step error), against a
+    period jitter of 0.08 ps that the floor must stay under 10 % of (benches/jitter.py)."""
     s = v - level
     idx = np.nonzero((s[:-1] < 0) & (s[1:] >= 0))[0]
     t0, t1, s0, s1 = t[idx], t[idx + 1], s[idx], s[idx + 1]
-    return t0 - s0 * (t1 - t0) / (s1 - s0)
+    lin = t0 - s0 * (t1 - t0) / (s1 - s0)
+    ok = (idx >= 1) & (idx + 2 < len(t))
+    j = idx[ok]
+    if len(j):
+        ts = np.stack([t[j - 1], t[j], t[j + 1], t[j + 2]])
+        vs = np.stack([s[j - 1], s[j], s[j + 1], s[j + 2]])
+        mono = np.all(np.diff(vs, axis=0) > 0, axis=0)
+        cub = np.zeros(len(j))
+        for a in range(4):           # Lagrange basis in v, evaluated at v = 0
+            w = np.ones(len(j))
+            for b in range(4):
+                if b != a:
+                    w *= (0.0 - vs[b]) / np.where(mono, vs[a] - vs[b], 1.0)
+            cub += w * ts[a]
+        # the cubic must land between the two samples that bracket the crossing
+        good = mono & (cub >= ts[1]) & (cub <= ts[2])
+        out = lin.copy()
+        sub = out[ok]
+        sub[good] = cub[good]
+        out[ok] = sub
+        return out
+    return lin
 
 
 def falling_edges(t, v, level):
@@ -211,6 +239,8 @@ def analyse_run(t: np.ndarray, v: np.ndarray, idd: np.ndarray | None, vdd: float
         for x in sorted_lag[1:]:
             if x - uniq[-1] > 360.0 / (2 * n):
                 uniq.append(x)
+        if len(uniq) > 1 and uniq[0] + 360.0 - uniq[-1] <= 360.0 / (2 * n):
+            uniq.pop()               # the last cluster is the first one, across 0 / 360 degrees
         uniq = np.array(uniq)
         sp = np.diff(np.append(uniq, uniq[0] + 360.0))
     else:
