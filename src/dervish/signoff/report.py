@@ -122,61 +122,119 @@ def _rel(p) -> str:
         return str(p)
 
 
-def write(block: str = "octal-sampler") -> str:
-    r = run_all(block)
+def layout_data(block: str, r: dict) -> dict:
+    """Everything reports/<block>-layout.md shows, from a run_all result: plain numbers and text
+    (dervish.views.trace publishes it beside the report). The date, host and tool versions are read here."""
     from ..benches.conditions import NOMINAL
     from ..blocks import load as load_block
-    r["sims_cond"] = NOMINAL.label
-    r["code"] = load_block(block).nominal_code
     fp = r["fp"]
     p = fp.p
-    ph = r["phase"]
-    ar = r["area"]
-    lv = r["lvs"]
-    gr = r["guardring"]
+    ph, ar, lv, gr = r["phase"], r["area"], r["lvs"], r["guardring"]
     counts = fp.devices_expected()
     with open(r["design"].dir / f"{r['design'].cell}.lvs.spice") as fh:
         lay_text = fh.read()
-    n_nfet = lay_text.count("sky130_fd_pr__nfet_01v8 ")
-    n_pfet = lay_text.count("sky130_fd_pr__pfet_01v8 ")
     ob = p.output_buffer
-    buf_text = ""
+    buffer = None
     if ob is not None:
         wn_b, wp_b = ob.widths(p)
-        buf_text = (f" Output buffers: ph<i> = not r<(i + {p.stages // 2}) % {p.stages}>, one inverter of {ob.inv1} "
-                    f"fingers (nfet {wn_b} um, pfet {wp_b} um, L = {ob.length(p)} um) per port, in a bank at the left "
+        buffer = {"inv1": ob.inv1, "wn": wn_b, "wp": wp_b, "l": ob.length(p)}
+
+    def caps(st):
+        return {k: st[k] for k in ("caps_ff", "mean_ff", "min_ff", "max_ff", "spread_pct")}
+
+    breakdown = {}
+    for k, b in r["breakdown"].items():
+        own = f"ph{(fp.node_index(k) + p.stages // 2) % p.stages}" if ob is not None else None
+        breakdown[k] = {x: b[x] for x in ("total", "vss", "vdd", "trim", "internal")} | {
+            "phases": dict(b["phases"]), "outputs": dict(b["outputs"]), "own": own}
+    rt = r["routing"]
+    first = next(iter(rt["nets"].values()))
+    routing = [{"layer": layer, "area_um2": first[layer]["area_um2"],
+                "half_perimeter_um": first[layer]["half_perimeter_um"],
+                "spread_pct": max(rt["spread_pct"][(layer, "area_um2")], rt["spread_pct"][(layer, "half_perimeter_um")])}
+               for layer in rt["layers"]]
+    routing_ports = None
+    if r["routing_ports"]:
+        rp = r["routing_ports"]
+        worst = max(rp["spread_pct"].items(), key=lambda t: t[1]) if rp["spread_pct"] else (("-", "-"), 0.0)
+        routing_ports = {"layers": rp["layers"], "worst_layer": worst[0][0], "worst_figure": worst[0][1],
+                         "worst_pct": worst[1]}
+    rs = r["rcstats"]
+    return {
+        "block": block, "written": datetime.datetime.now().strftime("%Y-%m-%d %H:%M"), "host": platform.node() or "host",
+        "design_dir": _rel(r["design"].dir), "cell": r["design"].cell, "ports": list(p.ports),
+        "stages": p.stages, "path_fingers": [[k, v] for k, v in sorted(p.path_fingers.items())],
+        "trim_segments": list(p.trim.segment_fingers), "trim_path": p.trim.path, "wn": p.wn, "wp": p.wp, "l": p.l,
+        "l_sw_um": fp.l_sw / 1000, "buffer": buffer,
+        "fingers": {"nfet": lay_text.count("sky130_fd_pr__nfet_01v8 "), "pfet": lay_text.count("sky130_fd_pr__pfet_01v8 "),
+                    "expected_nfet": counts["nfet"], "expected_pfet": counts["pfet"]},
+        "magic_errors": r["magic"].count, "klayout_errors": r["klayout"].count,
+        "guardring": {"ok": bool(gr.ok), "p_rings": len(gr.data["p"]["rings"]), "p_devices": gr.data["p"]["devices"],
+                      "n_rings": len(gr.data["n"]["rings"]), "n_devices": gr.data["n"]["devices"],
+                      "messages": list(gr.messages)},
+        "lvs": {"final": lv.final, "pins_match": bool(lv.pins_match), "property_errors": bool(lv.property_errors)},
+        "area": {k: ar[k] for k in ("width_um", "height_um", "um2", "mm2")},
+        "rc_netlist": _rel(r["rc"]), "c_netlist": _rel(r["c"]),
+        "phase": caps(ph) | {"ports": caps(ph["ports"]) if ph["ports"] else None},
+        "breakdown": breakdown,
+        "sims_cond": NOMINAL.label, "code": load_block(block).nominal_code,
+        "sims": {name: [{k: st[k] for k in ("seed", "mode", "freq_hz", "spacing_err_deg", "duty", "idd_a")}
+                        for st in runs] for name, runs in r["sims"].items()},
+        "rcstats": {k: rs[k] for k in ("tolerance", "nets", "resistors_raw", "merge_ohm", "resistors", "dropped_caps",
+                                       "dropped_ff")},
+        "runtimes": {name: {k: v[k] for k in ("elements", "seconds", "ok")} for name, v in r["runtimes"].items()},
+        "routing": routing, "routing_ports": routing_ports,
+        "times": dict(r["times"]),
+        "tools": {"magic": _tool_version(["magic", "--version"]),
+                  "netgen": " ".join(_tool_version(["netgen", "-batch", "quit"]).split()[:2]),
+                  "klayout": _tool_version(["klayout", "-v"])},
+    }
+
+
+def render(d: dict) -> str:
+    """reports/<block>-layout.md from layout_data's dict alone (pure)."""
+    block = d["block"]
+    ob = d["buffer"]
+    stages = d["stages"]
+    buf_text = ""
+    if ob is not None:
+        buf_text = (f" Output buffers: ph<i> = not r<(i + {stages // 2}) % {stages}>, one inverter of {ob['inv1']} "
+                    f"fingers (nfet {ob['wn']} um, pfet {ob['wp']} um, L = {ob['l']} um) per port, in a bank at the left "
                     "end of the channel (docs/layout.md, \"Output buffers\").")
+    paths = "{" + ", ".join(f"{k}: {v}" for k, v in d["path_fingers"]) + "}"
+    fg, gr, lv, ar = d["fingers"], d["guardring"], d["lvs"], d["area"]
+    ph = d["phase"]
     lines = [
         f"# {block}: layout and sign-off",
         "",
         f"Written by `python -m dervish.signoff report --block {block}` (`make layout-report BLOCK={block}`) "
-        f"on {datetime.datetime.now().strftime('%Y-%m-%d %H:%M')} ({platform.node() or 'host'}); every figure below "
+        f"on {d['written']} ({d['host']}); every figure below "
         "is measured by that run. Generated files live in "
-        f"`{_rel(r['design'].dir)}/` (not committed).",
+        f"`{d['design_dir']}/` (not committed).",
         "",
-        f"Block: {p.stages} stages, paths {dict(sorted(p.path_fingers.items()))} unit fingers, trim segments "
-        f"{p.trim.segment_fingers} on a{p.trim.path}; nfet {p.wn} um, pfet {p.wp} um per finger, L = {p.l} um "
-        f"(trim switches L = {fp.l_sw / 1000:g} um).{buf_text} Layout fingers: {n_nfet} nfet + {n_pfet} pfet "
-        f"(expected {counts['nfet']} + {counts['pfet']}).",
+        f"Block: {stages} stages, paths {paths} unit fingers, trim segments "
+        f"{d['trim_segments']} on a{d['trim_path']}; nfet {d['wn']} um, pfet {d['wp']} um per finger, L = {d['l']} um "
+        f"(trim switches L = {d['l_sw_um']:g} um).{buf_text} Layout fingers: {fg['nfet']} nfet + {fg['pfet']} pfet "
+        f"(expected {fg['expected_nfet']} + {fg['expected_pfet']}).",
         "",
         "## Results",
         "",
         "| check | result |",
         "|---|---|",
-        f"| Magic DRC, `drc style drc(full)`, `drc list count total` | {r['magic'].count} errors |",
-        f"| KLayout DRC, `sky130A_mr.drc` feol + beol + offgrid, `<item>` count | {r['klayout'].count} errors |",
+        f"| Magic DRC, `drc style drc(full)`, `drc list count total` | {d['magic_errors']} errors |",
+        f"| KLayout DRC, `sky130A_mr.drc` feol + beol + offgrid, `<item>` count | {d['klayout_errors']} errors |",
         "| density / fill rules | not run: the block is not a finished tile |",
-        f"| guard rings (project rule) | {'OK' if gr.ok else 'FAIL'}: "
-        f"p-tap ring(s) {len(gr.data['p']['rings'])} around {gr.data['p']['devices']} NMOS gates, "
-        f"n-tap ring(s) {len(gr.data['n']['rings'])} around {gr.data['n']['devices']} PMOS gates, "
-        f"{'all closed (tap, li, met1) and tied' if gr.ok else '; '.join(gr.messages)} |",
-        f"| LVS (netgen, kit setup, vs. the Jinja2 schematic) | {lv.final} "
-        f"{'pins match' if lv.pins_match else 'PINS DIFFER'}, "
-        f"{'no property errors' if not lv.property_errors else 'PROPERTY ERRORS'} |",
+        f"| guard rings (project rule) | {'OK' if gr['ok'] else 'FAIL'}: "
+        f"p-tap ring(s) {gr['p_rings']} around {gr['p_devices']} NMOS gates, "
+        f"n-tap ring(s) {gr['n_rings']} around {gr['n_devices']} PMOS gates, "
+        f"{'all closed (tap, li, met1) and tied' if gr['ok'] else '; '.join(gr['messages'])} |",
+        f"| LVS (netgen, kit setup, vs. the Jinja2 schematic) | {lv['final']} "
+        f"{'pins match' if lv['pins_match'] else 'PINS DIFFER'}, "
+        f"{'no property errors' if not lv['property_errors'] else 'PROPERTY ERRORS'} |",
         f"| area (bounding box) | {ar['width_um']:.2f} um x {ar['height_um']:.2f} um = {ar['um2']:.0f} um^2 = "
         f"{ar['mm2']:.5f} mm^2 |",
-        f"| extracted netlist (RC) | `{_rel(r['rc'])}`: `.subckt {r['design'].cell} {' '.join(p.ports)}` |",
-        f"| extracted netlist (C only) | `{_rel(r['c'])}` |",
+        f"| extracted netlist (RC) | `{d['rc_netlist']}`: `.subckt {d['cell']} {' '.join(d['ports'])}` |",
+        f"| extracted netlist (C only) | `{d['c_netlist']}` |",
         "",
         "## Ring-node capacitance",
         "",
@@ -225,15 +283,15 @@ def write(block: str = "octal-sampler") -> str:
         + (" ports | own buffer's output |" if ob is not None else ""),
         "|---|---|---|---|---|---|---|---|" + ("---|---|" if ob is not None else ""),
     ]
-    for k, b in r["breakdown"].items():
+    for k, b in d["breakdown"].items():
         big = max(b["phases"].items(), key=lambda t: t[1])
         row = (f"| {k} | {b['total']:.2f} | {b['vss']:.2f} | {b['vdd']:.2f} | {b['trim']:.2f} | "
                f"{b['internal']:.2f} | {sum(b['phases'].values()):.2f} | {big[0]} {big[1]:.2f} |")
         if ob is not None:
-            own = f"ph{(fp.node_index(k) + p.stages // 2) % p.stages}"
+            own = b["own"]
             row += f" {sum(b['outputs'].values()):.2f} | {own} {b['outputs'].get(own, 0.0):.2f} |"
         lines.append(row)
-    mean = {key: sum(b[key] for b in r["breakdown"].values()) / len(r["breakdown"]) for key in ("total", "vss", "vdd")}
+    mean = {key: sum(b[key] for b in d["breakdown"].values()) / len(d["breakdown"]) for key in ("total", "vss", "vdd")}
     lines += [
         "",
         f"Mean per node: {mean['total']:.2f} fF, of which {mean['vss']:.2f} fF to vss/substrate, "
@@ -242,25 +300,26 @@ def write(block: str = "octal-sampler") -> str:
         "",
         "## Post-layout simulation",
         "",
-        f"`dervish sim {block} --seeds 0 [--netlist ...]` ({r['sims_cond']}, nominal trim code "
-        f"{r['code']}), operating-point and symmetric starts; spacing error is the largest deviation of "
+        f"`dervish sim {block} --seeds 0 [--netlist ...]` ({d['sims_cond']}, nominal trim code "
+        f"{d['code']}), operating-point and symmetric starts; spacing error is the largest deviation of "
         "adjacent rising edges from 360/8 degrees.",
         "",
         "| netlist | start | mode | f (GHz) | f vs schematic | max spacing error (deg) | duty (%) | Idd (mA) |",
         "|---|---|---|---|---|---|---|---|",
     ]
-    f0 = {st["seed"]: st["freq_hz"] for st in r["sims"]["schematic"]}
-    for name, runs in r["sims"].items():
+    sims = d["sims"]
+    f0 = {st["seed"]: st["freq_hz"] for st in sims["schematic"]}
+    for name, runs in sims.items():
         for st in runs:
             sp = max(abs(x) for x in st["spacing_err_deg"]) if st["spacing_err_deg"] else float("nan")
             rel = 100 * (st["freq_hz"] / f0[st["seed"]] - 1) if f0.get(st["seed"]) else float("nan")
             lines.append(f"| {name} | {st['seed']} | {st['mode']} | {st['freq_hz'] / 1e9:.3f} | {rel:+.1f} % | "
                          f"{sp:.2f} | {100 * min(st['duty']):.1f}..{100 * max(st['duty']):.1f} | {st['idd_a'] * 1e3:.3f} |")
-    fc = {st["seed"]: st["freq_hz"] for st in r["sims"]["C only"]}
-    frc = {st["seed"]: st["freq_hz"] for st in r["sims"]["RC"]}
+    fc = {st["seed"]: st["freq_hz"] for st in sims["C only"]}
+    frc = {st["seed"]: st["freq_hz"] for st in sims["RC"]}
     d_rc = max(abs(frc[k] / fc[k] - 1) for k in fc if fc[k] and k in frc) * 100
-    rs = r["rcstats"]
-    rt_ = r["runtimes"]
+    rs = d["rcstats"]
+    rt_ = d["runtimes"]
     lines += [
         "",
         f"RC netlist: extresist (tolerance {rs['tolerance']}) on {_net_ranges(rs['nets'])} only, {rs['resistors_raw']} "
@@ -286,16 +345,12 @@ def write(block: str = "octal-sampler") -> str:
         "| layer | area per net (um^2) | half perimeter per net (um) | spread between nets |",
         "|---|---|---|---|",
     ]
-    rt = r["routing"]
-    first = next(iter(rt["nets"].values()))
-    for layer in rt["layers"]:
-        sp = max(rt["spread_pct"][(layer, "area_um2")], rt["spread_pct"][(layer, "half_perimeter_um")])
-        lines.append(f"| {layer} | {first[layer]['area_um2']:.3f} | {first[layer]['half_perimeter_um']:.2f} | {sp:.3f} % |")
-    if r["routing_ports"]:
-        rp = r["routing_ports"]
-        worst = max(rp["spread_pct"].items(), key=lambda t: t[1]) if rp["spread_pct"] else (("-", "-"), 0.0)
+    for x in d["routing"]:
+        lines.append(f"| {x['layer']} | {x['area_um2']:.3f} | {x['half_perimeter_um']:.2f} | {x['spread_pct']:.3f} % |")
+    if d["routing_ports"]:
+        rp = d["routing_ports"]
         lines += ["", f"The ports (buffer outputs) measured the same way: layers {', '.join(rp['layers'])}; largest "
-                      f"spread between ports {worst[1]:.3f} % ({worst[0][0]} {worst[0][1]})."]
+                      f"spread between ports {rp['worst_pct']:.3f} % ({rp['worst_layer']} {rp['worst_figure']})."]
     lines += [
         "",
         "## Run times",
@@ -303,18 +358,22 @@ def write(block: str = "octal-sampler") -> str:
         "| step | seconds |",
         "|---|---|",
     ]
-    for k, v in r["times"].items():
+    for k, v in d["times"].items():
         lines.append(f"| {k} | {v:.1f} |")
+    tl = d["tools"]
     lines += [
         "",
-        f"Tools: {_tool_version(['magic', '--version'])} (Magic), {' '.join(_tool_version(['netgen', '-batch', 'quit']).split()[:2])}, "
-        f"{_tool_version(['klayout', '-v'])}.",
+        f"Tools: {tl['magic']} (Magic), {tl['netgen']}, {tl['klayout']}.",
         "",
         "Pattern and rules of the layout: docs/layout.md.",
         "",
     ]
-    text = "\n".join(lines)
+    return "\n".join(lines)
+
+
+def write(block: str = "octal-sampler") -> str:
+    from ..views.trace import publish
     out = REPO / "reports" / f"{block}-layout.md"
-    out.write_text(text)
+    text = publish(out, render, layout_data(block, run_all(block)))
     print(f"[dervish] wrote {_rel(out)}")
     return text
