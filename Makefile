@@ -120,6 +120,13 @@ datasheet: setup
 	$(PY) -m dervish.views datasheet --block $(BLOCK)
 # --- end views ---
 
+# --- traceable reports (issue 16) ---
+# every committed report (reports/*.md, blocks/*/datasheet.md) re-rendered from the data file published
+# beside it (<name>.data.json) and compared with its text; no simulation. Exit 1 if any report differs.
+.PHONY: trace
+trace: setup
+	$(PY) -m dervish.views.trace
+
 # --- simulation throughput (issue 14) ---
 # the settings before issue 14 against today's on fixed decks: reports/sim-throughput.md
 .PHONY: bench-sim

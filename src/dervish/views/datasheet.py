@@ -354,6 +354,9 @@ def _nominal_window(f):
 
 
 # ------------------------------------------------------------------ rendering
+# The datasheet is published with its data (dervish.views.trace): `octal_data` / `schematic_data` gather
+# every figure and every piece of text that depends on a file (block.yaml, spec.yaml, the committed
+# summaries behind the verdicts), and `render` turns that data alone into the Markdown.
 def _spec_lookup(spec: dict, rid: str):
     for r in spec.get("rows", []):
         if r["id"] == rid:
@@ -361,10 +364,8 @@ def _spec_lookup(spec: dict, rid: str):
     return None
 
 
-def _margin(r):
-    if r is None:
-        return "-"
-    return "-" if r["margin"] is None else f"{100 * r['margin']:+.1f} %"
+def _margin(m):
+    return "-" if m is None else f"{100 * m:+.1f} %"
 
 
 def row_verdict(block: str, row, s: dict | None, q: dict | None, form: str, root: Path = REPO) -> str:
@@ -386,8 +387,119 @@ def verdict_note(block: str) -> str:
             + f") passes on this design, read from {files}; a pass of the columns' runs alone reads \"short form\".")
 
 
-def _how_measured_octal(block, f) -> list[str]:
+def _head(b) -> str:
+    return (b.dir / "block.yaml").read_text().splitlines()[0].lstrip("# ").strip()
+
+
+def _spec_data(block: str, f: dict) -> dict:
+    """The specification section: each row's printed figures, margins and verdict (judged now)."""
+    from ..spec.table import load as load_spec
+    sch, post = f["spec_sch"], f["spec_post"]
+    if "pending" in sch:
+        return {"pending": sch["pending"]}
+    d = {"source": sch["source"], "form": sch["form"], "written": sch["written"],
+         "post": ({"pending": post["pending"]} if "pending" in post else
+                  {"source": post["source"], "form": post["form"], "netlist": _rel(post["netlist"]),
+                   "gds_sha": post.get("gds_sha", "?"), "same_gds": post.get("gds_sha") == f["gds_sha"]}),
+         "rows": [], "verdict_note": verdict_note(block),
+         "notes": list(dict.fromkeys(sch.get("notes", []) + post.get("notes", []))),
+         "conditions": [[r["id"], "schematic", r["condition"]] for r in sch["rows"]]
+         + ([[r["id"], "post-extraction", r["condition"]] for r in post["rows"]] if "pending" not in post else [])}
+    for row in load_spec(block):
+        s = _spec_lookup(sch, row.id)
+        q = _spec_lookup(post, row.id) if "pending" not in post else None
+        if s is None and row.id == "period_jitter" and f.get("jitter"):
+            jt = f["jitter"]
+            worst = max(jt, key=lambda k: jt[k]["noise"]["jitter_rms_s"])
+            sv = {"jitter_s": jt[worst]["noise"]["jitter_rms_s"], "of": list(jt),
+                  "missing": [c.label for c in C.SHORT_SPEC if c.label not in jt]}
+        elif s is None:
+            sv = {"pending": "pending (not in the result file)" if row.id != "period_jitter" else
+                  "pending (jitter transient not run)"}
+        else:
+            sv = {"measured": s["measured"], "estimate": bool(s.get("estimate"))}
+        if q is not None:
+            pv = q["measured"]
+        elif row.id in POST_ROWS:
+            pv = "pending"
+        else:
+            pv = "same as schematic (netlist-independent)" if row.id in ("model_margin", "area") else "not re-simulated"
+        d["rows"].append({"id": row.id, "name": row.name, "limit": _limit_text(row), "brief": row.brief,
+                          "schematic": sv, "post": pv,
+                          "margin_schematic": None if s is None else s["margin"],
+                          "margin_post": None if q is None else q["margin"],
+                          "verdict": row_verdict(block, row, s, q, sch["form"]),
+                          "key_value": s["value"] if s is not None and isinstance(s["value"], (int, float)) else None})
+    return d
+
+
+def octal_data(block: str, f: dict, made: dict) -> dict:
+    """Everything the laid-out block's datasheet shows, as plain data."""
+    from ..model import analyse
+    from . import lef as lefmod
+    from .veriloga import characterised_text
     b = load(block)
+    p = b.params
+    ch, ft = f["char"], f["fit"]
+    nom = ch["nominal"]
+    md = ch["model"]
+    ob = p.output_buffer
+    lefp = (f.get("lef") or {}).get("pins", {})
+    tt = {(r["vdd"], r["temp"], r["code"]): r for r in ch["tt"]}
+    trim = []
+    for k in p.codes:
+        r = tt[(1.8, 27, k)]
+        ra = p.realised_alpha(k)
+        m = analyse(ra, dcgain=md["dcgain"], latch_rule="physical")
+        trim.append({"code": k, "a6": ra[5], "model_mode": int(m.dominant), "model_margin": float(m.margin),
+                     "status": r["status"], "mode": r["mode"], "freq_hz": r["freq_hz"], "idd_a": r["idd_a"],
+                     "duty": list(r["duty"])})
+    picked = []
+    for lab, k in ch["picked"].items():
+        v, T = next((r["vdd"], r["temp"]) for r in ch["tt"] if f"tt/{r['temp']:g}C/{r['vdd']:.2f}V" == lab)
+        picked.append({"cond": lab, "code": k, "freq_hz": tt[(v, T, k)]["freq_hz"] if k is not None else None,
+                       "untrimmed_hz": tt[(v, T, b.nominal_code)]["freq_hz"]})
+    va = f.get("va") or {}
+    keep_va = ("cond", "corner", "f_tr_hz", "f_va_hz", "err_pct", "tol_pct", "order_va", "order_tr", "duty_tr",
+               "duty_va", "idd_tr_a", "idd_va_a", "idd_err_pct", "idd_load_a")
+    mc = f.get("mc")
+    return {
+        "kind": "octal", "block": block, "head": _head(b), "characterised": characterised_text(ch),
+        "code": b.nominal_code, "stages": p.stages, "alpha": list(p.alpha), "trim_segments": list(p.trim.segment_fingers),
+        "stack_factor": p.trim.stack_factor, "wn": p.wn, "wp": p.wp, "l": p.l, "fingers": p.fingers,
+        "subckt": p.subckt, "ports": list(p.ports),
+        "buffer": {"inv1": ob.inv1, "l": ob.length(p)} if ob and ob.stages == 1 else None,
+        "model": {k: md[k] for k in ("mode", "margin", "dcgain", "fnorm")},
+        "model_order": p.phase_order(md["mode"]),
+        "nominal": {k: nom[k] for k in ("freq_hz", "idd_a", "idd_load_a", "duty", "swing_v", "trf", "edge_order")
+                    if k in nom},
+        "supply": b.load.supply, "load": {"wn": b.load.wn, "wp": b.load.wp, "l": b.load.l, "cout_ff": b.load.cout_ff},
+        "area": {k: f["area"][k] for k in ("width_um", "height_um", "mm2")},
+        "gds": _rel(f["gds"]), "gds_time": f["gds_time"], "gds_sha": f["gds_sha"],
+        "pins": [{"name": n, "direction": dr, "use": use, "layers": lefp.get(n, {}).get("layers", [])}
+                 for n, (dr, use) in lefmod.pin_roles(p).items()],
+        "trim": trim, "picked": picked, "spec": _spec_data(block, f),
+        "va_path": _rel(b.dir / (p.subckt + ".va")),
+        "fit": None if not ft else {
+            "terms": len(ft["terms"]), "n": ft["n"], "rms_pct": ft["rms_pct"], "max_pct": ft["max_pct"],
+            "loo_rms_pct": ft["loo_rms_pct"], "loo_max_pct": ft["loo_max_pct"],
+            "proc": [{k: c[k] for k in ("name", "value", "n", "rms_pct", "max_pct", "ki")} for c in ft["proc"] if c["n"]],
+            "idd": {"rms_pct": ft["idd"]["rms_pct"], "max_pct": ft["idd"]["max_pct"]},
+            "duty_mean": float(np.mean(nom["duty"])), "trf": nom["trf"], "ft_hz": ch["unit"]["ft_hz"]},
+        "va": None if not va.get("compare") else {"tol_tt": va["tol_tt"], "tol_corner": va["tol_corner"],
+                                                 "compare": [{k: c[k] for k in keep_va} for c in va["compare"]]},
+        "lef": None if not f.get("lef") else {"path": f["lef"]["path"], "size": list(f["lef"]["size"]),
+                                              "pins": len(f["lef"]["pins"]), "problems": list(f["lef"]["problems"])},
+        "made": {k: bool(v) for k, v in made.items()}, "figure_errors": dict(f.get("figure_errors") or {}),
+        "modegrid_source": f.get("modegrid_source"),
+        "mc": None if not mc else {"samples": mc["samples"], "cond": mc["cond"], "modes": sorted(set(mc["modes"])),
+                                   **{k: mc[k] for k in ("freq_mean_hz", "freq_std_hz", "phase_step_rms_deg",
+                                                         "phase_step_max_deg", "duty_min", "duty_max")}},
+        "spec_source": f["spec_sch"].get("source", "pending"),
+    }
+
+
+def _how_measured_octal(d: dict) -> list[str]:
     return [
         "## How it was measured", "",
         "Every figure above comes from one of these benches (ngspice with the sky130A kit's "
@@ -403,7 +515,7 @@ def _how_measured_octal(block, f) -> list[str]:
         "`dervish.benches.unitstage.measure` |",
         "| model mode and margin | mode model with the measured A at the realised alpha | `dervish.model.analyse` |",
         "| spec table, schematic | spec checker | `dervish.spec.check.gather` / `table`, from "
-        f"`{f['spec_sch'].get('source', 'pending')}` |",
+        f"`{d['spec_source']}` |",
         "| spec table, post-extraction | the same checker on the RC-extracted netlist (`ext2spice cthresh 0`, "
         "`extresist` on the phase nodes) | `dervish.signoff.extract.frozen_netlist(rc=True)` |",
         "| Monte Carlo histograms | one ngspice session, `tt_mm` mismatch, fixed seeds, OP start | "
@@ -419,190 +531,168 @@ def _how_measured_octal(block, f) -> list[str]:
         "| Verilog-A view against transistors | the view (OpenVAF, OSDI) in the same load bench "
         "(`templates/views/va_tran.spice.j2`) beside the start-up bench | `dervish.views.veriloga.compare` |",
         "",
-        f"Regenerate with `make datasheet BLOCK={block}` (simulations are cached in `build/sim`).",
+        f"Regenerate with `make datasheet BLOCK={d['block']}` (simulations are cached in `build/sim`).",
     ]
 
 
-def render_octal(block: str, f: dict, made: dict) -> tuple[str, dict]:
-    from . import lef as lefmod
-    b = load(block)
-    p = b.params
-    ch, ft = f["char"], f["fit"]
-    nom = ch["nominal"]
-    md = ch["model"]
-    code0 = b.nominal_code
+def _pin_desc(n: str) -> str:
+    desc = {"vdd": "supply, 1.8 V nominal (1.62 .. 1.98 V characterised)", "vss": "ground",
+            "trim0": "trim bit 0 (LSB), logic level, high = segment on", "trim1": "trim bit 1",
+            "trim2": "trim bit 2 (MSB)"}
+    return desc.get(n, f"phase output, stage {n[2:]}" if n.startswith("ph") else "")
+
+
+def render_octal(d: dict) -> tuple[str, dict]:
+    """The laid-out block's datasheet and its key figures, from octal_data's dict alone (pure)."""
+    block, code0, stages = d["block"], d["code"], d["stages"]
+    nom, md, ft, ar = d["nominal"], d["model"], d["fit"], d["area"]
     keyfig = {}
     L = [f"# {block}: datasheet", "",
          f"Generated by `make datasheet BLOCK={block}` (`src/dervish/views/datasheet.py`) from measured results only; "
          "the bench behind every figure is named in [How it was measured](#how-it-was-measured). "
          "Where a result does not exist yet the entry says **pending**.", "",
          "## Description", ""]
-    head = (b.dir / "block.yaml").read_text().splitlines()[0].lstrip("# ").strip()
-    from .veriloga import characterised_text
-    L += [f"{head}", "",
-          f"**Characterised on {characterised_text(ch)}**: the description, trim table, waveform, Verilog-A fit "
+    L += [f"{d['head']}", "",
+          f"**Characterised on {d['characterised']}**: the description, trim table, waveform, Verilog-A fit "
           "and the comparison with the view below are post-layout figures. The schematic (no wiring) runs about "
           "twice as fast; it appears only in the spec table's schematic column, the Monte Carlo histograms and "
           "the jitter figure, each marked so.", "",
-          f"- Eight-stage multi-feedforward ring, paths a1 = 1, a4 = {p.alpha[3]:g}, a6 = {p.alpha[5]:g} + trim "
-          f"(3-bit, {p.trim.segment_fingers} stacked segment fingers, nominal stack factor {p.trim.stack_factor}); "
-          f"unit finger nfet {p.wn}/{p.l} um, pfet {p.wp}/{p.l} um, direct path M = {p.fingers}. SKY130 "
+          f"- Eight-stage multi-feedforward ring, paths a1 = 1, a4 = {d['alpha'][3]:g}, a6 = {d['alpha'][5]:g} + trim "
+          f"(3-bit, {d['trim_segments']} stacked segment fingers, nominal stack factor {d['stack_factor']}); "
+          f"unit finger nfet {d['wn']}/{d['l']} um, pfet {d['wp']}/{d['l']} um, direct path M = {d['fingers']}. SKY130 "
           "`nfet_01v8` / `pfet_01v8` only.",
-          *([f"- Every port ph<i> is one inverter ({p.output_buffer.inv1} unit fingers, L {p.output_buffer.length(p):g} um) "
-             f"fed from the antiphase ring node r<i+{p.stages // 2}>: it runs in phase with r<i>, switches at its own "
+          *([f"- Every port ph<i> is one inverter ({d['buffer']['inv1']} unit fingers, L {d['buffer']['l']:g} um) "
+             f"fed from the antiphase ring node r<i+{stages // 2}>: it runs in phase with r<i>, switches at its own "
              "switching point (which tracks the ring's), and gives the port sharp edges and a duty near 50 % at "
-             "every corner (docs/duty.md)."] if p.output_buffer and p.output_buffer.stages == 1 else []),
+             "every corner (docs/duty.md)."] if d["buffer"] else []),
           f"- Oscillates in **mode {md['mode']}** (eight distinct phases, 45 deg apart): mode model margin "
           f"{md['margin']:.2f} at code {code0} with the measured DC gain A = {md['dcgain']:.1f}.",
           f"- {_ghz(nom['freq_hz'])} and {_ma(nom['idd_a'])} at tt / 27 C / 1.80 V, code {code0} ("
           + (("the block's own vdd pin; the eight sampler-buffer loads are on their own rail"
               + (f" and draw {_ma(nom['idd_load_a'])} more" if "idd_load_a" in nom else ""))
-             if b.load.supply == "separate" else "bench current, eight sampler-buffer loads included")
+             if d["supply"] == "separate" else "bench current, eight sampler-buffer loads included")
           + f"); duty {100 * min(nom['duty']):.1f} .. {100 * max(nom['duty']):.1f} %; "
           f"swing {min(nom['swing_v']):.3f} .. {max(nom['swing_v']):.3f} V; 10-90 % rise time "
           f"{nom['trf'] / nom['freq_hz'] * 1e12:.1f} ps.",
-          f"- Layout {f['area']['width_um']:.2f} um x {f['area']['height_um']:.2f} um = "
-          f"{f['area']['mm2']:.5f} mm^2 (bounding box of the generated, signed-off GDS).", "",
-          f"Layout snapshot: `{_rel(f['gds'])}` of {f['gds_time']}, sha256 `{f['gds_sha']}` (LEF, area, picture and "
+          f"- Layout {ar['width_um']:.2f} um x {ar['height_um']:.2f} um = "
+          f"{ar['mm2']:.5f} mm^2 (bounding box of the generated, signed-off GDS).", "",
+          f"Layout snapshot: `{d['gds']}` of {d['gds_time']}, sha256 `{d['gds_sha']}` (LEF, area, picture and "
           "post-extraction figures refer to it; the layout generator is still being worked on).", ""]
     keyfig["freq_hz tt/27C/1.80V code %d" % code0] = nom["freq_hz"]
     keyfig["idd_a tt/27C/1.80V code %d" % code0] = nom["idd_a"]
     # pinout
-    roles = lefmod.pin_roles(p)
-    lefp = (f.get("lef") or {}).get("pins", {})
-    desc = {"vdd": "supply, 1.8 V nominal (1.62 .. 1.98 V characterised)", "vss": "ground",
-            "trim0": "trim bit 0 (LSB), logic level, high = segment on", "trim1": "trim bit 1",
-            "trim2": "trim bit 2 (MSB)"}
     L += ["## Pinout", "", "| pin | direction | use | LEF layer | description |", "|---|---|---|---|---|"]
-    for n, (dr, use) in roles.items():
-        d = desc.get(n, f"phase output, stage {n[2:]}" if n.startswith("ph") else "")
-        L.append(f"| {n} | {dr} | {use} | {', '.join(lefp.get(n, {}).get('layers', [])) or 'pending'} | {d} |")
-    model_order = p.phase_order(md["mode"])
+    for pin in d["pins"]:
+        L.append(f"| {pin['name']} | {pin['direction']} | {pin['use']} | {', '.join(pin['layers']) or 'pending'} | "
+                 f"{_pin_desc(pin['name'])} |")
+    model_order = d["model_order"]
     meas_order = nom["edge_order"]
     L += ["", f"**Phase order for a phase interpolator:** rising edges come in the order "
-              f"**{', '.join(f'ph{i}' for i in meas_order)}**, one every {360 / p.stages:g} deg "
-              f"(ph_i leads ph_(i-1) by {360 * md['mode'] / p.stages:g} deg). Measured on the tt/27/1.8 start-up "
+              f"**{', '.join(f'ph{i}' for i in meas_order)}**, one every {360 / stages:g} deg "
+              f"(ph_i leads ph_(i-1) by {360 * md['mode'] / stages:g} deg). Measured on the tt/27/1.8 start-up "
               f"run; the mode model predicts {', '.join(f'ph{i}' for i in model_order)} "
               f"({'the same' if model_order == meas_order else 'DIFFERENT'}).", ""]
-    vac = (f.get("va") or {}).get("compare") or []
+    vac = (d["va"] or {}).get("compare") or []
     if vac:
         same = all(c["order_tr"] == meas_order for c in vac)
         L += [f"The same order holds in the transistor runs at {', '.join(c['cond'] for c in vac)}"
               + ("." if same else " - NOT at every one: see the Verilog-A section.")
               , ""]
-    ld = b.load
+    ld = d["load"]
     L += [f"**Load:** every phase was characterised driving one sampler clock buffer: an inverter of kit devices, "
-          f"nfet {ld.wn}/{ld.l} um and pfet {ld.wp}/{ld.l} um, itself driving {ld.cout_ff:g} fF "
+          f"nfet {ld['wn']}/{ld['l']} um and pfet {ld['wp']}/{ld['l']} um, itself driving {ld['cout_ff']:g} fF "
           "(`block.yaml` `load`, `templates/bench/load.spice.j2`): the clock buffer of a 1/4-rate sampler, whose "
           "output carries the input of the next release's phase interpolator. "
           + ("The loads sit on their own supply rail (they are the next block): every supply current here is "
-             "the block's own vdd pin. " if ld.supply == "separate" else "")
+             "the block's own vdd pin. " if d["supply"] == "separate" else "")
           + "The ports are inverter outputs, so a heavier load slows their edges but hardly the ring.", ""]
     # trim table
-    tt = {(r["vdd"], r["temp"], r["code"]): r for r in ch["tt"]}
     L += ["## Trim", "",
           f"Trim inputs trim2..trim0 form the code (binary, trim0 = LSB); each set bit enables 1, 2 or 4 stacked "
           f"segment fingers on path a6 of every stage. Figures at tt / 27 C / 1.80 V, operating-point start.", "",
           "| code | realised a6 (nominal stack 0.5) | model mode / margin | measured mode | frequency | supply current | duty (min..max) |",
           "|---|---|---|---|---|---|---|"]
-    from ..model import analyse
-    for k in p.codes:
-        r = tt[(1.8, 27, k)]
-        ra = p.realised_alpha(k)
-        m = analyse(ra, dcgain=md["dcgain"], latch_rule="physical")
-        mm = f"{int(m.dominant)} / {float(m.margin):.2f}"
-        L.append(f"| {k}{' (nominal)' if k == code0 else ''} | {ra[5]:.3f} | {mm} | {r['mode'] if r['status'] == 'oscillating' else r['status']} | "
+    for r in d["trim"]:
+        k = r["code"]
+        L.append(f"| {k}{' (nominal)' if k == code0 else ''} | {r['a6']:.3f} | {r['model_mode']} / {r['model_margin']:.2f} | "
+                 f"{r['mode'] if r['status'] == 'oscillating' else r['status']} | "
                  f"{_ghz(r['freq_hz'])} | {_ma(r['idd_a'])} | {100 * min(r['duty']):.1f} .. {100 * max(r['duty']):.1f} % |")
         keyfig[f"freq_hz tt/27C/1.80V code {k}"] = r["freq_hz"]
-    fs = [tt[(1.8, 27, k)]["freq_hz"] for k in p.codes]
+    fs = [r["freq_hz"] for r in d["trim"]]
     L += ["", f"Trim range at tt/27/1.8: {_ghz(min(fs))} .. {_ghz(max(fs))} "
               f"({100 * (max(fs) / min(fs) - 1):.1f} %), mean step {100 * ((max(fs) / min(fs)) ** (1 / (len(fs) - 1)) - 1):.2f} % per code.", "",
           "Code the trim bench picks per condition (closest to the tt/27/1.8 nominal-code frequency):", "",
           "| condition | picked code | frequency | untrimmed (code %d) |" % code0, "|---|---|---|---|"]
-    for lab, k in ch["picked"].items():
-        v, T = next((r["vdd"], r["temp"]) for r in ch["tt"] if f"tt/{r['temp']:g}C/{r['vdd']:.2f}V" == lab)
-        L.append(f"| {lab} | {k} | {_ghz(tt[(v, T, k)]['freq_hz']) if k is not None else '-'} | {_ghz(tt[(v, T, code0)]['freq_hz'])} |")
+    for x in d["picked"]:
+        L.append(f"| {x['cond']} | {x['code']} | {_ghz(x['freq_hz']) if x['code'] is not None else '-'} | "
+                 f"{_ghz(x['untrimmed_hz'])} |")
     # spec table
-    sch, post = f["spec_sch"], f["spec_post"]
+    sp = d["spec"]
     L += ["", "## Specification", ""]
-    if "pending" in sch:
-        L += [f"Schematic figures **pending**: {sch['pending']}.", ""]
+    if "pending" in sp:
+        L += [f"Schematic figures **pending**: {sp['pending']}.", ""]
     else:
-        L += [f"Schematic figures from `{sch['source']}` ({sch['form']} form, written {sch['written']}); "
+        post = sp["post"]
+        L += [f"Schematic figures from `{sp['source']}` ({sp['form']} form, written {sp['written']}); "
               + (f"post-extraction figures from `{post['source']}` (checker `{post['form']}` form on "
-                 f"`{_rel(post['netlist'])}`, RC-extracted from GDS `{post.get('gds_sha', '?')}`"
-                 + ("" if post.get("gds_sha") == f["gds_sha"] else " - NOT the layout snapshot above: the layout changed "
+                 f"`{post['netlist']}`, RC-extracted from GDS `{post['gds_sha']}`"
+                 + ("" if post["same_gds"] else " - NOT the layout snapshot above: the layout changed "
                     "after this run; rerun `make datasheet`")
                  + "; devices, every wiring capacitance and the phase nodes' wiring resistance)."
                  if "pending" not in post else f"post-extraction column **pending**: {post['pending']}."), "",
               "| row | limit | brief's figure | schematic | post-extraction | margin (schematic / post) | verdict |",
               "|---|---|---|---|---|---|---|"]
-        from ..spec.table import load as load_spec
-        for row in load_spec(block):
-            s = _spec_lookup(sch, row.id)
-            q = _spec_lookup(post, row.id) if "pending" not in post else None
-            if s is None and row.id == "period_jitter" and f.get("jitter"):
-                jt = f["jitter"]
-                worst = max(jt, key=lambda k: jt[k]["noise"]["jitter_rms_s"])
-                missing = [c.label for c in C.SHORT_SPEC if c.label not in jt]
-                sv = (f"{jt[worst]['noise']['jitter_rms_s'] * 1e12:.3f} ps rms, worst of {', '.join(jt)}"
-                      + (f"; {', '.join(missing)} pending" if missing else ""))
-            elif s is None:
-                sv = "pending (not in the result file)" if row.id != "period_jitter" else \
-                    "pending (jitter transient not run)"
+        for r in sp["rows"]:
+            s = r["schematic"]
+            if "jitter_s" in s:
+                sv = (f"{s['jitter_s'] * 1e12:.3f} ps rms, worst of {', '.join(s['of'])}"
+                      + (f"; {', '.join(s['missing'])} pending" if s["missing"] else ""))
+            elif "pending" in s:
+                sv = s["pending"]
             else:
-                sv = s["measured"] + (" (estimate)" if s.get("estimate") else "")
-            if q is not None:
-                pv = q["measured"]
-            elif row.id in POST_ROWS:
-                pv = "pending"
-            else:
-                pv = "same as schematic (netlist-independent)" if row.id in ("model_margin", "area") else "not re-simulated"
-            verdict = row_verdict(block, row, s, q, sch["form"])
-            L.append(f"| {row.name} | {_limit_text(row)} | {row.brief} | {sv} | {pv} | {_margin(s)} / {_margin(q)} | {verdict} |")
-            if s is not None and isinstance(s["value"], (int, float)):
-                keyfig[f"spec {row.id} schematic"] = s["value"]
-        L += ["", verdict_note(block), ""]
-        for n in dict.fromkeys(sch.get("notes", []) + post.get("notes", [])):
+                sv = s["measured"] + (" (estimate)" if s["estimate"] else "")
+            L.append(f"| {r['name']} | {r['limit']} | {r['brief']} | {sv} | {r['post']} | "
+                     f"{_margin(r['margin_schematic'])} / {_margin(r['margin_post'])} | {r['verdict']} |")
+            if r["key_value"] is not None:
+                keyfig[f"spec {r['id']} schematic"] = r["key_value"]
+        L += ["", sp["verdict_note"], ""]
+        for n in sp["notes"]:
             L += [f"- Note: {n}."]
-        for r in sch["rows"]:
-            L += [f"- {r['id']} (schematic): {r['condition']}"]
-        if "pending" not in post:
-            for r in post["rows"]:
-                L += [f"- {r['id']} (post-extraction): {r['condition']}"]
+        for rid, where, cond in sp["conditions"]:
+            L += [f"- {rid} ({where}): {cond}"]
         L += [""]
     # VA view
     L += ["## Verilog-A view", ""]
     if ft:
-        L += [f"`{_rel(b.dir / (p.subckt + '.va'))}`: a behavioural model (a view, not a block) generated from the mode "
+        L += [f"`{d['va_path']}`: a behavioural model (a view, not a block) generated from the mode "
               f"model (dominant mode {md['mode']}, hence the phase order above) and a fit to the trim bench: "
-              f"ln f = polynomial in code, VDD and T ({len(ft['terms'])} terms + f0; quadratic in VDD and T, cubic in the "
+              f"ln f = polynomial in code, VDD and T ({ft['terms']} terms + f0; quadratic in VDD and T, cubic in the "
               f"code, with cross terms) over {ft['n']} runs at tt. "
               f"**Fit error: rms {ft['rms_pct']:.2f} %, worst {ft['max_pct']:.2f} %** (leave-one-out: rms "
               f"{ft['loo_rms_pct']:.2f} %, worst {ft['loo_max_pct']:.2f} %). Process enters as a measured "
               "frequency ratio per corner (parameter `corner`, 0 tt .. 4 fs):", "",
               "| corner | kp (f / tt fit) | runs | residual rms | worst | ki (current) |", "|---|---|---|---|---|---|"]
         for c in ft["proc"]:
-            if c["n"]:
-                L.append(f"| {c['name']} | {c['value']:.4f} | {c['n']} | {c['rms_pct']:.2f} % | {c['max_pct']:.2f} % | {c['ki']:.4f} |")
+            L.append(f"| {c['name']} | {c['value']:.4f} | {c['n']} | {c['rms_pct']:.2f} % | {c['max_pct']:.2f} % | {c['ki']:.4f} |")
         L += ["", f"Supply current: ln I(vdd) = the same polynomial with its own coefficients ("
-                  + ("the block's own pin" if b.load.supply == "separate" else "bench current, loads included")
+                  + ("the block's own pin" if d["supply"] == "separate" else "bench current, loads included")
                   + f"): fit rms {ft['idd']['rms_pct']:.2f} %, worst {ft['idd']['max_pct']:.2f} %; per-corner "
-                  f"current ratio ki as for the frequency. Duty {100 * float(np.mean(ch['nominal']['duty'])):.2f} % and "
-                  f"10-90 % transition {100 * ch['nominal']['trf']:.2f} % of the period are the tt/27/1.8 figures; "
+                  f"current ratio ki as for the frequency. Duty {100 * ft['duty_mean']:.2f} % and "
+                  f"10-90 % transition {100 * ft['trf']:.2f} % of the period are the tt/27/1.8 figures; "
                   "the outputs swing rail to rail (VDD, VSS). Trim inputs are read as logic levels at VDD/2; "
                   "temperature from `$temperature`.", "",
               f"Mode-model form of the frequency (documentation parameters): model f0/fT of mode {md['mode']} = "
-              f"{md['fnorm']:.4f}, measured fT = gm / (2 pi C) = {ch['unit']['ft_hz'] / 1e9:.3f} GHz and A = "
-              f"{md['dcgain']:.1f} (unit-stage bench): fnorm x fT = {_ghz(md['fnorm'] * ch['unit']['ft_hz'])} small-signal, "
-              f"measured {_ghz(nom['freq_hz'])}: ratio kmodel = {nom['freq_hz'] / (md['fnorm'] * ch['unit']['ft_hz']):.3f}.", ""]
+              f"{md['fnorm']:.4f}, measured fT = gm / (2 pi C) = {ft['ft_hz'] / 1e9:.3f} GHz and A = "
+              f"{md['dcgain']:.1f} (unit-stage bench): fnorm x fT = {_ghz(md['fnorm'] * ft['ft_hz'])} small-signal, "
+              f"measured {_ghz(nom['freq_hz'])}: ratio kmodel = {nom['freq_hz'] / (md['fnorm'] * ft['ft_hz']):.3f}.", ""]
         keyfig["fit rms_pct"] = ft["rms_pct"]
         keyfig["fit max_pct"] = ft["max_pct"]
     if vac:
-        L += [f"**Against the transistor-level block** ({characterised_text(ch)}; same load bench, operating-point "
+        va = d["va"]
+        L += [f"**Against the transistor-level block** ({d['characterised']}; same load bench, operating-point "
               f"start, code {code0}); "
-              f"stated tolerance: +-{f['va']['tol_tt']:g} % at tt (the fit error plus margin), "
-              f"+-{f['va']['tol_corner']:g} % at the process corners (a single measured ratio per corner; its residual "
+              f"stated tolerance: +-{va['tol_tt']:g} % at tt (the fit error plus margin), "
+              f"+-{va['tol_corner']:g} % at the process corners (a single measured ratio per corner; its residual "
               "over the corner's runs is in the table above). The view does not model process beyond that ratio, "
               "nor mismatch, jitter or start-up.", "",
               "| condition | transistor | Verilog-A view | error | tolerance | phase order same | duty transistor / view | "
@@ -614,17 +704,18 @@ def render_octal(block: str, f: dict, made: dict) -> tuple[str, dict]:
                      f"{100 * c['duty_tr']:.1f} / {100 * c['duty_va']:.1f} % | {_ma(c['idd_tr_a'])} / {_ma(c['idd_va_a'])} "
                      f"({c['idd_err_pct']:+.2f} %) | {_ma(c['idd_load_a'])} |")
             keyfig[f"va err_pct {c['cond']}"] = c["err_pct"]
+        sub = d["subckt"]
         L += ["", "Use in ngspice (OpenVAF-compiled OSDI; parameters on the `.model` line):", "", "```",
-              f"* openvaf {p.subckt}.va -o build/views/{block}/{p.subckt}.osdi",
-              f"ndut {' '.join(p.ports)} os_tt",
-              f".model os_tt {p.subckt} corner=0",
-              ".control", f"pre_osdi build/views/{block}/{p.subckt}.osdi", "...", ".endc", "```", ""]
+              f"* openvaf {sub}.va -o build/views/{block}/{sub}.osdi",
+              f"ndut {' '.join(d['ports'])} os_tt",
+              f".model os_tt {sub} corner=0",
+              ".control", f"pre_osdi build/views/{block}/{sub}.osdi", "...", ".endc", "```", ""]
     # LEF
-    if f.get("lef"):
-        lf = f["lef"]
-        L += ["## LEF", "", f"`{lf['path']}`: MACRO {p.subckt}, SIZE {lf['size'][0]:.3f} x {lf['size'][1]:.3f} um "
-              f"(layout bounding box {f['area']['width_um']:.3f} x {f['area']['height_um']:.3f} um), "
-              f"{len(lf['pins'])} pins; obstructions over the whole cell (`lef write -hide`). Checked against the "
+    if d["lef"]:
+        lf = d["lef"]
+        L += ["## LEF", "", f"`{lf['path']}`: MACRO {d['subckt']}, SIZE {lf['size'][0]:.3f} x {lf['size'][1]:.3f} um "
+              f"(layout bounding box {ar['width_um']:.3f} x {ar['height_um']:.3f} um), "
+              f"{lf['pins']} pins; obstructions over the whole cell (`lef write -hide`). Checked against the "
               f"netlist's ports and the bounding box: {'no problems' if not lf['problems'] else '; '.join(lf['problems'])}.", ""]
     # figures
     L += ["## Figures", ""]
@@ -639,56 +730,74 @@ def render_octal(block: str, f: dict, made: dict) -> tuple[str, dict]:
            "veriloga": "Verilog-A view frequency error against the transistor-level block.",
            "layout": "The signed-off layout (KLayout, drawn layers)."}
     for name in ("phases", "frequency", "montecarlo", "jitter", "modegrid", "veriloga", "layout"):
-        if made.get(name):
+        if d["made"].get(name):
             L += [f"![{name}]({FIG_DIR}/{name}.png)", "", cap[name], ""]
         else:
-            why = (f.get("figure_errors") or {}).get(name)
-            src = {"modegrid": f"`{f.get('modegrid_source')}` not present (run `dervish.benches.acceptance.mode_grid`)",
+            why = d["figure_errors"].get(name)
+            src = {"modegrid": f"`{d['modegrid_source']}` not present (run `dervish.benches.acceptance.mode_grid`)",
                    "jitter": "no jitter results (the jitter transient has not been run)",
                    "montecarlo": "no Monte Carlo run"}.get(name, "")
             L += [f"- {name}: **pending** - {why or src}", ""]
-    if f.get("mc"):
-        mc = f["mc"]
-        L += [f"Monte Carlo (schematic netlist): {mc['samples']} samples at {mc['cond']}: modes {sorted(set(mc['modes']))}, frequency "
+    if d["mc"]:
+        mc = d["mc"]
+        L += [f"Monte Carlo (schematic netlist): {mc['samples']} samples at {mc['cond']}: modes {mc['modes']}, frequency "
               f"{_ghz(mc['freq_mean_hz'])} +- {mc['freq_std_hz'] / 1e6:.1f} MHz (1 sigma), phase-step error "
               f"{mc['phase_step_rms_deg']:.3f} deg rms (worst {mc['phase_step_max_deg']:.3f} deg), duty "
               f"{100 * mc['duty_min']:.1f} .. {100 * mc['duty_max']:.1f} %.", ""]
         keyfig["mc phase_step_rms_deg"] = mc["phase_step_rms_deg"]
-    L += _how_measured_octal(block, f)
+    L += _how_measured_octal(d)
     return "\n".join(L) + "\n", keyfig
 
 
-def render_schematic(block: str, f: dict, made: dict) -> tuple[str, dict]:
+def schematic_data(block: str, f: dict, made: dict) -> dict:
+    """Everything a schematic-level block's datasheet shows, as plain data."""
     b = load(block)
     p = b.params
+    return {"kind": "schematic", "block": block, "head": _head(b), "code": b.nominal_code, "nominal": C.NOMINAL.label,
+            "intended_mode": b.intended_mode, "stages": p.stages, "alpha": list(p.alpha), "trim_bits": p.trim.bits,
+            "trim_path": p.trim.path, "wn": p.wn, "wp": p.wp, "l": p.l, "fingers": p.fingers, "ports": list(p.ports),
+            "dcgain": f["unit"]["dcgain"], "model": {str(k): v for k, v in f["model"].items()},
+            "model_order": p.phase_order(f["model"][b.nominal_code]["mode"]),
+            "load": {"wn": b.load.wn, "wp": b.load.wp, "l": b.load.l, "cout_ff": b.load.cout_ff},
+            "starts": {lab: [{k: r[k] for k in ("seed", "status", "mode", "freq_hz", "idd_a", "duty", "notes",
+                                                 "edge_order") if k in r} for r in rr] for lab, rr in f["starts"].items()},
+            "trim": [{"code": k, "a": p.realised_alpha(k)[p.trim.path - 1]}
+                     | {x: (f["trim"][k] if k in f["trim"] else f["trim"][str(k)])[x]
+                        for x in ("status", "mode", "freq_hz", "idd_a")} for k in p.codes],
+            "made": {k: bool(v) for k, v in made.items()}}
+
+
+def render_schematic(d: dict) -> tuple[str, dict]:
+    """A schematic-level block's datasheet and its key figures, from schematic_data's dict alone (pure)."""
+    block, code0 = d["block"], d["code"]
     keyfig = {}
-    head = (b.dir / "block.yaml").read_text().splitlines()[0].lstrip("# ").strip()
-    nm = f["model"][b.nominal_code]
+    nm = d["model"][str(code0)]
     L = [f"# {block}: datasheet (schematic-level)", "",
          "> **Schematic-level: this block is not laid out.** Every figure is from the transistor netlist "
          f"`blocks/{block}/{block}.spice` without parasitics; there is no LEF, no post-extraction figure and no "
          "Verilog-A view.", "",
          f"Generated by `make datasheet BLOCK={block}` (`src/dervish/views/datasheet.py`) from bench runs only.", "",
-         "## Description", "", head, "",
-         f"- {p.stages}-stage ring, alpha {list(p.alpha)}, trim {p.trim.bits} bits on a{p.trim.path}; unit finger nfet "
-         f"{p.wn}/{p.l} um, pfet {p.wp}/{p.l} um, M = {p.fingers}.",
-         f"- Intended mode {b.intended_mode}; the mode model with the measured DC gain A = {f['unit']['dcgain']:.1f} "
-         f"gives mode {nm['mode']} (margin {nm['margin']:.2f}) at code {b.nominal_code}.", "",
+         "## Description", "", d["head"], "",
+         f"- {d['stages']}-stage ring, alpha {d['alpha']}, trim {d['trim_bits']} bits on a{d['trim_path']}; unit finger nfet "
+         f"{d['wn']}/{d['l']} um, pfet {d['wp']}/{d['l']} um, M = {d['fingers']}.",
+         f"- Intended mode {d['intended_mode']}; the mode model with the measured DC gain A = {d['dcgain']:.1f} "
+         f"gives mode {nm['mode']} (margin {nm['margin']:.2f}) at code {code0}.", "",
          "## Pinout", "", "| pin | role |", "|---|---|"]
-    for n in p.ports:
+    for n in d["ports"]:
         L.append(f"| {n} | " + ("supply" if n == "vdd" else "ground" if n == "vss" else
                                "phase output" if n.startswith("ph") else "trim input (logic level)") + " |")
-    r0 = f["starts"][C.NOMINAL.label][0]
+    starts = d["starts"]
+    r0 = starts[d["nominal"]][0]
     if r0["status"] == "oscillating":
         L += ["", f"Phase order (rising edges, tt/27/1.8, OP start): **{', '.join(f'ph{i}' for i in r0['edge_order'])}**; "
-                  f"model: {', '.join(f'ph{i}' for i in p.phase_order(nm['mode']))}.", ""]
-    ld = b.load
-    L += [f"Load per phase: sampler buffer, nfet {ld.wn}/{ld.l} um, pfet {ld.wp}/{ld.l} um, {ld.cout_ff:g} fF.", "",
+                  f"model: {', '.join(f'ph{i}' for i in d['model_order'])}.", ""]
+    ld = d["load"]
+    L += [f"Load per phase: sampler buffer, nfet {ld['wn']}/{ld['l']} um, pfet {ld['wp']}/{ld['l']} um, {ld['cout_ff']:g} fF.", "",
           "## Mode per start, at tt and the extremes", "",
-          f"Code {b.nominal_code}; starts: operating point + kick, symmetric (all 0 V), random seeds 1..8.", "",
+          f"Code {code0}; starts: operating point + kick, symmetric (all 0 V), random seeds 1..8.", "",
           "| condition | modes (op, sym, 1..8) | frequency (OP start) | supply current (OP start) | duty (OP start) |",
           "|---|---|---|---|---|"]
-    for lab, rr in f["starts"].items():
+    for lab, rr in starts.items():
         modes = " ".join(str(r["mode"]) if r["status"] == "oscillating" else ("L" if r["status"] == "latched" else "irr")
                          for r in rr)
         r = rr[0]
@@ -696,22 +805,22 @@ def render_schematic(block: str, f: dict, made: dict) -> tuple[str, dict]:
         duty = f"{100 * min(r['duty']):.1f} .. {100 * max(r['duty']):.1f} %" if ok else "-"
         L.append(f"| {lab} | {modes} | {_ghz(r['freq_hz']) if ok else '-'} | {_ma(r['idd_a'])} | {duty} |")
         if ok:
-            keyfig[f"freq_hz {lab} code {b.nominal_code}"] = r["freq_hz"]
-    odd = [(lab, r) for lab, rr in f["starts"].items() for r in rr
-           if not (r["status"] == "oscillating" and r["mode"] == b.intended_mode)]
+            keyfig[f"freq_hz {lab} code {code0}"] = r["freq_hz"]
+    odd = [(lab, r) for lab, rr in starts.items() for r in rr
+           if not (r["status"] == "oscillating" and r["mode"] == d["intended_mode"])]
     if odd:
-        L += ["", f"Starts that did not end in mode {b.intended_mode} within the 12 ns run (reported, not hidden; "
+        L += ["", f"Starts that did not end in mode {d['intended_mode']} within the 12 ns run (reported, not hidden; "
                   "irr = the period or phase order had not settled, L = latched):", ""]
         L += [f"- {lab}, start {r['seed']}: {r['status']}, {'; '.join(r['notes'][:2])}" for lab, r in odd]
-    L += ["", "## Trim at tt / 27 C / 1.80 V", "", "| code | realised a%d | model mode / margin | measured mode | frequency | current |" % p.trim.path,
+    L += ["", "## Trim at tt / 27 C / 1.80 V", "", "| code | realised a%d | model mode / margin | measured mode | frequency | current |" % d["trim_path"],
           "|---|---|---|---|---|---|"]
-    for k in p.codes:
-        r = f["trim"][k] if k in f["trim"] else f["trim"][str(k)]
-        m = f["model"][k]
-        L.append(f"| {k} | {p.realised_alpha(k)[p.trim.path - 1]:.3f} | {m['mode']} / {m['margin']:.2f} | "
+    for r in d["trim"]:
+        k = r["code"]
+        m = d["model"][str(k)]
+        L.append(f"| {k} | {r['a']:.3f} | {m['mode']} / {m['margin']:.2f} | "
                  f"{r['mode'] if r['status'] == 'oscillating' else r['status']} | "
                  f"{_ghz(r['freq_hz']) if r['status'] == 'oscillating' else '-'} | {_ma(r['idd_a'])} |")
-    if made.get("phases"):
+    if d["made"].get("phases"):
         L += ["", "## Figures", "", f"![phases]({FIG_DIR}/phases.png)", "",
               "Phases in rising-edge order, tt/27/1.8, OP start (schematic).", ""]
     L += ["", "## How it was measured", "",
@@ -722,6 +831,12 @@ def render_schematic(block: str, f: dict, made: dict) -> tuple[str, dict]:
           "- Model: `dervish.model.analyse` with the DC gain from `dervish.benches.unitstage.measure`.",
           "", f"Regenerate with `make datasheet BLOCK={block}`."]
     return "\n".join(L) + "\n", keyfig
+
+
+def render(d: dict) -> str:
+    """blocks/<block>/datasheet.md from its data (pure): the text and, last, its key figures list."""
+    md, keyfig = (render_octal if d["kind"] == "octal" else render_schematic)(d)
+    return md + "\n" + _figures_comment(keyfig)
 
 
 def _figures_comment(keyfig: dict) -> str:
@@ -791,23 +906,24 @@ def datasheet_path(block: str) -> Path:
 
 
 def write(block: str = "octal-sampler", run: bool = True) -> Path:
+    from .trace import publish, render_pure, roundtrip
     t0 = time.time()
     from .veriloga import LAID_OUT
     if block in LAID_OUT:
         f = collect_octal(block, run=run)
         made = figures(block, f)
-        md, keyfig = render_octal(block, f, made)
+        data = octal_data(block, f, made)
     else:
         f = collect_schematic(block, run=run)
         made = figures(block, f)
-        md, keyfig = render_schematic(block, f, made)
-    md += "\n" + _figures_comment(keyfig)
+        data = schematic_data(block, f, made)
+    md = render_pure(render, roundtrip(data))
     probs = consistency(md)
     if probs:
         raise RuntimeError("datasheet inconsistent: " + "; ".join(probs))
     path = datasheet_path(block)
-    path.write_text(md)
+    publish(path, render, data)
     RESULTS.mkdir(parents=True, exist_ok=True)
-    (RESULTS / f"datasheet_{block}.json").write_text(json.dumps(keyfig, indent=1))
+    (RESULTS / f"datasheet_{block}.json").write_text(json.dumps(read_figures(md), indent=1))
     _log(f"{path} written in {time.time() - t0:.0f} s")
     return path

@@ -122,12 +122,16 @@ def _dumps(blob: dict) -> str:
     return json.dumps(blob, indent=1, allow_nan=True) + "\n"
 
 
+def roundtrip(data):
+    """The data as a renderer sees it: plain, written to JSON and read back."""
+    return json.loads(_dumps({"data": plain(data)}))["data"]
+
+
 def publish(md_path: Path, render: Callable, data) -> str:
     """Write `<name>.data.json` = {"render": "module:function", "data": data} and `<name>.md` =
     render(data as read back from that JSON). Returns the Markdown."""
     md_path = Path(md_path)
-    blob = {"render": render_name(render), "data": plain(data)}
-    text_json = _dumps(blob)
+    text_json = _dumps({"render": render_name(render), "data": plain(data)})
     back = json.loads(text_json)["data"]
     md = render_pure(render, back)
     md_path.parent.mkdir(parents=True, exist_ok=True)
