@@ -51,6 +51,8 @@ release only when `reports/<block>-attempts.md` holds its section (`## <block>/<
                                                         # cand.yaml: `based_on: <path to block.yaml>` plus overrides)
     make studies                                        # reports/octal-sampler-sizing.md, -duty.md, -wiring-budget.md
     make faults                                         # every planted fault: caught or MISSED
+    make trace                                          # every committed report re-rendered from its data file and
+                                                        # compared with its text (no simulation; exit 1 on a difference)
     make layout | drc | lvs | pex | layout-report BLOCK=octal-sampler
     make datasheet | lef | va BLOCK=octal-sampler
 
@@ -81,5 +83,7 @@ release only when `reports/<block>-attempts.md` holds its section (`## <block>/<
 - `blocks/<name>/` - `block.yaml` (the one source of a block's parameters), netlist, `spec.yaml`, views, datasheet
 - `templates/` - netlist and ngspice deck templates, Magic Tcl templates
 - `docs/` - `mode-model.md` (derivations), `spec-review.md` (limits), `layout.md` (placement), `duty.md` (the output buffer and the current row)
-- `reports/` - short Markdown reports with the figures behind each claim
+- `reports/` - short Markdown reports with the figures behind each claim; each report (and each
+  `blocks/<name>/datasheet.md`) is published with its data: `<name>.data.json` beside it names the pure
+  function that renders it (`dervish.views.trace`), so every figure traces to that file
 - `tests/` - pytest; `tests/cases/` inputs the project wrote itself
