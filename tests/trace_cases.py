@@ -108,8 +108,8 @@ def throughput_report():
                        "fig": {"jitter_s": 1.1e-13, "ci95_s": [1.0e-13, 1.2e-13], "periods": 540}},
              "fast": {"cpu_s": 100.0, "sim_ns": 300.0, "ns_per_cpu_s": 3.0,
                       "fig": {"jitter_s": 1.15e-13, "ci95_s": [1.05e-13, 1.25e-13], "periods": 540}},
-             "ratio": 3.0, "disagree": [], "f_interval": tp.f_interval(540, 540)}]
-    return {"rows": rows, "seconds": 412.3, "tol": dict(tp.TOL)}
+             "ratio": 3.0, "disagree": []}]
+    return tp.report_data(rows, 412.3)
 
 
 def sizing_report():
