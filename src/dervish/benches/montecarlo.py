@@ -73,13 +73,14 @@ def phase_step_stats(runs: list[dict]) -> dict:
 
 
 def run_mc(block: Block, samples: int = FULL_SAMPLES, cond: Condition = NOMINAL, p: RingParams | None = None,
-           netlist: Path | None = None, code: int | None = None, session_samples: int = SESSION_SAMPLES) -> dict:
-    """Samples 1..`samples` (fixed seeds), `session_samples` per ngspice session, sessions in
-    parallel. Returns per-sample results and the phase-step error: rms over all samples and
-    edge-order steps of (spacing - 360/N)."""
+           netlist: Path | None = None, code: int | None = None, session_samples: int = SESSION_SAMPLES,
+           first_seed: int = 1) -> dict:
+    """Samples first_seed .. first_seed + samples - 1 (fixed seeds; the spec's are 1..40), `session_samples`
+    per ngspice session, sessions in parallel. Returns per-sample results and the phase-step error: rms
+    over all samples and edge-order steps of (spacing - 360/N)."""
     p = p or block.params
     cond = replace(cond, mismatch=True)
-    seeds = list(range(1, samples + 1))
+    seeds = list(range(first_seed, first_seed + samples))
     tstop = default_tstop_ns(block, netlist)
     runs = _samples(block, p, cond, seeds, code, netlist, session_samples, tstop)
     # a sample whose period or phase order has not settled is run again alone, 2x longer (up to
