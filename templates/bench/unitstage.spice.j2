@@ -3,6 +3,9 @@
 * node `out` is driven by one stage (all its inputs on `in`) and loaded as a phase node is in the
 * ring: the fan-out (one stage replica whose inputs are all `out`, its output held at VM) and the
 * sampler load. DC: gain at the switching point. AC: gm and node capacitance for fT = gm / (2 pi C).
+{%- if mode == "paths" %}
+* PATHS: every path's forward and reverse transadmittance and the node admittance, F_AC .. F_HI.
+{%- endif %}
 .lib {{ model_lib }} {{ cond.lib_section }}
 .option temp={{ cond.temp }}
 {% include "bench/load.spice.j2" %}
@@ -15,12 +18,23 @@ vtrim{{ b }} trim{{ b }} 0 {{ cond.vdd if (code // 2 ** b) % 2 else 0 }}
 {{ trim_inverters(p) }}
 {%- endif %}
 * driving stage
-{%- set inputs = {} %}{% for k in range(1, p.stages) %}{% set _ = inputs.update({k: "in"}) %}{% endfor %}
+{%- set inputs = {} %}{% for k in range(1, p.stages) %}{% set _ = inputs.update({k: ("in%d" % k) if mode == "paths" else "in"}) %}{% endfor %}
 {{- stage(p, 0, "out", inputs) }}
+{%- if mode == "paths" %}
+* fan-out, split by path: replica f<j> has only path j's gates on `out` (its other inputs at VM on
+* vmr), so `out` carries one stage's gate load in all, and AC on fo<j> gives path j's reverse coupling
+vmr vmr 0 {{ vm }}
+{%- for j in paths %}
+{%- set fo = {} %}{% for k in range(1, p.stages) %}{% set _ = fo.update({k: "out" if k == j else "vmr"}) %}{% endfor %}
+{{- stage(p, "f%d" % j, "fo%d" % j, fo) }}
+vfo{{ j }} fo{{ j }} 0 dc {{ vm }} ac 0
+{%- endfor %}
+{%- else %}
 * fan-out replica
 {%- set fo = {} %}{% for k in range(1, p.stages) %}{% set _ = fo.update({k: "out"}) %}{% endfor %}
 {{- stage(p, 1, "fo", fo) }}
 vfo fo 0 {{ vm }}
+{%- endif %}
 {%- if p.output_buffer %}
 {%- set bwn, bwp = p.output_buffer.widths(p) %}
 {%- set bl = p.output_buffer.length(p) %}
@@ -39,7 +53,16 @@ xload bo vdd vss sampler_load
 {%- else %}
 xload out vdd vss sampler_load
 {%- endif %}
+{%- if mode == "paths" %}
+* path strengths: every path k has its own input in<k> (all at VM); the output is held at VM, so
+* i(vhold) per volt on one input is that path's transconductance in the stage's own loading
+{%- for k in paths %}
+vin{{ k }} in{{ k }} 0 dc {{ vm }} ac 0
+{%- endfor %}
+vhold out 0 dc {{ vm }} ac 1
+{%- else %}
 vin in 0 dc {{ vm }} ac 0
+{%- endif %}
 {%- if mode == "ac" %}
 vhold out 0 dc {{ vm }} ac 1
 {%- endif %}
@@ -61,6 +84,28 @@ wrdata noise.txt onoise_spectrum
 {%- elif mode == "trnoise" %}
 tran {{ nt }} {{ tstop }} 0 {{ nt }}
 wrdata trnoise.txt v(out)
+{%- elif mode == "paths" %}
+ac dec {{ ppd }} {{ f_ac }} {{ f_hi }}
+let yre = real(i(vhold))
+let yim = imag(i(vhold))
+wrdata node.txt yre yim
+alter @vhold[acmag] = 0
+{%- for k in paths %}
+alter @vin{{ k }}[acmag] = 1
+ac dec {{ ppd }} {{ f_ac }} {{ f_hi }}
+let yre = real(i(vhold))
+let yim = imag(i(vhold))
+wrdata path{{ k }}.txt yre yim
+alter @vin{{ k }}[acmag] = 0
+{%- endfor %}
+{%- for k in paths %}
+alter @vfo{{ k }}[acmag] = 1
+ac dec {{ ppd }} {{ f_ac }} {{ f_hi }}
+let yre = real(i(vhold))
+let yim = imag(i(vhold))
+wrdata rev{{ k }}.txt yre yim
+alter @vfo{{ k }}[acmag] = 0
+{%- endfor %}
 {%- else %}
 ac lin 1 {{ f_ac }} {{ f_ac }}
 let yc = i(vhold)
