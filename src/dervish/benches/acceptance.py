@@ -12,9 +12,12 @@ from .. import BUILD, REPO
 from .. import blocks as blocks_mod
 from ..generators.params import RingParams
 from ..model import analyse, static_latch_patterns
+from ..model.admittance import analyse_admittance, growth_rates
+from . import growth
 from .conditions import NOMINAL
 from .tran import Case, simulate, starts
 from .unitstage import measure as measure_unit
+from .unitstage import measure_paths_many
 
 REPORTS = REPO / "reports"
 RESULTS = BUILD / "results"
@@ -47,11 +50,34 @@ def measured_dcgain(block) -> dict:
     return u.to_json()
 
 
+# ------------------------------------------------------------------ realised strengths
+def strength_models(s) -> dict:
+    """The model on one stage's measured strengths (a unitstage.PathStrengths): the thesis' model on
+    the realised alpha_k = gm_k / gm_1 with the measured DC gain (physical latch rule), and the
+    admittance variant (docs/mode-model.md, "Realised strengths: the admittance variant")."""
+    n = len(s.alpha) + 1
+    real = analyse(s.alpha, dcgain=s.dcgain, latch_rule="physical")
+    adm = analyse_admittance(n, s.g, s.c, s.gm, s.cf, s.cr)
+    rates = growth_rates(n, s.g, s.c, s.gm, s.cf, s.cr)
+    return {"realised_alpha": [float(x) for x in s.alpha], "dcgain_point": float(s.dcgain), "vm": float(s.vm),
+            "model_realised": _model_label(real, n), "margin_realised": float(real.margin),
+            "model_admittance": _model_label(adm, n), "margin_admittance": float(adm.margin),
+            "gain_admittance": [float(x) for x in adm.gain],
+            "rates_admittance": {str(m): r for m, r in rates.items()},
+            "fit_rms": float(s.fit_rms)}
+
+
+def _fmt_alpha(ra, keys) -> str:
+    return ", ".join(f"{ra[int(k[1:]) - 1]:.3f}" for k in keys)
+
+
 # ------------------------------------------------------------------ mode grid
 def mode_grid(block_name="octal-sampler", values=(0.0, 0.5, 1.0, 1.5, 2.0), seeds=8, code=0,
-              keys=("a4", "a6"), with_symmetric=True) -> dict:
-    """At every (a4, a6) point: model dominant (both latch rules, measured DC gain) beside the
-    measured mode of the operating-point start, the symmetric start and `seeds` random starts."""
+              keys=("a4", "a6"), with_symmetric=True, linear=True) -> dict:
+    """At every (a4, a6) point: the model's dominant mode on finger ratios (both latch rules, the
+    nominal stage's DC gain) and on the point's measured path strengths (realised alpha; admittance
+    variant), the fastest mode of the linear start-up (`linear`), beside the measured mode of the
+    operating-point start, the symmetric start and `seeds` random starts."""
     block = blocks_mod.load(block_name)
     unit = measured_dcgain(block)
     A = unit["dcgain"]
@@ -63,9 +89,12 @@ def mode_grid(block_name="octal-sampler", values=(0.0, 0.5, 1.0, 1.5, 2.0), seed
             points.append((x, y, p, len(st)))
             cases += [Case(block, p, NOMINAL, s, code=code, tag=f"{block_name} {keys[0]}={x} {keys[1]}={y}")
                       for s in st]
+    strengths = measure_paths_many(block, [(p, code) for _, _, p, _ in points], what=f"modegrid {block_name} strengths")
+    lin = (growth.measure_many(block, [(p, code) for _, _, p, _ in points], what=f"modegrid {block_name} linear")
+           if linear else [None] * len(points))
     res = simulate(cases, what=f"modegrid {block_name}")
     rows, i = [], 0
-    for x, y, p, ns in points:
+    for (x, y, p, ns), s, gl in zip(points, strengths, lin):
         rr = res[i:i + ns]
         i += ns
         ra = p.realised_alpha(code)
@@ -75,54 +104,140 @@ def mode_grid(block_name="octal-sampler", values=(0.0, 0.5, 1.0, 1.5, 2.0), seed
         op = meas[0]
         distinct = sorted(set(meas))
         lat = static_latch_patterns(ra)
-        rows.append({
-            keys[0]: x, keys[1]: y, "realised_alpha": ra,
+        sm = strength_models(s)
+        row = {
+            keys[0]: x, keys[1]: y, "finger_alpha": ra,
             "static_latches": len(lat), "static_latch_margin": max((m for _, m in lat), default=0.0),
             "static_latch_example": lat[0][0] if lat else "",
             "model_mfile": _model_label(m_lit, p.stages), "margin_mfile": float(m_lit.margin),
             "model_physical": _model_label(m_phy, p.stages), "margin_physical": float(m_phy.margin),
-            "f_norm_model": float(m_phy.f_norm),
+            "gain_physical": [float(v) for v in m_phy.gain],
+            "f_norm_model": float(m_phy.f_norm), **sm,
             "measured_op": op, "measured_starts": meas, "seeds": [str(r["seed"]) for r in rr],
-            "bistable": len(distinct) > 1,
+            "bistable": len(distinct) > 1, "states": distinct,
             "freq_hz": [r["freq_hz"] for r in rr],
             "agree_mfile": op == _model_label(m_lit, p.stages),
             "agree_physical": op == _model_label(m_phy, p.stages),
-        })
+            "agree_realised": op == sm["model_realised"],
+            "agree_admittance": op == sm["model_admittance"],
+        }
+        if gl is not None:
+            row["linear"] = {str(k): v for k, v in gl.items()}
+            row["linear_fastest"] = growth.fastest(gl, p.stages)
+        rows.append(row)
     out = {"block": block_name, "code": code, "dcgain": A, "unit_stage": unit, "keys": list(keys),
-           "values": list(values), "seeds": seeds, "rows": rows}
+           "values": list(values), "seeds": seeds, "symmetric": with_symmetric, "rows": rows}
     _save(f"modegrid_{block_name}" + ("" if len(values) == 5 and seeds == 8 else "_short"), out)
+    return out
+
+
+def agreement(g: dict, column: str = "admittance") -> tuple[int, int, list]:
+    """(points agreeing with the OP start, points, the disagreeing (k0, k1) pairs) for one model column."""
+    k0, k1 = g["keys"]
+    bad = [(r[k0], r[k1]) for r in g["rows"] if not r[f"agree_{column}"]]
+    return len(g["rows"]) - len(bad), len(g["rows"]), bad
+
+
+def bistable_points(g: dict) -> list:
+    k0, k1 = g["keys"]
+    return [(r[k0], r[k1], r["states"]) for r in g["rows"] if r["bistable"]]
+
+
+def _rate_text(rates: dict, modes) -> str:
+    return ", ".join(f"mode {m}: {rates[m][0] / 1e9:.2f}/ns at {rates[m][1] / 1e9:.2f} GHz" for m in modes)
+
+
+def _disagreement_notes(g: dict) -> list[str]:
+    """For every point where the finger-ratio model (physical rule) and the OP start differ: what the
+    measured strengths, the admittance variant and the linear start-up say (all from this run)."""
+    k0, k1 = g["keys"]
+    out = []
+    for r in g["rows"]:
+        if r["agree_physical"]:
+            continue
+        n = len(r["finger_alpha"]) + 1
+        mp, mo = r["model_physical"], r["measured_op"]
+        both = [m for m in (mp, mo) if m.isdigit()]
+        ra = {str(m): tuple(v) for m, v in r["rates_admittance"].items()}
+        # a mode label -> its spatial bin for the rates (m or N - m: the same eigenvalue pair)
+        bins = sorted({str(min(int(m), n - int(m))) for m in both})
+        L = [f"### ({k0}, {k1}) = ({r[k0]:.2f}, {r[k1]:.2f}): finger-ratio model {mp}, OP start {mo}", ""]
+        gp = r["gain_physical"]
+        L.append(f"- Finger ratios (thesis model, physical rule, A = {g['dcgain']:.2f}): gains "
+                 + ", ".join(f"mode {m}: {gp[int(m) - 1]:.2f}" for m in both)
+                 + f"; margin {r['margin_physical']:.2f}.")
+        L.append(f"- Measured strengths at VM = {r['vm']:.3f} V: realised ({k0}, {k1}) = ({_fmt_alpha(r['realised_alpha'], (k0, k1))}) "
+                 f"against finger ratios ({_fmt_alpha(r['finger_alpha'], (k0, k1))}); the thesis model on them says "
+                 f"{r['model_realised']} (margin {r['margin_realised']:.2f})"
+                 + (": the low-frequency strengths do not cross the boundary." if r["model_realised"] == mp else
+                    ": the measured strengths cross the boundary."))
+        L.append(f"- Admittance variant (the same strengths with each path's feedthrough and reverse capacitance): "
+                 f"{_rate_text(ra, bins)}; dominant {r['model_admittance']} (margin {r['margin_admittance']:.3f}).")
+        if "linear" in r:
+            lr = {k: (v["rate"], v["freq"]) for k, v in r["linear"].items() if k.isdigit()}
+            L.append(f"- Linear start-up of the ring itself (kick {growth.KICK}A, no model): {_rate_text(lr, bins)}; "
+                     f"fastest {r['linear_fastest']}.")
+        L.append(f"- Every start: {' '.join(r['measured_starts'])} ({'bistable: ' + ' and '.join(r['states']) if r['bistable'] else 'one state'}).")
+        out += L + [""]
     return out
 
 
 def write_modegrid_report(g: dict, path: Path | None = None, notes: str = "") -> Path:
     k0, k1 = g["keys"]
     path = path or REPORTS / f"{g['block']}-modegrid.md"
+    lin = all("linear" in r for r in g["rows"])
     lines = [f"# {g['block']}: model versus simulated mode over ({k0}, {k1})", "",
-             f"Generated by `dervish report modegrid` from ngspice runs (tt, 27 C, 1.80 V, trim code {g['code']}).",
-             f"Model run with the DC gain measured on the sky130 unit stage: A = {g['dcgain']:.1f} "
-             f"(switching point {g['unit_stage']['vm']:.3f} V, fT = {g['unit_stage']['ft_hz'] / 1e9:.2f} GHz).",
+             f"Generated by `dervish accept --form full` (`dervish.benches.acceptance`) from ngspice runs "
+             f"(tt, 27 C, 1.80 V, trim code {g['code']}).",
+             f"Finger-ratio columns: the thesis model (m-file and physical latch rules) on the sizing rule's finger ratios "
+             f"with the DC gain of the block's nominal stage: A = {g['dcgain']:.2f} (switching point "
+             f"{g['unit_stage']['vm']:.3f} V, fT = {g['unit_stage']['ft_hz'] / 1e9:.2f} GHz).",
+             "Measured-strength columns (path-strength bench, `dervish.benches.unitstage.measure_paths`, at each point's own "
+             "stage): realised alpha_k = gm_k / gm_1 at the switching point with every other input at VM; the thesis model "
+             "on it (physical rule, the point's DC gain); and the admittance variant, which adds each path's measured "
+             "feedthrough and reverse capacitance (docs/mode-model.md, \"Realised strengths: the admittance variant\").",
+             ("Linear start-up: the fastest-growing spatial mode measured on the ring from the operating point with a kick "
+              f"1000x smaller than the OP start's (`dervish.benches.growth`), no model involved." if lin else ""),
              "Measured mode: from the zero-crossing order (docs/mode-model.md (b)); L = latched, irr = irregular.",
-             f"Starts per point: operating point + one-node kick, symmetric (all 0 V), {g['seeds']} random (seeds 1..{g['seeds']}).",
+             f"Starts per point: operating point + one-node kick"
+             + (", symmetric (all 0 V)" if g.get("symmetric", True) else "")
+             + (f", {g['seeds']} random (seeds 1..{g['seeds']})" if g["seeds"] else "") + ".",
              "Static latch patterns: binary states held by a strict majority of path strengths at every node "
              "(dervish.model.static_latch_patterns; a large-signal check the small-signal model cannot make).",
-             "", f"| {k0} | {k1} | model (m-file) | margin | model (physical latch rule) | margin | static latch patterns |"
-             " measured, OP start | measured, every start (op, sym, seeds) | f (GHz), OP start | agrees (m-file / physical) | bistable |",
-             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+             "", f"| {k0} | {k1} | model, finger ratios: m-file (margin) | physical (margin) | realised ({k0}, {k1}) | "
+             "model, realised alpha (margin) | admittance variant (margin) |" + (" linear start-up: fastest |" if lin else "") +
+             " static latch patterns | measured, OP start | measured, every start | f (GHz), OP start |"
+             " agrees: m-file / physical / realised / admittance | bistable |",
+             "|---|---|---|---|---|---|---|" + ("---|" if lin else "") + "---|---|---|---|---|---|"]
     for r in g["rows"]:
         f0 = r["freq_hz"][0]
         sl = (f"{r['static_latches']} (e.g. {r['static_latch_example']}, margin {r['static_latch_margin']:.2f})"
               if r.get("static_latches") else "none")
-        lines.append(f"| {r[k0]:.2f} | {r[k1]:.2f} | {r['model_mfile']} | {r['margin_mfile']:.2f} | {r['model_physical']} | "
-                     f"{r['margin_physical']:.2f} | {sl} | {r['measured_op']} | {' '.join(r['measured_starts'])} | "
-                     f"{f0 / 1e9:.3f} | {'yes' if r['agree_mfile'] else 'NO'} / {'yes' if r['agree_physical'] else 'NO'} | "
+        yn = lambda b: "yes" if b else "NO"
+        lines.append(f"| {r[k0]:.2f} | {r[k1]:.2f} | {r['model_mfile']} ({r['margin_mfile']:.2f}) | "
+                     f"{r['model_physical']} ({r['margin_physical']:.2f}) | {_fmt_alpha(r['realised_alpha'], (k0, k1))} | "
+                     f"{r['model_realised']} ({r['margin_realised']:.2f}) | {r['model_admittance']} ({r['margin_admittance']:.3f}) | "
+                     + (f"{r['linear_fastest']} | " if lin else "") +
+                     f"{sl} | {r['measured_op']} | {' '.join(r['measured_starts'])} | {f0 / 1e9:.3f} | "
+                     f"{yn(r['agree_mfile'])} / {yn(r['agree_physical'])} / {yn(r['agree_realised'])} / {yn(r['agree_admittance'])} | "
                      f"{'BISTABLE' if r['bistable'] else '-'} |")
     n = len(g["rows"])
-    a_m = sum(r["agree_mfile"] for r in g["rows"])
-    a_p = sum(r["agree_physical"] for r in g["rows"])
-    nb = sum(r["bistable"] for r in g["rows"])
-    modes = sorted({r["model_physical"] for r in g["rows"]} | {r["model_mfile"] for r in g["rows"]})
-    lines += ["", f"Points: {n}. Model modes present: {', '.join(modes)}. OP-start agreement: m-file rule {a_m}/{n}, "
-              f"physical rule {a_p}/{n}. Bistable points (random starts find a second state): {nb}.", ""]
+    cnt = {c: agreement(g, c)[0] for c in ("mfile", "physical", "realised", "admittance")}
+    bis = bistable_points(g)
+    modes = sorted({r[f"model_{c}"] for r in g["rows"] for c in ("mfile", "physical", "realised", "admittance")})
+    lines += ["", f"Points: {n}. Model modes present: {', '.join(modes)}. OP-start agreement: finger ratios m-file rule "
+              f"{cnt['mfile']}/{n}, physical rule {cnt['physical']}/{n}; realised alpha {cnt['realised']}/{n}; "
+              f"**admittance variant {cnt['admittance']}/{n}**."]
+    if lin:
+        nl = sum(r["linear_fastest"] == r["measured_op"] for r in g["rows"])
+        na = sum(r["linear_fastest"] == r["model_admittance"] for r in g["rows"])
+        lines.append(f"Linear start-up's fastest mode: equals the OP start at {nl}/{n} points and the admittance variant at {na}/{n}.")
+    lines.append(f"Bistable points (the starts end in more than one state): {len(bis)}"
+                 + (": " + "; ".join(f"({x:.2f}, {y:.2f}) {' / '.join(s)}" for x, y, s in bis) if bis else "") + ".")
+    lines.append("")
+    dis = _disagreement_notes(g)
+    if dis:
+        lines += ["## Where the finger-ratio model and the OP start differ", ""] + dis
     if notes:
         lines += [notes, ""]
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -132,7 +247,8 @@ def write_modegrid_report(g: dict, path: Path | None = None, notes: str = "") ->
 
 # ------------------------------------------------------------------ quad-clock crossover
 def crossover(block_name="quad-clock", alphas=None, seeds=3, fingers=20, tstop_ns=25.0) -> dict:
-    """Sweep a of the four-stage FRO (bare ring: no trim, M = `fingers` so a is fine-grained)."""
+    """Sweep a of the four-stage FRO (bare ring: no trim, M = `fingers` so a is fine-grained); at every
+    point the stage's measured path strengths too (realised a = gm_2 / gm_1, admittance variant)."""
     block = blocks_mod.load(block_name)
     alphas = alphas if alphas is not None else [round(x, 3) for x in np.arange(0.30, 0.801, 0.05)]
     base = replace(block.params, trim=None, fingers=fingers)
@@ -142,59 +258,105 @@ def crossover(block_name="quad-clock", alphas=None, seeds=3, fingers=20, tstop_n
         st = starts(p.stages, NOMINAL.vdd, seeds)
         pts.append((a, p, len(st)))
         cases += [Case(block, p, NOMINAL, s, code=0, tstop_ns=tstop_ns, tag=f"{block_name} a={a}") for s in st]
+    strengths = measure_paths_many(block, [(p, 0) for _, p, _ in pts], what=f"crossover {block_name} strengths")
     res = simulate(cases, what=f"crossover {block_name}")
     rows, i = [], 0
-    for a, p, ns in pts:
+    for (a, p, ns), s in zip(pts, strengths):
         rr = res[i:i + ns]
         i += ns
         ra = p.realised_alpha(0)
         m = analyse(ra)
+        sm = strength_models(s)
         rows.append({"a": a, "realised": ra[1], "model": _model_label(m, 4), "margin": float(m.margin),
+                     "gm_ratio": sm["realised_alpha"][1], **sm,
                      "measured": [_mode_label(r, 4) for r in rr], "seeds": [str(r["seed"]) for r in rr],
                      "freq_hz": [r["freq_hz"] for r in rr]})
     seeds_l = rows[0]["seeds"]
-    thresholds = {}
+    thresholds, thresholds_gm = {}, {}
     for j, s in enumerate(seeds_l):
         modes = [r["measured"][j] for r in rows]
         # smallest a from which every larger a oscillates in mode 1
         th = None
         for idx in range(len(rows)):
             if all(m == "1" for m in modes[idx:]):
-                th = rows[idx]["realised"]
+                th = idx
                 break
-        thresholds[s] = th
-    out = {"block": block_name, "fingers": fingers, "rows": rows, "thresholds": thresholds}
+        thresholds[s] = rows[th]["realised"] if th is not None else None
+        thresholds_gm[s] = rows[th]["gm_ratio"] if th is not None else None
+    out = {"block": block_name, "fingers": fingers, "rows": rows, "thresholds": thresholds,
+           "thresholds_gm": thresholds_gm, "model_threshold_admittance": admittance_threshold(rows)}
     _save(f"crossover_{block_name}", out)
     return out
+
+
+def admittance_threshold(rows: list[dict]) -> float | None:
+    """Where the admittance variant's mode-1 gain overtakes the latch's (mode 2), in realised strength
+    gm_2 / gm_1: linear interpolation between the two sweep points that bracket the change."""
+    d = [(r["gm_ratio"], r["gain_admittance"][0] - r["gain_admittance"][1]) for r in rows]
+    for (x0, y0), (x1, y1) in zip(d, d[1:]):
+        if y0 < 0 <= y1:
+            return x0 + (x1 - x0) * (-y0) / (y1 - y0)
+    return None
 
 
 def write_crossover_report(c: dict, path: Path | None = None) -> Path:
     path = path or REPORTS / f"{c['block']}-crossover.md"
     seeds = c["rows"][0]["seeds"]
+    th_adm = c.get("model_threshold_admittance")
     lines = [f"# {c['block']}: measured mode across the model's crossover a = 0.5", "",
-             f"Bare four-stage FRO [1, a, 0] (no trim), M = {c['fingers']} fingers so a moves in steps of "
-             f"{1 / c['fingers']:.2f}; tt, 27 C, 1.80 V. Model: dominant mode (A = 15, the crossover does not depend on A).",
+             f"Generated by `dervish accept --form full` (`dervish.benches.acceptance.crossover`). Bare four-stage FRO "
+             f"[1, a, 0] (no trim), M = {c['fingers']} fingers so a moves in steps of "
+             f"{1 / c['fingers']:.2f}; tt, 27 C, 1.80 V.",
+             "Models: the thesis model on the finger ratio (A = 15; its crossover a = 0.5 does not depend on A); the same "
+             "model on the realised strength a = gm_2 / gm_1 measured at the stage's switching point (path-strength bench, "
+             "the point's DC gain); and the admittance variant on the measured path admittances (docs/mode-model.md, "
+             "\"Realised strengths: the admittance variant\").",
              "Measured mode per start (L = latched, 1 = four-phase mode 1).", "",
-             "| a (realised) | model | " + " | ".join(f"start {s}" for s in seeds) + " | f (GHz), OP start |",
-             "|---|---|" + "---|" * len(seeds) + "---|"]
+             "| a (finger ratio) | a (realised, gm_2 / gm_1) | model, finger ratio | model, realised a | admittance variant (margin) | "
+             + " | ".join(f"start {s}" for s in seeds) + " | f (GHz), OP start |",
+             "|---|---|---|---|---|" + "---|" * len(seeds) + "---|"]
     for r in c["rows"]:
-        lines.append(f"| {r['realised']:.2f} | {r['model']} | " + " | ".join(r["measured"]) +
+        lines.append(f"| {r['realised']:.2f} | {r['gm_ratio']:.4f} | {r['model']} | {r['model_realised']} | "
+                     f"{r['model_admittance']} ({r['margin_admittance']:.3f}) | " + " | ".join(r["measured"]) +
                      f" | {r['freq_hz'][0] / 1e9:.3f} |")
-    lines += ["", "## Measured threshold per start", "",
-              "Smallest a from which every larger a oscillates in mode 1:", "",
-              "| start | threshold | vs model 0.5 | vs thesis 0.6 (simulation) | vs thesis 0.7 (ref. [15]) |", "|---|---|---|---|---|"]
+    n_op = sum(r["measured"][0] == r["model_admittance"] for r in c["rows"])
+    n_fr = sum(r["measured"][0] == r["model"] for r in c["rows"])
+    lines += ["", f"OP start against the model: finger ratio {n_fr}/{len(c['rows'])} points, "
+              f"admittance variant {n_op}/{len(c['rows'])} points.", "",
+              "## Threshold: measured against the model's", "",
+              "The model's threshold: finger ratio 0.5 (docs/mode-model.md (a)); in realised strength, where the admittance "
+              "variant's mode-1 gain overtakes the latch's: "
+              + (f"**{th_adm:.3f}**" if th_adm is not None else "not inside this sweep")
+              + " (interpolated between the sweep points around it).", "",
+              "Measured threshold per start: the smallest a from which every larger a oscillates in mode 1.", "",
+              "| start | threshold, finger ratio | vs model 0.5 | threshold, realised strength | vs admittance variant | "
+              "vs thesis 0.6 (simulation) | vs thesis 0.7 (ref. [15]) |", "|---|---|---|---|---|---|---|"]
     for s, th in c["thresholds"].items():
+        tg = c["thresholds_gm"][s]
         if th is None:
-            lines.append(f"| {s} | none in sweep | - | - | - |")
+            lines.append(f"| {s} | none in sweep | - | - | - | - | - |")
         else:
-            lines.append(f"| {s} | {th:.2f} | {th - 0.5:+.2f} | {th - 0.6:+.2f} | {th - 0.7:+.2f} |")
+            va = f"{tg - th_adm:+.3f}" if th_adm is not None else "-"
+            lines.append(f"| {s} | {th:.2f} | {th - 0.5:+.2f} | {tg:.4f} | {va} | {th - 0.6:+.2f} | {th - 0.7:+.2f} |")
+    if th_adm is not None and "op" in c["thresholds"] and c["thresholds"]["op"] is not None:
+        below = [r["gm_ratio"] for r in c["rows"] if r["gm_ratio"] < th_adm]
+        above = [r["gm_ratio"] for r in c["rows"] if r["gm_ratio"] >= th_adm]
+        step = c["thresholds_gm"]["op"]
+        ok = bool(above) and abs(step - min(above)) < 1e-12
+        lines += ["", f"The OP start's threshold ({step:.4f} in realised strength) is "
+                  + ("the first sweep point above the admittance variant's threshold" if ok else
+                     "NOT the first sweep point above the admittance variant's threshold")
+                  + f" ({th_adm:.3f}; sweep points {max(below) if below else float('nan'):.4f} and "
+                  f"{min(above) if above else float('nan'):.4f} bracket it). The finger-ratio model's 0.5 lies one step higher: "
+                  "the path's feedthrough capacitance (larger than its reverse coupling) favours the oscillating mode over "
+                  "the latch, which the one-pole model cannot see (docs/mode-model.md)."]
     bis = [r for r in c["rows"] if len(set(r["measured"])) > 1]
     if bis:
         lo, hi = min(r["realised"] for r in bis), max(r["realised"] for r in bis)
         lines += ["", f"**Bistable region (finding):** for a from {lo:.2f} to {hi:.2f} different starts end in different "
                   f"states ({len(bis)} sweep points): both the latch and mode 1 are stable there. The OP start follows "
-                  "the model's small-signal dominance; random starts map the bistable band. It is reported, not hidden "
-                  "by choosing seeds; quad-clock itself is sized at a = 1 where mode 2's gain is zero."]
+                  "the small-signal dominance (the admittance variant's); random starts map the bistable band. It is "
+                  "reported, not hidden by choosing seeds; quad-clock itself is sized at a = 1 where mode 2's gain is zero."]
     else:
         lines += ["", "No bistable point found in this sweep with these starts."]
     lines += ["", "The 0.6 and 0.7 figures are compared, never used as pass marks (docs/mode-model.md (c))."]
@@ -286,7 +448,7 @@ def run_all(form: str = "short") -> list[Path]:
     from .tran import Case, simulate
     full = form == "full"
     out = []
-    g = mode_grid(seeds=8 if full else 0, with_symmetric=full) if full else mode_grid(seeds=0, with_symmetric=False)
+    g = mode_grid(seeds=8 if full else 0, with_symmetric=full, linear=full)
     c = crossover(seeds=8 if full else 1)
     s = alpha_sweep(seeds=0)
     four = single_block("octal-fourphase", seeds=8 if full else 1)

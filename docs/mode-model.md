@@ -124,3 +124,93 @@ A pattern found by this rule is a candidate second stable state; whether a start
 basin) is for the simulator. With ties the outcome is decided by the device asymmetry (switching
 point 0.79 V, not VDD/2), so the rule counts strict majorities only and the benches decide the ties.
 octal-sampler has no static latch pattern at any trim code.
+
+## Realised strengths: the admittance variant (`dervish.model.admittance`, issue 17)
+
+The thesis' stage (Han 2008, `../shared/seeds/000_a5f8346ff1bbdfa0.txt`, section 5-1, fig. 5-2 and
+eqs. 5-1 .. 5-7) is a set of transconductors a_k gm into one R and one C. Two things differ in a real
+stage: a path's strength is its transconductance at the switching point in its own loading (trim
+stacks, different input nodes), and every path also couples its input to its output through
+capacitance. The path-strength bench (`dervish.benches.unitstage.measure_paths`, template mode
+`paths`) measures both on the block's own stage with every input and the output at VM (the ring's
+operating point), the output held there by a source, one input at a time driven by AC:
+
+- gm_k: the output's short-circuit current per volt on path k's input; **realised alpha_k = gm_k / gm_1**;
+- cf_k: the capacitive part of that current (input to output: gate-drain overlap plus the drain's
+  share of the channel charge, which follows the gate);
+- cr_k: the current into the node per volt on the output of the fan-out stage that the node drives
+  through path k (the bench splits the fan-out replica by path; in saturation this is mostly overlap,
+  so cr_k < cf_k: the coupling is not reciprocal);
+- the node: g and C to AC ground (fan-out gates, drains, output buffer, sampler load).
+
+First-order fits y(jw) = y0 + jw y1 over 0.1 .. 20 GHz give these numbers; the bench reports the
+worst relative misfit.
+
+**Eigenvalues.** Node i draws (g + sC) v_i and receives (-gm_k + s cf_k) v_(i-k) from its own paths and
+s cr_k v_(i+k) back from the stages it drives. With v_i = exp(j theta i + s t), theta = 2 pi m / N:
+
+    s_m = -(g + sum_k gm_k e^(-jk theta)) / (C - sum_k cf_k e^(-jk theta) - sum_k cr_k e^(+jk theta))
+
+one eigenvalue per spatial mode, in closed form. Define H_m = 1 + s_m C / g. With cf = cr = 0,
+H_m = A G(theta) with A = sum gm / g and G = -sum alpha_k e^(-jk theta) / sum alpha_k: Re(H) is (5-5),
+-arg(H) is gamma, Im(H) / (Re(H) A) is (5-7). The variant therefore keeps the model's vocabulary:
+gain = Re(H) (ranks the growth rates Re(s_m) exactly), gamma = -arg(H), the physical latch rule
+(a zero-frequency mode is a latch when its gain exceeds 1; a negative gain is no mode), the dominant
+mode, and its margin over the next admissible or latching mode.
+
+**What the couplings change.** Take every path's couplings in proportion to its strength,
+cf_k = alpha_k cf, cr_k = alpha_k cr, S = sum alpha_k, kappa = S / C, and write G = x + jy. Then
+
+    s_m C / g = (A G - 1) / (1 + kappa (cf + cr) x + j kappa (cf - cr) y)
+    Re(s_m) C / g = [(A x - 1)(1 + kappa (cf + cr) x) + A kappa (cf - cr) y^2] / |1 + kappa (cf + cr) x + j kappa (cf - cr) y|^2
+
+- The sum cf + cr adds a capacitance in proportion to the thesis' gain x: the mode whose paths swing
+  most against each other also carries the most Miller charge. On its own this only compresses the
+  ranking (the gains' order is kept).
+- The difference cf - cr, non-zero because the coupling is not reciprocal, adds A kappa (cf - cr) y^2
+  to the growth: it favours the mode with the larger Im G, the faster mode. The one-pole model cannot
+  see it, and it can reorder two modes whose gains are close.
+
+**The four-stage FRO [1, a, 0].** Mode 1: G = (a + j)/(1 + a); the latch (mode 2): G = (1 - a)/(1 + a),
+y = 0. At a = 1/2 both have x = 1/3 (the thesis' crossover, (a)), and there
+
+    Re(s_1) - s_2 = (g/C) kappa (cf - cr) A y_1^2 / (1 + kappa (cf + cr)/3)^2 > 0     (y_1 = 2/3)
+
+so the oscillating mode already grows faster at 0.5 and the crossover moves below it. To first order
+in kappa (cf - cr) (the slope of the two growth rates in a at 0.5 is (4/3)(A + kappa (cf + cr)) /
+(1 + kappa (cf + cr)/3)^2):
+
+    a* = 1/2 - (1/3) kappa (cf - cr) A / (A + kappa (cf + cr)),   kappa = (1 + a*) / C ~ 3 / (2 C)
+
+`tests/test_model.py` checks the closed form against this expansion; reports/quad-clock-crossover.md
+gives the bench's threshold (the closed form on the measured admittances, interpolated between sweep
+points) beside the finger-ratio 0.5 and the measured one.
+
+**Checked without a model.** `dervish.benches.growth` runs the ring from its operating point with a
+kick a thousand times smaller than the OP start's, takes the spatial DFT of the ring-node deviations
+and fits every mode's growth rate and frequency over the linear window (every node within 3 mV of
+VM). reports/octal-sampler-modegrid.md prints the fastest mode of that run beside the variant at every
+grid point, and the rates where the finger-ratio model and the OP start differ.
+
+**The disagreeing grid point (a4, a6) = (0.5, 2.0)**, decided by the bench (figures in
+reports/octal-sampler-modegrid.md): the realised low-frequency strengths equal the finger ratios (the
+paths are whole unit fingers, no trim at code 0), so the thesis model on realised alpha still says
+mode 2. It is not a large-signal effect either: the ring's own linear start-up grows mode 3 (the
+8-phase mode, at about 0.8 fT) slightly faster than mode 2, because mode 3's Im G is much larger and
+the non-reciprocal coupling term A kappa (cf - cr) y^2 outweighs mode 2's gain lead. The variant on
+the measured admittances reproduces both growth rates and ranks mode 3 first, with a small margin. So
+it is "a measured strength across the boundary", once strength includes the path's capacitive
+coupling at the mode's own frequency; the random starts still split between mode 3 and mode 2 there
+(bistability, listed in the report), which is the next paragraph.
+
+**Why the OP start follows the small-signal ranking and random starts need not.** Expand each
+inverter as -A u + B u^3 around VM and average over the fast oscillation: the amplitudes r_m of two
+growing modes obey r_m' = r_m (sigma_m - b_m (|G_m|^2 r_m^2 + 2 |G_n|^2 r_n^2)) with b_m proportional
+to Re G_m (u^3 projected on mode m: 3|w_m|^2 w_m + 6|w_n|^2 w_m). Cross-saturation is twice
+self-saturation, so the single-mode state m resists mode n whenever sigma_n < 2 (x_n / x_m) sigma_m:
+with A ~ 12 this holds for any two growing modes of comparable gain, i.e. both limit cycles are stable
+(strong competition). From a small kick every mode starts at the same tiny amplitude, the fastest
+reaches saturation first and suppresses the others: the OP start follows the true small-signal
+dominance (the variant's). A random start puts finite amplitudes into every mode, and the outcome
+follows the initial amplitudes (the basins), not the growth rates. No large-signal variant is needed
+for the OP start; bistable points are listed from the random starts, never chosen away.
