@@ -132,3 +132,78 @@ def test_static_latch_patterns():
     # octal-sampler at every trim code (a6 = 0.5 .. 1.375): none
     for code in range(8):
         assert static_latch_patterns([1, 0, 0, 0.5, 0, 0.5 + 0.125 * code, 0]) == []
+
+
+# ---------------------------------------------------------------- admittance variant (issue 17)
+from dervish.model.admittance import analyse_admittance, growth_rates
+
+
+def _adm(alpha, A=12.0, cf=0.0, cr=0.0, g=1e-4, c=40e-15):
+    """Admittance-variant inputs for a ring whose paths scale with alpha (gm_1 = A g / sum alpha)."""
+    gm1 = A * g / sum(alpha)
+    ks = [k for k, a in enumerate(alpha, start=1) if a > 0]
+    return (len(alpha) + 1, g, c, {k: alpha[k - 1] * gm1 for k in ks}, {k: alpha[k - 1] * cf for k in ks},
+            {k: alpha[k - 1] * cr for k in ks})
+
+
+def test_admittance_variant_without_couplings_is_the_thesis_model():
+    rng = np.random.default_rng(17)
+    for n in (4, 5, 8):
+        for _ in range(40):
+            al = [1.0] + list(np.round(rng.uniform(0, 2, n - 2) * (rng.uniform(size=n - 2) > 0.4), 3))
+            ref = analyse(al, dcgain=12.0, latch_rule="physical")
+            got = analyse_admittance(*_adm(al, A=12.0))
+            assert int(got.dominant) == int(ref.dominant), al
+            assert np.allclose(got.gain, ref.gain, atol=1e-9)
+            adm = (ref.flag != 0) & (np.abs(np.abs(ref.gamma) - 0.5) > 1e-6)   # off the +-pi/2 edge (gain 0)
+            assert list(got.flag[adm]) == list(ref.flag[adm]), al
+            if np.isfinite(ref.margin) and ref.margin < 1e3:
+                assert float(got.margin) == pytest.approx(float(ref.margin), rel=1e-9)
+            assert float(got.f_norm) == pytest.approx(float(ref.f_norm), abs=1e-12)
+
+
+def _quad_crossover(A, cf, cr, c=40e-15):
+    """Where mode 1's growth overtakes the latch's in the four-stage FRO [1, a, 0] (bisection)."""
+    def diff(a):
+        r = growth_rates(*_adm([1.0, a, 0.0], A=A, cf=cf, cr=cr, c=c))
+        return r[1][0] - r[2][0]
+    lo, hi = 0.05, 0.95
+    assert diff(lo) < 0 < diff(hi)
+    for _ in range(60):
+        mid = (lo + hi) / 2
+        lo, hi = (mid, hi) if diff(mid) < 0 else (lo, mid)
+    return (lo + hi) / 2
+
+
+def test_four_stage_crossover_moves_by_the_hand_formula():
+    A, c = 12.0, 40e-15
+    assert _quad_crossover(A, 0.0, 0.0, c) == pytest.approx(0.5, abs=1e-9)          # the thesis' 0.5
+    assert _quad_crossover(A, 1.5e-15, 1.5e-15, c) == pytest.approx(0.5, abs=1e-9)  # reciprocal: no shift
+    for cf, cr in [(1.0e-15, 0.2e-15), (2.0e-15, 0.5e-15), (0.4e-15, 0.1e-15)]:
+        a_num = _quad_crossover(A, cf, cr, c)
+        kappa = 1.5 / c                                   # (1 + a) / C at the crossover, first order
+        a_hand = 0.5 - (1 / 3) * kappa * (cf - cr) * A / (A + kappa * (cf + cr))
+        assert a_num < 0.5
+        assert a_num == pytest.approx(a_hand, abs=0.2 * (0.5 - a_hand)), (cf, cr, a_num, a_hand)
+    # past the limit: a reverse coupling stronger than the forward one moves the crossover up, not down
+    assert _quad_crossover(A, 0.2e-15, 1.0e-15, c) > 0.5
+
+
+def test_admittance_variant_can_reorder_close_modes():
+    # octal [1,0,0,0.5,0,2,0]: the thesis model ranks mode 2 first (gain ratio 1.24); a non-reciprocal
+    # coupling adds A kappa (cf - cr) y^2 and favours mode 3 (Im G 0.77 against 0.29)
+    al = [1, 0, 0, 0.5, 0, 2.0, 0]
+    assert int(analyse(al, dcgain=12.0, latch_rule="physical").dominant) == 2
+    assert int(analyse_admittance(*_adm(al, A=12.0)).dominant) == 2
+    assert int(analyse_admittance(*_adm(al, A=12.0, cf=3.0e-15, cr=0.5e-15, c=38e-15)).dominant) == 3
+    # a reciprocal coupling of the same size does not: it keeps the thesis' order
+    assert int(analyse_admittance(*_adm(al, A=12.0, cf=1.75e-15, cr=1.75e-15, c=38e-15)).dominant) == 2
+
+
+def test_admittance_variant_rejects_bad_input():
+    with pytest.raises(ValueError):
+        analyse_admittance(4, 0.0, 40e-15, {1: 1e-3})
+    with pytest.raises(ValueError):
+        analyse_admittance(4, 1e-4, 40e-15, {1: 1e-3, 4: 1e-3})       # path 4 is not a path of a 4-ring
+    with pytest.raises(ValueError):
+        analyse_admittance(8, 1e-4, 1e-15, {1: 1e-3}, cf={1: 5e-15})  # couplings larger than the node's C

@@ -242,7 +242,29 @@ def write_modegrid_report(g: dict, path: Path | None = None, notes: str = "") ->
         lines += [notes, ""]
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines))
+    summary_path(path).write_text(json.dumps(modegrid_summary(g), indent=1) + "\n")
     return path
+
+
+def summary_path(report: Path) -> Path:
+    """The small JSON committed beside a report (reports/<block>-modegrid.json)."""
+    return report.with_suffix(".json")
+
+
+def modegrid_summary(g: dict) -> dict:
+    """What the acceptance test and the unmet list read: per point the OP start, every start, the
+    model columns; the agreement counts; the bistable points; the block.yaml it was made from."""
+    import hashlib
+    k0, k1 = g["keys"]
+    block = blocks_mod.load(g["block"])
+    cols = ("mfile", "physical", "realised", "admittance")
+    return {"block": g["block"], "code": g["code"], "keys": g["keys"], "values": g["values"],
+            "block_yaml_sha12": hashlib.sha256((block.dir / "block.yaml").read_bytes()).hexdigest()[:12],
+            "agree": {c: agreement(g, c)[0] for c in cols}, "points": len(g["rows"]),
+            "bistable": [[x, y] for x, y, _ in bistable_points(g)],
+            "rows": [{k0: r[k0], k1: r[k1], "measured_op": r["measured_op"], "measured_starts": r["measured_starts"],
+                      **{f"model_{c}": r[f"model_{c}"] for c in cols},
+                      "realised_alpha": [round(a, 5) for a in r["realised_alpha"]]} for r in g["rows"]]}
 
 
 # ------------------------------------------------------------------ quad-clock crossover
