@@ -64,7 +64,33 @@ def strength_models(s) -> dict:
             "model_admittance": _model_label(adm, n), "margin_admittance": float(adm.margin),
             "gain_admittance": [float(x) for x in adm.gain],
             "rates_admittance": {str(m): r for m, r in rates.items()},
-            "fit_rms": float(s.fit_rms)}
+            "fit_rms": float(s.fit_rms), "g": float(s.g), "c": float(s.c),
+            "cf": {str(k): float(v) for k, v in s.cf.items()}, "cr": {str(k): float(v) for k, v in s.cr.items()}}
+
+
+def quad_hand_threshold(r: dict) -> float:
+    """docs/mode-model.md, the four-stage FRO: a* = 1/2 - (1/3) kappa (cf - cr) A / (A + kappa (cf + cr)),
+    kappa = (1 + a) / C, from one sweep point's bench (cf, cr of the direct path, per unit strength)."""
+    cf, cr = r["cf"]["1"], r["cr"]["1"]
+    kappa = (1 + r["gm_ratio"]) / r["c"]
+    a_gain = r["dcgain_point"]
+    return 0.5 - (1 / 3) * kappa * (cf - cr) * a_gain / (a_gain + kappa * (cf + cr))
+
+
+def trim_strengths(block_name: str, run: bool = True) -> dict | None:
+    """Per trim code of a block (tt/27/1.8, the schematic stage): measured path strengths and the model
+    on them (the datasheet's trim table). Saved to build/results/strengths_<block>.json; run=False reads it."""
+    path = RESULTS / f"strengths_{block_name}.json"
+    if not run:
+        return json.loads(path.read_text()) if path.exists() else None
+    block = blocks_mod.load(block_name)
+    p = block.params
+    ss = measure_paths_many(block, [(p, k) for k in p.codes], quiet=True, what=f"{block_name} trim strengths")
+    out = {"block": block_name, "condition": NOMINAL.label,
+           "codes": {str(k): {**strength_models(s), "gm": {str(j): v for j, v in s.gm.items()},
+                              "finger_alpha": s.alpha_fingers} for k, s in zip(p.codes, ss)}}
+    _save(f"strengths_{block_name}", out)
+    return out
 
 
 def _fmt_alpha(ra, keys) -> str:
@@ -349,7 +375,11 @@ def write_crossover_report(c: dict, path: Path | None = None) -> Path:
               "The model's threshold: finger ratio 0.5 (docs/mode-model.md (a)); in realised strength, where the admittance "
               "variant's mode-1 gain overtakes the latch's: "
               + (f"**{th_adm:.3f}**" if th_adm is not None else "not inside this sweep")
-              + " (interpolated between the sweep points around it).", "",
+              + " (interpolated between the sweep points around it).", ""]
+    near = min(c["rows"], key=lambda r: abs(r["gm_ratio"] - 0.5))
+    lines += [f"Hand formula (docs/mode-model.md, first order in the non-reciprocal coupling), from the bench at "
+              f"a = {near['gm_ratio']:.3f}: direct path cf = {near['cf']['1'] * 1e15:.2f} fF, cr = {near['cr']['1'] * 1e15:.2f} fF, "
+              f"node C = {near['c'] * 1e15:.1f} fF, A = {near['dcgain_point']:.2f}: a* = {quad_hand_threshold(near):.3f}.", "",
               "Measured threshold per start: the smallest a from which every larger a oscillates in mode 1.", "",
               "| start | threshold, finger ratio | vs model 0.5 | threshold, realised strength | vs admittance variant | "
               "vs thesis 0.6 (simulation) | vs thesis 0.7 (ref. [15]) |", "|---|---|---|---|---|---|---|"]
@@ -429,7 +459,32 @@ def plain_ring(n=5) -> RingParams:
     return replace(base, name=f"plain-{n}", stages=n, alpha=(1.0,) + (0.0,) * (n - 2), trim=None)
 
 
-def write_modes_report(sweep: dict, four: dict, sign: dict, path: Path | None = None) -> Path:
+def strengths_section(tables: list[dict]) -> list[str]:
+    """Markdown: every block's measured path strengths per trim code (trim_strengths output)."""
+    L = ["## Path strengths per block and trim code", "",
+         "Path-strength bench (`dervish.benches.unitstage.measure_paths`): each path's gm at the stage's switching point "
+         "with every other input at VM, in the stage's own loading (trim stacks, fan-out, output buffer, sampler load); "
+         "realised alpha_k = gm_k / gm_1 against the sizing rule's finger ratio (trim segments at the nominal stack "
+         "factor). Model columns: the thesis model on the realised alpha (physical rule, the stage's DC gain) and the "
+         "admittance variant (docs/mode-model.md). tt, 27 C, 1.80 V; schematic stage.", ""]
+    for tb in tables:
+        b = blocks_mod.load(tb["block"])
+        p = b.params
+        ks = [k for k in range(2, p.stages) if any(c["finger_alpha"][k - 1] for c in tb["codes"].values())]
+        L += [f"### {tb['block']} (intended mode {b.intended_mode})", "",
+              "| code | " + " | ".join(f"a{k} finger rule | a{k} realised" for k in ks)
+              + " | gm_1 (mS) | VM (V) | DC gain | model, realised alpha (margin) | admittance variant (margin) |",
+              "|---|" + "---|---|" * len(ks) + "---|---|---|---|---|"]
+        for code, c in tb["codes"].items():
+            L.append(f"| {code} | " + " | ".join(f"{c['finger_alpha'][k - 1]:.3f} | {c['realised_alpha'][k - 1]:.4f}" for k in ks)
+                     + f" | {c['gm']['1'] * 1e3:.4f} | {c['vm']:.3f} | {c['dcgain_point']:.2f} | "
+                     f"{c['model_realised']} ({c['margin_realised']:.2f}) | {c['model_admittance']} ({c['margin_admittance']:.2f}) |")
+        L.append("")
+    return L
+
+
+def write_modes_report(sweep: dict, four: dict, sign: dict, path: Path | None = None,
+                       strengths: list[dict] | None = None) -> Path:
     """reports/mode-acceptance.md: odd-five across a, the known four-phase case, the sign convention."""
     path = path or REPORTS / "mode-acceptance.md"
     u = sweep["unit_stage"]
@@ -461,6 +516,8 @@ def write_modes_report(sweep: dict, four: dict, sign: dict, path: Path | None = 
           "|---|---|---|---|---|"]
     for name, exp, r in sign:
         L.append(f"| {name} | mode {exp} | {r['mode']} | {r['step_deg'][1]:.1f} | {r['edge_order']} |")
+    if strengths:
+        L += [""] + strengths_section(strengths)
     path.write_text("\n".join(L) + "\n")
     return path
 
@@ -483,5 +540,7 @@ def run_all(form: str = "short") -> list[Path]:
     if full:
         out.append(write_modegrid_report(g))
         out.append(write_crossover_report(c))
-        out.append(write_modes_report(s, four, [("plain 5-stage inverter ring", 2, r5), ("octal-sampler", 3, r8)]))
+        tables = [trim_strengths(b) for b in ("octal-sampler", "quad-clock", "odd-five", "octal-fourphase")]
+        out.append(write_modes_report(s, four, [("plain 5-stage inverter ring", 2, r5), ("octal-sampler", 3, r8)],
+                                      strengths=tables))
     return out

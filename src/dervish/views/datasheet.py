@@ -192,6 +192,22 @@ def jitter_cached(block: str, f_by_cond: dict) -> dict | None:
     return out or None
 
 
+# ---- measured path strengths per trim code (issue 17): one column of the trim table
+_STRENGTH_HEAD = "measured strength %s = gm / gm_1 (schematic stage): model mode / margin (admittance variant)"
+
+
+def _trim_strengths(block: str, run: bool):
+    from ..benches.acceptance import trim_strengths
+    return trim_strengths(block, run)
+
+
+def _strength_cell(f: dict, code: int, path: int) -> str:
+    s = (f.get("strengths") or {}).get("codes", {}).get(str(code))
+    if not s:
+        return "pending"
+    return f"{s['realised_alpha'][path - 1]:.3f}: {s['model_admittance']} / {s['margin_admittance']:.2f}"
+
+
 def collect_octal(block: str = "octal-sampler", run: bool = True) -> dict:
     from ..signoff.extract import area, file_sha12
     from ..signoff.flow import ensure_layout
@@ -245,6 +261,7 @@ def collect_octal(block: str = "octal-sampler", run: bool = True) -> dict:
                 fb.setdefault(C.Condition(r["corner"], r["vdd"], r["temp"]).label, r["freq_hz"])
         jit = jitter_cached(block, fb)
     f["jitter"] = jit or None
+    f["strengths"] = _trim_strengths(block, run)
     mg = RESULTS / f"modegrid_{block}.json"
     f["modegrid"] = json.loads(mg.read_text()) if mg.exists() else None
     f["modegrid_source"] = _rel(mg)
@@ -266,7 +283,7 @@ def collect_schematic(block: str, run: bool = True) -> dict:
         m = analyse(p.realised_alpha(k), dcgain=u.dcgain, latch_rule="physical")
         modes[k] = {"mode": int(m.dominant), "margin": float(m.margin), "fnorm": float(m.f_norm)}
     return {"block": block, "laid_out": False, "starts": st, "trim": tr["table"][C.NOMINAL.label],
-            "unit": u.to_json(), "model": modes}
+            "unit": u.to_json(), "model": modes, "strengths": _trim_strengths(block, run)}
 
 
 # ------------------------------------------------------------------ figures
@@ -472,15 +489,15 @@ def render_octal(block: str, f: dict, made: dict) -> tuple[str, dict]:
     L += ["## Trim", "",
           f"Trim inputs trim2..trim0 form the code (binary, trim0 = LSB); each set bit enables 1, 2 or 4 stacked "
           f"segment fingers on path a6 of every stage. Figures at tt / 27 C / 1.80 V, operating-point start.", "",
-          "| code | realised a6 (nominal stack 0.5) | model mode / margin | measured mode | frequency | supply current | duty (min..max) |",
-          "|---|---|---|---|---|---|---|"]
+          "| code | realised a6 (nominal stack 0.5) | model mode / margin | " + _STRENGTH_HEAD % "a6" + " | measured mode | frequency | supply current | duty (min..max) |",
+          "|---|---|---|---|---|---|---|---|"]
     from ..model import analyse
     for k in p.codes:
         r = tt[(1.8, 27, k)]
         ra = p.realised_alpha(k)
         m = analyse(ra, dcgain=md["dcgain"], latch_rule="physical")
         mm = f"{int(m.dominant)} / {float(m.margin):.2f}"
-        L.append(f"| {k}{' (nominal)' if k == code0 else ''} | {ra[5]:.3f} | {mm} | {r['mode'] if r['status'] == 'oscillating' else r['status']} | "
+        L.append(f"| {k}{' (nominal)' if k == code0 else ''} | {ra[5]:.3f} | {mm} | {_strength_cell(f, k, 6)} | {r['mode'] if r['status'] == 'oscillating' else r['status']} | "
                  f"{_ghz(r['freq_hz'])} | {_ma(r['idd_a'])} | {100 * min(r['duty']):.1f} .. {100 * max(r['duty']):.1f} % |")
         keyfig[f"freq_hz tt/27C/1.80V code {k}"] = r["freq_hz"]
     fs = [tt[(1.8, 27, k)]["freq_hz"] for k in p.codes]
@@ -672,12 +689,13 @@ def render_schematic(block: str, f: dict, made: dict) -> tuple[str, dict]:
         L += ["", f"Starts that did not end in mode {b.intended_mode} within the 12 ns run (reported, not hidden; "
                   "irr = the period or phase order had not settled, L = latched):", ""]
         L += [f"- {lab}, start {r['seed']}: {r['status']}, {'; '.join(r['notes'][:2])}" for lab, r in odd]
-    L += ["", "## Trim at tt / 27 C / 1.80 V", "", "| code | realised a%d | model mode / margin | measured mode | frequency | current |" % p.trim.path,
-          "|---|---|---|---|---|---|"]
+    L += ["", "## Trim at tt / 27 C / 1.80 V", "", "| code | realised a%d | model mode / margin | " % p.trim.path
+          + _STRENGTH_HEAD % f"a{p.trim.path}" + " | measured mode | frequency | current |",
+          "|---|---|---|---|---|---|---|"]
     for k in p.codes:
         r = f["trim"][k] if k in f["trim"] else f["trim"][str(k)]
         m = f["model"][k]
-        L.append(f"| {k} | {p.realised_alpha(k)[p.trim.path - 1]:.3f} | {m['mode']} / {m['margin']:.2f} | "
+        L.append(f"| {k} | {p.realised_alpha(k)[p.trim.path - 1]:.3f} | {m['mode']} / {m['margin']:.2f} | {_strength_cell(f, k, p.trim.path)} | "
                  f"{r['mode'] if r['status'] == 'oscillating' else r['status']} | "
                  f"{_ghz(r['freq_hz']) if r['status'] == 'oscillating' else '-'} | {_ma(r['idd_a'])} |")
     if made.get("phases"):
