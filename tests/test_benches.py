@@ -106,13 +106,14 @@ def test_linear_start_up_growth_rates_match_the_admittance_variant():
 
 
 def test_path_strength_bench_realised_alpha():
-    from dervish.benches.unitstage import measure_paths_many
+    from dervish.benches.unitstage import measure, measure_paths_many
     octal = blocks.load("octal-sampler")
     p = octal.params
     s0, s7 = measure_paths_many(octal, [(p, 0), (p, max(p.codes))])
     for s in (s0, s7):
         assert s.fit_rms < 0.05, s.fit_rms
-        assert s.dcgain_ac == pytest.approx(s.dcgain, rel=0.15)
+        u = measure(octal, code=s.code, quiet=True)          # the DC-sweep bench: same VM, same gain
+        assert abs(s.vm - u.vm) < 1e-3 and s.dcgain == pytest.approx(u.dcgain, rel=0.02), (s.vm, u.vm, s.dcgain, u.dcgain)
         assert all(s.cf[k] > s.cr[k] > 0 for k in s.gm)           # the coupling is not reciprocal
         for k in p.path_fingers:                                   # whole unit fingers: the finger ratio
             if k != p.trim.path:

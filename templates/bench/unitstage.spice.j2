@@ -21,13 +21,17 @@ vtrim{{ b }} trim{{ b }} 0 {{ cond.vdd if (code // 2 ** b) % 2 else 0 }}
 {%- set inputs = {} %}{% for k in range(1, p.stages) %}{% set _ = inputs.update({k: ("in%d" % k) if mode == "paths" else "in"}) %}{% endfor %}
 {{- stage(p, 0, "out", inputs) }}
 {%- if mode == "paths" %}
+* VM finder: a replica of the stage with its inputs on its own output settles at the switching point;
+* evm copies that level (no AC: nothing drives the replica) as the bias of every held node below
+{%- set vmin = {} %}{% for k in range(1, p.stages) %}{% set _ = vmin.update({k: "vmf"}) %}{% endfor %}
+{{- stage(p, "vm", "vmf", vmin) }}
+evm vmr 0 vmf 0 1
 * fan-out, split by path: replica f<j> has only path j's gates on `out` (its other inputs at VM on
 * vmr), so `out` carries one stage's gate load in all, and AC on fo<j> gives path j's reverse coupling
-vmr vmr 0 {{ vm }}
 {%- for j in paths %}
 {%- set fo = {} %}{% for k in range(1, p.stages) %}{% set _ = fo.update({k: "out" if k == j else "vmr"}) %}{% endfor %}
 {{- stage(p, "f%d" % j, "fo%d" % j, fo) }}
-vfo{{ j }} fo{{ j }} 0 dc {{ vm }} ac 0
+vfo{{ j }} fo{{ j }} vmr dc 0 ac 0
 {%- endfor %}
 {%- else %}
 * fan-out replica
@@ -57,9 +61,9 @@ xload out vdd vss sampler_load
 * path strengths: every path k has its own input in<k> (all at VM); the output is held at VM, so
 * i(vhold) per volt on one input is that path's transconductance in the stage's own loading
 {%- for k in paths %}
-vin{{ k }} in{{ k }} 0 dc {{ vm }} ac 0
+vin{{ k }} in{{ k }} vmr dc 0 ac 0
 {%- endfor %}
-vhold out 0 dc {{ vm }} ac 1
+vhold out vmr dc 0 ac 1
 {%- else %}
 vin in 0 dc {{ vm }} ac 0
 {%- endif %}
@@ -85,6 +89,8 @@ wrdata noise.txt onoise_spectrum
 tran {{ nt }} {{ tstop }} 0 {{ nt }}
 wrdata trnoise.txt v(out)
 {%- elif mode == "paths" %}
+op
+print v(vmf) > vm.txt
 ac dec {{ ppd }} {{ f_ac }} {{ f_hi }}
 let yre = real(i(vhold))
 let yim = imag(i(vhold))

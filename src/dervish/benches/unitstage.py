@@ -100,8 +100,8 @@ class PathStrengths:
     admittance variant (dervish.model.admittance) places every mode's eigenvalue.
     The complex sweeps (F_AC .. F_HI) are kept for the fits' check."""
     code: int
-    vm: float                 # switching point, V (all inputs tied: the ring's operating point)
-    dcgain: float             # -dVout/dVin at VM, every path on one input (DC sweep)
+    vm: float                 # switching point, V (the stage with its inputs on its output: the ring's OP)
+    dcgain: float             # DC gain: sum of gm_k over the node conductance, both at F_AC
     gm: dict                  # {path k: gm_k at F_AC, S}
     alpha: list               # realised [a1 .. a_{N-1}] = gm_k / gm_1 (0 where a path has no devices)
     alpha_fingers: list       # the sizing rule's finger ratios at this code (RingParams.realised_alpha)
@@ -118,10 +118,6 @@ class PathStrengths:
     @property
     def gm_total(self) -> float:
         return sum(self.gm.values())
-
-    @property
-    def dcgain_ac(self) -> float:
-        return self.gm_total / self.g
 
     def to_json(self):
         return asdict(self)
@@ -160,15 +156,17 @@ def first_order_fit(f: np.ndarray, y: np.ndarray, f_fit: float = F_FIT) -> tuple
     return y0, y1, rel
 
 
-def paths_job(block: Block, p: RingParams, cond: Condition, code: int, vm: float) -> Job:
+def paths_job(block: Block, p: RingParams, cond: Condition, code: int) -> Job:
+    """One deck: the VM finder's operating point, then the node, forward and reverse AC sweeps."""
     ks = measured_paths(p)
     return Job(f"{p.name} path strengths {cond.label} code {code}",
-               deck(block, p, cond, code, vm, "paths", paths=ks, ppd=PPD, f_hi=F_HI),
-               outputs=["node.txt"] + [f"path{k}.txt" for k in ks] + [f"rev{k}.txt" for k in ks])
+               deck(block, p, cond, code, float("nan"), "paths", paths=ks, ppd=PPD, f_hi=F_HI),
+               outputs=["vm.txt", "node.txt"] + [f"path{k}.txt" for k in ks] + [f"rev{k}.txt" for k in ks])
 
 
-def read_paths(d: Path, p: RingParams, code: int, u: UnitStage) -> PathStrengths:
+def read_paths(d: Path, p: RingParams, code: int) -> PathStrengths:
     ks = measured_paths(p)
+    vm = float(re.findall(r"=\s*([-+0-9.eE]+)", (d / "vm.txt").read_text())[0])
     f, yn = _read_complex(d / "node.txt")
     yn = -yn                                  # vhold delivers the node's current: -(g + jwC) flows into it
     yk, yr = {}, {}
@@ -191,7 +189,9 @@ def read_paths(d: Path, p: RingParams, code: int, u: UnitStage) -> PathStrengths
         errs.append(e1)
     alpha = [gm.get(k, 0.0) / gm[1] for k in range(1, p.stages)]
     cx = lambda y: [[float(z.real), float(z.imag)] for z in y]
-    return PathStrengths(code=code, vm=u.vm, dcgain=u.dcgain, gm=gm, alpha=alpha,
+    # the DC gain: all paths' gm over the node conductance at F_AC (the DC sweep's slope at VM, checked in
+    # tests/test_benches.py against `measure`)
+    return PathStrengths(code=code, vm=vm, dcgain=sum(gm.values()) / float(yn[0].real), gm=gm, alpha=alpha,
                          alpha_fingers=p.realised_alpha(code), g=g, c=c, cf=cf, cr=cr, fit_rms=max(errs),
                          f=f.tolist(), y_node=cx(yn), y_path={k: cx(y) for k, y in yk.items()},
                          y_rev={k: cx(y) for k, y in yr.items()})
@@ -199,25 +199,13 @@ def read_paths(d: Path, p: RingParams, code: int, u: UnitStage) -> PathStrengths
 
 def measure_paths(block: Block, cond: Condition = NOMINAL, code: int | None = None, p: RingParams | None = None,
                   quiet: bool = False) -> PathStrengths:
-    """One stage's path strengths (the DC bench first: VM and the DC gain)."""
+    """One stage's path strengths at one trim code."""
     (s,) = measure_paths_many(block, [(p or block.params, block.nominal_code if code is None else code)], cond, quiet)
     return s
 
 
 def measure_paths_many(block: Block, items: list[tuple[RingParams, int]], cond: Condition = NOMINAL,
                        quiet: bool = False, what: str = "path strengths") -> list[PathStrengths]:
-    """Path strengths for many (params, code) pairs, each bench kind in one parallel batch."""
-    dc = [Job(f"{p.name} unit stage {cond.label} code {k} dc", deck(block, p, cond, k, cond.vdd / 2, "dc"),
-              outputs=["dc.txt"]) for p, k in items]
-    vms, gains = [], []
-    for d in run_jobs(dc, what=what, quiet=quiet):
-        vm, gain = _switching_point(d / "dc.txt")
-        vms.append(vm)
-        gains.append(gain)
-    dirs = run_jobs([paths_job(block, p, cond, k, vm) for (p, k), vm in zip(items, vms)], what=what, quiet=quiet)
-    out = []
-    for d, (p, k), vm, gain in zip(dirs, items, vms, gains):
-        u = UnitStage(vm=vm, dcgain=gain, dcgain_ac=float("nan"), gm=float("nan"), g_out=float("nan"),
-                      c_node=float("nan"), ft_hz=float("nan"))
-        out.append(read_paths(d, p, k, u))
-    return out
+    """Path strengths for many (params, code) pairs in one parallel batch."""
+    dirs = run_jobs([paths_job(block, p, cond, k) for p, k in items], what=what, quiet=quiet)
+    return [read_paths(d, p, k) for d, (p, k) in zip(dirs, items)]
