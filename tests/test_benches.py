@@ -1,5 +1,7 @@
 """Short forms of the bench acceptance (ngspice): sign convention, crossover, four-phase case,
-odd-five regions, the mode grid's operating-point column, and the latch fault."""
+odd-five regions, the mode grid's operating-point column against the model on measured path
+strengths (issue 17), the linear start-up against the admittance variant, the path-strength bench,
+and the latch fault."""
 import json
 import re
 from dataclasses import replace
