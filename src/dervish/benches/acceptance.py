@@ -93,6 +93,11 @@ def trim_strengths(block_name: str, run: bool = True) -> dict | None:
     return out
 
 
+def _m(x: float, nd: int = 2) -> str:
+    """A margin for a table: a competitor's gain near zero gives a huge ratio, printed as > 1000."""
+    return "inf" if x == float("inf") else (">1000" if x > 1e3 else f"{x:.{nd}f}")
+
+
 def _fmt_alpha(ra, keys) -> str:
     return ", ".join(f"{ra[int(k[1:]) - 1]:.3f}" for k in keys)
 
@@ -240,9 +245,9 @@ def write_modegrid_report(g: dict, path: Path | None = None, notes: str = "") ->
         sl = (f"{r['static_latches']} (e.g. {r['static_latch_example']}, margin {r['static_latch_margin']:.2f})"
               if r.get("static_latches") else "none")
         yn = lambda b: "yes" if b else "NO"
-        lines.append(f"| {r[k0]:.2f} | {r[k1]:.2f} | {r['model_mfile']} ({r['margin_mfile']:.2f}) | "
-                     f"{r['model_physical']} ({r['margin_physical']:.2f}) | {_fmt_alpha(r['realised_alpha'], (k0, k1))} | "
-                     f"{r['model_realised']} ({r['margin_realised']:.2f}) | {r['model_admittance']} ({r['margin_admittance']:.3f}) | "
+        lines.append(f"| {r[k0]:.2f} | {r[k1]:.2f} | {r['model_mfile']} ({_m(r['margin_mfile'])}) | "
+                     f"{r['model_physical']} ({_m(r['margin_physical'])}) | {_fmt_alpha(r['realised_alpha'], (k0, k1))} | "
+                     f"{r['model_realised']} ({_m(r['margin_realised'])}) | {r['model_admittance']} ({_m(r['margin_admittance'], 3)}) | "
                      + (f"{r['linear_fastest']} | " if lin else "") +
                      f"{sl} | {r['measured_op']} | {' '.join(r['measured_starts'])} | {f0 / 1e9:.3f} | "
                      f"{yn(r['agree_mfile'])} / {yn(r['agree_physical'])} / {yn(r['agree_realised'])} / {yn(r['agree_admittance'])} | "
@@ -365,7 +370,7 @@ def write_crossover_report(c: dict, path: Path | None = None) -> Path:
              "|---|---|---|---|---|" + "---|" * len(seeds) + "---|"]
     for r in c["rows"]:
         lines.append(f"| {r['realised']:.2f} | {r['gm_ratio']:.4f} | {r['model']} | {r['model_realised']} | "
-                     f"{r['model_admittance']} ({r['margin_admittance']:.3f}) | " + " | ".join(r["measured"]) +
+                     f"{r['model_admittance']} ({_m(r['margin_admittance'], 3)}) | " + " | ".join(r["measured"]) +
                      f" | {r['freq_hz'][0] / 1e9:.3f} |")
     n_op = sum(r["measured"][0] == r["model_admittance"] for r in c["rows"])
     n_fr = sum(r["measured"][0] == r["model"] for r in c["rows"])
@@ -478,7 +483,7 @@ def strengths_section(tables: list[dict]) -> list[str]:
         for code, c in tb["codes"].items():
             L.append(f"| {code} | " + " | ".join(f"{c['finger_alpha'][k - 1]:.3f} | {c['realised_alpha'][k - 1]:.4f}" for k in ks)
                      + f" | {c['gm']['1'] * 1e3:.4f} | {c['vm']:.3f} | {c['dcgain_point']:.2f} | "
-                     f"{c['model_realised']} ({c['margin_realised']:.2f}) | {c['model_admittance']} ({c['margin_admittance']:.2f}) |")
+                     f"{c['model_realised']} ({_m(c['margin_realised'])}) | {c['model_admittance']} ({_m(c['margin_admittance'])}) |")
         L.append("")
     return L
 
