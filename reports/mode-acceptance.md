@@ -46,3 +46,53 @@ Mode 2 of an eight-stage ring puts ph(i) and ph(i+4) in phase: four distinct pha
 |---|---|---|---|---|
 | plain 5-stage inverter ring | mode 2 | 2 | 144.0 | [0, 2, 4, 1, 3] |
 | octal-sampler | mode 3 | 3 | 135.0 | [0, 5, 2, 7, 4, 1, 6, 3] |
+
+## Path strengths per block and trim code
+
+Path-strength bench (`dervish.benches.unitstage.measure_paths`): each path's gm at the stage's switching point with every other input at VM, in the stage's own loading (trim stacks, fan-out, output buffer, sampler load); realised alpha_k = gm_k / gm_1 against the sizing rule's finger ratio (trim segments at the nominal stack factor). Model columns: the thesis model on the realised alpha (physical rule, the stage's DC gain) and the admittance variant (docs/mode-model.md). tt, 27 C, 1.80 V; schematic stage.
+
+### octal-sampler (intended mode 3)
+
+| code | a4 finger rule | a4 realised | a6 finger rule | a6 realised | gm_1 (mS) | VM (V) | DC gain | model, realised alpha (margin) | admittance variant (margin) |
+|---|---|---|---|---|---|---|---|---|---|
+| 0 | 0.500 | 0.5000 | 0.250 | 0.2500 | 0.7135 | 0.882 | 12.00 | 3 (4.83) | 3 (4.41) |
+| 1 | 0.500 | 0.5000 | 0.375 | 0.3633 | 0.7127 | 0.881 | 12.03 | 3 (8.83) | 3 (8.56) |
+| 2 | 0.500 | 0.5000 | 0.500 | 0.4766 | 0.7119 | 0.880 | 12.06 | 3 (51.65) | 3 (22.83) |
+| 3 | 0.500 | 0.5000 | 0.625 | 0.5900 | 0.7113 | 0.880 | 12.08 | 3 (13.42) | 3 (7.57) |
+| 4 | 0.500 | 0.5000 | 0.750 | 0.7033 | 0.7107 | 0.879 | 12.10 | 3 (5.94) | 3 (4.60) |
+| 5 | 0.500 | 0.5000 | 0.875 | 0.8167 | 0.7101 | 0.879 | 12.12 | 3 (3.81) | 3 (3.33) |
+| 6 | 0.500 | 0.5000 | 1.000 | 0.9301 | 0.7096 | 0.878 | 12.14 | 3 (2.81) | 3 (2.63) |
+| 7 | 0.500 | 0.5000 | 1.125 | 1.0435 | 0.7091 | 0.878 | 12.16 | 3 (2.22) | 3 (2.18) |
+
+### quad-clock (intended mode 1)
+
+| code | a2 finger rule | a2 realised | gm_1 (mS) | VM (V) | DC gain | model, realised alpha (margin) | admittance variant (margin) |
+|---|---|---|---|---|---|---|---|
+| 0 | 1.000 | 1.0000 | 0.4960 | 0.784 | 37.02 | 1 (inf) | 1 (inf) |
+| 1 | 1.125 | 1.1796 | 0.4960 | 0.784 | 37.09 | 1 (inf) | 1 (inf) |
+| 2 | 1.250 | 1.3592 | 0.4960 | 0.784 | 37.15 | 1 (inf) | 1 (inf) |
+| 3 | 1.375 | 1.5387 | 0.4960 | 0.784 | 37.20 | 1 (inf) | 1 (inf) |
+| 4 | 1.500 | 1.7183 | 0.4960 | 0.784 | 37.24 | 1 (inf) | 1 (inf) |
+| 5 | 1.625 | 1.8979 | 0.4960 | 0.784 | 37.28 | 1 (inf) | 1 (inf) |
+| 6 | 1.750 | 2.0774 | 0.4960 | 0.784 | 37.31 | 1 (inf) | 1 (inf) |
+| 7 | 1.875 | 2.2570 | 0.4960 | 0.784 | 37.34 | 1 (inf) | 1 (inf) |
+
+### odd-five (intended mode 1)
+
+| code | a2 finger rule | a2 realised | gm_1 (mS) | VM (V) | DC gain | model, realised alpha (margin) | admittance variant (margin) |
+|---|---|---|---|---|---|---|---|
+| 0 | 1.500 | 1.5000 | 0.4960 | 0.784 | 37.05 | 1 (2.62) | 1 (2.50) |
+| 1 | 1.625 | 1.6796 | 0.4960 | 0.784 | 37.10 | 1 (3.62) | 1 (3.12) |
+| 2 | 1.750 | 1.8592 | 0.4960 | 0.784 | 37.15 | 1 (5.10) | 1 (3.83) |
+| 3 | 1.875 | 2.0387 | 0.4960 | 0.784 | 37.19 | 1 (7.49) | 1 (4.64) |
+| 4 | 2.000 | 2.2183 | 0.4960 | 0.784 | 37.23 | 1 (12.03) | 1 (5.56) |
+| 5 | 2.125 | 2.3979 | 0.4960 | 0.784 | 37.26 | 1 (23.97) | 1 (6.59) |
+| 6 | 2.250 | 2.5775 | 0.4960 | 0.784 | 37.29 | 1 (141.67) | 1 (7.74) |
+| 7 | 2.375 | 2.7570 | 0.4960 | 0.784 | 37.32 | 1 (inf) | 1 (9.00) |
+
+### octal-fourphase (intended mode 2)
+
+| code | a2 finger rule | a2 realised | a3 finger rule | a3 realised | gm_1 (mS) | VM (V) | DC gain | model, realised alpha (margin) | admittance variant (margin) |
+|---|---|---|---|---|---|---|---|---|---|
+| 0 | 1.000 | 1.0000 | 0.500 | 0.5000 | 0.4960 | 0.784 | 37.05 | 2 (2.00) | 2 (1.92) |
+
