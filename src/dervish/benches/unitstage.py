@@ -80,7 +80,7 @@ def measure(block: Block, cond: Condition = NOMINAL, code: int | None = None, p:
 # ------------------------------------------------------------------ path strengths (issue 17)
 F_HI = 100e9     # the path sweep runs F_AC .. F_HI (the modes sit at 0.1 .. 0.8 fT)
 PPD = 10         # points per decade of that sweep
-F_FIT = 20e9     # first-order fits y(s) = y0 + s y1 use F_AC .. F_FIT (above every mode's frequency)
+F_FIT = 10e9     # first-order fits y(s) = y0 + s y1 use F_AC .. F_FIT: about the stage fT, above every mode
 
 
 @dataclass

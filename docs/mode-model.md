@@ -143,7 +143,8 @@ operating point), the output held there by a source, one input at a time driven 
   so cr_k < cf_k: the coupling is not reciprocal);
 - the node: g and C to AC ground (fan-out gates, drains, output buffer, sampler load).
 
-First-order fits y(jw) = y0 + jw y1 over 0.1 .. 20 GHz give these numbers; the bench reports the
+First-order fits y(jw) = y0 + jw y1 over 0.1 .. 10 GHz (about the stage's fT, above every mode's frequency)
+give these numbers; the bench reports the
 worst relative misfit.
 
 **Eigenvalues.** Node i draws (g + sC) v_i and receives (-gm_k + s cf_k) v_(i-k) from its own paths and

@@ -7,7 +7,7 @@ Measured mode per start (L = latched, 1 = four-phase mode 1).
 | a (finger ratio) | a (realised, gm_2 / gm_1) | model, finger ratio | model, realised a | admittance variant (margin) | start op | start symmetric | start 1 | start 2 | start 3 | start 4 | start 5 | start 6 | start 7 | start 8 | f (GHz), OP start |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | 0.30 | 0.3000 | L | L | L (1.414) | L | L | L | L | 1 | L | L | L | L | L | 0.000 |
-| 0.35 | 0.3500 | L | L | L (1.230) | L | L | L | L | 1 | L | L | L | L | L | 0.000 |
+| 0.35 | 0.3500 | L | L | L (1.231) | L | L | L | L | 1 | L | L | L | L | L | 0.000 |
 | 0.40 | 0.4000 | L | L | L (1.069) | L | L | L | L | 1 | L | 1 | L | 1 | L | 0.000 |
 | 0.45 | 0.4500 | L | L | 1 (1.079) | 1 | 1 | L | 1 | 1 | L | 1 | 1 | 1 | L | 3.743 |
 | 0.50 | 0.5000 | 1 | L | 1 (1.251) | 1 | 1 | L | 1 | 1 | L | 1 | 1 | 1 | L | 3.573 |
@@ -15,7 +15,7 @@ Measured mode per start (L = latched, 1 = four-phase mode 1).
 | 0.60 | 0.6000 | 1 | 1 | 1 (1.721) | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 3.268 |
 | 0.65 | 0.6500 | 1 | 1 | 1 (2.055) | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 3.131 |
 | 0.70 | 0.7000 | 1 | 1 | 1 (2.499) | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 3.004 |
-| 0.75 | 0.7500 | 1 | 1 | 1 (3.119) | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 2.884 |
+| 0.75 | 0.7500 | 1 | 1 | 1 (3.120) | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 2.884 |
 | 0.80 | 0.8000 | 1 | 1 | 1 (4.049) | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 2.771 |
 
 OP start against the model: finger ratio 10/11 points, admittance variant 11/11 points.
@@ -24,7 +24,7 @@ OP start against the model: finger ratio 10/11 points, admittance variant 11/11 
 
 The model's threshold: finger ratio 0.5 (docs/mode-model.md (a)); in realised strength, where the admittance variant's mode-1 gain overtakes the latch's: **0.424** (interpolated between the sweep points around it).
 
-Hand formula (docs/mode-model.md, first order in the non-reciprocal coupling), from the bench at a = 0.500: direct path cf = 21.30 fF, cr = 4.22 fF, node C = 110.9 fF, A = 37.12: a* = 0.424.
+Hand formula (docs/mode-model.md, first order in the non-reciprocal coupling), from the bench at a = 0.500: direct path cf = 21.30 fF, cr = 4.22 fF, node C = 111.0 fF, A = 37.12: a* = 0.424.
 
 Measured threshold per start: the smallest a from which every larger a oscillates in mode 1.
 
