@@ -2,7 +2,12 @@
 
 The mode model takes the inverter DC gain A and normalises frequency to fT; both are measured
 here on the block's own stage (all paths, trim code as given) loaded as a phase node is in the
-ring, so that model and simulated frequencies can be compared."""
+ring, so that model and simulated frequencies can be compared.
+
+`measure_paths` (issue 17) measures every path's strength on the same stage at the ring's operating
+point: each path's transconductance (realised alpha_k = gm_k / gm_1), its input-output feedthrough and
+reverse coupling, and the node admittance, which the mode model's admittance variant takes
+(docs/mode-model.md, "Realised strengths: the admittance variant")."""
 from __future__ import annotations
 
 import json
@@ -160,7 +165,7 @@ def paths_job(block: Block, p: RingParams, cond: Condition, code: int) -> Job:
     """One deck: the VM finder's operating point, then the node, forward and reverse AC sweeps."""
     ks = measured_paths(p)
     return Job(f"{p.name} path strengths {cond.label} code {code}",
-               deck(block, p, cond, code, float("nan"), "paths", paths=ks, ppd=PPD, f_hi=F_HI),
+               deck(block, p, cond, code, float("nan"), "paths", paths=ks, ppd=PPD, f_hi=F_HI),   # VM: found in the deck
                outputs=["vm.txt", "node.txt"] + [f"path{k}.txt" for k in ks] + [f"rev{k}.txt" for k in ks])
 
 

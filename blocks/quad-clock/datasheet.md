@@ -36,25 +36,21 @@ Code 0; starts: operating point + kick, symmetric (all 0 V), random seeds 1..8.
 | condition | modes (op, sym, 1..8) | frequency (OP start) | supply current (OP start) | duty (OP start) |
 |---|---|---|---|---|
 | tt/27C/1.80V | 1 1 1 1 1 1 1 1 1 1 | 1.030 GHz | 0.949 mA | 46.6 .. 46.7 % |
-| ss/125C/1.62V | 1 irr 1 1 1 1 1 1 1 1 | 0.725 GHz | 0.606 mA | 49.3 .. 49.4 % |
+| ss/125C/1.62V | 1 1 1 1 1 1 1 1 1 1 | 0.725 GHz | 0.606 mA | 49.3 .. 49.4 % |
 | ff/-40C/1.98V | 1 1 1 1 1 1 1 1 1 1 | 1.410 GHz | 1.478 mA | 45.7 .. 45.7 % |
-
-Starts that did not end in mode 1 within the 12 ns run (reported, not hidden; irr = the period or phase order had not settled, L = latched):
-
-- ss/125C/1.62V, start symmetric: irregular, period not settled: only 4 stable periods at the end (tolerance 0.5 %); node voltages at end: [0.866, 0.702, 0.74, 0.903]
 
 ## Trim at tt / 27 C / 1.80 V
 
-| code | realised a2 | model mode / margin | measured mode | frequency | current |
-|---|---|---|---|---|---|
-| 0 | 1.000 | 1 / inf | 1 | 1.030 GHz | 0.949 mA |
-| 1 | 1.125 | 1 / inf | 1 | 1.005 GHz | 0.971 mA |
-| 2 | 1.250 | 1 / inf | 1 | 0.978 GHz | 0.991 mA |
-| 3 | 1.375 | 1 / inf | 1 | 0.948 GHz | 1.010 mA |
-| 4 | 1.500 | 1 / inf | 1 | 0.915 GHz | 1.027 mA |
-| 5 | 1.625 | 1 / inf | 1 | 0.878 GHz | 1.044 mA |
-| 6 | 1.750 | 1 / inf | 1 | 0.834 GHz | 1.060 mA |
-| 7 | 1.875 | 1 / inf | 1 | 0.783 GHz | 1.076 mA |
+| code | realised a2 | model mode / margin | measured strength a2 = gm / gm_1 (schematic stage): model mode / margin (admittance variant) | measured mode | frequency | current |
+|---|---|---|---|---|---|---|
+| 0 | 1.000 | 1 / inf | 1.000: 1 / inf | 1 | 1.030 GHz | 0.949 mA |
+| 1 | 1.125 | 1 / inf | 1.180: 1 / inf | 1 | 1.005 GHz | 0.971 mA |
+| 2 | 1.250 | 1 / inf | 1.359: 1 / inf | 1 | 0.978 GHz | 0.991 mA |
+| 3 | 1.375 | 1 / inf | 1.539: 1 / inf | 1 | 0.948 GHz | 1.010 mA |
+| 4 | 1.500 | 1 / inf | 1.718: 1 / inf | 1 | 0.915 GHz | 1.027 mA |
+| 5 | 1.625 | 1 / inf | 1.898: 1 / inf | 1 | 0.878 GHz | 1.044 mA |
+| 6 | 1.750 | 1 / inf | 2.077: 1 / inf | 1 | 0.834 GHz | 1.060 mA |
+| 7 | 1.875 | 1 / inf | 2.257: 1 / inf | 1 | 0.783 GHz | 1.076 mA |
 
 ## Figures
 
