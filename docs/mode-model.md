@@ -197,7 +197,7 @@ grid point, and the rates where the finger-ratio model and the OP start differ.
 reports/octal-sampler-modegrid.md): the realised low-frequency strengths equal the finger ratios (the
 paths are whole unit fingers, no trim at code 0), so the thesis model on realised alpha still says
 mode 2. It is not a large-signal effect either: the ring's own linear start-up grows mode 3 (the
-8-phase mode, at about 0.8 fT) slightly faster than mode 2, because mode 3's Im G is much larger and
+8-phase mode, close to fT) slightly faster than mode 2, because mode 3's Im G is much larger and
 the non-reciprocal coupling term A kappa (cf - cr) y^2 outweighs mode 2's gain lead. The variant on
 the measured admittances reproduces both growth rates and ranks mode 3 first, with a small margin. So
 it is "a measured strength across the boundary", once strength includes the path's capacitive
@@ -209,7 +209,7 @@ inverter as -A u + B u^3 around VM and average over the fast oscillation: the am
 growing modes obey r_m' = r_m (sigma_m - b_m (|G_m|^2 r_m^2 + 2 |G_n|^2 r_n^2)) with b_m proportional
 to Re G_m (u^3 projected on mode m: 3|w_m|^2 w_m + 6|w_n|^2 w_m). Cross-saturation is twice
 self-saturation, so the single-mode state m resists mode n whenever sigma_n < 2 (x_n / x_m) sigma_m:
-with A ~ 12 this holds for any two growing modes of comparable gain, i.e. both limit cycles are stable
+with A well above 2 this holds for any two growing modes of comparable gain, i.e. both limit cycles are stable
 (strong competition). From a small kick every mode starts at the same tiny amplitude, the fastest
 reaches saturation first and suppresses the others: the OP start follows the true small-signal
 dominance (the variant's). A random start puts finite amplitudes into every mode, and the outcome
