@@ -208,8 +208,9 @@ coupling at the mode's own frequency; the random starts still split between mode
 inverter as -A u + B u^3 around VM and average over the fast oscillation: the amplitudes r_m of two
 growing modes obey r_m' = r_m (sigma_m - b_m (|G_m|^2 r_m^2 + 2 |G_n|^2 r_n^2)) with b_m proportional
 to Re G_m (u^3 projected on mode m: 3|w_m|^2 w_m + 6|w_n|^2 w_m). Cross-saturation is twice
-self-saturation, so the single-mode state m resists mode n whenever sigma_n < 2 (x_n / x_m) sigma_m:
-with A well above 2 this holds for any two growing modes of comparable gain, i.e. both limit cycles are stable
+self-saturation, so the single-mode state m resists mode n whenever sigma_n < 2 (x_n / x_m) sigma_m
+(x = Re G, sigma = A x - 1 in units of 1/RC), i.e. whenever A x_n + 1 > 2 x_n / x_m: for two growing
+modes of comparable gain (x_n ~ x_m, A x > 1) it always holds, so both limit cycles are stable
 (strong competition). From a small kick every mode starts at the same tiny amplitude, the fastest
 reaches saturation first and suppresses the others: the OP start follows the true small-signal
 dominance (the variant's). A random start puts finite amplitudes into every mode, and the outcome
