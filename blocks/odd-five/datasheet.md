@@ -42,16 +42,16 @@ Code 0; starts: operating point + kick, symmetric (all 0 V), random seeds 1..8.
 
 ## Trim at tt / 27 C / 1.80 V
 
-| code | realised a2 | model mode / margin | measured mode | frequency | current |
-|---|---|---|---|---|---|
-| 0 | 1.500 | 1 / 2.62 | 1 | 1.995 GHz | 1.739 mA |
-| 1 | 1.625 | 1 / 3.28 | 1 | 2.030 GHz | 1.808 mA |
-| 2 | 1.750 | 1 / 4.13 | 1 | 2.066 GHz | 1.873 mA |
-| 3 | 1.875 | 1 / 5.26 | 1 | 2.104 GHz | 1.935 mA |
-| 4 | 2.000 | 1 / 6.85 | 1 | 2.143 GHz | 1.993 mA |
-| 5 | 2.125 | 1 / 9.26 | 1 | 2.182 GHz | 2.050 mA |
-| 6 | 2.250 | 1 / 13.29 | 1 | 2.221 GHz | 2.103 mA |
-| 7 | 2.375 | 1 / 21.47 | 1 | 2.261 GHz | 2.155 mA |
+| code | realised a2 | model mode / margin | measured strength a2 = gm / gm_1 (schematic stage): model mode / margin (admittance variant) | measured mode | frequency | current |
+|---|---|---|---|---|---|---|
+| 0 | 1.500 | 1 / 2.62 | 1.500: 1 / 2.50 | 1 | 1.995 GHz | 1.739 mA |
+| 1 | 1.625 | 1 / 3.28 | 1.680: 1 / 3.11 | 1 | 2.030 GHz | 1.808 mA |
+| 2 | 1.750 | 1 / 4.13 | 1.859: 1 / 3.80 | 1 | 2.066 GHz | 1.873 mA |
+| 3 | 1.875 | 1 / 5.26 | 2.039: 1 / 4.58 | 1 | 2.104 GHz | 1.935 mA |
+| 4 | 2.000 | 1 / 6.85 | 2.218: 1 / 5.44 | 1 | 2.143 GHz | 1.993 mA |
+| 5 | 2.125 | 1 / 9.26 | 2.398: 1 / 6.39 | 1 | 2.182 GHz | 2.050 mA |
+| 6 | 2.250 | 1 / 13.29 | 2.577: 1 / 7.42 | 1 | 2.221 GHz | 2.103 mA |
+| 7 | 2.375 | 1 / 21.47 | 2.757: 1 / 8.53 | 1 | 2.261 GHz | 2.155 mA |
 
 ## Figures
 
