@@ -273,7 +273,10 @@ def write_modegrid_report(g: dict, path: Path | None = None, notes: str = "") ->
         lines += [notes, ""]
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines))
-    summary_path(path).write_text(json.dumps(modegrid_summary(g), indent=1) + "\n")
+    s = modegrid_summary(g)
+    rows = s.pop("rows")
+    text = json.dumps(s)[:-1] + ', "rows": [\n' + ",\n".join(json.dumps(r) for r in rows) + "\n]}\n"
+    summary_path(path).write_text(text)
     return path
 
 
