@@ -81,6 +81,11 @@ option numdgt=10
 {%- if mode == "dc" %}
 dc vin 0 {{ cond.vdd }} 1m
 wrdata dc.txt v(out)
+* second measurement path (benches/unitstage.py compares it with the Python transfer-curve code)
+meas dc m_vm when v(out)=v(in)
+let m_dvout = deriv(v(out))
+meas dc m_slope find m_dvout at=$&m_vm
+print m_vm m_slope > meas_dc.txt
 {%- elif mode == "noise" %}
 noise v(out) vin dec 20 1meg 100g
 setplot noise1

@@ -64,14 +64,36 @@ def _switching_point(path: Path) -> tuple[float, float]:
     return vm, float(-np.interp(vm, vin, slope))
 
 
+# the two measurement paths of the transfer curve (the Python code above, ngspice .meas in the deck)
+DC_TOL = {"vm_v": 1e-3, "gain_rel": 0.02}
+
+
+def check_dc_meas(d: Path, vm: float, gain: float) -> dict:
+    """ngspice's own VM (.meas WHEN v(out)=v(in)) and slope there (.meas DERIV) against the Python figures;
+    a disagreement beyond DC_TOL raises MeasureMismatch."""
+    from .measure import MeasureMismatch, read_meas
+    m = read_meas(d / "meas_dc.txt")
+    if not m or "m_vm" not in m or "m_slope" not in m:
+        raise MeasureMismatch(f"{d}: no .meas switching point")
+    bad = []
+    if abs(m["m_vm"] - vm) > DC_TOL["vm_v"]:
+        bad.append(f"VM python {vm:.5f} V, .meas {m['m_vm']:.5f} V")
+    if abs(-m["m_slope"] / gain - 1) > DC_TOL["gain_rel"]:
+        bad.append(f"DC gain python {gain:.4f}, .meas {-m['m_slope']:.4f}")
+    if bad:
+        raise MeasureMismatch(f"{d}: transfer curve measured two ways disagrees: " + "; ".join(bad))
+    return m
+
+
 def measure(block: Block, cond: Condition = NOMINAL, code: int | None = None, p: RingParams | None = None,
             quiet: bool = False) -> UnitStage:
     p = p or block.params
     code = block.nominal_code if code is None else code
     tag = f"{p.name} unit stage {cond.label} code {code}"
-    (d_dc,) = run_jobs([Job(f"{tag} dc", deck(block, p, cond, code, cond.vdd / 2, "dc"), outputs=["dc.txt"])],
-                       what="unitstage", quiet=quiet)
+    (d_dc,) = run_jobs([Job(f"{tag} dc", deck(block, p, cond, code, cond.vdd / 2, "dc"),
+                            outputs=["dc.txt", "meas_dc.txt"])], what="unitstage", quiet=quiet)
     vm, gain = _switching_point(d_dc / "dc.txt")
+    check_dc_meas(d_dc, vm, gain)
     (d_ac,) = run_jobs([Job(f"{tag} ac", deck(block, p, cond, code, vm, "ac"),
                             outputs=["ac_c.txt", "ac_gm.txt"])], what="unitstage", quiet=quiet)
     y = _read_print(d_ac / "ac_c.txt")      # current into vhold's + node per volt: -(g + jwC)
