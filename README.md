@@ -25,13 +25,25 @@ Needs on PATH: ngspice (45), magic (8.3), netgen, klayout, openvaf; the sky130A 
 `$PDK_ROOT/$PDK` does not exist). Python 3.11. Everything generated goes to `build/` (git-ignored).
 Simulations are cached by deck content in `build/sim/` and run on all cores (`DERVISH_JOBS=N` caps it).
 
+How the benches simulate (issue 14, `reports/sim-throughput.md`, `make bench-sim`): the kit's FET models
+only (a library derived at run time from the kit's combined one into `build/models/`: the same model cards
+and the same seeded mismatch draws, loaded in 0.1 s instead of 8 s), KLU, a maximum time step of 5 ps on
+the schematic and 6 ps on an extracted netlist, one OpenMP thread per ngspice. A transient starts at
+block.yaml's `tstop_ns` (schematic) or `tstop_extracted_ns` and is run again 2x longer, up to three
+times, while its period or phase order has not settled. Every ring run is measured twice, by the Python
+edge code and by ngspice `.meas` in the deck (`templates/bench/meas.j2`); a disagreement beyond
+`benches/measure.MEAS_TOL` stops the run (`MeasureMismatch`). Monte Carlo draws on the block's Monte Carlo
+view, a finger per instance as in the layout (`templates/netlist/stage.j2`); every other schematic bench
+and LVS use the merged nf=n netlist, the same circuit at half the device count.
+
 ## What is not met yet
 
     make unmet                                          # one table: every spec row not passing in every full form
                                                         # spec.yaml `judged_on` names (schematic, RC-extracted), every
                                                         # deliverable of docs/brief.yaml whose checks are not met, every
                                                         # planted fault not shown caught; reads files only, exits 0
-    make release                                        # an annotated tag; refused (exit 1) while `make unmet` holds a row
+    make release                                        # an annotated tag; refused while `make unmet` holds a row
+                                                        # (`dervish unmet --release` exits 1; make then reports it, exit 2)
 
 Spec rows are read from the full forms' JSON summaries committed beside their reports
 (`reports/<block>-spec.json`, `reports/<block>-spec-post-rc.json`, written by `make check FORM=full` and
@@ -50,6 +62,7 @@ release only when `reports/<block>-attempts.md` holds its section (`## <block>/<
                                                         # the same table for a design candidate (schematic only;
                                                         # cand.yaml: `based_on: <path to block.yaml>` plus overrides)
     make studies                                        # reports/octal-sampler-sizing.md, -duty.md, -wiring-budget.md
+    make bench-sim                                      # simulation throughput, old settings against new: reports/sim-throughput.md
     make faults                                         # every planted fault: caught or MISSED
     make layout | drc | lvs | pex | layout-report BLOCK=octal-sampler
     make datasheet | lef | va BLOCK=octal-sampler
