@@ -145,6 +145,12 @@ def mismatch_report():
     return mismatch.report_data(kit, {"schematic": e}, 600.0)
 
 
+def _strengths(codes) -> dict:
+    """Measured path strengths per trim code as acceptance.trim_strengths gives them (made up)."""
+    return {"codes": {str(k): {"realised_alpha": [1.0, 0.1, 0.02, 0.51, 0.03, 0.25 + 0.11 * k, 0.01],
+                               "model_admittance": "3", "margin_admittance": 1.5 + 0.1 * k} for k in codes}}
+
+
 def octal_datasheet():
     """octal_data from a made-up collection (block.yaml, spec.yaml and the summaries are the checkout's)."""
     from dervish.benches import conditions as C
@@ -185,7 +191,8 @@ def octal_datasheet():
          "mc": {"samples": 40, "cond": "tt_mm/27C/1.80V", "modes": [3] * 40, "freq_mean_hz": 1.7e9, "freq_std_hz": 4.2e6,
                 "phase_step_rms_deg": 1.234, "phase_step_max_deg": 3.2, "duty_min": 0.48, "duty_max": 0.52},
          "jitter": {"tt/27C/1.80V": {"noise": {"jitter_rms_s": 1.1e-13}}},
-         "modegrid_source": "build/results/modegrid_octal-sampler.json"}
+         "modegrid_source": "build/results/modegrid_octal-sampler.json",
+         "strengths": _strengths(codes[1:])}
     made = {"phases": True, "frequency": True, "montecarlo": True, "jitter": False, "layout": True}
     return datasheet.octal_data(BLOCK, f, made)
 
@@ -203,7 +210,8 @@ def schematic_datasheet():
     f = {"starts": {c.label: [run("op"), run("sym", ok=c.corner != "ss")] + [run(s) for s in range(1, 9)]
                     for c in C.SHORT_SPEC},
          "trim": {k: run("op") | {"freq_hz": 3.1e9 + 1e7 * (k - b.nominal_code)} for k in b.params.codes},
-         "unit": {"dcgain": 14.7}, "model": {k: {"mode": 1, "margin": 1.2 + 0.01 * k, "fnorm": 0.2} for k in b.params.codes}}
+         "unit": {"dcgain": 14.7}, "model": {k: {"mode": 1, "margin": 1.2 + 0.01 * k, "fnorm": 0.2} for k in b.params.codes},
+         "strengths": _strengths(b.params.codes)}
     return datasheet.schematic_data(block, f, {"phases": True})
 
 

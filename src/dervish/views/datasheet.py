@@ -204,6 +204,30 @@ def jitter_cached(block: str, f_by_cond: dict) -> dict | None:
     return out or None
 
 
+# ---- measured path strengths per trim code (issue 17): one column of the trim table
+_STRENGTH_HEAD = "measured strength %s = gm / gm_1 (schematic stage): model mode / margin (admittance variant)"
+
+
+def _trim_strengths(block: str, run: bool):
+    from ..benches.acceptance import trim_strengths
+    return trim_strengths(block, run)
+
+
+def _strength(f: dict, code: int, path: int) -> dict | None:
+    """The trim table's strength cell as data: path `path`'s measured strength at `code` and the admittance
+    variant's mode and margin (None: not measured)."""
+    s = (f.get("strengths") or {}).get("codes", {}).get(str(code))
+    if not s:
+        return None
+    return {"alpha": s["realised_alpha"][path - 1], "mode": s["model_admittance"], "margin": s["margin_admittance"]}
+
+
+def _strength_text(s: dict | None) -> str:
+    if not s:
+        return "pending"
+    return f"{s['alpha']:.3f}: {s['mode']} / {s['margin']:.2f}"
+
+
 def collect_octal(block: str = "octal-sampler", run: bool = True) -> dict:
     from ..signoff.extract import area, file_sha12
     from ..signoff.flow import ensure_layout
@@ -257,6 +281,7 @@ def collect_octal(block: str = "octal-sampler", run: bool = True) -> dict:
                 fb.setdefault(C.Condition(r["corner"], r["vdd"], r["temp"]).label, r["freq_hz"])
         jit = jitter_cached(block, fb)
     f["jitter"] = jit or None
+    f["strengths"] = _trim_strengths(block, run)
     mg = RESULTS / f"modegrid_{block}.json"
     f["modegrid"] = json.loads(mg.read_text()) if mg.exists() else None
     f["modegrid_source"] = _rel(mg)
@@ -278,7 +303,7 @@ def collect_schematic(block: str, run: bool = True) -> dict:
         m = analyse(p.realised_alpha(k), dcgain=u.dcgain, latch_rule="physical")
         modes[k] = {"mode": int(m.dominant), "margin": float(m.margin), "fnorm": float(m.f_norm)}
     return {"block": block, "laid_out": False, "starts": st, "trim": tr["table"][C.NOMINAL.label],
-            "unit": u.to_json(), "model": modes}
+            "unit": u.to_json(), "model": modes, "strengths": _trim_strengths(block, run)}
 
 
 # ------------------------------------------------------------------ figures
@@ -453,7 +478,7 @@ def octal_data(block: str, f: dict, made: dict) -> dict:
         m = analyse(ra, dcgain=md["dcgain"], latch_rule="physical")
         trim.append({"code": k, "a6": ra[5], "model_mode": int(m.dominant), "model_margin": float(m.margin),
                      "status": r["status"], "mode": r["mode"], "freq_hz": r["freq_hz"], "idd_a": r["idd_a"],
-                     "duty": list(r["duty"])})
+                     "duty": list(r["duty"]), "strength": _strength(f, k, 6)})
     picked = []
     for lab, k in ch["picked"].items():
         v, T = next((r["vdd"], r["temp"]) for r in ch["tt"] if f"tt/{r['temp']:g}C/{r['vdd']:.2f}V" == lab)
@@ -610,12 +635,12 @@ def render_octal(d: dict) -> tuple[str, dict]:
     L += ["## Trim", "",
           f"Trim inputs trim2..trim0 form the code (binary, trim0 = LSB); each set bit enables 1, 2 or 4 stacked "
           f"segment fingers on path a6 of every stage. Figures at tt / 27 C / 1.80 V, operating-point start.", "",
-          "| code | realised a6 (nominal stack 0.5) | model mode / margin | measured mode | frequency | supply current | duty (min..max) |",
-          "|---|---|---|---|---|---|---|"]
+          "| code | realised a6 (nominal stack 0.5) | model mode / margin | " + _STRENGTH_HEAD % "a6" + " | measured mode | frequency | supply current | duty (min..max) |",
+          "|---|---|---|---|---|---|---|---|"]
     for r in d["trim"]:
         k = r["code"]
         L.append(f"| {k}{' (nominal)' if k == code0 else ''} | {r['a6']:.3f} | {r['model_mode']} / {r['model_margin']:.2f} | "
-                 f"{r['mode'] if r['status'] == 'oscillating' else r['status']} | "
+                 f"{_strength_text(r['strength'])} | {r['mode'] if r['status'] == 'oscillating' else r['status']} | "
                  f"{_ghz(r['freq_hz'])} | {_ma(r['idd_a'])} | {100 * min(r['duty']):.1f} .. {100 * max(r['duty']):.1f} % |")
         keyfig[f"freq_hz tt/27C/1.80V code {k}"] = r["freq_hz"]
     fs = [r["freq_hz"] for r in d["trim"]]
@@ -761,7 +786,7 @@ def schematic_data(block: str, f: dict, made: dict) -> dict:
             "load": {"wn": b.load.wn, "wp": b.load.wp, "l": b.load.l, "cout_ff": b.load.cout_ff},
             "starts": {lab: [{k: r[k] for k in ("seed", "status", "mode", "freq_hz", "idd_a", "duty", "notes",
                                                  "edge_order") if k in r} for r in rr] for lab, rr in f["starts"].items()},
-            "trim": [{"code": k, "a": p.realised_alpha(k)[p.trim.path - 1]}
+            "trim": [{"code": k, "a": p.realised_alpha(k)[p.trim.path - 1], "strength": _strength(f, k, p.trim.path)}
                      | {x: (f["trim"][k] if k in f["trim"] else f["trim"][str(k)])[x]
                         for x in ("status", "mode", "freq_hz", "idd_a")} for k in p.codes],
             "made": {k: bool(v) for k, v in made.items()}}
@@ -812,12 +837,13 @@ def render_schematic(d: dict) -> tuple[str, dict]:
         L += ["", f"Starts that did not end in mode {d['intended_mode']} within the 12 ns run (reported, not hidden; "
                   "irr = the period or phase order had not settled, L = latched):", ""]
         L += [f"- {lab}, start {r['seed']}: {r['status']}, {'; '.join(r['notes'][:2])}" for lab, r in odd]
-    L += ["", "## Trim at tt / 27 C / 1.80 V", "", "| code | realised a%d | model mode / margin | measured mode | frequency | current |" % d["trim_path"],
-          "|---|---|---|---|---|---|"]
+    L += ["", "## Trim at tt / 27 C / 1.80 V", "", "| code | realised a%d | model mode / margin | " % d["trim_path"]
+          + _STRENGTH_HEAD % f"a{d['trim_path']}" + " | measured mode | frequency | current |",
+          "|---|---|---|---|---|---|---|"]
     for r in d["trim"]:
         k = r["code"]
         m = d["model"][str(k)]
-        L.append(f"| {k} | {r['a']:.3f} | {m['mode']} / {m['margin']:.2f} | "
+        L.append(f"| {k} | {r['a']:.3f} | {m['mode']} / {m['margin']:.2f} | {_strength_text(r['strength'])} | "
                  f"{r['mode'] if r['status'] == 'oscillating' else r['status']} | "
                  f"{_ghz(r['freq_hz']) if r['status'] == 'oscillating' else '-'} | {_ma(r['idd_a'])} |")
     if d["made"].get("phases"):
