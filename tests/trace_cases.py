@@ -215,8 +215,79 @@ def schematic_datasheet():
     return datasheet.schematic_data(block, f, {"phases": True})
 
 
+def _grid_row(x: float, y: float, i: int) -> dict:
+    op = "3" if i % 7 else "L"
+    return {"a4": x, "a6": y, "finger_alpha": [1.0, 0, 0, x, 0, y, 0], "static_latches": i % 2,
+            "static_latch_margin": 0.1 * i, "static_latch_example": "01010101", "model_mfile": "3",
+            "margin_mfile": 1.5 + i, "model_physical": "3" if i % 5 else "1", "margin_physical": 2e3 if i == 3 else 1.2,
+            "gain_physical": [0.9, 0.2, 1.1, 0.3, 0.2, 0.1, 0.05], "f_norm_model": 0.1,
+            "realised_alpha": [1.0, 0.01, 0.02, 0.9 * x, 0.01, 0.8 * y, 0.0], "dcgain_point": 12.0, "vm": 0.87,
+            "model_realised": "3", "margin_realised": 1.31, "model_admittance": op, "margin_admittance": 1.234,
+            "gain_admittance": [0.5] * 7, "rates_admittance": {str(m): (1e9 * m, 2e9) for m in range(1, 5)},
+            "fit_rms": 0.01, "g": 1e-4, "c": 2e-14, "cf": {"1": 1e-15}, "cr": {"1": 2e-16},
+            "measured_op": op, "measured_starts": [op, op, "3"], "seeds": ["op", "sym", "1"], "bistable": op != "3",
+            "states": sorted({op, "3"}), "freq_hz": [1.6e9 + 1e7 * i, 1.6e9, 1.6e9],
+            "agree_mfile": op == "3", "agree_physical": (i % 5 != 0) and op == "3", "agree_realised": op == "3",
+            "agree_admittance": True,
+            "linear": {str(m): {"rate": 1e9 * m, "freq": 2e9, "fit": 0.1} for m in range(1, 5)} | {"kick": {"x": 1}},
+            "linear_fastest": op}
+
+
+def modegrid_grid() -> dict:
+    vals = (0.0, 1.0, 2.0)
+    rows = [_grid_row(x, y, i) for i, (x, y) in enumerate((x, y) for x in vals for y in vals)]
+    return {"block": BLOCK, "code": 0, "dcgain": 12.34, "unit_stage": {"vm": 0.871, "ft_hz": 2.1e10, "dcgain": 12.34},
+            "keys": ["a4", "a6"], "values": list(vals), "seeds": 1, "symmetric": True, "rows": rows}
+
+
+def modegrid_report():
+    from dervish.benches import acceptance
+    return acceptance.modegrid_data(modegrid_grid(), notes="A made-up note.")
+
+
+def crossover_result() -> dict:
+    seeds = ["op", "sym", "1"]
+    rows = []
+    for i, a in enumerate((0.3, 0.4, 0.5, 0.6)):
+        meas = ["L" if a < 0.45 else "1", "L" if a < 0.55 else "1", "1" if a > 0.35 else "L"]
+        rows.append({"a": a, "realised": a, "model": "L" if a < 0.5 else "1", "margin": 1.1, "gm_ratio": 0.9 * a + 0.01,
+                     "model_realised": "L" if a < 0.5 else "1", "model_admittance": "L" if a < 0.45 else "1",
+                     "margin_admittance": 1.0 + i, "cf": {"1": 1.1e-15}, "cr": {"1": 0.3e-15}, "c": 2.2e-14,
+                     "dcgain_point": 11.5, "gain_admittance": [0.2 * i, 0.5], "measured": meas, "seeds": seeds,
+                     "freq_hz": [2.5e9 + 1e8 * i] * 3})
+    return {"block": "quad-clock", "fingers": 20, "rows": rows,
+            "thresholds": {"op": 0.5, "sym": 0.6, "1": 0.4}, "thresholds_gm": {"op": 0.46, "sym": 0.55, "1": 0.37},
+            "model_threshold_admittance": 0.43}
+
+
+def crossover_report():
+    from dervish.benches import acceptance
+    return acceptance.crossover_data(crossover_result())
+
+
+def modes_inputs():
+    sweep = {"unit_stage": {"dcgain": 12.1, "ft_hz": 2.0e10, "vm": 0.9},
+             "rows": [{"a": a, "model": "2" if a < 0.6 else "3", "model_measuredA": "3", "f_norm_A15": 0.12 + a / 10,
+                       "measured": ["2" if a < 0.6 else "3"], "freq_hz": [2.2e9 + 1e8 * a]} for a in (0.0, 0.5, 1.5)]}
+    run = {"seed": "op", "status": "oscillating", "mode": 2, "phases": 4, "freq_hz": 1.1e9, "edge_order": [0, 2, 4, 6],
+           "step_deg": [0.0, 90.0], "notes": []}
+    four = {"model": "2", "runs": [run, run | {"seed": 1}]}
+    sign = [("plain 5-stage inverter ring", 2, run | {"mode": 2, "step_deg": [0.0, 144.0]}),
+            ("octal-sampler", 3, run | {"mode": 3, "step_deg": [0.0, 135.0]})]
+    codes = {str(k): {"finger_alpha": [1.0, 0, 0, 0.5, 0, 0.25 + 0.0625 * k, 0], "realised_alpha": [1.0, 0.01, 0.02, 0.45, 0.01, 0.2 + 0.06 * k, 0.0],
+                      "gm": {"1": 1.2e-3}, "vm": 0.87, "dcgain_point": 12.0, "model_realised": "3",
+                      "margin_realised": 1.3 if k else 2e3, "model_admittance": "3", "margin_admittance": 1.4}
+             for k in range(8)}
+    return sweep, four, sign, [{"block": BLOCK, "codes": codes}]
+
+
+def modes_report():
+    from dervish.benches import acceptance
+    return acceptance.modes_data(*modes_inputs())
+
+
 def _cases():
-    from dervish.benches import throughput
+    from dervish.benches import acceptance, throughput
     from dervish.signoff import report
     from dervish.spec import check, signoff
     from dervish.studies import duty, mismatch, sizing, wiring
@@ -230,6 +301,9 @@ def _cases():
         Case("duty", duty.render, duty_report, ("cand", 0, "level_50")),
         Case("wiring", wiring.render, wiring_report, ("rows", 1, "ff_idd")),
         Case("mismatch", mismatch.render, mismatch_report, ("kit", "nf4")),
+        Case("modegrid", acceptance.render_modegrid, modegrid_report, ("grid", "rows", 0, "freq_hz", 0)),
+        Case("crossover", acceptance.render_crossover, crossover_report, ("near", "cf")),
+        Case("mode-acceptance", acceptance.render_modes, modes_report, ("sweep", "unit_stage", "ft_hz")),
         Case("datasheet-octal", datasheet.render, octal_datasheet, ("nominal", "idd_a")),
         Case("datasheet-schematic", datasheet.render, schematic_datasheet, ("trim", 3, "freq_hz")),
     ]
