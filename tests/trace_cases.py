@@ -286,11 +286,24 @@ def modes_report():
     return acceptance.modes_data(*modes_inputs())
 
 
+def attempts_report():
+    from dervish.studies import phase_step
+    row = {"name": "A1 wider nfet fingers, code 3", "why": "made up", "ring": {"wn": 0.7, "wp": 0.8},
+           "bench": {"nominal_code": 3}, "netlist": "x.pex.rc.0123.spice", "area": {"um2": 1500.4},
+           "f_tt_hz": 1.63e9, "f_codes_hz": [1.5e9 + 3e7 * k for k in range(8)], "idd_tt_a": 2.1e-3,
+           "current": {"ff/125C/1.98V": {"code": 2, "freq_hz": 1.64e9, "idd_a": 2.8e-3},
+                       "ff/-40C/1.98V": {"code": 1, "freq_hz": 1.62e9, "idd_a": 2.7e-3}},
+           "duty": [0.47, 0.53], "systematic_deg": 0.21, "systematic_steps_deg": [0.1, -0.2, 0.3, 0, 0, 0, 0, -0.2],
+           "mc_rc_deg": {"1..40": 1.61, "41..80": 1.66}, "mc_rc_max_deg": {"1..40": 4.1, "41..80": 4.4},
+           "mc_schematic_deg": 1.2, "not_mode": [], "seconds": 1234.0}
+    return {"block": phase_step.BLOCK, "target_deg": phase_step.TARGET_DEG, "rows": [row], "seconds": 1300.0}
+
+
 def _cases():
     from dervish.benches import acceptance, throughput
     from dervish.signoff import report
     from dervish.spec import check, signoff
-    from dervish.studies import duty, mismatch, sizing, wiring
+    from dervish.studies import duty, mismatch, phase_step, sizing, wiring
     from dervish.views import datasheet
     return [
         Case("spec", check.report_md, spec_report, ("rows", 2, "value")),
@@ -301,6 +314,7 @@ def _cases():
         Case("duty", duty.render, duty_report, ("cand", 0, "level_50")),
         Case("wiring", wiring.render, wiring_report, ("rows", 1, "ff_idd")),
         Case("mismatch", mismatch.render, mismatch_report, ("kit", "nf4")),
+        Case("attempts", phase_step.render, attempts_report, ("rows", 0, "mc_rc_deg", "1..40")),
         Case("modegrid", acceptance.render_modegrid, modegrid_report, ("grid", "rows", 0, "freq_hz", 0)),
         Case("crossover", acceptance.render_crossover, crossover_report, ("near", "cf")),
         Case("mode-acceptance", acceptance.render_modes, modes_report, ("sweep", "unit_stage", "ft_hz")),
