@@ -62,6 +62,14 @@ ATTEMPTS = (
     Attempt("A2 equal n and p fingers, code 3", {"wn": 0.75, "wp": 0.75}, bench={"nominal_code": 3},
             why="a step further: 0.75 um nfet fingers (22 % spread) with the pfet cut to the same width to hold "
                 "the current; the pfet spread grows much less (9 % at 0.9 um)"),
+    Attempt("A3 A1 with a stronger buffer nfet", {"wn": 0.7, "wp": 0.8, "output_buffer": {"inv1": 2, "stages": 1, "wn": 0.9}},
+            bench={"nominal_code": 3},
+            why="A1 moved every port's duty up by about 1.5 points (51.8..53.7 % at the skewed corners): the ring "
+                "node now crosses the buffer's switching point later on its way down. A stronger buffer nfet lowers "
+                "that switching point (a 1.9x nfet moved the duty down 3 points in the sizing study) and centres "
+                "the duty, without touching the ring"),
+    Attempt("A4 A1 with a still stronger buffer nfet", {"wn": 0.7, "wp": 0.8, "output_buffer": {"inv1": 2, "stages": 1, "wn": 1.05}},
+            bench={"nominal_code": 3}, why="as A3, one step further, to bracket the centred duty"),
 )
 
 
