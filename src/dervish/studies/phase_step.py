@@ -70,6 +70,12 @@ ATTEMPTS = (
                 "the duty, without touching the ring"),
     Attempt("A4 A1 with a still stronger buffer nfet", {"wn": 0.7, "wp": 0.8, "output_buffer": {"inv1": 2, "stages": 1, "wn": 1.05}},
             bench={"nominal_code": 3}, why="as A3, one step further, to bracket the centred duty"),
+    Attempt("A5 A1 with a weaker buffer pfet", {"wn": 0.7, "wp": 0.8, "output_buffer": {"inv1": 2, "stages": 1, "wp": 0.65}},
+            bench={"nominal_code": 3},
+            why="A3 and A4 centre the duty but load the ring node with more gate and lose 1 % of frequency; a "
+                "narrower buffer pfet lowers the buffer's switching point as well and takes load off the ring node"),
+    Attempt("A6 A1 with a narrower, n-heavier buffer", {"wn": 0.7, "wp": 0.8, "output_buffer": {"inv1": 2, "stages": 1, "wn": 0.8, "wp": 0.6}},
+            bench={"nominal_code": 3}, why="between A3 and A5: the duty of A4 at about A1's load"),
 )
 
 

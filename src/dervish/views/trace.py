@@ -78,8 +78,12 @@ def plain(v, where: str = "data"):
 
 def render_name(fn: Callable) -> str:
     """"module:function" of a module-level function (what check imports again)."""
-    name = f"{fn.__module__}:{fn.__qualname__}"
-    if "<" in fn.__qualname__ or "." in fn.__qualname__ or fn.__module__ == "__main__":
+    module = fn.__module__
+    if module == "__main__":        # `python -m dervish.x.y`: the module's importable name
+        spec = getattr(sys.modules["__main__"], "__spec__", None)
+        module = spec.name if spec is not None else module
+    name = f"{module}:{fn.__qualname__}"
+    if "<" in fn.__qualname__ or "." in fn.__qualname__ or module == "__main__":
         raise ValueError(f"render must be a module-level function of an importable module, not {name}")
     return name
 
