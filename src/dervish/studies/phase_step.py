@@ -49,32 +49,35 @@ class Attempt:
     bench: dict = field(default_factory=dict)
 
 
+# every attempt names its buffer in full (the block's buffer has its own finger since A6): the ring's unit finger
+UNIT_BUFFER = {"inv1": 2, "stages": 1, "wn": None, "wp": None, "l": None}
+
 ATTEMPTS = (
-    Attempt("A0 as before issue 15", {"wn": 0.45, "wp": 0.9}, bench={"nominal_code": 4},
+    Attempt("A0 as before issue 15", {"wn": 0.45, "wp": 0.9, "output_buffer": UNIT_BUFFER}, bench={"nominal_code": 4},
             why="the block signed off before this issue: 0.45 um nfet fingers, whose drain-current spread in the "
                 "kit's mismatch model (45 % at Vgs = 0.9 V) is five times the 0.9 um pfet's"),
-    Attempt("A1 wider nfet fingers, code 3", {"wn": 0.7, "wp": 0.8}, bench={"nominal_code": 3},
+    Attempt("A1 wider nfet fingers, code 3", {"wn": 0.7, "wp": 0.8, "output_buffer": UNIT_BUFFER}, bench={"nominal_code": 3},
             why="the kit's nfet spread falls from 45 % at 0.45 um to 22 % at 0.75 um per finger, far faster than "
                 "the area law, and the nfets set the ring's falling edges, which the ports' rising edges follow; "
                 "0.7 um takes most of that. The stronger pull-down and the extra gate capacitance raise the "
                 "frequency and the current at the fast corners' re-centred code: wp 0.9 -> 0.8 and the nominal "
                 "code 4 -> 3 bring the tt target, and with it the re-centred current, back down"),
-    Attempt("A2 equal n and p fingers, code 3", {"wn": 0.75, "wp": 0.75}, bench={"nominal_code": 3},
+    Attempt("A2 equal n and p fingers, code 3", {"wn": 0.75, "wp": 0.75, "output_buffer": UNIT_BUFFER}, bench={"nominal_code": 3},
             why="a step further: 0.75 um nfet fingers (22 % spread) with the pfet cut to the same width to hold "
                 "the current; the pfet spread grows much less (9 % at 0.9 um)"),
-    Attempt("A3 A1 with a stronger buffer nfet", {"wn": 0.7, "wp": 0.8, "output_buffer": {"inv1": 2, "stages": 1, "wn": 0.9}},
+    Attempt("A3 A1 with a stronger buffer nfet", {"wn": 0.7, "wp": 0.8, "output_buffer": UNIT_BUFFER | {"wn": 0.9}},
             bench={"nominal_code": 3},
             why="A1 moved every port's duty up by about 1.5 points (51.8..53.7 % at the skewed corners): the ring "
                 "node now crosses the buffer's switching point later on its way down. A stronger buffer nfet lowers "
                 "that switching point (a 1.9x nfet moved the duty down 3 points in the sizing study) and centres "
                 "the duty, without touching the ring"),
-    Attempt("A4 A1 with a still stronger buffer nfet", {"wn": 0.7, "wp": 0.8, "output_buffer": {"inv1": 2, "stages": 1, "wn": 1.05}},
+    Attempt("A4 A1 with a still stronger buffer nfet", {"wn": 0.7, "wp": 0.8, "output_buffer": UNIT_BUFFER | {"wn": 1.05}},
             bench={"nominal_code": 3}, why="as A3, one step further, to bracket the centred duty"),
-    Attempt("A5 A1 with a weaker buffer pfet", {"wn": 0.7, "wp": 0.8, "output_buffer": {"inv1": 2, "stages": 1, "wp": 0.65}},
+    Attempt("A5 A1 with a weaker buffer pfet", {"wn": 0.7, "wp": 0.8, "output_buffer": UNIT_BUFFER | {"wp": 0.65}},
             bench={"nominal_code": 3},
             why="A3 and A4 centre the duty but load the ring node with more gate and lose 1 % of frequency; a "
                 "narrower buffer pfet lowers the buffer's switching point as well and takes load off the ring node"),
-    Attempt("A6 A1 with a narrower, n-heavier buffer", {"wn": 0.7, "wp": 0.8, "output_buffer": {"inv1": 2, "stages": 1, "wn": 0.8, "wp": 0.6}},
+    Attempt("A6 A1 with a narrower, n-heavier buffer", {"wn": 0.7, "wp": 0.8, "output_buffer": UNIT_BUFFER | {"wn": 0.8, "wp": 0.6}},
             bench={"nominal_code": 3}, why="between A3 and A5: the duty of A4 at about A1's load"),
 )
 

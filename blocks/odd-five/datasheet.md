@@ -36,20 +36,20 @@ Code 0; starts: operating point + kick, symmetric (all 0 V), random seeds 1..8.
 
 | condition | modes (op, sym, 1..8) | frequency (OP start) | supply current (OP start) | duty (OP start) |
 |---|---|---|---|---|
-| tt/27C/1.80V | 1 1 1 1 1 1 1 1 1 1 | 1.995 GHz | 1.739 mA | 47.4 .. 47.4 % |
-| ss/125C/1.62V | 1 1 1 1 1 1 1 1 1 1 | 1.393 GHz | 1.103 mA | 49.0 .. 49.1 % |
-| ff/-40C/1.98V | 1 1 1 1 1 1 1 1 1 1 | 2.794 GHz | 2.722 mA | 46.9 .. 46.9 % |
+| tt/27C/1.80V | 1 1 1 1 1 1 1 1 1 1 | 1.994 GHz | 1.739 mA | 47.4 .. 47.4 % |
+| ss/125C/1.62V | 1 1 1 1 1 1 1 1 1 1 | 1.393 GHz | 1.104 mA | 49.0 .. 49.0 % |
+| ff/-40C/1.98V | 1 1 1 1 1 1 1 1 1 1 | 2.792 GHz | 2.721 mA | 46.9 .. 46.9 % |
 
 ## Trim at tt / 27 C / 1.80 V
 
 | code | realised a2 | model mode / margin | measured strength a2 = gm / gm_1 (schematic stage): model mode / margin (admittance variant) | measured mode | frequency | current |
 |---|---|---|---|---|---|---|
-| 0 | 1.500 | 1 / 2.62 | 1.500: 1 / 2.50 | 1 | 1.995 GHz | 1.739 mA |
-| 1 | 1.625 | 1 / 3.28 | 1.680: 1 / 3.11 | 1 | 2.030 GHz | 1.808 mA |
+| 0 | 1.500 | 1 / 2.62 | 1.500: 1 / 2.50 | 1 | 1.994 GHz | 1.739 mA |
+| 1 | 1.625 | 1 / 3.28 | 1.680: 1 / 3.11 | 1 | 2.029 GHz | 1.808 mA |
 | 2 | 1.750 | 1 / 4.13 | 1.859: 1 / 3.80 | 1 | 2.066 GHz | 1.873 mA |
-| 3 | 1.875 | 1 / 5.26 | 2.039: 1 / 4.58 | 1 | 2.104 GHz | 1.935 mA |
-| 4 | 2.000 | 1 / 6.85 | 2.218: 1 / 5.44 | 1 | 2.143 GHz | 1.993 mA |
-| 5 | 2.125 | 1 / 9.26 | 2.398: 1 / 6.39 | 1 | 2.182 GHz | 2.050 mA |
+| 3 | 1.875 | 1 / 5.26 | 2.039: 1 / 4.58 | 1 | 2.103 GHz | 1.934 mA |
+| 4 | 2.000 | 1 / 6.85 | 2.218: 1 / 5.44 | 1 | 2.142 GHz | 1.993 mA |
+| 5 | 2.125 | 1 / 9.26 | 2.398: 1 / 6.39 | 1 | 2.181 GHz | 2.049 mA |
 | 6 | 2.250 | 1 / 13.29 | 2.577: 1 / 7.42 | 1 | 2.221 GHz | 2.103 mA |
 | 7 | 2.375 | 1 / 21.47 | 2.757: 1 / 8.53 | 1 | 2.261 GHz | 2.155 mA |
 
@@ -68,4 +68,4 @@ Phases in rising-edge order, tt/27/1.8, OP start (schematic).
 
 Regenerate with `make datasheet BLOCK=odd-five`.
 
-<!-- dervish-figures {"freq_hz ff/-40C/1.98V code 0": 2794060453.8255415, "freq_hz ss/125C/1.62V code 0": 1392734540.8734543, "freq_hz tt/27C/1.80V code 0": 1995273601.019967} -->
+<!-- dervish-figures {"freq_hz ff/-40C/1.98V code 0": 2792178714.1954265, "freq_hz ss/125C/1.62V code 0": 1392504055.800272, "freq_hz tt/27C/1.80V code 0": 1994416769.3078277} -->

@@ -35,9 +35,9 @@ Code 0; starts: operating point + kick, symmetric (all 0 V), random seeds 1..8.
 
 | condition | modes (op, sym, 1..8) | frequency (OP start) | supply current (OP start) | duty (OP start) |
 |---|---|---|---|---|
-| tt/27C/1.80V | 1 1 1 1 1 1 1 1 1 1 | 1.030 GHz | 0.949 mA | 46.6 .. 46.7 % |
-| ss/125C/1.62V | 1 1 1 1 1 1 1 1 1 1 | 0.725 GHz | 0.606 mA | 49.3 .. 49.4 % |
-| ff/-40C/1.98V | 1 1 1 1 1 1 1 1 1 1 | 1.410 GHz | 1.478 mA | 45.7 .. 45.7 % |
+| tt/27C/1.80V | 1 1 1 1 1 1 1 1 1 1 | 1.030 GHz | 0.949 mA | 46.7 .. 46.7 % |
+| ss/125C/1.62V | 1 1 1 1 1 1 1 1 1 1 | 0.725 GHz | 0.606 mA | 49.4 .. 49.4 % |
+| ff/-40C/1.98V | 1 1 1 1 1 1 1 1 1 1 | 1.409 GHz | 1.478 mA | 45.7 .. 45.7 % |
 
 ## Trim at tt / 27 C / 1.80 V
 
@@ -67,4 +67,4 @@ Phases in rising-edge order, tt/27/1.8, OP start (schematic).
 
 Regenerate with `make datasheet BLOCK=quad-clock`.
 
-<!-- dervish-figures {"freq_hz ff/-40C/1.98V code 0": 1409539164.66492, "freq_hz ss/125C/1.62V code 0": 724646782.4664774, "freq_hz tt/27C/1.80V code 0": 1029995641.4788463} -->
+<!-- dervish-figures {"freq_hz ff/-40C/1.98V code 0": 1409385427.547774, "freq_hz ss/125C/1.62V code 0": 724633707.518578, "freq_hz tt/27C/1.80V code 0": 1029941072.847518} -->
