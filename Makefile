@@ -50,19 +50,23 @@ check-post-rc: setup
 unmet: setup
 	-@$(PY) -m dervish unmet
 
-# an annotated tag, refused (exit 1) while `make unmet` lists a row that is not out of reach
+# an annotated tag, refused while `make unmet` lists a row that is not out of reach (`dervish unmet --release`
+# exits 1, make then fails with 2)
 # (reports/<block>-attempts.md: hand analysis and three recorded attempts)
 VERSION ?= v$(shell sed -n 's/^version = "\(.*\)"/\1/p' pyproject.toml)
 release: setup
 	$(PY) -m dervish unmet --release
 	git tag -a $(VERSION) -m "dervish-ring $(VERSION): make unmet lists no row that is not out of reach"
 
-# design studies behind the octal-sampler re-size (issue 5): reports/octal-sampler-sizing.md, -duty.md, -wiring-budget.md
+# design studies behind the octal-sampler sizing (issues 5, 15): reports/octal-sampler-sizing.md, -duty.md, -wiring-budget.md,
+# -mismatch.md, -attempts.md
 .PHONY: studies
 studies: setup
 	$(PY) -m dervish.studies.sizing
 	$(PY) -m dervish.studies.duty
 	$(PY) -m dervish.studies.wiring
+	$(PY) -m dervish.studies.mismatch
+	$(PY) -m dervish.studies.phase_step
 
 # every planted fault, one line each (fault, check, caught / MISSED); exits 1 on any MISSED
 faults: setup

@@ -61,7 +61,7 @@ release only when `reports/<block>-attempts.md` holds its section (`## <block>/<
     make check BLOCK=octal-sampler CONFIG=cand.yaml FORM=full
                                                         # the same table for a design candidate (schematic only;
                                                         # cand.yaml: `based_on: <path to block.yaml>` plus overrides)
-    make studies                                        # reports/octal-sampler-sizing.md, -duty.md, -wiring-budget.md
+    make studies                                        # reports/octal-sampler-sizing.md, -duty.md, -wiring-budget.md, -mismatch.md, -attempts.md
     make bench-sim                                      # simulation throughput, old settings against new: reports/sim-throughput.md
     make faults                                         # every planted fault: caught or MISSED
     make trace                                          # every committed report re-rendered from its data file and
