@@ -86,38 +86,49 @@ def trnoise_check(block: Block, nd: dict, cond: Condition = NOMINAL, p: RingPara
     return trnoise_check_result(d, nd)
 
 
+SEGMENTS = 5        # the noise run in independent segments (own seed, own start-up) run in parallel
+
+
 def ring_jitter_jobs(block: Block, nd: dict, cond: Condition = NOMINAL, periods: int = MIN_PERIODS,
                      f_est: float = 1.8e9, p: RingParams | None = None, netlist: Path | None = None,
-                     seed: int = 1, speed: Speed | None = None) -> list[Job]:
-    """The trnoise run (>= `periods` periods) and its noiseless control (FLOOR_PERIODS)."""
+                     seed: int = 1, speed: Speed | None = None, segments: int = SEGMENTS) -> list[Job]:
+    """The trnoise runs, `segments` of them with seeds seed .. seed + segments - 1 and >= periods / segments
+    periods each after SETTLE (together >= `periods`), then the noiseless control (FLOOR_PERIODS). Period
+    jitter is a per-period statistic of a stationary process: the periods of independent segments pool
+    into one sample (ring_jitter_result), and the segments run on as many cores, where one long run
+    would be one job on one core (on the extracted netlist about as long as the rest of a full form)."""
     p = p or block.params
     speed = speed or fast(netlist)
     netlist = netlist or write_netlist(p)
     jobs = []
-    for na in (nd["na"], 0.0):
-        tstop = SETTLE + 1.1 * (periods if na else min(periods, FLOOR_PERIODS)) / f_est
+    runs = [(nd["na"], seed + k, -(-periods // segments), f" segment {k + 1} of {segments}") for k in range(segments)]
+    runs.append((0.0, seed, min(periods, FLOOR_PERIODS), ""))
+    for na, sd, n, seg in runs:
+        tstop = SETTLE + 1.1 * n / f_est
         txt = env().get_template("bench/jitter.spice.j2").render(
-            title=f"{p.name} jitter {cond.label} code {nd['code']} {'noise' if na else 'noiseless control'}",
+            title=f"{p.name} jitter {cond.label} code {nd['code']} {'noise' + seg if na else 'noiseless control'}",
             cond=cond, model_lib=speed.model_lib, speed=speed, netlist=netlist, load=block.load, load_rail=block.load.rail, ring_nodes=ring_nodes(p), trim_bits=p.trim.bits if p.trim else 0,
             code=nd["code"], ports=p.ports, subckt=p.subckt, stages=p.stages, na=f"{na:.6e}" if na else None,
-            nt=f"{NT:.3e}", tstop=f"{tstop:.4e}", seed=seed, settle=f"{SETTLE:.3e}")
-        jobs.append(Job(f"{p.name} jitter {cond.label} {'trnoise' if na else 'noiseless'}", txt,
+            nt=f"{NT:.3e}", tstop=f"{tstop:.4e}", seed=sd, settle=f"{SETTLE:.3e}")
+        jobs.append(Job(f"{p.name} jitter {cond.label} {'trnoise' + seg if na else 'noiseless'}", txt,
                         includes=[netlist], outputs=["jitter.txt", "meas.txt"] + ([] if na else ["ring.txt"]),
                         timeout=4 * 3600))
     return jobs
 
 
 def ring_jitter_result(dirs: list[Path], nd: dict, cond: Condition, stages: int) -> dict:
-    """Period jitter of the trnoise run and the floor of the noiseless control."""
+    """Period jitter of the trnoise runs (every run but the last, their periods pooled) and the floor of
+    the noiseless control (the last)."""
     out = {"cond": cond.label, "na": nd["na"], "nt": NT, "si_white": nd["si_white"]}
-    for key, d in zip(("noise", "floor"), dirs):
-        out[key] = jitter_from_file(d / "jitter.txt", cond, stages)
-    out["hand"] = hand_estimate(dirs[1] / "ring.txt", nd, cond.vdd)
+    out["noise"] = jitter_from_files([d / "jitter.txt" for d in dirs[:-1]], cond, stages)
+    out["floor"] = jitter_from_files([dirs[-1] / "jitter.txt"], cond, stages)
+    out["hand"] = hand_estimate(dirs[-1] / "ring.txt", nd, cond.vdd)
     return out
 
 
-def jitter_from_file(path: Path, cond: Condition, stages: int) -> dict:
-    """Period jitter of ph0 (and of every phase) in one jitter run's waveform, after SETTLE."""
+def _periods(path: Path, cond: Condition, stages: int) -> list[np.ndarray]:
+    """Every phase's rising-edge periods after SETTLE in one jitter run; its mean period also measured
+    by ngspice's .meas in the deck (the second path), MeasureMismatch beyond MEAS_TOL."""
     _, data = read_wrdata(path)
     t = data[:, 0]
     per_all = []
@@ -125,20 +136,32 @@ def jitter_from_file(path: Path, cond: Condition, stages: int) -> dict:
         e = rising_edges(t, data[:, 1 + i], cond.vdd / 2)
         e = e[e > SETTLE]
         per_all.append(np.diff(e))
-    per0 = per_all[0]
-    n = len(per0)
-    s = float(np.std(per0, ddof=1))
-    lo = s * math.sqrt((n - 1) / stats.chi2.ppf(0.975, n - 1))
-    hi = s * math.sqrt((n - 1) / stats.chi2.ppf(0.025, n - 1))
-    mean = float(np.mean(per0))
-    # the second measurement path: ngspice's .meas of the mean period over the same whole periods
+    mean = float(np.mean(per_all[0]))
     m = read_meas(Path(path).parent / "meas.txt")
     if not m or "m_t" not in m:
         raise MeasureMismatch(f"{path}: no .meas period")
     if abs(m["m_t"] / mean - 1) > MEAS_TOL["freq_rel"]:
         raise MeasureMismatch(f"{path}: mean period python {mean:.6e} s, .meas {m['m_t']:.6e} s")
-    return {"periods": n, "mean_period_s": mean, "mean_period_meas_s": m["m_t"], "jitter_rms_s": s, "ci95_s": (lo, hi),
-            "jitter_rms_each_phase_s": [float(np.std(x, ddof=1)) for x in per_all]}
+    return per_all
+
+
+def jitter_from_files(paths: list[Path], cond: Condition, stages: int) -> dict:
+    """Period jitter of ph0 (and of every phase): the standard deviation of the periods of all the runs
+    pooled, with a chi-square 95 % interval for that many periods."""
+    runs = [_periods(pth, cond, stages) for pth in paths]
+    per_all = [np.concatenate([r[i] for r in runs]) for i in range(stages)]
+    per0 = per_all[0]
+    n = len(per0)
+    s = float(np.std(per0, ddof=1))
+    lo = s * math.sqrt((n - 1) / stats.chi2.ppf(0.975, n - 1))
+    hi = s * math.sqrt((n - 1) / stats.chi2.ppf(0.025, n - 1))
+    return {"periods": n, "runs": len(paths), "mean_period_s": float(np.mean(per0)), "jitter_rms_s": s,
+            "ci95_s": (lo, hi), "jitter_rms_each_phase_s": [float(np.std(x, ddof=1)) for x in per_all]}
+
+
+def jitter_from_file(path: Path, cond: Condition, stages: int) -> dict:
+    """Period jitter of one run's waveform (jitter_from_files of one file)."""
+    return jitter_from_files([path], cond, stages)
 
 
 def hand_estimate(ring_file: Path, nd: dict, vdd: float, periods: int = 5) -> dict:

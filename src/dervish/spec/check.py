@@ -161,15 +161,17 @@ def gather(block_name: str, form: str = "short", netlist: Path | None = None, on
         dirs = run_jobs([j for *_, jobs in plan for j in jobs], what="jitter")   # every condition, every run at once
         worst, where, det, invalid = 0.0, "", [], []
         raw["jitter"] = {}
-        for i, (c, nd, jobs) in enumerate(plan):
-            chk = trnoise_check_result(dirs[3 * i], nd)
-            j = ring_jitter_result(dirs[3 * i + 1:3 * i + 3], nd, c, p.stages)
+        at = 0
+        for c, nd, jobs in plan:
+            mine, at = dirs[at:at + len(jobs)], at + len(jobs)
+            chk = trnoise_check_result(mine[0], nd)
+            j = ring_jitter_result(mine[1:], nd, c, p.stages)
             bad = gates(j, chk["ratio_trnoise_over_noise"])
             raw["jitter"][c.label] = {"noise": j["noise"], "floor": j["floor"], "hand": j["hand"], "na": j["na"],
                                      "si_white": j["si_white"], "check_ratio": chk["ratio_trnoise_over_noise"],
                                      "gates_failed": bad}
             v = j["noise"]["jitter_rms_s"]
-            det.append(f"{c.label}: {v * 1e12:.3f} ps rms over {j['noise']['periods']} periods "
+            det.append(f"{c.label}: {v * 1e12:.3f} ps rms over {j['noise']['periods']} periods of {j['noise']['runs']} runs "
                        f"(95 % {j['noise']['ci95_s'][0] * 1e12:.3f}..{j['noise']['ci95_s'][1] * 1e12:.3f}); noiseless floor "
                        f"{j['floor']['jitter_rms_s'] * 1e12:.4f} ps; trnoise/.noise density {chk['ratio_trnoise_over_noise']:.3f}; "
                        f"hand estimate {j['hand']['jitter_rms_s'] * 1e12:.3f} ps")
