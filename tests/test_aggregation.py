@@ -24,8 +24,15 @@ def _mc():
     return mc | phase_step_stats(mc["runs"])
 
 
+def _block():
+    """octal-sampler with the fixture's nominal code (4), whatever block.yaml's is."""
+    from dataclasses import replace
+    b = blocks.load("octal-sampler")
+    return replace(b, bench={**b.bench, "nominal_code": 4})
+
+
 def test_supply_current_is_the_maximum_at_the_picked_codes():
-    f = supply_figure(blocks.load("octal-sampler"), _trim())
+    f = supply_figure(_block(), _trim())
     assert f.value == pytest.approx(2.70e-3)                  # not 1.40e-3 (min), not 3.30e-3 (code 4 at ff)
     assert "ff/-40C/1.98V code 1" in f.condition
 

@@ -183,10 +183,14 @@ def test_backends_give_the_same_buffered_devices(ob):
     j = canonical(parse_subckt(netlist(c, backend="jinja")))
     h = canonical(parse_subckt(netlist(c, backend="hdl21")))
     assert h == j
+    bwn, _ = c.output_buffer.widths(c)
     if ob:
-        assert j["xon0_2"] == (("ph0", "m0", "vss", "vss"), "sky130_fd_pr__nfet_01v8", 6 * c.wn, 0.2, 6)
+        nodes, model, w, l, nf = j["xon0_2"]
+        assert (nodes, model, l, nf) == (("ph0", "m0", "vss", "vss"), "sky130_fd_pr__nfet_01v8", 0.2, 6)
     else:
-        assert j["xon0_1"] == (("ph0", "r4", "vss", "vss"), "sky130_fd_pr__nfet_01v8", 2 * c.wn, c.l, 2)
+        nodes, model, w, l, nf = j["xon0_1"]
+        assert (nodes, model, l, nf) == (("ph0", "r4", "vss", "vss"), "sky130_fd_pr__nfet_01v8", c.l, 2)
+    assert w == pytest.approx(nf * bwn)
 
 
 def test_auto_backend(params):

@@ -10,6 +10,7 @@ from dervish import blocks
 from dervish.benches.conditions import NOMINAL, Condition
 from dervish.benches.tran import Case, simulate, starts
 from dervish.generators import netlist
+from dervish.generators.jinja_backend import fmt
 from dervish.generators.params import OutputBuffer, ParamError
 
 DUTY_CORNER = Condition("sf", 1.62, -40)       # where the unbuffered ring's duty fails (schematic)
@@ -27,7 +28,9 @@ def unbuffered(octal):
 
 def test_block_takes_the_antiphase_buffer(octal):
     p = octal.params
-    assert p.output_buffer == OutputBuffer(inv1=2, stages=1)
+    ob = octal.raw["ring"]["output_buffer"]          # block.yaml: one inverter of two fingers, its own finger
+    assert (p.output_buffer.inv1, p.output_buffer.stages) == (2, 1) == (ob["inv1"], ob["stages"])
+    assert p.output_buffer.widths(p) == (ob.get("wn", p.wn), ob.get("wp", p.wp))
     assert octal.load.supply == "separate"
     assert [p.output_buffer.inverters(p, i)[0][1] for i in range(8)] == [f"r{(i + 4) % 8}" for i in range(8)]
 
@@ -68,7 +71,8 @@ def test_buffered_netlist_drives_each_port_from_the_antiphase_node(octal, unbuff
     base = netlist(unbuffered.params, backend="jinja")
     assert sum(ln.startswith("x") for ln in text.splitlines()) == sum(ln.startswith("x") for ln in base.splitlines()) + 2 * p.stages
     assert buffer_errors(text, p) == []
-    assert "xon0_1 ph0 r4 vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 nf=2" in text
+    bwn, _ = p.output_buffer.widths(p)
+    assert f"xon0_1 ph0 r4 vss vss sky130_fd_pr__nfet_01v8 w={fmt(2 * bwn)} l={fmt(p.output_buffer.length(p))} nf=2" in text
     # the committed netlist is this one
     assert octal.netlist_path.read_text() == text
 
@@ -77,8 +81,8 @@ def test_two_inverter_option(octal):
     p = replace(octal.params, output_buffer=OutputBuffer(inv1=3, inv2=6, stages=2, l=0.2))
     text = netlist(p, backend="jinja")
     assert buffer_errors(text, p) == []
-    assert "xon3_1 m3 r3 vss vss sky130_fd_pr__nfet_01v8 w=1.35 l=0.2 nf=3" in text
-    assert "xop3_2 ph3 m3 vdd vdd sky130_fd_pr__pfet_01v8 w=5.4 l=0.2 nf=6" in text
+    assert f"xon3_1 m3 r3 vss vss sky130_fd_pr__nfet_01v8 w={fmt(3 * p.wn)} l=0.2 nf=3" in text
+    assert f"xop3_2 ph3 m3 vdd vdd sky130_fd_pr__pfet_01v8 w={fmt(6 * p.wp)} l=0.2 nf=6" in text
 
 
 @pytest.mark.parametrize("fault", [("xon3_1 ph3 r7 ", "xon3_1 ph3 r3 "), ("xop5_1 ph5 r1 ", "xop5_1 ph5 ph1 ")])
@@ -117,7 +121,10 @@ def test_unit_stage_bench_loads_the_node_as_the_block_does(octal, unbuffered):
     from dervish.benches.unitstage import deck
     d_c = deck(octal, octal.params, NOMINAL, 4, 0.8, "dc")
     d_b = deck(unbuffered, unbuffered.params, NOMINAL, 4, 0.8, "dc")
-    assert "xon_1 bo out vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 nf=2" in d_c and "xload bo vdd vss sampler_load" in d_c
+    p = octal.params
+    bwn, _ = p.output_buffer.widths(p)
+    assert f"xon_1 bo out vss vss sky130_fd_pr__nfet_01v8 w={fmt(2 * bwn)} l={fmt(p.output_buffer.length(p))} nf=2" in d_c
+    assert "xload bo vdd vss sampler_load" in d_c
     assert "xon_2" not in d_c
     assert "xload out vdd vss sampler_load" in d_b and "xon_1" not in d_b
 
