@@ -16,7 +16,9 @@ from ..blocks import Block
 from ..generators.params import RingParams
 from .conditions import NOMINAL, Condition
 from .measure import read_wrdata
-from .runner import run_jobs
+from dataclasses import replace
+
+from .runner import FAST, run_jobs
 from .tran import Start, ring_nodes, tran_job
 
 KICK = "50n"            # A, for 10 ps: the OP start's kick (50 uA) / 1000
@@ -24,6 +26,9 @@ TSTOP_NS = 3.0
 LINEAR_MAX_V = 3e-3     # the window ends when any node is this far from its operating point
 WINDOW_START = 0.1e-9   # after the kick (20 .. 45 ps) and its fast-decaying transients
 MIN_POINTS = 20
+# the fit needs points in a window of a few tenths of a ns, not speed: a 1 ps maximum step (the start-up
+# benches' 5 ps left 19 points in the fastest-growing grid point's window)
+SPEED = replace(FAST, tmax_ps=1.0)
 
 
 def linear_start(kick: str = KICK) -> Start:
@@ -31,7 +36,7 @@ def linear_start(kick: str = KICK) -> Start:
 
 
 def job(block: Block, p: RingParams, code: int, cond: Condition = NOMINAL, kick: str = KICK):
-    return tran_job(block, p, cond, linear_start(kick), code=code, tstop_ns=TSTOP_NS,
+    return tran_job(block, p, cond, linear_start(kick), code=code, tstop_ns=TSTOP_NS, speed=SPEED,
                     label=f"{p.name} linear start-up {cond.label} code {code}")
 
 
