@@ -142,3 +142,15 @@ def test_abort_only_forgiven_on_the_last_time_point():
     assert not _aborted_at_stop(msg.format(t="1.2e-08"), deck)
     assert not _aborted_at_stop(msg.format(t="2.4e-08") * 2, deck)
     assert not _aborted_at_stop("tran simulation(s) aborted\n", deck)
+
+
+def test_a_slow_oscillation_is_not_called_a_latch():
+    """Fewer than 3 rising edges in the last half but still crossing in the last fifth: not settled (the
+    start-up bench runs it again longer), never a latch; a static pattern is a latch."""
+    from dervish.benches.measure import UNSETTLED
+    t = np.arange(0, 6e-9, 2e-12)
+    slow = np.stack([VDD / 2 * (1 + np.sign(np.sin(2 * np.pi * t / 2.2e-9 - 0.5 * i))) for i in range(8)], axis=1)
+    r = analyse_run(t, slow, None, VDD)
+    assert r.status == "irregular" and not r.latched and any(UNSETTLED in n for n in r.notes), r.notes
+    static = np.tile([0.0, VDD] * 4, (len(t), 1))
+    assert analyse_run(t, static, None, VDD).status == "latched"

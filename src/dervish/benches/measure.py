@@ -19,6 +19,7 @@ SYMMETRIC_EQ = "symmetric equilibrium, not started"
 DRIFT_TOL_DEG = 2.0            # step change between the window's halves beyond this: drifting
 PHASE_TOL_DEG = 0.05           # a period's phases count as settled within this of their final lags
 DRIFTING = "phase order drifts"
+UNSETTLED = "period not settled"
 
 
 def read_wrdata(path: Path) -> tuple[list[str], np.ndarray]:
@@ -152,10 +153,16 @@ def analyse_run(t: np.ndarray, v: np.ndarray, idd: np.ndarray | None, vdd: float
                          window_s=(float(t[last][0]), float(tend)),
                          notes=notes + [f"node voltages at end: {np.round(stuck, 3).tolist()}"])
 
-    # latch: too few crossings near the end on any node
+    # latch: too few crossings near the end on any node, and every node still (a latch is static: a node
+    # that still crosses VDD/2 in the last fifth is a slow oscillation or a start-up, not a latch; measured:
+    # octal-sampler at (a4, a6) = (2, 0) runs below 1 GHz and left fewer than 3 edges in a 3 ns half)
     tail0 = t[0] + 0.5 * (tend - t[0])
     if min(np.sum(e > tail0) for e in edges) < 3:
-        return not_osc("latched", "fewer than 3 rising edges in the last half on some node")
+        last = t >= t[0] + 0.8 * (tend - t[0])
+        if any(np.any(e > t[last][0]) for e in edges):
+            return not_osc("irregular", f"{UNSETTLED}: fewer than 3 rising edges in the last half, but nodes "
+                                        "still cross VDD/2 in the last fifth (a slow start or oscillation)")
+        return not_osc("latched", "fewer than 3 rising edges in the last half on some node, none in the last fifth")
 
     # settling from ph0's period sequence
     e0 = edges[0]

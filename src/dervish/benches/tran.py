@@ -12,7 +12,7 @@ from ..blocks import Block
 from ..generators.jinja_backend import env
 from ..generators.params import RingParams
 from .conditions import NOMINAL, Condition
-from .measure import DRIFTING, SYMMETRIC_EQ, MeasureMismatch, analyse_run, compare_meas, meas_figures, read_meas, read_wrdata
+from .measure import DRIFTING, SYMMETRIC_EQ, UNSETTLED, MeasureMismatch, analyse_run, compare_meas, meas_figures, read_meas, read_wrdata
 from .runner import fast, Job, Speed, run_jobs
 
 NET_DIR = BUILD / "netlists"
@@ -183,7 +183,6 @@ class Case:
         return self.block.nominal_code if self.code is None else self.code
 
 
-UNSETTLED = "period not settled"
 MAX_EXTENSIONS = 3     # a run that has not settled is run again 2x longer, at most three times
 
 
