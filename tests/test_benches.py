@@ -65,29 +65,23 @@ def test_odd_five_follows_the_models_three_regions():
     assert all(m == meas for m, meas in got), got
 
 
-def test_mode_grid_bench_reproduces_its_report_and_names_its_misses():
-    """Issue 17's acceptance grid (5x5 (a4, a6), OP start, the admittance variant on each point's measured
-    path strengths). The acceptance itself, 25 of 25, is judged from the committed report by
-    `make unmet` (docs/brief.yaml); this test holds the bench and the report to each other: the OP
-    starts reproduce the report's, the report's agreement count is the bench's, and every point where
-    the variant misses is a large-signal latch win (a static latch pattern exists and the OP start
-    latched), the one kind of miss the report explains; anything else fails."""
+def test_mode_grid_model_on_measured_strengths_equals_op_start_at_all_25_points():
+    """Issue 17's acceptance: over the 5x5 (a4, a6) grid the admittance variant on each point's measured
+    path strengths gives the OP start's mode at every point; the committed report was made from the
+    same OP results and lists the bistable points."""
     g = acc.mode_grid(seeds=0, with_symmetric=False, linear=False)
     assert len(g["rows"]) == 25
     assert len({r["model_admittance"] for r in g["rows"]}) >= 3          # the grid spans three model modes
     n, total, bad = acc.agreement(g, "admittance")
+    assert (n, total) == (25, 25), bad
     # the gate can fail: the finger-ratio model (physical rule) gives mode 2 at (0.5, 2.0), the OP start 3
     n_fr, _, bad_fr = acc.agreement(g, "physical")
-    assert (0.5, 2.0) in bad_fr and n_fr < 25 and (0.5, 2.0) not in bad
-    at = {(r["a4"], r["a6"]): r for r in g["rows"]}
-    for pt in bad:
-        r = at[pt]
-        assert r["measured_op"] == "L" and r["static_latches"] > 0, (pt, r["measured_op"], r["static_latches"])
+    assert (0.5, 2.0) in bad_fr and n_fr < 25
     summary = json.loads((REPO / "reports" / "octal-sampler-modegrid.json").read_text())
     fresh = {(r["a4"], r["a6"]): r["measured_op"] for r in g["rows"]}
     committed = {(r["a4"], r["a6"]): r["measured_op"] for r in summary["rows"]}
     assert committed == fresh, "reports/octal-sampler-modegrid.md is stale: run `dervish accept --form full`"
-    assert summary["agree"]["admittance"] == n and summary["points"] == total
+    assert summary["agree"]["admittance"] == 25 == summary["points"]
     listed = {tuple(x) for x in summary["bistable"]}
     from_starts = {(r["a4"], r["a6"]) for r in summary["rows"] if len(set(r["measured_starts"])) > 1}
     assert listed == from_starts and all(len(r["measured_starts"]) >= 10 for r in summary["rows"])

@@ -10,7 +10,7 @@ Unit stage (block sizes): DC gain 37.1, fT 3.68 GHz. Model regions with A = 15 (
 |---|---|---|---|---|---|---|
 | 0.00 | 2 | 2 | 0.048 | 2 | 1.959 | 0.533 |
 | 0.25 | 2 | 2 | 0.032 | 2 | 1.201 | 0.327 |
-| 0.50 | 2 | 2 | 0.011 | L | 0.000 | 0.000 |
+| 0.50 | 2 | 2 | 0.011 | 2 | 0.101 | 0.027 |
 | 0.70 | 3 | 3 | 0.009 | 3 | 0.676 | 0.184 |
 | 0.80 | 3 | 3 | 0.021 | 3 | 0.985 | 0.268 |
 | 0.90 | 3 | 3 | 0.034 | 1 | 4.384 | 1.193 |
@@ -19,7 +19,7 @@ Unit stage (block sizes): DC gain 37.1, fT 3.68 GHz. Model regions with A = 15 (
 | 1.50 | 1 | 1 | 0.135 | 1 | 3.607 | 0.981 |
 | 2.00 | 1 | 1 | 0.108 | 1 | 3.209 | 0.873 |
 
-Operating-point start agrees with the model's mode at 8 of 10 points. The model's f0/fT is a small-signal figure (|H| = 1 at the limit cycle); the measured ring is large-signal, so the frequencies are compared as a ratio, not matched.
+Operating-point start agrees with the model's mode at 9 of 10 points. The model's f0/fT is a small-signal figure (|H| = 1 at the limit cycle); the measured ring is large-signal, so the frequencies are compared as a ratio, not matched.
 
 ## octal-fourphase [1, 1, 0.5, 0, 0, 0, 0]: the known four-phase case
 

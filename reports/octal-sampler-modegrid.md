@@ -30,14 +30,14 @@ Static latch patterns: binary states held by a strict majority of path strengths
 | 1.50 | 1.00 | 3 (1.47) | 3 (2.78) | 1.500, 1.000 | 3 (2.78) | 3 (2.624) | 3 | none | 3 | 3 3 3 3 3 3 3 3 3 3 | 2.815 | yes / yes / yes / yes | - |
 | 1.50 | 1.50 | 3 (1.10) | 3 (2.78) | 1.500, 1.500 | 3 (2.78) | 3 (2.642) | 3 | none | 3 | 3 3 3 3 3 3 3 3 3 3 | 3.676 | yes / yes / yes / yes | - |
 | 1.50 | 2.00 | L (1.13) | 3 (2.78) | 1.500, 2.000 | 3 (2.78) | 3 (2.624) | 3 | none | 3 | 3 3 3 3 3 3 3 3 3 3 | 4.453 | NO / yes / yes / yes | - |
-| 2.00 | 0.00 | 3 (2.09) | 3 (2.09) | 2.000, 0.000 | 3 (2.09) | 3 (1.873) | 3 | 16 (e.g. 00001111, margin 1.00) | L | L L L L L L L L L L | 0.000 | NO / NO / NO / NO | - |
+| 2.00 | 0.00 | 3 (2.09) | 3 (2.09) | 2.000, 0.000 | 3 (2.09) | 3 (1.873) | 3 | 16 (e.g. 00001111, margin 1.00) | 3 | 3 3 3 3 3 3 3 3 3 3 | 0.882 | yes / yes / yes / yes | - |
 | 2.00 | 0.50 | 3 (1.80) | 3 (2.09) | 2.000, 0.500 | 3 (2.09) | 3 (1.936) | 3 | 16 (e.g. 00001111, margin 0.50) | 3 | 3 3 3 3 3 3 3 3 3 3 | 1.594 | yes / yes / yes / yes | - |
 | 2.00 | 1.00 | 3 (1.35) | 3 (2.09) | 2.000, 1.000 | 3 (2.09) | 3 (1.976) | 3 | none | 3 | 3 3 3 3 3 3 3 3 3 3 | 2.410 | yes / yes / yes / yes | - |
 | 2.00 | 1.50 | 3 (1.08) | 3 (2.09) | 2.000, 1.500 | 3 (2.09) | 3 (1.997) | 3 | none | 3 | 3 3 3 3 3 3 3 3 3 3 | 3.174 | yes / yes / yes / yes | - |
 | 2.00 | 2.00 | L (1.11) | 3 (2.09) | 2.000, 2.000 | 3 (2.09) | 3 (2.002) | 3 | none | 3 | 3 3 3 3 3 3 3 3 3 3 | 3.874 | NO / yes / yes / yes | - |
 
-Points: 25. Model modes present: 2, 3, L. OP-start agreement: finger ratios m-file rule 20/25, physical rule 23/25; realised alpha 23/25; **admittance variant 24/25**.
-Linear start-up's fastest mode: equals the OP start at 24/25 points and the admittance variant at 25/25.
+Points: 25. Model modes present: 2, 3, L. OP-start agreement: finger ratios m-file rule 21/25, physical rule 24/25; realised alpha 24/25; **admittance variant 25/25**.
+Linear start-up's fastest mode: equals the OP start at 25/25 points and the admittance variant at 25/25.
 Bistable points (the starts end in more than one state): 4: (0.00, 0.50) 3 / L; (0.00, 1.00) 2 / 3; (0.00, 1.50) 2 / 3; (0.50, 2.00) 2 / 3.
 
 ## Where the finger-ratio model and the OP start differ
@@ -49,11 +49,3 @@ Bistable points (the starts end in more than one state): 4: (0.00, 0.50) 3 / L; 
 - Admittance variant (the same strengths with each path's feedthrough and reverse capacitance): mode 2: 20.31/ns at 2.49 GHz, mode 3: 21.12/ns at 7.32 GHz; dominant 3 (margin 1.031).
 - Linear start-up of the ring itself (kick 50nA, no model): mode 2: 20.20/ns at 2.49 GHz, mode 3: 20.77/ns at 7.36 GHz; fastest 3.
 - Every start: 3 3 3 3 2 2 2 2 3 3 (bistable: 2 and 3).
-
-### (a4, a6) = (2.00, 0.00): finger-ratio model 3, OP start L
-
-- Finger ratios (thesis model, physical rule, A = 13.18): gains mode 3: 11.89; margin 2.09.
-- Measured strengths at VM = 0.845 V: realised (a4, a6) = (2.000, 0.000) against finger ratios (2.000, 0.000); the thesis model on them says 3 (margin 2.09): the low-frequency strengths do not cross the boundary.
-- Admittance variant (the same strengths with each path's feedthrough and reverse capacitance): mode 3: 43.38/ns at 1.79 GHz; dominant 3 (margin 1.873).
-- Linear start-up of the ring itself (kick 50nA, no model): mode 3: 43.44/ns at 1.80 GHz; fastest 3.
-- Every start: L L L L L L L L L L (one state).
