@@ -47,3 +47,17 @@ def test_trnoise_density_matches_noise():
     assert nd["si_white"] > 0 and nd["na"] > 0
     ratio = trnoise_check(b, nd, NOMINAL)["ratio_trnoise_over_noise"]
     assert GATES["ratio_min"] <= ratio <= GATES["ratio_max"], ratio
+
+
+def test_max_step_gives_at_least_80_steps_a_period_on_the_trnoise_grid():
+    """The jitter deck's maximum step: NT at a 1.6 GHz ring, NT / 2 at the 4.17 GHz of ff/-40C/1.98V (where
+    T/48 left a floor of 0.014 ps against a 0.062 ps jitter), and a step that divides NT."""
+    from dervish.benches.jitter import NT, STEPS_PER_PERIOD, max_step
+    assert STEPS_PER_PERIOD == 80
+    assert max_step(1.6e9) == pytest.approx(NT)
+    assert max_step(4.17e9) == pytest.approx(NT / 2)
+    for f in (0.5e9, 1.6e9, 2.5e9, 3.2e9, 4.17e9, 6e9):
+        h = max_step(f)
+        assert 1 / (f * h) >= STEPS_PER_PERIOD
+        assert (NT / h) == pytest.approx(round(NT / h))
+        assert 1 / (f * h * 2) < STEPS_PER_PERIOD or h == NT      # the largest such step, not a smaller one

@@ -138,7 +138,11 @@ def test_planted_fault_strong_port_nfet_fails_duty_row(octal, tmp_path):
     text = octal.netlist_path.read_text()
     bad = tmp_path / "port_nfet_strong.spice"
     bad.write_text(strengthen_port_nfet(text, 2))
-    assert "xon2_1 ph2 r6 vss vss sky130_fd_pr__nfet_01v8 w=3.6 l=0.15 nf=8" in bad.read_text()
+    import re
+    (w, l, nf), = re.findall(r"^xon2_1 ph2 r6 vss vss sky130_fd_pr__nfet_01v8 w=(\S+) l=(\S+) nf=(\d+)$", text, re.M)
+    assert f"xon2_1 ph2 r6 vss vss sky130_fd_pr__nfet_01v8 w={4 * float(w):g} l={l} nf={4 * int(nf)}" in bad.read_text()
+    assert bad.read_text().count("\n") == text.count("\n") and sum(
+        a != b for a, b in zip(text.splitlines(), bad.read_text().splitlines())) == 1      # that one line alone
     op = starts(8, NOMINAL.vdd, 0, symmetric=False)[0]
     r = simulate([Case(octal, octal.params, NOMINAL, op, netlist=bad)], what="fault: port nfet strengthened")[0]
     assert r["status"] == "oscillating" and r["mode"] == 3

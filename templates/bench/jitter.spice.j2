@@ -28,7 +28,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 setseed {{ seed }}
-tran {{ nt }} {{ tstop }} 0 {{ nt }}
+tran {{ nt }} {{ tstop }} 0 {{ tmax }}
 wrdata jitter.txt {% for i in range(stages) %}v(ph{{ i }}) {% endfor %}
 {%- if not na %}
 * the noiseless control's ring nodes: their slopes give the hand estimate of the jitter (benches/jitter.py)

@@ -36,6 +36,16 @@ CHECK_BAND = (0.3e9, 2e9)     # white part of S_i, below the node pole roll-off 
 MIN_PERIODS = 500
 SETTLE = 3e-9                # start-up time excluded from the period statistics
 FLOOR_PERIODS = 100          # the noiseless control needs fewer periods to show its floor
+# maximum time step: NT, or NT / k, whichever first gives >= STEPS_PER_PERIOD steps in a period. The
+# noiseless floor at ff/-40C/1.98V (period 240 ps, code 3) measured 0.0139 ps at a 5 ps step (T/48, the
+# floor gate's 10 % of the 0.062 ps jitter failed), 0.0013 ps at 2.5 ps (T/96) and 0.0009 ps at 1.25 ps
+STEPS_PER_PERIOD = 80
+
+
+def max_step(f_est: float) -> float:
+    """The transient's maximum step for a ring near f_est: NT / k, k the smallest whole number giving at
+    least STEPS_PER_PERIOD steps in a period (the trnoise samples stay on the step grid)."""
+    return NT / max(1, math.ceil(NT * f_est * STEPS_PER_PERIOD))
 
 
 def noise_density(block: Block, cond: Condition = NOMINAL, code: int | None = None,
@@ -109,7 +119,7 @@ def ring_jitter_jobs(block: Block, nd: dict, cond: Condition = NOMINAL, periods:
             title=f"{p.name} jitter {cond.label} code {nd['code']} {'noise' + seg if na else 'noiseless control'}",
             cond=cond, model_lib=speed.model_lib, speed=speed, netlist=netlist, load=block.load, load_rail=block.load.rail, ring_nodes=ring_nodes(p), trim_bits=p.trim.bits if p.trim else 0,
             code=nd["code"], ports=p.ports, subckt=p.subckt, stages=p.stages, na=f"{na:.6e}" if na else None,
-            nt=f"{NT:.3e}", tstop=f"{tstop:.4e}", seed=sd, settle=f"{SETTLE:.3e}")
+            nt=f"{NT:.3e}", tmax=f"{max_step(f_est):.4e}", tstop=f"{tstop:.4e}", seed=sd, settle=f"{SETTLE:.3e}")
         jobs.append(Job(f"{p.name} jitter {cond.label} {'trnoise' + seg if na else 'noiseless'}", txt,
                         includes=[netlist], outputs=["jitter.txt", "meas.txt"] + ([] if na else ["ring.txt"]),
                         timeout=4 * 3600))

@@ -22,6 +22,11 @@ A failed gate fails the row whatever the figure, and the report names the gate:
 | periods in the statistic | >= 500 | the spec's count |
 | transient figure / hand estimate (below) | 1/2 .. 2 | an independent second estimate within a factor of 2 |
 
+The transient's maximum step is the trnoise interval NT = 5 ps, or NT / k with k the smallest whole
+number giving at least 80 steps a period (`jitter.max_step`): at ff/-40C/1.98V the ring runs at 4.17 GHz
+(240 ps) and a 5 ps step (T/48) left a noiseless floor of 0.0139 ps against a 0.062 ps jitter, failing the
+floor gate; 2.5 ps (T/96) gave 0.0013 ps and 1.25 ps 0.0009 ps (one noiseless run each, 130 periods).
+
 The mean period of the noisy run is also measured by ngspice `.meas` in the deck and compared with the
 Python edge code (0.1 %), as every bench's frequency is.
 
