@@ -29,7 +29,7 @@ def bad(**kw):
 
 
 def test_tolerances_are_the_stated_ones():
-    assert MEAS_TOL == {"freq_rel": 1e-3, "duty_abs": 2e-3, "lag_deg": 0.1, "idd_rel": 5e-3}
+    assert MEAS_TOL == {"freq_rel": 1e-3, "duty_abs": 2e-3, "lag_deg": 0.4, "idd_rel": 5e-3}
     assert bad() == []
 
 
@@ -46,7 +46,7 @@ def test_each_figure_fails_just_past_its_tolerance(kw, ok):
 
 def test_lag_fails_just_past_its_tolerance_and_a_swapped_edge_is_caught():
     lag = list(PY["lag_deg"])
-    lag[3] += 0.099
+    lag[3] += 0.399
     assert bad(lag=lag) == []
     lag[3] += 0.002
     assert bad(lag=lag) != []

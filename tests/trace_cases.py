@@ -142,7 +142,7 @@ def mismatch_report():
     kit = {"nfet": {0.42: 0.031, 0.45: 0.03}, "pfet": {0.9: 0.006}, "nf4": 0.011, "four_nf1": 0.02}
     rng = np.random.default_rng(1)
     e = {k: rng.normal(0, 1.5, (40, 8)) for k in ("ports rising", "ring rising", "ring falling")}
-    return mismatch.report_data(kit, {"schematic": e}, 600.0)
+    return mismatch.report_data(kit, {"schematic": e}, 600.0, {"wn": 0.7, "wp": 0.8})
 
 
 def _strengths(codes) -> dict:

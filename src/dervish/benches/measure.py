@@ -272,8 +272,14 @@ def analyse_run(t: np.ndarray, v: np.ndarray, idd: np.ndarray | None, vdd: float
 # Tolerances of the comparison between ngspice's .meas (templates/bench/meas.j2: the last whole periods
 # of the run) and the Python edge code (the whole settled window). In a settled noiseless run both see
 # the same periodic waveform; they differ by the interpolation of the saved points and by what is left
-# of the settling, which the drift test (DRIFT_TOL_DEG) bounds.
-MEAS_TOL = {"freq_rel": 1e-3, "duty_abs": 2e-3, "lag_deg": 0.1, "idd_rel": 5e-3}
+# of the settling, which the drift test (DRIFT_TOL_DEG) bounds. .meas interpolates each crossing
+# linearly between two saved points, the Python code by an inverse cubic through four; on one edge the two
+# differed by up to 0.09 ps at a 5 ps step (ff/125C/1.98V, 246 ps period; .meas and a linear
+# interpolation in Python agree to 0.001 ps on every edge). A lag takes two edges and the error grows
+# with the step squared: at 6 ps (an extracted or edited netlist) up to 2 x 0.09 x (6/5)^2 = 0.26 ps,
+# 0.39 deg of a 240 ps period. Measured: 0.107 and 0.123 deg. The lag tolerance is 0.4 deg; a swapped
+# edge, a wrong sense or a factor of 2 in a lag is tens of degrees.
+MEAS_TOL = {"freq_rel": 1e-3, "duty_abs": 2e-3, "lag_deg": 0.4, "idd_rel": 5e-3}
 
 
 class MeasureMismatch(RuntimeError):

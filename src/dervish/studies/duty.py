@@ -22,7 +22,8 @@ from ..benches.runner import run_jobs
 from ..benches.tran import Case, starts
 from ..benches.unitstage import measure as measure_unit
 
-POINTS = [(Condition("sf", 1.62, -40), 7), (Condition("sf", 1.62, -40), 0), (NOMINAL, 4),
+# (condition, trim code); None: the block's nominal code (block.yaml)
+POINTS = [(Condition("sf", 1.62, -40), 7), (Condition("sf", 1.62, -40), 0), (NOMINAL, None),
           (Condition("fs", 1.62, 125), 0), (Condition("fs", 1.62, 125), 7)]
 REPORT = REPO / "reports" / "octal-sampler-duty.md"
 
@@ -47,6 +48,7 @@ def level_for_half(t, v, t_from, lo, hi) -> float:
 
 def analyse(block, points=POINTS) -> list[dict]:
     p = block.params
+    points = [(c, block.nominal_code if k is None else k) for c, k in points]
     cases = [Case(block, p, c, starts(p.stages, c.vdd, 0, symmetric=False)[0], code=k) for c, k in points]
     dirs = run_jobs([c.job() for c in cases], what="duty study")
     out = []

@@ -98,6 +98,11 @@ def rc_netlist(att: Attempt, block) -> tuple[Path, dict]:
     from ..signoff.extract import extract_pex
     from ..signoff.flow import Design
     p = block.params
+    from ..signoff.extract import area, frozen_netlist
+    if p == blocks.load(BLOCK).params:
+        # the attempt is the block itself: its signed-off layout's netlist, so that these runs are the
+        # post-layout forms' own (never simulate the same thing twice)
+        return frozen_netlist(BLOCK, rc=True)[0], area(BLOCK)
     d_out = OUT / att.name.split()[0]
     build(BLOCK, params=p, out_dir=d_out, quiet=True)
     d = Design(cell=p.subckt, dir=d_out, block=BLOCK, p=p)
@@ -106,7 +111,6 @@ def rc_netlist(att: Attempt, block) -> tuple[Path, dict]:
     dest = d_out / f"{p.subckt}.pex.rc.{hashlib.sha256(canon.encode()).hexdigest()[:12]}.spice"
     if not dest.exists():
         dest.write_bytes(rc.read_bytes())
-    from ..signoff.extract import area
     return dest, area(d)
 
 

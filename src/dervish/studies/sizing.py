@@ -70,7 +70,7 @@ def config_file(name: str) -> Path:
     over, _, _ = POINTS[name]
     d = BUILD / "studies" / "sizing"
     d.mkdir(parents=True, exist_ok=True)
-    path = d / (name.replace(" ", "_").replace(",", "").replace("+", "p") + ".yaml")
+    path = d / (name.replace(" ", "_").replace(",", "").replace("+", "p").replace("/", "-") + ".yaml")
     path.write_text(yaml.safe_dump({"based_on": str(blocks.BLOCKS_DIR / "octal-sampler" / "block.yaml"), **over}))
     return path
 
