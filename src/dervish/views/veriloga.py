@@ -293,12 +293,17 @@ def module_name(va: Path) -> str:
     return m.group(1)
 
 
+VA_TSTOP_NS = 16
+
+
 def va_job(block: Block, va: Path, osdi: Path, cond: C.Condition, code: int | None = None,
            params: dict | None = None, tstop_ns: float | None = None) -> Job:
     p = block.params
     code = block.nominal_code if code is None else code
     mod = module_name(va)
-    tstop = tstop_ns or block.bench.get('tstop_ns', 12)
+    # the view starts in its mode and costs ~3 s a run, so one run long enough for the slowest corner (no
+    # re-runs): at ss/125C/1.62V (1.11 GHz) the transistor benches' 6 ns first run held only 5 stable periods
+    tstop = tstop_ns or VA_TSTOP_NS
     deck = env().get_template("va_tran.spice.j2").render(
         title=f"{p.name} Verilog-A view {cond.label} code {code}", module=mod, osdi=osdi, osdi_name=osdi.name,
         cond=cond, corner_index=CORNERS.index(cond.corner), params=params or {}, model_lib=FAST.model_lib,
