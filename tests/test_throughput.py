@@ -110,3 +110,30 @@ def test_fast_settings_are_the_documented_ones():
     assert FAST.model_lib == runner.MODEL_LIB and TODAY.model_lib == runner.KIT_LIB and TODAY.tmax_ps is None
     assert runner.fast(None) is FAST and runner.fast(Path("x.spice")) is runner.FAST_EXTRACTED
     assert FAST.tran("2p", "12n") == "tran 2p 12n 0 5p" and TODAY.tran("2p", "12n") == "tran 2p 12n"
+
+
+@pytest.mark.sim
+def test_a_ring_faster_than_its_step_resolves_is_rerun_at_a_finer_step_not_longer():
+    """octal-sampler's schematic at ff/-40C/1.98V, code 7, runs at ~5.7 GHz: 35 steps of 5 ps a period.
+    There the lags scatter past the 0.05 deg settling tolerance however long the run (measured 0.061 deg
+    rms at 6 and at 48 ns), so simulate() runs it again at 2.5 ps, as long as before, and it settles in
+    mode 3; the same case held at 5 ps with no re-run stays unsettled ('phase order drifts')."""
+    from dervish.benches import tran
+    from dervish.benches.conditions import Condition
+    from dervish.benches.measure import DRIFTING
+    from dervish.blocks import load
+    b = load("octal-sampler")
+    c = Condition("ff", 1.98, -40)
+    case = tran.Case(b, b.params, c, tran.starts(b.params.stages, c.vdd, 0, symmetric=False)[0], code=max(b.params.codes))
+    (d,) = run_jobs([case.job()], what="test: 5 ps")
+    first = tran.result(d, c.vdd, b.params.stages, case.start.seed)
+    assert first["status"] == "irregular" and any(DRIFTING in n for n in first["notes"]), first["notes"]
+    assert first["period_s"] < tran.STEPS_PER_PERIOD * FAST.tmax_ps * 1e-12
+    (r,) = tran.simulate([case], what="test: finer step")
+    assert r["status"] == "oscillating" and r["mode"] == 3, r["notes"]
+    assert 1 / r["freq_hz"] == pytest.approx(first["period_s"], rel=3e-3)
+
+
+def test_the_finer_step_rule_is_the_documented_one():
+    from dervish.benches import tran
+    assert tran.STEPS_PER_PERIOD == 50 and tran.MAX_EXTENSIONS == 3 and FAST.tmax_ps == 5.0

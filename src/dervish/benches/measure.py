@@ -132,7 +132,7 @@ def analyse_run(t: np.ndarray, v: np.ndarray, idd: np.ndarray | None, vdd: float
     notes = []
     nan = float("nan")
 
-    def not_osc(status, why):
+    def not_osc(status, why, period=nan):
         last = t >= t[0] + 0.8 * (tend - t[0])
         vl = v[last]
         stuck = [float(np.mean(vl[:, i])) for i in range(n)]
@@ -145,7 +145,7 @@ def analyse_run(t: np.ndarray, v: np.ndarray, idd: np.ndarray | None, vdd: float
             # is the symmetric equilibrium (ring nodes at the switching point), which a noiseless deck
             # leaves only on numerical noise (measured: ss/-40 C/1.62 V, symmetric start, left at 19 ns)
             notes.append(f"{SYMMETRIC_EQ}: every {'ring ' if v_ring is not None else ''}node at {np.mean(rs):.3f} V")
-        return RunResult(seed=seed, mode=0, status=status, phases=0, latched=latched, freq_hz=0.0, period_s=nan,
+        return RunResult(seed=seed, mode=0, status=status, phases=0, latched=latched, freq_hz=0.0, period_s=period,
                          duty=[float(np.mean(vl[:, i] > level)) for i in range(n)], step_deg=[], step_err_deg=[],
                          spacing_deg=[], spacing_err_deg=[], edge_order=[], lag_deg=[],
                          swing_v=[float(np.ptp(vl[:, i])) for i in range(n)], settle_s=nan,
@@ -207,8 +207,9 @@ def analyse_run(t: np.ndarray, v: np.ndarray, idd: np.ndarray | None, vdd: float
     bad_p = np.nonzero(~np.all(dev <= PHASE_TOL_DEG, axis=1))[0]
     first_p = 0 if len(bad_p) == 0 else bad_p[-1] + 1
     if len(refs) - first_p < MIN_WINDOW_PERIODS:
+        # its period has settled: period_s tells simulate() whether the time step can resolve the lags
         return not_osc("irregular", f"{DRIFTING}: only {len(refs) - first_p} periods at the end with every phase "
-                                    f"within {PHASE_TOL_DEG} deg of its final lag")
+                                    f"within {PHASE_TOL_DEG} deg of its final lag", period=T)
     w0 = float(refs[first_p])
     settle = w0
     T = float(np.mean(np.diff(e0[(e0 >= w0) & (e0 <= w1)])))

@@ -84,7 +84,8 @@ TODAY = Speed(model_lib=KIT_LIB, options="", tmax_ps=None)
 # now: FET-only library, KLU and a maximum step of about T/50 or less at the fastest period a netlist
 # runs at: the trapezoidal rule shortens an oscillator's period by ~(2 pi h / T)^2 / 12 (measured -0.055 %
 # at h/T = 1/61, -0.084 % at 1/51). 5 ps on the schematic (up to 4.4 GHz), 6 ps on an extracted netlist
-# (up to 2.9 GHz); reports/sim-throughput.md
+# (up to 2.9 GHz); reports/sim-throughput.md. A faster ring (a high trim code at a fast corner) whose phases
+# do not settle is run again at half the step (benches/tran.STEPS_PER_PERIOD)
 FAST = Speed(model_lib=MODEL_LIB, options="klu", tmax_ps=5.0)
 FAST_EXTRACTED = Speed(model_lib=MODEL_LIB, options="klu", tmax_ps=6.0)
 

@@ -172,11 +172,19 @@ class Case:
     tstop_ns: float | None = None
     netlist: Path | None = None
     tag: str = ""
+    tmax_ps: float | None = None        # None: the netlist's setting (runner.fast)
+
+    @property
+    def speed(self) -> Speed:
+        s = fast(self.netlist)
+        return s if self.tmax_ps is None else replace(s, tmax_ps=self.tmax_ps)
 
     def job(self) -> Job:
         label = f"{self.tag or self.p.name} {self.cond.label} code {self.code_used} start {self.start.seed}"
+        if self.tmax_ps is not None:
+            label += f" step {self.tmax_ps:g} ps"
         return tran_job(self.block, self.p, self.cond, self.start, code=self.code_used, netlist=self.netlist,
-                        tstop_ns=self.tstop_ns, label=label)
+                        tstop_ns=self.tstop_ns, label=label, speed=self.speed)
 
     @property
     def code_used(self) -> int:
@@ -184,6 +192,11 @@ class Case:
 
 
 MAX_EXTENSIONS = 3     # a run that has not settled is run again 2x longer, at most three times
+# a run whose period has settled but whose phases have not, at fewer than this many maximum steps a period,
+# is run again at half the step instead of longer: at ff/-40C/1.98V code 7 (schematic, 5.74 GHz, 174 ps =
+# 35 steps of 5 ps) the lags scattered 0.061 deg rms from step to step at 6 ns and at 48 ns alike, past the
+# 0.05 deg settling tolerance; at 2.5 ps 0.003 deg, settled in mode 3 at 6 ns
+STEPS_PER_PERIOD = 50
 
 
 def still_settling(r: dict) -> bool:
@@ -210,10 +223,14 @@ def simulate(cases: list[Case], what: str = "tran") -> list[dict]:
         longer = []
         for i in redo:
             c = cases[i]
-            t = c.tstop_ns or default_tstop_ns(c.block, c.netlist)
-            cases[i] = replace(c, tstop_ns=2 * t)
+            h = c.speed.tmax_ps
+            if DRIFTING in " ".join(res[i]["notes"]) and h and res[i]["period_s"] < STEPS_PER_PERIOD * h * 1e-12:
+                cases[i] = replace(c, tmax_ps=h / 2)             # the step cannot resolve the lags: finer, not longer
+            else:
+                t = c.tstop_ns or default_tstop_ns(c.block, c.netlist)
+                cases[i] = replace(c, tstop_ns=2 * t)
             longer.append(cases[i])
-        dd = run_jobs([c.job() for c in longer], what=f"{what} (not settled: 2x longer)")
+        dd = run_jobs([c.job() for c in longer], what=f"{what} (not settled: 2x longer, or a finer step)")
         for i, d in zip(redo, dd):
             res[i] = result(d, cases[i].cond.vdd, cases[i].p.stages, cases[i].start.seed)
     return res

@@ -30,7 +30,8 @@ only (a library derived at run time from the kit's combined one into `build/mode
 and the same seeded mismatch draws, loaded in 0.1 s instead of 8 s), KLU, a maximum time step of 5 ps on
 the schematic and 6 ps on an extracted netlist, one OpenMP thread per ngspice. A transient starts at
 block.yaml's `tstop_ns` (schematic) or `tstop_extracted_ns` and is run again 2x longer, up to three
-times, while its period or phase order has not settled. Every ring run is measured twice, by the Python
+times, while its period or phase order has not settled; a run whose period has settled at fewer than 50
+maximum steps but whose phases have not is run again at half the step instead (`benches/tran.STEPS_PER_PERIOD`). Every ring run is measured twice, by the Python
 edge code and by ngspice `.meas` in the deck (`templates/bench/meas.j2`); a disagreement beyond
 `benches/measure.MEAS_TOL` stops the run (`MeasureMismatch`). Monte Carlo draws on the block's Monte Carlo
 view, a finger per instance as in the layout (`templates/netlist/stage.j2`); every other schematic bench
