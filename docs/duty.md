@@ -8,12 +8,12 @@ ff/125 C/1.98 V (code 2, sampler buffers included). The extracted netlist failed
 reports/octal-sampler-wiring-budget.md).
 
 ## Why no n/p ratio fixes the ring node's duty
-- Near VDD/2 the duty of a ring node changes by 21-31 % per volt of threshold: the node is nearly
+- Near VDD/2 the duty of a ring node changes by 20-31 % per volt of threshold: the node is nearly
   sinusoidal (three contending paths drive it).
 - Its centre follows the stage's switching point VM: the level at which the node has a 50 % duty is
-  0.60-0.64 V at sf/-40 C/1.62 V (stage VM 0.70 V) and 0.89 V at fs/125 C/1.62 V (VM 0.92 V), against
-  VDD/2 = 0.81 V. A ratio change moves every corner the same way, so it cannot centre both skewed
-  corners (reports/octal-sampler-duty.md, "without the output buffer": 43.7 % and 52.4 % at VDD/2).
+  0.51-0.53 V at sf/-40 C/1.62 V (stage VM 0.68-0.69 V) and 0.77-0.78 V at fs/125 C/1.62 V (VM 0.87 V),
+  against VDD/2 = 0.81 V (issue 15's fingers; the issue-5 fingers gave 0.60-0.64 V and 0.89 V). A ratio change moves every corner the same way, so it cannot centre both skewed
+  corners (reports/octal-sampler-duty.md, "without the output buffer": 41.0 % and 49.3 % at VDD/2).
 
 ## The fix: one inverter per port, fed from the antiphase ring node
 ph<i> = not r<i+4> (`output_buffer: {inv1: 2, stages: 1}`; generators/params.py `OutputBuffer`):
@@ -40,6 +40,22 @@ and what the buffer draws (one 2-finger inverter about 0.3 mA there).
 The sampler clock buffers (the stated load) are the next block. The benches give them their own rail
 (`load: {supply: separate}`), so `i(vdd)` is this block's own pin (ring and output buffer), and their
 current is printed beside the row (docs/spec-review.md, addendum 2).
+
+## The current row on the schematic: which code the trim picks
+Since issue 15 (nfet fingers 0.7 um, nominal code 3) the schematic's full form fails the current row by
+0.8 %: 3.023 mA at ff/125 C/1.98 V, code 1 (reports/octal-sampler-spec.md), while the RC-extracted block
+passes it (reports/octal-sampler-spec-post-rc.md). Hand analysis, with the wiring study's figures
+(reports/octal-sampler-wiring-budget.md, the block with a capacitor on every ring node):
+- a trim code moves the frequency by about 10 % and the current by about 9 % at ff/125 C/1.98 V, and the
+  row takes the code whose frequency is closest to the tt target;
+- on the bare schematic (0 fF) the tt target, 3.027 GHz, lies just under code 1 (3.088 GHz), so code 1 is
+  picked (3.023 mA); with 20 fF or more per ring node it lies just over code 0, which is picked
+  (2.66 mA). At the target itself the current would be about 2.97 mA (between codes 0 and 1, 2.755 and
+  3.023 mA): the schematic has no margin, the layout about 0.35 mA;
+- so the row on the schematic turns on the code grid, not on a wiring-independent property; what would
+  give it margin is less current per GHz at the fast corner (less crowbar current between the ring's
+  contending paths at 1.98 V), which means new fingers and a new layout. That is a design change still to
+  make; until then the row stays in `make unmet` with its figure.
 
 ## What the layout must give
 The ring nodes carry the frequency: near 30 fF every further fF of wiring on r<i> costs about 1.7 % of it at tt
