@@ -131,7 +131,7 @@ def test_unit_stage_bench_loads_the_node_as_the_block_does(octal, unbuffered):
 
 @pytest.mark.sim
 def test_planted_fault_strong_port_nfet_fails_duty_row(octal, tmp_path):
-    """One port's buffer nfet made 4x wider: that port's high time shrinks and the duty row fails, while
+    """One port's buffer nfet made 3x wider: that port's high time shrinks and the duty row fails, while
     the ring keeps mode 3 and the other ports keep their duty."""
     from dervish.faults import strengthen_port_nfet
     from dervish.spec.table import load
@@ -140,7 +140,7 @@ def test_planted_fault_strong_port_nfet_fails_duty_row(octal, tmp_path):
     bad.write_text(strengthen_port_nfet(text, 2))
     import re
     (w, l, nf), = re.findall(r"^xon2_1 ph2 r6 vss vss sky130_fd_pr__nfet_01v8 w=(\S+) l=(\S+) nf=(\d+)$", text, re.M)
-    assert f"xon2_1 ph2 r6 vss vss sky130_fd_pr__nfet_01v8 w={4 * float(w):g} l={l} nf={4 * int(nf)}" in bad.read_text()
+    assert f"xon2_1 ph2 r6 vss vss sky130_fd_pr__nfet_01v8 w={3 * float(w):g} l={l} nf={3 * int(nf)}" in bad.read_text()
     assert bad.read_text().count("\n") == text.count("\n") and sum(
         a != b for a, b in zip(text.splitlines(), bad.read_text().splitlines())) == 1      # that one line alone
     op = starts(8, NOMINAL.vdd, 0, symmetric=False)[0]

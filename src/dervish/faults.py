@@ -32,10 +32,12 @@ def halve_stage_nfet(text: str, stage: int = 3) -> str:
                   text, flags=re.M)
 
 
-def strengthen_port_nfet(text: str, port: int = 2, factor: int = 4) -> str:
+def strengthen_port_nfet(text: str, port: int = 2, factor: int = 3) -> str:
     """The output buffer of port `port`: its nfet `factor` times wider (more fingers). Its switching
-    point drops, so the port falls early and rises late: a short high time (measured at tt: 43.6 % with
-    4x, the other ports 50.8-51.2 %) that still leaves the edge order of mode 3."""
+    point drops, so the port falls early and rises late: a short high time that still leaves the edge
+    order of mode 3. Measured at tt on the issue-15 block (buffer nfet 0.8 / pfet 0.6 um): 2x 44.6 %,
+    3x 42.2 % (the other ports 48.0-48.7 %), 4x 40.1 % with ph2's edge 23 deg late, past the mode
+    bench's step tolerance (an irregular run: the mode row's fault, not the duty row's)."""
     return re.sub(rf"^(xon{port}_1 .*?) w=(\S+) l=(\S+) nf=(\d+)$",
                   lambda m: f"{m.group(1)} w={factor * float(m.group(2)):g} l={m.group(3)} nf={factor * int(m.group(4))}",
                   text, flags=re.M)
@@ -74,7 +76,7 @@ def fault_nfet_halved() -> bool:
 
 
 def fault_duty() -> bool:
-    """The duty row on one OP-start run at tt with one port's buffer nfet made 4x wider."""
+    """The duty row on one OP-start run at tt with one port's buffer nfet made 3x wider."""
     from .spec.table import load
     b = blocks.load(BLOCK)
     net = _netlist_copy("port-nfet-strong", strengthen_port_nfet)
@@ -131,7 +133,7 @@ def main() -> int:
     t0 = time.time()
     plan = [("feedforward inverters shrunk until the ring latches", "mode row", fault_latch),
             ("one stage's nfet width halved", "phase-step error row", fault_nfet_halved),
-            ("one port's buffer nfet made 4x wider", "duty row", fault_duty)]
+            ("one port's buffer nfet made 3x wider", "duty row", fault_duty)]
     plan += _layout_faults()
     lines, missed, results = [], 0, {}
     for name, check, fn in plan:
