@@ -331,7 +331,7 @@ def test_make_release_runs_the_gate_before_the_tag():
 # ------------------------------------------------------------------ this checkout
 def test_this_checkout_lists_what_is_not_met(monkeypatch):
     """Reads files only (no simulation, no subprocess), and lists at least the phase interpolator (not
-    built), the 5x5 grid (24/25 agree in reports/octal-sampler-modegrid.md) and every spec row-form that
+    laid out yet), the 5x5 grid (24/25 agree in reports/octal-sampler-modegrid.md) and every spec row-form that
     its summary does not show passing."""
     from dervish.benches import runner
 
@@ -342,7 +342,7 @@ def test_this_checkout_lists_what_is_not_met(monkeypatch):
     monkeypatch.setattr(subprocess, "Popen", no)
     items = unmet.collect(REPO)
     got = {i.id: i for i in items}
-    assert "phase-interpolator" in got and "missing: blocks/phase-interp/block.yaml" in got["phase-interpolator"].status
+    assert "phase-interpolator" in got and "missing: reports/phase-interp-signoff.md" in got["phase-interpolator"].status
     assert "acceptance" in got
     for row, form, st in unmet.spec_status(BLOCK):
         listed = [i for i in items if i.id == f"{BLOCK}/{row.id}" and form["netlist"] in i.what]
@@ -364,7 +364,7 @@ def test_brief_yaml_is_well_formed():
     assert len(brief["deliverables"]) == 9
     for d in brief["deliverables"]:
         assert d["checks"] and all(len(c) == 1 and set(c) <= known for c in d["checks"]), d["id"]
-    assert len(brief["faults"]) == 7
+    assert len(brief["faults"]) == 8
     for f in brief["faults"]:
         assert f["tests"] and f'"{f["runner"]}"' in faults_src, f["id"]
         for t in f["tests"]:

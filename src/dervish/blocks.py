@@ -53,7 +53,19 @@ class Block:
         return self.raw.get("intended_mode")
 
 
+def kind(name: str) -> str:
+    """A block's kind: "ring" (an FRO/MFRO, the default) or "interpolator" (blocks/phase-interp)."""
+    path = BLOCKS_DIR / name / "block.yaml"
+    return str(_read_yaml(path).get("kind", "ring")) if path.exists() else "ring"
+
+
 def names() -> list[str]:
+    """The ring blocks (every bench, generator test and layout of a ring takes these)."""
+    return [n for n in all_names() if kind(n) == "ring"]
+
+
+def all_names() -> list[str]:
+    """Every block: the rings and the blocks beside them (phase-interp)."""
     return sorted(p.parent.name for p in BLOCKS_DIR.glob("*/block.yaml"))
 
 
@@ -79,7 +91,9 @@ def load(name: str, config: Path | None = None) -> Block:
     if not path.exists():
         if config:
             raise ParamError(f"no such configuration {path}")
-        raise ParamError(f"unknown block {name!r}; known: {', '.join(names())}")
+        raise ParamError(f"unknown block {name!r}; known: {', '.join(all_names())}")
+    if config is None and kind(name) != "ring":
+        raise ParamError(f"{name} is not a ring block (kind {kind(name)}); its benches read it (dervish.benches.interp)")
     raw = _read_yaml(path)
     if "based_on" in raw:           # a candidate: only what differs from the block's own configuration
         base_path = path.parent / str(raw.pop("based_on"))

@@ -151,6 +151,20 @@ def cmd_netlist(args):
     from . import blocks
     from .generators import ParamError, RingParams, TrimParams, netlist
     try:
+        if args.block and args.block in blocks.all_names() and blocks.kind(args.block) == "interpolator":
+            from .benches.interp import load as load_interp
+            from .generators import interp_netlist
+            if any(v is not None for v in (args.stages, args.alpha, args.wn, args.wp, args.l)):
+                raise UsageError("give a block name or --stages/--alpha/..., not both")
+            text = interp_netlist(load_interp(args.block).params, backend=args.backend)
+            if args.output:
+                from pathlib import Path
+                Path(args.output).parent.mkdir(parents=True, exist_ok=True)
+                Path(args.output).write_text(text)
+                print(f"wrote {args.output}")
+            else:
+                sys.stdout.write(text)
+            return 0
         if args.block:
             if any(v is not None for v in (args.stages, args.alpha, args.wn, args.wp, args.l)):
                 raise UsageError("give a block name or --stages/--alpha/..., not both")
@@ -271,10 +285,19 @@ def cmd_check(args):
     from . import blocks
     from .spec.check import ALL_ROWS, run
     from pathlib import Path
-    if args.block not in blocks.names():
+    if args.block not in blocks.all_names():
         raise UsageError(f"unknown block {args.block!r}")
     if not (blocks.BLOCKS_DIR / args.block / "spec.yaml").exists():
         raise UsageError(f"block {args.block!r} has no spec.yaml")
+    if blocks.kind(args.block) == "interpolator":
+        from .spec import interp_check
+        if args.form not in interp_check.FORMS or args.netlist or args.config:
+            raise UsageError(f"{args.block}: forms {', '.join(interp_check.FORMS)} of the schematic only (no --netlist or --config yet)")
+        only = [r.strip() for r in args.rows.split(",")] if args.rows else None
+        if only and any(r not in interp_check.ALL_ROWS for r in only):
+            raise UsageError(f"unknown row(s) (rows: {', '.join(interp_check.ALL_ROWS)})")
+        return interp_check.run(args.block, args.form, only=only, as_json=args.json,
+                                report=Path(args.report) if args.report else None)
     only = None
     if args.rows:
         only = [r.strip() for r in args.rows.split(",")]

@@ -41,6 +41,26 @@ def strengthen_port_nfet(text: str, port: int = 2, factor: int = 4) -> str:
                   text, flags=re.M)
 
 
+def halve_interp_leg(text: str, leg: str = "xlo4_na") -> str:
+    """phase-interp: one weight leg's device (the o-side input nfet of slice 4) at half its width."""
+    return re.sub(rf"^({leg} .*) w=(\S+) l=(\S+) nf=(\d+)$",
+                  lambda m: f"{m.group(1)} w={float(m.group(2)) / 2:g} l={m.group(3)} nf={m.group(4)}", text, flags=re.M)
+
+
+def fault_interp_leg() -> bool:
+    """The DNL row on the tt ring-driven run (64 codes) of a phase-interp netlist copy with one leg's device halved."""
+    from .benches import interp as I
+    from .spec.check import Figure, table
+    b = I.load("phase-interp")
+    text = b.netlist_path.read_text()
+    OUT.mkdir(parents=True, exist_ok=True)
+    net = OUT / "interp-leg-halved.spice"
+    net.write_text(halve_interp_leg(text))
+    r = I.run_ring(b, [NOMINAL], netlist=net, picked={NOMINAL.label: blocks.load(BLOCK).nominal_code})[NOMINAL.label]
+    rows, _ = table("phase-interp", {"dnl": Figure(r["py"]["rise"]["dnl_max"], "fault")})
+    return not rows[0]["pass"]
+
+
 def _netlist_copy(name: str, edit) -> Path:
     b = blocks.load(BLOCK)
     text = b.netlist_path.read_text()
@@ -131,7 +151,8 @@ def main() -> int:
     t0 = time.time()
     plan = [("feedforward inverters shrunk until the ring latches", "mode row", fault_latch),
             ("one stage's nfet width halved", "phase-step error row", fault_nfet_halved),
-            ("one port's buffer nfet made 4x wider", "duty row", fault_duty)]
+            ("one port's buffer nfet made 4x wider", "duty row", fault_duty),
+            ("one phase-interp weight leg's device halved", "phase-interp DNL row", fault_interp_leg)]
     plan += _layout_faults()
     lines, missed, results = [], 0, {}
     for name, check, fn in plan:
@@ -157,7 +178,8 @@ def record(results: dict[str, bool]) -> Path:
     from .spec.summary import design_key
     OUT.mkdir(parents=True, exist_ok=True)
     path = OUT / "result.json"
-    path.write_text(json.dumps({"design_keys": {BLOCK: design_key(BLOCK)}, "faults": results}, indent=1))
+    keys = {b: design_key(b) for b in (BLOCK, "phase-interp")}
+    path.write_text(json.dumps({"design_keys": keys, "faults": results}, indent=1))
     return path
 
 

@@ -32,3 +32,24 @@ def netlist(p: RingParams, backend: str = "auto") -> str:
 
 
 __all__ = ["ParamError", "RingParams", "TrimParams", "netlist", "hdl21_available", "BACKENDS"]
+
+
+def interp_netlist(p, backend: str = "auto") -> str:
+    """The phase interpolator's netlist (generators/interp.py) from either backend; "auto" is hdl21, as for the rings."""
+    if backend not in BACKENDS:
+        raise ParamError(f"unknown backend {backend!r} (choose {', '.join(BACKENDS)})")
+    if backend == "auto":
+        if not hdl21_available():
+            raise ParamError("the hdl21 backend is not installed (.venv-hdl21; run `make hdl21`); "
+                             "ask for the Jinja2 backend by name (--backend jinja) to use it instead")
+        backend = "hdl21"
+    if backend == "hdl21":
+        import json
+        import subprocess
+        proc = subprocess.run([str(HDL21_PYTHON), str(REPO / "src" / "dervish" / "generators" / "interp_hdl21_gen.py")],
+                              input=json.dumps(p.to_dict()), capture_output=True, text=True, timeout=600)
+        if proc.returncode != 0:
+            raise RuntimeError(f"hdl21 interpolator generator failed:\n{proc.stderr[-3000:]}")
+        return proc.stdout
+    from .jinja_backend import interp_netlist as jinja_interp
+    return jinja_interp(p)

@@ -24,3 +24,8 @@ def env() -> jinja2.Environment:
 def netlist(p: RingParams, separate_fingers: bool = False) -> str:
     """The block netlist; `separate_fingers`: the Monte Carlo view, a finger per instance (templates/netlist/stage.j2)."""
     return env().get_template("netlist/ring.spice.j2").render(p=p, separate=separate_fingers)
+
+
+def interp_netlist(p) -> str:
+    """The phase interpolator's netlist (generators/interp.py's gate list, drawn by templates/netlist/interp.spice.j2)."""
+    return env().get_template("netlist/interp.spice.j2").render(p_=p)

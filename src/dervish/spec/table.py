@@ -60,6 +60,8 @@ def fmt_value(v, unit: str) -> str:
         return f"{v * 1e12:.3f} ps rms"
     if unit == "deg rms":
         return f"{v:.3f} deg rms"
+    if unit == "LSB":
+        return f"{v:.3f} LSB"
     if unit == "mm^2":
         return f"{v:.5f} mm^2"
     if unit == "" and isinstance(v, float) and v <= 1.0 and v >= 0.0:

@@ -1,0 +1,351 @@
+"""phase-interp benches (issue 18): all 64 codes in one circuit, one transient per condition.
+
+- `ring` bench: octal-sampler's own schematic (at the trim code its trim bench picks for the
+  condition) drives the interpolator; each port keeps its sampler clock buffer load, the output
+  drives the same load. The code steps through 0..63, one window of `dwell_ns` each; after
+  `settle_ns` the window's periods are measured.
+- `pwl` bench (Monte Carlo of the interpolator's own mismatch): octal-sampler's nominal port
+  waveforms (one settled period of the ring bench at tt, repeated) replayed as PWL sources, so the
+  kit's global mismatch switch draws the interpolator's devices (and the output's load) only.
+
+Every window is measured twice: by the Python edge code (every settled period averaged) and by
+ngspice .meas in the deck (templates/bench/meas_interp.j2, the window's first period); a
+disagreement beyond MEAS_TOL stops the run (measure.MeasureMismatch).
+
+Definitions (docs/phase-interp.md): phase(code) = lag of out's rising edge behind ph0's, in units
+of LSB = T/64 (T = ph0's period in the window), unwrapped so that it follows the code; the 64 steps
+(63 -> 0 included, across the period) sum to 64 LSB exactly. DNL(code) = step(code -> code + 1) - 1;
+INL(code) = phase(code) - code - mean over the codes of (phase - code) (the mean offset removed).
+The falling edge: out's falling edge behind ph0's falling edge, the same way."""
+from __future__ import annotations
+
+import hashlib
+import json
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from .. import BUILD
+from .. import blocks as blocks_mod
+from ..generators.interp import CODE_BITS, InterpParams
+from ..generators.jinja_backend import env
+from .conditions import NOMINAL, Condition
+from .measure import MeasureMismatch, falling_edges, read_meas, read_wrdata, rising_edges
+from .runner import FAST, Job, Speed, run_jobs
+from .tran import NET_DIR, write_netlist
+
+CODES = list(range(1 << CODE_BITS))
+LSB_PER_PERIOD = 64
+# .meas (one period per window) against the Python edge code (every settled period of the window)
+MEAS_TOL = {"phase_lsb": 0.15, "period_rel": 2e-3, "duty_abs": 3e-3, "idd_rel": 2e-2}
+MC_SESSION = 4           # Monte Carlo samples per ngspice session (fixed: cached sessions do not depend on cores)
+
+
+@dataclass(frozen=True)
+class Interp:
+    """blocks/phase-interp/block.yaml, read."""
+    name: str
+    dir: Path
+    params: InterpParams
+    load: "blocks_mod.Load"
+    bench: dict
+    raw: dict
+
+    @property
+    def netlist_path(self) -> Path:
+        return self.dir / f"{self.name}.spice"
+
+    @property
+    def driven_by(self) -> str:
+        return self.raw["driven_by"]
+
+
+def load(name: str = "phase-interp", config: Path | None = None) -> Interp:
+    from ..generators.interp import params_from_dict
+    path = Path(config) if config else blocks_mod.BLOCKS_DIR / name / "block.yaml"
+    raw = blocks_mod._read_yaml(path)
+    if "based_on" in raw:
+        raw = blocks_mod._merge(blocks_mod._read_yaml(path.parent / str(raw.pop("based_on"))), raw)
+    return Interp(name=name, dir=path.parent, params=params_from_dict(name, raw["interp"]),
+                  load=blocks_mod.Load(**raw["load"]), bench=raw.get("bench", {}), raw=raw)
+
+
+def write_interp_netlist(p: InterpParams) -> Path:
+    from ..generators.jinja_backend import interp_netlist
+    text = interp_netlist(p)
+    h = hashlib.sha256(text.encode()).hexdigest()[:12]
+    path = NET_DIR / f"{p.name}_{h}.spice"
+    if not path.exists():
+        NET_DIR.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+    return path
+
+
+# ---------------------------------------------------------------- the code schedule
+def schedule(b: Interp, codes=CODES) -> dict:
+    """Times (s): the code steps at start + i dwell; window i = [start + i dwell + settle, start + (i+1) dwell]."""
+    start, dwell, settle = (float(b.bench[k]) * 1e-9 for k in ("start_ns", "dwell_ns", "settle_ns"))
+    wins = [(start + i * dwell + settle, start + (i + 1) * dwell) for i in range(len(codes))]
+    return {"start": start, "dwell": dwell, "settle": settle, "windows": wins,
+            "tstop": start + len(codes) * dwell}
+
+
+def code_pwl(codes, start: float, dwell: float, vdd: float, edge: float = 20e-12) -> list[str]:
+    """PWL text of each code bit: code[0] until `start`, then code[i] from start + i dwell."""
+    out = []
+    for b in range(CODE_BITS):
+        lv = [vdd if (c >> b) & 1 else 0.0 for c in codes]
+        pts = [(0.0, lv[0])]
+        for i in range(1, len(codes)):
+            if lv[i] != lv[i - 1]:
+                t = start + i * dwell - edge
+                pts += [(t, lv[i - 1]), (t + edge, lv[i])]
+        out.append(" ".join(f"{t:.6e} {v:g}" for t, v in pts))
+    return out
+
+
+def _job(b: Interp, cond: Condition, *, ring: bool, trim_code: int | None = None, pwl: list[str] | None = None,
+         seeds: list | None = None, netlist: Path | None = None, codes=CODES, speed: Speed = FAST,
+         label: str = "") -> Job:
+    net = netlist or write_interp_netlist(b.params)
+    sch = schedule(b, codes)
+    includes = [net]
+    kw = {}
+    if ring:
+        rb = blocks_mod.load(b.driven_by)
+        rnet = write_netlist(rb.params)
+        includes.append(rnet)
+        kw = dict(ring_netlist=rnet, ring_subckt=rb.params.subckt, trim_bits=rb.params.trim.bits,
+                  ring_ports=rb.params.ports, trim_code=trim_code)
+    mc = seeds is not None
+    deck = env().get_template("bench/interp.spice.j2").render(
+        title=label or f"{b.name} {cond.label}", cond=cond, ring=ring, pwl=pwl, model_lib=speed.model_lib,
+        netlist=net, speed=speed, load=b.load, codes=list(codes), code_pwl=code_pwl(codes, sch["start"], sch["dwell"], cond.vdd),
+        start_ns=b.bench["start_ns"], dwell_ns=b.bench["dwell_ns"], windows=sch["windows"], subckt=b.params.subckt,
+        seeds=seeds if mc else [None], mc=mc, tstep=f"{b.bench.get('tstep_ps', 2)}p", tstop=f"{sch['tstop'] * 1e9:.4f}n",
+        **kw)
+    outs = ([f"wave_{s}.txt" for s in seeds] + [f"meas_{s}.txt" for s in seeds]) if mc else (["wave.txt", "meas.txt"] + (["ports.txt"] if ring else []))
+    return Job(label=label or f"{b.name} {cond.label}", deck=deck, includes=includes, outputs=outs, timeout=4 * 3600)
+
+
+def ring_job(b: Interp, cond: Condition, trim_code: int, netlist: Path | None = None, codes=CODES) -> Job:
+    return _job(b, cond, ring=True, trim_code=trim_code, netlist=netlist, codes=codes,
+                label=f"{b.name} driven by {b.driven_by} {cond.label} trim {trim_code}")
+
+
+def mc_job(b: Interp, cond: Condition, pwl: list[str], seeds: list[int], netlist: Path | None = None) -> Job:
+    return _job(b, cond, ring=False, pwl=pwl, seeds=seeds, netlist=netlist,
+                label=f"{b.name} MC {cond.label} seeds {seeds[0]}..{seeds[-1]}")
+
+
+# ---------------------------------------------------------------- measuring a run
+def _lag(ref: np.ndarray, ev: np.ndarray, w0: float, w1: float) -> tuple[list[float], list[float]]:
+    """For every ref edge in [w0, w1) with a later ref edge in the window: the first ev edge at or after
+    it (lag) and the period to that next ref edge."""
+    r = ref[(ref >= w0) & (ref <= w1)]
+    lags, pers = [], []
+    for a, nxt in zip(r[:-1], r[1:]):
+        e = ev[(ev >= a) & (ev < nxt)]
+        if len(e) != 1:
+            raise MeasureMismatch(f"{len(e)} out edges in one ph0 period at {a:.4e} s")
+        lags.append(e[0] - a)
+        pers.append(nxt - a)
+    return lags, pers
+
+
+def window_figures(t, ph0, out, idd, vdd: float, w0: float, w1: float) -> dict:
+    """Python edge code, one code window: out's rising (falling) edge lag behind ph0's rising (falling)
+    edge and ph0's period, each averaged over every whole period in the window; duty of out; current."""
+    lvl = vdd / 2
+    r0, f0 = rising_edges(t, ph0, lvl), falling_edges(t, ph0, lvl)
+    ro, fo = rising_edges(t, out, lvl), falling_edges(t, out, lvl)
+    lr, pr = _lag(r0, ro, w0, w1)
+    lf, _ = _lag(f0, fo, w0, w1)
+    if len(lr) < 2 or len(lf) < 2:
+        raise MeasureMismatch(f"fewer than two whole periods in the window {w0:.4e}..{w1:.4e} s")
+    T = float(np.mean(pr))
+    # duty of out: (its falling edge - its rising edge) / its period, every whole period of out
+    rr = ro[(ro >= w0) & (ro <= w1)]
+    duty = []
+    for a, nxt in zip(rr[:-1], rr[1:]):
+        f = fo[(fo > a) & (fo < nxt)]
+        if len(f) != 1:
+            raise MeasureMismatch(f"{len(f)} falling edges of out in one period at {a:.4e} s")
+        duty.append((f[0] - a) / (nxt - a))
+    w = (t >= w0) & (t <= w1)
+    i_avg = float(-np.trapezoid(idd[w], t[w]) / (t[w][-1] - t[w][0]))
+    # the spread of the lags inside the window: a settled window repeats itself period by period
+    return {"period_s": T, "rise_lag_s": float(np.mean(lr)), "fall_lag_s": float(np.mean(lf)),
+            "rise_lag_spread_s": float(np.ptp(lr)), "duty": float(np.mean(duty)), "idd_a": i_avg,
+            "periods": len(lr), "swing_v": float(np.ptp(out[w]))}
+
+
+def meas_window(m: dict, c) -> dict:
+    """The same window's figures from the .meas values alone (one period)."""
+    T = m[f"m_b{c}"] - m[f"m_a{c}"]
+    return {"period_s": T, "rise_lag_s": m[f"m_r{c}"] - m[f"m_a{c}"], "fall_lag_s": m[f"m_f{c}"] - m[f"m_fa{c}"],
+            "duty": (m[f"m_fr{c}"] - m[f"m_r{c}"]) / (m[f"m_n{c}"] - m[f"m_r{c}"]), "idd_a": -m[f"m_i{c}"]}
+
+
+def unwrap_codes(lag_lsb: np.ndarray) -> np.ndarray:
+    """Phases in LSB that follow the codes: each code's lag moved by whole periods (64 LSB) to within
+    half a period of code + the offset of code 0."""
+    n = len(lag_lsb)
+    codes = np.arange(n)
+    ref = lag_lsb[0] + codes
+    return lag_lsb + LSB_PER_PERIOD * np.round((ref - lag_lsb) / LSB_PER_PERIOD)
+
+
+def linearity(phase_lsb: np.ndarray) -> dict:
+    """DNL (64 steps, 63 -> 0 across the period included), INL with the mean offset removed, monotonic."""
+    n = len(phase_lsb)
+    codes = np.arange(n)
+    steps = np.diff(np.append(phase_lsb, phase_lsb[0] + LSB_PER_PERIOD))
+    dnl = steps - 1.0
+    err = phase_lsb - codes
+    inl = err - np.mean(err)
+    return {"dnl": dnl.tolist(), "inl": inl.tolist(), "steps": steps.tolist(),
+            "dnl_max": float(np.max(np.abs(dnl))), "inl_max": float(np.max(np.abs(inl))),
+            "monotonic": bool(np.all(steps > 0)), "min_step": float(np.min(steps)),
+            "offset_lsb": float(np.mean(err))}
+
+
+def analyse(job_dir: Path, vdd: float, windows, codes=CODES, wave: str = "wave.txt", meas: str = "meas.txt") -> dict:
+    """Both measurement paths of one run, compared window by window; the linearity of both."""
+    names, data = read_wrdata(job_dir / wave)
+    col = {nm.lower(): j for j, nm in enumerate(names)}
+    t = data[:, 0]
+    ph0, out, idd = data[:, col["v(ph0)"]], data[:, col["v(out)"]], data[:, col["i(vpi)"]]
+    if t[-1] < 0.999 * windows[-1][1]:
+        raise RuntimeError(f"{job_dir}: transient stopped at {t[-1]:.4e} s of {windows[-1][1]:.4e} s")
+    m = read_meas(job_dir / meas)
+    if m is None:
+        raise MeasureMismatch(f"{job_dir}: no .meas results ({meas})")
+    py, mm, bad = [], [], []
+    for c, (w0, w1) in zip(codes, windows):
+        a = window_figures(t, ph0, out, idd, vdd, w0, w1)
+        try:
+            b = meas_window(m, c)
+        except KeyError as e:
+            raise MeasureMismatch(f"{job_dir}: .meas value {e} missing (code {c})") from None
+        py.append(a)
+        mm.append(b)
+        bad += compare(c, a, b)
+    if bad:
+        raise MeasureMismatch(f"{job_dir}: python edge code and ngspice .meas disagree:\n  " + "\n  ".join(bad[:12]))
+    return {"py": figures(py), "meas": figures(mm), "windows": py}
+
+
+def compare(c, a: dict, b: dict) -> list[str]:
+    bad = []
+    lsb = a["period_s"] / LSB_PER_PERIOD
+    if abs(b["period_s"] / a["period_s"] - 1) > MEAS_TOL["period_rel"]:
+        bad.append(f"code {c} period: python {a['period_s'] * 1e12:.3f} ps, .meas {b['period_s'] * 1e12:.3f} ps")
+    for k in ("rise_lag_s", "fall_lag_s"):
+        d = (b[k] - a[k]) / lsb
+        d -= LSB_PER_PERIOD * round(d / LSB_PER_PERIOD)
+        if abs(d) > MEAS_TOL["phase_lsb"]:
+            bad.append(f"code {c} {k}: python {a[k] * 1e12:.3f} ps, .meas {b[k] * 1e12:.3f} ps ({d:+.3f} LSB)")
+    if abs(a["duty"] - b["duty"]) > MEAS_TOL["duty_abs"]:
+        bad.append(f"code {c} duty: python {100 * a['duty']:.2f} %, .meas {100 * b['duty']:.2f} %")
+    if abs(b["idd_a"] / a["idd_a"] - 1) > MEAS_TOL["idd_rel"]:
+        bad.append(f"code {c} current: python {a['idd_a'] * 1e3:.4f} mA, .meas {b['idd_a'] * 1e3:.4f} mA")
+    return bad
+
+
+def figures(win: list[dict]) -> dict:
+    """Per-code lags -> phases in LSB -> DNL/INL of the rising and of the falling edge; duty, current."""
+    T = np.array([w["period_s"] for w in win])
+    out = {"period_s": float(np.mean(T)), "lsb_s": float(np.mean(T)) / LSB_PER_PERIOD}
+    for edge in ("rise", "fall"):
+        lag = np.array([w[f"{edge}_lag_s"] for w in win]) / T * LSB_PER_PERIOD
+        ph = unwrap_codes(lag)
+        out[edge] = linearity(ph) | {"phase_lsb": ph.tolist()}
+    d = [w["duty"] for w in win]
+    i = [w["idd_a"] for w in win]
+    out |= {"duty_min": float(min(d)), "duty_max": float(max(d)), "idd_max_a": float(max(i)),
+            "idd_mean_a": float(np.mean(i)), "idd_max_code": int(np.argmax(i))}
+    return out
+
+
+# ---------------------------------------------------------------- running
+def trim_codes(b: Interp, conds) -> dict:
+    """octal-sampler's picked trim code at every condition (its own trim bench, benches/corners.py)."""
+    from .corners import trim_sweep
+    rb = blocks_mod.load(b.driven_by)
+    tr = trim_sweep(rb, conds, what=f"{rb.name} trim (codes for {b.name})")
+    return {lab: k for lab, k in tr["picked"].items()}
+
+
+def run_ring(b: Interp, conds, netlist: Path | None = None, picked: dict | None = None, codes=CODES) -> dict:
+    """The ring-driven bench at every condition (one job each, in parallel): {cond label: result}."""
+    conds = list(conds)
+    picked = picked or trim_codes(b, conds)
+    jobs = [ring_job(b, c, picked[c.label], netlist, codes) for c in conds]
+    dirs = run_jobs(jobs, what=f"{b.name} ring-driven")
+    sch = schedule(b, codes)
+    res = {}
+    for c, d in zip(conds, dirs):
+        r = _cached(d, "result.json", lambda: analyse(d, c.vdd, sch["windows"], codes))
+        res[c.label] = r | {"trim_code": picked[c.label], "dir": str(d)}
+    return res
+
+
+def _cached(d: Path, name: str, fn):
+    key = _measure_key()
+    f = d / name
+    if f.exists():
+        x = json.loads(f.read_text())
+        if x.pop("measure_key", None) == key:
+            return x
+    x = fn()
+    f.write_text(json.dumps(x | {"measure_key": key}))
+    return x
+
+
+def _measure_key() -> str:
+    h = hashlib.sha256()
+    for f in (Path(__file__), Path(__file__).with_name("measure.py")):
+        h.update(f.read_bytes())
+    return h.hexdigest()[:16]
+
+
+def port_pwl(job_dir: Path, vdd: float, periods: int = 1) -> tuple[list[str], float]:
+    """One settled period of every port ph0..ph7 from a ring-driven run (its last code window), as PWL
+    text from t = 0 (ph0's rising edge) to T, first point repeated at T (periodic with r=0)."""
+    names, data = read_wrdata(job_dir / "ports.txt")
+    col = {nm.lower(): j for j, nm in enumerate(names)}
+    t = data[:, 0]
+    v = np.stack([data[:, col[f"v(ph{i})"]] for i in range(8)], axis=1)
+    r0 = rising_edges(t, v[:, 0], vdd / 2)
+    a, bnd = r0[-2 - periods], r0[-2]
+    T = (bnd - a) / periods
+    grid = np.arange(0.0, T, 1e-12)
+    out = []
+    for i in range(8):
+        y = np.interp(a + grid, t, v[:, i])
+        pts = " ".join(f"{x:.5e} {yy:.5f}" for x, yy in zip(grid, y))
+        out.append(pts + f" {T:.6e} {y[0]:.5f}")
+    return out, T
+
+
+def run_mc(b: Interp, samples: int, nominal_dir: Path, cond: Condition = NOMINAL, first_seed: int = 1,
+           netlist: Path | None = None) -> dict:
+    """Monte Carlo of the interpolator's own mismatch (tt_mm, seeds first_seed ..): octal-sampler's
+    nominal port waveforms (one settled period of the nominal ring-driven run in `nominal_dir`, repeated)
+    as PWL sources; `MC_SESSION` samples per ngspice session, sessions in parallel."""
+    from dataclasses import replace
+    cond = replace(cond, mismatch=True)
+    pwl, T = port_pwl(Path(nominal_dir), cond.vdd)
+    seeds = list(range(first_seed, first_seed + samples))
+    groups = [seeds[i:i + MC_SESSION] for i in range(0, len(seeds), MC_SESSION)]
+    dirs = run_jobs([mc_job(b, cond, pwl, g, netlist) for g in groups], what=f"{b.name} Monte Carlo")
+    sch = schedule(b)
+    runs = []
+    for g, d in zip(groups, dirs):
+        for s in g:
+            r = _cached(d, f"result_{s}.json", lambda: analyse(d, cond.vdd, sch["windows"], wave=f"wave_{s}.txt",
+                                                                meas=f"meas_{s}.txt"))
+            runs.append(r | {"seed": s})
+    return {"cond": cond.label, "samples": samples, "input_period_s": T, "runs": runs}

@@ -1,0 +1,239 @@
+"""`dervish check phase-interp`: the interpolator's spec table (blocks/phase-interp/spec.yaml).
+
+Forms: short = tt/27/1.8 and the extremes ss/125/1.62, ff/-40/1.98, 8 Monte Carlo samples (CI);
+full = all 45 conditions and 40 samples. At every condition octal-sampler's schematic, at the trim
+code its own trim bench picks there, drives the interpolator through all 64 codes in one circuit
+(benches/interp.py); the Monte Carlo replays octal-sampler's nominal tt port waveforms. Rows are held
+by the generic table of spec.check (judge, render, summary); the full form publishes
+reports/phase-interp-spec.md (+ .data.json, .json summary, the INL/DNL curves as a PNG)."""
+from __future__ import annotations
+
+import json
+import time
+from pathlib import Path
+
+import numpy as np
+
+from .. import BUILD, REPO
+from ..benches import conditions as C
+from ..benches import interp as I
+from ..model import interp as M
+from . import check
+from .check import Figure
+
+FORMS = ("short", "full")
+ALL_ROWS = ("dnl", "inl", "monotonic", "duty", "supply_current", "area")
+FULL_SAMPLES, SHORT_SAMPLES = 40, 8
+
+
+def _forms(form: str) -> dict:
+    if form == "short":
+        return {"spec_conds": C.SHORT_SPEC, "mc": SHORT_SAMPLES}
+    if form == "full":
+        return {"spec_conds": C.FULL, "mc": FULL_SAMPLES}
+    raise ValueError(f"unknown form {form!r} (short or full)")
+
+
+def _step(msg, t0):
+    print(f"[check] {msg} ({time.time() - t0:.0f} s)", flush=True)
+
+
+def measure(block_name: str = "phase-interp", form: str = "short", netlist: Path | None = None) -> dict:
+    """Every simulation of the form (cached): {"ring": {cond label: result}, "mc": {...}, "picked": {...}}."""
+    fm = _forms(form)
+    b = I.load(block_name)
+    t0 = time.time()
+    conds = list(fm["spec_conds"])
+    picked = I.trim_codes(b, conds)
+    _step(f"{b.driven_by} trim codes at {len(conds)} conditions", t0)
+    ring = I.run_ring(b, conds, netlist=netlist, picked=picked)
+    _step(f"ring-driven runs, 64 codes each, at {len(conds)} conditions", t0)
+    mc = I.run_mc(b, fm["mc"], Path(ring[C.NOMINAL.label]["dir"]), netlist=netlist)
+    _step(f"Monte Carlo {fm['mc']} samples", t0)
+    return {"ring": ring, "mc": mc, "picked": picked, "form": form, "seconds": time.time() - t0}
+
+
+def _cases(data: dict):
+    """(where, python figures, .meas figures) of every run: every condition, every Monte Carlo sample."""
+    for lab, r in data["ring"].items():
+        yield f"{lab} (trim {r['trim_code']})", r["py"], r["meas"]
+    for r in data["mc"]["runs"]:
+        yield f"{data['mc']['cond']} sample {r['seed']}", r["py"], r["meas"]
+
+
+def figures(data: dict, block_name: str = "phase-interp") -> dict:
+    """The rows' figures: the worst over every condition and Monte Carlo sample."""
+    cases = list(_cases(data))
+    n_cond, n_mc = len(data["ring"]), len(data["mc"]["runs"])
+    where = f"{n_cond} conditions + {n_mc} MC samples"
+    figs = {}
+    for rid, key in (("dnl", "dnl_max"), ("inl", "inl_max")):
+        w, py, mm = max(cases, key=lambda c: c[1]["rise"][key])
+        fall = max(cases, key=lambda c: c[1]["fall"][key])
+        figs[rid] = Figure(value=py["rise"][key], condition=f"worst of {where}: {w}", detail=[
+            f"second path (.meas) there: {mm['rise'][key]:.3f} LSB",
+            f"falling edge (reported, not judged): worst {fall[1]['fall'][key]:.3f} LSB at {fall[0]}"])
+    bad = [(w, int(np.sum(np.array(py["rise"]["steps"]) <= 0))) for w, py, _ in cases]
+    nb = sum(n for _, n in bad)
+    lo = min(cases, key=lambda c: c[1]["rise"]["min_step"])
+    figs["monotonic"] = Figure(value=nb, condition=f"{where} x 64 steps; smallest step {lo[1]['rise']['min_step']:.3f} LSB "
+                                                   f"at {lo[0]}", detail=[f"{w}: {n} steps not > 0" for w, n in bad if n][:10])
+    dlo = min(cases, key=lambda c: c[1]["duty_min"])
+    dhi = max(cases, key=lambda c: c[1]["duty_max"])
+    figs["duty"] = Figure(value=(dlo[1]["duty_min"], dhi[1]["duty_max"]),
+                          condition=f"64 codes x ({where}); min at {dlo[0]}, max at {dhi[0]}")
+    ring = list(data["ring"].items())
+    lab, r = max(ring, key=lambda x: x[1]["py"]["idd_max_a"])
+    figs["supply_current"] = Figure(value=r["py"]["idd_max_a"],
+                                    condition=f"worst code window of {len(ring)} conditions: {lab} (trim {r['trim_code']}), "
+                                              f"code {r['py']['idd_max_code']} (the interpolator's own pin)",
+                                    detail=[f"mean over the 64 codes there {r['py']['idd_mean_a'] * 1e3:.3f} mA; "
+                                            f".meas path {r['meas']['idd_max_a'] * 1e3:.3f} mA"])
+    figs["area"] = area_estimate(block_name)
+    return figs
+
+
+def area_estimate(block_name: str = "phase-interp") -> Figure:
+    """An estimate until the layout exists (issue 19): every device's drawn footprint (width + 0.8 um of
+    diffusion ends, length + 0.9 um of contacted pitch) doubled for routing, taps and the guard ring."""
+    p = I.load(block_name).params
+    from ..generators.interp import DEVICES
+    um2 = 0.0
+    for g in p.gates():
+        s = g.size
+        for w in (s.wn, s.wp):
+            um2 += DEVICES[g.kind] / 2 * s.nf * (w + 0.8) * (s.l + 0.9)
+    est = 2.0 * um2 * 1e-6
+    return Figure(value=est, condition=f"ESTIMATE (not laid out yet, issue 19): {p.device_count()} devices, "
+                                       f"{um2:.0f} um^2 of devices x 2", estimate=True)
+
+
+# ---------------------------------------------------------------- the report
+def report_data(title: str, command: str, rows: list[dict], data: dict, attempts: list[dict] | None = None) -> dict:
+    """What reports/phase-interp-spec.md shows: the rows, a line per condition and per sample (both
+    measurement paths), the model beside the measured tt curve, the curves of the PNG, the attempts."""
+    per = []
+    for w, py, mm in _cases(data):
+        per.append({"where": w, "period_ps": py["period_s"] * 1e12, "rise_dnl": py["rise"]["dnl_max"],
+                    "rise_inl": py["rise"]["inl_max"], "fall_dnl": py["fall"]["dnl_max"], "fall_inl": py["fall"]["inl_max"],
+                    "meas_rise_dnl": mm["rise"]["dnl_max"], "meas_rise_inl": mm["rise"]["inl_max"],
+                    "min_step": py["rise"]["min_step"], "duty": [py["duty_min"], py["duty_max"]],
+                    "idd_ma": py["idd_max_a"] * 1e3})
+    tt = data["ring"][C.NOMINAL.label]["py"]
+    fit = M.fit(tt["rise"]["phase_lsb"])
+    curves = {lab: {"rise_inl": r["py"]["rise"]["inl"], "rise_dnl": r["py"]["rise"]["dnl"],
+                    "fall_inl": r["py"]["fall"]["inl"], "fall_dnl": r["py"]["fall"]["dnl"]}
+              for lab, r in data["ring"].items() if lab in (c.label for c in C.SHORT_SPEC)}
+    return {"title": title, "command": command, "rows": [{k: r[k] for k in check.REPORT_ROW_KEYS} for r in rows],
+            "per": per, "model": fit, "curves": curves, "png": "phase-interp-inl-dnl.png",
+            "seconds": data.get("seconds"), "attempts": attempts or []}
+
+
+def report_md(d: dict) -> str:
+    """reports/phase-interp-spec.md from its data (pure)."""
+    rows = [r | {"measured": check.measured_text(r["value"], r["unit"], r["error"])} for r in d["rows"]]
+    ok = all(r["pass"] for r in rows)
+    out = [f"# {d['title']}", "",
+           f"Generated by `{d['command']}`; the benches and the definitions of DNL and INL (LSB = T/64, the 64 "
+           "steps span one period, INL with the mean offset removed) are in docs/phase-interp.md.", "",
+           check.render(rows, "Table"), f"Overall: {'PASS' if ok else 'FAIL'}", "",
+           "## Every condition and Monte Carlo sample", "",
+           "Rising edge judged; falling edge reported. Python edge code (every settled period) and, beside it, "
+           "ngspice .meas (the second path, one period per code).", "",
+           "| run | T (ps) | DNL rise | INL rise | (.meas DNL / INL) | DNL fall | INL fall | smallest step | duty | current (mA) |",
+           "|---|---|---|---|---|---|---|---|---|---|"]
+    for p in d["per"]:
+        out.append(f"| {p['where']} | {p['period_ps']:.1f} | {p['rise_dnl']:.3f} | {p['rise_inl']:.3f} | "
+                   f"{p['meas_rise_dnl']:.3f} / {p['meas_rise_inl']:.3f} | {p['fall_dnl']:.3f} | {p['fall_inl']:.3f} | "
+                   f"{p['min_step']:.3f} | {100 * p['duty'][0]:.1f} .. {100 * p['duty'][1]:.1f} % | {p['idd_ma']:.3f} |")
+    m = d["model"]
+    out += ["", "## The model beside the measured tt curve", "",
+            f"Ideal weights give phase = code (INL 0). The slew model (model/interp.py, docs/phase-interp.md) with the "
+            f"mixing node's delay to threshold tau fitted to the measured tt rising-edge curve: tau / spacing = "
+            f"{m['tau_over_spacing']:.2f}; model INL {m['model_inl_max']:.3f} LSB against measured "
+            f"{m['measured_inl_max']:.3f} LSB (rms difference {m['rms_diff_lsb']:.3f} LSB). The model reaches "
+            f"linearity (INL < 0.05 LSB) for tau / spacing >= {m['tau_linear']:.2f}.", "",
+            f"![INL and DNL]({d['png']})", ""]
+    if d["attempts"]:
+        out += ["## Design attempts", ""]
+        for a in d["attempts"]:
+            out.append(f"- {a['change']}: {a['figure']}")
+        out.append("")
+    if d.get("seconds") is not None:
+        out.append(f"Simulation wall time of this run (cached results reused): {d['seconds']:.0f} s")
+    return "\n".join(out) + "\n"
+
+
+def plot(data: dict, path: Path) -> Path:
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(2, 2, figsize=(10, 6), sharex=True)
+    codes = np.arange(64)
+    for lab, r in data["ring"].items():
+        if lab not in [c.label for c in C.SHORT_SPEC]:
+            continue
+        for j, edge in enumerate(("rise", "fall")):
+            ax[0, j].plot(codes, r["py"][edge]["inl"], ".-", label=lab)
+            ax[1, j].plot(codes, r["py"][edge]["dnl"], ".-", label=lab)
+    for s in data["mc"]["runs"]:
+        ax[0, 0].plot(codes, s["py"]["rise"]["inl"], color="0.8", lw=0.5, zorder=0)
+        ax[1, 0].plot(codes, s["py"]["rise"]["dnl"], color="0.8", lw=0.5, zorder=0)
+    tt = data["ring"][C.NOMINAL.label]["py"]["rise"]["phase_lsb"]
+    fit = M.fit(tt)
+    ax[0, 0].plot(codes, fit["model_inl"], "k--", lw=1, label=f"model, tau/spacing {fit['tau_over_spacing']:.2f}")
+    for j, edge in enumerate(("rising", "falling")):
+        ax[0, j].set_title(f"{edge} edge (grey: MC samples)" if j == 0 else f"{edge} edge (reported)")
+        ax[0, j].set_ylabel("INL (LSB)")
+        ax[1, j].set_ylabel("DNL (LSB)")
+        ax[1, j].set_xlabel("code")
+        for k, lim in ((0, 1.0), (1, 0.5)):
+            ax[k, j].axhline(lim, color="r", lw=0.6)
+            ax[k, j].axhline(-lim, color="r", lw=0.6)
+        ax[0, j].legend(fontsize=7)
+    fig.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(path, dpi=90)
+    plt.close(fig)
+    return path
+
+
+def run(block_name: str = "phase-interp", form: str = "short", only=None, as_json: bool = False,
+        report: Path | None = None) -> int:
+    t0 = time.time()
+    data = measure(block_name, form)
+    figs = figures(data, block_name)
+    if only:
+        figs = {k: v for k, v in figs.items() if k in only}
+    rows, ok = check.table(block_name, figs)
+    title = f"{block_name} specification, {form} form"
+    cmd = f"dervish check {block_name} --form {form}" + (f" --rows {','.join(only)}" if only else "")
+    out_dir = BUILD / "results"
+    out_dir.mkdir(parents=True, exist_ok=True)
+    (out_dir / f"check_{block_name}_{form}.json").write_text(json.dumps({"rows": rows, "data": data}, default=str))
+    if as_json:
+        print(json.dumps({"pass": ok, "rows": rows}, default=str))
+    else:
+        print(check.render(rows, title))
+        for w, py, mm in _cases(data):
+            print(f"  {w}: rise DNL {py['rise']['dnl_max']:.3f} INL {py['rise']['inl_max']:.3f} (.meas {mm['rise']['dnl_max']:.3f} / "
+                  f"{mm['rise']['inl_max']:.3f}); fall DNL {py['fall']['dnl_max']:.3f} INL {py['fall']['inl_max']:.3f}; "
+                  f"duty {100 * py['duty_min']:.1f}..{100 * py['duty_max']:.1f} %; {py['idd_max_a'] * 1e3:.3f} mA")
+        print(f"overall: {'PASS' if ok else 'FAIL'}  ({time.time() - t0:.0f} s)")
+    if report:
+        from ..views.trace import publish
+        report = Path(report)
+        plot(data, report.parent / "phase-interp-inl-dnl.png")
+        publish(report, report_md, report_data(title, cmd, rows, data, attempts=load_attempts()))
+        if form == "full":
+            check.write_summary(report.with_suffix(".json"), block_name, form, None, rows, cmd=cmd)
+    return 0 if ok else 1
+
+
+ATTEMPTS = REPO / "blocks" / "phase-interp" / "attempts.yaml"
+
+
+def load_attempts() -> list[dict]:
+    """The design history (what changed, the figure it gave), blocks/phase-interp/attempts.yaml."""
+    import yaml
+    return yaml.safe_load(ATTEMPTS.read_text()) if ATTEMPTS.exists() else []
