@@ -43,7 +43,7 @@ def evaluate(code: int) -> dict:
           "nor2": lambda a, b: not (a or b), "nor3": lambda a, b, c: not (a or b or c),
           "aoi21": lambda a, b, c: not ((a and b) or c), "oai21": lambda a, b, c: not ((a or b) and c),
           "aoi22": lambda a, b, c, d: not ((a and b) or (c and d))}
-    data = {"eb", "ob", "e", "o", "m"}           # the clocked path: not static logic
+    data = {"eb", "ob", "e", "o", "m"} | {f"ph{i}" for i in range(8)}     # the clocked path: not static logic
     pending = [g for g in P.gates() if g.kind in fn and not data & {net for _, net in g.pins}]
     while pending:                     # static logic: evaluate in dependency order
         left = []
@@ -57,7 +57,7 @@ def evaluate(code: int) -> dict:
         pending = left
     on = {}
     for g in P.gates():
-        if g.kind == "tinv":
+        if g.kind in ("tinv", "tinvi"):
             en, enb = v[g.net("en")], v[g.net("enb")]
             assert en != enb, f"{g.name}: en and enb equal at code {code}"
             if en:
@@ -69,7 +69,8 @@ def evaluate(code: int) -> dict:
 def test_decoder_selects_the_pair_and_the_weight(code):
     on = evaluate(code)
     want = selected(code)
-    assert on["eb"] == [f"ph{want['even_port']}"] and on["ob"] == [f"ph{want['odd_port']}"]
+    ye, yo = P.mux_out
+    assert on[ye] == [P.mux_in(want["even_port"])] and on[yo] == [P.mux_in(want["odd_port"])]
     assert sorted(on["m"]) == sorted(["e"] * (LEGS - want["n_o"]) + ["o"] * want["n_o"])
 
 

@@ -1,6 +1,6 @@
 {%- from "bench/meas_interp.j2" import meas_codes -%}
 * {{ title }}
-* phase-interp bench: {{ cond.label }}; {{ "octal-sampler's schematic at its trim code " ~ trim_code if ring else "octal-sampler's nominal port waveforms replayed (PWL, one period repeated)" }}
+* phase-interp bench: {{ cond.label }}; {{ "octal-sampler's schematic at its trim code " ~ trim_code if ring else "octal-sampler's nominal port waveforms replayed (one settled period, a table of the time modulo the period)" }}
 * all {{ codes|length }} codes in one circuit: the code steps every {{ dwell_ns }} ns from {{ start_ns }} ns
 * ideal sources belong here, in the bench, never in the block
 .lib {{ model_lib }} {{ cond.lib_section }}
@@ -24,7 +24,7 @@ xosc {{ ring_ports|join(' ') }} {{ ring_subckt }}
 ikick 0 xosc.r0 pulse(0 50u 20p 5p 5p 10p 1)
 {%- else %}
 {%- for i in range(8) %}
-vph{{ i }} ph{{ i }} 0 pwl({{ pwl[i] }}) r=0
+bph{{ i }} ph{{ i }} 0 v = pwl(time - {{ pwl_period }} * floor(time / {{ pwl_period }}), {{ pwl[i] }})
 {%- endfor %}
 {%- endif %}
 * every port keeps its sampler clock buffer load (the samplers are there beside the interpolator)

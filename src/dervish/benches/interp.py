@@ -39,7 +39,7 @@ CODES = list(range(1 << CODE_BITS))
 LSB_PER_PERIOD = 64
 # .meas (one period per window) against the Python edge code (every settled period of the window)
 MEAS_TOL = {"phase_lsb": 0.15, "period_rel": 2e-3, "duty_abs": 3e-3, "idd_rel": 2e-2}
-MC_SESSION = 4           # Monte Carlo samples per ngspice session (fixed: cached sessions do not depend on cores)
+MC_SESSION = 3           # Monte Carlo samples per ngspice session (fixed: cached sessions do not depend on cores)
 
 
 @dataclass(frozen=True)
@@ -106,6 +106,7 @@ def code_pwl(codes, start: float, dwell: float, vdd: float, edge: float = 20e-12
 
 
 def _job(b: Interp, cond: Condition, *, ring: bool, trim_code: int | None = None, pwl: list[str] | None = None,
+         pwl_period: float | None = None,
          seeds: list | None = None, netlist: Path | None = None, codes=CODES, speed: Speed = FAST,
          label: str = "") -> Job:
     net = netlist or write_interp_netlist(b.params)
@@ -119,6 +120,8 @@ def _job(b: Interp, cond: Condition, *, ring: bool, trim_code: int | None = None
         kw = dict(ring_netlist=rnet, ring_subckt=rb.params.subckt, trim_bits=rb.params.trim.bits,
                   ring_ports=rb.params.ports, trim_code=trim_code)
     mc = seeds is not None
+    if pwl is not None:
+        kw["pwl_period"] = f"{pwl_period:.6e}"
     deck = env().get_template("bench/interp.spice.j2").render(
         title=label or f"{b.name} {cond.label}", cond=cond, ring=ring, pwl=pwl, model_lib=speed.model_lib,
         netlist=net, speed=speed, load=b.load, codes=list(codes), code_pwl=code_pwl(codes, sch["start"], sch["dwell"], cond.vdd),
@@ -134,23 +137,31 @@ def ring_job(b: Interp, cond: Condition, trim_code: int, netlist: Path | None = 
                 label=f"{b.name} driven by {b.driven_by} {cond.label} trim {trim_code}")
 
 
-def mc_job(b: Interp, cond: Condition, pwl: list[str], seeds: list[int], netlist: Path | None = None) -> Job:
-    return _job(b, cond, ring=False, pwl=pwl, seeds=seeds, netlist=netlist,
+def mc_job(b: Interp, cond: Condition, pwl: list[str], period: float, seeds: list[int], netlist: Path | None = None) -> Job:
+    return _job(b, cond, ring=False, pwl=pwl, pwl_period=period, seeds=seeds, netlist=netlist,
                 label=f"{b.name} MC {cond.label} seeds {seeds[0]}..{seeds[-1]}")
 
 
 # ---------------------------------------------------------------- measuring a run
 def _lag(ref: np.ndarray, ev: np.ndarray, w0: float, w1: float) -> tuple[list[float], list[float]]:
-    """For every ref edge in [w0, w1) with a later ref edge in the window: the first ev edge at or after
-    it (lag) and the period to that next ref edge."""
+    """For every ref edge in [w0, w1) with a later ref edge in the window: the lag of the first ev edge at or
+    after it, and the period to that next ref edge. Lags are folded onto the first one by whole periods (an
+    edge that sits on ph0's own edge may land just before it in one period and just after in the next)."""
     r = ref[(ref >= w0) & (ref <= w1)]
     lags, pers = [], []
     for a, nxt in zip(r[:-1], r[1:]):
-        e = ev[(ev >= a) & (ev < nxt)]
-        if len(e) != 1:
-            raise MeasureMismatch(f"{len(e)} out edges in one ph0 period at {a:.4e} s")
+        e = ev[ev >= a]
+        T = nxt - a
+        if not len(e) or e[0] - a > 1.5 * T:
+            raise MeasureMismatch(f"no out edge within a period of ph0's edge at {a:.4e} s")
         lags.append(e[0] - a)
-        pers.append(nxt - a)
+        pers.append(T)
+    n_ev = int(np.sum((ev >= r[0]) & (ev < r[-1]))) if len(r) else 0
+    if len(r) > 1 and abs(n_ev - (len(r) - 1)) > 1:
+        raise MeasureMismatch(f"{n_ev} out edges in {len(r) - 1} ph0 periods from {r[0]:.4e} s: not one a period")
+    if lags:
+        l0 = lags[0]
+        lags = [x - p * round((x - l0) / p) for x, p in zip(lags, pers)]
     return lags, pers
 
 
@@ -311,9 +322,35 @@ def _measure_key() -> str:
     return h.hexdigest()[:16]
 
 
+PWL_TOL_V = 2e-3       # the replayed port waveform stays within this of the simulated one (1 ps grid)
+
+
+def simplify(t: np.ndarray, v: np.ndarray, tol: float = PWL_TOL_V) -> list[int]:
+    """Indices of a piecewise-linear fit of (t, v) within `tol` everywhere (Ramer-Douglas-Peucker). The
+    bench replays it as a table of the time within the period (a B source's pwl() function): a PWL source's
+    points are breakpoints of the transient, and 420 of them a period held a run to sub-ps steps
+    (measured: 0.15 ns simulated a second against 0.6 for the ring-driven run)."""
+    keep = {0, len(t) - 1}
+    stack = [(0, len(t) - 1)]
+    while stack:
+        a, b = stack.pop()
+        if b - a < 2:
+            continue
+        seg = v[a] + (v[b] - v[a]) * (t[a + 1:b] - t[a]) / (t[b] - t[a])
+        err = np.abs(v[a + 1:b] - seg)
+        k = int(np.argmax(err))
+        if err[k] > tol:
+            m = a + 1 + k
+            keep.add(m)
+            stack += [(a, m), (m, b)]
+    return sorted(keep)
+
+
 def port_pwl(job_dir: Path, vdd: float, periods: int = 1) -> tuple[list[str], float]:
-    """One settled period of every port ph0..ph7 from a ring-driven run (its last code window), as PWL
-    text from t = 0 (ph0's rising edge) to T, first point repeated at T (periodic with r=0)."""
+    """One settled period of every port ph0..ph7 from a ring-driven run (its last code window), as a pwl()
+    table "t, v, t, v ..." from t = 0 (ph0's rising edge) to T, the first value repeated at T (the bench
+    indexes it with the time modulo T); the points of a piecewise-linear fit within PWL_TOL_V of the 1 ps
+    resampled waveform."""
     names, data = read_wrdata(job_dir / "ports.txt")
     col = {nm.lower(): j for j, nm in enumerate(names)}
     t = data[:, 0]
@@ -325,8 +362,10 @@ def port_pwl(job_dir: Path, vdd: float, periods: int = 1) -> tuple[list[str], fl
     out = []
     for i in range(8):
         y = np.interp(a + grid, t, v[:, i])
-        pts = " ".join(f"{x:.5e} {yy:.5f}" for x, yy in zip(grid, y))
-        out.append(pts + f" {T:.6e} {y[0]:.5f}")
+        tt = np.append(grid, T)
+        yy = np.append(y, y[0])
+        idx = simplify(tt, yy)
+        out.append(", ".join(f"{tt[j]:.5e}, {yy[j]:.5f}" for j in idx))
     return out, T
 
 
@@ -340,7 +379,7 @@ def run_mc(b: Interp, samples: int, nominal_dir: Path, cond: Condition = NOMINAL
     pwl, T = port_pwl(Path(nominal_dir), cond.vdd)
     seeds = list(range(first_seed, first_seed + samples))
     groups = [seeds[i:i + MC_SESSION] for i in range(0, len(seeds), MC_SESSION)]
-    dirs = run_jobs([mc_job(b, cond, pwl, g, netlist) for g in groups], what=f"{b.name} Monte Carlo")
+    dirs = run_jobs([mc_job(b, cond, pwl, T, g, netlist) for g in groups], what=f"{b.name} Monte Carlo")
     sch = schedule(b)
     runs = []
     for g, d in zip(groups, dirs):

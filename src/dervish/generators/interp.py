@@ -66,29 +66,47 @@ class Gate:
 # disabled leg's (or unselected port's) input still switches its inner node, which the off enable
 # device keeps off the shared node (with the input devices at the output, every disabled leg shared
 # its inner node's charge with m at its own input's edge: measured, the interpolated edges leaned to the
-# early phase, steps of 0.5-0.8 LSB and 3-4 LSB at the sector edges)
+# early phase, steps of 0.5-0.8 LSB and 3-4 LSB at the sector edges). The mux has the
+# same kind: a tri-state with its input next to the output (`tinvi`, kept for the record) does not load its
+# port differently when selected (with `tinv` a selected port's edge is 0.3 ps later at tt, 1.6 ps at ff:
+# the enabled input device sees its inner node swing), but measured it moved the output by 0.7-1.7 LSB at
+# the sector edges where a group changes its port (attempts.yaml)
 PINS = {"inv": ("a", "y"), "nand2": ("a", "b", "y"), "nand3": ("a", "b", "c", "y"),
         "nor2": ("a", "b", "y"), "nor3": ("a", "b", "c", "y"), "aoi21": ("a", "b", "c", "y"),
         "oai21": ("a", "b", "c", "y"), "aoi22": ("a", "b", "c", "d", "y"), "tinv": ("a", "en", "enb", "y"),
+        "tinvi": ("a", "en", "enb", "y"),
         "mcap": ("g",)}
 # devices per gate kind (each expansion, Jinja and hdl21, must give this many)
 DEVICES = {"inv": 2, "nand2": 4, "nand3": 6, "nor2": 4, "nor3": 6, "aoi21": 6, "oai21": 6, "aoi22": 8,
-           "tinv": 4, "mcap": 2}
+           "tinv": 4, "tinvi": 4, "mcap": 2}
 
 
 @dataclass(frozen=True)
 class InterpParams:
     name: str
-    port: Size                 # the port tri-state inverters (the mux; one per port)
-    driver: Size               # the pre-drivers e, o
+    port: Size                 # the mux tri-state inverters (one per port)
+    driver: Size | None        # the drivers eb -> e, ob -> o (None: the mux drives e, o itself)
     leg: Size                  # every leg tri-state inverter
     cap: Size                  # slew capacitor on m: an nfet (gate m, s/d vss) and a pfet (gate m, s/d vdd)
     out: Size                  # output inverter m -> out
     logic: Size = field(default_factory=lambda: Size(0.42, 0.42))   # the static code decoder
+    pre: Size | None = None    # an always-on inverter per port before the mux (None: the mux takes the port)
 
     def __post_init__(self):
-        for nm in ("port", "driver", "leg", "cap", "out", "logic"):
-            getattr(self, nm).check(nm)
+        for nm in ("port", "driver", "leg", "cap", "out", "logic", "pre"):
+            if getattr(self, nm) is not None:
+                getattr(self, nm).check(nm)
+        if (self.pre is None) == (self.driver is None):
+            raise ParamError("one of `pre` (an inverter per port before the mux) and `driver` (after it): the path "
+                             "port -> out must invert an even number of times, so out rises with the ports")
+
+    @property
+    def mux_out(self) -> tuple[str, str]:
+        """The mux's output nodes (even, odd): eb, ob before the drivers, or e, o themselves."""
+        return ("eb", "ob") if self.driver is not None else ("e", "o")
+
+    def mux_in(self, port: int) -> str:
+        return f"pb{port}" if self.pre is not None else f"ph{port}"
 
     @property
     def subckt(self) -> str:
@@ -142,12 +160,18 @@ class InterpParams:
             add("inv", f"sob{i}", lg, a=f"so{i}", y=f"sob{i}")
             add("nor2", f"se{i}", lg, a="a1b" if hi else "a1", b="a0b" if lo else "a0", y=f"se{i}")
             add("inv", f"seb{i}", lg, a=f"se{i}", y=f"seb{i}")
-        # the mux: one tri-state inverter per port onto eb / ob, then the pre-drivers
+        # the ports' own inverters (every port one identical load, every edge sharpened)
+        if self.pre is not None:
+            for i in range(8):
+                add("inv", f"pi{i}", self.pre, a=f"ph{i}", y=f"pb{i}")
+        # the mux: one tri-state inverter per port onto the even / odd node, then the drivers
+        ye, yo = self.mux_out
         for i in range(4):
-            add("tinv", f"me{i}", self.port, a=f"ph{EDGE_ORDER[2 * i]}", en=f"se{i}", enb=f"seb{i}", y="eb")
-            add("tinv", f"mo{i}", self.port, a=f"ph{EDGE_ORDER[2 * i + 1]}", en=f"so{i}", enb=f"sob{i}", y="ob")
-        add("inv", "de", self.driver, a="eb", y="e")
-        add("inv", "do", self.driver, a="ob", y="o")
+            add("tinv", f"me{i}", self.port, a=self.mux_in(EDGE_ORDER[2 * i]), en=f"se{i}", enb=f"seb{i}", y=ye)
+            add("tinv", f"mo{i}", self.port, a=self.mux_in(EDGE_ORDER[2 * i + 1]), en=f"so{i}", enb=f"sob{i}", y=yo)
+        if self.driver is not None:
+            add("inv", "de", self.driver, a="eb", y="e")
+            add("inv", "do", self.driver, a="ob", y="o")
         # the legs: slice j follows o when t_j, e otherwise
         for j in range(1, LEGS + 1):
             t, tb = self.t(j)
@@ -190,7 +214,8 @@ def selected(code: int) -> dict:
 
 def params_from_dict(name: str, d: dict) -> InterpParams:
     d = dict(d)
+    d.setdefault("driver", None)
     try:
-        return InterpParams(name=name, **{k: Size(**v) for k, v in d.items()})
+        return InterpParams(name=name, **{k: Size(**v) if v is not None else None for k, v in d.items()})
     except TypeError as e:
         raise ParamError(f"{name}: interp section: {e}") from None
