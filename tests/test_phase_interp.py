@@ -329,3 +329,13 @@ def test_planted_fault_leg_halved_fails_the_dnl_row(tmp_path):
     rows, _ = check.table(BLOCK, {"dnl": Figure(res["py"]["rise"]["dnl_max"], "fault")})
     assert not rows[0]["pass"], (res["py"]["rise"]["dnl_max"], good["py"]["rise"]["dnl_max"])
     assert res["py"]["rise"]["dnl_max"] > good["py"]["rise"]["dnl_max"]
+
+
+def test_replayed_port_waveform_stays_within_its_tolerance():
+    """The Monte Carlo bench's port table: a piecewise-linear fit within PWL_TOL_V of a sharp periodic edge."""
+    t = np.arange(0, 330e-12, 1e-12)
+    v = 0.9 * (1 + np.tanh((t - 100e-12) / 15e-12)) - 0.9 * (1 + np.tanh((t - 260e-12) / 8e-12)) + 0.0
+    idx = I.simplify(t, v)
+    assert idx[0] == 0 and idx[-1] == len(t) - 1 and len(idx) < len(t) / 4
+    assert np.max(np.abs(np.interp(t, t[idx], v[idx]) - v)) <= I.PWL_TOL_V + 1e-12
+    assert len(I.simplify(t, v, tol=0.5)) < len(idx)              # a looser fit needs fewer points

@@ -388,3 +388,26 @@ def run_mc(b: Interp, samples: int, nominal_dir: Path, cond: Condition = NOMINAL
                                                                 meas=f"meas_{s}.txt"))
             runs.append(r | {"seed": s})
     return {"cond": cond.label, "samples": samples, "input_period_s": T, "runs": runs}
+
+
+def run_mc_both(b: Interp, samples: int, cond: Condition = NOMINAL, trim_code: int | None = None,
+                first_seed: int = 1) -> dict:
+    """Beside the judged Monte Carlo, not judged: both blocks' mismatch together (tt_mm), octal-sampler's
+    schematic driving the interpolator as in the ring-driven bench; octal-sampler's own phase errors add
+    directly (its 2 deg rms phase-step error is 0.36 LSB)."""
+    from dataclasses import replace
+    cond = replace(cond, mismatch=True)
+    code = blocks_mod.load(b.driven_by).nominal_code if trim_code is None else trim_code
+    seeds = list(range(first_seed, first_seed + samples))
+    groups = [seeds[i:i + MC_SESSION] for i in range(0, len(seeds), MC_SESSION)]
+    jobs = [_job(b, cond, ring=True, trim_code=code, seeds=g,
+                 label=f"{b.name} + {b.driven_by} MC {cond.label} seeds {g[0]}..{g[-1]}") for g in groups]
+    dirs = run_jobs(jobs, what=f"{b.name} + {b.driven_by} Monte Carlo")
+    sch = schedule(b)
+    runs = []
+    for g, d in zip(groups, dirs):
+        for s in g:
+            r = _cached(d, f"result_{s}.json", lambda: analyse(d, cond.vdd, sch["windows"], wave=f"wave_{s}.txt",
+                                                                meas=f"meas_{s}.txt"))
+            runs.append(r | {"seed": s})
+    return {"cond": cond.label, "samples": samples, "trim_code": code, "runs": runs}

@@ -24,6 +24,9 @@ from .check import Figure
 FORMS = ("short", "full")
 ALL_ROWS = ("dnl", "inl", "monotonic", "duty", "supply_current", "area")
 FULL_SAMPLES, SHORT_SAMPLES = 40, 8
+# beside the judged rows, in the full form only: both blocks' mismatch together (not judged; each sample a
+# full ring-driven run, so fewer of them)
+BOTH_SAMPLES = 8
 
 
 def _forms(form: str) -> dict:
@@ -50,7 +53,11 @@ def measure(block_name: str = "phase-interp", form: str = "short", netlist: Path
     _step(f"ring-driven runs, 64 codes each, at {len(conds)} conditions", t0)
     mc = I.run_mc(b, fm["mc"], Path(ring[C.NOMINAL.label]["dir"]), netlist=netlist)
     _step(f"Monte Carlo {fm['mc']} samples", t0)
-    return {"ring": ring, "mc": mc, "picked": picked, "form": form, "seconds": time.time() - t0}
+    both = None
+    if form == "full":
+        both = I.run_mc_both(b, BOTH_SAMPLES, trim_code=picked[C.NOMINAL.label])
+        _step(f"Monte Carlo of both blocks together, {BOTH_SAMPLES} samples (not judged)", t0)
+    return {"ring": ring, "mc": mc, "both": both, "picked": picked, "form": form, "seconds": time.time() - t0}
 
 
 def _cases(data: dict):
@@ -124,8 +131,14 @@ def report_data(title: str, command: str, rows: list[dict], data: dict, attempts
     curves = {lab: {"rise_inl": r["py"]["rise"]["inl"], "rise_dnl": r["py"]["rise"]["dnl"],
                     "fall_inl": r["py"]["fall"]["inl"], "fall_dnl": r["py"]["fall"]["dnl"]}
               for lab, r in data["ring"].items() if lab in (c.label for c in C.SHORT_SPEC)}
+    both = []
+    for r in (data.get("both") or {}).get("runs", []):
+        py = r["py"]
+        both.append({"where": f"{data['both']['cond']} sample {r['seed']} (both blocks)", "rise_dnl": py["rise"]["dnl_max"],
+                     "rise_inl": py["rise"]["inl_max"], "fall_dnl": py["fall"]["dnl_max"], "fall_inl": py["fall"]["inl_max"],
+                     "min_step": py["rise"]["min_step"], "duty": [py["duty_min"], py["duty_max"]]})
     return {"title": title, "command": command, "rows": [{k: r[k] for k in check.REPORT_ROW_KEYS} for r in rows],
-            "per": per, "model": fit, "curves": curves, "png": "phase-interp-inl-dnl.png",
+            "per": per, "both": both, "model": fit, "curves": curves, "png": "phase-interp-inl-dnl.png",
             "seconds": data.get("seconds"), "attempts": attempts or []}
 
 
@@ -146,6 +159,13 @@ def report_md(d: dict) -> str:
         out.append(f"| {p['where']} | {p['period_ps']:.1f} | {p['rise_dnl']:.3f} | {p['rise_inl']:.3f} | "
                    f"{p['meas_rise_dnl']:.3f} / {p['meas_rise_inl']:.3f} | {p['fall_dnl']:.3f} | {p['fall_inl']:.3f} | "
                    f"{p['min_step']:.3f} | {100 * p['duty'][0]:.1f} .. {100 * p['duty'][1]:.1f} % | {p['idd_ma']:.3f} |")
+    if d.get("both"):
+        out += ["", "## Beside it, not judged: both blocks' mismatch together", "",
+                "octal-sampler's own phase errors add directly (its 2 deg rms phase-step error is 0.36 LSB).", "",
+                "| run | DNL rise | INL rise | DNL fall | INL fall | smallest step | duty |", "|---|---|---|---|---|---|---|"]
+        for p in d["both"]:
+            out.append(f"| {p['where']} | {p['rise_dnl']:.3f} | {p['rise_inl']:.3f} | {p['fall_dnl']:.3f} | {p['fall_inl']:.3f} | "
+                       f"{p['min_step']:.3f} | {100 * p['duty'][0]:.1f} .. {100 * p['duty'][1]:.1f} % |")
     m = d["model"]
     out += ["", "## The model beside the measured tt curve", "",
             f"Ideal weights give phase = code (INL 0). The slew model (model/interp.py, docs/phase-interp.md) with the "
