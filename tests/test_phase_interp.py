@@ -314,21 +314,24 @@ def test_short_form_rows_are_the_worst_of_the_runs(short_form):
         assert sum(r["py"]["rise"]["steps"]) == pytest.approx(64) and sum(r["py"]["fall"]["steps"]) == pytest.approx(64)
 
 
-def test_planted_fault_leg_halved_fails_the_dnl_row(tmp_path):
+def test_planted_fault_leg_halved_fails_the_dnl_row():
+    """One weight leg's device at half strength (faults.halve_interp_leg) in a netlist copy: the DNL row, judged
+    at its conditions (tt, ss/125/1.62, ff/-40/1.98, each at octal-sampler's picked trim code), fails; and
+    the copy is worse than the block at every one of them."""
+    from dervish.faults import halve_interp_leg
     b = I.load(BLOCK)
     text = b.netlist_path.read_text()
-    from dervish.faults import halve_interp_leg
     bad = halve_interp_leg(text)
     assert bad != text
-    path = tmp_path / "leg-halved.spice"
+    from dervish import BUILD
+    path = BUILD / "faults" / "interp-leg-halved.spice"       # the same copy as `make faults` (cached runs)
+    path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(bad)
-    from dervish import blocks
-    code = {C.NOMINAL.label: blocks.load(b.driven_by).nominal_code}
-    good = I.run_ring(b, [C.NOMINAL], picked=code)[C.NOMINAL.label]
-    res = I.run_ring(b, [C.NOMINAL], netlist=path, picked=code)[C.NOMINAL.label]
-    rows, _ = check.table(BLOCK, {"dnl": Figure(res["py"]["rise"]["dnl_max"], "fault")})
-    assert not rows[0]["pass"], (res["py"]["rise"]["dnl_max"], good["py"]["rise"]["dnl_max"])
-    assert res["py"]["rise"]["dnl_max"] > good["py"]["rise"]["dnl_max"]
+    row, per = interp_check.dnl_row_on(path.resolve())
+    good_row, good = interp_check.dnl_row_on(None)
+    assert good_row["pass"], good
+    assert not row["pass"], per
+    assert all(per[k] > good[k] for k in per), (per, good)
 
 
 def test_replayed_port_waveform_stays_within_its_tolerance():

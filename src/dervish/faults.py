@@ -41,24 +41,33 @@ def strengthen_port_nfet(text: str, port: int = 2, factor: int = 4) -> str:
                   text, flags=re.M)
 
 
-def halve_interp_leg(text: str, leg: str = "xlo4_na") -> str:
-    """phase-interp: one weight leg's device (the o-side input nfet of slice 4) at half its width."""
-    return re.sub(rf"^({leg} .*) w=(\S+) l=(\S+) nf=(\d+)$",
-                  lambda m: f"{m.group(1)} w={float(m.group(2)) / 2:g} l={m.group(3)} nf={m.group(4)}", text, flags=re.M)
+def halve_interp_leg(text: str, leg: str = "xle1", devices=("na", "ne")) -> str:
+    """phase-interp: one weight leg (slice 1's e-side tri-state inverter) with its pull-down at half strength.
+    Its nfets are at the kit's minimum width (0.42 um), so each is halved as twice its length; both series
+    nfets of the leg, since one alone (measured, xle1_na at 2 x l: DNL 0.443 / 0.470 / 0.432 LSB at
+    tt / ss / ff against 0.178 / 0.356 / 0.421) loses only about a third of the stack's current."""
+    from .generators.params import W_MIN_UM
+
+    def half(m):
+        w, l, nf = float(m.group(2)), float(m.group(3)), int(m.group(4))
+        if w / 2 / nf >= W_MIN_UM - 1e-9:
+            return f"{m.group(1)} w={w / 2:g} l={l:g} nf={nf}"
+        return f"{m.group(1)} w={w:g} l={2 * l:g} nf={nf}"
+    for dev in devices:
+        text = re.sub(rf"^({leg}_{dev} .*) w=(\S+) l=(\S+) nf=(\d+)$", half, text, flags=re.M)
+    return text
 
 
 def fault_interp_leg() -> bool:
-    """The DNL row on the tt ring-driven run (64 codes) of a phase-interp netlist copy with one leg's device halved."""
+    """The phase-interp DNL row at its short-form conditions on a netlist copy with one leg's device halved."""
     from .benches import interp as I
-    from .spec.check import Figure, table
+    from .spec.interp_check import dnl_row_on
     b = I.load("phase-interp")
-    text = b.netlist_path.read_text()
     OUT.mkdir(parents=True, exist_ok=True)
     net = OUT / "interp-leg-halved.spice"
-    net.write_text(halve_interp_leg(text))
-    r = I.run_ring(b, [NOMINAL], netlist=net, picked={NOMINAL.label: blocks.load(BLOCK).nominal_code})[NOMINAL.label]
-    rows, _ = table("phase-interp", {"dnl": Figure(r["py"]["rise"]["dnl_max"], "fault")})
-    return not rows[0]["pass"]
+    net.write_text(halve_interp_leg(b.netlist_path.read_text()))
+    row, _ = dnl_row_on(net.resolve())
+    return not row["pass"]
 
 
 def _netlist_copy(name: str, edit) -> Path:

@@ -109,7 +109,7 @@ def _job(b: Interp, cond: Condition, *, ring: bool, trim_code: int | None = None
          pwl_period: float | None = None,
          seeds: list | None = None, netlist: Path | None = None, codes=CODES, speed: Speed = FAST,
          label: str = "") -> Job:
-    net = netlist or write_interp_netlist(b.params)
+    net = Path(netlist).resolve() if netlist else write_interp_netlist(b.params)
     sch = schedule(b, codes)
     includes = [net]
     kw = {}

@@ -111,3 +111,20 @@ by the path of each port: its mux tri-state and the group's driver add a delay e
 a few per cent of their 60-70 ps, about 1-2 ps = 0.2-0.4 LSB) that shows directly at the codes where
 that port carries all eight legs, and an even/odd skew that bends each sector. With 40 samples the worst
 is about 2.3 sigma.
+
+## 7. The planted fault
+
+One weight leg at half strength in a copy of the netlist must fail the DNL row (tests/test_phase_interp.py,
+`make faults`). A leg's nfet side is two series devices at the kit's minimum width (0.42 um), so "halved"
+is twice the length. Measured at the row's three conditions (octal-sampler at its picked trim code):
+
+- one device only (slice 4's o-side input nfet): DNL 0.314 / 0.482 / 0.392 LSB at tt / ss / ff (the block:
+  0.178 / 0.356 / 0.421): not caught; one series device at half W/L costs the leg only about a third of its
+  current;
+- one device only (slice 1's e-side input nfet, whose step w = 0 -> 1 is where the block's own DNL is most
+  negative): 0.443 / 0.470 / 0.432 LSB: not caught either;
+- the leg's whole pull-down (both series nfets of slice 1's e-side leg at twice their length): the fault the
+  test keeps (faults.halve_interp_leg).
+
+So a single device of a leg at half strength moves the DNL by 0.15-0.4 LSB: inside the limit where the
+block's own DNL is small. The row catches a leg at half strength, not one of its two devices.
