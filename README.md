@@ -83,6 +83,7 @@ release only when `reports/<block>-attempts.md` holds its section (`## <block>/<
                                                        # trim code, all 64 codes in one circuit, INL/DNL/monotonic/duty/current
                                                        # (+ Monte Carlo of its own mismatch on replayed port waveforms)
     dervish netlist phase-interp [--backend hdl21|jinja]
+    python -m dervish.spec.interp_check mc [40]        # the full form's Monte Carlo alone: reports/phase-interp-mc.md
     dervish accept [--form short|full]                 # model-versus-simulation acceptance, reports/
     dervish unmet [--release] [--json]                 # everything not met yet (make unmet)
 

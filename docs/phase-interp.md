@@ -128,3 +128,22 @@ is twice the length. Measured at the row's three conditions (octal-sampler at it
 
 So a single device of a leg at half strength moves the DNL by 0.15-0.4 LSB: inside the limit where the
 block's own DNL is small. The row catches a leg at half strength, not one of its two devices.
+
+## 8. Where it stands (schematic, issue 18)
+
+- The short form (tt/27/1.8, ss/125/1.62, ff/-40/1.98 driven by octal-sampler at its picked trim code, and
+  8 Monte Carlo samples) meets every judged row: reports/phase-interp-spec.md. The area is an estimate
+  until the layout (issue 19), so the table's overall verdict stays FAIL by rule.
+- The full form's Monte Carlo on its own, 40 samples (reports/phase-interp-mc.md), does not: 11 of 40
+  samples have a |DNL| above 0.5 LSB (worst 0.674), 3 of 40 an |INL| above 1.0 LSB (worst 1.180), and the
+  duty reaches 55.4 %. Every sample stays monotonic (smallest step 0.415 LSB).
+- Where the mismatch comes from (the 8 short-form samples against the nominal curve): the DNL's random part
+  is about 0.12-0.17 LSB rms inside the sectors and at their edges alike: the legs' minimum-width nfets
+  (one leg = one step); the INL's part is each sector's mean offset (up to 0.57 LSB), the port's own path
+  (mux tri-state, driver). The levers: legs of 4x the area (half the sigma) with drivers and mux scaled to
+  keep the edges, within the current budget (0.59 mA worst now, 1.0 mA allowed); the duty's corner spread
+  (47-54 % nominal) leaves about 1 % for mismatch at ff.
+- The 45 conditions of the full form were not run in this issue's time (each is a 125 ns ring-driven run of
+  about 4 CPU minutes); `make check BLOCK=phase-interp FORM=full` runs them and writes the summary that
+  `make unmet` reads. Until then every row stands there as not measured on this design, and so do the
+  layout rows (RC-extracted netlist) until issue 19.
