@@ -57,8 +57,10 @@ If m crosses after the late edge arrived, t* = tau + w Delta / 8: exactly linear
 only the early legs count, t* = 8 tau / (8 - w): a curve inside the sector and a step at its edge. Every
 w is in the linear case iff tau >= Delta: **the mixing node must be slower than the phase spacing.** With
 a 0-to-threshold delay tau, a 10-90 % edge of about 1.6-2.5 tau: the issue's "1.6-2.5 times the spacing".
-For our 41 ps spacing, m's 10-90 % edge should be 65-100 ps; at tt it is 70-90 ps (the legs are minimum
-nfets, 0.42 um, in series with their enable device; 16 leg drains and the output inverter on m).
+For our 41 ps spacing, m's 10-90 % edge should be 65-100 ps; at tt it is 55 ps falling (out's rising
+edge) and 66 ps rising, 1.3-1.6 times the spacing (measured at code 0; the legs are minimum nfets, 0.42 um,
+in series with their enable device; 16 leg drains and the output inverter on m). The fit of the model to
+the measured tt curve gives tau / spacing = 0.69 (reports/phase-interp-spec.md).
 
 What the model leaves out and the benches show (blocks/phase-interp/attempts.yaml):
 - contention: the legs still on the late phase hold m with their other device until the late edge comes;
@@ -143,6 +145,13 @@ block's own DNL is small. The row catches a leg at half strength, not one of its
   (mux tri-state, driver). The levers: legs of 4x the area (half the sigma) with drivers and mux scaled to
   keep the edges, within the current budget (0.59 mA worst now, 1.0 mA allowed); the duty's corner spread
   (47-54 % nominal) leaves about 1 % for mismatch at ff.
+- The interpolator loads octal-sampler's ports: its mux input (2.4 um n / 2.52 um p, sized so that the
+  pulse survives ss) beside the sampler buffer slows each port's rising edge (to about 100 ps 10-90 at tt)
+  and pulls the ports' own duty to about 43.8 % (tt), 42.2 % (ss), 45.7 % (ff) at VDD/2, below octal-
+  sampler's 45 % row (measured from the ring-driven runs' port waveforms; octal-sampler's own bench
+  loads the ports with the sampler buffer only). The system needs either a lighter interpolator input
+  (an always-on small inverter per port before the mux, tried as attempt `pre` in build experiments: it
+  lost the pulse at tt) or a stronger port pull-up in octal-sampler; issue 20's system bench will hold both.
 - The 45 conditions of the full form were not run in this issue's time (each is a 125 ns ring-driven run of
   about 4 CPU minutes); `make check BLOCK=phase-interp FORM=full` runs them and writes the summary that
   `make unmet` reads. Until then every row stands there as not measured on this design, and so do the
