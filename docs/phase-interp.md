@@ -150,8 +150,8 @@ block's own DNL is small. The row catches a leg at half strength, not one of its
   and pulls the ports' own duty to about 43.8 % (tt), 42.2 % (ss), 45.7 % (ff) at VDD/2, below octal-
   sampler's 45 % row (measured from the ring-driven runs' port waveforms; octal-sampler's own bench
   loads the ports with the sampler buffer only). The system needs either a lighter interpolator input
-  (an always-on small inverter per port before the mux, tried as attempt `pre` in build experiments: it
-  lost the pulse at tt) or a stronger port pull-up in octal-sampler; issue 20's system bench will hold both.
+  (an always-on small inverter per port before the mux: tried, blocks/phase-interp/attempts.yaml, it lost
+  the pulse at tt and ss as sized) or a stronger port pull-up in octal-sampler; issue 20's system bench will hold both.
 - The 45 conditions of the full form were not run in this issue's time (each is a 125 ns ring-driven run of
   about 4 CPU minutes); `make check BLOCK=phase-interp FORM=full` runs them and writes the summary that
   `make unmet` reads. Until then every row stands there as not measured on this design, and so do the

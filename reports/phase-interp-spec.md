@@ -52,5 +52,6 @@ Ideal weights give phase = code (INL 0). The slew model (model/interp.py, docs/p
 - 4. mux input skewed to a strong nfet (1.5/2.52) against the ports' slow rising edge, drivers 1.68/4.0: all three corners toggle, DNL within 0.15 LSB (ss -0.65 at the sector edge), but duty 41 % (ss) .. 60 % (ff)
 - 5. duty balanced over the corners: mux nfet 1.5 -> 2.4 um (raises ss most), driver pfet 4.0 -> 2.6 um and output 0.84/0.7 (lower every corner): duty 48.2-49.4 % (ss), 51.8-52.5 % (tt), 53.5-54.7 % (ff); DNL rising -0.29 .. +0.23 LSB; current 0.42 / 0.53 / 0.67 mA
 - 6. mux tri-states with their input devices next to the shared node (a selected port's edge is 0.3 ps later at tt, 1.6 ps at ff with the enable devices there: the reference ph0's own sectors then sit 0.3-0.45 LSB off at ff): worse: the output jumps 0.7-1.7 LSB at the sector edges where a group changes its port (tt +1.56, ss +1.68, ff +1.43 LSB at code 7 -> 8); reverted to attempt 5's mux
+- (beside 5) an always-on inverter per port (0.42/1.0, 0.64/1.5) before the mux, the mux (1.68/3.36, 2.0/4.0) driving e and o itself: a light load on octal-sampler's ports: tt and ss lose the pulse (out does not toggle), ff duty 35-38 %: not pursued
 
-Simulation wall time of this run (cached results reused): 4 s
+Simulation wall time of this run (cached results reused): 3 s
