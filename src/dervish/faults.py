@@ -43,6 +43,35 @@ def strengthen_port_nfet(text: str, port: int = 2, factor: int = 3) -> str:
                   text, flags=re.M)
 
 
+def halve_interp_leg(text: str, leg: str = "xle1", devices=("na", "ne")) -> str:
+    """phase-interp: one weight leg (slice 1's e-side tri-state inverter) with its pull-down at half strength.
+    Its nfets are at the kit's minimum width (0.42 um), so each is halved as twice its length; both series
+    nfets of the leg, since one alone (measured, xle1_na at 2 x l: DNL 0.443 / 0.470 / 0.432 LSB at
+    tt / ss / ff against 0.178 / 0.356 / 0.421) loses only about a third of the stack's current."""
+    from .generators.params import W_MIN_UM
+
+    def half(m):
+        w, l, nf = float(m.group(2)), float(m.group(3)), int(m.group(4))
+        if w / 2 / nf >= W_MIN_UM - 1e-9:
+            return f"{m.group(1)} w={w / 2:g} l={l:g} nf={nf}"
+        return f"{m.group(1)} w={w:g} l={2 * l:g} nf={nf}"
+    for dev in devices:
+        text = re.sub(rf"^({leg}_{dev} .*) w=(\S+) l=(\S+) nf=(\d+)$", half, text, flags=re.M)
+    return text
+
+
+def fault_interp_leg() -> bool:
+    """The phase-interp DNL row at its short-form conditions on a netlist copy with one leg's device halved."""
+    from .benches import interp as I
+    from .spec.interp_check import dnl_row_on
+    b = I.load("phase-interp")
+    OUT.mkdir(parents=True, exist_ok=True)
+    net = OUT / "interp-leg-halved.spice"
+    net.write_text(halve_interp_leg(b.netlist_path.read_text()))
+    row, _ = dnl_row_on(net.resolve())
+    return not row["pass"]
+
+
 def _netlist_copy(name: str, edit) -> Path:
     b = blocks.load(BLOCK)
     text = b.netlist_path.read_text()
@@ -133,7 +162,8 @@ def main() -> int:
     t0 = time.time()
     plan = [("feedforward inverters shrunk until the ring latches", "mode row", fault_latch),
             ("one stage's nfet width halved", "phase-step error row", fault_nfet_halved),
-            ("one port's buffer nfet made 3x wider", "duty row", fault_duty)]
+            ("one port's buffer nfet made 3x wider", "duty row", fault_duty),
+            ("one phase-interp weight leg's device halved", "phase-interp DNL row", fault_interp_leg)]
     plan += _layout_faults()
     lines, missed, results = [], 0, {}
     for name, check, fn in plan:
@@ -159,7 +189,8 @@ def record(results: dict[str, bool]) -> Path:
     from .spec.summary import design_key
     OUT.mkdir(parents=True, exist_ok=True)
     path = OUT / "result.json"
-    path.write_text(json.dumps({"design_keys": {BLOCK: design_key(BLOCK)}, "faults": results}, indent=1))
+    keys = {b: design_key(b) for b in (BLOCK, "phase-interp")}
+    path.write_text(json.dumps({"design_keys": keys, "faults": results}, indent=1))
     return path
 
 
