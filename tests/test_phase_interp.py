@@ -274,7 +274,7 @@ def test_model_slew_argument():
 @pytest.fixture(scope="module")
 def short_form():
     """`dervish check phase-interp --form short` as a user runs it, and the data it measured."""
-    p = run_cli("check", BLOCK, "--form", "short", timeout=3 * 3600, env={"DERVISH_JOBS": "3"})
+    p = run_cli("check", BLOCK, "--form", "short", timeout=3 * 3600)
     import json
     from dervish import BUILD
     d = json.loads((BUILD / "results" / f"check_{BLOCK}_short.json").read_text())
