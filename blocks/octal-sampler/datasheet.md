@@ -159,7 +159,9 @@ Monte Carlo with mismatch (schematic netlist): frequency and edge-order spacing 
 
 Period jitter of ph0 per condition with its 95 % interval, beside the noiseless numerical floor (schematic netlist).
 
-- modegrid: **pending** - `build/results/modegrid_octal-sampler.json` not present (run `dervish.benches.acceptance.mode_grid`)
+![modegrid](datasheet/modegrid.png)
+
+Model versus simulated mode over (a4, a6) (`build/results/modegrid_octal-sampler.json`).
 
 ![veriloga](datasheet/veriloga.png)
 
