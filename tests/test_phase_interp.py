@@ -316,8 +316,7 @@ def test_short_form_rows_are_the_worst_of_the_runs(short_form):
 
 def test_planted_fault_leg_halved_fails_the_dnl_row():
     """One weight leg's device at half strength (faults.halve_interp_leg) in a netlist copy: the DNL row, judged
-    at its conditions (tt, ss/125/1.62, ff/-40/1.98, each at octal-sampler's picked trim code), fails; and
-    the copy is worse than the block at every one of them."""
+    at tt (driven by octal-sampler at its picked trim code), fails, and the copy is worse than the block."""
     from dervish.faults import halve_interp_leg
     b = I.load(BLOCK)
     text = b.netlist_path.read_text()
@@ -327,8 +326,11 @@ def test_planted_fault_leg_halved_fails_the_dnl_row():
     path = BUILD / "faults" / "interp-leg-halved.spice"       # the same copy as `make faults` (cached runs)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(bad)
-    row, per = interp_check.dnl_row_on(path.resolve())
-    good_row, good = interp_check.dnl_row_on(None)
+    # judged at tt alone: a row fails when any of its conditions fails (`make faults` judges all three;
+    # measured: DNL 0.609 / 0.659 / 0.511 LSB at tt / ss / ff against the block's 0.18 / 0.36 / 0.42)
+    row, per = interp_check.dnl_row_on(path.resolve(), conds=(C.NOMINAL,))
+    good_row, good = interp_check.dnl_row_on(None, conds=(C.NOMINAL,))
+    assert list(per) == [C.NOMINAL.label]
     assert good_row["pass"], good
     assert not row["pass"], per
     assert all(per[k] > good[k] for k in per), (per, good)

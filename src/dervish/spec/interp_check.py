@@ -115,12 +115,13 @@ def area_estimate(block_name: str = "phase-interp") -> Figure:
                                        f"{um2:.0f} um^2 of devices x 2", estimate=True)
 
 
-def dnl_row_on(netlist: Path | None, block_name: str = "phase-interp") -> tuple[dict, dict]:
-    """The DNL row judged on another netlist (a planted fault's copy; None: the block) at the short form's conditions, each
-    driven by octal-sampler at its picked trim code: (the row as check.table gives it, {cond: |DNL| max}).
-    The Monte Carlo part of the row is left out: a copy's mismatch is not what a planted fault is about."""
+def dnl_row_on(netlist: Path | None, block_name: str = "phase-interp", conds=C.SHORT_SPEC) -> tuple[dict, dict]:
+    """The DNL row judged on another netlist (a planted fault's copy; None: the block) at `conds` (default the
+    short form's conditions), each driven by octal-sampler at its picked trim code: (the row as check.table
+    gives it, {cond: |DNL| max}). The Monte Carlo part of the row is left out: a copy's mismatch is not what a
+    planted fault is about. A row fails when any of its conditions fails, so one failing condition is a catch."""
     b = I.load(block_name)
-    conds = list(C.SHORT_SPEC)
+    conds = list(conds)
     ring = I.run_ring(b, conds, netlist=netlist, picked=I.trim_codes(b, conds))
     per = {lab: r["py"]["rise"]["dnl_max"] for lab, r in ring.items()}
     lab = max(per, key=per.get)
