@@ -39,7 +39,9 @@ CODES = list(range(1 << CODE_BITS))
 LSB_PER_PERIOD = 64
 # .meas (one period per window) against the Python edge code (every settled period of the window)
 MEAS_TOL = {"phase_lsb": 0.15, "period_rel": 2e-3, "duty_abs": 3e-3, "idd_rel": 2e-2}
-MC_SESSION = 3           # Monte Carlo samples per ngspice session (fixed: cached sessions do not depend on cores)
+MC_SESSION = 1           # Monte Carlo samples per ngspice session (fixed: cached sessions do not depend on cores);
+                         # each sample draws after its own setseed, so the figures do not depend on it either;
+                         # one a session packs 8 samples onto 2 cores in 4 rounds (3 a session took 570 + 380 s)
 
 
 @dataclass(frozen=True)

@@ -49,10 +49,20 @@ def measure(block_name: str = "phase-interp", form: str = "short", netlist: Path
     conds = list(fm["spec_conds"])
     picked = I.trim_codes(b, conds)
     _step(f"{b.driven_by} trim codes at {len(conds)} conditions", t0)
-    ring = I.run_ring(b, conds, netlist=netlist, picked=picked)
-    _step(f"ring-driven runs, 64 codes each, at {len(conds)} conditions", t0)
-    mc = I.run_mc(b, fm["mc"], Path(ring[C.NOMINAL.label]["dir"]), netlist=netlist)
-    _step(f"Monte Carlo {fm['mc']} samples", t0)
+    # the Monte Carlo replays the tt run's ports: the tt run goes first with as many other conditions as
+    # fill the cores, the rest run beside the Monte Carlo (on 2 cores: tt + ss, then ff beside 8 samples)
+    from concurrent.futures import ThreadPoolExecutor
+
+    from ..benches.runner import ncores
+    first = [C.NOMINAL] + [c for c in conds if c != C.NOMINAL][:max(0, ncores() - 1)]
+    rest = [c for c in conds if c not in first]
+    ring = I.run_ring(b, first, netlist=netlist, picked=picked)
+    with ThreadPoolExecutor(1) as ex:
+        later = ex.submit(I.run_ring, b, rest, netlist, picked) if rest else None
+        mc = I.run_mc(b, fm["mc"], Path(ring[C.NOMINAL.label]["dir"]), netlist=netlist)
+        ring |= later.result() if later else {}
+    ring = {c.label: ring[c.label] for c in conds}
+    _step(f"ring-driven runs, 64 codes each, at {len(conds)} conditions, and Monte Carlo {fm['mc']} samples", t0)
     both = None
     if form == "full":
         both = I.run_mc_both(b, BOTH_SAMPLES, trim_code=picked[C.NOMINAL.label])
