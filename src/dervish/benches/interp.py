@@ -371,6 +371,18 @@ def port_pwl(job_dir: Path, vdd: float, periods: int = 1) -> tuple[list[str], fl
     return out, T
 
 
+def _mc_runs(b: Interp, cond: Condition, groups: list[list[int]], dirs: list[Path]) -> list[dict]:
+    """Every sample of Monte Carlo sessions (seed groups, their job dirs), measured and cached per seed."""
+    sch = schedule(b)
+    runs = []
+    for g, d in zip(groups, dirs):
+        for s in g:
+            r = _cached(d, f"result_{s}.json", lambda: analyse(d, cond.vdd, sch["windows"], wave=f"wave_{s}.txt",
+                                                                meas=f"meas_{s}.txt"))
+            runs.append(r | {"seed": s})
+    return runs
+
+
 def run_mc(b: Interp, samples: int, nominal_dir: Path, cond: Condition = NOMINAL, first_seed: int = 1,
            netlist: Path | None = None) -> dict:
     """Monte Carlo of the interpolator's own mismatch (tt_mm, seeds first_seed ..): octal-sampler's
@@ -382,13 +394,7 @@ def run_mc(b: Interp, samples: int, nominal_dir: Path, cond: Condition = NOMINAL
     seeds = list(range(first_seed, first_seed + samples))
     groups = [seeds[i:i + MC_SESSION] for i in range(0, len(seeds), MC_SESSION)]
     dirs = run_jobs([mc_job(b, cond, pwl, T, g, netlist) for g in groups], what=f"{b.name} Monte Carlo")
-    sch = schedule(b)
-    runs = []
-    for g, d in zip(groups, dirs):
-        for s in g:
-            r = _cached(d, f"result_{s}.json", lambda: analyse(d, cond.vdd, sch["windows"], wave=f"wave_{s}.txt",
-                                                                meas=f"meas_{s}.txt"))
-            runs.append(r | {"seed": s})
+    runs = _mc_runs(b, cond, groups, dirs)
     return {"cond": cond.label, "samples": samples, "input_period_s": T, "runs": runs}
 
 
@@ -405,11 +411,5 @@ def run_mc_both(b: Interp, samples: int, cond: Condition = NOMINAL, trim_code: i
     jobs = [_job(b, cond, ring=True, trim_code=code, seeds=g,
                  label=f"{b.name} + {b.driven_by} MC {cond.label} seeds {g[0]}..{g[-1]}") for g in groups]
     dirs = run_jobs(jobs, what=f"{b.name} + {b.driven_by} Monte Carlo")
-    sch = schedule(b)
-    runs = []
-    for g, d in zip(groups, dirs):
-        for s in g:
-            r = _cached(d, f"result_{s}.json", lambda: analyse(d, cond.vdd, sch["windows"], wave=f"wave_{s}.txt",
-                                                                meas=f"meas_{s}.txt"))
-            runs.append(r | {"seed": s})
+    runs = _mc_runs(b, cond, groups, dirs)
     return {"cond": cond.label, "samples": samples, "trim_code": code, "runs": runs}
