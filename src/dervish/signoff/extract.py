@@ -47,7 +47,10 @@ def port_nodes(p) -> list[str]:
 
 
 def rc_nets(d: Design) -> list[str]:
-    """Nets whose resistance goes into the RC netlist: the ring nodes and the buffered ports."""
+    """Nets whose resistance goes into the RC netlist: the ring nodes and the buffered ports (a ring), or
+    the signal path (the interpolator: InterpParams.rc_nets)."""
+    if hasattr(d.params, "rc_nets"):
+        return d.params.rc_nets()
     return ring_nodes(d.params) + port_nodes(d.params)
 
 
@@ -343,9 +346,31 @@ def area(block_or_design: str | Design = "octal-sampler") -> dict:
     return {"width_um": w, "height_um": h, "um2": w * h, "mm2": w * h * 1e-6}
 
 
+def input_caps(block_or_design: str | Design = "phase-interp") -> dict:
+    """The interpolator's matched nets: the wiring capacitance (fF) of every port input ph0..ph7 (its column,
+    straps and contacts, to everything) with mean, min, max and spread, and of the mixing node m."""
+    d = block_or_design if isinstance(block_or_design, Design) else ensure_layout(block_or_design)
+    c_out, _ = pex_paths(d)
+    if _stale(c_out, d):
+        extract_pex(d)
+    caps = node_caps(c_out)
+    p = d.params
+    out = _stats({p.mux_in(i): caps.get(p.mux_in(i), 0.0) for i in range(8)})
+    out["m_ff"] = caps.get("m", 0.0)
+    out["netlist"] = c_out
+    return out
+
+
 def run(block: str = "octal-sampler", quiet: bool = False) -> dict:
     d = ensure_layout(block, quiet=quiet)
     c_out, rc_out = extract_pex(d, quiet)
+    if hasattr(d.params, "rc_nets"):
+        ic = input_caps(d)
+        if not quiet:
+            print(f"[dervish] extracted: {rc_out} (RC), {c_out} (C)")
+            print("[dervish] port input wiring capacitance: " + ", ".join(f"{k} {v:.3f} fF" for k, v in ic["caps_ff"].items())
+                  + f"; mean {ic['mean_ff']:.3f} fF, spread {ic['spread_pct']:.2f} %; m {ic['m_ff']:.2f} fF")
+        return {"c": c_out, "rc": rc_out, "inputs": ic}
     pc = phase_caps(d)
     if not quiet:
         print(f"[dervish] extracted: {rc_out} (RC), {c_out} (C)")

@@ -9,7 +9,7 @@ from pathlib import Path
 from ..generators.params import RingParams
 
 from .. import BUILD, REPO
-from ..blocks import load
+from ..blocks import BLOCKS_DIR, kind, load
 from ..layout import build, layout_dir
 from ..layout.magic import MAGICRC, TEMPLATES, Timer, render, run_magic
 
@@ -37,11 +37,26 @@ class Design:
 
     @property
     def params(self) -> RingParams:
-        return self.p or load(self.block).params
+        return self.p or block_params(self.block)
+
+    @property
+    def schematic_text(self) -> str:
+        """The schematic netlist LVS compares with (the Jinja2 backend, from block.yaml)."""
+        from ..generators.jinja_backend import interp_netlist, netlist
+        p = self.params
+        return netlist(p) if isinstance(p, RingParams) else interp_netlist(p)
+
+
+def block_params(block: str):
+    """A block's parameters: RingParams for a ring, InterpParams for the interpolator."""
+    if kind(block) == "interpolator":
+        from ..benches.interp import load as load_interp
+        return load_interp(block).params
+    return load(block).params
 
 
 def design(block: str = "octal-sampler") -> Design:
-    return Design(cell=load(block).params.subckt, dir=layout_dir(block), block=block)
+    return Design(cell=block_params(block).subckt, dir=layout_dir(block), block=block)
 
 
 def _newest(paths) -> float:
@@ -58,7 +73,7 @@ def _newest(paths) -> float:
 def ensure_layout(block: str = "octal-sampler", force: bool = False, quiet: bool = False) -> Design:
     """The block's generated layout; (re)built when missing or older than block.yaml or the generator."""
     d = design(block)
-    src_t = _newest(_GEN_SOURCES + [load(block).dir / "block.yaml"])
+    src_t = _newest(_GEN_SOURCES + [BLOCKS_DIR / block / "block.yaml"])
     if force or not d.mag.exists() or not d.gds.exists() or d.gds.stat().st_mtime < src_t:
         build(block, quiet=quiet)
     return d

@@ -9,7 +9,6 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from ..generators.jinja_backend import netlist
 from .flow import Design, Timer, ensure_layout, magic_script
 from .netgen import LvsResult, compare
 
@@ -26,7 +25,7 @@ def extract_lvs(d: Design, quiet: bool = False) -> Path:
 
 def schematic(d: Design) -> Path:
     path = d.dir / f"{d.cell}.schematic.spice"
-    path.write_text(netlist(d.params))
+    path.write_text(d.schematic_text)
     return path
 
 
