@@ -110,14 +110,14 @@ def code_pwl(codes, start: float, dwell: float, vdd: float, edge: float = 20e-12
 def _job(b: Interp, cond: Condition, *, ring: bool, trim_code: int | None = None, pwl: list[str] | None = None,
          pwl_period: float | None = None,
          seeds: list | None = None, netlist: Path | None = None, codes=CODES, speed: Speed = FAST,
-         label: str = "") -> Job:
+         label: str = "", ring_netlist: Path | None = None) -> Job:
     net = Path(netlist).resolve() if netlist else write_interp_netlist(b.params)
     sch = schedule(b, codes)
     includes = [net]
     kw = {}
     if ring:
         rb = blocks_mod.load(b.driven_by)
-        rnet = write_netlist(rb.params)
+        rnet = Path(ring_netlist).resolve() if ring_netlist else write_netlist(rb.params)
         includes.append(rnet)
         kw = dict(ring_netlist=rnet, ring_subckt=rb.params.subckt, trim_bits=rb.params.trim.bits,
                   ring_ports=rb.params.ports, trim_code=trim_code)
@@ -134,8 +134,10 @@ def _job(b: Interp, cond: Condition, *, ring: bool, trim_code: int | None = None
     return Job(label=label or f"{b.name} {cond.label}", deck=deck, includes=includes, outputs=outs, timeout=4 * 3600)
 
 
-def ring_job(b: Interp, cond: Condition, trim_code: int, netlist: Path | None = None, codes=CODES) -> Job:
-    return _job(b, cond, ring=True, trim_code=trim_code, netlist=netlist, codes=codes,
+def ring_job(b: Interp, cond: Condition, trim_code: int, netlist: Path | None = None, codes=CODES,
+             ring_netlist: Path | None = None) -> Job:
+    """netlist: the interpolator's (None: its schematic); ring_netlist: octal-sampler's (None: its schematic)."""
+    return _job(b, cond, ring=True, trim_code=trim_code, netlist=netlist, codes=codes, ring_netlist=ring_netlist,
                 label=f"{b.name} driven by {b.driven_by} {cond.label} trim {trim_code}")
 
 
@@ -283,19 +285,21 @@ def figures(win: list[dict]) -> dict:
 
 
 # ---------------------------------------------------------------- running
-def trim_codes(b: Interp, conds) -> dict:
-    """octal-sampler's picked trim code at every condition (its own trim bench, benches/corners.py)."""
+def trim_codes(b: Interp, conds, ring_netlist: Path | None = None) -> dict:
+    """octal-sampler's picked trim code at every condition (its own trim bench, benches/corners.py), on its
+    schematic or on ring_netlist (its extracted netlist: the code the trim picks on the laid-out ring)."""
     from .corners import trim_sweep
     rb = blocks_mod.load(b.driven_by)
-    tr = trim_sweep(rb, conds, what=f"{rb.name} trim (codes for {b.name})")
+    tr = trim_sweep(rb, conds, netlist=ring_netlist, what=f"{rb.name} trim (codes for {b.name})")
     return {lab: k for lab, k in tr["picked"].items()}
 
 
-def run_ring(b: Interp, conds, netlist: Path | None = None, picked: dict | None = None, codes=CODES) -> dict:
+def run_ring(b: Interp, conds, netlist: Path | None = None, picked: dict | None = None, codes=CODES,
+             ring_netlist: Path | None = None) -> dict:
     """The ring-driven bench at every condition (one job each, in parallel): {cond label: result}."""
     conds = list(conds)
-    picked = picked or trim_codes(b, conds)
-    jobs = [ring_job(b, c, picked[c.label], netlist, codes) for c in conds]
+    picked = picked or trim_codes(b, conds, ring_netlist)
+    jobs = [ring_job(b, c, picked[c.label], netlist, codes, ring_netlist) for c in conds]
     dirs = run_jobs(jobs, what=f"{b.name} ring-driven")
     sch = schedule(b, codes)
     res = {}

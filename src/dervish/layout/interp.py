@@ -32,11 +32,13 @@ from .slots import (END_CLEAR, RING_W, SLOT, STRAP_HW, Dev, Row, ZoneGeom, draw_
 
 NP_GAP = 400            # p-tap band (vss) -> n-tap band (vdd): nwell enclosure 0.18 + tap to nwell 0.13, met1.2
 TIER_GAP = 400
-MUX_ORDER = ("me0", "mo0", "me1", "mo1", "me2", "mo2", "me3", "mo3")   # ports ph0 ph5 ph2 ph7 ph4 ph1 ph6 ph3
-MUX_PITCH = 8           # slots from one mux inverter to the next (each its own island: port columns equally
-                        # spaced, a shield on each side, room for the enable and output columns between)
+ODD_MUX = ("mo3", "mo2", "mo1", "mo0")      # ports ph3 ph1 ph7 ph5, left of the drivers
+EVEN_MUX = ("me0", "me1", "me2", "me3")     # ports ph0 ph2 ph4 ph6, right of the drivers
+MUX_ORDER = ODD_MUX + EVEN_MUX
+MUX_PITCH = 6           # slots from one mux inverter to the next (each its own island: port columns equally
+                        # spaced, a shield on each side, two enable columns between)
 SHIELD_DX = COL_PITCH   # shield column (vss) either side of every port column
-ISOLATE = ("m", "e", "o", "eb", "ob")   # the signal path: own tracks between shield straps, shielded columns
+ISOLATE = ("m", "e", "o")   # the legs' inputs and the mixing node: own tracks between shield straps, shielded columns
 EDGE_MARGIN = 300       # port columns run this far past the outer ring bands (pins on met2)
 
 
@@ -64,8 +66,8 @@ def tier_plan(p: InterpParams, devs: list[Dev]) -> list[list[list[str]]]:
         if acc >= half:
             split = i + 1
             break
-    sig = [[g for g in gates if g.startswith("pi")], (list(MUX_ORDER), MUX_PITCH), [g for g in ("de", "do") if g in cnt],
-           leg_order(), ["cm", "xo"]]
+    sig = [[g for g in gates if g.startswith("pi")], (list(ODD_MUX), MUX_PITCH), [g for g in ("do", "de") if g in cnt],
+           (list(EVEN_MUX), MUX_PITCH), leg_order(), ["cm", "xo"]]
     return [[logic[:split]], [logic[split:]], [grp for grp in sig if grp]]
 
 
@@ -125,13 +127,13 @@ class InterpFloorplan:
             if len(set(v)) != 1 or zone_pins[zs + 1].get(n) != v:
                 raise ValueError(f"port route {n}: its NMOS and PMOS gates are not on one x ({v}, {zone_pins[zs + 1].get(n)})")
         shields = [Column("vss", v[0] + s, zs, len(zone_pins), [zs], of=n) for n, v in px.items() for s in (-SHIELD_DX, SHIELD_DX)]
-        mux = [i for i in self.rows[-1][0].islands if i.devs[0].gate in MUX_ORDER]
+        mux = [i for i in self.rows[-1][0].islands if i.devs[0].gate in MUX_ORDER + ("do", "de")]
         span = (self.x0 + mux[0].slot * SLOT, self.x0 + mux[-1].last * SLOT)
-        extend = {n: span for n in p.mux_out}
+        extend: dict = {}
         # the mux's x range in the signal tier belongs to the mux's own nets (ports, enables, outputs): every
         # port column then crosses the same straps
         own = {net for i in mux for net in i.regions + i.gates} | {net for i in self.rows[-1][1].islands
-                                                                   if i.devs[0].gate in MUX_ORDER
+                                                                   if i.devs[0].gate in MUX_ORDER + ("do", "de")
                                                                    for net in i.regions + i.gates}
         self.routing: Routing = route(zone_pins, ports, self.matched, self.x0, self.xr - RING_W - END_CLEAR + SLOT,
                                       shields, extend, (span[0], span[1] + SLOT, zs, zs + 1, own), ISOLATE,

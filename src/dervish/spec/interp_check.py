@@ -41,13 +41,16 @@ def _step(msg, t0):
     print(f"[check] {msg} ({time.time() - t0:.0f} s)", flush=True)
 
 
-def measure(block_name: str = "phase-interp", form: str = "short", netlist: Path | None = None) -> dict:
-    """Every simulation of the form (cached): {"ring": {cond label: result}, "mc": {...}, "picked": {...}}."""
+def measure(block_name: str = "phase-interp", form: str = "short", netlist: Path | None = None,
+            ring_netlist: Path | None = None) -> dict:
+    """Every simulation of the form (cached): {"ring": {cond label: result}, "mc": {...}, "picked": {...}}.
+    netlist: the interpolator's netlist (None: the schematic); ring_netlist: octal-sampler's, whose trim codes
+    are then picked on it too (post-layout: both blocks' RC-extracted netlists)."""
     fm = _forms(form)
     b = I.load(block_name)
     t0 = time.time()
     conds = list(fm["spec_conds"])
-    picked = I.trim_codes(b, conds)
+    picked = I.trim_codes(b, conds, ring_netlist)
     _step(f"{b.driven_by} trim codes at {len(conds)} conditions", t0)
     # the Monte Carlo replays the tt run's ports: the tt run goes first with as many other conditions as
     # fill the cores, the rest run beside the Monte Carlo (on 2 cores: tt + ss, then ff beside 8 samples)
@@ -56,15 +59,15 @@ def measure(block_name: str = "phase-interp", form: str = "short", netlist: Path
     from ..benches.runner import ncores
     first = [C.NOMINAL] + [c for c in conds if c != C.NOMINAL][:max(0, ncores() - 1)]
     rest = [c for c in conds if c not in first]
-    ring = I.run_ring(b, first, netlist=netlist, picked=picked)
+    ring = I.run_ring(b, first, netlist=netlist, picked=picked, ring_netlist=ring_netlist)
     with ThreadPoolExecutor(1) as ex:
-        later = ex.submit(I.run_ring, b, rest, netlist, picked) if rest else None
+        later = ex.submit(I.run_ring, b, rest, netlist, picked, I.CODES, ring_netlist) if rest else None
         mc = I.run_mc(b, fm["mc"], Path(ring[C.NOMINAL.label]["dir"]), netlist=netlist)
         ring |= later.result() if later else {}
     ring = {c.label: ring[c.label] for c in conds}
     _step(f"ring-driven runs, 64 codes each, at {len(conds)} conditions, and Monte Carlo {fm['mc']} samples", t0)
     both = None
-    if form == "full":
+    if form == "full" and ring_netlist is None:
         both = I.run_mc_both(b, BOTH_SAMPLES, trim_code=picked[C.NOMINAL.label])
         _step(f"Monte Carlo of both blocks together, {BOTH_SAMPLES} samples (not judged)", t0)
     return {"ring": ring, "mc": mc, "both": both, "picked": picked, "form": form, "seconds": time.time() - t0}
