@@ -194,10 +194,13 @@ def test_row_gate(rid, name, value, ok):
     assert _judged(rid, value)["pass"] is ok, (name, value)
 
 
-def test_area_estimate_is_never_a_pass():
-    fig = interp_check.area_estimate(BLOCK)
-    assert fig.estimate and 0 < fig.value < ROWS["area"].limit["max"]
-    assert _judged("area", fig.value, estimate=True)["pass"] is False
+def test_area_row_is_the_layouts_bounding_box():
+    """Laid out (issue 19): the area row reads the generated layout's bounding box, never an estimate."""
+    from dervish.signoff.extract import area
+    from dervish.signoff.flow import ensure_layout
+    fig = interp_check.layout_area(BLOCK)
+    assert not fig.estimate and fig.value == pytest.approx(area(ensure_layout(BLOCK, quiet=True))["mm2"])
+    assert _judged("area", fig.value)["pass"] is (fig.value <= ROWS["area"].limit["max"])
 
 
 # ------------------------------------------------------------------ the checker against the issue's table
@@ -290,7 +293,7 @@ def test_short_form_prints_the_table(short_form):
     assert ("overall: PASS" in p.stdout) is (p.returncode == 0)
     rows = {r["id"]: r for r in d["rows"]}
     assert set(rows) == set(ROWS)
-    assert rows["area"]["estimate"] and not rows["area"]["pass"]
+    assert not rows["area"]["estimate"]
 
 
 def test_short_form_rows_are_the_worst_of_the_runs(short_form):

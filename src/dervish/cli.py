@@ -291,13 +291,16 @@ def cmd_check(args):
         raise UsageError(f"block {args.block!r} has no spec.yaml")
     if blocks.kind(args.block) == "interpolator":
         from .spec import interp_check
-        if args.form not in interp_check.FORMS or args.netlist or args.config:
-            raise UsageError(f"{args.block}: forms {', '.join(interp_check.FORMS)} of the schematic only (no --netlist or --config yet)")
+        if args.form not in interp_check.FORMS or args.config:
+            raise UsageError(f"{args.block}: forms {', '.join(interp_check.FORMS)} (no --config yet)")
+        inet = Path(args.netlist).resolve() if args.netlist else None
+        if inet is not None and not inet.exists():
+            raise UsageError(f"no such netlist {inet}")
         only = [r.strip() for r in args.rows.split(",")] if args.rows else None
         if only and any(r not in interp_check.ALL_ROWS for r in only):
             raise UsageError(f"unknown row(s) (rows: {', '.join(interp_check.ALL_ROWS)})")
         return interp_check.run(args.block, args.form, only=only, as_json=args.json,
-                                report=Path(args.report) if args.report else None)
+                                report=Path(args.report) if args.report else None, netlist=inet)
     only = None
     if args.rows:
         only = [r.strip() for r in args.rows.split(",")]

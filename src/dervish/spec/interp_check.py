@@ -109,23 +109,19 @@ def figures(data: dict, block_name: str = "phase-interp") -> dict:
                                               f"code {r['py']['idd_max_code']} (the interpolator's own pin)",
                                     detail=[f"mean over the 64 codes there {r['py']['idd_mean_a'] * 1e3:.3f} mA; "
                                             f".meas path {r['meas']['idd_max_a'] * 1e3:.3f} mA"])
-    figs["area"] = area_estimate(block_name)
+    figs["area"] = layout_area(block_name)
     return figs
 
 
-def area_estimate(block_name: str = "phase-interp") -> Figure:
-    """An estimate until the layout exists (issue 19): every device's drawn footprint (width + 0.8 um of
-    diffusion ends, length + 0.9 um of contacted pitch) doubled for routing, taps and the guard ring."""
-    p = I.load(block_name).params
-    from ..generators.interp import DEVICES
-    um2 = 0.0
-    for g in p.gates():
-        s = g.size
-        for w in (s.wn, s.wp):
-            um2 += DEVICES[g.kind] / 2 * s.nf * (w + 0.8) * (s.l + 0.9)
-    est = 2.0 * um2 * 1e-6
-    return Figure(value=est, condition=f"ESTIMATE (not laid out yet, issue 19): {p.device_count()} devices, "
-                                       f"{um2:.0f} um^2 of devices x 2", estimate=True)
+def layout_area(block_name: str = "phase-interp") -> Figure:
+    """The bounding box of the generated layout (built when missing; KLayout reads the GDS)."""
+    from ..signoff.extract import area
+    from ..signoff.extract import file_sha12
+    from ..signoff.flow import ensure_layout
+    d = ensure_layout(block_name, quiet=True)
+    ar = area(d)
+    return Figure(value=ar["mm2"], condition=f"bounding box of the layout, {ar['width_um']:.2f} x {ar['height_um']:.2f} um "
+                                            f"(GDS {file_sha12(d.gds)})")
 
 
 def dnl_row_on(netlist: Path | None, block_name: str = "phase-interp", conds=C.SHORT_SPEC) -> tuple[dict, dict]:
@@ -245,19 +241,33 @@ def plot(data: dict, path: Path) -> Path:
     return path
 
 
+def ring_netlist_for(block_name: str, netlist: Path | None) -> Path | None:
+    """octal-sampler's netlist beside an interpolator netlist: its RC-extracted netlist (frozen copy) when the
+    interpolator's is an extraction of its layout (post-layout: both blocks laid out), else its schematic."""
+    from .summary import netlist_kind
+    if netlist is None or netlist_kind(netlist) not in ("rc", "c"):
+        return None
+    from ..signoff.extract import frozen_netlist
+    return frozen_netlist(I.load(block_name).driven_by, rc=netlist_kind(netlist) == "rc")[0]
+
+
 def run(block_name: str = "phase-interp", form: str = "short", only=None, as_json: bool = False,
-        report: Path | None = None) -> int:
+        report: Path | None = None, netlist: Path | None = None) -> int:
     t0 = time.time()
-    data = measure(block_name, form)
+    ring_net = ring_netlist_for(block_name, netlist)
+    data = measure(block_name, form, netlist=netlist, ring_netlist=ring_net)
     figs = figures(data, block_name)
     if only:
         figs = {k: v for k, v in figs.items() if k in only}
     rows, ok = check.table(block_name, figs)
-    title = f"{block_name} specification, {form} form"
-    cmd = f"dervish check {block_name} --form {form}" + (f" --rows {','.join(only)}" if only else "")
+    title = f"{block_name} specification, {form} form" + (
+        f" (netlist {Path(netlist).name}, driven by {ring_net.name})" if netlist else "")
+    cmd = f"dervish check {block_name} --form {form}" + (f" --netlist {Path(netlist).name}" if netlist else "") + (
+        f" --rows {','.join(only)}" if only else "")
     out_dir = BUILD / "results"
     out_dir.mkdir(parents=True, exist_ok=True)
-    (out_dir / f"check_{block_name}_{form}.json").write_text(json.dumps({"rows": rows, "data": data}, default=str))
+    tag = "_" + Path(netlist).name.split(".")[2] if netlist else ""
+    (out_dir / f"check_{block_name}_{form}{tag}.json").write_text(json.dumps({"rows": rows, "data": data}, default=str))
     if as_json:
         print(json.dumps({"pass": ok, "rows": rows}, default=str))
     else:
@@ -270,10 +280,10 @@ def run(block_name: str = "phase-interp", form: str = "short", only=None, as_jso
     if report:
         from ..views.trace import publish
         report = Path(report)
-        plot(data, report.parent / "phase-interp-inl-dnl.png")
+        plot(data, report.parent / f"{report.stem.replace('-spec', '')}-inl-dnl.png")
         publish(report, report_md, report_data(title, cmd, rows, data, attempts=load_attempts()))
         if form == "full":
-            check.write_summary(report.with_suffix(".json"), block_name, form, None, rows, cmd=cmd)
+            check.write_summary(report.with_suffix(".json"), block_name, form, netlist, rows, cmd=cmd)
     return 0 if ok else 1
 
 

@@ -38,8 +38,13 @@ def physical_gates(lay: dict) -> list[tuple[str, bool, str]]:
              lvs.summary())]
 
 
+JITTER_NOTE = ("Period jitter is simulated on the schematic only (the 500-period noise transient of the extracted "
+               "netlist is outside the sign-off time budget); model margin and area do not depend on the netlist.")
+
+
 def report_data(block: str, lay: dict, pre_rows: list[dict], post_rows: list[dict], times: dict, form: str,
-                net_name: str, rc: bool = True, root: Path = REPO) -> dict:
+                net_name: str, rc: bool = True, root: Path = REPO, notes: list[str] | None = None,
+                sections: list[dict] | None = None) -> dict:
     """Everything reports/<block>-signoff.md shows: the physical gates, the area, the judged forms and
     their summaries, each row's figures and verdict (read from the full forms' summaries now), run times."""
     gates = physical_gates(lay)
@@ -70,7 +75,8 @@ def report_data(block: str, lay: dict, pre_rows: list[dict], post_rows: list[dic
             "area": {k: ar[k] for k in ("width_um", "height_um", "um2", "mm2")},
             "forms": [form_text(f) for f in forms],
             "summaries": [summary_path(block, f["netlist"], root).relative_to(root).as_posix() for f in forms],
-            "rows": rows, "times": dict(times)}
+            "rows": rows, "times": dict(times), "notes": [JITTER_NOTE] if notes is None else list(notes),
+            "sections": list(sections or [])}
 
 
 def _measured(f: dict | None, none: str) -> str:
@@ -110,9 +116,11 @@ def report_lines(d: dict) -> tuple[list[str], bool]:
                      f"{r['post_condition'] if r['post'] else '-'} | {r['verdict']} |")
     rows_ok = all(r["ok"] for r in d["rows"])
     ok = all(g["pass"] for g in d["gates"]) and rows_ok
-    lines += ["", "Period jitter is simulated on the schematic only (the 500-period noise transient of the extracted "
-              "netlist is outside the sign-off time budget); model margin and area do not depend on the netlist.", "",
-              "## Run times", "", "| step | s |", "|---|---|"]
+    for n in d.get("notes", [JITTER_NOTE]):
+        lines += ["", n]
+    for s in d.get("sections", []):
+        lines += ["", f"## {s['title']}", ""] + list(s["lines"])
+    lines += ["", "## Run times", "", "| step | s |", "|---|---|"]
     lines += [f"| {k} | {v:.0f} |" for k, v in d["times"].items()]
     failed = [g["check"] for g in d["gates"] if not g["pass"]]
     lines += ["", f"Overall: {'PASS' if ok else 'FAIL'}"
@@ -133,6 +141,10 @@ def render(block: str, lay: dict, pre_rows: list[dict], post_rows: list[dict], t
 
 
 def run(block: str = "octal-sampler", form: str = "short", rc: bool = True) -> int:
+    from ..blocks import kind
+    if kind(block) == "interpolator":
+        from .interp_signoff import run as run_interp
+        return run_interp(block, form)
     from ..signoff import report as layout_report
     from ..signoff.extract import frozen_netlist
     t0 = time.time()
