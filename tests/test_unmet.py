@@ -364,7 +364,7 @@ def test_brief_yaml_is_well_formed():
     assert len(brief["deliverables"]) == 9
     for d in brief["deliverables"]:
         assert d["checks"] and all(len(c) == 1 and set(c) <= known for c in d["checks"]), d["id"]
-    assert len(brief["faults"]) == 8
+    assert len(brief["faults"]) == 13          # issue 19 added the interpolator's five layout faults
     for f in brief["faults"]:
         assert f["tests"] and f'"{f["runner"]}"' in faults_src, f["id"]
         for t in f["tests"]:

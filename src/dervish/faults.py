@@ -158,13 +158,51 @@ def _layout_faults():
             ("an output buffer fed from the wrong ring node", "LVS", buffer)]
 
 
+def _interp_layout_faults():
+    """phase-interp's planted layout faults (issue 19; signoff/interp_faults.py)."""
+    from .signoff import drc, guardring, lvs
+    from .signoff import interp_faults as F
+    from .signoff.flow import edited_copy, ensure_layout
+    d = ensure_layout("phase-interp")
+    fp = F.floorplan("phase-interp")
+    root = BUILD / "layout-faults"
+
+    def copy(name, tcl):
+        return edited_copy(d, root / f"interp-{name}", tcl, why=name)
+
+    def swapped():
+        r = lvs.lvs(copy("swap-ph0-ph2", F.swap_inputs(fp, "ph0", "ph2")[0]))
+        return not r.match and not r.pins_match
+
+    def opened():
+        r = lvs.lvs(copy("open-le1", F.open_leg(fp, "le1")[0]))
+        return not r.match
+
+    def spacing():
+        e = copy("poly-spacing", F.spacing_cut(fp, 100)[0])
+        return drc.magic_drc(e).count > 0 and drc.klayout_drc(e).count > 0
+
+    def ring():
+        return not guardring.check(copy("ring-deleted", F.ring_deleted(fp, 0)[0])).ok
+
+    def missized():
+        r = lvs.lvs(copy("missized-le1", F.missize_leg(fp, "le1", "na", 100)[0]))
+        return (not r.match) and r.property_errors
+
+    return [("phase-interp: two input phases swapped in the layout", "LVS", swapped),
+            ("phase-interp: a leg opened in the layout", "LVS", opened),
+            ("phase-interp: a spacing cut", "DRC", spacing),
+            ("phase-interp: guard ring deleted", "guard-ring rule", ring),
+            ("phase-interp: a leg mis-sized in the layout", "LVS (property error)", missized)]
+
+
 def main() -> int:
     t0 = time.time()
     plan = [("feedforward inverters shrunk until the ring latches", "mode row", fault_latch),
             ("one stage's nfet width halved", "phase-step error row", fault_nfet_halved),
             ("one port's buffer nfet made 3x wider", "duty row", fault_duty),
             ("one phase-interp weight leg's device halved", "phase-interp DNL row", fault_interp_leg)]
-    plan += _layout_faults()
+    plan += _layout_faults() + _interp_layout_faults()
     lines, missed, results = [], 0, {}
     for name, check, fn in plan:
         t = time.time()
