@@ -85,12 +85,20 @@ def write_interp_netlist(p: InterpParams) -> Path:
 
 
 # ---------------------------------------------------------------- the code schedule
-def schedule(b: Interp, codes=CODES) -> dict:
-    """Times (s): the code steps at start + i dwell; window i = [start + i dwell + settle, start + (i+1) dwell]."""
-    start, dwell, settle = (float(b.bench[k]) * 1e-9 for k in ("start_ns", "dwell_ns", "settle_ns"))
+def is_post(netlist: Path | None, ring_netlist: Path | None = None) -> bool:
+    """A post-layout run: the interpolator's netlist or octal-sampler's is an extraction of its layout."""
+    from ..spec.summary import netlist_kind
+    return ring_netlist is not None or (netlist is not None and netlist_kind(netlist) in ("rc", "c"))
+
+
+def schedule(b: Interp, codes=CODES, post: bool = False) -> dict:
+    """Times (s): the code steps at start + i dwell; window i = [start + i dwell + settle, start + (i+1) dwell].
+    post: block.yaml's bench.post overrides (the laid-out blocks run slower and their decoder settles later)."""
+    bench = dict(b.bench) | (dict(b.bench.get("post", {})) if post else {})
+    start, dwell, settle = (float(bench[k]) * 1e-9 for k in ("start_ns", "dwell_ns", "settle_ns"))
     wins = [(start + i * dwell + settle, start + (i + 1) * dwell) for i in range(len(codes))]
     return {"start": start, "dwell": dwell, "settle": settle, "windows": wins,
-            "tstop": start + len(codes) * dwell}
+            "tstop": start + len(codes) * dwell, "start_ns": bench["start_ns"], "dwell_ns": bench["dwell_ns"]}
 
 
 def code_pwl(codes, start: float, dwell: float, vdd: float, edge: float = 20e-12) -> list[str]:
@@ -112,7 +120,8 @@ def _job(b: Interp, cond: Condition, *, ring: bool, trim_code: int | None = None
          seeds: list | None = None, netlist: Path | None = None, codes=CODES, speed: Speed = FAST,
          label: str = "", ring_netlist: Path | None = None) -> Job:
     net = Path(netlist).resolve() if netlist else write_interp_netlist(b.params)
-    sch = schedule(b, codes)
+    post = is_post(netlist, ring_netlist)
+    sch = schedule(b, codes, post)
     includes = [net]
     kw = {}
     if ring:
@@ -127,7 +136,7 @@ def _job(b: Interp, cond: Condition, *, ring: bool, trim_code: int | None = None
     deck = env().get_template("bench/interp.spice.j2").render(
         title=label or f"{b.name} {cond.label}", cond=cond, ring=ring, pwl=pwl, model_lib=speed.model_lib,
         netlist=net, speed=speed, load=b.load, codes=list(codes), code_pwl=code_pwl(codes, sch["start"], sch["dwell"], cond.vdd),
-        start_ns=b.bench["start_ns"], dwell_ns=b.bench["dwell_ns"], windows=sch["windows"], subckt=b.params.subckt,
+        start_ns=sch["start_ns"], dwell_ns=sch["dwell_ns"], windows=sch["windows"], subckt=b.params.subckt,
         seeds=seeds if mc else [None], mc=mc, tstep=f"{b.bench.get('tstep_ps', 2)}p", tstop=f"{sch['tstop'] * 1e9:.4f}n",
         **kw)
     outs = ([f"wave_{s}.txt" for s in seeds] + [f"meas_{s}.txt" for s in seeds]) if mc else (["wave.txt", "meas.txt"] + (["ports.txt"] if ring else []))
@@ -301,7 +310,7 @@ def run_ring(b: Interp, conds, netlist: Path | None = None, picked: dict | None 
     picked = picked or trim_codes(b, conds, ring_netlist)
     jobs = [ring_job(b, c, picked[c.label], netlist, codes, ring_netlist) for c in conds]
     dirs = run_jobs(jobs, what=f"{b.name} ring-driven")
-    sch = schedule(b, codes)
+    sch = schedule(b, codes, is_post(netlist, ring_netlist))
     res = {}
     for c, d in zip(conds, dirs):
         r = _cached(d, "result.json", lambda: analyse(d, c.vdd, sch["windows"], codes))
@@ -375,9 +384,9 @@ def port_pwl(job_dir: Path, vdd: float, periods: int = 1) -> tuple[list[str], fl
     return out, T
 
 
-def _mc_runs(b: Interp, cond: Condition, groups: list[list[int]], dirs: list[Path]) -> list[dict]:
+def _mc_runs(b: Interp, cond: Condition, groups: list[list[int]], dirs: list[Path], post: bool = False) -> list[dict]:
     """Every sample of Monte Carlo sessions (seed groups, their job dirs), measured and cached per seed."""
-    sch = schedule(b)
+    sch = schedule(b, post=post)
     runs = []
     for g, d in zip(groups, dirs):
         for s in g:
@@ -398,7 +407,7 @@ def run_mc(b: Interp, samples: int, nominal_dir: Path, cond: Condition = NOMINAL
     seeds = list(range(first_seed, first_seed + samples))
     groups = [seeds[i:i + MC_SESSION] for i in range(0, len(seeds), MC_SESSION)]
     dirs = run_jobs([mc_job(b, cond, pwl, T, g, netlist) for g in groups], what=f"{b.name} Monte Carlo")
-    runs = _mc_runs(b, cond, groups, dirs)
+    runs = _mc_runs(b, cond, groups, dirs, is_post(netlist))
     return {"cond": cond.label, "samples": samples, "input_period_s": T, "runs": runs}
 
 

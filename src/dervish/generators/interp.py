@@ -91,9 +91,10 @@ class InterpParams:
     out: Size                  # output inverter m -> out
     logic: Size = field(default_factory=lambda: Size(0.42, 0.42))   # the static code decoder
     pre: Size | None = None    # an always-on inverter per port before the mux (None: the mux takes the port)
+    select: Size | None = None  # the decoder's last gates, which drive the mux and leg enables (None: `logic`)
 
     def __post_init__(self):
-        for nm in ("port", "driver", "leg", "cap", "out", "logic", "pre"):
+        for nm in ("port", "driver", "leg", "cap", "out", "logic", "pre", "select"):
             if getattr(self, nm) is not None:
                 getattr(self, nm).check(nm)
         if (self.pre is None) == (self.driver is None):
@@ -138,9 +139,10 @@ class InterpParams:
             g.append(Gate(kind, name, tuple((p, pins[p]) for p in order), size))
 
         lg = self.logic
+        sl = self.select or lg
         # code decoder (static): complements of the six code bits
-        for b in range(CODE_BITS):
-            add("inv", f"ci{b}", lg, a=f"c{b}", y=f"cb{b}")
+        for b in range(CODE_BITS):      # the complements drive select gates (cb3 also slice 8's enables)
+            add("inv", f"ci{b}", sl, a=f"c{b}", y=f"cb{b}")
         # weight thermometer u_j = (w >= j), w = c2 c1 c0, made as its complement ub_j, then u_j
         add("nor3", "ub1", lg, a="c0", b="c1", c="c2", y="ub1")
         add("nor2", "ub2", lg, a="c1", b="c2", y="ub2")
@@ -153,8 +155,8 @@ class InterpParams:
         # slice select t_j = u_j xor c3 (its complement tb_j = aoi22(u_j, cb3, ub_j, c3)), t_8 = c3
         for j in range(1, LEGS):
             u, ub = self.u(j)
-            add("aoi22", f"tb{j}", lg, a=u, b="cb3", c=ub, d="c3", y=f"tb{j}")
-            add("inv", f"t{j}", lg, a=f"tb{j}", y=f"t{j}")
+            add("aoi22", f"tb{j}", sl, a=u, b="cb3", c=ub, d="c3", y=f"tb{j}")
+            add("inv", f"t{j}", sl, a=f"tb{j}", y=f"t{j}")
         # mux selects: odd index b = (c5 c4), even index a = b + c3 (mod 4), one-hot with complements
         add("aoi22", "a0b", lg, a="c4", b="cb3", c="cb4", d="c3", y="a0b")     # not (c4 xor c3)
         add("inv", "a0", lg, a="a0b", y="a0")
@@ -164,10 +166,10 @@ class InterpParams:
         add("inv", "a1", lg, a="a1b", y="a1")
         for i in range(4):
             hi, lo = i >> 1, i & 1
-            add("nor2", f"so{i}", lg, a="cb5" if hi else "c5", b="cb4" if lo else "c4", y=f"so{i}")
-            add("inv", f"sob{i}", lg, a=f"so{i}", y=f"sob{i}")
-            add("nor2", f"se{i}", lg, a="a1b" if hi else "a1", b="a0b" if lo else "a0", y=f"se{i}")
-            add("inv", f"seb{i}", lg, a=f"se{i}", y=f"seb{i}")
+            add("nor2", f"so{i}", sl, a="cb5" if hi else "c5", b="cb4" if lo else "c4", y=f"so{i}")
+            add("inv", f"sob{i}", sl, a=f"so{i}", y=f"sob{i}")
+            add("nor2", f"se{i}", sl, a="a1b" if hi else "a1", b="a0b" if lo else "a0", y=f"se{i}")
+            add("inv", f"seb{i}", sl, a=f"se{i}", y=f"seb{i}")
         # the ports' own inverters (every port one identical load, every edge sharpened)
         if self.pre is not None:
             for i in range(8):

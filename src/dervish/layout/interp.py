@@ -38,7 +38,7 @@ MUX_ORDER = ODD_MUX + EVEN_MUX
 MUX_PITCH = 6           # slots from one mux inverter to the next (each its own island: port columns equally
                         # spaced, a shield on each side, two enable columns between)
 SHIELD_DX = COL_PITCH   # shield column (vss) either side of every port column
-ISOLATE = ("m", "e", "o")   # the legs' inputs and the mixing node: own tracks between shield straps, shielded columns
+ISOLATE = ("m",)         # the mixing node: its own track between shield straps, a shielded column
 EDGE_MARGIN = 300       # port columns run this far past the outer ring bands (pins on met2)
 
 

@@ -1,0 +1,64 @@
+# phase-interp: the layout (issue 19)
+
+`make layout BLOCK=phase-interp` (src/dervish/layout/interp.py, slots.py, router.py) draws every device of the
+block's own netlist (templates/netlist/interp.spice.j2 from the gate list of generators/interp.py), so the
+layout follows block.yaml as the schematic does. `make signoff BLOCK=phase-interp` runs layout, DRC, guard-ring
+rule, LVS, extraction and the spec's benches on the schematic and on the RC-extracted netlist
+(reports/phase-interp-signoff.md).
+
+## Rows of slots
+
+A row is a sequence of slots 340 nm apart; a slot holds a gate, a contacted source/drain region, or a dummy
+poly line on field between islands (`D R G R G R D ...`). 340 nm is one li line and one li space, so every
+gate contact and every region contact leaves the row on its own vertical li line, side by side, towards the
+row's routing channel; supply regions and the dummies' contacts leave on the other side to the tap ring.
+A gate's devices of one kind are chained into islands (shared diffusion, fewest islands; the inner node of
+a series stack is not contacted); a gate continues the row's last island when its first region is that
+island's last net. Every device has one finger; widths may differ between islands, never inside one.
+
+A *tier* is an NMOS zone (mirrored: supply side down, channel up) under a PMOS zone (channel down, in the
+n-well), each zone inside its own closed tap ring: a p-tap ring tied to vss around the NMOS row and its
+channel, an n-tap ring in the n-well tied to vdd around the PMOS row and its channel. Three tiers, bottom
+to top: the decoder in two (gate-list order, split where they are equally wide; the code pins c0..c5 leave
+at the bottom edge) and the signal path.
+
+## Routing
+
+In a zone every net's pins drop on li to one met1 strap on one channel track (left-edge packing). A net with
+pins in more than one zone, or a port, has one vertical met2 column with a via1 onto its strap in every zone
+where it has pins; nothing else is on met2, so columns only need to keep 0.4 um apart where their zone ranges
+overlap. A column sits where its straps need the least extension, weighted 20x in the signal tier (so the
+signal tier's straps stay short and the decoder's straps carry the extension).
+
+## The matched structures
+
+- **Port inputs.** Each port ph<k> drives one mux tri-state inverter (the same in every port). The eight
+  muxes are islands of their own at one pitch (6 slots), odd group left of the drivers, even group right of
+  them: `mo3 mo2 mo1 mo0 | do de | me0 me1 me2 me3`. A port's NMOS and PMOS input gates lie on one x; its met2
+  column runs straight up from there to the top edge (the pin) with a vss shield column 0.4 um on either
+  side over its whole length, and its straps are pads on the zone's first track. The mux's x range in the
+  signal tier is reserved for the mux's own nets, so every port column crosses the same straps.
+  Each port's extracted wiring capacitance and their spread are in the sign-off report.
+- **Mixing node.** m lies on its own track between shield straps (the tap ring's supply, tied to the ring by
+  a met2 stub each) in both signal zones, its column between two shield columns: its coupling to e and to o
+  is equal and small.
+- **Legs.** The 16 leg inverters share one island per row in the order `le1 lo1 lo2 le2 le3 lo3 lo4 le4 ...`:
+  the even group's and the odd group's legs have one centroid (gradients cancel between them), neighbours
+  share their m or supply region, and the island ends carry dummies.
+
+## Planted faults (tests/test_interp_layout.py, `make faults`)
+
+| fault | caught by |
+|---|---|
+| two input phases swapped (their pins exchanged) | LVS: pins differ |
+| a leg opened (its output region cut from m) | LVS: netlists differ |
+| a poly line 100 nm from a dummy | DRC: poly.2 in Magic and KLayout |
+| one NMOS zone's p-tap ring removed | guard-ring rule |
+| a leg device 100 nm wider | LVS: property error |
+
+## What the extraction taught (attempts 7-8 in blocks/phase-interp/attempts.yaml)
+
+The schematic netlist carries no source/drain areas, so its nodes have no junction capacitance; the
+extracted netlist has them and the wiring. The first extraction (issue-18 sizing) stalled: the mux node
+rose 1.2 V in 300 ps and the mixing node never left ground. The interpolator was resized for the laid-out
+loads (reports/phase-interp-signoff.md has the figures).
