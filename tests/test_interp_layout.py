@@ -10,14 +10,13 @@ import pytest
 
 from dervish import BUILD
 from dervish.benches import interp as I
-from dervish.layout.interp import EVEN_MUX, ODD_MUX, SHIELD_DX, InterpFloorplan, leg_order
+from dervish.layout.interp import EVEN_MUX, ODD_MUX, SHIELD_DX, leg_order
 from dervish.layout.router import COL_PITCH, Column, route
 from dervish.signoff import drc, extract, guardring, interp_faults as F, lvs
 from dervish.signoff.flow import edited_copy, ensure_layout
 from dervish.spec import interp_check
 from dervish.spec.table import load as load_rows
 
-from helpers import run_cli
 
 BLOCK = "phase-interp"
 FAULTS = BUILD / "layout-faults"
@@ -182,30 +181,3 @@ def test_fault_missized_leg_is_a_property_error(signed, fp):
     tcl, what = F.missize_leg(fp, "le1", "na", 100)
     r = lvs.lvs(fault(signed, "missized-le1", tcl), quiet=True)
     assert r.unique and r.property_errors and not r.match, (what, r.summary())
-
-
-# ------------------------------------------------------------------ post-layout short form (CI)
-@pytest.mark.sim
-def test_post_layout_short_form_prints_the_table_on_both_extracted_netlists():
-    """`dervish check phase-interp --form short --netlist <RC-extracted>` as a user runs it: octal-sampler's
-    RC-extracted netlist drives the interpolator's at tt and the two extremes, the Monte Carlo replays that tt
-    run's ports into the extracted interpolator; the rows are the worst of the runs and .meas agrees."""
-    net, _ = extract.frozen_netlist(BLOCK, rc=True)
-    ring = interp_check.ring_netlist_for(BLOCK, net)
-    assert ring is not None and ".pex.rc." in ring.name
-    p = run_cli("check", BLOCK, "--form", "short", "--netlist", str(net), timeout=3 * 3600)
-    assert p.returncode in (0, 1), p.stderr[-3000:]
-    assert "| row | condition | measured | limit |" in p.stdout and net.name in p.stdout
-    d = json.loads((BUILD / "results" / f"check_{BLOCK}_short_{net.name.split('.')[2]}.json").read_text())
-    rows = {r["id"]: r for r in d["rows"]}
-    runs = list(d["data"]["ring"].values()) + d["data"]["mc"]["runs"]
-    assert len(d["data"]["ring"]) == 3 and len(d["data"]["mc"]["runs"]) == interp_check.SHORT_SAMPLES
-    from pathlib import Path
-    for r in d["data"]["ring"].values():            # both blocks' extracted netlists in every ring-driven deck
-        deck = (Path(r["dir"]) / "deck.spice").read_text()
-        assert f".include {ring}" in deck and f".include {net}" in deck
-    for rid, key in (("dnl", "dnl_max"), ("inl", "inl_max")):
-        py = [r["py"]["rise"][key] for r in runs]
-        assert rows[rid]["value"] == pytest.approx(max(py), rel=1e-12)
-        assert max(r["meas"]["rise"][key] for r in runs) == pytest.approx(max(py), abs=0.2)
-    assert not rows["area"]["estimate"]

@@ -302,15 +302,19 @@ def test_short_form_rows_are_the_worst_of_the_runs(short_form):
     _, d = short_form
     data = d["data"]
     rows = {r["id"]: r for r in d["rows"]}
-    runs = list(data["ring"].values()) + data["mc"]["runs"]
     assert len(data["ring"]) == 3 and len(data["mc"]["runs"]) == interp_check.SHORT_SAMPLES
-    for rid, key in (("dnl", "dnl_max"), ("inl", "inl_max")):
+    failed = interp_check.failed_runs(data)
+    for rid in ("dnl", "inl", "monotonic", "duty", "supply_current"):     # a run that did not interpolate fails them
+        assert (rows[rid]["error"] is not None) is bool(failed) and (not failed or not rows[rid]["pass"]), rid
+    runs = [r for r in list(data["ring"].values()) + data["mc"]["runs"] if "failed" not in r]
+    for rid, key in (("dnl", "dnl_max"), ("inl", "inl_max")) if runs else ():
         py = [max(abs(x) for x in r["py"]["rise"][key[:3]]) for r in runs]
         assert rows[rid]["value"] == pytest.approx(max(py), rel=1e-12)
         ms = [r["meas"]["rise"][key] for r in runs]
         assert max(ms) == pytest.approx(max(py), abs=0.2)          # the second path, independently
     assert rows["monotonic"]["value"] == sum(sum(s <= 0 for s in r["py"]["rise"]["steps"]) for r in runs)
-    assert rows["supply_current"]["value"] == pytest.approx(max(r["py"]["idd_max_a"] for r in data["ring"].values()))
+    assert rows["supply_current"]["value"] == pytest.approx(max(r["py"]["idd_max_a"] for r in data["ring"].values()
+                                                                if "failed" not in r))
     lo, hi = rows["duty"]["value"]
     assert lo == pytest.approx(min(r["py"]["duty_min"] for r in runs)) and hi == pytest.approx(max(r["py"]["duty_max"] for r in runs))
     for r in runs:             # 64 steps make one period

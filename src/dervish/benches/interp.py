@@ -201,7 +201,8 @@ def window_figures(t, ph0, out, idd, vdd: float, w0: float, w1: float) -> dict:
     i_avg = float(-np.trapezoid(idd[w], t[w]) / (t[w][-1] - t[w][0]))
     # the spread of the lags inside the window: a settled window repeats itself period by period
     return {"period_s": T, "rise_lag_s": float(np.mean(lr)), "fall_lag_s": float(np.mean(lf)),
-            "rise_lag_spread_s": float(np.ptp(lr)), "duty": float(np.mean(duty)), "idd_a": i_avg,
+            "rise_lag_spread_s": float(np.ptp(lr)), "fall_lag_spread_s": float(np.ptp(lf)),
+            "duty": float(np.mean(duty)), "idd_a": i_avg,
             "periods": len(lr), "swing_v": float(np.ptp(out[w]))}
 
 
@@ -261,6 +262,16 @@ def analyse(job_dir: Path, vdd: float, windows, codes=CODES, wave: str = "wave.t
     return {"py": figures(py), "meas": figures(mm), "windows": py}
 
 
+def analyse_run(job_dir: Path, vdd: float, windows, codes=CODES, wave: str = "wave.txt", meas: str = "meas.txt") -> dict:
+    """analyse(), or {"failed": why} when the run cannot be measured: the output does not give one edge a
+    period, or the two measurement paths disagree. The rows then fail with that reason (never a crash that
+    hides the other runs, never a figure from a run that did not interpolate)."""
+    try:
+        return analyse(job_dir, vdd, windows, codes, wave, meas)
+    except MeasureMismatch as e:
+        return {"failed": " ".join(str(e).split())[:400]}
+
+
 def compare(c, a: dict, b: dict) -> list[str]:
     bad = []
     lsb = a["period_s"] / LSB_PER_PERIOD
@@ -269,7 +280,10 @@ def compare(c, a: dict, b: dict) -> list[str]:
     for k in ("rise_lag_s", "fall_lag_s"):
         d = (b[k] - a[k]) / lsb
         d -= LSB_PER_PERIOD * round(d / LSB_PER_PERIOD)
-        if abs(d) > MEAS_TOL["phase_lsb"]:
+        # .meas reads one period, the Python code averages the window's periods: they may differ by the window's
+        # own period-to-period spread (tiny once settled on the schematic; measured 2.4 ps on the laid-out pair at tt)
+        spread = a.get(k.replace("_s", "_spread_s"), 0.0) / lsb
+        if abs(d) > MEAS_TOL["phase_lsb"] + spread:
             bad.append(f"code {c} {k}: python {a[k] * 1e12:.3f} ps, .meas {b[k] * 1e12:.3f} ps ({d:+.3f} LSB)")
     if abs(a["duty"] - b["duty"]) > MEAS_TOL["duty_abs"]:
         bad.append(f"code {c} duty: python {100 * a['duty']:.2f} %, .meas {100 * b['duty']:.2f} %")
@@ -313,7 +327,7 @@ def run_ring(b: Interp, conds, netlist: Path | None = None, picked: dict | None 
     sch = schedule(b, codes, is_post(netlist, ring_netlist))
     res = {}
     for c, d in zip(conds, dirs):
-        r = _cached(d, "result.json", lambda: analyse(d, c.vdd, sch["windows"], codes))
+        r = _cached(d, "result.json", lambda: analyse_run(d, c.vdd, sch["windows"], codes))
         res[c.label] = r | {"trim_code": picked[c.label], "dir": str(d)}
     return res
 
@@ -390,8 +404,8 @@ def _mc_runs(b: Interp, cond: Condition, groups: list[list[int]], dirs: list[Pat
     runs = []
     for g, d in zip(groups, dirs):
         for s in g:
-            r = _cached(d, f"result_{s}.json", lambda: analyse(d, cond.vdd, sch["windows"], wave=f"wave_{s}.txt",
-                                                                meas=f"meas_{s}.txt"))
+            r = _cached(d, f"result_{s}.json", lambda: analyse_run(d, cond.vdd, sch["windows"], wave=f"wave_{s}.txt",
+                                                                    meas=f"meas_{s}.txt"))
             runs.append(r | {"seed": s})
     return runs
 

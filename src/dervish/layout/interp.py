@@ -24,10 +24,9 @@ from dataclasses import dataclass
 
 from ..generators.interp import LEGS, InterpParams
 from ..generators.jinja_backend import interp_netlist
-from . import rules as R
 from .geom import Canvas, Xform
 from .router import COL_PITCH, Column, Routing, route
-from .slots import (END_CLEAR, RING_W, SLOT, STRAP_HW, Dev, Row, ZoneGeom, draw_zone, parse_devices, pins,
+from .slots import (END_CLEAR, RING_W, SLOT, Dev, Row, ZoneGeom, draw_zone, parse_devices, pins,
                     place_gate)
 
 NP_GAP = 400            # p-tap band (vss) -> n-tap band (vdd): nwell enclosure 0.18 + tap to nwell 0.13, met1.2
@@ -38,8 +37,11 @@ MUX_ORDER = ODD_MUX + EVEN_MUX
 MUX_PITCH = 6           # slots from one mux inverter to the next (each its own island: port columns equally
                         # spaced, a shield on each side, two enable columns between)
 SHIELD_DX = COL_PITCH   # shield column (vss) either side of every port column
-ISOLATE = ("m",)         # the mixing node: its own track between shield straps, a shielded column
+ISOLATE = ("m", "e", "o")   # the mixing node and the legs' two inputs: own tracks between shield straps, shielded columns (e-o coupling was 6 fF unshielded: 2.5 LSB steps at the sector edges)
 EDGE_MARGIN = 300       # port columns run this far past the outer ring bands (pins on met2)
+
+
+LEG_START = ("le1",)
 
 
 def leg_order() -> list[str]:
@@ -99,8 +101,11 @@ class InterpFloorplan:
                     ds = by_gate[g]
                     fresh = k == 0 or pitch is not None
                     mins = start + k * pitch if pitch else (start if fresh else max(rn.next_slot(), rp.next_slot()))
-                    place_gate(rn, [d for d in ds if d.kind == "n"], mins, fresh)
-                    place_gate(rp, [d for d in ds if d.kind == "p"], mins, fresh)
+                    # the legs start on the supply: le1 [rail e .. m] lo1 [m .. o rail] lo2 [rail o .. m] ...: neighbours
+                    # across a supply region share their input net, e and o gates are 4 slots apart with m between
+                    rail = g in LEG_START
+                    place_gate(rn, [d for d in ds if d.kind == "n"], mins, fresh, "vss" if rail else None)
+                    place_gate(rp, [d for d in ds if d.kind == "p"], mins, fresh, "vdd" if rail else None)
             self.rows.append((rn, rp))
         # nets contacted: every net that occurs at more than one place, or is a port
         occ: dict[str, int] = {}

@@ -125,7 +125,7 @@ def best_chain(devs: list[Dev], start: str | None, w_start: int | None) -> list[
                 cur = b
             first = isl[0][0]
             fa = first[0].s if first[1] else first[0].d
-            cont = 0 if (start is not None and fa == start and first[0].w == w_start) else 1
+            cont = 0 if (start is not None and fa == start and (w_start is None or first[0].w == w_start)) else 1
             regions = []
             for i in isl:
                 d0, f0 = i[0]
@@ -137,13 +137,13 @@ def best_chain(devs: list[Dev], start: str | None, w_start: int | None) -> list[
     return best
 
 
-def place_gate(row: Row, devs: list[Dev], min_slot: int, fresh: bool = False) -> None:
+def place_gate(row: Row, devs: list[Dev], min_slot: int, fresh: bool = False, start: str | None = None) -> None:
     """Append one gate's devices of this row's kind: continue the last island where it can, else new
-    islands from slot max(next free, min_slot)."""
+    islands from slot max(next free, min_slot); a fresh island starts on net `start` where it can."""
     if not devs:
         return
     end = None if fresh else row.end_net()
-    chain = best_chain(devs, end[0] if end else None, end[1] if end else None)
+    chain = best_chain(devs, end[0] if end else start, end[1] if end else None)
     for k, isl in enumerate(chain):
         d0, f0 = isl[0]
         first = d0.s if f0 else d0.d

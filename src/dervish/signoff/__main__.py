@@ -35,6 +35,10 @@ def main(argv=None) -> int:
         r = extract.run(a.block)
         ar = extract.area(a.block)
         print(f"[dervish] area: {ar['width_um']:.2f} x {ar['height_um']:.2f} um = {ar['um2']:.0f} um^2 = {ar['mm2']:.5f} mm^2")
+    elif a.step == "report" and __import__("dervish.blocks", fromlist=["kind"]).kind(a.block) == "interpolator":
+        print(f"[dervish] {a.block}: its layout figures are in reports/{a.block}-signoff.md (make signoff BLOCK={a.block})",
+              file=sys.stderr)
+        return 2
     elif a.step == "report":
         from . import report
         text = report.write(a.block)

@@ -73,12 +73,24 @@ def measure(block_name: str = "phase-interp", form: str = "short", netlist: Path
     return {"ring": ring, "mc": mc, "both": both, "picked": picked, "form": form, "seconds": time.time() - t0}
 
 
-def _cases(data: dict):
-    """(where, python figures, .meas figures) of every run: every condition, every Monte Carlo sample."""
+def _all_cases(data: dict):
+    """(where, run) of every run: every condition, every Monte Carlo sample."""
     for lab, r in data["ring"].items():
-        yield f"{lab} (trim {r['trim_code']})", r["py"], r["meas"]
+        yield f"{lab} (trim {r['trim_code']})", r
     for r in data["mc"]["runs"]:
-        yield f"{data['mc']['cond']} sample {r['seed']}", r["py"], r["meas"]
+        yield f"{data['mc']['cond']} sample {r['seed']}", r
+
+
+def failed_runs(data: dict) -> list[tuple[str, str]]:
+    """(where, why) of every run that could not be measured (benches/interp.analyse_run)."""
+    return [(w, r["failed"]) for w, r in _all_cases(data) if "failed" in r]
+
+
+def _cases(data: dict):
+    """(where, python figures, .meas figures) of every measured run: every condition, every Monte Carlo sample."""
+    for w, r in _all_cases(data):
+        if "failed" not in r:
+            yield w, r["py"], r["meas"]
 
 
 def figures(data: dict, block_name: str = "phase-interp") -> dict:
@@ -87,12 +99,19 @@ def figures(data: dict, block_name: str = "phase-interp") -> dict:
     n_cond, n_mc = len(data["ring"]), len(data["mc"]["runs"])
     where = f"{n_cond} conditions + {n_mc} MC samples"
     figs = {}
-    for rid, key in (("dnl", "dnl_max"), ("inl", "inl_max")):
+    ring = [(lab, r) for lab, r in data["ring"].items() if "failed" not in r]
+    if not cases or not ring:
+        for rid in ("dnl", "inl", "monotonic", "duty", "supply_current"):
+            figs[rid] = Figure(value=None, condition=where)
+        cases = []
+    for rid, key in (("dnl", "dnl_max"), ("inl", "inl_max")) if cases else ():
         w, py, mm = max(cases, key=lambda c: c[1]["rise"][key])
         fall = max(cases, key=lambda c: c[1]["fall"][key])
         figs[rid] = Figure(value=py["rise"][key], condition=f"worst of {where}: {w}", detail=[
             f"second path (.meas) there: {mm['rise'][key]:.3f} LSB",
             f"falling edge (reported, not judged): worst {fall[1]['fall'][key]:.3f} LSB at {fall[0]}"])
+    if not cases:
+        return _fail_rows(figs, data, block_name)
     bad = [(w, int(np.sum(np.array(py["rise"]["steps"]) <= 0))) for w, py, _ in cases]
     nb = sum(n for _, n in bad)
     lo = min(cases, key=lambda c: c[1]["rise"]["min_step"])
@@ -102,13 +121,26 @@ def figures(data: dict, block_name: str = "phase-interp") -> dict:
     dhi = max(cases, key=lambda c: c[1]["duty_max"])
     figs["duty"] = Figure(value=(dlo[1]["duty_min"], dhi[1]["duty_max"]),
                           condition=f"64 codes x ({where}); min at {dlo[0]}, max at {dhi[0]}")
-    ring = list(data["ring"].items())
     lab, r = max(ring, key=lambda x: x[1]["py"]["idd_max_a"])
     figs["supply_current"] = Figure(value=r["py"]["idd_max_a"],
                                     condition=f"worst code window of {len(ring)} conditions: {lab} (trim {r['trim_code']}), "
                                               f"code {r['py']['idd_max_code']} (the interpolator's own pin)",
                                     detail=[f"mean over the 64 codes there {r['py']['idd_mean_a'] * 1e3:.3f} mA; "
                                             f".meas path {r['meas']['idd_max_a'] * 1e3:.3f} mA"])
+    return _fail_rows(figs, data, block_name)
+
+
+def _fail_rows(figs: dict, data: dict, block_name: str) -> dict:
+    """Every run that could not be measured fails the rows it would have entered (with the reason); the area
+    row reads the layout."""
+    bad = failed_runs(data)
+    if bad:
+        why = (f"{len(bad)} of {len(data['ring']) + len(data['mc']['runs'])} runs without one out edge a period or "
+               f"with disagreeing paths, first {bad[0][0]}: {bad[0][1][:160]}")
+        for rid in ("dnl", "inl", "monotonic", "duty", "supply_current"):
+            if rid in figs:
+                figs[rid].error = why
+                figs[rid].detail = [f"{w}: {y[:200]}" for w, y in bad[:10]] + figs[rid].detail
     figs["area"] = layout_area(block_name)
     return figs
 
@@ -132,7 +164,8 @@ def dnl_row_on(netlist: Path | None, block_name: str = "phase-interp", conds=C.S
     b = I.load(block_name)
     conds = list(conds)
     ring = I.run_ring(b, conds, netlist=netlist, picked=I.trim_codes(b, conds))
-    per = {lab: r["py"]["rise"]["dnl_max"] for lab, r in ring.items()}
+    # a run without one out edge a period counts as an unbounded DNL
+    per = {lab: (r["py"]["rise"]["dnl_max"] if "failed" not in r else float("inf")) for lab, r in ring.items()}
     lab = max(per, key=per.get)
     rows, _ = check.table(block_name, {"dnl": Figure(per[lab], f"worst of {len(per)} conditions: {lab}")})
     return rows[0], per

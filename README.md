@@ -79,10 +79,13 @@ release only when `reports/<block>-attempts.md` holds its section (`## <block>/<
     dervish netlist --stages 5 --alpha 1,1.5,0,0 --wn 0.45 --wp 1.5 --l 0.25
     dervish sim octal-sampler [--corner tt --vdd 1.8 --temp 27] [--seeds 8] [--set a4=0.5,a6=1] [--code 3] [--netlist F] [--json]
     dervish check octal-sampler [--form short|full|post] [--rows ...] [--netlist F] [--config F] [--json]
-    dervish check phase-interp [--form short|full] [--rows dnl,inl,...] [--report reports/phase-interp-spec.md]
+    dervish check phase-interp [--form short|full] [--rows dnl,inl,...] [--netlist F] [--report reports/phase-interp-spec.md]
                                                        # the interpolator driven by octal-sampler's schematic at its picked
                                                        # trim code, all 64 codes in one circuit, INL/DNL/monotonic/duty/current
-                                                       # (+ Monte Carlo of its own mismatch on replayed port waveforms)
+                                                       # (+ Monte Carlo of its own mismatch on replayed port waveforms);
+                                                       # --netlist <its RC extraction>: driven by octal-sampler's RC extraction
+    make signoff BLOCK=phase-interp                    # its layout, DRC, LVS, extraction, spec on both: reports/phase-interp-signoff.md
+    make check-post-rc BLOCK=phase-interp              # the full form on both RC-extracted netlists
     dervish netlist phase-interp [--backend hdl21|jinja]
     python -m dervish.spec.interp_check mc [40]        # the full form's Monte Carlo alone: reports/phase-interp-mc.md
     dervish accept [--form short|full]                 # model-versus-simulation acceptance, reports/
@@ -96,7 +99,7 @@ release only when `reports/<block>-attempts.md` holds its section (`## <block>/<
 | quad-clock | 4-stage FRO [1,1,0] | 1 (four phases) | schematic level |
 | odd-five | 5-stage FRO [1,1.5,0,0] | 1 (five phases) | schematic level |
 | octal-fourphase | 8-stage [1,1,0.5,0,0,0,0] | 2 (four phases) | the known four-phase case, kept as a counter-example |
-| phase-interp | - (driven by octal-sampler) | - | 8-to-64-step phase interpolator: 3-bit sector mux + 8 thermometer legs; schematic level (docs/phase-interp.md, reports/phase-interp-spec.md); layout in issue 19 |
+| phase-interp | - (driven by octal-sampler) | - | 8-to-64-step phase interpolator: 3-bit sector mux + 8 thermometer legs (docs/phase-interp.md); laid out, DRC/LVS clean (docs/phase-interp-layout.md, reports/phase-interp-signoff.md) |
 
 ## Repository
 

@@ -56,8 +56,24 @@ signal tier's straps stay short and the decoder's straps carry the extension).
 | one NMOS zone's p-tap ring removed | guard-ring rule |
 | a leg device 100 nm wider | LVS: property error |
 
-## What the extraction taught (attempts 7-8 in blocks/phase-interp/attempts.yaml)
+## Two operating points
 
+The specification judges the interpolator twice: its schematic driven by octal-sampler's schematic (3.0 GHz at
+tt, 41 ps between adjacent edges, LSB 5.2 ps), and its RC-extracted netlist driven by octal-sampler's
+RC-extracted netlist (1.48-1.59 GHz, 80 ps, LSB 10 ps). The two differ in more than the frequency: the schematic
+netlist carries no source/drain areas (no junction capacitance) and no wiring, the extracted one both. On the
+laid-out block the mux node, the drivers' outputs and the mixing node carry about twice the capacitance.
+
+The first extraction of the issue-18 sizing stalled at ss/125/1.62 (attempt 7): the mux's pfet stack raised
+its node 1.2 V in 300 ps against its drains and wiring. Resizing for the laid-out loads (attempts 8-11) makes
+the laid-out block toggle and interpolate at the three corners, but the stronger mux loads octal-sampler's
+schematic ports (at ss they swing 1.35 V of 1.62 with the 4.2 um pfets of attempt 8) and the duty that balances
+on the slow laid-out nodes leans low on the fast schematic ones (attempt 11: 28-30 % at ss). The block keeps
+the sizing for the laid-out pair, which is what a user receives; the schematic form's rows that fail stand in
+`make unmet` with their figures. A sizing that holds both would need the mixing node's slew to follow the
+phase spacing (a switched capacitor on m under a trim bit): a change of the block's ports, not made here.
+
+## What the extraction taught (attempts 7-11 in blocks/phase-interp/attempts.yaml)
 The schematic netlist carries no source/drain areas, so its nodes have no junction capacitance; the
 extracted netlist has them and the wiring. The first extraction (issue-18 sizing) stalled: the mux node
 rose 1.2 V in 300 ps and the mixing node never left ground. The interpolator was resized for the laid-out
