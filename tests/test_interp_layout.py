@@ -181,3 +181,26 @@ def test_fault_missized_leg_is_a_property_error(signed, fp):
     tcl, what = F.missize_leg(fp, "le1", "na", 100)
     r = lvs.lvs(fault(signed, "missized-le1", tcl), quiet=True)
     assert r.unique and r.property_errors and not r.match, (what, r.summary())
+
+
+def test_design_keys_cover_each_blocks_own_layout_sources(tmp_path):
+    """A change of the interpolator's layout generator changes its design key and not octal-sampler's (whose
+    committed full-form summaries stay valid), and the other way round."""
+    import shutil
+
+    from dervish import REPO
+    from dervish.spec.summary import design_key
+    for rel in ("blocks", "src/dervish/layout", "templates/magic"):
+        shutil.copytree(REPO / rel, tmp_path / rel, ignore=shutil.ignore_patterns("__pycache__"))
+    ring0, pi0 = design_key("octal-sampler", tmp_path), design_key(BLOCK, tmp_path)
+    assert (ring0, pi0) == (design_key("octal-sampler"), design_key(BLOCK))
+    with open(tmp_path / "src/dervish/layout/slots.py", "a") as fh:
+        fh.write("\n# edited\n")
+    assert design_key("octal-sampler", tmp_path) == ring0 and design_key(BLOCK, tmp_path) != pi0
+    with open(tmp_path / "src/dervish/layout/floorplan.py", "a") as fh:
+        fh.write("\n# edited\n")
+    assert design_key("octal-sampler", tmp_path) != ring0
+    pi1 = design_key(BLOCK, tmp_path)
+    with open(tmp_path / "src/dervish/layout/rows.py", "a") as fh:     # shared by both
+        fh.write("\n# edited\n")
+    assert design_key(BLOCK, tmp_path) != pi1

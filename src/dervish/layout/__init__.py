@@ -21,10 +21,6 @@ def layout_dir(block: str) -> Path:
 
 def build(block: str = "octal-sampler", params: RingParams | None = None, out_dir: Path | None = None,
           quiet: bool = False) -> dict:
-    from ..blocks import kind
-    if params is None and kind(block) == "interpolator":
-        from .interp import build as build_interp
-        return build_interp(block, out_dir, quiet)
     p = params or load(block).params
     out = Path(out_dir or layout_dir(block))
     out.mkdir(parents=True, exist_ok=True)

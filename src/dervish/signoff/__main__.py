@@ -18,8 +18,8 @@ def main(argv=None) -> int:
     t0 = time.monotonic()
     ok = True
     if a.step == "layout":
-        from ..layout import build
-        r = build(a.block)
+        from .flow import build_block
+        r = build_block(a.block)
         print(f"[dervish] layout: {r['gds']} and {r['mag']} (script {r['tcl']})")
     elif a.step == "drc":
         from . import drc, guardring

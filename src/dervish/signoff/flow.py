@@ -70,12 +70,20 @@ def _newest(paths) -> float:
     return t
 
 
+def build_block(block: str, quiet: bool = False) -> dict:
+    """Generate a block's layout: a ring's floorplan (layout.build) or the interpolator's (layout.interp.build)."""
+    if kind(block) == "interpolator":
+        from ..layout.interp import build as build_interp
+        return build_interp(block, quiet=quiet)
+    return build(block, quiet=quiet)
+
+
 def ensure_layout(block: str = "octal-sampler", force: bool = False, quiet: bool = False) -> Design:
     """The block's generated layout; (re)built when missing or older than block.yaml or the generator."""
     d = design(block)
     src_t = _newest(_GEN_SOURCES + [BLOCKS_DIR / block / "block.yaml"])
     if force or not d.mag.exists() or not d.gds.exists() or d.gds.stat().st_mtime < src_t:
-        build(block, quiet=quiet)
+        build_block(block, quiet=quiet)
     return d
 
 

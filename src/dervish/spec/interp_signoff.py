@@ -17,12 +17,11 @@ SIGNAL_NETS = ("eb", "ob", "e", "o", "m", "out")
 
 def layout_all(block: str = "phase-interp") -> dict:
     """Every physical step on a freshly generated layout, with run times."""
-    from ..layout import build
     from ..signoff import drc, extract, guardring, lvs
-    from ..signoff.flow import Timer, design
+    from ..signoff.flow import Timer, build_block, design
     times = {}
     with Timer("layout (placement, routing, Magic paints .mag + GDS)") as t:
-        lay = build(block)
+        lay = build_block(block)
     times["layout"] = t.seconds
     d = design(block)
     mdrc = drc.magic_drc(d)

@@ -19,7 +19,15 @@ import yaml
 from .. import REPO
 
 # what the layout generator is made of (relative to the repository root)
-LAYOUT_SOURCES = ("src/dervish/layout", "templates/magic")
+# the layout generator's sources a block's layout is made from (its design key covers them): a ring block's
+# floorplan and its pieces, the interpolator's slot rows and router with the shared pieces
+_SHARED = ("__init__.py", "geom.py", "magic.py", "rules.py", "rows.py")
+LAYOUT_SOURCES = {
+    "ring": tuple(f"src/dervish/layout/{f}" for f in sorted(_SHARED + ("__main__.py", "bank.py", "floorplan.py", "unit.py")))
+    + ("templates/magic",),
+    "interpolator": tuple(f"src/dervish/layout/{f}" for f in sorted(_SHARED + ("interp.py", "router.py", "slots.py")))
+    + ("templates/magic",),
+}
 NOT_MEASURED = "not measured on this design"
 NETLIST_TEXT = {"schematic": "the schematic", "rc": "the RC-extracted netlist", "c": "the C-extracted netlist"}
 
@@ -46,7 +54,8 @@ def design_key(block: str, root: Path = REPO) -> str:
         h.update(rel.encode() + b"\0")
         h.update(f.read_bytes() if f.is_file() else b"<missing>")
         h.update(b"\0")
-    for src in LAYOUT_SOURCES:
+    from ..blocks import kind
+    for src in LAYOUT_SOURCES[kind(block) if (root / "blocks" / block / "block.yaml").exists() else "ring"]:
         for f in _files(root, src):
             h.update(f.relative_to(root).as_posix().encode() + b"\0" + f.read_bytes() + b"\0")
     return h.hexdigest()[:16]
