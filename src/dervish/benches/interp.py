@@ -202,7 +202,8 @@ def window_figures(t, ph0, out, idd, vdd: float, w0: float, w1: float) -> dict:
     # the spread of the lags inside the window: a settled window repeats itself period by period
     return {"period_s": T, "rise_lag_s": float(np.mean(lr)), "fall_lag_s": float(np.mean(lf)),
             "rise_lag_spread_s": float(np.ptp(lr)), "fall_lag_spread_s": float(np.ptp(lf)),
-            "duty": float(np.mean(duty)), "idd_a": i_avg,
+            "duty": float(np.mean(duty)), "duty_spread": float(np.ptp(duty)), "period_spread_s": float(np.ptp(pr)),
+            "idd_a": i_avg,
             "periods": len(lr), "swing_v": float(np.ptp(out[w]))}
 
 
@@ -275,7 +276,10 @@ def analyse_run(job_dir: Path, vdd: float, windows, codes=CODES, wave: str = "wa
 def compare(c, a: dict, b: dict) -> list[str]:
     bad = []
     lsb = a["period_s"] / LSB_PER_PERIOD
-    if abs(b["period_s"] / a["period_s"] - 1) > MEAS_TOL["period_rel"]:
+    # .meas reads one period of the window, the Python code averages them: each comparison allows the window's
+    # own period-to-period spread (nil on a settled schematic window; on the laid-out pair a code step kicks the
+    # ring through its ports and the window still moves by a few ps)
+    if abs(b["period_s"] / a["period_s"] - 1) > MEAS_TOL["period_rel"] + a.get("period_spread_s", 0.0) / a["period_s"]:
         bad.append(f"code {c} period: python {a['period_s'] * 1e12:.3f} ps, .meas {b['period_s'] * 1e12:.3f} ps")
     for k in ("rise_lag_s", "fall_lag_s"):
         d = (b[k] - a[k]) / lsb
@@ -285,7 +289,7 @@ def compare(c, a: dict, b: dict) -> list[str]:
         spread = a.get(k.replace("_s", "_spread_s"), 0.0) / lsb
         if abs(d) > MEAS_TOL["phase_lsb"] + spread:
             bad.append(f"code {c} {k}: python {a[k] * 1e12:.3f} ps, .meas {b[k] * 1e12:.3f} ps ({d:+.3f} LSB)")
-    if abs(a["duty"] - b["duty"]) > MEAS_TOL["duty_abs"]:
+    if abs(a["duty"] - b["duty"]) > MEAS_TOL["duty_abs"] + a.get("duty_spread", 0.0):
         bad.append(f"code {c} duty: python {100 * a['duty']:.2f} %, .meas {100 * b['duty']:.2f} %")
     if abs(b["idd_a"] / a["idd_a"] - 1) > MEAS_TOL["idd_rel"]:
         bad.append(f"code {c} current: python {a['idd_a'] * 1e3:.4f} mA, .meas {b['idd_a'] * 1e3:.4f} mA")

@@ -61,14 +61,17 @@ def layout_section(lay: dict) -> dict:
     return {"title": "Layout: matched routes and the signal path", "lines": lines}
 
 
-def run(block: str = "phase-interp", form: str = "short") -> int:
+def run(block: str = "phase-interp", form: str = "short", netlist=None) -> int:
+    """netlist: a frozen RC-extracted copy of this block's layout to simulate (default: the copy of this run's
+    extraction). Magic writes a capacitor's two nodes in either order from one extraction to the next, and the
+    frozen copy is keyed on the text, so an identical circuit can come back under a new name."""
     from ..signoff.extract import frozen_netlist
     from ..views.trace import publish
     t0 = time.time()
     print(f"[signoff] {block}: layout, DRC, guard ring, LVS, extraction", flush=True)
     lay = layout_all(block)
     times = {"layout + DRC + LVS + extraction": time.time() - t0}
-    net, _ = frozen_netlist(block, rc=True)
+    net = frozen_netlist(block, rc=True)[0] if netlist is None else __import__("pathlib").Path(netlist)
     ring_net = interp_check.ring_netlist_for(block, net)
     print(f"[signoff] schematic benches ({form} form)", flush=True)
     t1 = time.time()

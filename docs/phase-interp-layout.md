@@ -74,7 +74,18 @@ the sizing for the laid-out pair, which is what a user receives; the schematic f
 phase spacing (a switched capacitor on m under a trim bit): a change of the block's ports, not made here.
 
 ## What the extraction taught (attempts 7-11 in blocks/phase-interp/attempts.yaml)
-The schematic netlist carries no source/drain areas, so its nodes have no junction capacitance; the
-extracted netlist has them and the wiring. The first extraction (issue-18 sizing) stalled: the mux node
-rose 1.2 V in 300 ps and the mixing node never left ground. The interpolator was resized for the laid-out
-loads (reports/phase-interp-signoff.md has the figures).
+- The issue-18 sizing stalled after extraction at ss (the mux node rose 1.2 V in 300 ps).
+- The decoder's enable lines cross the block: with minimum gates they settled 1.1-1.9 ns after a code step;
+  its gates are now 0.84/0.84 um and its last gates 0.84/1.68 um (0.55-0.95 ns to 90 %).
+- e and o run side by side across the 16 legs: unshielded they coupled 6 fF, so the late phase's edge followed
+  the early one and every sector edge took a step of 2.2-2.5 LSB (the steps inside a sector 0.75-0.9 LSB).
+  Shielded, with the legs starting on the supply so that an e gate never sits next to an o gate, e-o is
+  0.39 fF and the sector-edge steps 1.13-1.52 LSB.
+- The laid-out pair's windows are not perfectly settled from one period to the next (a code step kicks
+  octal-sampler's ring through its ports): .meas, which reads one period, and the Python code, which averages
+  the window, are compared within the window's own spread (period, lag, duty) on top of MEAS_TOL.
+
+Short forms of this design (reports/phase-interp-signoff.md): post-layout DNL 0.697 LSB and INL 1.426 LSB at
+ss/125/1.62 (limits 0.5 and 1.0), duty 44.81-52.34 %, 0.827 mA, monotonic; the schematic pair DNL 0.451,
+INL 0.691 LSB, duty down to 24.1 %. Not met yet, in `make unmet`: those rows, both full forms, and CI's
+post-layout short form (its 3 ring-driven runs of both extracted netlists take 1240-1440 CPU-s each).
