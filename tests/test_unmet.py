@@ -330,9 +330,9 @@ def test_make_release_runs_the_gate_before_the_tag():
 
 # ------------------------------------------------------------------ this checkout
 def test_this_checkout_lists_what_is_not_met(monkeypatch):
-    """Reads files only (no simulation, no subprocess), and lists at least the phase interpolator (not
-    laid out yet), the 5x5 grid (24/25 agree in reports/octal-sampler-modegrid.md) and every spec row-form that
-    its summary does not show passing."""
+    """Reads files only (no simulation, no subprocess), and lists at least the phase interpolator (its full
+    forms not run, CI without its post-layout short form), the 5x5 grid and every spec row-form that its
+    summary does not show passing."""
     from dervish.benches import runner
 
     def no(*a, **k):
@@ -342,7 +342,9 @@ def test_this_checkout_lists_what_is_not_met(monkeypatch):
     monkeypatch.setattr(subprocess, "Popen", no)
     items = unmet.collect(REPO)
     got = {i.id: i for i in items}
-    assert "phase-interpolator" in got and "missing: reports/phase-interp-signoff.md" in got["phase-interpolator"].status
+    assert "phase-interpolator" in got and "missing: reports/phase-interp-spec-post-rc.md" in got["phase-interpolator"].status
+    st = got["phase-interpolator"].status          # laid out and clean: only what is not met is named
+    assert "physical verification" not in st and "test_post_layout_short_form_in_ci" in st
     assert "acceptance" in got
     for row, form, st in unmet.spec_status(BLOCK):
         listed = [i for i in items if i.id == f"{BLOCK}/{row.id}" and form["netlist"] in i.what]
