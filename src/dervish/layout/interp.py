@@ -134,20 +134,18 @@ class InterpFloorplan:
         shields = [Column("vss", v[0] + s, zs, len(zone_pins), [zs], of=n) for n, v in px.items() for s in (-SHIELD_DX, SHIELD_DX)]
         mux = [i for i in self.rows[-1][0].islands if i.devs[0].gate in MUX_ORDER + ("do", "de")]
         span = (self.x0 + mux[0].slot * SLOT, self.x0 + mux[-1].last * SLOT)
-        extend: dict = {}
         # the mux's x range in the signal tier belongs to the mux's own nets (ports, enables, outputs): every
         # port column then crosses the same straps
         own = {net for i in mux for net in i.regions + i.gates} | {net for i in self.rows[-1][1].islands
                                                                    if i.devs[0].gate in MUX_ORDER + ("do", "de")
                                                                    for net in i.regions + i.gates}
         self.routing: Routing = route(zone_pins, ports, self.matched, self.x0, self.xr - RING_W - END_CLEAR + SLOT,
-                                      shields, extend, (span[0], span[1] + SLOT, zs, zs + 1, own), ISOLATE,
+                                      shields, (span[0], span[1] + SLOT, zs, zs + 1, own), ISOLATE,
                                       heavy={zs: 20.0, zs + 1: 20.0})
         self.tiers: list[Tier] = []
         for t, (rn, rp) in enumerate(self.rows):
-            ext = extend if t == len(self.rows) - 1 else {}
             r = self.routing
-            zn, zp = (ZoneGeom(row, self.x0, r.ntracks[z], r.zone_cols[z], ext, r.zone_shields[z])
+            zn, zp = (ZoneGeom(row, self.x0, r.ntracks[z], r.zone_cols[z], shields=r.zone_shields[z])
                       for row, z in ((rn, 2 * t), (rp, 2 * t + 1)))
             self.tiers.append(Tier(zn, zp))
         # vertical placement: N zone mirrored (y -> yN - y), P zone as drawn (y -> yP + y)

@@ -46,19 +46,17 @@ class Routing:
 
 
 def route(zone_pins: list[dict[str, list[int]]], ports: dict[str, str], matched: list[str], xmin: int, xmax: int,
-          shields: list[Column] = (), extend: dict[str, tuple[int, int]] | None = None,
+          shields: list[Column] = (),
           reserve: tuple[int, int, int, int, set[str]] | None = None, isolate: tuple[str, ...] = (),
           shield_net: str = "vss", heavy: dict[int, float] | None = None) -> Routing:
     """zone_pins: per zone, net -> pin x's; ports: net -> 'top' | 'bottom'; matched: nets routed as copies;
-    shields: supply columns fixed beforehand (nothing else comes within COL_PITCH of them); extend: net ->
-    an x range its straps cover in every zone where it has pins (so that it crosses the same columns);
+    shields: supply columns fixed beforehand (nothing else comes within COL_PITCH of them);
     reserve: (x1, x2, z_lo, z_hi, nets): no other net's column comes within COL_PITCH of [x1, x2] where its
     zone range meets z_lo..z_hi (so nothing else runs or has a strap there); isolate: nets whose straps get
     tracks of their own with the tracks either side left empty over their length (no met1 beside them), and
     whose columns get a shield column (net `shield_net`) either side over their length; heavy: zone -> weight
     of a strap's extension there in a column's cost (1 elsewhere): columns sit nearest the pins of those zones."""
     heavy = heavy or {}
-    extend = extend or {}
     nz = len(zone_pins)
     where: dict[str, list[int]] = {}
     for z, zp in enumerate(zone_pins):
@@ -112,8 +110,6 @@ def route(zone_pins: list[dict[str, list[int]]], ports: dict[str, str], matched:
             if net in cols:
                 v.append(cols[net].x)
                 zc[net] = [cols[net].x]
-            if net in extend:
-                v += list(extend[net])
             iv[net] = (min(v) - STRAP_EXT, max(v) + STRAP_EXT)
         occ: list[list[tuple[int, int]]] = []
         tr: dict[str, int] = {}

@@ -165,7 +165,6 @@ class ZoneGeom:
     x0: int                     # x of slot 0
     ntracks: int = 1
     cols: dict = field(default_factory=dict)    # net -> x of its met2 columns' via1s in this zone
-    extend: dict = field(default_factory=dict)  # net -> x range its strap covers beyond its pins
     shields: list = field(default_factory=list)  # shield straps [track, x1, x2, tie x] (the ring's supply)
 
     @property
@@ -262,7 +261,7 @@ def draw_zone(cv: Canvas, z: ZoneGeom, tracks: dict[str, int], routed: set[str],
         cv.rect("li", x - 85, Wd + PC_GAP - R.LI_ENC_DIR, x + 85, rail_c)
         feat["dummies"].append(cv.xf.box(x - 75, -R.POLY_ENDCAP - 40, x + 75, Wd))
     cv.section(f"{title}: met1 straps on the channel tracks")
-    for net, (k, x1, x2) in sorted(straps_of(z, tracks, routed, feat["pins"]).items()):
+    for net, (k, x1, x2) in sorted(straps_of(z, tracks, feat["pins"]).items()):
         y = z.track_y(k)
         cv.rect("metal1", x1, y - STRAP_HW, x2, y + STRAP_HW)
         feat["straps"][net] = cv.xf.box(x1, y - STRAP_HW, x2, y + STRAP_HW)
@@ -290,14 +289,11 @@ def draw_zone(cv: Canvas, z: ZoneGeom, tracks: dict[str, int], routed: set[str],
     return feat
 
 
-def straps_of(z: ZoneGeom, tracks: dict[str, int], routed: set[str], pin_list) -> dict:
+def straps_of(z: ZoneGeom, tracks: dict[str, int], pin_list) -> dict:
     """net -> (track, x1, x2) of its strap: over its pins in the zone and its via1 columns (z.cols)."""
     xs: dict[str, list[int]] = {}
     for net, x, _ in pin_list:
         xs.setdefault(net, []).append(x)
     for net, cols in z.cols.items():
         xs.setdefault(net, []).extend(cols)
-    for net, rng in z.extend.items():
-        if net in xs:
-            xs[net].extend(rng)
     return {net: (tracks[net], min(v) - STRAP_EXT, max(v) + STRAP_EXT) for net, v in xs.items()}

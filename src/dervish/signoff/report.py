@@ -21,11 +21,12 @@ def _tool_version(cmd: list[str]) -> str:
         return "?"
 
 
-def run_all(block: str = "octal-sampler") -> dict:
+def physical(block: str, build_fn=build) -> dict:
+    """The physical steps on a freshly generated layout, each timed: layout, Magic and KLayout DRC, the
+    guard-ring rule, LVS, extraction (C and RC). Shared by every block's sign-off."""
     times = {}
-    t0 = time.monotonic()
     with Timer("layout (generate Tcl, Magic paints, .mag + GDS)") as t:
-        lay = build(block)
+        lay = build_fn(block)
     times["layout"] = t.seconds
     d = design(block)
     mdrc = drc.magic_drc(d)
@@ -40,6 +41,15 @@ def run_all(block: str = "octal-sampler") -> dict:
     with Timer("extraction for simulation (C and RC)") as t:
         c_out, rc_out = extract.extract_pex(d)
     times["extraction (C, RC)"] = t.seconds
+    return {"block": block, "fp": lay["floorplan"], "magic": mdrc, "klayout": kdrc, "guardring": gr, "lvs": lv,
+            "c": c_out, "rc": rc_out, "times": times, "design": d}
+
+
+def run_all(block: str = "octal-sampler") -> dict:
+    t0 = time.monotonic()
+    ph = physical(block)
+    times, d, c_out, rc_out = ph["times"], ph["design"], ph["c"], ph["rc"]
+    lay, mdrc, kdrc, gr, lv = {"floorplan": ph["fp"]}, ph["magic"], ph["klayout"], ph["guardring"], ph["lvs"]
     pc = extract.phase_caps(d)
     with Timer("ring-node (and port) geometry on the GDS (KLayout)") as t:
         rt = extract.phase_routing(d)

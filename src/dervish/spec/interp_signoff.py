@@ -6,6 +6,7 @@ a row reads PASS only where every judged full form passes on this design)."""
 from __future__ import annotations
 
 import time
+from pathlib import Path
 
 from .. import REPO
 from . import interp_check
@@ -16,30 +17,15 @@ SIGNAL_NETS = ("eb", "ob", "e", "o", "m", "out")
 
 
 def layout_all(block: str = "phase-interp") -> dict:
-    """Every physical step on a freshly generated layout, with run times."""
-    from ..signoff import drc, extract, guardring, lvs
-    from ..signoff.flow import Timer, build_block, design
-    times = {}
-    with Timer("layout (placement, routing, Magic paints .mag + GDS)") as t:
-        lay = build_block(block)
-    times["layout"] = t.seconds
-    d = design(block)
-    mdrc = drc.magic_drc(d)
-    times["Magic DRC"] = mdrc.seconds
-    kdrc = drc.klayout_drc(d)
-    times["KLayout DRC"] = kdrc.seconds
-    gr = guardring.check(d)
-    times["guard-ring rule"] = gr.seconds
-    with Timer("LVS (extract + netgen)") as t:
-        lv = lvs.lvs(d)
-    times["LVS (extraction + netgen)"] = t.seconds
-    with Timer("extraction for simulation (C and RC)") as t:
-        c_out, rc_out = extract.extract_pex(d)
-    times["extraction (C, RC)"] = t.seconds
-    caps = extract.node_caps(c_out)
-    return {"block": block, "fp": lay["floorplan"], "magic": mdrc, "klayout": kdrc, "guardring": gr, "lvs": lv,
-            "c": c_out, "rc": rc_out, "inputs": extract.input_caps(d), "area": extract.area(d),
-            "signal_ff": {n: caps.get(n, 0.0) for n in SIGNAL_NETS}, "times": times, "design": d}
+    """The physical steps (signoff.report.physical) on a freshly generated layout, with the matched routes'
+    capacitances and the area."""
+    from ..signoff import extract
+    from ..signoff.flow import build_block
+    from ..signoff.report import physical
+    ph = physical(block, build_block)
+    caps = extract.node_caps(ph["c"])
+    return ph | {"inputs": extract.input_caps(ph["design"]), "area": extract.area(ph["design"]),
+                 "signal_ff": {n: caps.get(n, 0.0) for n in SIGNAL_NETS}}
 
 
 def layout_section(lay: dict) -> dict:
@@ -71,7 +57,7 @@ def run(block: str = "phase-interp", form: str = "short", netlist=None) -> int:
     print(f"[signoff] {block}: layout, DRC, guard ring, LVS, extraction", flush=True)
     lay = layout_all(block)
     times = {"layout + DRC + LVS + extraction": time.time() - t0}
-    net = frozen_netlist(block, rc=True)[0] if netlist is None else __import__("pathlib").Path(netlist)
+    net = frozen_netlist(block, rc=True)[0] if netlist is None else Path(netlist)
     ring_net = interp_check.ring_netlist_for(block, net)
     print(f"[signoff] schematic benches ({form} form)", flush=True)
     t1 = time.time()
