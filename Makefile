@@ -114,6 +114,8 @@ layout-report: setup
 #   lef:       Magic `lef write` on the signed-off layout -> blocks/$(BLOCK)/<cell>.lef (checked against ports, bbox)
 #   va:        Verilog-A model from the mode model + fit to the trim bench -> blocks/$(BLOCK)/<cell>.va,
 #              compiled by OpenVAF into build/views/ and compared with the transistor-level block
+#              (phase-interp: the measured phase per code, per corner, from its post-layout runs; their record for
+#              CI in tests/cases/phase-interp-va.json)
 #   datasheet: blocks/$(BLOCK)/datasheet.md and datasheet/*.png from measured results only
 .PHONY: lef va datasheet
 lef: setup
@@ -122,6 +124,11 @@ va: setup
 	$(PY) -m dervish.views va --block $(BLOCK)
 datasheet: setup
 	$(PY) -m dervish.views datasheet --block $(BLOCK)
+
+# octal-sampler + phase-interp, both RC-extracted, as one system (FORM=short|full): reports/phase-interp-pair[-short].md
+.PHONY: pair
+pair: setup
+	$(PY) -m dervish.spec.pair --form $(FORM)
 # --- end views ---
 
 # --- traceable reports (issue 16) ---

@@ -363,7 +363,7 @@ def test_brief_yaml_is_well_formed():
     brief = unmet.load_brief(REPO)
     faults_src = (REPO / "src" / "dervish" / "faults.py").read_text()
     known = {"test", "file", "spec", "report_table", "junit_time", "faults"}
-    assert len(brief["deliverables"]) == 9
+    assert len(brief["deliverables"]) == 10         # issue 20 added phase-interp's views and the pair
     for d in brief["deliverables"]:
         assert d["checks"] and all(len(c) == 1 and set(c) <= known for c in d["checks"]), d["id"]
     assert len(brief["faults"]) == 13          # issue 19 added the interpolator's five layout faults

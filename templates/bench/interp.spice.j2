@@ -20,8 +20,10 @@ vdd vdd 0 {{ cond.vdd }}
 vtrim{{ b }} trim{{ b }} 0 {{ cond.vdd if (trim_code // 2 ** b) % 2 else 0 }}
 {%- endfor %}
 xosc {{ ring_ports|join(' ') }} {{ ring_subckt }}
+{%- if kick %}
 * operating-point start with a one-node kick, as octal-sampler's own start-up bench
 ikick 0 xosc.r0 pulse(0 50u 20p 5p 5p 10p 1)
+{%- endif %}
 {%- else %}
 {%- for i in range(8) %}
 bph{{ i }} ph{{ i }} 0 v = pwl(time - {{ pwl_period }} * floor(time / {{ pwl_period }}), {{ pwl[i] }})
@@ -40,6 +42,9 @@ xpi vpi vss {% for i in range(8) %}ph{{ i }} {% endfor %}{% for b in range(6) %}
 xloadout out vload vss sampler_load
 .save {% for i in range(8) %}v(ph{{ i }}) {% endfor %}v(out) i(vpi)
 .control
+{%- for o in osdi %}
+pre_osdi {{ o }}
+{%- endfor %}
 set wr_singlescale
 set wr_vecnames
 option numdgt=10

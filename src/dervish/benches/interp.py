@@ -118,18 +118,21 @@ def code_pwl(codes, start: float, dwell: float, vdd: float, edge: float = 20e-12
 def _job(b: Interp, cond: Condition, *, ring: bool, trim_code: int | None = None, pwl: list[str] | None = None,
          pwl_period: float | None = None,
          seeds: list | None = None, netlist: Path | None = None, codes=CODES, speed: Speed = FAST,
-         label: str = "", ring_netlist: Path | None = None) -> Job:
+         label: str = "", ring_netlist: Path | None = None, osdi: tuple = (), post: bool | None = None) -> Job:
+    """osdi: compiled Verilog-A views the deck loads (pre_osdi) when a netlist instances one (views/interp_va.py);
+    post: the post-layout schedule (None: from the netlists' names); a ring netlist with no node r0 (a view) gets
+    no start-up kick."""
     net = Path(netlist).resolve() if netlist else write_interp_netlist(b.params)
-    post = is_post(netlist, ring_netlist)
+    post = is_post(netlist, ring_netlist) if post is None else post
     sch = schedule(b, codes, post)
-    includes = [net]
+    includes = [net] + [Path(o).resolve() for o in osdi]
     kw = {}
     if ring:
         rb = blocks_mod.load(b.driven_by)
         rnet = Path(ring_netlist).resolve() if ring_netlist else write_netlist(rb.params)
         includes.append(rnet)
         kw = dict(ring_netlist=rnet, ring_subckt=rb.params.subckt, trim_bits=rb.params.trim.bits,
-                  ring_ports=rb.params.ports, trim_code=trim_code)
+                  ring_ports=rb.params.ports, trim_code=trim_code, kick=not osdi)
     mc = seeds is not None
     if pwl is not None:
         kw["pwl_period"] = f"{pwl_period:.6e}"
@@ -137,7 +140,7 @@ def _job(b: Interp, cond: Condition, *, ring: bool, trim_code: int | None = None
         title=label or f"{b.name} {cond.label}", cond=cond, ring=ring, pwl=pwl, model_lib=speed.model_lib,
         netlist=net, speed=speed, load=b.load, codes=list(codes), code_pwl=code_pwl(codes, sch["start"], sch["dwell"], cond.vdd),
         start_ns=sch["start_ns"], dwell_ns=sch["dwell_ns"], windows=sch["windows"], subckt=b.params.subckt,
-        seeds=seeds if mc else [None], mc=mc, tstep=f"{b.bench.get('tstep_ps', 2)}p", tstop=f"{sch['tstop'] * 1e9:.4f}n",
+        seeds=seeds if mc else [None], mc=mc, osdi=[str(Path(o).resolve()) for o in osdi], tstep=f"{b.bench.get('tstep_ps', 2)}p", tstop=f"{sch['tstop'] * 1e9:.4f}n",
         **kw)
     outs = ([f"wave_{s}.txt" for s in seeds] + [f"meas_{s}.txt" for s in seeds]) if mc else (["wave.txt", "meas.txt"] + (["ports.txt"] if ring else []))
     return Job(label=label or f"{b.name} {cond.label}", deck=deck, includes=includes, outputs=outs, timeout=4 * 3600)
@@ -430,17 +433,18 @@ def run_mc(b: Interp, samples: int, nominal_dir: Path, cond: Condition = NOMINAL
 
 
 def run_mc_both(b: Interp, samples: int, cond: Condition = NOMINAL, trim_code: int | None = None,
-                first_seed: int = 1) -> dict:
-    """Beside the judged Monte Carlo, not judged: both blocks' mismatch together (tt_mm), octal-sampler's
-    schematic driving the interpolator as in the ring-driven bench; octal-sampler's own phase errors add
+                first_seed: int = 1, netlist: Path | None = None, ring_netlist: Path | None = None) -> dict:
+    """Beside the judged Monte Carlo, not judged: both blocks' mismatch together (tt_mm), octal-sampler
+    driving the interpolator as in the ring-driven bench (netlist, ring_netlist: the two blocks' netlists, None
+    their schematics; the pair report runs both RC-extracted); octal-sampler's own phase errors add
     directly (its 2 deg rms phase-step error is 0.36 LSB)."""
     from dataclasses import replace
     cond = replace(cond, mismatch=True)
     code = blocks_mod.load(b.driven_by).nominal_code if trim_code is None else trim_code
     seeds = list(range(first_seed, first_seed + samples))
     groups = [seeds[i:i + MC_SESSION] for i in range(0, len(seeds), MC_SESSION)]
-    jobs = [_job(b, cond, ring=True, trim_code=code, seeds=g,
+    jobs = [_job(b, cond, ring=True, trim_code=code, seeds=g, netlist=netlist, ring_netlist=ring_netlist,
                  label=f"{b.name} + {b.driven_by} MC {cond.label} seeds {g[0]}..{g[-1]}") for g in groups]
     dirs = run_jobs(jobs, what=f"{b.name} + {b.driven_by} Monte Carlo")
-    runs = _mc_runs(b, cond, groups, dirs)
+    runs = _mc_runs(b, cond, groups, dirs, is_post(netlist, ring_netlist))
     return {"cond": cond.label, "samples": samples, "trim_code": code, "runs": runs}

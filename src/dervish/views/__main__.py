@@ -11,6 +11,7 @@ def main(argv=None) -> int:
     ap.add_argument("what", choices=("lef", "va", "datasheet", "all"))
     ap.add_argument("--block", default="octal-sampler")
     a = ap.parse_args(argv)
+    from ..blocks import kind
     t0 = time.time()
     rc = 0
     if a.what in ("lef", "all"):
@@ -20,7 +21,30 @@ def main(argv=None) -> int:
         print(f"[views] LEF {path}: " + ("checked against netlist ports and bounding box, OK" if not probs
                                          else "PROBLEMS: " + "; ".join(probs)))
         rc |= bool(probs)
-    if a.what in ("va", "all"):
+    if a.what in ("va", "all") and kind(a.block) == "interpolator":
+        from . import interp_va
+        out = interp_va.build(a.block)
+        print(f"[views] Verilog-A {out['va']} (OSDI {out['osdi']}), tables at "
+              + ", ".join(c["label"] for c in out["data"]["corners"]))
+        for c in out["compare"]:
+            if "failed" in c:
+                print(f"[views]   {c['cond']}: the view's run did not measure: {c['failed']}: FAIL")
+            else:
+                w = c["worst"]
+                print(f"[views]   {c['cond']}: view - transistor, worst code: phase {w['phase_lsb']:+.3f} LSB "
+                      f"(tolerance {interp_va.TOL_LSB:g}), duty {100 * w['duty']:+.2f} %-points "
+                      f"(tolerance {100 * interp_va.TOL_DUTY:g}), current {100 * w['idd_rel']:+.2f} % "
+                      f"(tolerance {100 * interp_va.TOL_IDD_REL:g}); DNL {c['dnl'][0]:.3f} / {c['dnl'][1]:.3f}, "
+                      f"INL {c['inl'][0]:.3f} / {c['inl'][1]:.3f} LSB: {'OK' if c['ok'] else 'FAIL'}")
+            rc |= not c["ok"]
+        pv = out["pair"]
+        print(f"[views]   beside {pv.get('trim_code', '?')}-trimmed octal-sampler view, {pv['cond']}: "
+              + (f"the run did not measure: {pv['failed']}" if "failed" in pv else
+                 f"{pv['freq_hz'] / 1e9:.4f} GHz, DNL {pv['dnl']:.3f} (table {pv['table_dnl']:.3f}), INL {pv['inl']:.3f} "
+                 f"(table {pv['table_inl']:.3f}) LSB, worst INL/DNL difference {pv['worst_lsb']:.3f} LSB")
+              + f": {'OK' if pv['ok'] else 'FAIL'}")
+        rc |= not pv["ok"]
+    elif a.what in ("va", "all"):
         from . import veriloga
         out = veriloga.build(a.block)
         ft = out["fit"]

@@ -890,8 +890,12 @@ def _visible(key: str, v: float) -> list[str]:
         return [f"{v:.3f} deg"]
     if key == "spec period_jitter schematic":
         return [f"{v * 1e12:.3f} ps"]
-    if key == "spec area schematic":
+    if key == "spec area schematic" or key == "area mm2":
         return [f"{v:.5f} mm^2"]
+    if key.startswith(("dnl ", "inl ")):
+        return [f"{v:.3f} LSB"]
+    if key.startswith("va phase_err_lsb"):
+        return [f"{v:+.3f} LSB"]
     return []
 
 
@@ -932,6 +936,10 @@ def datasheet_path(block: str) -> Path:
 
 
 def write(block: str = "octal-sampler", run: bool = True) -> Path:
+    from ..blocks import kind
+    if kind(block) == "interpolator":
+        from . import interp_datasheet
+        return interp_datasheet.write(block, run=run)
     from .trace import publish, render_pure, roundtrip
     t0 = time.time()
     from .veriloga import LAID_OUT

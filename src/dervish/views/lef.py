@@ -11,15 +11,18 @@ import shutil
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ..blocks import load
+from .. import blocks
 from ..generators.params import RingParams
 from . import build_dir, env
 
 SIZE_TOL_UM = 0.005          # one LEF database unit of Magic's output (0.005 um)
 
 
-def pin_roles(p: RingParams) -> dict[str, tuple[str, str]]:
-    """{port: (LEF DIRECTION, LEF USE)} for a ring block, in the schematic's port order."""
+def pin_roles(p) -> dict[str, tuple[str, str]]:
+    """{port: (LEF DIRECTION, LEF USE)} for a block, in the schematic's port order: a ring block
+    (RingParams: the phases are its outputs) or the phase interpolator (InterpParams: the phases and the
+    code bits are its inputs, out its output)."""
+    ring = isinstance(p, RingParams)
     roles = {}
     for name in p.ports:
         if name == "vdd":
@@ -27,15 +30,25 @@ def pin_roles(p: RingParams) -> dict[str, tuple[str, str]]:
         elif name == "vss":
             roles[name] = ("INOUT", "GROUND")
         elif name.startswith("ph"):
-            roles[name] = ("OUTPUT", "SIGNAL")
-        elif name.startswith("trim"):
+            roles[name] = ("OUTPUT" if ring else "INPUT", "SIGNAL")
+        elif (ring and name.startswith("trim")) or (not ring and re.fullmatch(r"c\d+", name)):
             roles[name] = ("INPUT", "SIGNAL")
+        elif not ring and name == "out":
+            roles[name] = ("OUTPUT", "SIGNAL")
         else:
             raise ValueError(f"no LEF role for port {name}")
     return roles
 
 
 _MAGIC_CLASS = {"INOUT": "inout", "OUTPUT": "output", "INPUT": "input"}
+
+
+def load(block: str):
+    """A block's configuration, ring or interpolator (both have .dir, .params, .netlist_path)."""
+    if blocks.kind(block) == "ring":
+        return blocks.load(block)
+    from ..benches.interp import load as load_interp
+    return load_interp(block)
 
 
 def lef_path(block: str) -> Path:

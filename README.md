@@ -88,6 +88,8 @@ release only when `reports/<block>-attempts.md` holds its section (`## <block>/<
     make check-post-rc BLOCK=phase-interp              # the full form on both RC-extracted netlists
     dervish netlist phase-interp [--backend hdl21|jinja]
     python -m dervish.spec.interp_check mc [40]        # the full form's Monte Carlo alone: reports/phase-interp-mc.md
+    make lef | va | datasheet BLOCK=phase-interp       # its views (docs/phase-interp-views.md)
+    make pair FORM=short|full                          # octal-sampler + phase-interp, both RC-extracted: reports/phase-interp-pair[-short].md
     dervish accept [--form short|full]                 # model-versus-simulation acceptance, reports/
     dervish unmet [--release] [--json]                 # everything not met yet (make unmet)
 
@@ -99,7 +101,7 @@ release only when `reports/<block>-attempts.md` holds its section (`## <block>/<
 | quad-clock | 4-stage FRO [1,1,0] | 1 (four phases) | schematic level |
 | odd-five | 5-stage FRO [1,1.5,0,0] | 1 (five phases) | schematic level |
 | octal-fourphase | 8-stage [1,1,0.5,0,0,0,0] | 2 (four phases) | the known four-phase case, kept as a counter-example |
-| phase-interp | - (driven by octal-sampler) | - | 8-to-64-step phase interpolator: 3-bit sector mux + 8 thermometer legs (docs/phase-interp.md); laid out, DRC/LVS clean (docs/phase-interp-layout.md, reports/phase-interp-signoff.md) |
+| phase-interp | - (driven by octal-sampler) | - | 8-to-64-step phase interpolator: 3-bit sector mux + 8 thermometer legs (docs/phase-interp.md); laid out, DRC/LVS clean (docs/phase-interp-layout.md, reports/phase-interp-signoff.md); LEF, Verilog-A view, datasheet (docs/phase-interp-views.md) |
 
 ## Repository
 
