@@ -204,3 +204,21 @@ def test_design_keys_cover_each_blocks_own_layout_sources(tmp_path):
     with open(tmp_path / "src/dervish/layout/rows.py", "a") as fh:     # shared by both
         fh.write("\n# edited\n")
     assert design_key(BLOCK, tmp_path) != pi1
+
+
+def test_one_circuit_is_one_frozen_copy(tmp_path):
+    """Magic writes one extracted circuit as different texts (element names, the order of lines and of an R's or
+    C's two nodes): extract.circuit() is equal for them, so frozen_netlist reuses the copy already simulated; a
+    changed value or node is a different circuit."""
+    from dervish.signoff.extract import circuit
+    a = tmp_path / "a.spice"
+    a.write_text("* x\n.subckt t p q\nC1 p q 1.5f\nC2 q 0 2f\nR1 p n1 12.5\nX1 n1 q inv\n.ends\n")
+    b = tmp_path / "b.spice"
+    b.write_text("* x\n.subckt t p q\nC9 0 q 2f\nR4 n1 p 12.5\nC3 q p 1.5f\nX7 n1 q inv\n.ends\n")
+    assert circuit(a) == circuit(b)
+    c = tmp_path / "c.spice"
+    c.write_text(b.read_text().replace("2f", "2.1f"))
+    assert circuit(a) != circuit(c)
+    d = tmp_path / "d.spice"
+    d.write_text(b.read_text().replace("C3 q p", "C3 q n1"))
+    assert circuit(a) != circuit(d)

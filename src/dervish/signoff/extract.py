@@ -237,8 +237,29 @@ def frozen_netlist(block_name: str = "octal-sampler", rc: bool = True) -> tuple[
     canon = "\n".join(sorted(" ".join(ln.split()[1:]) for ln in net.read_text().splitlines()))
     dest = dest_dir / f"{net.stem}.{hashlib.sha256(canon.encode()).hexdigest()[:12]}.spice"
     if not dest.exists():
+        # nor in the order of a two-terminal element's nodes (measured: three extractions of one phase-interp
+        # layout gave three such texts): a copy already holding the same circuit is that copy, so its
+        # simulations are reused
+        same = [p for p in sorted(dest_dir.glob(f"{net.stem}.*.spice")) if circuit(p) == circuit(net)]
+        if same:
+            return same[0], gds
         dest.write_bytes(net.read_bytes())
     return dest, gds
+
+
+def circuit(spice: Path) -> list[str]:
+    """A netlist's elements without their names, the two nodes of every R and C in sorted order, sorted:
+    equal for two texts of one extracted circuit."""
+    out = []
+    for ln in Path(spice).read_text().splitlines():
+        t = ln.split()
+        if not t:
+            continue
+        if t[0][:1] in "RrCc" and len(t) >= 4:
+            out.append(" ".join(sorted(t[1:3]) + t[3:]))
+        else:
+            out.append(" ".join(t[1:]))
+    return sorted(out)
 
 
 def _value_ff(tok: str) -> float:

@@ -76,7 +76,7 @@ def _plt():
 def _plot_inl_dnl(f: dict, path: Path) -> Path:
     plt = _plt()
     codes = np.arange(64)
-    fig, ax = plt.subplots(2, 1, figsize=(6.4, 4.6), sharex=True)
+    fig, ax = plt.subplots(2, 1, figsize=(6.0, 4.0), sharex=True)
     for s in f["mc"]["runs"]:
         if "failed" not in s:
             ax[0].plot(codes, s["py"]["rise"]["inl"], color="0.75", lw=0.6, zorder=0)
@@ -147,7 +147,7 @@ def data(block: str, f: dict, made: dict) -> dict:
                 "past": pp["past"], "nonmono": pp["nonmono"], "failed": pp["failed"]}
     return {"kind": "interp", "block": b.name, "cell": p.subckt, "driven_by": b.driven_by, "why": " ".join(b.raw["why"].split()),
             "sizes": {k: (v if isinstance(v, dict) else None) for k, v in b.raw["interp"].items()},
-            "device_count": p.device_count, "edge_order": list(EDGE_ORDER), "pins": pins, "lef": _rel(f["lef_path"]),
+            "device_count": p.device_count(), "edge_order": list(EDGE_ORDER), "pins": pins, "lef": _rel(f["lef_path"]),
             "lef_size": list(m.size), "area": f["area"], "gds_sha": f["gds_sha"], "netlist": f["netlist"],
             "ring_netlist": f["ring_netlist"], "corners": corners, "mc": mcs, "mc_cond": f["mc"]["cond"],
             "map": [selected(c) for c in range(64)], "va": _rel(f["va_path"]), "cmp": cmp_,
