@@ -85,6 +85,33 @@ phase spacing (a switched capacitor on m under a trim bit): a change of the bloc
   octal-sampler's ring through its ports): .meas, which reads one period, and the Python code, which averages
   the window, are compared within the window's own spread (period, lag, duty) on top of MEAS_TOL.
 
+## Where the post-layout DNL and INL at ss come from (measured, issue 20's session; not yet fixed)
+
+The post-layout short form fails DNL (0.697 LSB) and INL (1.426 LSB) at ss/125/1.62 only (tt 0.275 / 0.348, ff
+0.202 / 0.431 LSB). Two causes, each measured:
+
+- **An even/odd path difference.** The eight codes 8k put every leg on one path (e at code 0, o at code 8, ...);
+  the phase from code 8k to 8k + 8 is the port spacing plus the difference of the two paths' delays. At ss the
+  even path (even mux, eb, de, e, its legs) is 0.5-1.9 LSB (5-20 ps) slower than the odd path, every sector
+  (sector sums 6.9, 9.9, 7.5, 8.8, 6.3, 8.7, 7.0, 8.9 LSB); at tt 0.1-0.4 LSB. octal-sampler's ports are evenly
+  spaced there (within 0.3 LSB, their 10-90 % rise times 236-249 ps alike), so the difference is the
+  interpolator's. Bench-only what-if netlists at ss (codes 0, 8, ..., 56; build/scratch, never the block):
+  the schematic 0.0-0.2 LSB; the C-extracted netlist 0.8-2.0 LSB (so not the wire resistance); the same with
+  every coupling capacitor moved to ground at both ends 0.8-1.9 (not the couplings as such); without any wiring
+  capacitance (devices with their junction areas) 0.0-0.2; without the signal path's wiring (eb ob e o m out)
+  0.0-0.2; without the decoder nets' wiring 0.1-0.3; without the tri-state inner nodes' wiring 0.7-1.8;
+  40 fF more on every leg enable line 1.0-2.7; then, net by net: without the wiring of eb and ob -0.2-0.1,
+  without that of the mux select lines (se, seb, so, sob) -0.6-0.0, without e and o 0.1-0.5, without m and out
+  0.3-1.0. The devices of the two paths have identical junction areas (mux, drivers, legs: read from the
+  extraction); eb / ob and e / o carry 10.3 / 10.7 and 25.6 / 26.9 fF, but ob couples 2.8 fF to the odd mux's
+  select lines (1.2 fF to so3 alone) where eb couples 1.2 fF to the even mux's. The lead for the next layout:
+  the mux outputs eb, ob and their select lines, routed so that the two muxes see the same (or shielded)
+  coupling.
+- **Settling at a few codes.** At ss the lag after the steps into codes 36, 37, 38 settles only 4-5 ns after the
+  step (a 12-code run at 8 ns a code), not within the bench's 2.0 ns (block.yaml bench.post): the windows of
+  codes 37 and 38 spread 11 and 8 ps from period to period and give the 0.31 / 1.70 LSB steps of the DNL row;
+  settled, the steps there are 0.82 and 0.86 LSB. Codes 4-12 settle within 3-4 ns.
+
 Short forms of this design (reports/phase-interp-signoff.md): post-layout DNL 0.697 LSB and INL 1.426 LSB at
 ss/125/1.62 (limits 0.5 and 1.0), duty 44.81-52.34 %, 0.827 mA, monotonic; the schematic pair DNL 0.451,
 INL 0.691 LSB, duty down to 24.1 %. Not met yet, in `make unmet`: those rows, both full forms, and CI's

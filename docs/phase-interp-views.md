@@ -41,6 +41,10 @@ A trial of the same machinery on the schematic pair's runs (3.0 GHz, LSB 5 ps: a
 pair's 1.5 GHz, LSB 10 ps) gave the view within 0.061 LSB of the transistor-level phase at every code of the
 three conditions, within 0.2 %-points of its duty and 1e-6 of its current, after the three fixes above.
 
+On the laid-out pair (the view's own characterisation; blocks/phase-interp/datasheet.md): worst code +0.057 LSB
+(tt), +0.071 LSB (ss), -0.047 LSB (ff) of the 0.1 LSB tolerance, duty within 0.24 %-points, current within
+0.01 %; beside octal-sampler's view, every code's INL and DNL within 0.061 LSB of the table's.
+
 **The comparison's bench** is the spec's own: the ports of one settled period of the transistor-level run replayed
 (the Monte Carlo bench's replay), the 64-code schedule of the post-layout bench, the same measurement code (Python
 edges and ngspice .meas, compared). The view runs at a 2 ps maximum step: at 5 ps, .meas found an out edge 1.4 ps

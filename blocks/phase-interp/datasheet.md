@@ -48,6 +48,8 @@ From the LEF `blocks/phase-interp/phase_interp.lef` (Magic `lef write` of the si
 
 Monte Carlo of the interpolator's own mismatch (tt_mm/27C/1.80V, seeds 1..8, octal-sampler's tt ports replayed): DNL mean 0.374, worst 0.451 LSB; INL mean 0.670, worst 0.912 LSB; duty 44.8 .. 49.7 %.
 
+The pair as one system (reports/phase-interp-pair-short.md, short form: 3 conditions, 8 Monte Carlo samples of both blocks' mismatch together): DNL mean 0.385, worst 0.531 LSB; INL mean 0.994, worst 1.343 LSB over the samples; runs past the DNL limit 2, past the INL limit 6, not monotonic 0.
+
 ![INL and DNL](datasheet/inl-dnl.png)
 
 ## Code to phase
