@@ -104,9 +104,12 @@ The post-layout short form fails DNL (0.697 LSB) and INL (1.426 LSB) at ss/125/1
   without that of the mux select lines (se, seb, so, sob) -0.6-0.0, without e and o 0.1-0.5, without m and out
   0.3-1.0. The devices of the two paths have identical junction areas (mux, drivers, legs: read from the
   extraction); eb / ob and e / o carry 10.3 / 10.7 and 25.6 / 26.9 fF, but ob couples 2.8 fF to the odd mux's
-  select lines (1.2 fF to so3 alone) where eb couples 1.2 fF to the even mux's. The lead for the next layout:
-  the mux outputs eb, ob and their select lines, routed so that the two muxes see the same (or shielded)
-  coupling.
+  select lines (1.2 fF to so3 alone) where eb couples 1.2 fF to the even mux's. Removing only the couplings
+  between eb / ob and the select lines turns the difference round (-0.7-0.0 LSB: e now the faster path);
+  removing the select lines' capacitance to ground, or their couplings to every other net, leaves it
+  (0.7-2.0); removing eb's and ob's capacitance to ground takes most of it (0.0-0.5). The lead for the next
+  layout: the mux outputs eb, ob and the select lines, routed so that the two muxes see the same, smaller
+  coupling between them (shielding eb and ob whole raised them to 23 fF and stalled the block at ss, attempt 7).
 - **Settling at a few codes.** At ss the lag after the steps into codes 36, 37, 38 settles only 4-5 ns after the
   step (a 12-code run at 8 ns a code), not within the bench's 2.0 ns (block.yaml bench.post): the windows of
   codes 37 and 38 spread 11 and 8 ps from period to period and give the 0.31 / 1.70 LSB steps of the DNL row;
