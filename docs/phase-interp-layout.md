@@ -110,6 +110,11 @@ The post-layout short form fails DNL (0.697 LSB) and INL (1.426 LSB) at ss/125/1
   (0.7-2.0); removing eb's and ob's capacitance to ground takes most of it (0.0-0.5). The lead for the next
   layout: the mux outputs eb, ob and the select lines, routed so that the two muxes see the same, smaller
   coupling between them (shielding eb and ob whole raised them to 23 fF and stalled the block at ss, attempt 7).
+  Two measured steps beyond that (branches eo-spacing and size-trial; attempts.yaml 13): spacing eb's and ob's
+  straps turned the difference round (-1.9..-4.1 LSB: at ss the mux outputs are so marginal that 2 fF of
+  routing moves a path by tens of ps); margin instead, the drivers' nfet 2.6 -> 3.4 um with the output
+  inverter at 1.0 / 0.6 um, takes it to 0.04-0.61 LSB and the whole post-layout short-form set of runs to
+  DNL 0.342 and INL 0.455 LSB at ss (duty 46.8-53.3 %): the next step is to adopt it and re-sign-off.
 - **Settling at a few codes.** At ss the lag after the steps into codes 36, 37, 38 settles only 4-5 ns after the
   step (a 12-code run at 8 ns a code), not within the bench's 2.0 ns (block.yaml bench.post): the windows of
   codes 37 and 38 spread 11 and 8 ps from period to period and give the 0.31 / 1.70 LSB steps of the DNL row;
