@@ -27,10 +27,9 @@ FORMS = {"short": {"conds": C.SHORT_SPEC, "samples": 8, "report": "phase-interp-
 
 
 def limits(block_name: str = "phase-interp") -> dict:
-    """The interpolator's own limits, read from its spec.yaml (shown beside the system figures)."""
-    import yaml
-    spec = yaml.safe_load((REPO / "blocks" / block_name / "spec.yaml").read_text())
-    return {r["id"]: r["limit"] for r in spec["rows"]}
+    """The interpolator's own limits, from its spec.yaml (spec.table.load; shown beside the system figures)."""
+    from .table import load
+    return {r.id: r.limit for r in load(block_name)}
 
 
 def measure(form: str = "short", block_name: str = "phase-interp") -> dict:

@@ -940,7 +940,6 @@ def write(block: str = "octal-sampler", run: bool = True) -> Path:
     if kind(block) == "interpolator":
         from . import interp_datasheet
         return interp_datasheet.write(block, run=run)
-    from .trace import publish, render_pure, roundtrip
     t0 = time.time()
     from .veriloga import LAID_OUT
     if block in LAID_OUT:
@@ -951,12 +950,18 @@ def write(block: str = "octal-sampler", run: bool = True) -> Path:
         f = collect_schematic(block, run=run)
         made = figures(block, f)
         data = schematic_data(block, f, made)
-    md = render_pure(render, roundtrip(data))
+    return publish_checked(datasheet_path(block), render, data, block, t0)
+
+
+def publish_checked(path: Path, render_fn, data: dict, block: str, t0: float) -> Path:
+    """Render the datasheet from its data as read back from JSON, refuse it when its figures list and its text
+    disagree, publish it with its data (views/trace.py) and keep its figures in build/results."""
+    from .trace import publish, render_pure, roundtrip
+    md = render_pure(render_fn, roundtrip(data))
     probs = consistency(md)
     if probs:
         raise RuntimeError("datasheet inconsistent: " + "; ".join(probs))
-    path = datasheet_path(block)
-    publish(path, render, data)
+    publish(path, render_fn, data)
     RESULTS.mkdir(parents=True, exist_ok=True)
     (RESULTS / f"datasheet_{block}.json").write_text(json.dumps(read_figures(md), indent=1))
     _log(f"{path} written in {time.time() - t0:.0f} s")

@@ -21,7 +21,8 @@ from ..benches import conditions as C
 from ..benches import interp as I
 from ..generators.interp import EDGE_ORDER, selected
 from . import build_dir
-from .datasheet import FIG_DIR, RESULTS, _figures_comment, _ghz, _log, _ma, _rel, consistency, read_figures
+from .datasheet import FIG_DIR, _figures_comment, _ghz, _ma, _rel, publish_checked
+from .plots import _plt, _save
 
 
 def collect(block: str = "phase-interp", run: bool = True) -> dict:
@@ -66,13 +67,6 @@ def figures(block: str, f: dict) -> dict:
     return {k: _rel(v) for k, v in made.items()}
 
 
-def _plt():
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    return plt
-
-
 def _plot_inl_dnl(f: dict, path: Path) -> Path:
     plt = _plt()
     codes = np.arange(64)
@@ -112,11 +106,6 @@ def _plot_va(f: dict, path: Path) -> Path:
     ax.set_title("Verilog-A view against the transistor-level block, rising-edge phase per code", fontsize=8)
     fig.tight_layout()
     return _save(fig, path)
-
-
-def _save(fig, path: Path) -> Path:
-    from .plots import _save as save
-    return save(fig, path)
 
 
 # ------------------------------------------------------------------ data (plain) and render (pure)
@@ -307,18 +296,8 @@ def datasheet_path(block: str) -> Path:
 
 
 def write(block: str = "phase-interp", run: bool = True) -> Path:
-    from .trace import plain, publish, render_pure, roundtrip
+    from .trace import plain
     t0 = time.time()
     f = collect(block, run=run)
     made = figures(block, f)
-    d = plain(data(block, f, made))
-    md = render_pure(render_md, roundtrip(d))
-    probs = consistency(md)
-    if probs:
-        raise RuntimeError("datasheet inconsistent: " + "; ".join(probs))
-    path = datasheet_path(block)
-    publish(path, render_md, d)
-    RESULTS.mkdir(parents=True, exist_ok=True)
-    (RESULTS / f"datasheet_{block}.json").write_text(json.dumps(read_figures(md), indent=1))
-    _log(f"{path} written in {time.time() - t0:.0f} s")
-    return path
+    return publish_checked(datasheet_path(block), render_md, plain(data(block, f, made)), block, t0)

@@ -137,15 +137,20 @@ def generate(block_name: str = "phase-interp") -> tuple[Path, dict]:
 
 
 def wrapper(block_name: str, va: Path, corner: int, out_dir: Path) -> Path:
-    """A subcircuit with the block's name and ports that holds the view (an OSDI device, letter N), so a bench
-    written for the block's netlist takes the view unchanged."""
-    b = I.load(block_name)
+    """This block's view as its subcircuit (see subckt_of_view)."""
+    p = I.load(block_name).params
+    return subckt_of_view(va, p.subckt, p.ports, corner, out_dir)
+
+
+def subckt_of_view(va: Path, subckt: str, ports: list[str], corner: int, out_dir: Path) -> Path:
+    """A subcircuit with a block's name and ports that holds its Verilog-A view (an OSDI device, letter N) at a
+    corner, so a bench written for the block's netlist takes the view unchanged."""
     mod = module_name(va)
-    ports = " ".join(b.params.ports)
-    f = out_dir / f"{b.params.subckt}_va_c{corner}.spice"
-    f.write_text(f"* {b.name}: the Verilog-A view {va.name} (module {mod}) as the block's subcircuit, corner {corner}\n"
-                 f".subckt {b.params.subckt} {ports}\nnva {ports} {mod}_c{corner}\n"
-                 f".model {mod}_c{corner} {mod} corner={corner}\n.ends {b.params.subckt}\n")
+    pl = " ".join(ports)
+    f = out_dir / f"{subckt}_va_c{corner}.spice"
+    f.write_text(f"* the Verilog-A view {va.name} (module {mod}) as the subcircuit {subckt}, corner {corner}\n"
+                 f".subckt {subckt} {pl}\nnva {pl} {mod}_c{corner}\n.model {mod}_c{corner} {mod} corner={corner}\n"
+                 f".ends {subckt}\n")
     return f
 
 
@@ -156,14 +161,7 @@ def ring_wrapper(block_name: str, out_dir: Path, corner: int = 0) -> tuple[Path,
     from .veriloga import va_path as ring_va_path
     rb = load_ring(I.load(block_name).driven_by)
     va = ring_va_path(rb.name)
-    osdi = compile_va(va, out_dir)
-    mod = module_name(va)
-    ports = " ".join(rb.params.ports)
-    f = out_dir / f"{rb.params.subckt}_va_c{corner}.spice"
-    f.write_text(f"* {rb.name}: the Verilog-A view {va.name} (module {mod}) as the block's subcircuit, corner {corner}\n"
-                 f".subckt {rb.params.subckt} {ports}\nnva {ports} {mod}_c{corner}\n"
-                 f".model {mod}_c{corner} {mod} corner={corner}\n.ends {rb.params.subckt}\n")
-    return f, osdi
+    return subckt_of_view(va, rb.params.subckt, rb.params.ports, corner, out_dir), compile_va(va, out_dir)
 
 
 def pair_views(block_name: str = "phase-interp", va: Path | None = None, osdi: Path | None = None,
