@@ -7,6 +7,16 @@ BLOCK ?= octal-sampler
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 
+# goals that read the process kit stop before anything runs, with one line and exit 2, when $(PDK_ROOT)/$(PDK)
+# does not exist (setup, unmet, trace and clean do not read it)
+KIT_GOALS := test test-fast signoff check check-post-rc release studies faults layout drc lvs pex layout-report \
+  lef va datasheet pair bench-sim
+ifneq ($(filter $(KIT_GOALS),$(MAKECMDGOALS)),)
+ifeq ($(wildcard $(PDK_ROOT)/$(PDK)/.),)
+$(error no process kit '$(PDK)' under $(PDK_ROOT) (set PDK and PDK_ROOT; $(PDK_ROOT)/$(PDK) does not exist))
+endif
+endif
+
 .PHONY: setup test test-fast clean signoff check accept faults
 setup: $(VENV)/.stamp
 
@@ -111,7 +121,7 @@ layout-report: setup
 
 # --- views ---
 # Hand-over views of a block (BLOCK=octal-sampler): generated intermediates go to build/views/.
-#   lef:       Magic `lef write` on the signed-off layout -> blocks/$(BLOCK)/<cell>.lef (checked against ports, bbox)
+#   lef:       Magic `lef write` on the generated layout -> blocks/$(BLOCK)/<cell>.lef (checked against ports, bbox)
 #   va:        Verilog-A model from the mode model + fit to the trim bench -> blocks/$(BLOCK)/<cell>.va,
 #              compiled by OpenVAF into build/views/ and compared with the transistor-level block
 #              (phase-interp: the measured phase per code, per corner, from its post-layout runs; their record for

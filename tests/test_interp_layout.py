@@ -73,16 +73,18 @@ def test_lvs_matches(signed):
     assert r.match and r.unique and r.pins_match and not r.property_errors, r.summary()
 
 
-def test_extracted_netlists_have_the_schematic_ports_and_rc_on_the_signal_path(signed):
+def test_extracted_netlists_have_the_schematic_ports_and_rc_on_every_net(signed):
+    """The RC netlist carries every net's resistance (issue 36: the supplies, the ports and the nets Magic
+    names itself included) and, per net, the C netlist's capacitance."""
     p = I.load(BLOCK).params
     for path in (signed["c"], signed["rc"]):
         assert path.is_relative_to(BUILD)
         assert extract.subckt_ports(path, p.subckt) == p.ports
     stats = json.loads((signed["design"].dir / "rc_stats.json").read_text())
-    assert stats["nets"] == p.rc_nets() == ["eb", "ob", "e", "o", "m"]
-    assert stats["resistors"] > 0
+    assert set(p.ports) | {"eb", "ob", "e", "o", "m"} <= set(stats["nets"])
+    assert any(n.startswith("a_") for n in stats["nets"]) and stats["resistors"] > 0
     for net, c in stats["per_net"].items():        # the RC netlist keeps the C netlist's capacitance per net
-        assert c["rc_ff"] == pytest.approx(c["c_ff"], abs=max(0.02 * c["c_ff"], 0.1)), net
+        assert c["rc_ff"] == pytest.approx(c["c_ff"], abs=extract.CAP_TOL_FF), net
 
 
 def test_area_within_the_limit_and_the_row_reads_the_layout(signed):

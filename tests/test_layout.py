@@ -121,28 +121,59 @@ def test_buffer_bank_adds_little_and_alike(signed):
 
 
 
-def test_rc_netlist_is_small_and_faithful(signed):
-    """The RC netlist: resistance on the ring nodes and the buffered ports only, a few hundred resistors
-    (at most 70 per ring node, 10 per port), every resistor node reached from its net's node, and the same
-    capacitance per net as the C netlist (extract.rc_cleanup raises otherwise; its statistics are checked
-    here)."""
+def test_rc_netlist_carries_every_nets_resistance_and_the_c_netlists_capacitance(signed):
+    """The RC netlist (issue 36): resistance on every net, the supplies and trim lines included, so a
+    device's source contacts are in it as its drain contacts are; every device terminal on a node of its
+    net reached through the net's resistors (extract.rc_cleanup raises otherwise); and per net exactly
+    the C netlist's capacitance (the RC netlist's capacitors are the C netlist's)."""
     import json
     p = load(BLOCK).params
     stats = json.loads((signed["design"].dir / "rc_stats.json").read_text())
     ring, ports = extract.ring_nodes(p), extract.port_nodes(p)
-    assert stats["nets"] == ring + ports
     per_net = {}
     for ln in signed["rc"].read_text().splitlines():
         if ln.startswith("R"):
             per_net[ln.split()[1].split(".")[0]] = per_net.get(ln.split()[1].split(".")[0], 0) + 1
-    assert set(per_net) <= set(stats["nets"]), per_net
-    assert 0 < stats["resistors"] == sum(per_net.values()), stats
-    assert all(per_net.get(n, 0) <= 70 for n in ring) and all(per_net.get(n, 0) <= 10 for n in ports), per_net
+    assert set(ring + ports + ["vdd", "vss"] + [f"trim{b}" for b in range(p.trim.bits)]) <= set(per_net), per_net
+    assert stats["nets"] == sorted(per_net) and 0 < stats["resistors"] == sum(per_net.values()), stats
+    for ln in signed["rc"].read_text().splitlines():         # every device terminal on a resistor node
+        if ln.startswith("X"):
+            assert all("." in n for n in ln.split()[1:5]), ln
     c = extract.node_caps(signed["c"])
     rc = extract.node_caps(signed["rc"])
-    for net in stats["nets"]:
+    for net in set(c):
         total = sum(v for n, v in rc.items() if n == net or n.startswith(net + "."))
-        assert abs(total - c[net]) <= max(extract.CAP_TOL * c[net], extract.CAP_TOL_FF), (net, total, c[net])
+        assert abs(total - c[net]) <= extract.CAP_TOL_FF, (net, total, c[net])
+
+
+def test_rc_cleanup_refuses_a_netlist_it_cannot_account_for(signed, tmp_path):
+    """Garbled inputs fail rc_cleanup: a resistor removed (a node no longer reached), a coupling that
+    ext2spice wrote changed, the distributed capacitors gone (no substrate net)."""
+    d = signed["design"]
+    raw = d.dir / f"{d.cell}.pex.rc.raw.spice"
+    c = signed["c"]
+    text = raw.read_text().splitlines()
+    cases = {}
+    seen = {}
+    for ln in text:
+        if ln.startswith("R"):
+            for n in ln.split()[1:3]:
+                seen[n] = seen.get(n, 0) + 1
+    r_at = next(i for i, ln in enumerate(text) if ln.startswith("R") and ln.split()[1].startswith("vdd.")
+                and 1 in (seen[ln.split()[1]], seen[ln.split()[2]]))       # its removal cuts off a vdd node
+    cases["resistor removed"] = text[:r_at] + text[r_at + 1:]
+    c_at = next(i for i, ln in enumerate(text) if ln.startswith("C") and "FLOATING" not in ln
+                and "vss" not in ln.split()[1:3])
+    t = text[c_at].split()
+    cases["coupling changed"] = text[:c_at] + [" ".join(t[:3] + ["%.5gf" % (extract._value_ff(t[3]) + 0.01)])] + \
+        text[c_at + 1:]
+    cases["no distributed capacitors"] = [ln for ln in text if "FLOATING" not in ln]
+    for name, lines in cases.items():
+        bad = tmp_path / f"{name.replace(' ', '_')}.spice"
+        bad.write_text("\n".join(lines) + "\n")
+        with pytest.raises(RuntimeError):
+            extract.rc_cleanup(bad, tmp_path / "out.spice", c)
+    extract.rc_cleanup(raw, tmp_path / "out.spice", c)        # the file itself passes
 
 
 def test_area(signed):

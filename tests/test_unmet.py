@@ -329,10 +329,21 @@ def test_make_release_runs_the_gate_before_the_tag():
 
 
 # ------------------------------------------------------------------ this checkout
-def test_this_checkout_lists_what_is_not_met(monkeypatch):
-    """Reads files only (no simulation, no subprocess), and lists at least the phase interpolator (its full
-    forms not run, CI without its post-layout short form), the 5x5 grid and every spec row-form that its
-    summary does not show passing."""
+def _every_brief_test(outcome: str) -> dict[str, str]:
+    """{node id: outcome} for every test docs/brief.yaml names (deliverables and faults), as a test run
+    that ran them all would record."""
+    brief = unmet.load_brief(REPO)
+    nodes = [c["test"] for d in brief["deliverables"] for c in d["checks"] if "test" in c]
+    nodes += [t for f in brief["faults"] for t in f["tests"]]
+    return {n: outcome for n in nodes}
+
+
+@pytest.mark.parametrize("run", ["no test run", "every test passed", "every test failed"])
+def test_this_checkout_lists_what_is_not_met(monkeypatch, run):
+    """Reads files only (no simulation, no subprocess) and judges by the test outcomes it is given, never by
+    what an earlier `make test` left in build/ (issue 41): whatever the tests did, the phase interpolator is
+    listed (a report missing, a test that does not exist) and every spec row-form that its summary does not
+    show passing; the acceptance deliverable, which tests alone decide, is listed unless its tests passed."""
     from dervish.benches import runner
 
     def no(*a, **k):
@@ -340,15 +351,30 @@ def test_this_checkout_lists_what_is_not_met(monkeypatch):
     monkeypatch.setattr(runner, "run_jobs", no)
     monkeypatch.setattr(subprocess, "run", no)
     monkeypatch.setattr(subprocess, "Popen", no)
-    items = unmet.collect(REPO)
+    results = {"no test run": None, "every test passed": _every_brief_test("passed"),
+               "every test failed": _every_brief_test("failed")}[run]
+    items = unmet.collect(REPO, results=results)
     got = {i.id: i for i in items}
     assert "phase-interpolator" in got and "missing: reports/phase-interp-spec-post-rc.md" in got["phase-interpolator"].status
     st = got["phase-interpolator"].status          # laid out and clean: only what is not met is named
     assert "physical verification" not in st and "test_post_layout_short_form_in_ci" in st
-    assert "acceptance" in got
+    assert ("acceptance" in got) is (run != "every test passed")
     for row, form, st in unmet.spec_status(BLOCK):
         listed = [i for i in items if i.id == f"{BLOCK}/{row.id}" and form["netlist"] in i.what]
         assert (st["status"] != "pass") == bool(listed), (row.id, form, st)
+
+
+def test_unmet_reads_the_junit_file_of_the_checkout_it_is_given(tmp_path):
+    """By default collect() reads <root>/build/test-results.xml, and only that: two checkouts, two outcomes."""
+    for outcome in ("passed", "failed"):
+        root = tmp_path / outcome
+        shutil.copytree(REPO / "docs", root / "docs")
+        shutil.copytree(REPO / "blocks", root / "blocks")
+        shutil.copytree(REPO / "reports", root / "reports")
+        shutil.copytree(REPO / "tests", root / "tests", ignore=shutil.ignore_patterns("__pycache__"))
+        junit(root, {n: outcome for n in _every_brief_test(outcome)})
+        got = {i.id for i in unmet.collect(root)}
+        assert ("acceptance" in got) is (outcome == "failed")
 
 
 def test_cli_unmet_prints_the_table_and_release_refuses():

@@ -125,10 +125,10 @@ _EXTRA_COMMANDS = []
 def check_kit() -> None:
     """Every command starts here: the process kit $PDK_ROOT/$PDK must exist (the benches, layout and
     sign-off read their models and rule decks from it)."""
-    from .benches.runner import PDK, PDK_ROOT
-    if not (PDK_ROOT / PDK).is_dir():
-        raise UsageError(f"no process kit {PDK!r} under {PDK_ROOT} (set PDK and PDK_ROOT; "
-                         f"{PDK_ROOT / PDK} does not exist)")
+    from .kit import missing
+    why = missing()
+    if why:
+        raise UsageError(why)
 
 
 def main(argv=None) -> int:

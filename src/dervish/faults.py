@@ -12,6 +12,7 @@ import time
 from pathlib import Path
 
 from . import BUILD, blocks
+from .kit import require
 from .benches.conditions import NOMINAL
 from .benches.tran import Case, simulate, starts
 
@@ -197,6 +198,7 @@ def _interp_layout_faults():
 
 
 def main() -> int:
+    require()          # no process kit: one line on stderr, exit 2
     t0 = time.time()
     plan = [("feedforward inverters shrunk until the ring latches", "mode row", fault_latch),
             ("one stage's nfet width halved", "phase-step error row", fault_nfet_halved),

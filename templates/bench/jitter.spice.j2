@@ -1,5 +1,5 @@
 * {{ title }}
-* period-jitter bench: the ring with a white trnoise current source at every phase node, each
+* period-jitter bench: the ring with a white noise current source at every phase node, each
 * sized from the unit stage's .noise output-current density (docs/spec-review.md, jitter)
 .lib {{ model_lib }} {{ cond.lib_section }}
 .include {{ netlist }}
@@ -17,17 +17,21 @@ vtrim{{ b }} trim{{ b }} 0 {{ cond.vdd if (code // 2 ** b) % 2 else 0 }}
 xdut {{ ports|join(' ') }} {{ subckt }}
 {%- for i in range(stages) %}
 xload{{ i }} ph{{ i }} {{ load_rail }} vss sampler_load
-{%- if na %}
-inoise{{ i }} 0 {{ ring_nodes[i] }} dc 0 trnoise({{ na }} {{ nt }} 0 0)
-{%- endif %}
 {%- endfor %}
+{%- if na %}
+* the noise currents: a Gaussian of rms {{ na }} A every {{ nt }} per ring node, linearly interpolated (the
+* waveform of trnoise({{ na }} {{ nt }} 0 0)), drawn with seed {{ seed }} by benches/jitter.noise_file and played
+* from that file, so this deck gives one waveform (ngspice's own trnoise cannot be seeded)
+anoise %id [{% for r in ring_nodes %} 0 {{ r }}{% endfor %} ] noise_src
+.model noise_src filesource (file="{{ noise_file }}" amploffset=[{% for r in ring_nodes %}0 {% endfor %}] amplscale=[{% for r in ring_nodes %}1 {% endfor %}]
++ timeoffset=0 timescale=1 timerelative=false amplstep=false)
+{%- endif %}
 ikick 0 {{ ring_nodes[0] }} pulse(0 50u 20p 5p 5p 10p 1)
 .save {% for i in range(stages) %}v(ph{{ i }}) {% endfor %}{% if not na %}{% for r in ring_nodes %}v({{ r }}) {% endfor %}{% endif %}
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-setseed {{ seed }}
 tran {{ nt }} {{ tstop }} 0 {{ tmax }}
 wrdata jitter.txt {% for i in range(stages) %}v(ph{{ i }}) {% endfor %}
 {%- if not na %}

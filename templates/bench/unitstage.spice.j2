@@ -70,9 +70,12 @@ vin in 0 dc {{ vm }} ac 0
 {%- if mode == "ac" %}
 vhold out 0 dc {{ vm }} ac 1
 {%- endif %}
-{%- if mode == "trnoise" %}
-* the ring's per-node noise current, as a white trnoise source (rms {{ na }} A every {{ nt }})
-inoise 0 out dc 0 trnoise({{ na }} {{ nt }} 0 0)
+{%- if mode == "noise_source" %}
+* the ring's per-node noise current: a Gaussian of rms {{ na }} A every {{ nt }}, linearly interpolated, drawn
+* with seed {{ seed }} by benches/jitter.noise_file (the jitter bench's source)
+anoise %id [ 0 out ] noise_src
+.model noise_src filesource (file="{{ noise_file }}" amploffset=[0] amplscale=[1] timeoffset=0 timescale=1
++ timerelative=false amplstep=false)
 {%- endif %}
 .control
 set wr_singlescale
@@ -90,9 +93,9 @@ print m_vm m_slope > meas_dc.txt
 noise v(out) vin dec 20 1meg 100g
 setplot noise1
 wrdata noise.txt onoise_spectrum
-{%- elif mode == "trnoise" %}
+{%- elif mode == "noise_source" %}
 tran {{ nt }} {{ tstop }} 0 {{ nt }}
-wrdata trnoise.txt v(out)
+wrdata source.txt v(out)
 {%- elif mode == "paths" %}
 op
 print v(vmf) > vm.txt

@@ -3,6 +3,13 @@
 drc off
 load {{ cell }}
 select top cell
+# what there is to judge: the cell's bounding box and the layers painted in it (a cell without transistor
+# paint holds nothing to judge: the Python side fails it, never counts it as zero errors)
+puts "DERVISH_DRC_BBOX <[box values]>"
+select area
+puts "DERVISH_DRC_PAINT <[lindex [what -list] 0]>"
+select clear
+select top cell
 drc style drc(full)
 drc on
 drc check

@@ -1,4 +1,4 @@
-# LEF view of {{ cell }}: written by dervish.views.lef from the signed-off layout {{ mag }}.
+# LEF view of {{ cell }}: written by dervish.views.lef from the generated layout {{ mag }}.
 # Pin directions and uses are set here as Magic port properties, then `lef write` emits them.
 drc off
 snap internal

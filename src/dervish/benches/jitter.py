@@ -4,8 +4,12 @@
    S_v(f). With the node admittance Y = g_out + j 2 pi f C (unit-stage AC bench) the stage's
    output noise current is S_i(f) = S_v(f) |Y(f)|^2; its white level S_i0 (median over
    WHITE_BAND) is what one stage injects into its phase node.
-2. ngspice's trnoise(NA NT) draws a Gaussian of rms NA every NT and interpolates linearly; its
-   one-sided density below 1/NT is 2 NA^2 NT, so NA = sqrt(S_i0 / (2 NT)).
+2. The noise current of each ring node is a Gaussian of rms NA every NT, linearly interpolated (the
+   waveform of ngspice's trnoise(NA NT)); its one-sided density below 1/NT is 2 NA^2 NT, so
+   NA = sqrt(S_i0 / (2 NT)). The samples are drawn here with a fixed seed (`noise_file`) and played by
+   ngspice's XSPICE `filesource`, so one deck gives one waveform: ngspice 45's own trnoise draws from a
+   generator that `setseed`, `.option seed`, `set rndseed` and `mc_source` do not reach (measured: repeated
+   runs of one trnoise deck gave different waveforms with each of them; docs/jitter.md, "Seeds").
 3. Check: the same source on the static biased stage; the Welch density of v(out) is compared
    with .noise's S_v over CHECK_BAND (ratio reported).
 4. The ring with one such source per phase node runs >= 500 periods; period jitter = standard
@@ -14,12 +18,15 @@
 """
 from __future__ import annotations
 
+import hashlib
 import math
+import os
 from pathlib import Path
 
 import numpy as np
 from scipy import signal, stats
 
+from .. import BUILD
 from ..blocks import Block
 from ..generators.jinja_backend import env
 from ..generators.params import RingParams
@@ -30,7 +37,7 @@ from .tran import ring_nodes, write_netlist
 from .unitstage import deck as unit_deck
 from .unitstage import measure as measure_unit
 
-NT = 5e-12                   # trnoise sample interval (s): well below the ~40 ps edges; white to >> the node pole
+NT = 5e-12                   # noise sample interval (s): well below the ~40 ps edges; white to >> the node pole
 WHITE_BAND = (0.3e9, 3e9)    # where S_i is flat (above the flicker corner)
 CHECK_BAND = (0.3e9, 2e9)     # white part of S_i, below the node pole roll-off noise floor
 MIN_PERIODS = 500
@@ -44,7 +51,7 @@ STEPS_PER_PERIOD = 80
 
 def max_step(f_est: float) -> float:
     """The transient's maximum step for a ring near f_est: NT / k, k the smallest whole number giving at
-    least STEPS_PER_PERIOD steps in a period (the trnoise samples stay on the step grid)."""
+    least STEPS_PER_PERIOD steps in a period (NT stays a whole multiple of the step)."""
     return NT / max(1, math.ceil(NT * f_est * STEPS_PER_PERIOD))
 
 
@@ -64,18 +71,41 @@ def noise_density(block: Block, cond: Condition = NOMINAL, code: int | None = No
             "na": math.sqrt(si0 / (2 * NT)), "nt": NT, "vm": u.vm, "code": code}
 
 
-def trnoise_check_job(block: Block, nd: dict, cond: Condition = NOMINAL, p: RingParams | None = None,
-                      tstop: float = 400e-9) -> Job:
-    """The trnoise source on the static biased stage (compared with .noise by trnoise_check_result)."""
+NOISE_DIR = BUILD / "noise"
+
+
+def noise_file(na: float, nt: float, tstop: float, nodes: int, seed: int) -> Path:
+    """The noise currents of `nodes` nodes as a text file for ngspice's `filesource` (columns: time, then one
+    current per node): a Gaussian of rms `na` every `nt` from 0 to past `tstop`, drawn by numpy's legacy
+    RandomState(seed) (its stream is frozen across numpy versions), node k from column k of one draw.
+    Named by its content's hash under build/noise/; the bench's job key covers the file's content."""
+    n = int(math.ceil(tstop / nt)) + 3
+    z = np.random.RandomState(seed).standard_normal((n, nodes)) * na
+    t = np.arange(n) * nt
+    lines = [" ".join([f"{t[i]:.6e}"] + [f"{x:.6e}" for x in z[i]]) for i in range(n)]
+    text = "\n".join(lines) + "\n"
+    path = NOISE_DIR / f"{hashlib.sha256(text.encode()).hexdigest()[:16]}.txt"
+    if not path.exists() or path.read_text() != text:
+        NOISE_DIR.mkdir(parents=True, exist_ok=True)
+        tmp = path.with_suffix(f".tmp{os.getpid()}")
+        tmp.write_text(text)
+        tmp.replace(path)
+    return path
+
+
+def source_check_job(block: Block, nd: dict, cond: Condition = NOMINAL, p: RingParams | None = None,
+                     tstop: float = 400e-9, seed: int = 1) -> Job:
+    """The noise source on the static biased stage (compared with .noise by source_check_result)."""
     p = p or block.params
-    txt = unit_deck(block, p, cond, nd["code"], nd["vm"], "trnoise", na=f"{nd['na']:.6e}", nt=f"{NT:.3e}",
-                    tstop=f"{tstop:.3e}")
-    return Job(f"{p.name} unit stage {cond.label} trnoise check", txt, outputs=["trnoise.txt"])
+    f = noise_file(nd["na"], NT, tstop, 1, seed)
+    txt = unit_deck(block, p, cond, nd["code"], nd["vm"], "noise_source", na=f"{nd['na']:.6e}", nt=f"{NT:.3e}",
+                    tstop=f"{tstop:.3e}", noise_file=f, seed=seed)
+    return Job(f"{p.name} unit stage {cond.label} noise source check", txt, includes=[f], outputs=["source.txt"])
 
 
-def trnoise_check_result(d: Path, nd: dict) -> dict:
-    """Density ratio trnoise / .noise of the static stage's output over CHECK_BAND."""
-    _, data = read_wrdata(d / "trnoise.txt")
+def source_check_result(d: Path, nd: dict) -> dict:
+    """Density ratio noise source / .noise of the static stage's output over CHECK_BAND."""
+    _, data = read_wrdata(d / "source.txt")
     t, v = data[:, 0], data[:, 1]
     keep = t > 5e-9                                             # skip the start
     tu = np.arange(t[keep][0], t[-1], NT)
@@ -85,15 +115,15 @@ def trnoise_check_result(d: Path, nd: dict) -> dict:
     bw = (fw >= CHECK_BAND[0]) & (fw <= CHECK_BAND[1])
     bn = (f >= CHECK_BAND[0]) & (f <= CHECK_BAND[1])
     ratio = float(np.mean(pw[bw]) / np.mean(np.interp(fw[bw], f[bn], sv[bn])))
-    return {"ratio_trnoise_over_noise": ratio, "band_hz": CHECK_BAND, "welch_f": fw[bw].tolist(),
+    return {"ratio_source_over_noise": ratio, "band_hz": CHECK_BAND, "welch_f": fw[bw].tolist(),
             "welch_psd": pw[bw].tolist()}
 
 
-def trnoise_check(block: Block, nd: dict, cond: Condition = NOMINAL, p: RingParams | None = None,
-                  tstop: float = 400e-9) -> dict:
-    """The trnoise source on the static stage versus .noise: density ratio over CHECK_BAND."""
-    (d,) = run_jobs([trnoise_check_job(block, nd, cond, p, tstop)], what="jitter", quiet=True)
-    return trnoise_check_result(d, nd)
+def source_check(block: Block, nd: dict, cond: Condition = NOMINAL, p: RingParams | None = None,
+                 tstop: float = 400e-9) -> dict:
+    """The noise source on the static stage versus .noise: density ratio over CHECK_BAND."""
+    (d,) = run_jobs([source_check_job(block, nd, cond, p, tstop)], what="jitter", quiet=True)
+    return source_check_result(d, nd)
 
 
 SEGMENTS = 5        # the noise run in independent segments (own seed, own start-up) run in parallel
@@ -102,7 +132,7 @@ SEGMENTS = 5        # the noise run in independent segments (own seed, own start
 def ring_jitter_jobs(block: Block, nd: dict, cond: Condition = NOMINAL, periods: int = MIN_PERIODS,
                      f_est: float = 1.8e9, p: RingParams | None = None, netlist: Path | None = None,
                      seed: int = 1, speed: Speed | None = None, segments: int = SEGMENTS) -> list[Job]:
-    """The trnoise runs, `segments` of them with seeds seed .. seed + segments - 1 and >= periods / segments
+    """The noise runs, `segments` of them with seeds seed .. seed + segments - 1 and >= periods / segments
     periods each after SETTLE (together >= `periods`), then the noiseless control (FLOOR_PERIODS). Period
     jitter is a per-period statistic of a stationary process: the periods of independent segments pool
     into one sample (ring_jitter_result), and the segments run on as many cores, where one long run
@@ -115,19 +145,21 @@ def ring_jitter_jobs(block: Block, nd: dict, cond: Condition = NOMINAL, periods:
     runs.append((0.0, seed, min(periods, FLOOR_PERIODS), ""))
     for na, sd, n, seg in runs:
         tstop = SETTLE + 1.1 * n / f_est
+        src = noise_file(na, NT, tstop, p.stages, sd) if na else None
         txt = env().get_template("bench/jitter.spice.j2").render(
             title=f"{p.name} jitter {cond.label} code {nd['code']} {'noise' + seg if na else 'noiseless control'}",
             cond=cond, model_lib=speed.model_lib, speed=speed, netlist=netlist, load=block.load, load_rail=block.load.rail, ring_nodes=ring_nodes(p), trim_bits=p.trim.bits if p.trim else 0,
             code=nd["code"], ports=p.ports, subckt=p.subckt, stages=p.stages, na=f"{na:.6e}" if na else None,
-            nt=f"{NT:.3e}", tmax=f"{max_step(f_est):.4e}", tstop=f"{tstop:.4e}", seed=sd, settle=f"{SETTLE:.3e}")
-        jobs.append(Job(f"{p.name} jitter {cond.label} {'trnoise' + seg if na else 'noiseless'}", txt,
-                        includes=[netlist], outputs=["jitter.txt", "meas.txt"] + ([] if na else ["ring.txt"]),
-                        timeout=4 * 3600))
+            nt=f"{NT:.3e}", tmax=f"{max_step(f_est):.4e}", tstop=f"{tstop:.4e}", seed=sd, settle=f"{SETTLE:.3e}",
+            noise_file=src)
+        jobs.append(Job(f"{p.name} jitter {cond.label} {'noise' + seg if na else 'noiseless'}", txt,
+                        includes=[netlist] + ([src] if src else []),
+                        outputs=["jitter.txt", "meas.txt"] + ([] if na else ["ring.txt"]), timeout=4 * 3600))
     return jobs
 
 
 def ring_jitter_result(dirs: list[Path], nd: dict, cond: Condition, stages: int) -> dict:
-    """Period jitter of the trnoise runs (every run but the last, their periods pooled) and the floor of
+    """Period jitter of the noise runs (every run but the last, their periods pooled) and the floor of
     the noiseless control (the last)."""
     out = {"cond": cond.label, "na": nd["na"], "nt": NT, "si_white": nd["si_white"]}
     out["noise"] = jitter_from_files([d / "jitter.txt" for d in dirs[:-1]], cond, stages)
@@ -175,7 +207,7 @@ def jitter_from_file(path: Path, cond: Condition, stages: int) -> dict:
 
 
 def hand_estimate(ring_file: Path, nd: dict, vdd: float, periods: int = 5) -> dict:
-    """Period jitter from the .noise figures and the noiseless waveform, without trnoise (docs/jitter.md):
+    """Period jitter from the .noise figures and the noiseless waveform, without the noise runs (docs/jitter.md):
     white noise current of one-sided density S_i0 into each ring node of capacitance C; a charge dq on
     node i at time t moves the oscillation along its orbit by dt = v_i'(t) dq / (C |v'(t)|^2) (the
     perturbation projected on the orbit's tangent; the transverse part decays), so the period's timing
@@ -201,12 +233,12 @@ GATES = {"ratio_min": 0.8, "ratio_max": 1.25, "floor_max": 0.10, "periods_min": 
 
 
 def gates(res: dict, check_ratio: float) -> list[str]:
-    """What makes a jitter figure untrustworthy (empty: none): the trnoise sources' density against .noise,
+    """What makes a jitter figure untrustworthy (empty: none): the noise sources' density against .noise,
     the noiseless numerical floor, the number of periods, and the hand estimate."""
     bad = []
     j = res["noise"]["jitter_rms_s"]
     if not GATES["ratio_min"] <= check_ratio <= GATES["ratio_max"]:
-        bad.append(f"trnoise/.noise density {check_ratio:.3f} outside {GATES['ratio_min']}..{GATES['ratio_max']}")
+        bad.append(f"noise source/.noise density {check_ratio:.3f} outside {GATES['ratio_min']}..{GATES['ratio_max']}")
     if res["floor"]["jitter_rms_s"] >= GATES["floor_max"] * j:
         bad.append(f"noiseless floor {res['floor']['jitter_rms_s'] * 1e12:.4f} ps >= {100 * GATES['floor_max']:.0f} % "
                    f"of the jitter {j * 1e12:.4f} ps")

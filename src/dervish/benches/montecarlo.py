@@ -1,6 +1,8 @@
 """Monte Carlo with mismatch: mode and adjacent-phase spacing of every sample, one ngspice session."""
 from __future__ import annotations
 
+import math
+import numbers
 from dataclasses import replace
 from pathlib import Path
 
@@ -65,10 +67,14 @@ def _samples(block, p, cond, seeds, code, netlist, session_samples, tstop, what=
 
 def phase_step_stats(runs: list[dict]) -> dict:
     """rms and largest magnitude of the edge-order spacing errors over every sample and every step; a
-    sample that does not oscillate has no spacing and makes both infinite (it fails the row)."""
-    if any(r["status"] != "oscillating" for r in runs) or not runs:
+    sample that does not oscillate has no spacing and makes both infinite (it fails the row); so does no sample
+    at all, a sample without spacing errors, and a spacing error that is None or not a finite number."""
+    def measured(r):
+        e = r.get("spacing_err_deg")
+        return bool(e) and all(isinstance(x, numbers.Real) and not isinstance(x, bool) and math.isfinite(x) for x in e)
+    if not runs or any(r["status"] != "oscillating" or not measured(r) for r in runs):
         return {"phase_step_rms_deg": float("inf"), "phase_step_max_deg": float("inf")}
-    errs = np.array([e for r in runs for e in r["spacing_err_deg"]])
+    errs = np.array([e for r in runs for e in r["spacing_err_deg"]], dtype=float)
     return {"phase_step_rms_deg": float(np.sqrt(np.mean(errs ** 2))), "phase_step_max_deg": float(np.max(np.abs(errs)))}
 
 

@@ -18,10 +18,9 @@ from functools import lru_cache
 from pathlib import Path
 
 from .. import BUILD
+from ..kit import PDK, PDK_ROOT
 
 SIM_ROOT = BUILD / "sim"
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-PDK = os.environ.get("PDK", "sky130A")
 # the kit's combined library: every device of the process (loading it takes ~8 s of every run)
 KIT_LIB = PDK_ROOT / PDK / "libs.tech" / "combined" / "sky130.lib.spice"
 # what the benches load: the same library sections with only the kit files that the MOSFETs need

@@ -27,6 +27,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import REPO, blocks
+from ..kit import require
 from .conditions import FAST as FAST_COND
 from .conditions import NOMINAL, Condition
 from .runner import TODAY, Job, Speed, fast, run_jobs
@@ -208,6 +209,7 @@ def render(data: dict) -> str:
 
 
 def main() -> int:
+    require()          # no process kit: one line on stderr, exit 2
     t0 = time.time()
     rows = run()
     from ..views.trace import publish

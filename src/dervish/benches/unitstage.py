@@ -43,7 +43,8 @@ class UnitStage:
 
 
 def deck(block: Block, p: RingParams, cond: Condition, code: int, vm: float, mode: str, **kw) -> str:
-    """mode: dc (transfer curve), ac (gm and node admittance), noise (.noise), trnoise (static stage + trnoise)."""
+    """mode: dc (transfer curve), ac (gm and node admittance), noise (.noise), noise_source (static stage
+    + the jitter bench's noise source)."""
     return env().get_template("bench/unitstage.spice.j2").render(
         p=p, cond=cond, code=code, vm=f"{vm:.6f}", mode=mode, model_lib=MODEL_LIB, load=block.load, f_ac=F_AC, **kw)
 

@@ -120,14 +120,6 @@ class InterpParams:
     def to_dict(self) -> dict:
         return asdict(self)
 
-    def rc_nets(self) -> list[str]:
-        """The nets whose wire resistance goes into the RC-extracted netlist: the signal path inside the block
-        (the mux outputs, the drivers' outputs, the mixing node). The ports (ph0..ph7, out) stay lumped: a
-        port is one met2 column (docs/phase-interp-layout.md: about 20 ohm against the kilo-ohms of the
-        gate that drives it), and Magic's extresist leaves 0.2-0.3 fF more on a labelled port node than the
-        C extraction holds (measured), which rc_cleanup's check refuses."""
-        return list(self.mux_out) + (["e", "o"] if self.driver is not None else []) + ["m"]
-
     # ------------------------------------------------------------ the gate list
     def gates(self) -> list[Gate]:
         g: list[Gate] = []

@@ -243,7 +243,7 @@ def build(block: str = "phase-interp", out_dir=None, quiet: bool = False) -> dic
     from pathlib import Path
 
     from ..benches.interp import load
-    from . import layout_dir
+    from . import NothingToJudge, layout_dir, nothing_in
     from .magic import Timer, build_script, run_magic
     p = load(block).params
     out = Path(out_dir or layout_dir(block))
@@ -259,6 +259,7 @@ def build(block: str = "phase-interp", out_dir=None, quiet: bool = False) -> dic
     tcl.write_text(build_script(cv, block, cell, mag, gds, p.ports, fp.summary()))
     with Timer(f"layout {block}: magic paints {sum(len(s.rects) + len(s.calls) for s in cv.sections)} pieces", quiet):
         run_magic(tcl, out, out / "build.log")
-    if not gds.exists() or not mag.exists():
-        raise RuntimeError(f"magic wrote no layout; see {out / 'build.log'}")
+    why = nothing_in(cell, mag, gds)
+    if why:
+        raise NothingToJudge(f"layout {block}: Magic left nothing to judge ({why}); see {out / 'build.log'}")
     return {"tcl": tcl, "mag": mag, "gds": gds, "log": out / "build.log", "dir": out, "cell": cell, "floorplan": fp}

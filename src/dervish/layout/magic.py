@@ -1,7 +1,6 @@
 """Write the Magic Tcl for a block (templates/magic/) and run Magic on it."""
 from __future__ import annotations
 
-import os
 import subprocess
 import time
 from pathlib import Path
@@ -9,11 +8,10 @@ from pathlib import Path
 import jinja2
 
 from .. import BUILD, REPO
+from ..kit import PDK, PDK_ROOT
 from .geom import Canvas
 
 TEMPLATES = REPO / "templates" / "magic"
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-PDK = os.environ.get("PDK", "sky130A")
 MAGICRC = PDK_ROOT / PDK / "libs.tech" / "magic" / f"{PDK}.magicrc"
 CUT_LAYERS = {"ndc", "pdc", "psc", "nsc", "pc", "mcon", "via", "via2", "via3"}
 
@@ -40,7 +38,10 @@ def build_script(cv: Canvas, block: str, cell: str, mag: Path, gds: Path, ports:
 
 
 def run_magic(script: Path, cwd: Path, log: Path, timeout: float = 1800) -> subprocess.CompletedProcess:
-    """magic -dnull -noconsole with the kit's magicrc; output to log. Raises on a non-zero exit."""
+    """magic -dnull -noconsole with the kit's magicrc; output to log. Raises on a non-zero exit, and without
+    the magicrc (Magic would start in its `minimum` technology, load nothing and paint nothing)."""
+    if not MAGICRC.is_file():
+        raise RuntimeError(f"no Magic rc file {MAGICRC} (process kit {PDK!r} under {PDK_ROOT})")
     cwd.mkdir(parents=True, exist_ok=True)
     with open(log, "w") as fh:
         r = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(script)], cwd=cwd,

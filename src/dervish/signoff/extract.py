@@ -3,8 +3,12 @@
 `extracted_netlist(block, rc)` returns a SPICE file whose top subcircuit is the block's subckt
 (octal_sampler) with the schematic's port order, so a testbench `.include`s it in place of the
 schematic netlist. rc=False: devices and every parasitic capacitance (ext2spice cthresh 0);
-rc=True: plus the resistance of the ring nodes and the ports (extresist on r0.. and ph0.. with an
-output buffer, on ph0.. without one: then the ring nodes are the ports), cleaned by rc_cleanup.
+rc=True: plus the resistance of EVERY net (Magic `extresist all`: the ring nodes and ports, the
+supplies vdd and vss, the trim lines and the trim stacks' nodes), cleaned by rc_cleanup. Source and
+drain terminals are treated alike: the kit's tech file gives a p-diffusion contact 585 ohm and an
+n-diffusion contact 185 ohm, and a device's source contacts sit on vdd or vss, so a scope without the
+supplies (the phase nodes only, as before issue 36) dropped the source side's resistance and read the
+ring 13 % fast (octal-sampler at tt, code 3: 1.574 GHz against 1.390 GHz with every net).
 The critical nets are the ring nodes (`RingParams.ring_node`: r<k> behind an output buffer): their
 capacitance sets the ring's frequency and current; the ports ph<k> are reported beside them.
 Device junction and gate capacitance stay in the device models (ad/as/pd/ps on every
@@ -28,12 +32,9 @@ def pex_paths(d: Design) -> tuple[Path, Path]:
 
 
 RC_TOLERANCE = 10          # extresist tolerance
-RC_MERGE_OHM = 100.0       # nodes joined by less than this are merged (a few 0.1 ps on a device terminal)
-# per net, the RC netlist's capacitance must equal the C netlist's within the larger of these: extresist
-# moves a few 0.01 .. 0.1 fF between a net's coupling and its substrate capacitance, which is within 2 %
-# on a ring node (~30 fF) but not on a buffered port (~1.2 fF, measured 0.05 fF = 4 %)
-CAP_TOL = 0.02
-CAP_TOL_FF = 0.1
+# rc_cleanup's checks: per net, the RC netlist's capacitance equals the C netlist's, and so does every
+# coupling between two nets, within this (fF): the values are rewritten with 6 significant digits
+CAP_TOL_FF = 1e-3
 
 
 def ring_nodes(p) -> list[str]:
@@ -46,33 +47,25 @@ def port_nodes(p) -> list[str]:
     return [f"ph{i}" for i in range(p.stages)] if p.output_buffer is not None else []
 
 
-def rc_nets(d: Design) -> list[str]:
-    """Nets whose resistance goes into the RC netlist: the ring nodes and the buffered ports (a ring), or
-    the signal path (the interpolator: InterpParams.rc_nets)."""
-    if hasattr(d.params, "rc_nets"):
-        return d.params.rc_nets()
-    return ring_nodes(d.params) + port_nodes(d.params)
-
-
 def extract_pex(d: Design, quiet: bool = False) -> tuple[Path, Path]:
     c_out, rc_out = pex_paths(d)
     rc_raw = d.dir / f"{d.cell}.pex.rc.raw.spice"
     for p in (c_out, rc_out, rc_raw):
         p.unlink(missing_ok=True)
-    with Timer(f"magic extraction for simulation (C: cthresh 0; RC: extresist on {' '.join(rc_nets(d))}) of {d.cell}",
-               quiet):
+    with Timer(f"magic extraction for simulation (C: cthresh 0; RC: extresist on every net) of {d.cell}", quiet):
         magic_script(d, "extract_pex", "extract_pex.tcl.j2", c_out=c_out.name, rc_raw=rc_raw.name,
-                     rc_nets=rc_nets(d), tolerance=RC_TOLERANCE)
+                     tolerance=RC_TOLERANCE)
     for p in (c_out, rc_raw):
         if not p.exists():
             raise RuntimeError(f"ext2spice wrote no {p.name}; see {d.dir / 'extract_pex.log'}")
-    stats = rc_cleanup(rc_raw, rc_out, c_out, rc_nets(d), d.params.ports)
+    stats = rc_cleanup(rc_raw, rc_out, c_out)
     (d.dir / "rc_stats.json").write_text(__import__("json").dumps(stats, indent=1))
     for p in (c_out, rc_out):
         check_ports(p, d.cell, d.params.ports)
     if not quiet:
-        print(f"[dervish] RC netlist: {stats['resistors']} resistors ({stats['resistors_raw']} from extresist), "
-              f"{stats['dropped_caps']} duplicate capacitors ({stats['dropped_ff']:.1f} fF) removed")
+        print(f"[dervish] RC netlist: {stats['resistors']} resistors on {len(stats['nets'])} nets; "
+              f"{stats['floating_caps']} distributed node capacitors ({stats['floating_ff']:.1f} fF) replaced by each "
+              f"net's {stats['substrate_ff']:.1f} fF to the substrate ({stats['substrate']}) in all")
     return c_out, rc_out
 
 
@@ -81,115 +74,167 @@ def _elements(path: Path):
         yield ln, ln.split()
 
 
-def rc_cleanup(raw: Path, out: Path, c_netlist: Path, nets: list[str], ports: list[str],
-               merge_ohm: float = RC_MERGE_OHM) -> dict:
-    """Make ext2spice's extresist netlist a faithful RC netlist of the C netlist:
+def _net(node: str) -> str:
+    """The net of an extresist node (vdd.t201 -> vdd; a net's own node is its name)."""
+    return node.split(".")[0]
 
-    1. ext2spice keeps every net's lumped capacitors (at the net's port node) and also writes the
-       node capacitance that extresist distributed over the resistor nodes, as capacitors to the
-       substrate net (flagged "**FLOATING"): the same capacitance twice. The distributed copies are
-       removed; per net they must equal the net's coupling capacitance in the C netlist.
-    2. Nodes joined by a resistor below merge_ohm are merged (the net's own node - the port, or an
-       internal net's named node such as r0 - keeps its name): the resistance left is the contact and
-       poly resistance on the way to each device terminal.
-    3. Checks: every resistor node of a net is reached from its named node through resistors, and every
-       net's total capacitance equals the C netlist's within 2 % or 0.1 fF, whichever is larger
-       (extresist moves a few 0.01 .. 0.1 fF of a net's substrate capacitance; per net in rc_stats.json)."""
-    cnet = node_caps(c_netlist)
+
+def _is_cap(ln: str, t: list[str]) -> bool:
+    return ln[:1] in ("C", "c") and len(t) >= 4
+
+
+def _is_res(ln: str, t: list[str]) -> bool:
+    return ln[:1] in ("R", "r") and len(t) >= 4
+
+
+def _couplings(path: Path, sub: str) -> dict[tuple[str, str], float]:
+    """Capacitance (fF) between every two distinct nets other than the substrate, summed over their nodes."""
+    out: dict[tuple[str, str], float] = defaultdict(float)
+    for ln, t in _elements(path):
+        if _is_cap(ln, t):
+            a, b = _net(t[1]), _net(t[2])
+            if a != b and sub not in (a, b):
+                out[tuple(sorted((a, b)))] += _value_ff(t[3])
+    return dict(out)
+
+
+def _substrate_caps(path: Path, sub: str) -> dict[str, float]:
+    """Capacitance (fF) of every net to the substrate net `sub`."""
+    out: dict[str, float] = defaultdict(float)
+    for ln, t in _elements(path):
+        if _is_cap(ln, t):
+            a, b = _net(t[1]), _net(t[2])
+            if (a == sub) != (b == sub):
+                out[b if a == sub else a] += _value_ff(t[3])
+    return dict(out)
+
+
+def rc_cleanup(raw: Path, out: Path, c_netlist: Path) -> dict:
+    """Make ext2spice's `extresist all` netlist a faithful RC netlist of the C netlist: the devices and the
+    resistor network from the extraction, every capacitor from the C netlist.
+
+    What ext2spice writes with extresist (read off both blocks' extractions): every device terminal on a
+    resistor node of its net (`vdd.t201`); the coupling between two named nets lumped at their named nodes,
+    equal to the C netlist's, but none for the nets Magic names itself (`a_761_14986#`: 406 couplings,
+    3.3 fF, missing on phase-interp); for every split net its whole node capacitance a second time,
+    distributed over its resistor nodes as capacitors to the substrate net (flagged **FLOATING); and a
+    net's own capacitance to the substrate lumped for some nets (the ports, a few 0.01 fF above the C
+    netlist's) and not at all for others. So the capacitors are the C netlist's: a coupling at each net's
+    named node (a self-named net: its first node), as ext2spice places them; a net's capacitance to the
+    substrate spread over its nodes in proportion to extresist's distribution (lumped at the named node
+    where extresist did not split the net). Nothing is merged: every resistor stays (merging below 100 ohm
+    read octal-sampler's ring 2.8 % fast once the supplies carry their resistance).
+    Checks (RuntimeError otherwise): one substrate net; every net of the C netlist found; every node of a
+    net reached through the net's resistors from the node its capacitance is placed on; where ext2spice
+    wrote a coupling, it equals the C netlist's within CAP_TOL_FF; per net, the total equals the C
+    netlist's within CAP_TOL_FF."""
     lines = list(_elements(raw))
-    is_sub = lambda n: any(n.startswith(x + ".") for x in nets)
-    dropped = defaultdict(float)
-    kept = []
+    floating = [(ln, t) for ln, t in lines if _is_cap(ln, t) and "FLOATING" in ln]
+    partners = [{_net(t[1]), _net(t[2])} for _, t in floating]
+    cand = set.intersection(*partners) if partners else set()
+    if len(cand) != 1:
+        raise RuntimeError(f"{raw.name}: the distributed node capacitors do not share one substrate net ({sorted(cand)})")
+    (sub,) = cand
+    weight: dict[str, dict[str, float]] = defaultdict(lambda: defaultdict(float))
+    for _, t in floating:
+        node = t[2] if _net(t[1]) == sub else t[1]
+        weight[_net(node)][node] += _value_ff(t[3])
+    body, res, nodes = [], [], defaultdict(set)
     for ln, t in lines:
-        if ln[:1] in ("C", "c") and len(t) >= 4 and "FLOATING" in ln and (is_sub(t[1]) or is_sub(t[2])):
-            dropped[(t[1] if is_sub(t[1]) else t[2]).split(".")[0]] += _value_ff(t[3])
+        if _is_cap(ln, t):
+            continue                                   # every capacitor comes from the C netlist below
+        if ln[:1] in ("X", "x"):
+            for n in t[1:5]:
+                nodes[_net(n)].add(n)
+        if _is_res(ln, t):
+            res.append(" ".join(t[:4]))
+            for n in t[1:3]:
+                nodes[_net(n)].add(n)
             continue
-        kept.append((ln, t))
-    # merge nodes across small resistors
-    parent: dict[str, str] = {}
-
-    def find(x):
-        while parent.get(x, x) != x:
-            x = parent[x]
-        return x
-    res = [(t[1], t[2], float(t[3])) for ln, t in kept if ln[:1] in ("R", "r") and len(t) >= 4]
-    named = set(ports) | set(nets)
-    for a, b, v in sorted(res, key=lambda r: r[2]):
-        if v >= merge_ohm:
-            break
-        ra, rb = find(a), find(b)
-        if ra != rb:
-            if rb in named:
-                ra, rb = rb, ra
-            parent[rb] = ra
-    rkept: dict[tuple[str, str], float] = {}
-    body = []
-    for ln, t in kept:
-        c = ln[:1]
-        if c in ("R", "r") and len(t) >= 4:
-            a, b = sorted((find(t[1]), find(t[2])))
-            if a != b:
-                v = float(t[3])
-                rkept[(a, b)] = v if (a, b) not in rkept else rkept[(a, b)] * v / (rkept[(a, b)] + v)
-            continue
-        if c in ("X", "x"):
-            body.append(" ".join([t[0]] + [find(n) for n in t[1:5]] + t[5:]))
-        elif c in ("C", "c") and len(t) >= 4:
-            body.append(" ".join([t[0], find(t[1]), find(t[2])] + t[3:]))
-        elif ln.startswith(".ends"):
-            body += [f"R{k} {a} {b} {v:.4f}" for k, ((a, b), v) in enumerate(sorted(rkept.items()))]
-            body.append(ln)
-        else:
-            body.append(ln)
+        if ln.startswith(".ends"):
+            body += _c_netlist_caps(c_netlist, sub, nodes, weight)
+            body += res
+        body.append(ln)
     out.write_text("\n".join(body) + "\n")
     # checks
     adj = defaultdict(set)
-    for a, b in rkept:
+    for r in res:
+        _, a, b, _v = r.split()
         adj[a].add(b)
         adj[b].add(a)
-    rcap = node_caps(out)
-    check = {}
-    for net in nets:
-        seen, todo = {net}, [net]
+    for net, ns in nodes.items():
+        root = _anchor(net, ns)
+        seen, todo = {root}, [root]
         while todo:
             u = todo.pop()
             for v in adj[u] - seen:
                 seen.add(v)
                 todo.append(v)
-        subs = {n for pair in rkept for n in pair if n == net or n.startswith(net + ".")}
-        if subs - seen:
-            raise RuntimeError(f"{out.name}: {len(subs - seen)} resistor nodes of {net} are not reached from its node")
-        total = sum(v for n, v in rcap.items() if n == net or n.startswith(net + "."))
-        tol = max(CAP_TOL * cnet.get(net, 0.0), CAP_TOL_FF)
-        check[net] = {"c_ff": cnet.get(net, 0.0), "rc_ff": total, "dropped_ff": dropped[net],
-                      "coupling_ff": cnet.get(net, 0.0) - _gnd_part(c_netlist, net)}
-        if abs(total - cnet.get(net, 0.0)) > tol:
-            raise RuntimeError(f"{out.name}: {net} carries {total:.2f} fF, the C netlist {cnet.get(net, 0):.2f} fF")
-        if abs(dropped[net] - (cnet.get(net, 0.0) - _gnd_part(c_netlist, net))) > tol:
-            raise RuntimeError(f"{raw.name}: the distributed capacitance of {net} ({dropped[net]:.2f} fF) is not the "
-                               f"duplicate ext2spice is known to write")
-    return {"resistors_raw": len(res), "resistors": len(rkept), "merge_ohm": merge_ohm, "tolerance": RC_TOLERANCE,
-            "dropped_caps": sum(1 for ln, t in lines if "FLOATING" in ln and ln[:1] in ("C", "c")
-                                and (is_sub(t[1]) or is_sub(t[2]))),
-            "dropped_ff": sum(dropped.values()), "nets": nets, "per_net": check}
+        if ns - seen:
+            raise RuntimeError(f"{out.name}: {len(ns - seen)} node(s) of {net} not reached from {root} through its "
+                               f"resistors (e.g. {sorted(ns - seen)[0]})")
+    cc = {tuple(sorted(n.rstrip("#") for n in k)): v for k, v in _couplings(c_netlist, sub).items()}
+    written = _couplings(raw, sub)
+    for pair, v in written.items():
+        if abs(cc.get(pair, 0.0) - v) > CAP_TOL_FF:
+            raise RuntimeError(f"{raw.name}: ext2spice's {pair[0]}-{pair[1]} coupling {v:.4f} fF, the C netlist "
+                               f"{cc.get(pair, 0.0):.4f} fF")
+    c_tot, r_tot = defaultdict(float), defaultdict(float)
+    for n, v in node_caps(c_netlist).items():
+        c_tot[_net(n).rstrip("#")] += v
+    for n, v in node_caps(out).items():
+        r_tot[_net(n)] += v
+    per_net = {}
+    for net in sorted(set(c_tot) | set(r_tot)):
+        if abs(c_tot[net] - r_tot[net]) > CAP_TOL_FF:
+            raise RuntimeError(f"{out.name}: {net} carries {r_tot[net]:.4f} fF, the C netlist {c_tot[net]:.4f} fF")
+        per_net[net] = {"c_ff": c_tot[net], "rc_ff": r_tot[net], "nodes": len(nodes.get(net, ())),
+                        "resistors": sum(1 for r in res if _net(r.split()[1]) == net)}
+    g = _substrate_caps(c_netlist, sub)
+    return {"tolerance": RC_TOLERANCE, "resistors": len(res), "nets": sorted({_net(r.split()[1]) for r in res}),
+            "substrate": sub, "floating_caps": len(floating),
+            "floating_ff": sum(_value_ff(t[3]) for _, t in floating), "substrate_ff": sum(g.values()),
+            "couplings": len(cc), "couplings_written_by_ext2spice": len(written), "per_net": per_net}
 
 
-def _gnd_part(c_netlist: Path, net: str) -> float:
-    """capacitance of a net to the substrate node (fF) in a C netlist; ext2spice names the substrate
-    after the p-tap ring's net (vss)"""
-    g = 0.0
+def _anchor(net: str, ns) -> str:
+    """The node a net's lumped capacitance sits on: its named node, else (a net Magic named itself, whose
+    nodes are all resistor nodes) its first node."""
+    return net if net in ns or not ns else sorted(ns)[0]
+
+
+def _c_netlist_caps(c_netlist: Path, sub: str, nodes: dict, weight: dict) -> list[str]:
+    """Every capacitor of the C netlist on the RC netlist's nodes (rc_cleanup)."""
+    out, k = [], 0
     for ln, t in _elements(c_netlist):
-        if ln[:1] in ("C", "c") and len(t) >= 4 and net in (t[1], t[2]):
-            if (t[2] if t[1] == net else t[1]) in ("vss", "VSUBS", "0"):
-                g += _value_ff(t[3])
-    return g
+        if not _is_cap(ln, t):
+            continue
+        a, b = (_net(x).rstrip("#") for x in t[1:3])
+        for n in (a, b):
+            if n != sub and n not in nodes:
+                raise RuntimeError(f"{c_netlist.name}: net {n} of {t[0]} is not in the RC netlist")
+        v = _value_ff(t[3])
+        if (a == sub) != (b == sub):
+            net = b if a == sub else a
+            w = weight.get(net) or {_anchor(net, nodes[net]): 1.0}
+            tot = sum(w.values())
+            for node, wv in sorted(w.items()):
+                out.append(f"Cp{k} {node} {sub} {v * wv / tot:.6g}f")
+                k += 1
+        else:
+            out.append(f"Cp{k} {_anchor(a, nodes.get(a, {a}))} {_anchor(b, nodes.get(b, {b}))} {v:.6g}f")
+            k += 1
+    return out
 
 
 def subckt_ports(path: Path, cell: str) -> list[str] | None:
-    """Ports of `.subckt cell` (continuation lines joined)."""
-    text = re.sub(r"\n\+", " ", path.read_text(errors="replace"))
-    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text, flags=re.M | re.I)
-    return m.group(1).split() if m else None
+    """Ports of `.subckt cell` (netgen.subckt_ports, LVS's reader), None when they cannot be read."""
+    from .netgen import PortsUnreadable
+    from .netgen import subckt_ports as read
+    try:
+        return read(path, cell)
+    except PortsUnreadable:
+        return None
 
 
 def check_ports(path: Path, cell: str, ports: list[str]):
@@ -385,7 +430,7 @@ def input_caps(block_or_design: str | Design = "phase-interp") -> dict:
 def run(block: str = "octal-sampler", quiet: bool = False) -> dict:
     d = ensure_layout(block, quiet=quiet)
     c_out, rc_out = extract_pex(d, quiet)
-    if hasattr(d.params, "rc_nets"):
+    if not hasattr(d.params, "ring_node"):          # the interpolator: its matched nets are the port inputs
         ic = input_caps(d)
         if not quiet:
             print(f"[dervish] extracted: {rc_out} (RC), {c_out} (C)")

@@ -10,10 +10,10 @@ from ..generators.params import RingParams
 
 from .. import BUILD, REPO
 from ..blocks import BLOCKS_DIR, kind, load
-from ..layout import build, layout_dir
+from ..layout import NothingToJudge, build, layout_dir, nothing_in
 from ..layout.magic import MAGICRC, TEMPLATES, Timer, render, run_magic
 
-__all__ = ["Design", "design", "ensure_layout", "edited_copy", "Timer", "magic_script"]
+__all__ = ["Design", "design", "ensure_layout", "edited_copy", "Timer", "magic_script", "NothingToJudge"]
 
 # files whose change makes a generated layout stale
 _GEN_SOURCES = [REPO / "src" / "dervish" / "layout", TEMPLATES]
@@ -79,11 +79,18 @@ def build_block(block: str, quiet: bool = False) -> dict:
 
 
 def ensure_layout(block: str = "octal-sampler", force: bool = False, quiet: bool = False) -> Design:
-    """The block's generated layout; (re)built when missing or older than block.yaml or the generator."""
+    """The block's generated layout; (re)built when its .mag or GDS is missing or older than block.yaml or the
+    generator (the build fails rather than leave a layout with nothing to judge). A layout in build/ that is
+    newer yet holds nothing to judge (layout.nothing_in: no transistor, another kit's technology, an empty
+    GDS, a GDS older than its .mag) is never used: NothingToJudge, naming the command that rebuilds it."""
     d = design(block)
     src_t = _newest(_GEN_SOURCES + [BLOCKS_DIR / block / "block.yaml"])
-    if force or not d.mag.exists() or not d.gds.exists() or d.gds.stat().st_mtime < src_t:
+    if force or not d.mag.exists() or not d.gds.exists() or min(d.mag.stat().st_mtime, d.gds.stat().st_mtime) < src_t:
         build_block(block, quiet=quiet)
+    why = nothing_in(d.cell, d.mag, d.gds)
+    if why:
+        raise NothingToJudge(f"the layout in {d.dir} holds nothing to judge ({why}); "
+                             f"`make layout BLOCK={block}` rebuilds it")
     return d
 
 

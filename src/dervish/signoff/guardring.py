@@ -1,7 +1,8 @@
 """The project's guard-ring rule (KLayout/pya on the GDS; the rule itself is in guardring_kl.py):
 every NMOS gate inside a closed p-tap ring (tap + psdm, with closed li and met1) tied to vss,
 every PMOS gate inside a closed n-well tap ring (tap + nsdm in nwell, closed li and met1) tied
-to vdd. Fails on a missing ring, a ring with a gap, or a ring not tied to its supply."""
+to vdd. Fails on a missing ring, a ring with a gap, or a ring not tied to its supply, and on a layout
+with nothing to judge (no NMOS or no PMOS gate): "no gates" is never OK."""
 from __future__ import annotations
 
 import json
@@ -46,7 +47,11 @@ def check(d: Design, quiet: bool = False) -> GuardRingResult:
     if r.returncode != 0 or not out.exists():
         raise RuntimeError(f"guard-ring check did not finish (exit {r.returncode}); see {log}")
     data = json.loads(out.read_text())
-    res = GuardRingResult(bool(data["ok"]), data, out, t.seconds)
+    # OK only as the script's own verdict, for both kinds, each with gates to judge (a missing or garbled
+    # entry is not OK)
+    parts = [data.get(k) if isinstance(data.get(k), dict) else {} for k in ("p", "n")]
+    ok = data.get("ok") is True and all(p.get("ok") is True and (p.get("devices") or 0) > 0 for p in parts)
+    res = GuardRingResult(ok, data, out, t.seconds)
     if not quiet:
         print(f"[dervish] {res.summary()}")
     return res

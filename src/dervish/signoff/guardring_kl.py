@@ -8,7 +8,8 @@
 #     inside nwell), with closed li and met1 rings likewise;
 #  3. each such ring is tied to its supply: the net grown from the ring's tap through
 #     licon/li/mcon/met1/via/met2/via2/met3 carries the label vss (p ring) or vdd (n ring).
-# A missing ring, a ring with a gap (no hole), or an untied ring fails the rule.
+# A missing ring, a ring with a gap (no hole), or an untied ring fails the rule; so does a layout with
+# nothing to judge: no cell of that name, no NMOS gate or no PMOS gate.
 import json
 import sys
 
@@ -16,7 +17,8 @@ import pya
 
 ly = pya.Layout()
 ly.read(gds)  # noqa: F821  (set by -rd)
-top = ly.cell(cell)  # noqa: F821
+no_cell = not ly.has_cell(cell)  # noqa: F821
+top = ly.create_cell(cell) if no_cell else ly.cell(cell)  # noqa: F821  (an empty stand-in: no gates below)
 
 
 sys.path.insert(0, script)  # noqa: F821  (set by -rd: the directory of this file, for klnet)
@@ -47,7 +49,9 @@ def rings_of(reg):
 def check(kind, taps, devs, supply):
     res = {"kind": kind, "supply": supply, "devices": devs.count(), "rings": [], "ok": True, "messages": []}
     if devs.is_empty():
-        res["messages"].append(f"no {kind} gates")
+        res["ok"] = False
+        res["messages"].append(f"no {kind} gates: nothing to judge"
+                               + (f" (no cell {cell} in {gds})" if no_cell else ""))  # noqa: F821
         return res
     covered = pya.Region()
     for poly_, inside in rings_of(taps):

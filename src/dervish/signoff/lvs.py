@@ -1,7 +1,11 @@
 """LVS: Magic extracts the layout (`extract all`, `ext2spice lvs`), netgen compares it with the
 schematic netlist the Jinja2 backend writes from the same block.yaml
 (dervish.generators.jinja_backend.netlist), with the kit's netgen setup. Nothing is waived: the
-dummies are poly on field (no devices), so both sides hold the same devices.
+dummies are poly on field (no devices), so both sides hold the same devices. The verdict also needs the
+two top cells' .subckt ports in the same order (netgen.compare_ports: netgen pairs pins by name only, and
+every positional instance of the block binds to that order); the layout's port order is the `port make`
+index each pin gets from the block's `ports` (layout.floorplan / layout.interp draw_pins, build.tcl.j2),
+which is also the order the Jinja2 templates write on the schematic's .subckt line.
 
     python -m dervish.signoff lvs --block octal-sampler
 """
@@ -29,12 +33,20 @@ def schematic(d: Design) -> Path:
     return path
 
 
+def compare_with(d: Design, lay: Path, sch: Path, workdir: Path | None = None, quiet: bool = True) -> LvsResult:
+    """The LVS comparison alone: the layout's extracted netlist `lay` (top cell d.cell) against the schematic
+    netlist `sch` (top cell: the block's subckt), netgen with the kit's setup plus the port order, in workdir
+    (default d.dir/lvs)."""
+    with Timer(f"netgen LVS of {d.cell} in {d.dir.name}", quiet) as t:
+        res = compare(lay, d.cell, sch, d.params.subckt, Path(workdir) if workdir else d.dir / "lvs")
+    res.seconds = t.seconds
+    return res
+
+
 def lvs(d: Design, quiet: bool = False) -> LvsResult:
     lay = extract_lvs(d, quiet)
     sch = schematic(d)
-    with Timer(f"netgen LVS of {d.cell} in {d.dir.name}", quiet) as t:
-        res = compare(lay, d.cell, sch, d.params.subckt, d.dir / "lvs")
-    res.seconds = t.seconds
+    res = compare_with(d, lay, sch, quiet=quiet)
     if not quiet:
         print(f"[dervish] LVS {res.summary()}")
         for ln in res.details[:10]:

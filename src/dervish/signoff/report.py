@@ -116,15 +116,6 @@ def transient_runtimes(block: str, netlists: dict, tstop_ns: float = 10.0) -> di
     return out
 
 
-def _net_ranges(nets: list[str]) -> str:
-    """['r0', .., 'r7', 'ph0', .., 'ph7'] -> 'r0 .. r7 and ph0 .. ph7'"""
-    import re
-    groups: dict[str, list[str]] = {}
-    for n in nets:
-        groups.setdefault(re.sub(r"\d+$", "", n), []).append(n)
-    return " and ".join(f"{g[0]} .. {g[-1]}" if len(g) > 1 else g[0] for g in groups.values())
-
-
 def _rel(p) -> str:
     try:
         return str(p.relative_to(REPO))
@@ -182,7 +173,8 @@ def layout_data(block: str, r: dict) -> dict:
         "guardring": {"ok": bool(gr.ok), "p_rings": len(gr.data["p"]["rings"]), "p_devices": gr.data["p"]["devices"],
                       "n_rings": len(gr.data["n"]["rings"]), "n_devices": gr.data["n"]["devices"],
                       "messages": list(gr.messages)},
-        "lvs": {"final": lv.final, "pins_match": bool(lv.pins_match), "property_errors": bool(lv.property_errors)},
+        "lvs": {"final": lv.final, "pins_match": bool(lv.pins_match), "property_errors": bool(lv.property_errors),
+                "match": bool(lv.match), "summary": lv.summary()},
         "area": {k: ar[k] for k in ("width_um", "height_um", "um2", "mm2")},
         "rc_netlist": _rel(r["rc"]), "c_netlist": _rel(r["c"]),
         "phase": caps(ph) | {"ports": caps(ph["ports"]) if ph["ports"] else None},
@@ -190,8 +182,8 @@ def layout_data(block: str, r: dict) -> dict:
         "sims_cond": NOMINAL.label, "code": load_block(block).nominal_code,
         "sims": {name: [{k: st[k] for k in ("seed", "mode", "freq_hz", "spacing_err_deg", "duty", "idd_a")}
                         for st in runs] for name, runs in r["sims"].items()},
-        "rcstats": {k: rs[k] for k in ("tolerance", "nets", "resistors_raw", "merge_ohm", "resistors", "dropped_caps",
-                                       "dropped_ff")},
+        "rcstats": {k: rs[k] for k in ("tolerance", "nets", "resistors", "substrate", "floating_caps", "floating_ff",
+                                       "substrate_ff")},
         "runtimes": {name: {k: v[k] for k in ("elements", "seconds", "ok")} for name, v in r["runtimes"].items()},
         "routing": routing, "routing_ports": routing_ports,
         "times": dict(r["times"]),
@@ -238,9 +230,7 @@ def render(d: dict) -> str:
         f"p-tap ring(s) {gr['p_rings']} around {gr['p_devices']} NMOS gates, "
         f"n-tap ring(s) {gr['n_rings']} around {gr['n_devices']} PMOS gates, "
         f"{'all closed (tap, li, met1) and tied' if gr['ok'] else '; '.join(gr['messages'])} |",
-        f"| LVS (netgen, kit setup, vs. the Jinja2 schematic) | {lv['final']} "
-        f"{'pins match' if lv['pins_match'] else 'PINS DIFFER'}, "
-        f"{'no property errors' if not lv['property_errors'] else 'PROPERTY ERRORS'} |",
+        f"| LVS (netgen, kit setup, vs. the Jinja2 schematic, and the .subckt port order) | {lv['summary']} |",
         f"| area (bounding box) | {ar['width_um']:.2f} um x {ar['height_um']:.2f} um = {ar['um2']:.0f} um^2 = "
         f"{ar['mm2']:.5f} mm^2 |",
         f"| extracted netlist (RC) | `{d['rc_netlist']}`: `.subckt {d['cell']} {' '.join(d['ports'])}` |",
@@ -332,10 +322,12 @@ def render(d: dict) -> str:
     rt_ = d["runtimes"]
     lines += [
         "",
-        f"RC netlist: extresist (tolerance {rs['tolerance']}) on {_net_ranges(rs['nets'])} only, {rs['resistors_raw']} "
-        f"resistors; nodes joined by less than {rs['merge_ohm']:g} ohm merged: **{rs['resistors']} resistors**. "
-        f"ext2spice's duplicate of the node capacitance on the resistor nodes ({rs['dropped_caps']} capacitors, "
-        f"{rs['dropped_ff']:.1f} fF in all) is removed (extract.rc_cleanup). RC frequency vs C only: "
+        f"RC netlist: extresist (tolerance {rs['tolerance']}) on every net ({len(rs['nets'])} nets, the supplies "
+        f"included), nothing merged: **{rs['resistors']} resistors**. Every capacitor is the C netlist's: ext2spice's "
+        f"second copy of the node capacitance on the resistor nodes ({rs['floating_caps']} capacitors, "
+        f"{rs['floating_ff']:.1f} fF in all) is replaced by each net's capacitance to the substrate "
+        f"({rs['substrate']}, {rs['substrate_ff']:.1f} fF in all) spread in its proportion (extract.rc_cleanup). "
+        f"RC frequency vs C only: "
         f"**{d_rc:.1f} %** (largest over the starts).",
         "",
         "| netlist | elements | 10 ns transient, one start (s) | vs C only |",
@@ -381,9 +373,18 @@ def render(d: dict) -> str:
     return "\n".join(lines)
 
 
-def write(block: str = "octal-sampler") -> str:
+def verdict(d: dict) -> bool:
+    """The layout report's gates from its data: zero Magic and KLayout DRC errors, the guard-ring rule, and an
+    LVS match (unique, pins and their order equal, no property error)."""
+    return d["magic_errors"] == 0 and d["klayout_errors"] == 0 and bool(d["guardring"]["ok"]) and \
+        bool(d["lvs"]["match"])
+
+
+def write(block: str = "octal-sampler") -> tuple[str, bool]:
+    """reports/<block>-layout.md from a fresh run; its text and verdict."""
     from ..views.trace import publish
     out = REPO / "reports" / f"{block}-layout.md"
-    text = publish(out, render, layout_data(block, run_all(block)))
+    data = layout_data(block, run_all(block))
+    text = publish(out, render, data)
     print(f"[dervish] wrote {_rel(out)}")
-    return text
+    return text, verdict(data)

@@ -7,6 +7,7 @@ from __future__ import annotations
 
 import json
 import math
+import numbers
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -115,21 +116,8 @@ def gather(block_name: str, form: str = "short", netlist: Path | None = None, on
         A = ucode.dcgain
         unit_gm = u0.gm / (sum(p.realised_alpha(0)) * p.fingers)
         stack_meas = (u7.gm - u0.gm) / unit_gm / max(p.codes) if p.trim else 0.0
-        worst, where = math.inf, ""
-        rows = []
-        for k in p.codes:
-            for label, sf in (("nominal stack", p.trim.stack_factor if p.trim else 0), ("measured stack", stack_meas)):
-                al = p.realised_alpha(0)
-                if p.trim:
-                    al[p.trim.path - 1] += sf * k / p.fingers
-                for rule in ("mfile", "physical"):
-                    m = analyse(al, dcgain=A, latch_rule=rule)
-                    mg = float(m.margin) if int(m.dominant) == block.intended_mode else 0.0
-                    rows.append((k, label, rule, mg, int(m.dominant)))
-                    if mg < worst:
-                        worst, where = mg, f"code {k}, {label}, {rule} rule (mode {int(m.dominant)})"
-        figs["model_margin"] = Figure(value=worst, condition=f"A = {A:.1f} measured; stack factor nominal "
-                                      f"{p.trim.stack_factor if p.trim else 0} / measured {stack_meas:.3f}; worst at {where}")
+        rows = margin_rows(p, block.intended_mode, A, stack_meas)
+        figs["model_margin"] = margin_figure(rows, A, p.trim.stack_factor if p.trim else 0, stack_meas)
         raw["model_margin"] = {"A": A, "stack_measured": stack_meas, "rows": rows}
     if "frequency" in want:
         r = tr["table"][C.NOMINAL.label][block.nominal_code]
@@ -148,7 +136,7 @@ def gather(block_name: str, form: str = "short", netlist: Path | None = None, on
         figs["phase_step_error"] = phase_step_figure(mc, block.nominal_code)
     if "period_jitter" in want:
         from ..benches.jitter import (gates, noise_density, ring_jitter_jobs, ring_jitter_result,
-                                      trnoise_check_job, trnoise_check_result)
+                                      source_check_job, source_check_result)
         from ..benches.runner import run_jobs
         if not fm["jitter_conds"]:
             raise ValueError("this form does not simulate jitter")
@@ -156,45 +144,77 @@ def gather(block_name: str, form: str = "short", netlist: Path | None = None, on
         for c in fm["jitter_conds"]:
             nd = noise_density(block, c)
             f_est = (tr["table"][c.label][block.nominal_code]["freq_hz"] if tr and c.label in tr["table"] else 1.8e9)
-            plan.append((c, nd, [trnoise_check_job(block, nd, c)] + ring_jitter_jobs(block, nd, c, f_est=f_est,
+            plan.append((c, nd, [source_check_job(block, nd, c)] + ring_jitter_jobs(block, nd, c, f_est=f_est,
                                                                                      netlist=netlist)))
         dirs = run_jobs([j for *_, jobs in plan for j in jobs], what="jitter")   # every condition, every run at once
-        worst, where, det, invalid = 0.0, "", [], []
+        per, det, invalid = [], [], []
         raw["jitter"] = {}
         at = 0
         for c, nd, jobs in plan:
             mine, at = dirs[at:at + len(jobs)], at + len(jobs)
-            chk = trnoise_check_result(mine[0], nd)
+            chk = source_check_result(mine[0], nd)
             j = ring_jitter_result(mine[1:], nd, c, p.stages)
-            bad = gates(j, chk["ratio_trnoise_over_noise"])
+            bad = gates(j, chk["ratio_source_over_noise"])
             raw["jitter"][c.label] = {"noise": j["noise"], "floor": j["floor"], "hand": j["hand"], "na": j["na"],
-                                     "si_white": j["si_white"], "check_ratio": chk["ratio_trnoise_over_noise"],
+                                     "si_white": j["si_white"], "check_ratio": chk["ratio_source_over_noise"],
                                      "gates_failed": bad}
             v = j["noise"]["jitter_rms_s"]
             det.append(f"{c.label}: {v * 1e12:.3f} ps rms over {j['noise']['periods']} periods of {j['noise']['runs']} runs "
                        f"(95 % {j['noise']['ci95_s'][0] * 1e12:.3f}..{j['noise']['ci95_s'][1] * 1e12:.3f}); noiseless floor "
-                       f"{j['floor']['jitter_rms_s'] * 1e12:.4f} ps; trnoise/.noise density {chk['ratio_trnoise_over_noise']:.3f}; "
+                       f"{j['floor']['jitter_rms_s'] * 1e12:.4f} ps; noise source/.noise density {chk['ratio_source_over_noise']:.3f}; "
                        f"hand estimate {j['hand']['jitter_rms_s'] * 1e12:.3f} ps")
             invalid += [f"{c.label}: {b}" for b in bad]
-            if v > worst:
-                worst, where = v, c.label
+            per.append((c.label, v))
         _step("jitter", t0)
-        figs["period_jitter"] = Figure(value=worst, condition=f"worst at {where}", detail=det + [
-            f"BENCH GATE FAILED, figure not trusted: {b}" for b in invalid], invalid=invalid)
+        figs["period_jitter"] = jitter_figure(per, det, invalid)
     if "area" in want:
         figs["area"] = area_figure(block_name) if config is None else area_figure(block_name, block)
     return figs, raw
 
 
+def extreme(items, value, *, largest: bool, what: str, label=lambda it: it[0]):
+    """The item of `items` whose value(item) is the LARGEST (largest=True) or the SMALLEST (largest=False); of
+    equal values the FIRST in the order given. No item at all, or a value that is None, NaN or not a number,
+    raises ValueError naming `what` and the item's label(item): never an extreme of part of the inputs."""
+    best, best_v, seen = None, None, False
+    for it in items:
+        v = value(it)
+        if isinstance(v, bool) or not isinstance(v, numbers.Real) or math.isnan(v):
+            raise ValueError(f"{what}: {label(it)} has no number ({v!r})")
+        if not seen or (v > best_v if largest else v < best_v):
+            best, best_v, seen = it, v, True
+    if not seen:
+        raise ValueError(f"{what}: nothing to take the {'largest' if largest else 'smallest'} of")
+    return best
+
+
+def _unpicked(tr: dict) -> list[str]:
+    """The conditions where the trim bench picked no code (no code keeps the intended mode)."""
+    return [lab for lab, k in tr["picked"].items() if k is None]
+
+
 def supply_figure(block, tr: dict) -> Figure:
-    """The supply-current row: the MAXIMUM over the conditions, each at the trim code picked for it."""
-    vals = [(lab, k, tr["table"][lab][k]["idd_a"]) for lab, k in tr["picked"].items() if k is not None]
-    lab, k, worst = max(vals, key=lambda x: x[2])
-    nominal = max(((lab2, row[block.nominal_code]["idd_a"]) for lab2, row in tr["table"].items()), key=lambda x: x[1])
+    """The supply-current row: the MAXIMUM over the conditions, each at the trim code picked for it; of equal
+    currents the first condition in tr["picked"]'s order. No condition, a condition without a picked code, or
+    a current that is missing or not a number fails the row (value None, the reason as its error)."""
     rail = ("block's vdd pin only; the sampler buffers on their own rail" if block.load.supply == "separate"
             else "block and sampler buffers on one vdd")
-    detail = [f"for information, at the nominal code {block.nominal_code} (untrimmed) the worst "
-              f"is {nominal[1] * 1e3:.3f} mA at {nominal[0]}"]
+    try:
+        if _unpicked(tr):
+            raise ValueError(f"supply current: no picked trim code at {', '.join(_unpicked(tr))}: not measured there")
+        vals = [(lab, k, tr["table"][lab][k].get("idd_a")) for lab, k in tr["picked"].items()]
+        lab, k, worst = extreme(vals, lambda x: x[2], largest=True, what="supply current",
+                                label=lambda x: f"{x[0]} code {x[1]}")
+    except ValueError as e:
+        return Figure(value=None, condition=f"worst of {len(tr['picked'])} conditions at picked code: not measured "
+                                            f"({rail})", error=str(e))
+    try:
+        nominal = extreme(((lab2, row[block.nominal_code].get("idd_a")) for lab2, row in tr["table"].items()),
+                          lambda x: x[1], largest=True, what="supply current at the nominal code")
+        info = f"is {nominal[1] * 1e3:.3f} mA at {nominal[0]}"
+    except (ValueError, KeyError) as e:
+        info = f"is not known ({type(e).__name__}: {e})"
+    detail = [f"for information, at the nominal code {block.nominal_code} (untrimmed) the worst {info}"]
     if block.load.supply == "separate":
         ld = tr["table"][lab][k].get("idd_load_a")
         detail.append(f"for information, the eight sampler buffers (not this block) draw {ld * 1e3:.3f} mA there")
@@ -204,12 +224,64 @@ def supply_figure(block, tr: dict) -> Figure:
 
 def duty_figure(st: dict, tr: dict, mc: dict) -> Figure:
     """The duty row: the MINIMUM and the MAXIMUM over every port of every oscillating run (start-up runs,
-    the picked trim code of each condition, every Monte Carlo sample)."""
-    ds = [(f"{lab} start {r['seed']}", d) for lab, rr in st.items() for r in rr if r["status"] == "oscillating" for d in r["duty"]]
-    ds += [(f"{lab} code {k}", d) for lab, k in tr["picked"].items() if k is not None for d in tr["table"][lab][k]["duty"]]
-    ds += [(f"MC sample {r['seed']}", d) for r in mc["runs"] if r["status"] == "oscillating" for d in r["duty"]]
-    lo, hi = min(ds, key=lambda x: x[1]), max(ds, key=lambda x: x[1])
+    the picked trim code of each condition, every Monte Carlo sample); of equal duties the first in that order.
+    No duty at all, an oscillating run without duty values, a condition without a picked code, or a duty that is
+    missing or not a number fails the row (value None, the reason as its error)."""
+    runs = [(f"{lab} start {r['seed']}", r) for lab, rr in st.items() for r in rr if r["status"] == "oscillating"]
+    runs += [(f"{lab} code {k}", tr["table"][lab][k]) for lab, k in tr["picked"].items() if k is not None]
+    runs += [(f"MC sample {r['seed']}", r) for r in mc["runs"] if r["status"] == "oscillating"]
+    try:
+        if _unpicked(tr):
+            raise ValueError(f"duty: no picked trim code at {', '.join(_unpicked(tr))}: not measured there")
+        empty = [where for where, r in runs if not r.get("duty")]
+        if empty:
+            raise ValueError(f"duty: no duty values in {len(empty)} oscillating runs, first {empty[0]}")
+        ds = [(where, d) for where, r in runs for d in r["duty"]]
+        lo = extreme(ds, lambda x: x[1], largest=False, what="duty")
+        hi = extreme(ds, lambda x: x[1], largest=True, what="duty")
+    except ValueError as e:
+        return Figure(value=None, condition="phase duties: not measured", error=str(e))
     return Figure(value=(lo[1], hi[1]), condition=f"{len(ds)} phase duties; min at {lo[0]}, max at {hi[0]}")
+
+
+def margin_rows(p, intended_mode: int, A: float, stack_meas: float) -> list[tuple]:
+    """The model margin of every trim code x stack factor (nominal, measured) x latch rule: (code, stack,
+    rule, margin, dominant mode); the margin is 0 where the dominant mode is not the intended one."""
+    rows = []
+    for k in p.codes:
+        for label, sf in (("nominal stack", p.trim.stack_factor if p.trim else 0), ("measured stack", stack_meas)):
+            al = p.realised_alpha(0)
+            if p.trim:
+                al[p.trim.path - 1] += sf * k / p.fingers
+            for rule in ("mfile", "physical"):
+                m = analyse(al, dcgain=A, latch_rule=rule)
+                mg = float(m.margin) if int(m.dominant) == intended_mode else 0.0
+                rows.append((k, label, rule, mg, int(m.dominant)))
+    return rows
+
+
+def margin_figure(rows: list[tuple], A: float, stack_nominal, stack_meas: float) -> Figure:
+    """The model-margin row: the SMALLEST margin over `rows` (margin_rows); of equal margins the first. No
+    row, or a margin that is None or not a number, fails the row (value None, the reason as its error)."""
+    head = f"A = {A:.1f} measured; stack factor nominal {stack_nominal} / measured {stack_meas:.3f}; worst at "
+    try:
+        k, label, rule, mg, mode = extreme(rows, lambda x: x[3], largest=False, what="model margin",
+                                           label=lambda x: f"code {x[0]}, {x[1]}, {x[2]} rule")
+    except ValueError as e:
+        return Figure(value=None, condition=head + "- (not measured)", error=str(e))
+    return Figure(value=mg, condition=head + f"code {k}, {label}, {rule} rule (mode {mode})")
+
+
+def jitter_figure(per: list[tuple[str, float]], detail: list[str], invalid: list[str]) -> Figure:
+    """The period-jitter row: the LARGEST rms period jitter over the conditions, per = [(condition, jitter
+    s rms)]; of equal values the first. The bench gates that failed (invalid) fail the row. No condition, or a
+    jitter that is None or not a number, fails the row (value None, the reason as its error)."""
+    detail = detail + [f"BENCH GATE FAILED, figure not trusted: {b}" for b in invalid]
+    try:
+        where, worst = extreme(per, lambda x: x[1], largest=True, what="period jitter")
+    except ValueError as e:
+        return Figure(value=None, condition="worst at - (not measured)", detail=detail, invalid=invalid, error=str(e))
+    return Figure(value=worst, condition=f"worst at {where}", detail=detail, invalid=invalid)
 
 
 def phase_step_figure(mc: dict, code: int) -> Figure:
@@ -220,7 +292,7 @@ def phase_step_figure(mc: dict, code: int) -> Figure:
 
 
 def area_figure(block_name: str, candidate: "blocks_mod.Block | None" = None) -> Figure:
-    """The signed-off layout's bounding box. A measurement that fails is a FAIL (value None, the error
+    """The generated layout's bounding box. A measurement that fails is a FAIL (value None, the error
     named), never an estimate. An estimate, marked and never judged PASS, stands only for a candidate
     configuration (its layout is not the one in build/layout)."""
     if candidate is not None:
@@ -336,12 +408,14 @@ def run(block_name: str, form: str = "short", netlist: Path | None = None, only=
 def write_summary(path: Path, block_name: str, form: str, netlist: Path | None, rows: list[dict],
                   config: Path | None = None, cmd: str = "") -> Path:
     """reports/<block>-spec*.json beside the full form's report. A run of some rows only (--rows) updates
-    those rows of a summary of the same design, form and netlist and leaves the others."""
+    those rows of a summary of the same design, form and netlist (the same file: an extraction's copy is
+    named by its content) and leaves the others."""
     from . import summary
     old = summary.read(path)
     merged = list(rows)
     if old and old.get("design_key") == summary.design_key(block_name) and old.get("form") == form and \
-            old.get("netlist") == (summary.netlist_kind(netlist) if config is None else "candidate"):
+            old.get("netlist") == (summary.netlist_kind(netlist) if config is None else "candidate") and \
+            old.get("netlist_file") == (Path(netlist).name if netlist else None):
         have = {r["id"] for r in rows}
         merged += [{"id": rid, **r} for rid, r in old["rows"].items() if rid not in have]
     return summary.write(path, block_name, form, netlist, merged, config=config, command=cmd)

@@ -15,11 +15,12 @@ from pathlib import Path
 import numpy as np
 
 from .. import BUILD, REPO
+from ..kit import require
 from ..benches import conditions as C
 from ..benches import interp as I
 from ..model import interp as M
 from . import check
-from .check import Figure
+from .check import Figure, extreme
 
 FORMS = ("short", "full")
 ALL_ROWS = ("dnl", "inl", "monotonic", "duty", "supply_current", "area")
@@ -104,9 +105,11 @@ def figures(data: dict, block_name: str = "phase-interp") -> dict:
         for rid in ("dnl", "inl", "monotonic", "duty", "supply_current"):
             figs[rid] = Figure(value=None, condition=where)
         cases = []
+    # each worst of equal values is the first run in _cases' order; a value that is None or not a number
+    # raises (check.extreme)
     for rid, key in (("dnl", "dnl_max"), ("inl", "inl_max")) if cases else ():
-        w, py, mm = max(cases, key=lambda c: c[1]["rise"][key])
-        fall = max(cases, key=lambda c: c[1]["fall"][key])
+        w, py, mm = extreme(cases, lambda c: c[1]["rise"][key], largest=True, what=f"{rid} (rising edge)")
+        fall = extreme(cases, lambda c: c[1]["fall"][key], largest=True, what=f"{rid} (falling edge)")
         figs[rid] = Figure(value=py["rise"][key], condition=f"worst of {where}: {w}", detail=[
             f"second path (.meas) there: {mm['rise'][key]:.3f} LSB",
             f"falling edge (reported, not judged): worst {fall[1]['fall'][key]:.3f} LSB at {fall[0]}"])
@@ -114,14 +117,14 @@ def figures(data: dict, block_name: str = "phase-interp") -> dict:
         return _fail_rows(figs, data, block_name)
     bad = [(w, int(np.sum(np.array(py["rise"]["steps"]) <= 0))) for w, py, _ in cases]
     nb = sum(n for _, n in bad)
-    lo = min(cases, key=lambda c: c[1]["rise"]["min_step"])
+    lo = extreme(cases, lambda c: c[1]["rise"]["min_step"], largest=False, what="smallest step")
     figs["monotonic"] = Figure(value=nb, condition=f"{where} x 64 steps; smallest step {lo[1]['rise']['min_step']:.3f} LSB "
                                                    f"at {lo[0]}", detail=[f"{w}: {n} steps not > 0" for w, n in bad if n][:10])
-    dlo = min(cases, key=lambda c: c[1]["duty_min"])
-    dhi = max(cases, key=lambda c: c[1]["duty_max"])
+    dlo = extreme(cases, lambda c: c[1]["duty_min"], largest=False, what="duty (minimum)")
+    dhi = extreme(cases, lambda c: c[1]["duty_max"], largest=True, what="duty (maximum)")
     figs["duty"] = Figure(value=(dlo[1]["duty_min"], dhi[1]["duty_max"]),
                           condition=f"64 codes x ({where}); min at {dlo[0]}, max at {dhi[0]}")
-    lab, r = max(ring, key=lambda x: x[1]["py"]["idd_max_a"])
+    lab, r = extreme(ring, lambda x: x[1]["py"]["idd_max_a"], largest=True, what="supply current")
     figs["supply_current"] = Figure(value=r["py"]["idd_max_a"],
                                     condition=f"worst code window of {len(ring)} conditions: {lab} (trim {r['trim_code']}), "
                                               f"code {r['py']['idd_max_code']} (the interpolator's own pin)",
@@ -166,9 +169,19 @@ def dnl_row_on(netlist: Path | None, block_name: str = "phase-interp", conds=C.S
     ring = I.run_ring(b, conds, netlist=netlist, picked=I.trim_codes(b, conds))
     # a run without one out edge a period counts as an unbounded DNL
     per = {lab: (r["py"]["rise"]["dnl_max"] if "failed" not in r else float("inf")) for lab, r in ring.items()}
-    lab = max(per, key=per.get)
-    rows, _ = check.table(block_name, {"dnl": Figure(per[lab], f"worst of {len(per)} conditions: {lab}")})
+    rows, _ = check.table(block_name, {"dnl": dnl_row_figure(per)})
     return rows[0], per
+
+
+def dnl_row_figure(per: dict) -> Figure:
+    """dnl_row_on's figure from {condition: |DNL| max}: the LARGEST, of equal values the first condition in
+    per's order. No condition, or a value that is None or not a number, fails the row (value None, the reason
+    as its error)."""
+    try:
+        lab, v = extreme(per.items(), lambda x: x[1], largest=True, what="DNL")
+    except ValueError as e:
+        return Figure(value=None, condition=f"worst of {len(per)} conditions: not measured", error=str(e))
+    return Figure(v, f"worst of {len(per)} conditions: {lab}")
 
 
 # ---------------------------------------------------------------- the report
@@ -372,6 +385,7 @@ def mc_report_md(d: dict) -> str:
 
 
 def main(argv=None) -> int:
+    require()          # no process kit: one line on stderr, exit 2
     import sys
     argv = list(sys.argv[1:] if argv is None else argv)
     if argv[:1] != ["mc"]:

@@ -19,6 +19,7 @@ import time
 import numpy as np
 
 from .. import REPO
+from ..kit import require
 from ..benches import conditions as C
 from ..benches import interp as I
 
@@ -124,6 +125,7 @@ def _row_md(ln: dict) -> str:
 
 
 def main(argv=None) -> int:
+    require()          # no process kit: one line on stderr, exit 2
     from ..views.trace import publish
     ap = argparse.ArgumentParser(prog="python -m dervish.spec.pair")
     ap.add_argument("--form", choices=tuple(FORMS), default="short")

@@ -12,6 +12,7 @@ import time
 from pathlib import Path
 
 from .. import REPO
+from ..kit import require
 from .check import gather, table
 from .summary import form_text, full_form_verdict, judged_on, summary_path
 from .table import load
@@ -172,5 +173,19 @@ def run(block: str = "octal-sampler", form: str = "short", rc: bool = True) -> i
     return 0 if ok else 1
 
 
+def main(argv=None) -> int:
+    """`make signoff`: the run, or one FAIL line when a step has nothing to judge or cannot run (a layout
+    without devices, a tool that wrote nothing): never a traceback, never a pass."""
+    require()          # no process kit: one line on stderr, exit 2
+    argv = sys.argv[1:] if argv is None else argv
+    block = (argv[:1] or ["octal-sampler"])[0]
+    from ..layout import NothingToJudge
+    try:
+        return run(block)
+    except (NothingToJudge, RuntimeError) as e:
+        print(f"[signoff] {block}: FAIL ({type(e).__name__}: {' '.join(str(e).split())[:400]})", flush=True)
+        return 1
+
+
 if __name__ == "__main__":
-    sys.exit(run(*(sys.argv[1:2] or ["octal-sampler"])))
+    sys.exit(main())

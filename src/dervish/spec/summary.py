@@ -28,6 +28,11 @@ LAYOUT_SOURCES = {
     "interpolator": tuple(f"src/dervish/layout/{f}" for f in sorted(_SHARED + ("interp.py", "router.py", "slots.py")))
     + ("templates/magic",),
 }
+# what an extracted netlist is made by (its scope and cleanup): a summary of an extracted netlist is keyed on
+# these too, so a post-layout figure measured on another extraction (issue 36: the phase nodes' resistance
+# only) counts as "not measured on this design"
+EXTRACTION_SOURCES = ("src/dervish/signoff/extract.py", "templates/magic/extract_pex.tcl.j2")
+EXTRACTED = ("rc", "c")
 NOT_MEASURED = "not measured on this design"
 NETLIST_TEXT = {"schematic": "the schematic", "rc": "the RC-extracted netlist", "c": "the C-extracted netlist"}
 
@@ -58,6 +63,15 @@ def design_key(block: str, root: Path = REPO) -> str:
     for src in LAYOUT_SOURCES[kind(block) if (root / "blocks" / block / "block.yaml").exists() else "ring"]:
         for f in _files(root, src):
             h.update(f.relative_to(root).as_posix().encode() + b"\0" + f.read_bytes() + b"\0")
+    return h.hexdigest()[:16]
+
+
+def extraction_key(root: Path = REPO) -> str:
+    """sha256[:16] over the extraction's sources (EXTRACTION_SOURCES, paths and contents)."""
+    h = hashlib.sha256()
+    for rel in EXTRACTION_SOURCES:
+        f = Path(root) / rel
+        h.update(rel.encode() + b"\0" + (f.read_bytes() if f.is_file() else b"<missing>") + b"\0")
     return h.hexdigest()[:16]
 
 
@@ -103,6 +117,7 @@ def write(path: Path, block: str, form: str, netlist: Path | None, rows: list[di
     d = {"block": block, "form": form, "netlist": netlist_kind(netlist) if config is None else "candidate",
          "netlist_file": Path(netlist).name if netlist else None, "config": Path(config).name if config else None,
          "design_key": design_key(block, root), "command": command,
+         "extraction_key": extraction_key(root) if netlist_kind(netlist) in EXTRACTED and config is None else None,
          "written": datetime.datetime.now().strftime("%Y-%m-%d %H:%M"),
          "rows": {r["id"]: {"value": _plain(r["value"]), "measured": r["measured"], "limit": r["limit"],
                             "pass": bool(r["pass"]), "estimate": bool(r.get("estimate")),
@@ -118,8 +133,9 @@ def read(path: Path) -> dict | None:
 
 
 def row_status(block: str, row, form: dict, root: Path = REPO, key: str | None = None) -> dict:
-    """One spec row in one judged form, judged now against the row's current limit:
-    {status: pass | fail | not measured, measured, why}."""
+    """One spec row in one judged form: {status: pass | fail | not measured, measured, why}. A pass needs
+    both verdicts: the stored one (the row's "pass" as the full form wrote it: false, missing or not a
+    boolean is a fail) and the stored value judged now against the row's current limit."""
     path = summary_path(block, form["netlist"], root)
     where = f"{form['form']} form, {form['netlist']}"
     s = read(path)
@@ -135,6 +151,10 @@ def row_status(block: str, row, form: dict, root: Path = REPO, key: str | None =
         return {"status": "not measured", "measured": "-",
                 "why": f"{NOT_MEASURED} ({rel} holds the {s.get('form')} form on {s.get('netlist')})",
                 "where": where}
+    if form["netlist"] in EXTRACTED and s.get("extraction_key") != extraction_key(root):
+        return {"status": "not measured", "measured": s.get("rows", {}).get(row.id, {}).get("measured", "-"),
+                "why": f"{NOT_MEASURED} ({rel} was measured on another extraction: extraction key "
+                       f"{s.get('extraction_key')}, the checkout's {extraction_key(root)})", "where": where}
     r = s.get("rows", {}).get(row.id)
     if r is None:
         return {"status": "not measured", "measured": "-", "why": f"{NOT_MEASURED} (no row {row.id} in {rel})",
@@ -146,6 +166,12 @@ def row_status(block: str, row, form: dict, root: Path = REPO, key: str | None =
     if value is None or (isinstance(value, float) and math.isnan(value)):
         return {"status": "fail", "measured": r["measured"], "why": f"{where}: {r['condition']}", "where": where}
     ok, _ = row.judge(tuple(value) if isinstance(value, list) else value)
+    stored = r.get("pass")
+    if ok and stored is not True:
+        return {"status": "fail", "measured": r["measured"],
+                "why": f"{where}: {r['measured']}, stored verdict "
+                       + ("FAIL" if stored is False else f"{'missing' if stored is None else repr(stored)} (not a pass)")
+                       + f" in {rel}", "where": where}
     return {"status": "pass" if ok else "fail", "measured": r["measured"],
             "why": f"{where}: {r['measured']} against {row.limit_text()}", "where": where}
 

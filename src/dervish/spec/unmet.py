@@ -333,9 +333,14 @@ def attempts(root: Path = REPO) -> dict[str, dict]:
     return out
 
 
-def collect(root: Path = REPO) -> list[Item]:
+_READ = object()
+
+
+def collect(root: Path = REPO, results=_READ) -> list[Item]:
+    """Every unmet item of the checkout at root. `results`: the test outcomes to judge by ({node id:
+    outcome}, or None for no test run); by default the last `make test` run's JUnit XML."""
     root = Path(root)
-    results = junit_results(root)
+    results = junit_results(root) if results is _READ else results
     brief = load_brief(root)
     items = spec_items(root) + deliverable_items(root, results, brief) + fault_items(root, results, brief)
     att = attempts(root)

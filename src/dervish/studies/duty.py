@@ -16,6 +16,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import REPO, blocks
+from ..kit import require
 from ..benches.conditions import NOMINAL, Condition
 from ..benches.measure import falling_edges, read_wrdata, rising_edges
 from ..benches.runner import run_jobs
@@ -87,6 +88,7 @@ def render(data: dict) -> str:
 
 
 def main() -> int:
+    require()          # no process kit: one line on stderr, exit 2
     t0 = time.time()
     from dataclasses import replace
     block = blocks.load("octal-sampler")

@@ -24,6 +24,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import REPO, blocks
+from ..kit import require
 from ..benches.conditions import NOMINAL
 from ..benches.measure import analyse_run, read_wrdata
 from ..benches.montecarlo import chunks, mc_job
@@ -132,6 +133,7 @@ def render(data: dict) -> str:
 
 
 def main(argv=None) -> int:
+    require()          # no process kit: one line on stderr, exit 2
     ap = argparse.ArgumentParser(prog="python -m dervish.studies.mismatch")
     ap.add_argument("--netlist", type=Path, help="extracted netlist (default: the frozen RC extraction)")
     ap.add_argument("--report", type=Path, default=REPORT)

@@ -28,6 +28,7 @@ import numpy as np
 import yaml
 
 from .. import BUILD, REPO, blocks
+from ..kit import require
 from ..benches.conditions import NOMINAL, Condition
 from ..benches.montecarlo import run_mc
 from ..benches.tran import Case, simulate, starts
@@ -54,7 +55,7 @@ UNIT_BUFFER = {"inv1": 2, "stages": 1, "wn": None, "wp": None, "l": None}
 
 ATTEMPTS = (
     Attempt("A0 as before issue 15", {"wn": 0.45, "wp": 0.9, "output_buffer": UNIT_BUFFER}, bench={"nominal_code": 4},
-            why="the block signed off before this issue: 0.45 um nfet fingers, whose drain-current spread in the "
+            why="the block as it stood before this issue: 0.45 um nfet fingers, whose drain-current spread in the "
                 "kit's mismatch model (45 % at Vgs = 0.9 V) is five times the 0.9 um pfet's"),
     Attempt("A1 wider nfet fingers, code 3", {"wn": 0.7, "wp": 0.8, "output_buffer": UNIT_BUFFER}, bench={"nominal_code": 3},
             why="the kit's nfet spread falls from 45 % at 0.45 um to 22 % at 0.75 um per finger, far faster than "
@@ -100,7 +101,7 @@ def rc_netlist(att: Attempt, block) -> tuple[Path, dict]:
     p = block.params
     from ..signoff.extract import area, frozen_netlist
     if p == blocks.load(BLOCK).params:
-        # the attempt is the block itself: its signed-off layout's netlist, so that these runs are the
+        # the attempt is the block itself: its layout's RC netlist, so that these runs are the
         # post-layout forms' own (never simulate the same thing twice)
         return frozen_netlist(BLOCK, rc=True)[0], area(BLOCK)
     d_out = OUT / att.name.split()[0]
@@ -185,6 +186,7 @@ def render(data: dict) -> str:
 
 
 def main(argv=None) -> int:
+    require()          # no process kit: one line on stderr, exit 2
     ap = argparse.ArgumentParser(prog="python -m dervish.studies.phase_step")
     ap.add_argument("--attempts", help="comma-separated attempt ids (A0, A1, ...); default all")
     ap.add_argument("--report", type=Path, default=REPORT)

@@ -24,6 +24,7 @@ from pathlib import Path
 import yaml
 
 from .. import BUILD, REPO, blocks
+from ..kit import require
 from ..benches.conditions import NOMINAL, Condition
 from ..benches.montecarlo import chunks, mc_job, run_mc
 from ..benches.runner import run_jobs
@@ -186,6 +187,7 @@ def render(data: dict) -> str:
 
 
 def main(argv=None) -> int:
+    require()          # no process kit: one line on stderr, exit 2
     ap = argparse.ArgumentParser(prog="python -m dervish.studies.sizing")
     ap.add_argument("--points", help="comma-separated point names (default: all)")
     ap.add_argument("--report", type=Path, default=REPORT)

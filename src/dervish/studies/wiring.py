@@ -13,6 +13,7 @@ import sys
 import time
 
 from .. import REPO, blocks
+from ..kit import require
 from ..benches.conditions import NOMINAL, Condition
 from ..benches.tran import NET_DIR, Case, simulate, starts, write_netlist
 
@@ -82,6 +83,7 @@ def render(d: dict) -> str:
 
 
 def main() -> int:
+    require()          # no process kit: one line on stderr, exit 2
     from ..views.trace import publish
     print(publish(REPORT, render, run()))
     return 0

@@ -5,8 +5,11 @@ import argparse
 import sys
 import time
 
+from ..kit import require
+
 
 def main(argv=None) -> int:
+    require()          # no process kit: one line on stderr, exit 2
     ap = argparse.ArgumentParser(prog="python -m dervish.views", description="hand-over views of a block")
     ap.add_argument("what", choices=("lef", "va", "datasheet", "all"))
     ap.add_argument("--block", default="octal-sampler")

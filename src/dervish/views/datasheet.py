@@ -461,6 +461,7 @@ def _spec_data(block: str, f: dict) -> dict:
 def octal_data(block: str, f: dict, made: dict) -> dict:
     """Everything the laid-out block's datasheet shows, as plain data."""
     from ..model import analyse
+    from ..spec.signoff_status import words as signoff_words
     from . import lef as lefmod
     from .veriloga import characterised_text
     b = load(block)
@@ -521,6 +522,7 @@ def octal_data(block: str, f: dict, made: dict) -> dict:
                                    **{k: mc[k] for k in ("freq_mean_hz", "freq_std_hz", "phase_step_rms_deg",
                                                          "phase_step_max_deg", "duty_min", "duty_max")}},
         "spec_source": f["spec_sch"].get("source", "pending"),
+        "signoff": signoff_words(block),
     }
 
 
@@ -542,14 +544,15 @@ def _how_measured_octal(d: dict) -> list[str]:
         "| spec table, schematic | spec checker | `dervish.spec.check.gather` / `table`, from "
         f"`{d['spec_source']}` |",
         "| spec table, post-extraction | the same checker on the RC-extracted netlist (`ext2spice cthresh 0`, "
-        "`extresist` on the phase nodes) | `dervish.signoff.extract.frozen_netlist(rc=True)` |",
+        "`extresist` on every net) | `dervish.signoff.extract.frozen_netlist(rc=True)` |",
         "| Monte Carlo histograms | one ngspice session, `tt_mm` mismatch, fixed seeds, OP start | "
         "`dervish.benches.montecarlo.run_mc` |",
-        "| period jitter | trnoise sized from the unit stage's `.noise`, >= 500 periods, noiseless floor | "
+        "| period jitter | a white noise current per ring node (trnoise's waveform, drawn with fixed seeds) sized "
+        "from the unit stage's `.noise`, >= 500 periods, noiseless floor | "
         "`dervish.benches.jitter` |",
         "| model-versus-simulation grid | OP + symmetric + 8 random starts per (a4, a6) point, code 0 | "
         "`dervish.benches.acceptance.mode_grid` |",
-        "| LEF | Magic `lef write -hide` on the signed-off layout, port classes/uses set first | "
+        "| LEF | Magic `lef write -hide` on the generated layout, port classes/uses set first | "
         "`dervish.views.lef` (`templates/views/lef.tcl.j2`) |",
         "| area, layout picture | KLayout on the GDS (bounding box; `pya.LayoutView` screenshot) | "
         "`dervish.signoff.extract.area`, `dervish.views.plots.layout_picture` |",
@@ -600,7 +603,8 @@ def render_octal(d: dict) -> tuple[str, dict]:
           f"swing {min(nom['swing_v']):.3f} .. {max(nom['swing_v']):.3f} V; 10-90 % rise time "
           f"{nom['trf'] / nom['freq_hz'] * 1e12:.1f} ps.",
           f"- Layout {ar['width_um']:.2f} um x {ar['height_um']:.2f} um = "
-          f"{ar['mm2']:.5f} mm^2 (bounding box of the generated, signed-off GDS).", "",
+          f"{ar['mm2']:.5f} mm^2 (bounding box of the generated GDS).",
+          f"- Sign-off: {d['signoff']}.", "",
           f"Layout snapshot: `{d['gds']}` of {d['gds_time']}, sha256 `{d['gds_sha']}` (LEF, area, picture and "
           "post-extraction figures refer to it; the layout generator is still being worked on).", ""]
     keyfig["freq_hz tt/27C/1.80V code %d" % code0] = nom["freq_hz"]
@@ -753,7 +757,7 @@ def render_octal(d: dict) -> tuple[str, dict]:
            "jitter": "Period jitter of ph0 per condition with its 95 % interval, beside the noiseless numerical floor "
                      "(schematic netlist).",
            "veriloga": "Verilog-A view frequency error against the transistor-level block.",
-           "layout": "The signed-off layout (KLayout, drawn layers)."}
+           "layout": "The generated layout (KLayout, drawn layers)."}
     for name in ("phases", "frequency", "montecarlo", "jitter", "modegrid", "veriloga", "layout"):
         if d["made"].get(name):
             L += [f"![{name}]({FIG_DIR}/{name}.png)", "", cap[name], ""]

@@ -127,6 +127,7 @@ def data(block: str, f: dict, made: dict) -> dict:
            {"seed": r["seed"], "failed": r["failed"]} for r in f["mc"]["runs"]]
     cmp_ = [{"cond": c["cond"], "ok": c["ok"], **({"failed": c["failed"]} if "failed" in c else
              {"worst": c["worst"], "codes": c["codes"], "dnl": c["dnl"], "inl": c["inl"]})} for c in f["cmp"]]
+    from ..spec.signoff_status import words as signoff_words
     from .interp_va import TOL_DUTY, TOL_IDD_REL, TOL_LSB
     so = f["signoff"]
     pair = None
@@ -143,7 +144,8 @@ def data(block: str, f: dict, made: dict) -> dict:
             "tol": {"lsb": TOL_LSB, "duty": TOL_DUTY, "idd_rel": TOL_IDD_REL},
             "pair_views": {k: v for k, v in f["pair_views"].items() if k not in ("dir", "err_inl", "err_dnl")},
             "gates": so["gates"], "rows": so["rows"], "signoff_netlist": so["netlist"], "pair": pair, "made": made,
-            "load": {k: b.raw["load"][k] for k in ("wn", "wp", "l", "cout_ff")}, "post": b.bench["post"]}
+            "load": {k: b.raw["load"][k] for k in ("wn", "wp", "l", "cout_ff")}, "post": b.bench["post"],
+            "signoff": signoff_words(b.name)}
 
 
 def _pin_desc(n: str) -> str:
@@ -170,16 +172,17 @@ def render(d: dict) -> tuple[str, dict]:
          "## Description", "",
          f"8-to-64-step phase interpolator beside {d['driven_by']}: the eight phases in, a 6-bit code, one clock out at "
          "the code's phase (LSB = T/64).", "", d["why"], "",
-         f"**Characterised on the RC-extracted netlist of the signed-off layout** (`{d['netlist']}`, GDS sha256 "
+         f"**Characterised on the RC-extracted netlist of the generated layout** (`{d['netlist']}`, GDS sha256 "
          f"`{d['gds_sha']}`) driven by {d['driven_by']}'s RC-extracted netlist (`{d['ring_netlist']}`) at the trim code "
          f"its trim bench picks at each condition: every figure below is post-layout unless its column says schematic.", "",
          f"- {d['device_count']} SKY130 `nfet_01v8` / `pfet_01v8` devices (no other element); layout "
          f"{d['area']['width_um']:.2f} um x {d['area']['height_um']:.2f} um = {d['area']['mm2']:.5f} mm^2.",
+         f"- Sign-off: {d['signoff']}.",
          f"- Sizes (um, W n / W p): " + ", ".join(f"{k} {v['wn']}/{v['wp']}" for k, v in d["sizes"].items() if v) + ".",
          f"- Load of the characterisation: out and every ph port drive a sampler clock buffer (nfet {d['load']['wn']} / "
          f"pfet {d['load']['wp']} um, L {d['load']['l']} um, {d['load']['cout_ff']:g} fF)."]
     keyfig["area mm2"] = d["area"]["mm2"]
-    L += ["", "## Pinout", "", f"From the LEF `{d['lef']}` (Magic `lef write` of the signed-off layout; SIZE "
+    L += ["", "## Pinout", "", f"From the LEF `{d['lef']}` (Magic `lef write` of the generated layout; SIZE "
           f"{d['lef_size'][0]:.3f} x {d['lef_size'][1]:.3f} um).", "",
           "| pin | direction | use | layer | role |", "|---|---|---|---|---|"]
     for p in d["pins"]:

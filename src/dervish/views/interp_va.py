@@ -118,7 +118,7 @@ def render(data: dict) -> str:
         cell=b.params.subckt, block=b.name, module=f"{b.params.subckt}_va", ports=b.params.ports, pos=pos,
         order=[pos.index(j) for j in range(8)],
         driven_by=b.driven_by, settle_ns=b.bench["post"]["settle_ns"],
-        characterised=(f"the RC-extracted netlist of the signed-off layout ({data['netlist']}, GDS {data['gds']}) "
+        characterised=(f"the RC-extracted netlist of the generated layout ({data['netlist']}, GDS {data['gds']}) "
                        f"driven by {b.driven_by}'s RC-extracted netlist ({data['ring_netlist']}); trim codes "
                        + ", ".join(f"{c['name']} {c['trim_code']}" for c in corners)),
         corners=corners, cosk=[math.cos(2 * math.pi * pos[k] / 8) for k in range(8)],

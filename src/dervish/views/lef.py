@@ -1,4 +1,4 @@
-"""LEF view: Magic's `lef write` on the signed-off layout, with pin directions and uses set as
+"""LEF view: Magic's `lef write` on the generated layout, with pin directions and uses set as
 Magic port properties first (templates/views/lef.tcl.j2), and a checker that holds the LEF against
 the netlist's ports and the layout's bounding box.
 

@@ -168,7 +168,7 @@ def jitter(jit: dict, path: Path) -> Path:
     lo = np.array([jit[k]["noise"]["ci95_s"][0] for k in labs]) * 1e15
     hi = np.array([jit[k]["noise"]["ci95_s"][1] for k in labs]) * 1e15
     fl = np.array([jit[k]["floor"]["jitter_rms_s"] for k in labs]) * 1e15
-    ax.bar(x - 0.18, v, 0.36, yerr=[v - lo, hi - v], capsize=3, label="trnoise (95 % interval)")
+    ax.bar(x - 0.18, v, 0.36, yerr=[v - lo, hi - v], capsize=3, label="noise runs (95 % interval)")
     ax.bar(x + 0.18, fl, 0.36, label="noiseless floor")
     ax.set_xticks(x, labs, fontsize=7)
     ax.set_ylabel("period jitter of ph0 (fs rms)")

@@ -94,7 +94,7 @@ LAID_OUT = {"octal-sampler"}   # blocks characterised on their extracted netlist
 
 
 def characterised_netlist(block_name: str) -> Path | None:
-    """What the view stands for: the RC-extracted netlist of the signed-off layout for a laid-out
+    """What the view stands for: the RC-extracted netlist of the generated layout for a laid-out
     block (the schematic runs about 2x faster: it has no wiring), the schematic otherwise (None)."""
     if block_name not in LAID_OUT:
         return None
@@ -250,8 +250,8 @@ def characterised_text(data: dict) -> str:
     net = data.get("netlist", "schematic")
     if net == "schematic":
         return "the schematic netlist (the block is not laid out)"
-    return (f"the RC-extracted netlist of the signed-off layout ({Path(net).name}: devices, every wiring "
-            "capacitance, the phase nodes' wiring resistance)")
+    return (f"the RC-extracted netlist of the generated layout ({Path(net).name}: devices, every wiring "
+            "capacitance, every net's wiring resistance)")
 
 
 def va_path(block_name: str) -> Path:

@@ -1,8 +1,9 @@
 # dervish-ring
 
 Feedforward ring oscillators (FRO) and multi-feedforward rings (MFRO) on SkyWater SKY130
-(1.8 V `sky130_fd_pr__nfet_01v8` / `pfet_01v8`), generated, simulated and signed off with open
-tools, proving the oscillation **mode** (from the zero-crossing order of every phase) as well as
+(1.8 V `sky130_fd_pr__nfet_01v8` / `pfet_01v8`), generated, simulated, laid out and checked (DRC, LVS,
+extraction) with open tools; no block is signed off yet (each sign-off report names the rows it fails),
+proving the oscillation **mode** (from the zero-crossing order of every phase) as well as
 the frequency. The central block, **octal-sampler**, is an eight-stage MFRO [1,0,0,a4,0,a6,0]
 giving eight phases 45 degrees apart (mode 3) for 1/4-rate samplers, with a 3-bit feedforward trim;
 each phase leaves through one inverter fed from the antiphase ring node (sharp edges, duty near 50 %
@@ -21,9 +22,15 @@ re-simulation -> views (LEF, Verilog-A compiled by OpenVAF, datasheet).
     make signoff BLOCK=octal-sampler   # the main job: layout, DRC, LVS, extraction, spec pre/post layout
 
 Needs on PATH: ngspice (45), magic (8.3), netgen, klayout, openvaf; the sky130A kit under
-`$PDK_ROOT` (default /opt/pdk; `$PDK` names it; every command stops with a one-line error when
-`$PDK_ROOT/$PDK` does not exist). Python 3.11. Everything generated goes to `build/` (git-ignored).
-Simulations are cached by deck content in `build/sim/` and run on all cores (`DERVISH_JOBS=N` caps it).
+`$PDK_ROOT` (default /opt/pdk; `$PDK` names it). When `$PDK_ROOT/$PDK` does not exist, every `make` goal
+that reads the kit stops before running anything with one line naming it (exit 2; `make setup`, `unmet`,
+`trace` and `clean` do not read it), and so does every `dervish` command and `python -m dervish.*` main
+(`dervish: error: no process kit ...`, exit 2). A layout with nothing in it (no transistor, an empty GDS, a
+.mag of another technology) is never judged: the layout build refuses to leave one, and the DRC, guard-ring
+and LVS steps fail on one ("nothing to judge"), never "0 errors" (issue 37, `tests/test_cannot_run.py`).
+Python 3.11. Everything generated goes to `build/` (git-ignored). Simulations are cached by deck content in
+`build/sim/` and run on all cores (`DERVISH_JOBS=N` caps it); every random draw has a fixed seed, so a deck
+gives one waveform (the jitter bench's noise included, issue 42: `docs/jitter.md`, "Seeds").
 
 How the benches simulate (issue 14, `reports/sim-throughput.md`, `make bench-sim`): the kit's FET models
 only (a library derived at run time from the kit's combined one into `build/models/`: the same model cards
@@ -51,9 +58,14 @@ Spec rows are read from the full forms' JSON summaries committed beside their re
 `make check-post-rc`), keyed on the design (the block's netlist, block.yaml and the layout generator's
 sources): a summary of another design counts as "not measured on this design". Test-decided entries
 read the last `make test` run's JUnit XML (`build/test-results.xml`). `make signoff` and the datasheet
-print PASS for a row only where those full forms pass on the current design. A row may stand at a
-release only when `reports/<block>-attempts.md` holds its section (`## <block>/<row>`, `Analysis:`,
-`Best:`, and three `### Attempt N` with `Change:` and `Figure:`); it stays printed with its best figure.
+print PASS for a row only where those full forms pass on the current design: a form passes a row only when
+its summary's stored verdict is `"pass": true` and its stored figure meets today's limit (a missing or
+garbled verdict is a fail); a summary of an extracted netlist counts only when it was measured on today's
+extraction (its `extraction_key`: `src/dervish/signoff/extract.py` and `templates/magic/extract_pex.tcl.j2`).
+A row may stand at a release only when `reports/<block>-attempts.md` holds its section (`## <block>/<row>`,
+`Analysis:`, `Best:`, and three `### Attempt N` with `Change:` and `Figure:`); it stays printed with its best
+figure. The tests of the list itself hand it the test outcomes they judge by (tests/test_unmet.py), so no
+test reads what an earlier `make test` left in `build/test-results.xml` (issue 41).
 
 ## Other targets
 
@@ -97,11 +109,26 @@ release only when `reports/<block>-attempts.md` holds its section (`## <block>/<
 
 | block | ring | mode | notes |
 |---|---|---|---|
-| octal-sampler | 8-stage MFRO [1,0,0,0.5,0,0.25+trim,0] | 3 (eight phases) | one-inverter output buffer per phase; laid out and signed off (reports/octal-sampler-signoff.md, -spec.md) |
+| octal-sampler | 8-stage MFRO [1,0,0,0.5,0,0.25+trim,0] | 3 (eight phases) | one-inverter output buffer per phase; laid out: DRC clean (Magic, KLayout), guard rings OK, LVS unique match; not signed off: reports/octal-sampler-signoff.md fails the supply-current row of the schematic full form (3.023 mA, reports/octal-sampler-spec.md) and the frequency row of the RC full form (1.390 GHz, reports/octal-sampler-spec-post-rc.md) |
 | quad-clock | 4-stage FRO [1,1,0] | 1 (four phases) | schematic level |
 | odd-five | 5-stage FRO [1,1.5,0,0] | 1 (five phases) | schematic level |
 | octal-fourphase | 8-stage [1,1,0.5,0,0,0,0] | 2 (four phases) | the known four-phase case, kept as a counter-example |
-| phase-interp | - (driven by octal-sampler) | - | 8-to-64-step phase interpolator: 3-bit sector mux + 8 thermometer legs (docs/phase-interp.md); laid out, DRC/LVS clean (docs/phase-interp-layout.md, reports/phase-interp-signoff.md); LEF, Verilog-A view, datasheet (docs/phase-interp-views.md) |
+| phase-interp | - (driven by octal-sampler) | - | 8-to-64-step phase interpolator: 3-bit sector mux + 8 thermometer legs (docs/phase-interp.md); laid out: DRC clean (Magic, KLayout), guard rings OK, LVS unique match (docs/phase-interp-layout.md); not signed off: reports/phase-interp-signoff.md fails its DNL, INL and duty rows after extraction at ss/125C/1.62V, and its full forms are not run; LEF, Verilog-A view, datasheet (docs/phase-interp-views.md) |
+
+## After extraction (issue 36)
+
+The RC-extracted netlist carries the resistance of every net (`extresist all`: the ring nodes and ports, vdd
+and vss, the trim lines and the trim stacks' nodes), so a device's source contacts count as its drain
+contacts do (docs/layout.md, "Extraction for simulation"). Until issue 36 only the ring nodes and ports
+carried resistance, and octal-sampler's ring read 1.574 GHz at tt/27C/1.80V, code 3; with every net it runs
+at 1.390 GHz, under the 1.5 GHz row: `make check-post-rc` (reports/octal-sampler-spec-post-rc.md, 45
+conditions, 64 169 CPU-s, 2 h 43 min on 7 cores) lists it FAIL, and `make unmet` lists it with that figure.
+The same run's tt trim table gives 1.519 GHz at code 4 (2.00 mA): a nominal code of 4 would meet the row
+after extraction but moves every corner's picked code up, and the schematic full form's current row, already
+3.023 mA against 3.0 mA at code 3, with it; that design change is not made here (both full forms would run
+again). Not re-run on the every-net extraction, so still of the earlier scope: the phase-step study
+(reports/octal-sampler-attempts.md), the mismatch decomposition's extracted part
+(reports/octal-sampler-mismatch.md) and the throughput benchmark (reports/sim-throughput.md).
 
 ## Repository
 

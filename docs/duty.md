@@ -51,7 +51,9 @@ passes it (reports/octal-sampler-spec-post-rc.md). Hand analysis, with the wirin
 - on the bare schematic (0 fF) the tt target, 3.027 GHz, lies just under code 1 (3.088 GHz), so code 1 is
   picked (3.023 mA); with 20 fF or more per ring node it lies just over code 0, which is picked
   (2.66 mA). At the target itself the current would be about 2.97 mA (between codes 0 and 1, 2.755 and
-  3.023 mA): the schematic has no margin; the RC-extracted block passes with 0.33 mA (2.667 mA worst, fs/125 C/1.98 V code 2);
+  3.023 mA): the schematic has no margin; the RC-extracted block passes with 0.66 mA (2.344 mA worst,
+  fs/125 C/1.98 V code 2, `make check-post-rc` on the extraction with every net's resistance, issue 36;
+  2.667 mA on the earlier extraction that left the supplies without resistance);
 - so the row on the schematic turns on the code grid, not on a wiring-independent property; what would
   give it margin is less current per GHz at the fast corner (less crowbar current between the ring's
   contending paths at 1.98 V), which means new fingers and a new layout. That is a design change still to

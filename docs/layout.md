@@ -325,22 +325,35 @@ names.
 - LVS: `extract all`, `ext2spice lvs`, netgen with `sky130A_setup.tcl` against
   `jinja_backend.netlist(params)`; the fingers extracted as separate devices are combined by netgen's
   parallel reduction (`w add`), so `w=1.8 nf=4` in the schematic meets four 0.45 um fingers.
+  netgen pairs the top cells' pins by name and never compares the order of the `.subckt` line, to which
+  every positional instance of the block binds; `signoff/netgen.compare` therefore also requires the layout's
+  ports (Magic writes them in their `port make` index order, set from the block's port list) in the
+  schematic's order (issue 39: ph1/ph2 or vdd/vss swapped on the schematic's `.subckt` line had read
+  "Circuits match uniquely"). `tests/test_lvs_damage.py` damages the netlist the current block.yaml
+  generates, for every laid-out block: two ports swapped, vdd/vss swapped, one device's W and L x1.011 (just
+  past the kit setup's 1 % tolerance) must fail; W x1.009 must match.
 - Extraction for simulation (`templates/magic/extract_pex.tcl.j2`, `signoff/extract.py`):
   - C: `ext2spice cthresh 0`: every parasitic capacitor, no resistance;
-  - RC: `extresist` (tolerance 10) on the ring nodes and the ports only (`extresist include r<k>` and
-    `ph<k>`; without buffers the ring nodes are the ports): their wire, poly and contact resistance
-    is in the signal path; supplies, trim lines and stack nodes stay lumped. `extresist threshold`
-    is not used: with any threshold this Magic (8.3.629) roots five of the eight nets at a node that
-    is not the port and the netlist leaves those ports unconnected.
-    `extract.rc_cleanup` then (1) removes ext2spice's second copy of each net's node capacitance,
-    written as capacitors from the resistor nodes to the substrate (flagged `**FLOATING`; per net
-    they sum to the net's coupling capacitance, which stays lumped at the port: without this the RC
-    netlist carries ~60 fF per node instead of ~32 and the ring runs at ~0.8 GHz), and (2) merges
-    nodes joined by less than 100 ohm (the port, or the internal net's named node, keeps its name).
-    Checks: every resistor node reached from its net's node, per-net capacitance equal to the C netlist's
-    within 2 % or 0.1 fF, whichever is larger (extresist moves some capacitance from a net's coupling
-    to its substrate part: measured up to 0.54 fF, 1.8 %, on a ring node, and 0.05 fF, 4 %, on a 1.2 fF
-    port).
+  - RC (issue 36): `extresist all` (tolerance 10) on every net: the ring nodes and ports, vdd and vss,
+    the trim lines and the trim stacks' nodes. Source and drain terminals are treated alike: the kit's
+    tech file gives a p-diffusion contact 585 ohm and an n-diffusion contact 185 ohm, and the sources sit
+    on vdd and vss. Until issue 36 only the ring nodes and ports carried resistance, which kept the
+    drain side's contacts and dropped the source side's, and read octal-sampler's ring 13 % fast (tt,
+    27 C, 1.80 V, code 3, operating-point start, `dervish sim --netlist`: 1.574 GHz on that netlist,
+    1.390 GHz with every net; 1.625 GHz C only). `extresist threshold` is not used: with any threshold
+    this Magic (8.3.629) roots five of the eight nets at a node that is not the port and the netlist
+    leaves those ports unconnected.
+    `extract.rc_cleanup` then keeps the devices and the resistors of the extraction and takes every
+    capacitor from the C netlist: ext2spice writes each split net's node capacitance a second time,
+    distributed over its resistor nodes as capacitors to the substrate (flagged `**FLOATING`), drops the
+    couplings of the nets Magic names itself (`a_761_14986#`: 406 couplings, 3.3 fF, on phase-interp) and
+    writes a net's capacitance to the substrate for some nets and not others. In the RC netlist each
+    coupling sits at the two nets' named nodes (where ext2spice puts the ones it writes), and each net's
+    capacitance to the substrate is spread over its nodes in the proportion of ext2spice's distributed
+    copy. Nothing is merged (merging nodes joined by less than 100 ohm read the ring 2.8 % fast once the
+    supplies carry their resistance: 1.429 against 1.390 GHz). Checks: every node of a net reached
+    through the net's resistors; the couplings ext2spice did write equal to the C netlist's; per net the
+    same capacitance as the C netlist within 0.001 fF (`build/layout/<block>/rc_stats.json`).
 - Other sizings (tests/test_layout.py::test_layout_follows_the_parameters, built into
   build/layout-variants/): wider devices with switches at the unit length; L = 0.15 um at minimum
   width with a one-finger path and 0.3 um switches; the previous L = 0.25 um sizing with a6 = 2 fingers

@@ -1,12 +1,12 @@
 # phase-interp: the hand-over views (issue 20)
 
-What a user integrating the interpolator beside octal-sampler receives, each view generated from the signed-off
-layout or from measured runs, and checked by tests/test_interp_views.py (each check also shown failing on a
+What a user integrating the interpolator beside octal-sampler receives, each view generated from the layout
+(DRC clean, LVS matched; not signed off: reports/phase-interp-signoff.md) or from measured runs, and checked by tests/test_interp_views.py (each check also shown failing on a
 planted fault).
 
 | view | made by | checked against |
 |---|---|---|
-| `blocks/phase-interp/phase_interp.lef` | `make lef BLOCK=phase-interp`: Magic `lef write -hide` on the signed-off layout, port classes and uses set first (templates/views/lef.tcl.j2) | the netlist's ports in order, each pin's direction and use (ph0..ph7, c0..c5 INPUT, out OUTPUT, vdd POWER, vss GROUND), a shape on metal, SIZE against the layout's bounding box within one LEF unit (0.005 um) |
+| `blocks/phase-interp/phase_interp.lef` | `make lef BLOCK=phase-interp`: Magic `lef write -hide` on the generated layout, port classes and uses set first (templates/views/lef.tcl.j2) | the netlist's ports in order, each pin's direction and use (ph0..ph7, c0..c5 INPUT, out OUTPUT, vdd POWER, vss GROUND), a shape on metal, SIZE against the layout's bounding box within one LEF unit (0.005 um) |
 | `blocks/phase-interp/phase_interp.va` | `make va BLOCK=phase-interp` (src/dervish/views/interp_va.py, templates/views/interp.va.j2), compiled by OpenVAF into build/ | the transistor-level block's post-layout runs at tt/27/1.8, ss/125/1.62, ff/-40/1.98: every code's rising-edge phase within 0.1 LSB, duty within 0.5 %-points, current within 1 %; beside octal-sampler's own view |
 | `blocks/phase-interp/datasheet.md` | `make datasheet BLOCK=phase-interp` (src/dervish/views/interp_datasheet.py) | its figures list against its text, against the recorded runs and this run's view comparison; re-rendered from its data (views/trace.py) |
 | `reports/phase-interp-pair[-short].md` | `make pair FORM=short\|full` (src/dervish/spec/pair.py) | not judged: the system's figures beside the interpolator's own limits |

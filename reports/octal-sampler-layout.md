@@ -1,6 +1,6 @@
 # octal-sampler: layout and sign-off
 
-Written by `python -m dervish.signoff report --block octal-sampler` (`make layout-report BLOCK=octal-sampler`) on 2026-12-17 08:28 (vm); every figure below is measured by that run. Generated files live in `build/layout/octal-sampler/` (not committed).
+Written by `python -m dervish.signoff report --block octal-sampler` (`make layout-report BLOCK=octal-sampler`) on 2026-12-18 07:39 (vm); every figure below is measured by that run. Generated files live in `build/layout/octal-sampler/` (not committed).
 
 Block: 8 stages, paths {1: 4, 4: 2, 6: 1} unit fingers, trim segments [1, 2, 4] on a6; nfet 0.7 um, pfet 0.8 um per finger, L = 0.15 um (trim switches L = 0.5 um). Output buffers: ph<i> = not r<(i + 4) % 8>, one inverter of 2 fingers (nfet 0.8 um, pfet 0.6 um, L = 0.15 um) per port, in a bank at the left end of the channel (docs/layout.md, "Output buffers"). Layout fingers: 187 nfet + 187 pfet (expected 187 + 187).
 
@@ -12,7 +12,7 @@ Block: 8 stages, paths {1: 4, 4: 2, 6: 1} unit fingers, trim segments [1, 2, 4] 
 | KLayout DRC, `sky130A_mr.drc` feol + beol + offgrid, `<item>` count | 0 errors |
 | density / fill rules | not run: the block is not a finished tile |
 | guard rings (project rule) | OK: p-tap ring(s) 1 around 187 NMOS gates, n-tap ring(s) 3 around 187 PMOS gates, all closed (tap, li, met1) and tied |
-| LVS (netgen, kit setup, vs. the Jinja2 schematic) | Circuits match uniquely. pins match, no property errors |
+| LVS (netgen, kit setup, vs. the Jinja2 schematic, and the .subckt port order) | MATCH (unique, pins equal, no property errors): Circuits match uniquely. |
 | area (bounding box) | 46.17 um x 33.89 um = 1565 um^2 = 0.00156 mm^2 |
 | extracted netlist (RC) | `build/layout/octal-sampler/octal_sampler.pex.rc.spice`: `.subckt octal_sampler vdd vss ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 trim0 trim1 trim2` |
 | extracted netlist (C only) | `build/layout/octal-sampler/octal_sampler.pex.c.spice` |
@@ -76,15 +76,15 @@ Mean per node: 30.73 fF, of which 6.52 fF to vss/substrate, 3.89 fF to vdd. Budg
 | schematic | symmetric | 3 | 3.028 | +0.0 % | 0.00 | 48.3..48.3 | 2.266 |
 | C only | op | 3 | 1.625 | -46.3 % | 0.54 | 49.4..49.6 | 2.201 |
 | C only | symmetric | 3 | 1.625 | -46.3 % | 0.54 | 49.4..49.6 | 2.201 |
-| RC | op | 3 | 1.574 | -48.0 % | 0.64 | 49.3..49.6 | 2.128 |
-| RC | symmetric | 3 | 1.574 | -48.0 % | 0.65 | 49.3..49.6 | 2.128 |
+| RC | op | 3 | 1.390 | -54.1 % | 0.76 | 49.2..49.4 | 1.856 |
+| RC | symmetric | 3 | 1.390 | -54.1 % | 0.76 | 49.2..49.4 | 1.856 |
 
-RC netlist: extresist (tolerance 10) on r0 .. r7 and ph0 .. ph7 only, 976 resistors; nodes joined by less than 100 ohm merged: **512 resistors**. ext2spice's duplicate of the node capacitance on the resistor nodes (976 capacitors, 198.3 fF in all) is removed (extract.rc_cleanup). RC frequency vs C only: **3.1 %** (largest over the starts).
+RC netlist: extresist (tolerance 10) on every net (72 nets, the supplies included), nothing merged: **4590 resistors**. Every capacitor is the C netlist's: ext2spice's second copy of the node capacitance on the resistor nodes (2994 capacitors, 413.1 fF in all) is replaced by each net's capacitance to the substrate (vss, 179.1 fF in all) spread in its proportion (extract.rc_cleanup). RC frequency vs C only: **14.5 %** (largest over the starts).
 
 | netlist | elements | 10 ns transient, one start (s) | vs C only |
 |---|---|---|---|
-| C only | 999 | 51.3 | 1.00x |
-| RC | 1511 | 62.9 | 1.23x |
+| C only | 999 | 16.0 | 1.00x |
+| RC | 8312 | 61.3 | 3.82x |
 
 ## Ring-node routing, measured
 
@@ -111,16 +111,16 @@ The ports (buffer outputs) measured the same way: layers act, li, licon, mcon, m
 
 | step | seconds |
 |---|---|
-| layout | 13.8 |
-| Magic DRC | 6.1 |
-| KLayout DRC | 27.2 |
-| guard-ring rule | 15.4 |
-| LVS (extraction + netgen) | 3.4 |
-| extraction (C, RC) | 3.3 |
-| net geometry | 23.3 |
-| post-layout simulation (cached by deck) | 111.9 |
-| run-time measurement | 114.4 |
-| total | 329.4 |
+| layout | 5.1 |
+| Magic DRC | 2.6 |
+| KLayout DRC | 6.3 |
+| guard-ring rule | 5.7 |
+| LVS (extraction + netgen) | 1.5 |
+| extraction (C, RC) | 1.7 |
+| net geometry | 6.9 |
+| post-layout simulation (cached by deck) | 61.8 |
+| run-time measurement | 77.4 |
+| total | 171.9 |
 
 Tools: 8.3.629 (Magic), Netgen 1.5.321, KLayout 0.30.8.
 
