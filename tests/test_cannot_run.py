@@ -12,6 +12,7 @@ Layouts and copies of the project (where a test plants a bug or an empty layout)
 checkouts for `dervish unmet` under pytest's tmp_path; build/layout/ of this checkout is never touched."""
 from __future__ import annotations
 
+import hashlib
 import json
 import os
 import re
@@ -29,10 +30,25 @@ from dervish.signoff import drc, guardring
 from dervish.signoff.flow import Design
 
 CASE = Path(__file__).parent / "fixtures" / "c-cannot-run"
-EMPTY_GDS = CASE / "empty-octal_sampler.gds"
+# the case's GDS (116 bytes) is committed as a hex dump (GDS files are not committed); written out here
+EMPTY_GDS_HEX = CASE / "empty-octal_sampler.gds.hex"
+EMPTY_GDS_SHA256 = "c2446fc04485ed61015b57ac60b90233cea88e6a59570e648fbb511a3b2448df"
 STORED_FAIL = CASE / "octal-sampler-spec-post-rc.stored-fail.json"
 BLOCK, CELL = "octal-sampler", "octal_sampler"
 SCRATCH = BUILD / "cannotrun"
+
+
+def _case_gds() -> Path:
+    """The case's empty-octal_sampler.gds, byte for byte (its sha256 as handed over), under SCRATCH."""
+    data = bytes.fromhex(EMPTY_GDS_HEX.read_text())
+    assert hashlib.sha256(data).hexdigest() == EMPTY_GDS_SHA256, f"{EMPTY_GDS_HEX}: not the case's file"
+    out = SCRATCH / "case" / "empty-octal_sampler.gds"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_bytes(data)
+    return out
+
+
+EMPTY_GDS = _case_gds()
 # what `PDK=nokit make layout` wrote before issue 37: Magic without the kit's rc file, in its minimum technology
 TECH_MINIMUM_MAG = "magic\ntech minimum\ntimestamp 0\n<< end >>\n"
 KIT_GOALS = ["layout", "drc", "lvs", "pex", "signoff", "check", "check-post-rc", "layout-report", "lef", "va",

@@ -25,7 +25,8 @@ CASE = Path(__file__).parent / "fixtures" / "c-full-rc" / "README.md"
 
 def _independent_ghz() -> float:
     """The case's independent figure on an every-net extraction ("Measured by an independent deck on it")."""
-    m = re.search(r"Measured by an independent deck on it:\s*([0-9.]+) GHz", CASE.read_text())
+    text = " ".join(CASE.read_text().split())          # the README wraps its lines anywhere
+    m = re.search(r"Measured by an independent deck on it: ([0-9.]+) GHz", text)
     assert m, f"{CASE}: no independent figure"
     return float(m.group(1))
 

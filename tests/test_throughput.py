@@ -1,6 +1,10 @@
 """Simulation settings (issue 14): the FET-only library is the kit's own models (same figures, same
 mismatch draws), the fast settings give the figures of the settings before them within the
-benchmark's tolerances, and the benchmark's agreement gate fails just past each tolerance."""
+benchmark's tolerances (the schematic deck run here; the RC decks read from the committed report of
+`make bench-sim`, made on this checkout's extraction), and the benchmark's agreement gate and the report's
+check fail just past each tolerance and on a damaged report."""
+import copy
+import json
 from pathlib import Path
 
 import pytest
@@ -8,6 +12,7 @@ import pytest
 from dervish.benches import runner
 from dervish.benches import throughput as tp
 from dervish.benches.runner import FAST, TODAY, Job, fet_lib_text, run_jobs
+from dervish.spec.summary import extraction_key
 
 
 def _devices_deck(lib: Path, section: str) -> str:
@@ -69,15 +74,79 @@ def test_every_job_records_its_cpu_time():
 
 
 @pytest.mark.sim
-def test_fast_settings_give_the_figures_of_the_old_ones():
-    """Schematic and RC-extracted start-up at tt, both settings: every figure within the benchmark's
-    tolerances (the speed-up itself is reported by `make bench-sim`, not tested)."""
-    rows = tp.run([d for d in tp.DECKS if d.kind == "tran" and d.cond.corner == "tt"])
-    assert len(rows) == 2
+def test_fast_settings_give_the_figures_of_the_old_ones_on_the_schematic():
+    """The schematic start-up at tt, both settings: every figure within the benchmark's tolerances (the
+    speed-up itself is reported by `make bench-sim`, not tested)."""
+    rows = tp.run([d for d in tp.DECKS if d.kind == "tran" and d.cond.corner == "tt" and not d.rc])
+    assert len(rows) == 1
     for r in rows:
         assert r["today"]["fig"]["status"] == "oscillating" and r["today"]["fig"]["mode"] == 3
         assert r["disagree"] == [], (r["deck"], r["disagree"])
         assert r["today"]["sim_ns"] == r["fast"]["sim_ns"] > 0
+
+
+def _report() -> dict:
+    from dervish.views.trace import data_path
+    return json.loads(data_path(tp.REPORT).read_text())["data"]
+
+
+def test_fast_settings_give_the_figures_of_the_old_ones_on_this_extraction():
+    """The RC decks (start-up at tt and ff, one Monte Carlo sample), both settings, from the committed
+    report of `make bench-sim` (the old settings take 740-1200 CPU-s per deck on the every-net
+    extraction, reports/sim-throughput.md): made on this checkout's extraction sources and today's settings, every figure within the
+    tolerances (recomputed from the stored figures)."""
+    assert tp.report_problems(_report(), extraction_key()) == []
+
+
+def _moved(rows, deck, **fig):
+    out = copy.deepcopy(rows)
+    for r in out:
+        if r["deck"] == deck:
+            r["fast"]["fig"].update(fig)
+    return out
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "other extraction", "other settings", "other tol",
+                                    "RC deck left out", "tt frequency 0.101 % off", "ff current 0.201 % off",
+                                    "MC mode 2", "figures cut"])
+def test_the_report_check_fails_on_each_damage(damage):
+    d = _report()
+    key = extraction_key()
+    assert tp.report_problems(d, key) == []
+    rows = d["rows"]
+    tt, ff, mc = tp.RC_DECKS
+    if damage == "missing":
+        d = None
+    elif damage == "garbled":
+        d = {"rows": "x"}
+    elif damage == "other extraction":
+        key = "0" * 16
+    elif damage == "other settings":
+        d = d | {"settings": d["settings"] | {"fast_extracted": d["settings"]["fast_extracted"] | {"tmax_ps": 12.0}}}
+    elif damage == "other tol":
+        d = d | {"tol": d["tol"] | {"freq_rel": 1e-2}}
+    elif damage == "RC deck left out":
+        d = d | {"rows": [r for r in rows if r["deck"] != ff]}
+    elif damage == "tt frequency 0.101 % off":
+        f = next(r for r in rows if r["deck"] == tt)["today"]["fig"]["freq_hz"]
+        d = d | {"rows": _moved(rows, tt, freq_hz=f * 1.00101)}
+    elif damage == "ff current 0.201 % off":
+        i = next(r for r in rows if r["deck"] == ff)["today"]["fig"]["idd_a"]
+        d = d | {"rows": _moved(rows, ff, idd_a=i * (1 - 0.00201))}
+    elif damage == "MC mode 2":
+        d = d | {"rows": _moved(rows, mc, mode=2)}
+    else:
+        d = d | {"rows": [{k: v for k, v in r.items() if k != "fast"} if r["deck"] == mc else r for r in rows]}
+    assert tp.report_problems(d, key), damage
+
+
+def test_the_report_check_passes_just_inside_each_tolerance():
+    d = _report()
+    tt = tp.RC_DECKS[0]
+    a = next(r for r in d["rows"] if r["deck"] == tt)["today"]["fig"]
+    rows = _moved(d["rows"], tt, freq_hz=a["freq_hz"] * 1.00099, idd_a=a["idd_a"] * 1.00199,
+                  duty=list(a["duty"]), spacing_deg=list(a["spacing_deg"]))
+    assert tp.report_problems(d | {"rows": rows}, extraction_key()) == []
 
 
 BASE = {"status": "oscillating", "mode": 3, "freq_hz": 1.6e9, "duty": [0.5] * 8, "spacing_deg": [45.0] * 8,

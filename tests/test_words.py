@@ -16,6 +16,9 @@ from dervish.spec import signoff_status
 
 # the requirement's own words (what is asked for, not a claim about what was done)
 REQUIREMENT_TEXT = {"docs/brief.yaml"}
+# the one writer of the words: it says "signed off" only when the report's verdict is PASS
+# (test_signoff_words_follow_the_report holds it to that), so its text is not a claim
+WORDS_SOURCE = {"src/dervish/spec/signoff_status.py"}
 SIGNED = re.compile(r"signed[- ]off", re.I)
 NEGATED = re.compile(r"\b(not|no|never|neither|nor|until)\b[^.;|]{0,40}$", re.I)
 
@@ -71,7 +74,7 @@ def _tracked_text() -> dict[str, str]:
     files = subprocess.run(["git", "ls-files"], cwd=REPO, capture_output=True, text=True, check=True).stdout.split()
     out = {}
     for f in files:
-        if f.startswith("tests/") or f in REQUIREMENT_TEXT or Path(f).suffix not in (
+        if f.startswith("tests/") or f in REQUIREMENT_TEXT | WORDS_SOURCE or Path(f).suffix not in (
                 ".md", ".py", ".j2", ".yaml", ".json", ".va", ".lef", ".tcl", "") or not (REPO / f).is_file():
             continue
         try:

@@ -2,21 +2,24 @@
 of decks, with the difference in every figure (reports/sim-throughput.md).
 
 Decks: octal-sampler's start-up from the operating point on the schematic at tt/27/1.8, on the RC-extracted
-netlist at tt/27/1.8 and at ff/-40/1.98; one Monte Carlo sample (seed 1, tt_mm) on the RC-extracted netlist;
-one period-jitter run (trnoise, >= 500 periods) on the schematic at tt. Each deck is simulated with
-`runner.TODAY` (the kit's combined library, Sparse solver, maximum step = the 2 ps print step) and with
-`runner.fast(netlist)` (FET-only library, KLU, maximum step 5 ps on the schematic, 6 ps on the
-extracted netlist). Throughput is simulated ns per CPU-second of
-the ngspice process (its own user + system time, from wait4), so it does not depend on what else runs.
-The figures of both runs come from the same measuring code, and each run's two measurement paths
-(Python edges and ngspice .meas) are compared as in every bench.
+netlist (every net's wiring resistance, issue 36) at tt/27/1.8 and at ff/-40/1.98; one Monte Carlo sample
+(seed 1, tt_mm) on the RC-extracted netlist; one period-jitter run (>= 500 periods) on the schematic at tt.
+Each deck is simulated with `runner.TODAY` (the kit's combined library, Sparse solver, maximum step = the
+2 ps print step) and with `runner.fast(netlist)` (FET-only library, KLU, maximum step 5 ps on the schematic,
+6 ps on the extracted netlist). Throughput is simulated ns per CPU-second of the ngspice process (its own
+user + system time, from wait4), so it does not depend on what else runs. The figures of both runs come
+from the same measuring code, and each run's two measurement paths (Python edges and ngspice .meas) are
+compared as in every bench.
 
 Targets (issue 14): throughput ratio >= 3 on the RC decks; |df| <= 0.1 %, every edge-order spacing within
 0.05 deg, every duty within 0.1 %-points, supply current within 0.2 %, and the two jitter figures equal
 within their statistics: the ratio of the two sample variances inside the 95 % interval of the F
-distribution with both runs' degrees of freedom (the kit's full library draws random numbers that the
-FET-only one does not, so the two trnoise runs are two independent realisations of the same noise). `agreement()` holds them (tests/test_throughput.py); the
-ratio is printed and reported, not tested (a count of seconds is not a test's business)."""
+distribution with both runs' degrees of freedom (both settings play the same seeded noise file, issue 42;
+the interval is the test of two runs whose time steps differ). `agreement()` holds them
+(tests/test_throughput.py); the ratio is printed and reported, not tested (a count of seconds is not a
+test's business). CI runs the schematic start-up in both settings and reads the RC decks' rows from the
+committed report (report_problems): the old settings take 740-1200 CPU-s per RC deck on the every-net
+extraction (reports/sim-throughput.md)."""
 from __future__ import annotations
 
 import sys
@@ -175,12 +178,56 @@ def _diff_text(a: dict, b: dict, f95=None) -> str:
             f"current {100 * (b['idd_a'] / a['idd_a'] - 1):+.3f} %")
 
 
+def settings() -> dict:
+    """The two settings as plain data (what the report records and report_problems compares)."""
+    def one(s: Speed) -> dict:
+        return {"model_lib": Path(s.model_lib).name, "options": s.options, "tmax_ps": s.tmax_ps}
+    from .runner import FAST, FAST_EXTRACTED
+    return {"today": one(TODAY), "fast": one(FAST), "fast_extracted": one(FAST_EXTRACTED)}
+
+
 def report_data(rows: list[dict], seconds: float) -> dict:
     """What reports/sim-throughput.md shows: run()'s rows (a jitter deck with the 95 % F interval of its
-    variance ratio), the wall time and the tolerances."""
+    variance ratio), the wall time, the tolerances, both settings, and which extraction the RC decks ran on
+    (the RC netlist's name and the extraction sources' key, spec.summary.extraction_key)."""
+    from ..spec.summary import extraction_key
     rows = [r | ({"f_interval": f_interval(r["today"]["fig"]["periods"], r["fast"]["fig"]["periods"])}
                  if "jitter_s" in r["today"]["fig"] else {}) for r in rows]
-    return {"rows": rows, "seconds": seconds, "tol": dict(TOL)}
+    return {"rows": rows, "seconds": seconds, "tol": dict(TOL), "settings": settings(),
+            "rc_netlist": _netlist(True).name, "extraction_key": extraction_key()}
+
+
+RC_DECKS = tuple(d.name for d in DECKS if d.rc)
+
+
+def report_problems(data: dict | None, key: str) -> list[str]:
+    """Why the committed report does not show that today's settings agree with the old ones on the RC
+    decks of this extraction (empty: it does). CI runs the schematic deck in both settings itself; the RC
+    decks' old-settings runs (740-1200 CPU-s each on the every-net extraction) are run by `make bench-sim`
+    and read from its report. Every RC row's agreement is recomputed from its stored figures."""
+    if not isinstance(data, dict):
+        return ["no report data"]
+    bad = []
+    if data.get("extraction_key") != key:
+        bad.append(f"made on extraction {data.get('extraction_key')!r}, this checkout's is {key!r}: run `make bench-sim`")
+    if data.get("settings") != settings():
+        bad.append(f"made with settings {data.get('settings')!r}, today's are {settings()!r}: run `make bench-sim`")
+    if data.get("tol") != TOL:
+        bad.append(f"tolerances {data.get('tol')!r}, the benchmark's are {TOL!r}")
+    rows = {r.get("deck"): r for r in data.get("rows") or [] if isinstance(r, dict)}
+    for name in RC_DECKS:
+        r = rows.get(name)
+        if r is None:
+            bad.append(f"{name}: not in the report")
+            continue
+        try:
+            d = agreement(r["today"]["fig"], r["fast"]["fig"])
+        except (KeyError, TypeError, ValueError) as e:
+            bad.append(f"{name}: figures unreadable ({type(e).__name__}: {e})")
+            continue
+        if d:
+            bad.append(f"{name}: " + "; ".join(d))
+    return bad
 
 
 def render(data: dict) -> str:
@@ -200,11 +247,18 @@ def render(data: dict) -> str:
                  f"{r['ratio']:.2f} | {_diff_text(a['fig'], b['fig'], r.get('f_interval'))} | "
                  f"{'yes' if not r['disagree'] else 'NO: ' + '; '.join(r['disagree'])} |")
     rc = [r["ratio"] for r in rows if r["deck"].startswith("RC")]
+    rc_cpu = [r["today"]["cpu_s"] for r in rows if r["deck"].startswith("RC")]
     L += ["", f"Targets: ratio >= 3 on the RC decks (worst here {min(rc):.2f}); |df| <= {100 * tol['freq_rel']:.1f} %, "
           f"spacing within {tol['spacing_deg']} deg, duty within {100 * tol['duty_abs']:.1f} %-points, current within "
           f"{100 * tol['idd_rel']:.1f} %, jitter variance ratio inside its 95 % F interval: "
           f"{'met on every deck' if all(not r['disagree'] for r in rows) else 'NOT met (see the table)'}.",
-          "", f"Benchmark wall time {seconds:.0f} s (both settings of every deck, in parallel).", ""]
+          "", f"RC decks on `{data['rc_netlist']}` (extraction sources key `{data['extraction_key']}`, "
+          "every net's wiring resistance). CI (tests/test_throughput.py) runs the schematic start-up in both settings "
+          f"and reads the RC rows from this report's data; the old settings took {min(rc_cpu):.0f} .. "
+          f"{max(rc_cpu):.0f} CPU-s per RC deck here.",
+          "", f"Wall time of the run that published this report: {seconds:.0f} s (both settings of every deck, in "
+          "parallel; a result already in build/sim is reused, not run again, so only the CPU seconds above time the "
+          "settings).", ""]
     return "\n".join(L)
 
 

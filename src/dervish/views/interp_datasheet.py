@@ -127,6 +127,7 @@ def data(block: str, f: dict, made: dict) -> dict:
            {"seed": r["seed"], "failed": r["failed"]} for r in f["mc"]["runs"]]
     cmp_ = [{"cond": c["cond"], "ok": c["ok"], **({"failed": c["failed"]} if "failed" in c else
              {"worst": c["worst"], "codes": c["codes"], "dnl": c["dnl"], "inl": c["inl"]})} for c in f["cmp"]]
+    from ..signoff.extract import RC_SCOPE
     from ..spec.signoff_status import words as signoff_words
     from .interp_va import TOL_DUTY, TOL_IDD_REL, TOL_LSB
     so = f["signoff"]
@@ -145,7 +146,7 @@ def data(block: str, f: dict, made: dict) -> dict:
             "pair_views": {k: v for k, v in f["pair_views"].items() if k not in ("dir", "err_inl", "err_dnl")},
             "gates": so["gates"], "rows": so["rows"], "signoff_netlist": so["netlist"], "pair": pair, "made": made,
             "load": {k: b.raw["load"][k] for k in ("wn", "wp", "l", "cout_ff")}, "post": b.bench["post"],
-            "signoff": signoff_words(b.name)}
+            "signoff": signoff_words(b.name), "extraction": RC_SCOPE}
 
 
 def _pin_desc(n: str) -> str:
@@ -174,7 +175,8 @@ def render(d: dict) -> tuple[str, dict]:
          "the code's phase (LSB = T/64).", "", d["why"], "",
          f"**Characterised on the RC-extracted netlist of the generated layout** (`{d['netlist']}`, GDS sha256 "
          f"`{d['gds_sha']}`) driven by {d['driven_by']}'s RC-extracted netlist (`{d['ring_netlist']}`) at the trim code "
-         f"its trim bench picks at each condition: every figure below is post-layout unless its column says schematic.", "",
+         f"its trim bench picks at each condition: every figure below is post-layout unless its column says schematic. "
+         f"Extraction of both netlists: {d['extraction']}.", "",
          f"- {d['device_count']} SKY130 `nfet_01v8` / `pfet_01v8` devices (no other element); layout "
          f"{d['area']['width_um']:.2f} um x {d['area']['height_um']:.2f} um = {d['area']['mm2']:.5f} mm^2.",
          f"- Sign-off: {d['signoff']}.",

@@ -113,7 +113,7 @@ test reads what an earlier `make test` left in `build/test-results.xml` (issue 4
 | quad-clock | 4-stage FRO [1,1,0] | 1 (four phases) | schematic level |
 | odd-five | 5-stage FRO [1,1.5,0,0] | 1 (five phases) | schematic level |
 | octal-fourphase | 8-stage [1,1,0.5,0,0,0,0] | 2 (four phases) | the known four-phase case, kept as a counter-example |
-| phase-interp | - (driven by octal-sampler) | - | 8-to-64-step phase interpolator: 3-bit sector mux + 8 thermometer legs (docs/phase-interp.md); laid out: DRC clean (Magic, KLayout), guard rings OK, LVS unique match (docs/phase-interp-layout.md); not signed off: reports/phase-interp-signoff.md fails its DNL, INL and duty rows after extraction at ss/125C/1.62V, and its full forms are not run; LEF, Verilog-A view, datasheet (docs/phase-interp-views.md) |
+| phase-interp | - (driven by octal-sampler) | - | 8-to-64-step phase interpolator: 3-bit sector mux + 8 thermometer legs (docs/phase-interp.md); laid out: DRC clean (Magic, KLayout), guard rings OK, LVS unique match (docs/phase-interp-layout.md); not signed off: reports/phase-interp-signoff.md fails its DNL, INL and duty rows after extraction at ss/125C/1.62V, and its full forms are not run; LEF, Verilog-A view, datasheet (docs/phase-interp-views.md); that report's post-layout column, the view and the datasheet are of the extraction before issue 36 ("After extraction" below) |
 
 ## After extraction (issue 36)
 
@@ -126,9 +126,26 @@ conditions, 64 169 CPU-s, 2 h 43 min on 7 cores) lists it FAIL, and `make unmet`
 The same run's tt trim table gives 1.519 GHz at code 4 (2.00 mA): a nominal code of 4 would meet the row
 after extraction but moves every corner's picked code up, and the schematic full form's current row, already
 3.023 mA against 3.0 mA at code 3, with it; that design change is not made here (both full forms would run
-again). Not re-run on the every-net extraction, so still of the earlier scope: the phase-step study
+again).
+
+Not re-run on the every-net extraction, so still of the earlier scope (resistance on the signal nets only,
+supplies, trim lines and stack nodes lumped, nodes joined by less than 100 ohm merged): the phase-step study
 (reports/octal-sampler-attempts.md), the mismatch decomposition's extracted part
-(reports/octal-sampler-mismatch.md) and the throughput benchmark (reports/sim-throughput.md).
+(reports/octal-sampler-mismatch.md), and everything of phase-interp after extraction: its sign-off report's
+post-layout column (reports/phase-interp-signoff.md), its Verilog-A view (blocks/phase-interp/phase_interp.va,
+whose header says so), its datasheet (which names that extraction), the pair's report
+(reports/phase-interp-pair-short.md) and the recorded runs CI compares the view with
+(tests/cases/phase-interp-va.json). The reason is cost: one ring-driven run of phase-interp on the every-net
+extractions of both blocks took 3975 CPU-s at tt and 3750 CPU-s at ss (the ff run was stopped unfinished),
+and the sign-off, the view's characterisation, the datasheet's 8 Monte Carlo samples and the pair need about
+twenty such runs. phase-interp's spec rows are listed by `make unmet` as not measured in either full form.
+
+The throughput benchmark (reports/sim-throughput.md) was run again on the every-net extraction
+(`make bench-sim`): on the RC decks the old settings took 742 .. 1197 CPU-s per deck against 53 .. 61
+CPU-s for today's (ratio 14 .. 21), every figure within the benchmark's tolerances (tt: 1.39027 against
+1.39005 GHz); the run that simulated them took 1208 s of wall time on 6 cores. CI runs the benchmark's
+schematic deck in both settings itself and reads the RC decks from that report's data, which must name this
+checkout's extraction sources and today's settings (tests/test_throughput.py).
 
 ## Repository
 

@@ -60,7 +60,9 @@ signal tier's straps stay short and the decoder's straps carry the extension).
 
 The specification judges the interpolator twice: its schematic driven by octal-sampler's schematic (3.0 GHz at
 tt, 41 ps between adjacent edges, LSB 5.2 ps), and its RC-extracted netlist driven by octal-sampler's
-RC-extracted netlist (1.48-1.59 GHz, 80 ps, LSB 10 ps). The two differ in more than the frequency: the schematic
+RC-extracted netlist (1.48-1.59 GHz, 80 ps, LSB 10 ps, with the phase nodes' resistance only; with every net's
+resistance, issue 36, it runs at 1.22-1.45 GHz at its picked codes, and the post-layout window is 2.6 ns: block.yaml).
+The two differ in more than the frequency: the schematic
 netlist carries no source/drain areas (no junction capacitance) and no wiring, the extracted one both. On the
 laid-out block the mux node, the drivers' outputs and the mixing node carry about twice the capacitance.
 
