@@ -32,9 +32,6 @@ def pex_paths(d: Design) -> tuple[Path, Path]:
 
 
 RC_TOLERANCE = 10          # extresist tolerance
-# what the RC netlist holds, in the words the views print (templates/magic/extract_pex.tcl.j2, rc_cleanup)
-RC_SCOPE = ("devices, every wiring capacitance of the C extraction, every net's wiring and contact resistance "
-            "(Magic `extresist all`: supplies, trim lines and stack nodes included)")
 # rc_cleanup's checks: per net, the RC netlist's capacitance equals the C netlist's, and so does every
 # coupling between two nets, within this (fF): the values are rewritten with 6 significant digits
 CAP_TOL_FF = 1e-3

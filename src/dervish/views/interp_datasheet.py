@@ -24,6 +24,10 @@ from . import build_dir
 from .datasheet import FIG_DIR, _figures_comment, _ghz, _ma, _rel, publish_checked
 from .plots import _plt, _save
 
+# what the RC netlists hold (signoff/extract.py, templates/magic/extract_pex.tcl.j2), in the datasheet's words
+RC_SCOPE = ("devices, every wiring capacitance of the C extraction, every net's wiring and contact resistance "
+            "(Magic `extresist all`: supplies, trim lines and stack nodes included)")
+
 
 def collect(block: str = "phase-interp", run: bool = True) -> dict:
     from ..signoff.extract import area, file_sha12, frozen_netlist
@@ -127,7 +131,6 @@ def data(block: str, f: dict, made: dict) -> dict:
            {"seed": r["seed"], "failed": r["failed"]} for r in f["mc"]["runs"]]
     cmp_ = [{"cond": c["cond"], "ok": c["ok"], **({"failed": c["failed"]} if "failed" in c else
              {"worst": c["worst"], "codes": c["codes"], "dnl": c["dnl"], "inl": c["inl"]})} for c in f["cmp"]]
-    from ..signoff.extract import RC_SCOPE
     from ..spec.signoff_status import words as signoff_words
     from .interp_va import TOL_DUTY, TOL_IDD_REL, TOL_LSB
     so = f["signoff"]
