@@ -30,7 +30,12 @@ that reads the kit stops before running anything with one line naming it (exit 2
 and LVS steps fail on one ("nothing to judge"), never "0 errors" (issue 37, `tests/test_cannot_run.py`).
 Python 3.11. Everything generated goes to `build/` (git-ignored). Simulations are cached by deck content in
 `build/sim/` and run on all cores (`DERVISH_JOBS=N` caps it); every random draw has a fixed seed, so a deck
-gives one waveform (the jitter bench's noise included, issue 42: `docs/jitter.md`, "Seeds").
+gives one waveform (the jitter bench's noise included, issue 42: `docs/jitter.md`, "Seeds"). Not mended: Magic
+numbers the resistor nodes of `extresist` differently on each extraction, so a new extraction of the same layout
+is a new frozen copy (`signoff/extract.frozen_netlist`) and its post-layout runs are simulated again (a second
+`make test` in one checkout extracts again after the layout tests and re-runs the RC sign-off test's runs). The
+mend belongs in `src/dervish/signoff/extract.py`, an extraction source: editing it moves the extraction key and
+sets aside the RC full form's summary, which takes 2 h 43 min on 7 cores to make again.
 
 How the benches simulate (issue 14, `reports/sim-throughput.md`, `make bench-sim`): the kit's FET models
 only (a library derived at run time from the kit's combined one into `build/models/`: the same model cards
@@ -139,6 +144,18 @@ whose header says so), its datasheet (which names that extraction), the pair's r
 extractions of both blocks took 3975 CPU-s at tt and 3750 CPU-s at ss (the ff run was stopped unfinished),
 and the sign-off, the view's characterisation, the datasheet's 8 Monte Carlo samples and the pair need about
 twenty such runs. phase-interp's spec rows are listed by `make unmet` as not measured in either full form.
+Those committed figures are optimistic. `make signoff BLOCK=phase-interp` was started here on the every-net
+extractions (phase_interp.pex.rc.ac1315b74a4e driven by octal_sampler.pex.rc.1e7e722be5fe, the 2.6 ns
+window). Its three ring-driven runs finished (4779-5241 CPU-s each), and the run was then stopped in its
+Monte Carlo step, so no report was written. What those runs show (benches/interp.py figures() on their
+windows):
+- tt/27C/1.80V: DNL 1.285 LSB, INL 1.179 LSB, not monotonic, duty 47.4-50.6 %, at most 0.582 mA;
+- ff/-40C/1.98V: DNL 1.141 LSB, INL 0.816 LSB, not monotonic;
+- ss/125C/1.62V: no output edge within a period of ph0's edge at 15.2 ns, in the third code's
+  window, where the measurement stops.
+
+The block fails its DNL and monotonic rows after extraction at every one of these conditions. Its INL
+row fails at tt. At ss it has no figure.
 
 The throughput benchmark (reports/sim-throughput.md) was run again on the every-net extraction
 (`make bench-sim`): on the RC decks the old settings took 742 .. 1197 CPU-s per deck against 53 .. 61
