@@ -160,9 +160,9 @@ row fails at tt. At ss it has no figure.
 The throughput benchmark (reports/sim-throughput.md) was run again on the every-net extraction
 (`make bench-sim`): on the RC decks the old settings took 742 .. 1197 CPU-s per deck against 53 .. 61
 CPU-s for today's (ratio 14 .. 21), every figure within the benchmark's tolerances (tt: 1.39027 against
-1.39005 GHz); the run that simulated them took 1208 s of wall time on 6 cores. CI runs the benchmark's
-schematic deck in both settings itself and reads the RC decks from that report's data, which must name this
-checkout's extraction sources and today's settings (tests/test_throughput.py).
+1.39005 GHz). CI runs the benchmark's schematic deck in both settings itself and reads the RC decks from
+that report's data, which must name this checkout's extraction sources and today's settings
+(tests/test_throughput.py).
 
 ## Repository
 

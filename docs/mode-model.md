@@ -127,7 +127,8 @@ octal-sampler has no static latch pattern at any trim code.
 
 ## Realised strengths: the admittance variant (`dervish.model.admittance`, issue 17)
 
-The thesis' stage (Han 2008, `../shared/seeds/000_a5f8346ff1bbdfa0.txt`, section 5-1, fig. 5-2 and
+The thesis' stage (Han 2008, "Analysis of Feedforward Ring Oscillators and Its Application to High-Speed
+Multiphase Clock Generation", section 5-1 "MFRO analysis", fig. 5-2 and
 eqs. 5-1 .. 5-7) is a set of transconductors a_k gm into one R and one C. Two things differ in a real
 stage: a path's strength is its transconductance at the switching point in its own loading (trim
 stacks, different input nodes), and every path also couples its input to its output through
