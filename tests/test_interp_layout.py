@@ -87,6 +87,20 @@ def test_extracted_netlists_have_the_schematic_ports_and_rc_on_every_net(signed)
         assert c["rc_ff"] == pytest.approx(c["c_ff"], abs=extract.CAP_TOL_FF), net
 
 
+def test_rc_scope_read_off_the_extraction_is_the_cleanups_own(signed):
+    """Issue 47: views/rc_scope.read on the RC netlist (the datasheet's words) agrees with what extract.rc_cleanup
+    counted while it wrote it, the nets Magic named itself included."""
+    from dervish.views import rc_scope
+    p = I.load(BLOCK).params
+    stats = json.loads((signed["design"].dir / "rc_stats.json").read_text())
+    s = rc_scope.read(signed["rc"], p.subckt)
+    assert s["resistors"] == stats["resistors"] and sorted(s["resistor_nets"]) == stats["nets"]
+    assert set(s["nets"]) == set(stats["per_net"])
+    assert {n: v["resistors"] for n, v in stats["per_net"].items()} == {n: s["resistor_nets"].get(n, 0) for n in s["nets"]}
+    magic = [n for n in s["nets"] if rc_scope.magic_named(n)]
+    assert magic and f"{len(magic)} nets Magic named itself" in rc_scope.words(s)
+
+
 def test_area_within_the_limit_and_the_row_reads_the_layout(signed):
     limit = {r.id: r for r in load_rows(BLOCK)}["area"].limit["max"]
     assert 0 < signed["area"]["mm2"] <= limit

@@ -1,18 +1,34 @@
 """The jitter bench (docs/jitter.md): its own gates, each failing just past its limit on each side; its
-noise source against .noise; and its seeds: one deck gives one waveform (issue 42)."""
+noise source against .noise; its seeds: one deck gives one waveform (issue 42); and its figure held to an
+independent estimate tightly enough that half or twice the figure fails (issue 46: the impulse-sensitivity
+estimate in the product's gate, the independent deck of tests/fixtures/c-jitter-factor2 here, and deliberate
+test bugs that halve and double the figure, planted in copies of the project)."""
+import json
+import re
+import sys
+from pathlib import Path
+
 import pytest
 
 from dervish.benches.jitter import GATES, MIN_PERIODS, gates
 
+from helpers import plant_test_bug, project_copy, run_in_copy
 
-def res(j=1.0e-13, floor=0.05e-13, periods=MIN_PERIODS, hand=1.0e-13):
+HERE = Path(__file__).parent
+CASE = (HERE / "fixtures" / "c-jitter-factor2" / "README.md").read_text()
+
+
+def res(j=1.0e-13, floor=0.05e-13, periods=MIN_PERIODS, isf=1.0e-13, settle=0.01e-12, largest=1.0e-12):
     return {"noise": {"jitter_rms_s": j, "periods": periods}, "floor": {"jitter_rms_s": floor},
-            "hand": {"jitter_rms_s": hand}}
+            "isf": {"jitter_rms_s": isf, "settle_residual_s": settle, "largest_shift_s": largest}}
 
 
 def test_the_gates_are_the_documented_ones():
-    assert GATES == {"ratio_min": 0.8, "ratio_max": 1.25, "floor_max": 0.10, "periods_min": 500, "hand_factor": 2.0}
+    assert GATES == {"ratio_min": 0.8, "ratio_max": 1.25, "floor_max": 0.10, "periods_min": 500, "isf_factor": 1.33,
+                     "isf_settle_max": 0.05}
     assert gates(res(), 1.0) == []
+    doc = (HERE.parent / "docs" / "jitter.md").read_text()
+    assert "| transient figure / impulse-sensitivity estimate (below) | 1/1.33 .. 1.33 |" in doc
 
 
 @pytest.mark.parametrize("ratio,ok", [(0.8, True), (0.799, False), (1.25, True), (1.251, False)])
@@ -30,9 +46,17 @@ def test_at_least_500_periods(periods, ok):
     assert (gates(res(periods=periods), 1.0) == []) is ok
 
 
-@pytest.mark.parametrize("hand,ok", [(0.5e-13, True), (0.499e-13, False), (2.0e-13, True), (2.001e-13, False)])
-def test_hand_estimate_within_a_factor_of_two_on_both_sides(hand, ok):
-    assert (gates(res(hand=hand), 1.0) == []) is ok
+@pytest.mark.parametrize("isf,ok", [(1e-13 / 1.33, True), (1e-13 / 1.3301, False), (1e-13 * 1.33, True),
+                                    (1e-13 * 1.3301, False), (0.5e-13, False), (2.0e-13, False), (0.0, False)])
+def test_impulse_sensitivity_estimate_within_its_factor_on_both_sides(isf, ok):
+    """The transient (1e-13 s here) against the estimate: inside 1/1.33 .. 1.33 passes, just past either end
+    fails, and so do half and twice (and an estimate of zero)."""
+    assert (gates(res(isf=isf), 1.0) == []) is ok
+
+
+@pytest.mark.parametrize("settle,ok", [(0.05e-12, True), (0.0501e-12, False)])
+def test_impulse_shifts_must_have_settled(settle, ok):
+    assert (gates(res(settle=settle), 1.0) == []) is ok
 
 
 @pytest.mark.sim
@@ -106,3 +130,102 @@ def test_the_same_jitter_deck_gives_the_same_waveform(tmp_path):
         out[name] = (d / "jitter.txt").read_bytes()
     assert out["a"] == out["b"]
     assert out["other seed"] != out["a"]
+
+
+# ------------------------------------------------------------------ issue 46: a factor of 2 either way fails
+def test_the_periodic_integral_of_a_known_sensitivity():
+    """isf_estimate's integral over the phase: sin^2 over one period is 1/2 on 24 even phases, in any order,
+    and on uneven phases within the trapezoid's error; two samples, or one phase twice, cannot be integrated."""
+    import numpy as np
+    from dervish.benches.jitter import ISF_IMPULSES, MeasureMismatch, periodic_integral
+    x = (np.arange(ISF_IMPULSES) + 0.3) / ISF_IMPULSES
+    y = np.sin(2 * np.pi * x) ** 2
+    assert periodic_integral(x, y) == pytest.approx(0.5, rel=1e-9)
+    assert periodic_integral(x[::-1], y[::-1]) == pytest.approx(0.5, rel=1e-9)
+    xu = np.sort(np.random.RandomState(5).uniform(0, 1, 200))
+    assert periodic_integral(xu, np.sin(2 * np.pi * xu) ** 2) == pytest.approx(0.5, rel=0.02)
+    for bad in ([0.1, 0.6], [0.1, 0.1, 0.5]):
+        with pytest.raises(MeasureMismatch):
+            periodic_integral(bad, [1.0] * len(bad))
+
+
+@pytest.fixture(scope="module")
+def ss_runs(tmp_path_factory):
+    """The short form's jitter runs at ss/125C/1.62V, code 3 (the case's condition): the same decks as
+    `dervish check --form short` (run once, cached), and the arguments tests/jitter_row.py needs."""
+    from dervish import blocks
+    from dervish.benches.conditions import SLOW
+    from dervish.benches.jitter import (deck_tstop, isf_jobs, jitter_f_est, noise_density, ring_jitter_jobs,
+                                        source_check_job)
+    from dervish.benches.runner import run_jobs
+    b = blocks.load("octal-sampler")
+    nd = noise_density(b, SLOW)
+    jobs = [source_check_job(b, nd, SLOW)] + ring_jitter_jobs(b, nd, SLOW, f_est=jitter_f_est(b, SLOW))
+    dirs = run_jobs(jobs, what="jitter")
+    idirs = run_jobs(isf_jobs(b, nd, SLOW, jobs[-1], dirs[-1]), what="jitter impulse sensitivity")
+    arg = tmp_path_factory.mktemp("jitter") / "runs.json"
+    arg.write_text(json.dumps({"block": "octal-sampler", "conditions": [{
+        "cond": {"corner": SLOW.corner, "vdd": SLOW.vdd, "temp": SLOW.temp}, "nd": nd, "dirs": [str(d) for d in dirs],
+        "isf_dirs": [str(d) for d in idirs], "tstop": deck_tstop(jobs[-1].deck)}]}))
+    return arg
+
+
+def _case_ps() -> float:
+    m = re.search(r"\| period jitter of ph0, 555 periods pooled \| ([0-9.]+) ps rms", CASE)
+    assert m, "tests/fixtures/c-jitter-factor2/README.md: no pooled jitter figure"
+    return float(m.group(1)) * 1e-12
+
+
+def _row(root: Path, arg: Path) -> dict:
+    p = run_in_copy(root, [sys.executable, str(HERE / "jitter_row.py"), str(arg)], timeout=600)
+    assert p.returncode == 0, p.stdout[-2000:] + p.stderr[-3000:]
+    return json.loads(p.stdout.strip().splitlines()[-1])
+
+
+@pytest.mark.sim
+def test_the_jitter_figure_agrees_with_the_independent_deck_and_its_own_estimate(ss_runs, tmp_path):
+    """The unchanged project (a copy without a bug): the row passes at ss/125C/1.62V; its figure is within the
+    gate's factor of the case's independent figure (0.140 ps: its own .noise, its own trnoise sources), and of
+    the impulse-sensitivity estimate (the gate)."""
+    row = _row(project_copy(tmp_path / "copy"), ss_runs)
+    assert row["pass"] is True and not row["invalid"], row
+    f = GATES["isf_factor"]
+    assert 1 / f <= row["value"] / _case_ps() <= f, (row["value"], _case_ps())
+
+
+@pytest.mark.sim
+def test_the_estimate_without_its_runs_cannot_be_made(ss_runs, tmp_path):
+    """The impulse runs removed (a folder without its waveforms) raise; the control in place of an impulse run (no
+    impulse at all) gives an estimate of zero, which the gate fails."""
+    import shutil
+    from dervish.benches.conditions import SLOW
+    from dervish.benches.jitter import isf_estimate
+    a = json.loads(ss_runs.read_text())["conditions"][0]
+    nodes = [f"xdut.r{i}" for i in range(8)]
+    control, idirs = Path(a["dirs"][-1]), [Path(d) for d in a["isf_dirs"]]
+    gone = tmp_path / "gone"
+    shutil.copytree(idirs[3], gone)
+    (gone / "ring.txt").unlink()
+    with pytest.raises(Exception):
+        isf_estimate(control, idirs[:3] + [gone] + idirs[4:], a["nd"], SLOW, nodes, a["tstop"])
+    zero = isf_estimate(control, [control] * 8, a["nd"], SLOW, nodes, a["tstop"])
+    assert zero["jitter_rms_s"] == 0.0
+    assert gates(res(isf=0.0), 1.0)
+    ok = isf_estimate(control, idirs, a["nd"], SLOW, nodes, a["tstop"])
+    assert ok["jitter_rms_s"] > 0
+
+
+@pytest.mark.sim
+@pytest.mark.parametrize("bug,scale", [("bug-jitter-halved.patch", 0.5), ("bug-jitter-doubled.patch", 2.0)])
+def test_a_jitter_figure_half_or_twice_its_runs_fails(ss_runs, tmp_path, bug, scale):
+    """Issue 46: a deliberate test bug in a copy reports half (twice) the standard deviation of the same runs.
+    The row fails on the impulse-sensitivity gate, and the figure is outside the factor of the case's deck."""
+    good = _row(project_copy(tmp_path / "good"), ss_runs)
+    root = project_copy(tmp_path / "copy")
+    plant_test_bug(root, HERE / "cases" / bug)
+    row = _row(root, ss_runs)
+    assert row["value"] == pytest.approx(scale * good["value"], rel=1e-9)
+    assert row["pass"] is False, row
+    assert any("impulse-sensitivity estimate" in b for b in row["invalid"]), row["invalid"]
+    f = GATES["isf_factor"]
+    assert not 1 / f <= row["value"] / _case_ps() <= f

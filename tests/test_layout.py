@@ -146,6 +146,26 @@ def test_rc_netlist_carries_every_nets_resistance_and_the_c_netlists_capacitance
         assert abs(total - c[net]) <= extract.CAP_TOL_FF, (net, total, c[net])
 
 
+def test_rc_scope_read_off_the_extraction_is_the_cleanups_own(signed):
+    """Issue 47: the datasheet's words on the RC scope (views/rc_scope.read on the RC netlist) agree with what
+    extract.rc_cleanup counted while it wrote the netlist: every net, its resistor count, the total; and the words
+    say every net, the supplies and trim lines among them."""
+    import json
+
+    from dervish.views import rc_scope
+    p = load(BLOCK).params
+    stats = json.loads((signed["design"].dir / "rc_stats.json").read_text())
+    s = rc_scope.read(signed["rc"], p.subckt)
+    assert s["resistors"] == stats["resistors"] and sorted(s["resistor_nets"]) == stats["nets"]
+    assert set(s["nets"]) == set(stats["per_net"])
+    assert {n: v["resistors"] for n, v in stats["per_net"].items()} == {n: s["resistor_nets"].get(n, 0) for n in s["nets"]}
+    assert s["ports"] == p.ports and s["bare_nets"] == []
+    w = rc_scope.words(s)
+    assert f"on every one of the netlist's {len(s['nets'])} nets" in w
+    assert all(f"{n} {s['resistor_nets'][n]}" in w for n in ("vdd", "vss", "trim0"))
+    print(w)
+
+
 def test_rc_cleanup_refuses_a_netlist_it_cannot_account_for(signed, tmp_path):
     """Garbled inputs fail rc_cleanup: a resistor removed (a node no longer reached), a coupling that
     ext2spice wrote changed, the distributed capacitors gone (no substrate net)."""

@@ -10,6 +10,16 @@ from typing import Callable
 BLOCK = "octal-sampler"
 
 
+def rc_scope(netlist: str) -> dict:
+    """An RC scope as views/rc_scope.read gives it (made up, matching layout_report's rcstats): resistance on the
+    ring nodes, the ports and the supplies, none on the trim lines."""
+    ring, ports, trim = [f"r{i}" for i in range(8)], [f"ph{i}" for i in range(8)], ["trim0", "trim1", "trim2"]
+    res = {"vdd": 54, "vss": 40} | {p: 5 for p in ports} | {r: 12 for r in ring}
+    return {"netlist": netlist, "subckt": "octal_sampler", "ports": ["vdd", "vss"] + ports + trim, "devices": 374,
+            "capacitors": 624, "resistors": sum(res.values()), "nets": ["vdd", "vss"] + ports + trim + ring,
+            "resistor_nets": res, "bare_nets": trim, "capacitor_nets": 21}
+
+
 @dataclass(frozen=True)
 class Case:
     name: str
@@ -84,6 +94,7 @@ def layout_report():
                  "RC": [run("op", 1.61e9), run("sym", 1.63e9)]},
         "rcstats": {"tolerance": 1, "nets": ring + ports + ["vdd", "vss"], "resistors": 230, "substrate": "vss",
                     "floating_caps": 31, "floating_ff": 12.34, "substrate_ff": 5.67},
+        "rc_scope": rc_scope("octal_sampler.pex.rc.spice"),
         "runtimes": {"C only": {"elements": 1200, "seconds": 2.5, "ok": True},
                      "RC": {"elements": 1500, "seconds": 6.25, "ok": True}},
         "routing": [{"layer": "li1", "area_um2": 0.512, "half_perimeter_um": 5.25, "spread_pct": 0.1},
@@ -176,6 +187,7 @@ def octal_datasheet():
          "lef": {"path": "blocks/octal-sampler/octal_sampler.lef", "size": (41.47, 34.29),
                  "pins": {n: {"direction": "x", "use": "y", "layers": ["met2"]} for n in b.params.ports}, "problems": []},
          "char": {"netlist": "build/pex/octal_sampler.pex.rc.0123456789ab.spice",
+                  "rc_scope": rc_scope("octal_sampler.pex.rc.0123456789ab.spice"),
                   "nominal": {"freq_hz": 1.62e9, "idd_a": 2.2e-3, "idd_load_a": 1.0e-3, "duty": [0.495, 0.505],
                               "swing_v": [1.79, 1.8], "trf": 0.08, "edge_order": [0, 5, 2, 7, 4, 1, 6, 3]},
                   "model": {"mode": 3, "margin": 1.31, "dcgain": 15.2, "fnorm": 0.1234},

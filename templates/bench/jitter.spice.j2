@@ -35,7 +35,7 @@ option numdgt=12
 tran {{ nt }} {{ tstop }} 0 {{ tmax }}
 wrdata jitter.txt {% for i in range(stages) %}v(ph{{ i }}) {% endfor %}
 {%- if not na %}
-* the noiseless control's ring nodes: their slopes give the hand estimate of the jitter (benches/jitter.py)
+* the noiseless control's ring nodes: where each impulse of the impulse-sensitivity runs falls in its node's period (benches/jitter.py)
 wrdata ring.txt {% for r in ring_nodes %}v({{ r }}) {% endfor %}
 {%- endif %}
 * second measurement path: ph0's mean period over the whole periods after the start-up time, by .meas

@@ -15,6 +15,9 @@
 4. The ring with one such source per phase node runs >= 500 periods; period jitter = standard
    deviation of ph0's rising-edge periods after settling, with a chi-square 95 % interval. A
    noiseless run of the same deck gives the numerical floor.
+5. The independent second figure (issue 46): the impulse-sensitivity estimate from the noiseless run and one
+   run per ring node with charge impulses (isf_jobs, isf_estimate); `gates` holds the transient within a
+   factor GATES["isf_factor"] of it.
 """
 from __future__ import annotations
 
@@ -129,6 +132,23 @@ def source_check(block: Block, nd: dict, cond: Condition = NOMINAL, p: RingParam
 SEGMENTS = 5        # the noise run in independent segments (own seed, own start-up) run in parallel
 
 
+def jitter_f_est(block: Block, cond: Condition, trim: dict | None = None, netlist: Path | None = None) -> float:
+    """The ring's frequency at `cond` and the nominal code, which sets the jitter runs' length and step: the trim
+    sweep's run when it holds the condition, else the same operating-point start run (the trim sweep's deck for
+    that condition and code: a cached run when the sweep ran). Not oscillating: MeasureMismatch."""
+    code = block.nominal_code
+    if trim and cond.label in trim["table"]:
+        r = trim["table"][cond.label][code]
+    else:
+        from .tran import Case, simulate, starts
+        p = block.params
+        op = starts(p.stages, NOMINAL.vdd, 0, symmetric=False)[0]
+        (r,) = simulate([Case(block, p, cond, op, code=code, netlist=netlist)], what="jitter: frequency")
+    if r["status"] != "oscillating" or not r["freq_hz"]:
+        raise MeasureMismatch(f"{block.name} at {cond.label} code {code}: {r['status']}, no frequency for the jitter runs")
+    return float(r["freq_hz"])
+
+
 def ring_jitter_jobs(block: Block, nd: dict, cond: Condition = NOMINAL, periods: int = MIN_PERIODS,
                      f_est: float = 1.8e9, p: RingParams | None = None, netlist: Path | None = None,
                      seed: int = 1, speed: Speed | None = None, segments: int = SEGMENTS) -> list[Job]:
@@ -164,7 +184,6 @@ def ring_jitter_result(dirs: list[Path], nd: dict, cond: Condition, stages: int)
     out = {"cond": cond.label, "na": nd["na"], "nt": NT, "si_white": nd["si_white"]}
     out["noise"] = jitter_from_files([d / "jitter.txt" for d in dirs[:-1]], cond, stages)
     out["floor"] = jitter_from_files([dirs[-1] / "jitter.txt"], cond, stages)
-    out["hand"] = hand_estimate(dirs[-1] / "ring.txt", nd, cond.vdd)
     return out
 
 
@@ -206,35 +225,157 @@ def jitter_from_file(path: Path, cond: Condition, stages: int) -> dict:
     return jitter_from_files([path], cond, stages)
 
 
-def hand_estimate(ring_file: Path, nd: dict, vdd: float, periods: int = 5) -> dict:
-    """Period jitter from the .noise figures and the noiseless waveform, without the noise runs (docs/jitter.md):
-    white noise current of one-sided density S_i0 into each ring node of capacitance C; a charge dq on
-    node i at time t moves the oscillation along its orbit by dt = v_i'(t) dq / (C |v'(t)|^2) (the
-    perturbation projected on the orbit's tangent; the transverse part decays), so the period's timing
-    variance is  sigma_T^2 = sum_i int_0^T (S_i0 / 2) (v_i' / (C |v'|^2))^2 dt, averaged over the last
-    `periods` whole periods of the noiseless run."""
-    _, data = read_wrdata(ring_file)
-    t, v = data[:, 0], data[:, 1:]
-    e = rising_edges(t, v[:, 0], vdd / 2)
+# Impulse-sensitivity estimate (issue 46): the independent second figure the transient is held to. A charge dq
+# put on ring node i at phase x of the period moves the oscillation for good by dt_i(x) (its impulse sensitivity,
+# measured: the noiseless control with one charge impulse every ISF_GAP + 1/ISF_IMPULSES periods into one ring
+# node, the shift of ph0's edges against the control's just before the next impulse). White current noise of
+# one-sided density S_i0 on every ring node then gives the period's timing variance
+#     sigma_T^2 = (S_i0 / 2) T sum_i integral_0^1 (dt_i(x) / dq)^2 dx.
+# No noise source, no capacitance and no projection enter it: only .noise's S_i0 and noiseless runs. Measured on
+# octal-sampler's schematic at ss/125C/1.62V, code 3, node r0 alone (a prototype of these runs, not kept): the integral 2.472e5, 2.448e5 and 2.445e5
+# (s/C)^2 with (impulses, gap, charge) = (32, 3, 1 %), (32, 3, 5 %), (24, 4, 5 %): the estimate does not depend
+# on them to 1.1 %. With 24 impulses a node at tt, ss and ff, every second one (12) gave the same estimate within
+# 0.3 % and every third (8) within 0.9 %: 12 it is. Each shift is read after >= ISF_GAP periods; the last two
+# edges before the next impulse agree to about 0.01 ps against shifts up to 2.6 ps (the transverse part of the
+# perturbation has died away).
+ISF_IMPULSES = 12            # impulses per ring node, at phases k / ISF_IMPULSES of the period
+ISF_GAP = 3                  # whole periods between impulses (plus 1 / ISF_IMPULSES)
+ISF_CHARGE = 0.05            # dq as a fraction of C VDD (C: the unit stage's node capacitance)
+ISF_WIDTH = 3e-12            # the impulse: 1 ps up, 1 ps flat, 1 ps down (its charge is I x 2 ps)
+ISF_TAIL = ISF_GAP + 2       # periods an impulse run goes on after its last impulse
+
+
+def _control_period(control_dir: Path, vdd: float) -> tuple[np.ndarray, float]:
+    """ph0's rising edges after SETTLE in a noiseless run and their mean period."""
+    _, data = read_wrdata(control_dir / "jitter.txt")
+    e = rising_edges(data[:, 0], data[:, 1], vdd / 2)
     e = e[e > SETTLE]
-    t0, t1 = e[-1 - periods], e[-1]
-    keep = (t >= t0) & (t <= t1)
-    tk, vk = t[keep], v[keep]
-    dv = np.gradient(vk, tk, axis=0)
-    norm2 = np.sum(dv ** 2, axis=1)
-    h = dv / (nd["unit"]["c_node"] * norm2[:, None])
-    var = float(np.sum(np.trapezoid(0.5 * nd["si_white"] * h ** 2, tk, axis=0))) / periods
-    return {"jitter_rms_s": math.sqrt(var), "periods": periods, "c_node_f": nd["unit"]["c_node"],
-            "si_white": nd["si_white"]}
+    if len(e) < 3:
+        raise MeasureMismatch(f"{control_dir}: the noiseless control has {len(e)} rising edges of ph0 after the start-up time")
+    return e, float(np.mean(np.diff(e)))
 
 
-# the gates of the jitter bench (issue 16): without them the figure is not trusted
-GATES = {"ratio_min": 0.8, "ratio_max": 1.25, "floor_max": 0.10, "periods_min": MIN_PERIODS, "hand_factor": 2.0}
+def isf_schedule(e0: float, period: float, tstop: float) -> list[float]:
+    """The impulse times: the first half a period after e0, then every ISF_GAP + 1 / ISF_IMPULSES periods, so
+    that the k-th falls at phase k / ISF_IMPULSES; the last one's shift is read before tstop."""
+    step = (ISF_GAP + 1.0 / ISF_IMPULSES) * period
+    taus = [e0 + (2.5 + k * (ISF_GAP + 1.0 / ISF_IMPULSES)) * period for k in range(ISF_IMPULSES)]
+    if taus[-1] + step + period > tstop:
+        raise MeasureMismatch(f"the impulse-sensitivity schedule ({ISF_IMPULSES} impulses, {step * 1e12:.1f} ps apart) "
+                              f"does not fit the noiseless control's {tstop * 1e9:.2f} ns")
+    return taus
+
+
+def _charge(nd: dict, vdd: float) -> float:
+    return ISF_CHARGE * nd["unit"]["c_node"] * vdd
+
+
+def isf_jobs(block: Block, nd: dict, cond: Condition, control_job: Job, control_dir: Path,
+             p: RingParams | None = None) -> list[Job]:
+    """One run per ring node: the noiseless control's deck (same netlist, start and step) with ISF_IMPULSES charge
+    impulses into that node, scheduled on the control's measured period, and ended ISF_TAIL periods after the
+    last impulse (the control runs on; its edges are the reference)."""
+    p = p or block.params
+    e, period = _control_period(control_dir, cond.vdd)
+    tstop = deck_tstop(control_job.deck)
+    taus = isf_schedule(e[0], period, tstop)
+    end = min(tstop, taus[-1] + ISF_TAIL * period)
+    amp = _charge(nd, cond.vdd) / (ISF_WIDTH * 2 / 3)
+    tran = next(ln for ln in control_job.deck.splitlines() if ln.startswith("tran "))
+    f = tran.split()
+    short = " ".join(f[:2] + [f"{end:.4e}"] + f[3:])
+    jobs = []
+    for node in ring_nodes(p):
+        pts = ["0 0"] + [f"{t:.6e} 0 {t + 1e-12:.6e} {amp:.6e} {t + 2e-12:.6e} {amp:.6e} {t + ISF_WIDTH:.6e} 0" for t in taus]
+        deck = control_job.deck.replace("noiseless control", f"impulse sensitivity, node {node}", 1).replace(tran, short, 1)
+        marker = "ikick "
+        i = deck.index(marker)
+        j = deck.index("\n", i) + 1
+        src = (f"* impulse-sensitivity run: the noiseless control with charge impulses into one ring node "
+               f"(benches/jitter.isf_jobs)\niimpulse 0 {node} pwl({' '.join(pts)})\n")
+        jobs.append(Job(f"{p.name} jitter {cond.label} impulse sensitivity {node}", deck[:j] + src + deck[j:],
+                        includes=control_job.includes, outputs=["jitter.txt", "ring.txt"], timeout=4 * 3600))
+    return jobs
+
+
+def deck_tstop(deck: str) -> float:
+    for ln in deck.splitlines():
+        if ln.startswith("tran "):
+            return float(ln.split()[2])
+    raise MeasureMismatch("the noiseless control deck has no tran line")
+
+
+def periodic_integral(x, y) -> float:
+    """The integral over one period (phase 0..1) of y sampled at phases x, in any order: the trapezoid rule on
+    the circle (each sample weighs half the phase to its two neighbours)."""
+    x, y = np.asarray(x, float) % 1.0, np.asarray(y, float)
+    if len(x) < 3 or len(np.unique(x)) != len(x):
+        raise MeasureMismatch(f"{len(x)} phases ({len(np.unique(x))} distinct): too few to integrate over a period")
+    o = np.argsort(x)
+    x, y = x[o], y[o]
+    w = ((np.roll(x, -1) - np.roll(x, 1)) % 1.0) / 2
+    return float(np.sum(w * y))
+
+
+def isf_estimate(control_dir: Path, isf_dirs: list[Path], nd: dict, cond: Condition, nodes: list[str],
+                 tstop: float) -> dict:
+    """The impulse-sensitivity estimate of the period jitter from the noiseless control and one impulse run per
+    ring node (isf_jobs). Per impulse: the phase x at which it hit (from the node's own rising crossing before
+    it) and the shift of ph0's edges it left (the last edge before the next impulse, against the control, less
+    the shift before it). A run whose edges do not pair with the control's, or an impulse without an edge to
+    read, raises (MeasureMismatch); the settling of the shifts is reported for the gate (`gates`)."""
+    e_ref, period = _control_period(control_dir, cond.vdd)
+    taus = isf_schedule(e_ref[0], period, tstop)
+    dq = _charge(nd, cond.vdd)
+    per_node, worst_settle, largest = [], 0.0, 0.0
+    for node, d in zip(nodes, isf_dirs):
+        _, data = read_wrdata(d / "jitter.txt")
+        t = data[:, 0]
+        e = rising_edges(t, data[:, 1], cond.vdd / 2)
+        e = e[e > SETTLE]
+        want = int(np.sum(e_ref < t[-1] - 0.25 * period))        # the control's edges within this run's span
+        n = min(len(e), len(e_ref))
+        if n < want or want < 2 or np.any(np.abs(e[:n] - e_ref[:n]) > 0.25 * period):
+            raise MeasureMismatch(f"{d}: ph0's edges do not pair with the noiseless control's ({len(e)} edges, the "
+                                  f"control {want} in the same span)")
+        shift = e[:n] - e_ref[:n]
+        _, ring = read_wrdata(d / "ring.txt")
+        col = 1 + nodes.index(node)
+        cross = rising_edges(ring[:, 0], ring[:, col], cond.vdd / 2)
+        xs, hs, before = [], [], 0.0
+        for k, tau in enumerate(taus):
+            tc = tau + ISF_WIDTH / 2
+            nxt = taus[k + 1] if k + 1 < len(taus) else tau + (ISF_GAP + 1.0 / ISF_IMPULSES) * period
+            idx = np.nonzero(e[:n] < nxt - 0.1 * period)[0]
+            prior = cross[cross < tc]
+            if len(idx) < 2 or not len(prior):
+                raise MeasureMismatch(f"{d}: impulse {k} at {tau:.4e} s has no edge to read or no crossing before it")
+            s_k = float(shift[idx[-1]])
+            worst_settle = max(worst_settle, abs(s_k - float(shift[idx[-1] - 1])))
+            xs.append(((tc - prior[-1]) / period) % 1.0)
+            hs.append((s_k - before) / dq)
+            largest = max(largest, abs(s_k - before))
+            before = s_k
+        per_node.append(periodic_integral(xs, np.array(hs) ** 2))
+    var = 0.5 * nd["si_white"] * period * sum(per_node)
+    return {"jitter_rms_s": math.sqrt(var), "period_s": period, "impulses": ISF_IMPULSES, "charge_c": dq,
+            "integral_per_node": per_node, "settle_residual_s": worst_settle, "largest_shift_s": largest}
+
+
+# the gates of the jitter bench (issue 16; issue 46: the impulse-sensitivity estimate in place of the tangent-projection
+# hand estimate, whose ratio to the transient was 1.31-1.37 on the schematic and 0.66-0.71 on the RC netlist, so that
+# its factor-of-2 window let a halved or a doubled figure through). isf_factor: the transient and the impulse-
+# sensitivity estimate agree to 1.02 .. 1.05 at tt, ss and ff on the schematic (docs/jitter.md); the transient's own 95 %
+# interval over 545 periods is +-6 %; 1.33 leaves a factor 2 either way far outside (0.53 and 2.1).
+GATES = {"ratio_min": 0.8, "ratio_max": 1.25, "floor_max": 0.10, "periods_min": MIN_PERIODS, "isf_factor": 1.33,
+         "isf_settle_max": 0.05}
 
 
 def gates(res: dict, check_ratio: float) -> list[str]:
     """What makes a jitter figure untrustworthy (empty: none): the noise sources' density against .noise,
-    the noiseless numerical floor, the number of periods, and the hand estimate."""
+    the noiseless numerical floor, the number of periods, the impulse-sensitivity estimate (the transient
+    within a factor isf_factor of it, either way) and that estimate's own settling (the shift an impulse left
+    still moving, between the last two edges read, by more than isf_settle_max of the largest shift)."""
     bad = []
     j = res["noise"]["jitter_rms_s"]
     if not GATES["ratio_min"] <= check_ratio <= GATES["ratio_max"]:
@@ -244,15 +385,30 @@ def gates(res: dict, check_ratio: float) -> list[str]:
                    f"of the jitter {j * 1e12:.4f} ps")
     if res["noise"]["periods"] < GATES["periods_min"]:
         bad.append(f"{res['noise']['periods']} periods < {GATES['periods_min']}")
-    hj = res["hand"]["jitter_rms_s"]
-    if not 1 / GATES["hand_factor"] <= j / hj <= GATES["hand_factor"]:
-        bad.append(f"transient {j * 1e12:.4f} ps vs hand estimate {hj * 1e12:.4f} ps: not within a factor {GATES['hand_factor']:g}")
+    isf = res["isf"]
+    ij = isf["jitter_rms_s"]
+    if not (ij > 0 and 1 / GATES["isf_factor"] <= j / ij <= GATES["isf_factor"]):
+        bad.append(f"transient {j * 1e12:.4f} ps vs impulse-sensitivity estimate {ij * 1e12:.4f} ps: not within a "
+                   f"factor {GATES['isf_factor']:g}")
+    if not isf["settle_residual_s"] <= GATES["isf_settle_max"] * isf["largest_shift_s"]:
+        bad.append(f"impulse-sensitivity shifts not settled: {isf['settle_residual_s'] * 1e12:.4f} ps between the last two "
+                   f"edges read > {100 * GATES['isf_settle_max']:.0f} % of the largest shift {isf['largest_shift_s'] * 1e12:.4f} ps")
     return bad
+
+
+def isf_for(block: Block, nd: dict, cond: Condition, control_job: Job, control_dir: Path,
+            p: RingParams | None = None) -> dict:
+    """Run (or reuse) the impulse runs of one condition and return its impulse-sensitivity estimate."""
+    p = p or block.params
+    jobs = isf_jobs(block, nd, cond, control_job, control_dir, p)
+    dirs = run_jobs(jobs, what="jitter impulse sensitivity")
+    return isf_estimate(control_dir, dirs, nd, cond, ring_nodes(p), deck_tstop(control_job.deck))
 
 
 def ring_jitter(block: Block, nd: dict, cond: Condition = NOMINAL, periods: int = MIN_PERIODS,
                 f_est: float = 1.8e9, p: RingParams | None = None, netlist: Path | None = None,
                 seed: int = 1) -> dict:
     p = p or block.params
-    dirs = run_jobs(ring_jitter_jobs(block, nd, cond, periods, f_est, p, netlist, seed), what="jitter")
-    return ring_jitter_result(dirs, nd, cond, p.stages)
+    jobs = ring_jitter_jobs(block, nd, cond, periods, f_est, p, netlist, seed)
+    dirs = run_jobs(jobs, what="jitter")
+    return ring_jitter_result(dirs, nd, cond, p.stages) | {"isf": isf_for(block, nd, cond, jobs[-1], dirs[-1], p)}

@@ -78,6 +78,41 @@ def phase_step_stats(runs: list[dict]) -> dict:
     return {"phase_step_rms_deg": float(np.sqrt(np.mean(errs ** 2))), "phase_step_max_deg": float(np.max(np.abs(errs)))}
 
 
+# Issue 45: a Monte Carlo measures matching only if its samples differ. Two samples whose every edge-order
+# spacing agrees within ALIKE["spacing_deg"] and whose frequencies agree within ALIKE["freq_rel"] are one draw:
+# no mismatch was drawn (the plain corner read in place of its `_mm` section, `mc_source` left out, one seed
+# for every sample), and such a Monte Carlo is no figure for a row that claims matching. Two draws of the kit's
+# mismatch differ far more: octal-sampler's schematic, 8 samples, sd 1.3 deg per step and 17 MHz in 3.03 GHz
+# (tests/fixtures/c-mc-mismatch, an independent deck); one draw run twice gives the same numbers to the last digit.
+ALIKE = {"spacing_deg": 0.01, "freq_rel": 1e-5}
+MIN_SAMPLES = 2
+
+
+def alike(a: dict, b: dict) -> bool:
+    """Two samples are one draw: every spacing error within ALIKE["spacing_deg"] and the frequency within
+    ALIKE["freq_rel"]. A sample without both figures is not alike anything (phase_step_stats fails it)."""
+    ea, eb, fa, fb = a.get("spacing_err_deg"), b.get("spacing_err_deg"), a.get("freq_hz"), b.get("freq_hz")
+    if not ea or not eb or len(ea) != len(eb) or not fa or not fb:
+        return False
+    return (max(abs(x - y) for x, y in zip(ea, eb)) <= ALIKE["spacing_deg"]
+            and abs(fa - fb) <= ALIKE["freq_rel"] * max(abs(fa), abs(fb)))
+
+
+def draw_gates(runs: list[dict], close=alike,
+               what: str = f"spacings within {ALIKE['spacing_deg']} deg, frequency within {ALIKE['freq_rel']:g}") -> list[str]:
+    """What makes a Monte Carlo no measurement of matching (empty: none): fewer than MIN_SAMPLES samples, or
+    any two samples alike (`close`, default `alike`: the same draw). Every pair is compared; the first five
+    pairs found are named. Used by every Monte Carlo a row is judged on (octal-sampler's, phase-interp's)."""
+    if len(runs) < MIN_SAMPLES:
+        return [f"{len(runs)} Monte Carlo sample(s): fewer than {MIN_SAMPLES}, no spread to show that mismatch was drawn"]
+    pairs = [(a["seed"], b["seed"]) for i, a in enumerate(runs) for b in runs[i + 1:] if close(a, b)]
+    if not pairs:
+        return []
+    named = ", ".join(f"{x} and {y}" for x, y in pairs[:5]) + (f" and {len(pairs) - 5} more pairs" if len(pairs) > 5 else "")
+    return [f"Monte Carlo samples alike ({what} of each other): seeds {named}; "
+            f"the samples are one draw, no mismatch was drawn"]
+
+
 def run_mc(block: Block, samples: int = FULL_SAMPLES, cond: Condition = NOMINAL, p: RingParams | None = None,
            netlist: Path | None = None, code: int | None = None, session_samples: int = SESSION_SAMPLES,
            first_seed: int = 1) -> dict:
@@ -104,5 +139,6 @@ def run_mc(block: Block, samples: int = FULL_SAMPLES, cond: Condition = NOMINAL,
     modes = [r["mode"] if r["status"] == "oscillating" else 0 for r in runs]
     freqs = [r["freq_hz"] for r in runs]
     return {"cond": cond.label, "samples": samples, "runs": runs, "modes": modes, **phase_step_stats(runs),
+            "gates_failed": draw_gates(runs),
             "freq_mean_hz": float(np.mean(freqs)), "freq_std_hz": float(np.std(freqs, ddof=1)) if len(freqs) > 1 else 0.0,
             "duty_min": float(min(min(r["duty"]) for r in runs)), "duty_max": float(max(max(r["duty"]) for r in runs))}

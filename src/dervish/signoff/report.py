@@ -8,6 +8,7 @@ import time
 
 from .. import REPO
 from ..layout import build
+from ..views import rc_scope
 from . import drc, extract, guardring, lvs
 from .flow import Timer, design
 
@@ -184,6 +185,8 @@ def layout_data(block: str, r: dict) -> dict:
                         for st in runs] for name, runs in r["sims"].items()},
         "rcstats": {k: rs[k] for k in ("tolerance", "nets", "resistors", "substrate", "floating_caps", "floating_ff",
                                        "substrate_ff")},
+        # what the RC netlist holds, read off it (issue 47): the report's words on its scope come from this
+        "rc_scope": rc_scope.read(r["rc"], r["design"].cell),
         "runtimes": {name: {k: v[k] for k in ("elements", "seconds", "ok")} for name, v in r["runtimes"].items()},
         "routing": routing, "routing_ports": routing_ports,
         "times": dict(r["times"]),
@@ -322,8 +325,9 @@ def render(d: dict) -> str:
     rt_ = d["runtimes"]
     lines += [
         "",
-        f"RC netlist: extresist (tolerance {rs['tolerance']}) on every net ({len(rs['nets'])} nets, the supplies "
-        f"included), nothing merged: **{rs['resistors']} resistors**. Every capacitor is the C netlist's: ext2spice's "
+        f"RC netlist: extresist (tolerance {rs['tolerance']}), nothing merged: **{rs['resistors']} resistors**; "
+        f"{rc_scope.read_off(d.get('rc_scope'), d['rc_netlist'])}: {rc_scope.words(d.get('rc_scope'))}."
+        f"{rc_scope.note(d.get('rc_scope'), d['rc_netlist'])} Every capacitor is the C netlist's: ext2spice's "
         f"second copy of the node capacitance on the resistor nodes ({rs['floating_caps']} capacitors, "
         f"{rs['floating_ff']:.1f} fF in all) is replaced by each net's capacitance to the substrate "
         f"({rs['substrate']}, {rs['substrate_ff']:.1f} fF in all) spread in its proportion (extract.rc_cleanup). "

@@ -135,38 +135,42 @@ def gather(block_name: str, form: str = "short", netlist: Path | None = None, on
     if "phase_step_error" in want:
         figs["phase_step_error"] = phase_step_figure(mc, block.nominal_code)
     if "period_jitter" in want:
-        from ..benches.jitter import (gates, noise_density, ring_jitter_jobs, ring_jitter_result,
-                                      source_check_job, source_check_result)
+        from ..benches.jitter import (isf_jobs, jitter_f_est, noise_density, ring_jitter_jobs, source_check_job,
+                                      deck_tstop)
         from ..benches.runner import run_jobs
         if not fm["jitter_conds"]:
             raise ValueError("this form does not simulate jitter")
         plan = []
         for c in fm["jitter_conds"]:
             nd = noise_density(block, c)
-            f_est = (tr["table"][c.label][block.nominal_code]["freq_hz"] if tr and c.label in tr["table"] else 1.8e9)
+            f_est = jitter_f_est(block, c, tr, netlist)
             plan.append((c, nd, [source_check_job(block, nd, c)] + ring_jitter_jobs(block, nd, c, f_est=f_est,
                                                                                      netlist=netlist)))
         dirs = run_jobs([j for *_, jobs in plan for j in jobs], what="jitter")   # every condition, every run at once
+        # the impulse-sensitivity runs (issue 46) are scheduled on each noiseless control's measured period
+        at, isf_plan = 0, []
+        for c, nd, jobs in plan:
+            mine, at = dirs[at:at + len(jobs)], at + len(jobs)
+            isf_plan.append((mine, isf_jobs(block, nd, c, jobs[-1], mine[-1], p), deck_tstop(jobs[-1].deck)))
+        isf_dirs = run_jobs([j for _, jobs, _ in isf_plan for j in jobs], what="jitter impulse sensitivity")
         per, det, invalid = [], [], []
         raw["jitter"] = {}
         at = 0
-        for c, nd, jobs in plan:
-            mine, at = dirs[at:at + len(jobs)], at + len(jobs)
-            chk = source_check_result(mine[0], nd)
-            j = ring_jitter_result(mine[1:], nd, c, p.stages)
-            bad = gates(j, chk["ratio_source_over_noise"])
-            raw["jitter"][c.label] = {"noise": j["noise"], "floor": j["floor"], "hand": j["hand"], "na": j["na"],
-                                     "si_white": j["si_white"], "check_ratio": chk["ratio_source_over_noise"],
-                                     "gates_failed": bad}
-            v = j["noise"]["jitter_rms_s"]
-            det.append(f"{c.label}: {v * 1e12:.3f} ps rms over {j['noise']['periods']} periods of {j['noise']['runs']} runs "
-                       f"(95 % {j['noise']['ci95_s'][0] * 1e12:.3f}..{j['noise']['ci95_s'][1] * 1e12:.3f}); noiseless floor "
-                       f"{j['floor']['jitter_rms_s'] * 1e12:.4f} ps; noise source/.noise density {chk['ratio_source_over_noise']:.3f}; "
-                       f"hand estimate {j['hand']['jitter_rms_s'] * 1e12:.3f} ps")
-            invalid += [f"{c.label}: {b}" for b in bad]
-            per.append((c.label, v))
+        for (c, nd, jobs), (mine, ijobs, tstop) in zip(plan, isf_plan):
+            idirs, at = isf_dirs[at:at + len(ijobs)], at + len(ijobs)
+            raw["jitter"][c.label], line = jitter_at(p, c, nd, mine, idirs, tstop)
+            det.append(line)
+            invalid += [f"{c.label}: {b}" for b in raw["jitter"][c.label]["gates_failed"]]
+            per.append((c.label, raw["jitter"][c.label]["noise"]["jitter_rms_s"]))
         _step("jitter", t0)
         figs["period_jitter"] = jitter_figure(per, det, invalid)
+    if mc is not None and mc["gates_failed"]:
+        # issue 45: the rows that claim something over the Monte Carlo samples fail when its samples are one draw
+        for rid in ("mode", "duty", "phase_step_error"):
+            if rid in figs:
+                f = figs[rid]
+                f.invalid = f.invalid + [f"{mc['cond']}: {b}" for b in mc["gates_failed"]]
+                f.detail = f.detail + [f"BENCH GATE FAILED, figure not trusted: {mc['cond']}: {b}" for b in mc["gates_failed"]]
     if "area" in want:
         figs["area"] = area_figure(block_name) if config is None else area_figure(block_name, block)
     return figs, raw
@@ -270,6 +274,26 @@ def margin_figure(rows: list[tuple], A: float, stack_nominal, stack_meas: float)
     except ValueError as e:
         return Figure(value=None, condition=head + "- (not measured)", error=str(e))
     return Figure(value=mg, condition=head + f"code {k}, {label}, {rule} rule (mode {mode})")
+
+
+def jitter_at(p, c, nd: dict, dirs: list[Path], isf_dirs: list[Path], tstop: float) -> tuple[dict, str]:
+    """One jitter condition from its runs: dirs = [source check, noise segments..., noiseless control], isf_dirs =
+    the impulse runs (one per ring node), tstop = the control's. Returns (its data with the gates that failed,
+    its detail line)."""
+    from ..benches.jitter import gates, isf_estimate, ring_jitter_result, source_check_result
+    from ..benches.tran import ring_nodes
+    chk = source_check_result(dirs[0], nd)
+    j = ring_jitter_result(dirs[1:], nd, c, p.stages)
+    j["isf"] = isf_estimate(dirs[-1], isf_dirs, nd, c, ring_nodes(p), tstop)
+    bad = gates(j, chk["ratio_source_over_noise"])
+    v, iv = j["noise"]["jitter_rms_s"], j["isf"]["jitter_rms_s"]
+    line = (f"{c.label}: {v * 1e12:.3f} ps rms over {j['noise']['periods']} periods of {j['noise']['runs']} runs "
+            f"(95 % {j['noise']['ci95_s'][0] * 1e12:.3f}..{j['noise']['ci95_s'][1] * 1e12:.3f}); noiseless floor "
+            f"{j['floor']['jitter_rms_s'] * 1e12:.4f} ps; noise source/.noise density {chk['ratio_source_over_noise']:.3f}; "
+            f"impulse-sensitivity estimate {iv * 1e12:.3f} ps (transient / estimate "
+            f"{v / iv if iv > 0 else float('inf'):.2f})")
+    return ({"noise": j["noise"], "floor": j["floor"], "isf": j["isf"], "na": j["na"], "si_white": j["si_white"],
+             "check_ratio": chk["ratio_source_over_noise"], "gates_failed": bad}, line)
 
 
 def jitter_figure(per: list[tuple[str, float]], detail: list[str], invalid: list[str]) -> Figure:

@@ -144,8 +144,35 @@ def _fail_rows(figs: dict, data: dict, block_name: str) -> dict:
             if rid in figs:
                 figs[rid].error = why
                 figs[rid].detail = [f"{w}: {y[:200]}" for w, y in bad[:10]] + figs[rid].detail
+    gate = mc_gates(data["mc"])
+    if gate:   # issue 45: the rows judged over the Monte Carlo samples fail when the samples are one draw
+        for rid in ("dnl", "inl", "monotonic", "duty"):
+            if rid in figs:
+                figs[rid].invalid = figs[rid].invalid + [f"{data['mc']['cond']}: {g}" for g in gate]
+                figs[rid].detail = figs[rid].detail + [f"BENCH GATE FAILED, figure not trusted: {data['mc']['cond']}: {g}"
+                                                       for g in gate]
     figs["area"] = layout_area(block_name)
     return figs
+
+
+# two samples of the interpolator's Monte Carlo are one draw when every code step of the rising output agrees
+# within this (LSB): 0.2 % of the DNL row's 0.5 LSB limit; two draws differ by about 0.1 LSB in their worst
+# step (reports/phase-interp-mc.md: worst |DNL| 0.25 .. 0.48 LSB over 40 samples)
+ALIKE_STEP_LSB = 1e-3
+
+
+def _steps_alike(a: dict, b: dict) -> bool:
+    sa, sb = a.get("py", {}).get("rise", {}).get("steps"), b.get("py", {}).get("rise", {}).get("steps")
+    if not sa or not sb or len(sa) != len(sb):
+        return False
+    return max(abs(x - y) for x, y in zip(sa, sb)) <= ALIKE_STEP_LSB
+
+
+def mc_gates(mc: dict) -> list[str]:
+    """benches.montecarlo.draw_gates on the interpolator's Monte Carlo: its samples must not be one draw."""
+    from ..benches.montecarlo import draw_gates
+    return draw_gates([r for r in mc["runs"] if "failed" not in r], _steps_alike,
+                      f"every rising code step within {ALIKE_STEP_LSB:g} LSB")
 
 
 def layout_area(block_name: str = "phase-interp") -> Figure:

@@ -20,7 +20,7 @@ import numpy as np
 from .. import BUILD, REPO
 from ..benches import conditions as C
 from ..blocks import load
-from . import build_dir
+from . import build_dir, rc_scope
 
 RESULTS = BUILD / "results"
 FIG_DIR = "datasheet"
@@ -120,11 +120,16 @@ def spec_post(block: str, run: bool = True) -> dict:
     try:
         from ..signoff.extract import frozen_netlist
         net, gds = frozen_netlist(block, rc=True)      # the one RC copy every post-layout bench uses
-        if old and old.get("gds_sha") == gds and old.get("netlist") == str(net) and \
-                old.get("measure_key") == _measure_key():
-            return old
     except Exception as e:  # noqa: BLE001 - the column is marked pending with the reason
         return {"pending": f"extraction failed: {type(e).__name__}: {str(e)[:200]}"}
+    # what the netlist holds, read off it while it is at hand (issue 47): the datasheet's words come from this
+    scope = rc_scope.read(net, load(block).params.subckt)
+    if old and old.get("gds_sha") == gds and old.get("netlist") == str(net) and \
+            old.get("measure_key") == _measure_key():
+        if old.get("rc_scope") != scope:
+            old["rc_scope"] = scope
+            path.write_text(json.dumps(old, default=str, indent=1))
+        return old
     try:
         forms("post")
         form = "post"
@@ -138,7 +143,7 @@ def spec_post(block: str, run: bool = True) -> dict:
         return {"pending": f"post-extraction benches failed: {type(e).__name__}: {str(e)[:200]}"}
     rows, notes = _table(block, figs)
     d = {"source": _rel(path), "form": form, "netlist": str(net), "gds_sha": gds, "measure_key": _measure_key(),
-         "rows": rows, "raw": raw,
+         "rc_scope": scope, "rows": rows, "raw": raw,
          "notes": notes, "seconds": time.time() - t0, "written": datetime.datetime.now().strftime("%Y-%m-%d %H:%M")}
     path.write_text(json.dumps(d, default=str, indent=1))
     return d
@@ -416,6 +421,18 @@ def _head(b) -> str:
     return (b.dir / "block.yaml").read_text().splitlines()[0].lstrip("# ").strip()
 
 
+def _post_scope(block: str, post: dict) -> dict:
+    """The RC scope of the post-extraction column's netlist: as recorded with its run (spec_post), else read off
+    the netlist if it is still there; neither: ScopeError (the datasheet does not state a scope it cannot read)."""
+    if post.get("rc_scope"):
+        return post["rc_scope"]
+    net = Path(post.get("netlist") or "")
+    if not net.is_file():
+        raise rc_scope.ScopeError(f"{rc_scope.NOT_RECORDED}: {post.get('source')} holds no RC scope and its netlist "
+                                  f"{net} is gone: rerun `make datasheet BLOCK={block}`")
+    return rc_scope.read(net, load(block).params.subckt)
+
+
 def _spec_data(block: str, f: dict) -> dict:
     """The specification section: each row's printed figures, margins and verdict (judged now)."""
     from ..spec.table import load as load_spec
@@ -425,7 +442,8 @@ def _spec_data(block: str, f: dict) -> dict:
     d = {"source": sch["source"], "form": sch["form"], "written": sch["written"],
          "post": ({"pending": post["pending"]} if "pending" in post else
                   {"source": post["source"], "form": post["form"], "netlist": _rel(post["netlist"]),
-                   "gds_sha": post.get("gds_sha", "?"), "same_gds": post.get("gds_sha") == f["gds_sha"]}),
+                   "gds_sha": post.get("gds_sha", "?"), "same_gds": post.get("gds_sha") == f["gds_sha"],
+                   "rc_scope": _post_scope(block, post)}),
          "rows": [], "verdict_note": verdict_note(block),
          "notes": list(dict.fromkeys(sch.get("notes", []) + post.get("notes", []))),
          "conditions": [[r["id"], "schematic", r["condition"]] for r in sch["rows"]]
@@ -543,8 +561,9 @@ def _how_measured_octal(d: dict) -> list[str]:
         "| model mode and margin | mode model with the measured A at the realised alpha | `dervish.model.analyse` |",
         "| spec table, schematic | spec checker | `dervish.spec.check.gather` / `table`, from "
         f"`{d['spec_source']}` |",
-        "| spec table, post-extraction | the same checker on the RC-extracted netlist (`ext2spice cthresh 0`, "
-        "`extresist` on every net) | `dervish.signoff.extract.frozen_netlist(rc=True)` |",
+        "| spec table, post-extraction | the same checker on the RC-extracted netlist (Magic, "
+        "`templates/magic/extract_pex.tcl.j2`; what the netlist holds, read off it, is in the Specification section) | "
+        "`dervish.signoff.extract.frozen_netlist(rc=True)`, `dervish.views.rc_scope.read` |",
         "| Monte Carlo histograms | one ngspice session, `tt_mm` mismatch, fixed seeds, OP start | "
         "`dervish.benches.montecarlo.run_mc` |",
         "| period jitter | a white noise current per ring node (trnoise's waveform, drawn with fixed seeds) sized "
@@ -568,6 +587,15 @@ def _pin_desc(n: str) -> str:
             "trim0": "trim bit 0 (LSB), logic level, high = segment on", "trim1": "trim bit 1",
             "trim2": "trim bit 2 (MSB)"}
     return desc.get(n, f"phase output, stage {n[2:]}" if n.startswith("ph") else "")
+
+
+def _post_scope_words(post: dict) -> str:
+    """The post-extraction column's RC scope in words (rc_scope.words) from the data alone, closing the sentence; a
+    scope read off another file than the column's netlist says so, with the provenance the data gives (rc_scope.note).
+    No scope: ScopeError."""
+    sc = post.get("rc_scope")
+    return (f"{rc_scope.read_off(sc, post['netlist'])}: {rc_scope.words(sc)})."
+            + rc_scope.note(sc, post["netlist"]))
 
 
 def render_octal(d: dict) -> tuple[str, dict]:
@@ -667,7 +695,7 @@ def render_octal(d: dict) -> tuple[str, dict]:
                  f"`{post['netlist']}`, RC-extracted from GDS `{post['gds_sha']}`"
                  + ("" if post["same_gds"] else " - NOT the layout snapshot above: the layout changed "
                     "after this run; rerun `make datasheet`")
-                 + "; devices, every wiring capacitance and the phase nodes' wiring resistance)."
+                 + f"; {_post_scope_words(post)}"
                  if "pending" not in post else f"post-extraction column **pending**: {post['pending']}."), "",
               "| row | limit | brief's figure | schematic | post-extraction | margin (schematic / post) | verdict |",
               "|---|---|---|---|---|---|---|"]

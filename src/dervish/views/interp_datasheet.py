@@ -20,13 +20,9 @@ from .. import REPO
 from ..benches import conditions as C
 from ..benches import interp as I
 from ..generators.interp import EDGE_ORDER, selected
-from . import build_dir
+from . import build_dir, rc_scope
 from .datasheet import FIG_DIR, _figures_comment, _ghz, _ma, _rel, publish_checked
 from .plots import _plt, _save
-
-# what the RC netlists hold (signoff/extract.py, templates/magic/extract_pex.tcl.j2), in the datasheet's words
-RC_SCOPE = ("devices, every wiring capacitance of the C extraction, every net's wiring and contact resistance "
-            "(Magic `extresist all`: supplies, trim lines and stack nodes included)")
 
 
 def collect(block: str = "phase-interp", run: bool = True) -> dict:
@@ -45,6 +41,10 @@ def collect(block: str = "phase-interp", run: bool = True) -> dict:
     pv = interp_va.pair_views(block)
     net, _ = frozen_netlist(block, rc=True)
     ring_net = ring_netlist_for(block, net)
+    from ..blocks import load as load_ring
+    # what both RC netlists hold, read off them while they are at hand (issue 47): the datasheet's words come from this
+    scopes = {"netlist": rc_scope.read(net, b.params.subckt),
+              "ring_netlist": rc_scope.read(ring_net, load_ring(b.driven_by).params.subckt)}
     mc = I.run_mc(b, 8, Path(va_data["corners"][0]["dir"]), netlist=net)
     d = ensure_layout(block, quiet=True)
     so = json.loads((REPO / "reports" / f"{block}-signoff.data.json").read_text())["data"]
@@ -55,7 +55,7 @@ def collect(block: str = "phase-interp", run: bool = True) -> dict:
     return {"b": b, "va": va_data, "cmp": cmp_, "pair_views": pv, "mc": mc, "signoff": so, "pair": pair, "gds": d.gds,
             "gds_sha": file_sha12(d.gds), "area": area(block), "lef": lef.parse(lef.lef_path(block)),
             "lef_path": lef.lef_path(block), "va_path": interp_va.va_path(block), "netlist": net.name,
-            "ring_netlist": ring_net.name}
+            "ring_netlist": ring_net.name, "rc_scope": scopes}
 
 
 def figures(block: str, f: dict) -> dict:
@@ -149,7 +149,24 @@ def data(block: str, f: dict, made: dict) -> dict:
             "pair_views": {k: v for k, v in f["pair_views"].items() if k not in ("dir", "err_inl", "err_dnl")},
             "gates": so["gates"], "rows": so["rows"], "signoff_netlist": so["netlist"], "pair": pair, "made": made,
             "load": {k: b.raw["load"][k] for k in ("wn", "wp", "l", "cout_ff")}, "post": b.bench["post"],
-            "signoff": signoff_words(b.name), "extraction": RC_SCOPE}
+            "signoff": signoff_words(b.name), "extraction": f["rc_scope"]}
+
+
+def extraction_words(d: dict) -> str:
+    """What the two RC netlists hold, in words read off each of them (rc_scope.words on the scopes collect() recorded).
+    Data published before issue 47 holds the words themselves (text written with it, for netlists no longer at
+    hand); they are printed as that data gives them. A scope missing: ScopeError."""
+    ex = d.get("extraction")
+    if isinstance(ex, str) and ex:
+        return f"Extraction of both netlists: {ex}."
+    if not isinstance(ex, dict):
+        raise rc_scope.ScopeError(f"{rc_scope.NOT_RECORDED}: the datasheet's data holds no extraction scope")
+    out = []
+    for key, what in (("netlist", "this block's"), ("ring_netlist", f"{d['driven_by']}'s")):
+        sc = ex.get(key)
+        out.append(f"Extraction of {what} RC netlist `{d[key]}` ({rc_scope.read_off(sc, d[key])}): "
+                   f"{rc_scope.words(sc)}.{rc_scope.note(sc, d[key])}")
+    return " ".join(out)
 
 
 def _pin_desc(n: str) -> str:
@@ -179,7 +196,7 @@ def render(d: dict) -> tuple[str, dict]:
          f"**Characterised on the RC-extracted netlist of the generated layout** (`{d['netlist']}`, GDS sha256 "
          f"`{d['gds_sha']}`) driven by {d['driven_by']}'s RC-extracted netlist (`{d['ring_netlist']}`) at the trim code "
          f"its trim bench picks at each condition: every figure below is post-layout unless its column says schematic. "
-         f"Extraction of both netlists: {d['extraction']}.", "",
+         f"{extraction_words(d)}", "",
          f"- {d['device_count']} SKY130 `nfet_01v8` / `pfet_01v8` devices (no other element); layout "
          f"{d['area']['width_um']:.2f} um x {d['area']['height_um']:.2f} um = {d['area']['mm2']:.5f} mm^2.",
          f"- Sign-off: {d['signoff']}.",

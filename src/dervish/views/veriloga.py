@@ -28,7 +28,7 @@ from ..benches.tran import Case, result, simulate, starts
 from ..benches.unitstage import measure as measure_unit
 from ..blocks import Block, load
 from ..model import analyse
-from . import build_dir, env
+from . import build_dir, env, rc_scope
 
 RESULTS = BUILD / "results"
 CORNERS = ("tt", "ss", "ff", "sf", "fs")           # the VA's `corner` parameter: index in this tuple
@@ -126,6 +126,8 @@ def characterise(block_name: str = "octal-sampler", what: str = "views va") -> d
     ra = p.realised_alpha(block.nominal_code)
     m = analyse(ra, dcgain=unit.dcgain, latch_rule="physical")
     data = {"block": block_name, "netlist": str(net) if net else "schematic",
+            # what the netlist holds, read off it while it is at hand (issue 47): the view's words come from this
+            **({"rc_scope": rc_scope.read(net, p.subckt)} if net else {}),
             "nominal_code": block.nominal_code, "tt": tt_rows, "proc": proc_rows,
             "nominal": {"freq_hz": nom["freq_hz"], "duty": nom["duty"], "swing_v": nom["swing_v"], "trf": trf,
                         "idd_a": nom["idd_a"], "edge_order": nom["edge_order"], "sim_dir": str(nom_dir),
@@ -247,11 +249,21 @@ def render(block_name: str, data: dict, ft: dict, mode: int | None = None) -> st
 
 
 def characterised_text(data: dict) -> str:
+    """What the view (and the datasheet's post-layout figures) stand for, in words: the schematic, or the RC-extracted
+    netlist with its scope as read off that netlist (rc_scope.short_words). The scope is the one recorded by
+    characterise(); characterisation data without one is read off the netlist if it is still there, else
+    ScopeError (no fixed words stand in for it)."""
     net = data.get("netlist", "schematic")
     if net == "schematic":
         return "the schematic netlist (the block is not laid out)"
-    return (f"the RC-extracted netlist of the generated layout ({Path(net).name}: devices, every wiring "
-            "capacitance, every net's wiring resistance)")
+    scope = data.get("rc_scope")
+    if not scope:
+        if not Path(net).is_file():
+            raise rc_scope.ScopeError(f"{rc_scope.NOT_RECORDED}: the characterisation of {data.get('block')} holds no "
+                                      f"RC scope and its netlist {net} is gone: characterise again (`make va`)")
+        scope = rc_scope.read(net, load(data["block"]).params.subckt if data.get("block") else None)
+    return (f"the RC-extracted netlist of the generated layout ({Path(net).name}: {rc_scope.short_words(scope)}"
+            f"{rc_scope.provenance(scope, net)})")
 
 
 def va_path(block_name: str) -> Path:

@@ -49,6 +49,25 @@ edge code and by ngspice `.meas` in the deck (`templates/bench/meas.j2`); a disa
 view, a finger per instance as in the layout (`templates/netlist/stage.j2`); every other schematic bench
 and LVS use the merged nf=n netlist, the same circuit at half the device count.
 
+A Monte Carlo counts only when its samples differ (issue 45, `benches/montecarlo.draw_gates`): two samples
+whose every edge-order spacing agrees within 0.01 deg and whose frequencies agree within 1e-5 are one draw
+(no mismatch drawn: the plain corner read in place of its `_mm` section, `mc_source` left out, one seed for
+every sample), and then the mode, duty and phase-step rows fail whatever their figures; phase-interp's rows
+over its Monte Carlo fail the same way when two samples' code steps all agree within 1e-3 LSB. The gate
+checks that mismatch was drawn, not how much: the size is compared in CI with an independent deck
+(tests/fixtures/c-mc-mismatch: plain ngspice, the kit's tt_mm, 1.312 deg rms over 8 samples; the short form
+gives 1.516 deg on its Monte Carlo view, `tests/test_spec.py`, held within a factor 1.6 either way). The
+full form's 40 samples alone (`benches.montecarlo.run_mc(octal-sampler, samples=40)`, run for issue 45; the
+committed full report was made before the gate existed): 1.495 deg rms, gate passed, the closest two samples
+0.67 deg apart at their largest step.
+
+The period-jitter figure is held within a factor 1.33 either way of an impulse-sensitivity estimate made
+from noiseless runs with charge impulses on each ring node (issue 46, `docs/jitter.md`); on the schematic
+the ratio is 1.02 .. 1.05 (`dervish check octal-sampler --form short --rows period_jitter`). Reports made
+before issue 46 (reports/octal-sampler-spec.md, reports/octal-sampler-spec-post-rc.md) name the earlier
+hand estimate in their jitter lines and were not run again; the impulse-sensitivity estimate's figures on
+the RC-extracted netlist are in `docs/jitter.md`, "On the RC-extracted netlist".
+
 ## What is not met yet
 
     make unmet                                          # one table: every spec row not passing in every full form

@@ -79,7 +79,7 @@ Mean per node: 30.73 fF, of which 6.52 fF to vss/substrate, 3.89 fF to vdd. Budg
 | RC | op | 3 | 1.390 | -54.1 % | 0.76 | 49.2..49.4 | 1.856 |
 | RC | symmetric | 3 | 1.390 | -54.1 % | 0.76 | 49.2..49.4 | 1.856 |
 
-RC netlist: extresist (tolerance 10) on every net (72 nets, the supplies included), nothing merged: **4590 resistors**. Every capacitor is the C netlist's: ext2spice's second copy of the node capacitance on the resistor nodes (2994 capacitors, 413.1 fF in all) is replaced by each net's capacitance to the substrate (vss, 179.1 fF in all) spread in its proportion (extract.rc_cleanup). RC frequency vs C only: **14.5 %** (largest over the starts).
+RC netlist: extresist (tolerance 10), nothing merged: **4590 resistors**; read off `octal_sampler.pex.rc.spice`: 374 devices, wiring capacitance (3347 capacitors on 72 nets) and wiring resistance on every one of the netlist's 72 nets (4590 resistors: vdd 1794, vss 1200, ph0..ph7 7 each, trim0 18, trim1 34, trim2 58, r0..r7 115 each, tn0_b0..tn7_b0 3 each, tn0_b1..tn7_b1 7 each, tn0_b2..tn7_b2 15 each, tp0_b0..tp7_b0 3 each, tp0_b1..tp7_b1 7 each, tp0_b2..tp7_b2 15 each, trimb0 18, trimb1 34, trimb2 58). The scope: read off a re-extraction of the same layout with the same extraction sources, made for issue 47, not off the netlist this report was made with (no longer at hand): `make pex BLOCK=octal-sampler` regenerated the layout from sources whose design key (afcd1ffe219ba521) and extraction-sources key (e0f4ea87633906e4) are those recorded with the RC full form in reports/octal-sampler-spec-post-rc.json, and extracted it; its statistics (4590 resistors on 72 nets, 2994 distributed capacitors replaced, 179.078 fF to vss) equal this report's. Every capacitor is the C netlist's: ext2spice's second copy of the node capacitance on the resistor nodes (2994 capacitors, 413.1 fF in all) is replaced by each net's capacitance to the substrate (vss, 179.1 fF in all) spread in its proportion (extract.rc_cleanup). RC frequency vs C only: **14.5 %** (largest over the starts).
 
 | netlist | elements | 10 ns transient, one start (s) | vs C only |
 |---|---|---|---|

@@ -74,7 +74,7 @@ Code the trim bench picks per condition (closest to the tt/27/1.8 nominal-code f
 
 ## Specification
 
-Schematic figures from `build/results/check_octal-sampler_full.json` (full form, written 2026-12-18 04:35); post-extraction figures from `build/results/views_check_octal-sampler_pex.json` (checker `post` form on `build/pex/octal-sampler/octal_sampler.pex.rc.1e7e722be5fe.spice`, RC-extracted from GDS `a5148e3bc297`; devices, every wiring capacitance and the phase nodes' wiring resistance).
+Schematic figures from `build/results/check_octal-sampler_full.json` (full form, written 2026-12-18 04:35); post-extraction figures from `build/results/views_check_octal-sampler_pex.json` (checker `post` form on `build/pex/octal-sampler/octal_sampler.pex.rc.1e7e722be5fe.spice`, RC-extracted from GDS `a5148e3bc297`; read off `octal_sampler.pex.rc.7e1b57b39180.spice`: 374 devices, wiring capacitance (3347 capacitors on 72 nets) and wiring resistance on every one of the netlist's 72 nets (4590 resistors: vdd 1794, vss 1200, ph0..ph7 7 each, trim0 18, trim1 34, trim2 58, r0..r7 115 each, tn0_b0..tn7_b0 3 each, tn0_b1..tn7_b1 7 each, tn0_b2..tn7_b2 15 each, tp0_b0..tp7_b0 3 each, tp0_b1..tp7_b1 7 each, tp0_b2..tp7_b2 15 each, trimb0 18, trimb1 34, trimb2 58)). The scope was read off `octal_sampler.pex.rc.7e1b57b39180.spice`, not off `octal_sampler.pex.rc.1e7e722be5fe.spice`: a re-extraction of the same layout with the same extraction sources, made for issue 47 because the netlist named here (an earlier extraction) was not at hand: `make pex BLOCK=octal-sampler` regenerated the layout from sources whose design key (afcd1ffe219ba521) and extraction-sources key (e0f4ea87633906e4) are those recorded with the RC full form in reports/octal-sampler-spec-post-rc.json, and extracted it; its statistics (4590 resistors on 72 nets, 2994 distributed capacitors replaced, 179.078 fF to vss) equal those in reports/octal-sampler-layout.md; Magic numbers the resistor nodes differently from run to run, so each extraction of one layout is a frozen copy of its own name.
 
 | row | limit | brief's figure | schematic | post-extraction | margin (schematic / post) | verdict |
 |---|---|---|---|---|---|---|
@@ -184,7 +184,7 @@ Every figure above comes from one of these benches (ngspice with the sky130A kit
 | DC gain A and fT behind the mode model | unit-stage bench (.dc, .ac at the switching point) | `dervish.benches.unitstage.measure` |
 | model mode and margin | mode model with the measured A at the realised alpha | `dervish.model.analyse` |
 | spec table, schematic | spec checker | `dervish.spec.check.gather` / `table`, from `build/results/check_octal-sampler_full.json` |
-| spec table, post-extraction | the same checker on the RC-extracted netlist (`ext2spice cthresh 0`, `extresist` on every net) | `dervish.signoff.extract.frozen_netlist(rc=True)` |
+| spec table, post-extraction | the same checker on the RC-extracted netlist (Magic, `templates/magic/extract_pex.tcl.j2`; what the netlist holds, read off it, is in the Specification section) | `dervish.signoff.extract.frozen_netlist(rc=True)`, `dervish.views.rc_scope.read` |
 | Monte Carlo histograms | one ngspice session, `tt_mm` mismatch, fixed seeds, OP start | `dervish.benches.montecarlo.run_mc` |
 | period jitter | a white noise current per ring node (trnoise's waveform, drawn with fixed seeds) sized from the unit stage's `.noise`, >= 500 periods, noiseless floor | `dervish.benches.jitter` |
 | model-versus-simulation grid | OP + symmetric + 8 random starts per (a4, a6) point, code 0 | `dervish.benches.acceptance.mode_grid` |
