@@ -149,6 +149,77 @@ def test_the_periodic_integral_of_a_known_sensitivity():
             periodic_integral(bad, [1.0] * len(bad))
 
 
+def _rotations(seq):
+    seq = list(seq)
+    return [seq[i:] + seq[:i] for i in range(len(seq))]
+
+
+def _synthetic(d, r, period=1e-9):
+    """ph0's edges of an impulse run built by hand: impulse k (at isf_schedule's times) shifts every later edge
+    by d[k]; the edge before the last one read for impulse k lags the settled shift by r[k]."""
+    import numpy as np
+    from dervish.benches.jitter import ISF_GAP, ISF_IMPULSES, isf_schedule
+    e_ref = 3.2e-9 + np.arange(60) * period
+    taus = isf_schedule(e_ref[0], period, e_ref[-1] + period)
+    hits = np.searchsorted(taus, e_ref)                  # impulses before each edge
+    e = e_ref + np.concatenate([[0.0], np.cumsum(d)])[hits]
+    for k, tau in enumerate(taus):
+        nxt = taus[k + 1] if k + 1 < len(taus) else tau + (ISF_GAP + 1.0 / ISF_IMPULSES) * period
+        last = np.nonzero(e < nxt - 0.1 * period)[0][-1]
+        e[last - 1] -= r[k]
+    return e, e_ref, e_ref - 0.3 * period, taus
+
+
+def test_impulse_shifts_take_the_largest_shift_and_residual_in_every_order():
+    """Issue 46, worst values: the largest |shift| (here negative) and the largest settling residual are found
+    wherever they sit among the 12 impulses; the shifts are read back as built; the phases step by 1/12."""
+    import numpy as np
+    from dervish.benches.jitter import ISF_IMPULSES, impulse_shifts
+    base_d = [1e-13 * (1 + 0.1 * k) for k in range(ISF_IMPULSES - 1)] + [-5e-12]
+    base_r = [1e-15 * (1 + k) for k in range(ISF_IMPULSES - 1)] + [7e-14]
+    for d, r in zip(_rotations(base_d), _rotations(base_r[::-1])):
+        e, e_ref, cross, taus = _synthetic(d, r)
+        out = impulse_shifts(e, e_ref, cross, taus, 1e-9)
+        assert out["shift_s"] == pytest.approx(d, abs=1e-20)
+        assert out["largest_shift_s"] == pytest.approx(5e-12) and out["settle_residual_s"] == pytest.approx(7e-14)
+    steps = np.diff(out["phase"]) % 1.0
+    assert steps == pytest.approx([1 / ISF_IMPULSES] * (ISF_IMPULSES - 1))
+
+
+def test_impulse_shifts_without_edges_to_read_cannot_be_made():
+    from dervish.benches.jitter import MeasureMismatch, impulse_shifts
+    e, e_ref, cross, taus = _synthetic([1e-13] * 12, [0.0] * 12)
+    with pytest.raises(MeasureMismatch):
+        impulse_shifts(e[:20], e_ref[:20], cross, taus, 1e-9)         # the run's edges stop early
+    with pytest.raises(MeasureMismatch):
+        impulse_shifts(e, e_ref, cross[cross > taus[-1]], taus, 1e-9)   # no crossing of the node before an impulse
+
+
+def test_the_estimate_takes_the_largest_residual_and_shift_over_the_nodes_in_every_order():
+    from dervish.benches.jitter import isf_from_shifts
+    ph = [k / 12 for k in range(12)]
+    nodes = [{"phase": ph, "shift_s": [1e-12] * 12, "settle_residual_s": s, "largest_shift_s": m}
+             for s, m in ((1e-15, 2e-12), (9e-15, 1e-12), (2e-15, 3e-12))]
+    for order in _rotations(nodes) + _rotations(nodes[::-1]):
+        out = isf_from_shifts(order, 1e-15, 2e-23, 1e-9)
+        assert out["settle_residual_s"] == 9e-15 and out["largest_shift_s"] == 3e-12
+        # (S/2) T sum_i int (shift/dq)^2 = 1e-23 * 1e-9 * 3 * 1e6
+        assert out["jitter_rms_s"] == pytest.approx((1e-23 * 1e-9 * 3 * 1e6) ** 0.5)
+
+
+@pytest.mark.parametrize("past", ["low", "high"])
+def test_one_condition_past_the_estimates_factor_fails_the_row(past):
+    """Three conditions, two well inside; the third just past 1/1.33 (or 1.33): the row fails, naming it."""
+    from dervish.spec import check
+    per, invalid = [], []
+    for lab, ratio in (("tt", 1.0), ("ss", 1 / 1.3301 if past == "low" else 1.3301), ("ff", 1.05)):
+        r = res(j=1e-13, isf=1e-13 / ratio)
+        invalid += [f"{lab}: {b}" for b in gates(r, 1.0)]
+        per.append((lab, 1e-13))
+    rows, ok = check.table("octal-sampler", {"period_jitter": check.jitter_figure(per, [], invalid)})
+    assert not ok and not rows[0]["pass"] and len(invalid) == 1 and invalid[0].startswith("ss: ")
+
+
 @pytest.fixture(scope="module")
 def ss_runs(tmp_path_factory):
     """The short form's jitter runs at ss/125C/1.62V, code 3 (the case's condition): the same decks as

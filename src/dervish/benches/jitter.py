@@ -317,6 +317,32 @@ def periodic_integral(x, y) -> float:
     return float(np.sum(w * y))
 
 
+def impulse_shifts(e, e_ref, cross, taus, period: float) -> dict:
+    """Per impulse (times `taus`, into a node whose rising crossings are `cross`): the phase at which it hit, from
+    the node's last crossing before it, and the shift of ph0's edges `e` it left against the control's `e_ref` (the
+    last edge before the next impulse, less the shift before the impulse); the largest such shift and the largest
+    settling residual (the shift's change between the last two edges read). An impulse without two edges to read
+    or a crossing before it raises MeasureMismatch."""
+    e, e_ref, cross = np.asarray(e, float), np.asarray(e_ref, float), np.asarray(cross, float)
+    shift = e - e_ref
+    xs, shifts, residuals, before = [], [], [], 0.0
+    for k, tau in enumerate(taus):
+        tc = tau + ISF_WIDTH / 2
+        nxt = taus[k + 1] if k + 1 < len(taus) else tau + (ISF_GAP + 1.0 / ISF_IMPULSES) * period
+        idx = np.nonzero(e < nxt - 0.1 * period)[0]
+        prior = cross[cross < tc]
+        if len(idx) < 2 or e[idx[-1] - 1] <= tc or not len(prior):
+            raise MeasureMismatch(f"impulse {k} at {tau:.4e} s: no two edges to read after it, or no "
+                                  f"crossing of its node before it")
+        s_k = float(shift[idx[-1]])
+        residuals.append(abs(s_k - float(shift[idx[-1] - 1])))
+        xs.append(((tc - prior[-1]) / period) % 1.0)
+        shifts.append(s_k - before)
+        before = s_k
+    return {"phase": xs, "shift_s": shifts, "settle_residual_s": max(residuals),
+            "largest_shift_s": max(abs(x) for x in shifts)}
+
+
 def isf_estimate(control_dir: Path, isf_dirs: list[Path], nd: dict, cond: Condition, nodes: list[str],
                  tstop: float) -> dict:
     """The impulse-sensitivity estimate of the period jitter from the noiseless control and one impulse run per
@@ -327,7 +353,7 @@ def isf_estimate(control_dir: Path, isf_dirs: list[Path], nd: dict, cond: Condit
     e_ref, period = _control_period(control_dir, cond.vdd)
     taus = isf_schedule(e_ref[0], period, tstop)
     dq = _charge(nd, cond.vdd)
-    per_node, worst_settle, largest = [], 0.0, 0.0
+    per_node = []
     for node, d in zip(nodes, isf_dirs):
         _, data = read_wrdata(d / "jitter.txt")
         t = data[:, 0]
@@ -338,28 +364,25 @@ def isf_estimate(control_dir: Path, isf_dirs: list[Path], nd: dict, cond: Condit
         if n < want or want < 2 or np.any(np.abs(e[:n] - e_ref[:n]) > 0.25 * period):
             raise MeasureMismatch(f"{d}: ph0's edges do not pair with the noiseless control's ({len(e)} edges, the "
                                   f"control {want} in the same span)")
-        shift = e[:n] - e_ref[:n]
         _, ring = read_wrdata(d / "ring.txt")
-        col = 1 + nodes.index(node)
-        cross = rising_edges(ring[:, 0], ring[:, col], cond.vdd / 2)
-        xs, hs, before = [], [], 0.0
-        for k, tau in enumerate(taus):
-            tc = tau + ISF_WIDTH / 2
-            nxt = taus[k + 1] if k + 1 < len(taus) else tau + (ISF_GAP + 1.0 / ISF_IMPULSES) * period
-            idx = np.nonzero(e[:n] < nxt - 0.1 * period)[0]
-            prior = cross[cross < tc]
-            if len(idx) < 2 or not len(prior):
-                raise MeasureMismatch(f"{d}: impulse {k} at {tau:.4e} s has no edge to read or no crossing before it")
-            s_k = float(shift[idx[-1]])
-            worst_settle = max(worst_settle, abs(s_k - float(shift[idx[-1] - 1])))
-            xs.append(((tc - prior[-1]) / period) % 1.0)
-            hs.append((s_k - before) / dq)
-            largest = max(largest, abs(s_k - before))
-            before = s_k
-        per_node.append(periodic_integral(xs, np.array(hs) ** 2))
-    var = 0.5 * nd["si_white"] * period * sum(per_node)
+        cross = rising_edges(ring[:, 0], ring[:, 1 + nodes.index(node)], cond.vdd / 2)
+        try:
+            per_node.append(impulse_shifts(e[:n], e_ref[:n], cross, taus, period))
+        except MeasureMismatch as ex:
+            raise MeasureMismatch(f"{d}: {ex}") from None
+    if len(per_node) != len(nodes):
+        raise MeasureMismatch(f"{len(isf_dirs)} impulse runs for {len(nodes)} ring nodes")
+    return isf_from_shifts(per_node, dq, nd["si_white"], period)
+
+
+def isf_from_shifts(per_node: list[dict], dq: float, si_white: float, period: float) -> dict:
+    """The estimate from every ring node's impulse_shifts: sigma_T^2 = (S_i0 / 2) T sum over nodes of the integral
+    over the phase of (shift / dq)^2; with the largest settling residual and the largest shift over all nodes."""
+    ints = [periodic_integral(r["phase"], (np.array(r["shift_s"]) / dq) ** 2) for r in per_node]
+    var = 0.5 * si_white * period * sum(ints)
     return {"jitter_rms_s": math.sqrt(var), "period_s": period, "impulses": ISF_IMPULSES, "charge_c": dq,
-            "integral_per_node": per_node, "settle_residual_s": worst_settle, "largest_shift_s": largest}
+            "integral_per_node": ints, "settle_residual_s": max(r["settle_residual_s"] for r in per_node),
+            "largest_shift_s": max(r["largest_shift_s"] for r in per_node)}
 
 
 # the gates of the jitter bench (issue 16; issue 46: the impulse-sensitivity estimate in place of the tangent-projection
