@@ -29,6 +29,8 @@ from dervish.layout import NothingToJudge, gds_elements, nothing_in
 from dervish.signoff import drc, guardring
 from dervish.signoff.flow import Design
 
+from helpers import project_copy
+
 CASE = Path(__file__).parent / "fixtures" / "c-cannot-run"
 # the case's GDS (116 bytes) is committed as a hex dump (GDS files are not committed); written out here
 EMPTY_GDS_HEX = CASE / "empty-octal_sampler.gds.hex"
@@ -255,17 +257,8 @@ def test_guard_ring_json_without_a_verdict_for_both_kinds_is_not_ok(inverter, mo
 # ------------------------------------------------------------------ copies of the project
 def _project_copy(name: str) -> Path:
     """The project's sources, templates, blocks and Makefile under build/cannotrun/<name>, with this
-    checkout's venvs linked in (the copy's own build/ holds its layouts)."""
-    root = SCRATCH / name
-    shutil.rmtree(root, ignore_errors=True)
-    root.mkdir(parents=True)
-    for d in ("src", "templates", "blocks"):
-        shutil.copytree(REPO / d, root / d, copy_function=shutil.copy2, ignore=shutil.ignore_patterns("__pycache__"))
-    for f in ("Makefile", "pyproject.toml", "requirements.txt", "requirements-hdl21.txt"):
-        shutil.copy2(REPO / f, root / f)
-    for v in (".venv", ".venv-hdl21"):
-        (root / v).symlink_to(REPO / v)
-    return root
+    checkout's venvs linked in (the copy's own build/ holds its layouts): helpers.project_copy."""
+    return project_copy(SCRATCH / name)
 
 
 def _run_in(root: Path, argv: list[str], timeout: float = 60) -> tuple[subprocess.CompletedProcess, float]:

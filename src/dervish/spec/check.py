@@ -164,13 +164,9 @@ def gather(block_name: str, form: str = "short", netlist: Path | None = None, on
             per.append((c.label, raw["jitter"][c.label]["noise"]["jitter_rms_s"]))
         _step("jitter", t0)
         figs["period_jitter"] = jitter_figure(per, det, invalid)
-    if mc is not None and mc["gates_failed"]:
+    if mc is not None:
         # issue 45: the rows that claim something over the Monte Carlo samples fail when its samples are one draw
-        for rid in ("mode", "duty", "phase_step_error"):
-            if rid in figs:
-                f = figs[rid]
-                f.invalid = f.invalid + [f"{mc['cond']}: {b}" for b in mc["gates_failed"]]
-                f.detail = f.detail + [f"BENCH GATE FAILED, figure not trusted: {mc['cond']}: {b}" for b in mc["gates_failed"]]
+        gate_failed(figs, ("mode", "duty", "phase_step_error"), mc["cond"], mc["gates_failed"])
     if "area" in want:
         figs["area"] = area_figure(block_name) if config is None else area_figure(block_name, block)
     return figs, raw
@@ -274,6 +270,16 @@ def margin_figure(rows: list[tuple], A: float, stack_nominal, stack_meas: float)
     except ValueError as e:
         return Figure(value=None, condition=head + "- (not measured)", error=str(e))
     return Figure(value=mg, condition=head + f"code {k}, {label}, {rule} rule (mode {mode})")
+
+
+def gate_failed(figs: dict, rows, where: str, reasons: list[str]) -> None:
+    """A bench gate that failed at `where` fails each of `rows` present in figs (Figure.invalid), and its detail
+    says so; no reasons: nothing changes."""
+    for rid in rows:
+        if reasons and rid in figs:
+            f = figs[rid]
+            f.invalid = f.invalid + [f"{where}: {b}" for b in reasons]
+            f.detail = f.detail + [f"BENCH GATE FAILED, figure not trusted: {where}: {b}" for b in reasons]
 
 
 def jitter_at(p, c, nd: dict, dirs: list[Path], isf_dirs: list[Path], tstop: float) -> tuple[dict, str]:

@@ -144,13 +144,8 @@ def _fail_rows(figs: dict, data: dict, block_name: str) -> dict:
             if rid in figs:
                 figs[rid].error = why
                 figs[rid].detail = [f"{w}: {y[:200]}" for w, y in bad[:10]] + figs[rid].detail
-    gate = mc_gates(data["mc"])
-    if gate:   # issue 45: the rows judged over the Monte Carlo samples fail when the samples are one draw
-        for rid in ("dnl", "inl", "monotonic", "duty"):
-            if rid in figs:
-                figs[rid].invalid = figs[rid].invalid + [f"{data['mc']['cond']}: {g}" for g in gate]
-                figs[rid].detail = figs[rid].detail + [f"BENCH GATE FAILED, figure not trusted: {data['mc']['cond']}: {g}"
-                                                       for g in gate]
+    # issue 45: the rows judged over the Monte Carlo samples fail when the samples are one draw
+    check.gate_failed(figs, ("dnl", "inl", "monotonic", "duty"), data["mc"]["cond"], mc_gates(data["mc"]))
     figs["area"] = layout_area(block_name)
     return figs
 
