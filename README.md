@@ -58,8 +58,8 @@ checks that mismatch was drawn, not how much: the size is compared in CI with an
 (tests/fixtures/c-mc-mismatch: plain ngspice, the kit's tt_mm, 1.312 deg rms over 8 samples; the short form
 gives 1.516 deg on its Monte Carlo view, `tests/test_spec.py`, held within a factor 1.6 either way). The
 full form's 40 samples alone (`benches.montecarlo.run_mc(octal-sampler, samples=40)`, run for issue 45; the
-committed full report was made before the gate existed): 1.495 deg rms, gate passed, the closest two samples
-0.67 deg apart at their largest step.
+committed full report was made before the gate existed): 1.495 deg rms, gate passed; the two most alike samples
+still differ by 0.67 deg in one step.
 
 The period-jitter figure is held within a factor 1.33 either way of an impulse-sensitivity estimate made
 from noiseless runs with charge impulses on each ring node (issue 46, `docs/jitter.md`); on the schematic

@@ -86,7 +86,7 @@ full form, key e0f4ea87633906e4; run here for issue 46, written to build/results
 
 The transient figures are those of the committed reports/octal-sampler-spec-post-rc.md; the estimate, which
 the old hand estimate missed by a factor 0.66-0.71 there, agrees as on the schematic. The eight nodes'
-integrals alternate by about 5 % (odd and even nodes sit differently in the layout). The 24 impulse runs took
+integrals alternate between odd and even nodes by about 5 % (tt: 1.45-1.47e5 and 1.53-1.54e5 (s/C)^2). The 24 impulse runs took
 1960 CPU-s. After this run the control deck's comment on its ring-node waveforms was reworded (no element of
 the circuit or the analysis changed).
 
